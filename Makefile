@@ -1,0 +1,43 @@
+IVERILOG ?= iverilog
+PYTHON   ?= python3
+
+RTL := rtl/aitq_logic.sv rtl/seq.sv rtl/dlf.sv rtl/dsm.sv rtl/bwservo.sv rtl/lockdet.sv \
+       rtl/regs.sv rtl/bandcnt.sv
+
+.PHONY: rtl test-rtl
+
+rtl: build/rtl/aitq_cosim.vvp
+
+build/rtl/aitq_cosim.vvp: benches/cosim/aitq_cosim.sv $(RTL)
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s aitq_cosim -o $@ $^
+
+test-rtl:
+	$(PYTHON) -m pytest -q tests/test_rtl.py
+
+# project set-up, benches and sign-off
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS    ?= $(shell nproc)
+
+.PHONY: deps test test-unit signoff pending loop
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test-unit: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run -j $(JOBS) $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending: open items"
+	@grep -v '^\s*$$' signoff/pending
+
+test: deps test-unit signoff pending
+
+loop: deps rtl
+	signoff sim signoff/aitq.toml loop --corner tt

@@ -1,0 +1,1 @@
+"""AITQ bench and model code."""

@@ -1,0 +1,284 @@
+"""Measurements on ngspice waveforms for the benches."""
+
+import numbers
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _vector(name, values):
+    if values is None:
+        raise MeasureError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric: {error}") from error
+    if array.ndim != 1:
+        raise MeasureError(f"{name} has shape {array.shape}, not a vector")
+    if array.size == 0:
+        raise MeasureError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _number(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not a number: {value!r}") from error
+    if not np.isfinite(number):
+        raise MeasureError(f"{name} is {number}")
+    return number
+
+
+def _waveform(t, **signals):
+    """Check a time vector and its signals, and return them as float arrays."""
+    t = _vector("time", t)
+    if t.size < 2:
+        raise MeasureError("time has fewer than two points")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase strictly")
+    arrays = []
+    for name, values in signals.items():
+        array = _vector(name, values)
+        if array.size != t.size:
+            raise MeasureError(f"{name} has {array.size} points but time has {t.size}")
+        arrays.append(array)
+    return t, arrays
+
+
+def _hysteresis(v, hysteresis):
+    if hysteresis is None:
+        return 0.05 * float(np.ptp(v))
+    hysteresis = _number("hysteresis", hysteresis)
+    if hysteresis < 0:
+        raise MeasureError(f"hysteresis is negative: {hysteresis}")
+    return hysteresis
+
+
+def _rising(t, v, level, hysteresis):
+    # An edge needs the signal to leave the band level +- hysteresis on one side and then on the
+    # other. Its time is the last crossing of level in between, so ringing inside the band counts once.
+    outside = np.flatnonzero((v < level - hysteresis) | (v > level + hysteresis))
+    if outside.size < 2:
+        return np.empty(0)
+    side = v[outside] > level
+    exits = np.flatnonzero(~side[:-1] & side[1:]) + 1
+    if exits.size == 0:
+        return np.empty(0)
+    first_high = outside[exits]
+
+    upward = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    k = upward[np.searchsorted(upward, first_high, side="left") - 1]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def crossings(t, v, level, edge, hysteresis=None):
+    """Interpolated times at which v crosses level on each rising or falling edge.
+
+    hysteresis is in the units of v and defaults to 5 % of the peak-to-peak swing.
+    """
+    t, (v,) = _waveform(t, v=v)
+    level = _number("level", level)
+    band = _hysteresis(v, hysteresis)
+    if edge == "rise":
+        return _rising(t, v, level, band)
+    if edge == "fall":
+        return _rising(t, -v, -level, band)
+    raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+
+def _check_regular(name, edges, count):
+    if edges.size < count:
+        raise MeasureError(f"{name} has {edges.size} rising edges, fewer than {count}")
+    spacing = np.diff(edges)
+    typical = np.median(spacing)
+    if np.any(spacing > 1.5 * typical) or np.any(spacing < 0.5 * typical):
+        raise MeasureError(f"{name} has a missing or extra edge (periods from {spacing.min():.4g} "
+                           f"to {spacing.max():.4g} s)")
+
+
+def periods(t, v, level, skip=0, hysteresis=None):
+    """Periods between rising crossings, after dropping the first skip crossings."""
+    if isinstance(skip, bool) or not isinstance(skip, numbers.Integral) or skip < 0:
+        raise MeasureError(f"skip must be a count, not {skip!r}")
+    edges = crossings(t, v, level, "rise", hysteresis)[skip:]
+    _check_regular("signal", edges, 2)
+    return np.diff(edges)
+
+
+def frequency(t, v, level, skip=2, hysteresis=None):
+    """Mean frequency over the rising crossings left after skipping the first skip."""
+    spacing = periods(t, v, level, skip, hysteresis)
+    return spacing.size / float(np.sum(spacing))
+
+
+def edge_offsets(t, ref, div, level, hysteresis=None):
+    """For each rising edge of ref, the nearest rising edge of div minus that ref edge.
+
+    A positive offset means div is late. Only ref edges with a div edge on either side are kept,
+    because an edge at the end of the record could otherwise pair with the wrong cycle.
+    Returns (ref_times, offsets).
+    """
+    t, (ref, div) = _waveform(t, ref=ref, div=div)
+    ref_edges = crossings(t, ref, level, "rise", hysteresis)
+    div_edges = crossings(t, div, level, "rise", hysteresis)
+    if ref_edges.size == 0:
+        raise MeasureError("ref has no rising edge")
+    if div_edges.size < 2:
+        raise MeasureError(f"div has {div_edges.size} rising edges, fewer than 2")
+
+    inside = (ref_edges >= div_edges[0]) & (ref_edges <= div_edges[-1])
+    ref_edges = ref_edges[inside]
+    if ref_edges.size == 0:
+        raise MeasureError("no ref edge lies between two div edges")
+
+    after = np.searchsorted(div_edges, ref_edges, side="left").clip(1, div_edges.size - 1)
+    before = after - 1
+    late = div_edges[after] - ref_edges
+    early = div_edges[before] - ref_edges
+    nearest = np.where(np.abs(late) < np.abs(early), after, before)
+    if np.unique(nearest).size != nearest.size:
+        raise MeasureError("two ref edges pair with one div edge, so div is missing edges")
+    return ref_edges, div_edges[nearest] - ref_edges
+
+
+def settle_time(times, values, band, target=None, tail=0.2):
+    """First time after which |value - target| stays within band to the end of the record.
+
+    target defaults to the mean over the last tail fraction of the time span, and the record must
+    stay settled over at least that last fraction. The settling point is interpolated between the
+    last sample outside the band and the next one.
+    """
+    times, (values,) = _waveform(times, values=values)
+    band = _number("band", band)
+    if band <= 0:
+        raise MeasureError(f"band must be positive, not {band}")
+    tail = _number("tail", tail)
+    if not 0 < tail < 1:
+        raise MeasureError(f"tail must lie between 0 and 1, not {tail}")
+    tail_start = times[-1] - tail * (times[-1] - times[0])
+    in_tail = times >= tail_start
+    if np.count_nonzero(in_tail) < 3 or times.size < 6:
+        raise MeasureError(f"{times.size} samples are too few to tell settling")
+
+    if target is None:
+        target = float(np.mean(values[in_tail]))
+    else:
+        target = _number("target", target)
+
+    error = np.abs(values - target)
+    outside = np.flatnonzero(error > band)
+    if outside.size == 0:
+        return float(times[0])
+    last = outside[-1]
+    if last == times.size - 1:
+        raise MeasureError(f"never settles: the last value is {error[-1]:.4g} from {target:.4g}")
+
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    settled = times[last] + fraction * (times[last + 1] - times[last])
+    if settled > tail_start:
+        raise MeasureError(f"settles at {settled:.4g} s, inside the last {tail:.0%} of the record, "
+                           "so the record is too short to tell")
+    return float(settled)
+
+
+def lock_time(t, lock, level):
+    """Time at which lock last rose through level and stayed high to the end.
+
+    Returns None if lock is low at the end, and t[0] if it was high throughout.
+    """
+    t, (lock,) = _waveform(t, lock=lock)
+    level = _number("level", level)
+    low = np.flatnonzero(lock < level)
+    if low.size == 0:
+        return float(t[0])
+    last = low[-1]
+    if last == t.size - 1:
+        return None
+    step = t[last + 1] - t[last]
+    return float(t[last] + (level - lock[last]) * step / (lock[last + 1] - lock[last]))
+
+
+def average_power(t, current, volts, t0, t1):
+    """Mean power delivered by a supply source between t0 and t1, from its ngspice branch current.
+
+    ngspice shows a source that delivers power with a negative current, so the power is -i * v and
+    comes out positive for a supply. volts is the source voltage, a number or a vector on t.
+    """
+    if np.ndim(volts) == 0:
+        t, (current,) = _waveform(t, current=current)
+        volts = np.full(t.size, _number("volts", volts))
+    else:
+        t, (current, volts) = _waveform(t, current=current, volts=volts)
+    t0 = _number("t0", t0)
+    t1 = _number("t1", t1)
+
+    # Pull a window end that misses the record end by rounding alone (3 * 1e-9 against 3e-9)
+    slack = 1e-9 * (t[-1] - t[0])
+    if t[0] - slack <= t0 < t[0]:
+        t0 = float(t[0])
+    if t[-1] < t1 <= t[-1] + slack:
+        t1 = float(t[-1])
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window {t0:.4g} to {t1:.4g} s is empty or outside the record "
+                           f"({t[0]:.4g} to {t[-1]:.4g} s)")
+    inside = (t > t0) & (t < t1)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two time points inside the power window")
+
+    power = -current * volts
+    grid = np.concatenate(([t0], t[inside], [t1]))
+    samples = np.concatenate(([np.interp(t0, t, power)], power[inside], [np.interp(t1, t, power)]))
+    energy = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid))
+    return float(energy / (t1 - t0))
+
+
+def iq_phase_error(t, i, q, ib, qb, level, hysteresis=None, cycles=2):
+    """Phases of the four outputs from their rising crossings of level, with I as 0 degrees.
+
+    Q should lag I by 90 degrees, Ib by 180 and Qb by 270. Each phase is reported within 180
+    degrees of its nominal value, so Q leading I shows as a negative Q phase and an error near 180.
+    Returns (largest error in degrees, (i, q, ib, qb) phases in degrees).
+    """
+    t, outputs = _waveform(t, i=i, q=q, ib=ib, qb=qb)
+    level = _number("level", level)
+    if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles < 1:
+        raise MeasureError(f"cycles must be a positive count, not {cycles!r}")
+    names = ("i", "q", "ib", "qb")
+    edges = [crossings(t, v, level, "rise", hysteresis) for v in outputs]
+    for name, times in zip(names, edges):
+        _check_regular(name, times, cycles + 1)
+
+    reference = edges[0]
+    period = float(np.median(np.diff(reference)))
+    phases = [0.0]
+    for name, times in zip(names[1:], edges[1:]):
+        # An output that stops early or starts late is cut short, and its phase would be
+        # read over a different stretch from the others.
+        if abs(times[0] - reference[0]) > period or abs(times[-1] - reference[-1]) > period:
+            raise MeasureError(f"{name} edges span {times[0]:.4g} to {times[-1]:.4g} s but i spans "
+                               f"{reference[0]:.4g} to {reference[-1]:.4g} s")
+        ratio = (times.size - 1) / (times[-1] - times[0]) * period
+        if abs(ratio - 1) > 0.01:
+            raise MeasureError(f"{name} runs at {ratio:.4f} times the frequency of i")
+
+        # Phase of each edge within its own i cycle, then a circular mean
+        times = times[(times >= reference[0]) & (times < reference[-1])]
+        if times.size < cycles:
+            raise MeasureError(f"{name} has {times.size} edges inside the i cycles")
+        cycle = np.searchsorted(reference, times, side="right") - 1
+        turns = (times - reference[cycle]) / (reference[cycle + 1] - reference[cycle])
+        phasor = np.mean(np.exp(2j * np.pi * turns))
+        if abs(phasor) < 0.9:
+            raise MeasureError(f"{name} phase wanders from cycle to cycle")
+        phases.append(float(np.degrees(np.angle(phasor))))
+
+    nominal = (0.0, 90.0, 180.0, 270.0)
+    errors = [(phase - target + 180.0) % 360.0 - 180.0 for phase, target in zip(phases, nominal)]
+    phases = tuple(target + error for target, error in zip(nominal, errors))
+    return float(max(abs(error) for error in errors)), phases

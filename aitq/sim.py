@@ -1,0 +1,88 @@
+"""ngspice runs for the command benches, in the environment that signoff gives them."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"Timestep too small|no such command|is not a valid .* line, ignored|"
+                    r"^Undefined parameter|Unable to open input file|^Too (few|many) parameters",
+                    re.M)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner signoff asked for, read from its environment."""
+
+    def __init__(self):
+        env = os.environ
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+            if not env.get(key):
+                raise SimError(f"{key} is not set: run this bench through signoff, or set the SIGNOFF_ variables")
+        self.name = env["SIGNOFF_CORNER"]
+        self.header = Path(env["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+        self.folder = Path(env["SIGNOFF_DIR"]).resolve()
+        self.vdd = float(env.get("SIGNOFF_VDD", "1.2"))
+        self.temp = float(env.get("SIGNOFF_TEMP", "27"))
+        self.seed = int(env["SIGNOFF_SEED"]) if env.get("SIGNOFF_SEED") else None
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def deck(self, title, body, stdcells=False):
+        """A whole deck: title line, models, cells, then the body."""
+        lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        if stdcells:
+            lines.append(f'.include "{STDCELLS}"')
+        return "\n".join(lines + [body.strip(), ".end", ""])
+
+    def run(self, name, deck, timeout_s=None):
+        """Run one deck in batch mode in its own folder and return the log. Any error raises."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.sp").write_text(deck)
+        try:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                                  text=True, timeout=timeout_s)
+        except subprocess.TimeoutExpired as error:
+            raise SimError(f"{name}: ngspice ran past {timeout_s} s") from error
+        log = done.stdout + done.stderr
+        (folder / f"{name}.log").write_text(log)
+        bad = [match.group(0) for match in _ERROR.finditer(log)]
+        if done.returncode != 0 or bad:
+            raise SimError(f"{name}: ngspice failed ({done.returncode}): {bad[:3]}; see {folder}/{name}.log")
+        return log
+
+
+def measures(log):
+    """The values of every `meas` in a log. A failed measure raises, since ngspice would keep an old value."""
+    failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", log)
+    if failed:
+        names = dict.fromkeys(first or second for first, second in failed)
+        raise SimError(f"measure failed: {', '.join(names)}")
+    values = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\b", log):
+        values[name.lower()] = float(value)
+    return values
+
+
+def read_wrdata(path, columns):
+    """Columns written by `wrdata` (time and value pairs) as a time vector and one array a signal."""
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimError(f"{path} is not plain wrdata columns: {error}") from error
+    if data.shape[1] != 2 * columns:
+        raise SimError(f"{path} has {data.shape[1]} columns, not {2 * columns}")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]

@@ -1,0 +1,94 @@
+* tail_dac block bench: code sweep 0 to 15 into the two core tails
+xdac vdd_dac 0 ib t3 t2 t1 t0 vbt tail_dac
+
+vdd vdd 0 {vdd}
+vdd_dac vdd_dac 0 {vdd}
+
+* ib from the reference, enabled from a kit buffer, its spare outputs into one shared stand-in diode
+ven enin 0 pwl(0 0 10n 0 10.2n {vdd})
+xenbuf en enin vdd 0 sg13g2_buf_1
+xbias vdd 0 en ibs spare spare spare spare spare spare spare spare vref cgm_bias
+xspare spare spare 0 0 sg13_lv_nmos w=4u l=2u m=8
+vib ibs ib 0
+
+* code t counts up every 150 ns from kit buffers
+vt0 tin0 0 pwl(0 0 100.0n 0 250.0n 0 250.1n {vdd} 400.0n {vdd} 400.1n 0 550.0n 0 550.1n {vdd} 700.0n {vdd} 700.1n 0 850.0n 0 850.1n {vdd} 1000.0n {vdd} 1000.1n 0 1150.0n 0 1150.1n {vdd} 1300.0n {vdd} 1300.1n 0 1450.0n 0 1450.1n {vdd} 1600.0n {vdd} 1600.1n 0 1750.0n 0 1750.1n {vdd} 1900.0n {vdd} 1900.1n 0 2050.0n 0 2050.1n {vdd} 2200.0n {vdd} 2200.1n 0 2350.0n 0 2350.1n {vdd})
+xtbuf0 t0 tin0 vdd 0 sg13g2_buf_1
+vt1 tin1 0 pwl(0 0 100.0n 0 250.0n 0 250.1n 0 400.0n 0 400.1n {vdd} 550.0n {vdd} 550.1n {vdd} 700.0n {vdd} 700.1n 0 850.0n 0 850.1n 0 1000.0n 0 1000.1n {vdd} 1150.0n {vdd} 1150.1n {vdd} 1300.0n {vdd} 1300.1n 0 1450.0n 0 1450.1n 0 1600.0n 0 1600.1n {vdd} 1750.0n {vdd} 1750.1n {vdd} 1900.0n {vdd} 1900.1n 0 2050.0n 0 2050.1n 0 2200.0n 0 2200.1n {vdd} 2350.0n {vdd} 2350.1n {vdd})
+xtbuf1 t1 tin1 vdd 0 sg13g2_buf_1
+vt2 tin2 0 pwl(0 0 100.0n 0 250.0n 0 250.1n 0 400.0n 0 400.1n 0 550.0n 0 550.1n 0 700.0n 0 700.1n {vdd} 850.0n {vdd} 850.1n {vdd} 1000.0n {vdd} 1000.1n {vdd} 1150.0n {vdd} 1150.1n {vdd} 1300.0n {vdd} 1300.1n 0 1450.0n 0 1450.1n 0 1600.0n 0 1600.1n 0 1750.0n 0 1750.1n 0 1900.0n 0 1900.1n {vdd} 2050.0n {vdd} 2050.1n {vdd} 2200.0n {vdd} 2200.1n {vdd} 2350.0n {vdd} 2350.1n {vdd})
+xtbuf2 t2 tin2 vdd 0 sg13g2_buf_1
+vt3 tin3 0 pwl(0 0 100.0n 0 250.0n 0 250.1n 0 400.0n 0 400.1n 0 550.0n 0 550.1n 0 700.0n 0 700.1n 0 850.0n 0 850.1n 0 1000.0n 0 1000.1n 0 1150.0n 0 1150.1n 0 1300.0n 0 1300.1n {vdd} 1450.0n {vdd} 1450.1n {vdd} 1600.0n {vdd} 1600.1n {vdd} 1750.0n {vdd} 1750.1n {vdd} 1900.0n {vdd} 1900.1n {vdd} 2050.0n {vdd} 2050.1n {vdd} 2200.0n {vdd} 2200.1n {vdd} 2350.0n {vdd} 2350.1n {vdd})
+xtbuf3 t3 tin3 vdd 0 sg13g2_buf_1
+
+* both core tails on vbt, drains held at the tank common source
+vtail tdrain 0 0.5
+xtails tdrain vbt 0 0 sg13_lv_nmos w=10u l=0.5u m=80
+
+.option method=gear
+
+.control
+tran 0.5n 2500n
+
+* DAC current from the cell supply less the flip branch, which carries 0.9 ib
+let idac = (-i(vdd_dac) - 0.9*i(vib))*1e6
+
+* tail current per unit device
+let itail = -i(vtail)/80*1e6
+meas tran i0 find idac at=245n
+meas tran i1 find idac at=395n
+meas tran i2 find idac at=545n
+meas tran i3 find idac at=695n
+meas tran i4 find idac at=845n
+meas tran i5 find idac at=995n
+meas tran i6 find idac at=1145n
+meas tran i7 find idac at=1295n
+meas tran i8 find idac at=1445n
+meas tran i9 find idac at=1595n
+meas tran i10 find idac at=1745n
+meas tran i11 find idac at=1895n
+meas tran i12 find idac at=2045n
+meas tran i13 find idac at=2195n
+meas tran i14 find idac at=2345n
+meas tran i15 find idac at=2495n
+let ibv = i(vib)*1e6
+meas tran ib_ua find ibv at=245n
+meas tran tail0 find itail at=245n
+meas tran tail15 find itail at=2495n
+meas tran vbt_min_v find v(vbt) at=245n
+meas tran vbt_max_v find v(vbt) at=2495n
+let idac_min_ua = i0
+let idac_max_ua = i15
+let lsb_ua = (i15 - i0)/15
+let dnl_max_lsb = 0
+let step_min_lsb = 10
+let code = 1
+while code < 16
+  let prev = code - 1
+  let d = (i{$&code} - i{$&prev})/lsb_ua - 1
+  if abs(d) > dnl_max_lsb
+    let dnl_max_lsb = abs(d)
+  end
+  if d + 1 < step_min_lsb
+    let step_min_lsb = d + 1
+  end
+  let code = code + 1
+end
+let itail_min_ma = tail0*40e-3
+let itail_max_ma = tail15*40e-3
+
+* settling of the 7 to 8 carry
+meas tran tail8 find itail at=1445n
+let err = abs(itail/tail8 - 1)
+meas tran t_carry when err=0.01 cross=last from=1300n to=1445n
+let settle_ns = (t_carry - 1300n)*1e9
+echo "idac_min_ua = $&idac_min_ua"
+echo "idac_max_ua = $&idac_max_ua"
+echo "lsb_ua = $&lsb_ua"
+echo "dnl_max_lsb = $&dnl_max_lsb"
+echo "step_min_lsb = $&step_min_lsb"
+echo "itail_min_ma = $&itail_min_ma"
+echo "itail_max_ma = $&itail_max_ma"
+echo "settle_ns = $&settle_ns"
+.endc
+.end

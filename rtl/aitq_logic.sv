@@ -1,0 +1,138 @@
+// AITQ loop logic, all on the 125 MHz reference.
+// The sequencer brings the oscillator up and steps the filter's gears, the filter and delta-sigma
+// turn the bang-bang sign into the fine code, and lock detection and the beta servo watch the same
+// sign. In MANUAL the code outputs come straight from the registers.
+
+module aitq_logic (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic        qlag,
+    input  logic        ahi_i,
+    input  logic        ahi_q,
+    input  logic [7:0]  ph,
+
+    input  logic        we,
+    input  logic [7:0]  addr,
+    input  logic [15:0] wdata,
+    output logic [15:0] rdata,
+
+    output logic [4:0]  coarse,
+    output logic [8:0]  fine,
+    output logic [3:0]  tail,
+    output logic        bias_en,
+    output logic        div_rst,
+    output logic        lock,
+    output logic        lol,
+    output logic        track,
+    output logic        sat,
+    output logic        fail,
+    output logic [2:0]  gear
+);
+
+    localparam int F = 14;
+
+    logic               rst_core_n;
+    logic [1:0]         rst_pipe;
+    logic [1:0]         qlag_pipe, ahi_pipe;
+
+    logic [1:0]         mode;
+    logic               preset, servo_en, relock_en;
+    logic [4:0]         coarse_set;
+    logic [8:0]         fine_set;
+    logic [3:0]         tail_set;
+    logic [2:0]         start_gear;
+    logic [15:0]        acq_dwell, gear_dwell, bias_wait, trim_wait;
+    logic [11:0]        band_limit;
+    logic [9:0]         lock_window, lock_threshold;
+    logic signed [9:0]  servo_set;
+    logic [15:0]        beta_track, beta;
+    logic [7:0]         band_window;
+
+    logic [3:0]         state;
+    logic [4:0]         coarse_loop;
+    logic [3:0]         tail_loop;
+    logic [8:0]         fine_loop;
+    logic               run, freeze, load, band_start, band_done;
+    logic [8:0]         load_code;
+    logic [8+F:0]       y;
+    logic               sat_now, int_high, int_low;
+    logic signed [11:0] band_error;
+    logic               manual;
+
+    // reset: asynchronous assert, release on REF
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            rst_pipe <= '0;
+        else
+            rst_pipe <= {rst_pipe[0], 1'b1};
+    end
+    assign rst_core_n = rst_pipe[1];
+
+    // comparator and sequence inputs are asynchronous to REF
+    always_ff @(posedge clk or negedge rst_core_n) begin
+        if (!rst_core_n) begin
+            qlag_pipe <= '0;
+            ahi_pipe  <= '0;
+        end else begin
+            qlag_pipe <= {qlag_pipe[0], qlag};
+            ahi_pipe  <= {ahi_pipe[0], ahi_i | ahi_q};
+        end
+    end
+
+    regs u_regs (
+        .clk, .rst_n(rst_core_n), .we, .addr, .wdata, .rdata,
+        .mode, .preset, .servo_en, .relock_en, .coarse_set, .fine_set, .tail_set, .start_gear,
+        .acq_dwell, .gear_dwell, .bias_wait, .lock_window, .lock_threshold, .servo_set,
+        .beta_track, .band_window, .trim_wait, .band_limit,
+        .state, .lock, .lol, .fail, .sat, .track, .gear, .bias_en, .div_rst,
+        .coarse, .fine, .tail, .beta, .band_error
+    );
+
+    seq u_seq (
+        .clk, .rst_n(rst_core_n),
+        .mode, .preset, .relock_en, .coarse_set, .fine_set, .tail_set, .start_gear,
+        .acq_dwell, .gear_dwell, .bias_wait, .trim_wait, .band_limit,
+        .int_high, .int_low, .lol, .qlag(qlag_pipe[1]), .ahi(ahi_pipe[1]), .band_error, .band_done,
+        .state, .coarse(coarse_loop), .tail(tail_loop), .gear, .bias_en, .div_rst, .track, .fail,
+        .run, .freeze, .load, .load_code, .band_start
+    );
+
+    bwservo u_bwservo (
+        .clk, .rst_n(rst_core_n), .enable(servo_en), .active(track && run), .freeze, .early,
+        .setpoint(servo_set), .beta_init(beta_track), .beta
+    );
+
+    dlf #(.F(F)) u_dlf (
+        .clk, .rst_n(rst_core_n), .run, .freeze, .load, .load_code, .early, .gear,
+        .beta_track(beta), .y, .sat(sat_now), .int_high, .int_low
+    );
+
+    dsm #(.F(F)) u_dsm (
+        .clk, .rst_n(rst_core_n), .freeze, .y, .code(fine_loop)
+    );
+
+    lockdet u_lockdet (
+        .clk, .rst_n(rst_core_n), .active(track && run), .freeze, .early, .sat(sat_now),
+        .window(lock_window), .threshold(lock_threshold), .lock, .lol
+    );
+
+    bandcnt u_bandcnt (
+        .clk, .rst_n(rst_core_n), .ph, .start(band_start), .window(band_window),
+        .error(band_error), .done(band_done)
+    );
+
+    always_ff @(posedge clk or negedge rst_core_n) begin
+        if (!rst_core_n)
+            sat <= 1'b0;
+        else if (!freeze)
+            sat <= sat_now;
+    end
+
+    // codes in use
+    assign manual = state == 4'd10;
+    assign coarse = manual ? coarse_set : coarse_loop;
+    assign fine   = manual ? fine_set   : fine_loop;
+    assign tail   = manual ? tail_set   : tail_loop;
+
+endmodule

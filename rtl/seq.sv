@@ -1,0 +1,404 @@
+// Start-up sequencer and gear stepping.
+// After reset we turn the bias on, wait, release the divider and then either take the preset codes
+// and start gear from the registers or run the tail trim, the I/Q sequence check and the coarse band
+// search. The divider is reset for one REF cycle before the loop closes, and the loop then steps down
+// from its start gear to tracking with a dwell in each gear. A fine code pinned at an end in
+// acquisition hops one band. HOLD freezes everything where it stands, MANUAL opens the loop, and
+// leaving MANUAL restarts the sequence.
+
+module seq (
+    input  logic               clk,
+    input  logic               rst_n,
+
+    input  logic [1:0]         mode,
+    input  logic               preset,
+    input  logic               relock_en,
+    input  logic [4:0]         coarse_set,
+    input  logic [8:0]         fine_set,
+    input  logic [3:0]         tail_set,
+    input  logic [2:0]         start_gear,
+    input  logic [15:0]        acq_dwell,
+    input  logic [15:0]        gear_dwell,
+    input  logic [15:0]        bias_wait,
+    input  logic [15:0]        trim_wait,
+    input  logic [11:0]        band_limit,
+
+    input  logic               int_high,
+    input  logic               int_low,
+    input  logic               lol,
+    input  logic               qlag,
+    input  logic               ahi,
+    input  logic signed [11:0] band_error,
+    input  logic               band_done,
+
+    output logic [3:0]         state,
+    output logic [4:0]         coarse,
+    output logic [3:0]         tail,
+    output logic [2:0]         gear,
+    output logic               bias_en,
+    output logic               div_rst,
+    output logic               track,
+    output logic               fail,
+    output logic               run,
+    output logic               freeze,
+    output logic               load,
+    output logic [8:0]         load_code,
+    output logic               band_start
+);
+
+    localparam logic [3:0] IDLE    = 4'd0;
+    localparam logic [3:0] BIAS    = 4'd1;
+    localparam logic [3:0] TRIM    = 4'd2;
+    localparam logic [3:0] SEQCHK  = 4'd3;
+    localparam logic [3:0] BAND    = 4'd4;
+    localparam logic [3:0] ACQ     = 4'd5;
+    localparam logic [3:0] HOP     = 4'd6;
+    localparam logic [3:0] GEAR    = 4'd7;
+    localparam logic [3:0] TRACK   = 4'd8;
+    localparam logic [3:0] HOLD    = 4'd9;
+    localparam logic [3:0] MANUAL  = 4'd10;
+    localparam logic [3:0] RESTART = 4'd11;
+    localparam logic [3:0] SYNC    = 4'd12;
+    localparam logic [3:0] FAIL    = 4'd15;
+
+    localparam logic [1:0] MODE_HOLD   = 2'd1;
+    localparam logic [1:0] MODE_MANUAL = 2'd2;
+
+    // consecutive integrator clips in acquisition before a band hop
+    localparam logic [4:0]  PINNED_LIMIT = 5'd16;
+
+    // sequence check: qlag votes, agreement needed, bias-off time, tries
+    localparam logic [15:0] CHECK_CYCLES = 16'd16;
+    localparam logic [4:0]  CHECK_AGREE  = 5'd12;
+    localparam logic [15:0] RESTART_OFF  = 16'd16;
+    localparam logic [1:0]  CHECK_TRIES  = 2'd3;
+
+    logic [3:0]         resume, state_next, resume_next;
+    logic [4:0]         coarse_next;
+    logic [3:0]         tail_next;
+    logic [2:0]         gear_next;
+    logic [15:0]        count, count_next;
+    logic [4:0]         pinned, pinned_next;
+    logic               hop_up, hop_up_next;
+    logic               bias_en_next, div_rst_next;
+    logic               lol_last;
+
+    // search bookkeeping
+    logic [2:0]         bit_index, bit_index_next;
+    logic [4:0]         votes, votes_next;
+    logic [1:0]         tries, tries_next;
+    logic               band_wait, band_wait_next;
+    logic               verify, verify_next;
+    logic               have_slow, have_slow_next, have_fast, have_fast_next;
+    logic [4:0]         slow_code, slow_code_next, fast_code, fast_code_next;
+    logic [11:0]        slow_size, slow_size_next, fast_size, fast_size_next;
+    logic [11:0]        error_size;
+    logic [4:0]         coarse_trial;
+    logic [3:0]         tail_trial;
+
+    function automatic logic [3:0] gear_state(input logic [2:0] g);
+        if (g == 3'd0)
+            return ACQ;
+        if (g == 3'd7)
+            return TRACK;
+        return GEAR;
+    endfunction
+
+    assign run        = state == ACQ || state == GEAR || state == TRACK;
+    assign freeze     = state == HOLD || mode == MODE_HOLD;
+    assign band_start = state == BAND && !band_wait && mode != MODE_HOLD && mode != MODE_MANUAL;
+    assign error_size = band_error < 0 ? 12'(-band_error) : 12'(band_error);
+
+    always_comb begin
+        load      = 1'b0;
+        load_code = 9'd256;
+        if (state == BIAS) begin
+            load      = 1'b1;
+            load_code = preset ? fine_set : 9'd256;
+        end else if (state == HOP) begin
+            load = 1'b1;
+        end else if (state == MANUAL) begin
+            load      = 1'b1;
+            load_code = fine_set;
+        end
+    end
+
+    always_comb begin
+        state_next     = state;
+        resume_next    = resume;
+        coarse_next    = coarse;
+        tail_next      = tail;
+        gear_next      = gear;
+        count_next     = count;
+        pinned_next    = pinned;
+        hop_up_next    = hop_up;
+        bias_en_next   = bias_en;
+        div_rst_next   = div_rst;
+        bit_index_next = bit_index;
+        votes_next     = votes;
+        tries_next     = tries;
+        band_wait_next = band_wait;
+        verify_next    = verify;
+        have_slow_next = have_slow;
+        have_fast_next = have_fast;
+        slow_code_next = slow_code;
+        fast_code_next = fast_code;
+        slow_size_next = slow_size;
+        fast_size_next = fast_size;
+        coarse_trial   = coarse;
+        tail_trial     = tail;
+
+        if (mode == MODE_MANUAL && state != MANUAL) begin
+            state_next   = MANUAL;
+            bias_en_next = 1'b1;
+            div_rst_next = 1'b0;
+        end else if (mode != MODE_MANUAL && state == MANUAL) begin
+            state_next = BIAS;
+            count_next = '0;
+        end else if (mode == MODE_HOLD && state != HOLD) begin
+            state_next  = HOLD;
+            resume_next = state;
+        end else if (mode != MODE_HOLD && state == HOLD) begin
+            // a count window that ran on through HOLD is thrown away
+            state_next     = resume;
+            band_wait_next = 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    state_next   = BIAS;
+                    bias_en_next = 1'b1;
+                    count_next   = '0;
+                end
+
+                // The filter registers its gains, so the start gear is set while waiting and its
+                // gains are in place for the first cycle of the loop.
+                BIAS: begin
+                    coarse_next = preset ? coarse_set : 5'd16;
+                    tail_next   = tail_set;
+                    gear_next   = preset ? start_gear : 3'd0;
+                    count_next  = count + 16'd1;
+                    if (count_next >= bias_wait) begin
+                        div_rst_next = 1'b0;
+                        count_next   = '0;
+                        pinned_next  = '0;
+                        if (preset) begin
+                            state_next = gear_state(start_gear);
+                        end else begin
+                            tail_next      = 4'b1000;
+                            bit_index_next = 3'd3;
+                            state_next     = TRIM;
+                        end
+                    end
+                end
+
+                // largest tail code that keeps the amplitude under the comparator threshold
+                TRIM: begin
+                    count_next = count + 16'd1;
+                    if (count_next >= trim_wait) begin
+                        count_next = '0;
+                        if (ahi)
+                            tail_trial[bit_index[1:0]] = 1'b0;
+                        if (bit_index == 3'd0) begin
+                            tail_next  = tail_trial;
+                            votes_next = '0;
+                            tries_next = '0;
+                            state_next = SEQCHK;
+                        end else begin
+                            tail_next      = tail_trial | (4'd1 << (bit_index - 3'd1));
+                            bit_index_next = bit_index - 3'd1;
+                        end
+                    end
+                end
+
+                SEQCHK: begin
+                    count_next = count + 16'd1;
+                    votes_next = votes + 5'(qlag);
+                    if (count_next >= CHECK_CYCLES) begin
+                        count_next = '0;
+                        if (votes_next >= CHECK_AGREE) begin
+                            coarse_next    = 5'b10000;
+                            bit_index_next = 3'd4;
+                            band_wait_next = 1'b0;
+                            verify_next    = 1'b0;
+                            have_slow_next = 1'b0;
+                            have_fast_next = 1'b0;
+                            state_next     = BAND;
+                        end else if (tries + 2'd1 >= CHECK_TRIES) begin
+                            state_next = FAIL;
+                        end else begin
+                            tries_next   = tries + 2'd1;
+                            bias_en_next = 1'b0;
+                            state_next   = RESTART;
+                        end
+                    end
+                end
+
+                // Q led: stop the cores, start again and let the amplitude settle
+                RESTART: begin
+                    count_next = count + 16'd1;
+                    if (count_next == RESTART_OFF)
+                        bias_en_next = 1'b1;
+                    if (count_next >= RESTART_OFF + trim_wait) begin
+                        count_next = '0;
+                        votes_next = '0;
+                        state_next = SEQCHK;
+                    end
+                end
+
+                // binary search on coarse, a count window per code, then the nearer of the two
+                // codes either side of the target and one more window to confirm it is in reach
+                BAND: begin
+                    if (!band_wait) begin
+                        band_wait_next = 1'b1;
+                    end else if (band_done) begin
+                        band_wait_next = 1'b0;
+                        if (verify) begin
+                            if (error_size <= band_limit) begin
+                                gear_next    = start_gear;
+                                div_rst_next = 1'b1;
+                                state_next   = SYNC;
+                            end else begin
+                                state_next = FAIL;
+                            end
+                        end else begin
+                            if (band_error > 0) begin
+                                have_fast_next = 1'b1;
+                                fast_code_next = coarse;
+                                fast_size_next = error_size;
+                                coarse_trial[bit_index] = 1'b0;
+                            end else begin
+                                have_slow_next = 1'b1;
+                                slow_code_next = coarse;
+                                slow_size_next = error_size;
+                            end
+                            if (bit_index == 3'd0) begin
+                                coarse_next = coarse_trial;
+                                if (have_slow_next && have_fast_next && slow_code_next == coarse_trial
+                                        && fast_code_next == coarse_trial + 5'd1
+                                        && fast_size_next < slow_size_next)
+                                    coarse_next = fast_code_next;
+                                verify_next = 1'b1;
+                            end else begin
+                                coarse_next    = coarse_trial | (5'd1 << (bit_index - 3'd1));
+                                bit_index_next = bit_index - 3'd1;
+                            end
+                        end
+                    end
+                end
+
+                ACQ: begin
+                    count_next = count + 16'd1;
+                    if (int_high) begin
+                        pinned_next = (hop_up && pinned != '0) ? pinned + 5'd1 : 5'd1;
+                        hop_up_next = 1'b1;
+                    end else if (int_low) begin
+                        pinned_next = (!hop_up && pinned != '0) ? pinned + 5'd1 : 5'd1;
+                        hop_up_next = 1'b0;
+                    end else begin
+                        pinned_next = '0;
+                    end
+                    if (pinned_next >= PINNED_LIMIT) begin
+                        state_next = HOP;
+                    end else if (count_next >= acq_dwell) begin
+                        count_next = '0;
+                        gear_next  = 3'd1;
+                        state_next = GEAR;
+                    end
+                end
+
+                HOP: begin
+                    if (hop_up ? coarse == 5'd31 : coarse == 5'd0) begin
+                        state_next = FAIL;
+                    end else begin
+                        coarse_next  = hop_up ? coarse + 5'd1 : coarse - 5'd1;
+                        div_rst_next = 1'b1;
+                        state_next   = SYNC;
+                    end
+                end
+
+                // One REF cycle of divider reset lines DIV up with REF again, so acquisition starts
+                // near zero phase and e follows the frequency error from the first cycle.
+                SYNC: begin
+                    div_rst_next = 1'b0;
+                    count_next   = '0;
+                    pinned_next  = '0;
+                    state_next   = gear_state(gear);
+                end
+
+                GEAR: begin
+                    count_next = count + 16'd1;
+                    if (count_next >= gear_dwell) begin
+                        count_next = '0;
+                        gear_next  = gear + 3'd1;
+                        state_next = gear_state(gear_next);
+                    end
+                end
+
+                TRACK: begin
+                    if (relock_en && lol && !lol_last) begin
+                        gear_next    = start_gear;
+                        div_rst_next = 1'b1;
+                        state_next   = SYNC;
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= IDLE;
+            resume    <= IDLE;
+            coarse    <= 5'd16;
+            tail      <= 4'd8;
+            gear      <= 3'd0;
+            count     <= '0;
+            pinned    <= '0;
+            hop_up    <= 1'b0;
+            bias_en   <= 1'b0;
+            div_rst   <= 1'b1;
+            track     <= 1'b0;
+            fail      <= 1'b0;
+            lol_last  <= 1'b0;
+            bit_index <= '0;
+            votes     <= '0;
+            tries     <= '0;
+            band_wait <= 1'b0;
+            verify    <= 1'b0;
+            have_slow <= 1'b0;
+            have_fast <= 1'b0;
+            slow_code <= '0;
+            fast_code <= '0;
+            slow_size <= '0;
+            fast_size <= '0;
+        end else begin
+            state     <= state_next;
+            resume    <= resume_next;
+            coarse    <= coarse_next;
+            tail      <= tail_next;
+            gear      <= gear_next;
+            count     <= count_next;
+            pinned    <= pinned_next;
+            hop_up    <= hop_up_next;
+            bias_en   <= bias_en_next;
+            div_rst   <= div_rst_next;
+            track     <= state_next == TRACK || (state_next == HOLD && resume_next == TRACK);
+            fail      <= state_next == FAIL;
+            lol_last  <= lol;
+            bit_index <= bit_index_next;
+            votes     <= votes_next;
+            tries     <= tries_next;
+            band_wait <= band_wait_next;
+            verify    <= verify_next;
+            have_slow <= have_slow_next;
+            have_fast <= have_fast_next;
+            slow_code <= slow_code_next;
+            fast_code <= fast_code_next;
+            slow_size <= slow_size_next;
+            fast_size <= fast_size_next;
+        end
+    end
+
+endmodule

@@ -1,0 +1,422 @@
+// aitq_logic closed around a bang-bang phase model, one scenario a run chosen by +case=NAME
+`timescale 1ns/1ps
+
+module tb_logic;
+
+    logic        clk = 1'b0, rst_n = 1'b0;
+    logic        early = 1'b0, qlag = 1'b1, ahi_i = 1'b0, ahi_q = 1'b0;
+    logic [7:0]  ph = 8'h00;
+    logic        we = 1'b0;
+    logic [7:0]  addr = 8'h00;
+    logic [15:0] wdata = 16'h0000;
+    logic [15:0] rdata;
+    logic [4:0]  coarse;
+    logic [8:0]  fine;
+    logic [3:0]  tail;
+    logic [2:0]  gear;
+    logic        bias_en, div_rst, lock, lol, track, sat, fail;
+
+    aitq_logic dut (
+        .clk, .rst_n, .early, .qlag, .ahi_i, .ahi_q, .ph, .we, .addr, .wdata, .rdata,
+        .coarse, .fine, .tail, .bias_en, .div_rst, .lock, .lol, .track, .sat, .fail, .gear
+    );
+
+    always #4 clk = ~clk;
+
+    // DCO in fine LSB with 230 LSB a coarse step and 105 kHz an LSB, phase wrapping once a DIV period
+    localparam real COARSE_STEP = 230.0;
+    localparam real PERIOD      = 38096.0;
+    localparam real CLOCKS_LSB  = 4.2e-4;
+
+    real target = 0.0;
+    real phase  = 0.0;
+    real clocks = 0.0;
+    real clock_offset = 0.0;
+    bit  model  = 1'b1;
+    int  trim_point = 11;
+    bit  sequence_ok = 1'b1;
+    bit  restart_fixes = 1'b0;
+
+    function automatic real frequency();
+        return fine + COARSE_STEP * coarse;
+    endfunction
+
+    // bang-bang detector
+    always @(posedge clk) begin
+        #1;
+        if (div_rst || !model) begin
+            phase = 0.0;
+        end else begin
+            phase = phase + frequency() - target;
+            if (phase >= PERIOD / 2)
+                phase = phase - PERIOD;
+            if (phase < -PERIOD / 2)
+                phase = phase + PERIOD;
+            early = phase > 0.0;
+        end
+    end
+
+    // Johnson state of the 2 GHz divider, 16 clocks a REF cycle on target
+    always @(negedge clk) begin
+        int state;
+        if (div_rst)
+            clocks = clock_offset;
+        else
+            clocks = clocks + 16.0 + CLOCKS_LSB * (frequency() - target);
+        state = $rtoi($floor(clocks)) % 16;
+        for (int i = 0; i < 8; i++)
+            ph[i] = state > i && state <= i + 8;
+    end
+
+    // amplitude comparators and sequence detector
+    always @(negedge clk) begin
+        ahi_i = bias_en && tail >= trim_point;
+        ahi_q = ahi_i;
+        if (!bias_en && restart_fixes)
+            sequence_ok = 1'b1;
+        qlag = bias_en && sequence_ok;
+    end
+
+    int errors = 0;
+
+    task automatic check(input string what, input bit ok);
+        $display("%0t  %-40s %s  (state %0d gear %0d coarse %0d fine %0d lock %b lol %b fail %b)",
+                 $time, what, ok ? "ok" : "FAILED", dut.state, gear, coarse, fine, lock, lol, fail);
+        if (!ok)
+            errors++;
+    endtask
+
+    task automatic write(input logic [7:0] a, input logic [15:0] d);
+        @(negedge clk);
+        we    = 1'b1;
+        addr  = a;
+        wdata = d;
+        @(negedge clk);
+        we = 1'b0;
+    endtask
+
+    task automatic read(input logic [7:0] a, output logic [15:0] d);
+        @(negedge clk);
+        addr = a;
+        #1 d = rdata;
+    endtask
+
+    task automatic cycles(input int n);
+        repeat (n) @(posedge clk);
+        #2;
+    endtask
+
+    // preset start: codes, start gear, short dwells
+    task automatic preset_start(input int c, input int f, input int g, input logic [15:0] ctrl_bits,
+                              input int acq_dwell = 96);
+        rst_n = 1'b0;
+        #21 rst_n = 1'b1;
+        cycles(2);
+        write(8'h00, 16'h0004 | ctrl_bits);
+        write(8'h01, 16'(c));
+        write(8'h02, 16'(f));
+        write(8'h03, 16'd9);
+        write(8'h04, 16'(g));
+        write(8'h05, 16'(acq_dwell));
+        write(8'h06, 16'd32);
+        write(8'h07, 16'd2);
+    endtask
+
+    // cold start from reset values
+    task automatic cold_start;
+        rst_n = 1'b0;
+        #21 rst_n = 1'b1;
+        cycles(3);
+        check("bias on after reset", bias_en && div_rst);
+    endtask
+
+    // wait at most n cycles for lock, lol or fail
+    localparam int LOCK = 0, LOL = 1, FAIL = 2;
+
+    function automatic bit flag(input int which);
+        if (which == LOCK)
+            return lock;
+        if (which == LOL)
+            return lol;
+        return fail;
+    endfunction
+
+    task automatic wait_for(input int n, input int which, output int taken);
+        taken = 0;
+        while (!flag(which) && taken < n) begin
+            @(posedge clk);
+            taken++;
+        end
+        #2;
+    endtask
+
+    string name;
+    int taken;
+    logic [15:0] value;
+    logic [4:0] coarse_held;
+    logic [8:0] fine_held;
+    logic [3:0] tail_held;
+    logic [2:0] gear_held;
+    bit changed;
+
+    initial begin
+        $timeformat(-9, 0, " ns", 10);
+        if (!$value$plusargs("case=%s", name))
+            name = "lock";
+
+        begin
+            // lock in tracking gear, then a frequency step the tracking gear cannot follow
+            if (name == "lock") begin
+                target = 14 * COARSE_STEP + 300.4;
+                preset_start(14, 296, 0, 16'h0000);
+                wait_for(2000, LOCK, taken);
+                check("lock asserted", lock && track && gear == 3'd7 && !lol && !fail);
+                $display("lock after %0d cycles", taken);
+                cycles(2000);
+                check("lock held for 2000 cycles", lock && !lol && !sat && !fail);
+                read(8'h10, value);
+                check("status reads tracking and lock", value[3:0] == 4'd8 && value[4] && value[8]);
+                target = target + 60.0;
+                wait_for(100, LOL, taken);
+                check("loss of lock after a 60 LSB step", lol && !lock);
+                cycles(500);
+                check("no relock while relock is off", lol && !lock && gear == 3'd7);
+            end
+
+            // the same step with relock on goes back to the start gear and locks again
+            else if (name == "relock") begin
+                target = 14 * COARSE_STEP + 300.4;
+                preset_start(14, 296, 0, 16'h0010);
+                wait_for(2000, LOCK, taken);
+                check("lock asserted", lock);
+                target = target + 60.0;
+                wait_for(100, LOL, taken);
+                check("loss of lock", lol && !lock);
+                cycles(2);
+                check("back to the start gear", gear == 3'd0);
+                wait_for(3000, LOCK, taken);
+                check("locked again", lock && !lol && track);
+            end
+
+            // HOLD freezes every code while e keeps moving
+            else if (name == "hold") begin
+                target = 14 * COARSE_STEP + 300.4;
+                preset_start(14, 280, 0, 16'h0000);
+                cycles(40);
+                write(8'h00, 16'h0005);
+                cycles(1);
+                coarse_held = coarse;
+                fine_held   = fine;
+                tail_held   = tail;
+                gear_held   = gear;
+                model       = 1'b0;
+                changed     = 1'b0;
+                for (int n = 0; n < 400; n++) begin
+                    early = $urandom(n) & 1;
+                    @(posedge clk);
+                    #1;
+                    if (coarse != coarse_held || fine != fine_held || tail != tail_held || gear != gear_held)
+                        changed = 1'b1;
+                end
+                check("codes frozen for 400 cycles of HOLD", !changed);
+                read(8'h10, value);
+                check("status reads HOLD", value[3:0] == 4'd9);
+                model = 1'b1;
+                write(8'h00, 16'h0004);
+                wait_for(2000, LOCK, taken);
+                check("AUTO again resumes and locks", lock && !fail);
+            end
+
+            // MANUAL drives the codes from the registers with the loop open
+            else if (name == "manual") begin
+                target = 14 * COARSE_STEP + 300.4;
+                preset_start(14, 296, 0, 16'h0000);
+                cycles(20);
+                write(8'h01, 16'd7);
+                write(8'h02, 16'd123);
+                write(8'h03, 16'd5);
+                write(8'h00, 16'h0006);
+                cycles(2);
+                check("codes from registers", coarse == 5'd7 && fine == 9'd123 && tail == 4'd5);
+                check("bias on, divider running", bias_en && !div_rst);
+                write(8'h02, 16'd400);
+                cycles(1);
+                check("a new fine register value shows at once", fine == 9'd400);
+                cycles(200);
+                check("loop stays open", fine == 9'd400 && coarse == 5'd7 && !lock);
+            end
+
+            // fine code pinned at the top in acquisition hops one band up and locks there
+            else if (name == "hop") begin
+                target = 14 * COARSE_STEP + 600.0;
+                preset_start(14, 470, 0, 16'h0000, 256);
+                wait_for(4000, LOCK, taken);
+                check("locked one band up", lock && coarse == 5'd15 && !fail);
+                cycles(1000);
+                check("lock held near fine code 370", lock && !lol && fine > 9'd366 && fine < 9'd374);
+            end
+
+            // a hop past the last band reports failure and never locks
+            else if (name == "hop_end") begin
+                target = 31 * COARSE_STEP + 700.0;
+                preset_start(31, 470, 0, 16'h0000);
+                wait_for(2000, FAIL, taken);
+                check("failure at the top band", fail && !lock && coarse == 5'd31);
+                cycles(2000);
+                check("no lock after failure", fail && !lock);
+            end
+
+            // without presets the sequence needs trim and band search, which are not built
+            else if (name == "cold") begin
+                target = 14 * COARSE_STEP + 300.4;
+                cold_start();
+                wait_for(2500, LOCK, taken);
+                $display("cold start locked after %0d cycles (%0.2f us)", taken, taken * 0.008);
+                check("trim picked tail code 10", tail == 4'd10);
+                check("band 14 and lock", lock && coarse == 5'd14 && !fail);
+                cycles(1000);
+                check("lock held near fine code 300", lock && !lol && fine > 9'd296 && fine < 9'd305);
+            end
+
+            // Q leads at first and one restart of the cores puts it right
+            else if (name == "cold_restart") begin
+                target = 20 * COARSE_STEP + 150.0;
+                sequence_ok = 1'b0;
+                restart_fixes = 1'b1;
+                cold_start();
+                wait_for(2500, LOCK, taken);
+                check("locked after a restart", lock && !fail && frequency() - target < 8.0
+                                                && target - frequency() < 8.0);
+            end
+
+            // Q keeps leading: failure after three checks, never lock
+            else if (name == "cold_wrong_sequence") begin
+                target = 14 * COARSE_STEP + 300.4;
+                sequence_ok = 1'b0;
+                cold_start();
+                wait_for(2500, FAIL, taken);
+                check("failure reported", fail && !lock);
+                cycles(1000);
+                check("no lock after failure", fail && !lock);
+            end
+
+            // reference 20 % high: no band reaches it, so the search fails and lock never comes
+            else if (name == "cold_unreachable") begin
+                target = 31 * COARSE_STEP + 511.0 + 0.2 * 4.0e9 / 105.0e3;
+                cold_start();
+                wait_for(2500, FAIL, taken);
+                check("failure reported", fail && !lock && coarse == 5'd31);
+                cycles(1000);
+                check("no lock after failure", fail && !lock);
+            end
+
+            // targets across one coarse step, four 2 GHz clock phases against REF each
+            else if (name == "cold_sweep") begin
+                for (int k = 0; k <= 24; k++) begin
+                    for (int p = 0; p < 4; p++) begin
+                        target = 14 * COARSE_STEP + 256.0 - 115.0 + 9.6 * k;
+                        clock_offset = 0.25 * p;
+                        cold_start();
+                        wait_for(2500, LOCK, taken);
+                        if (!lock || fail || frequency() - target > 8.0 || target - frequency() > 8.0)
+                            check($sformatf("cold start at target %0.1f, phase %0d", target, p), 1'b0);
+                        else if (p == 0)
+                            $display("target %7.1f: coarse %0d fine %0d, lock after %0d cycles",
+                                     target, coarse, fine, taken);
+                    end
+                end
+                check("every sweep point locked", errors == 0);
+            end
+
+            // servo on: a set value far below the correlation drives beta up, far above drives it
+            // down, and lock holds either way
+            else if (name == "servo") begin
+                target = 14 * COARSE_STEP + 300.4;
+                preset_start(14, 296, 0, 16'h0008);
+                write(8'h0a, -16'sd200);
+                wait_for(2000, LOCK, taken);
+                check("lock asserted", lock);
+                cycles(256 * 8);
+                read(8'h14, value);
+                $display("beta after 8 windows below the set value: %0d (%0.4f LSB)", value, value / 16384.0);
+                check("beta above its reset value, lock held", value > 16'd4096 && lock && !lol);
+                write(8'h0a, 16'd200);
+                cycles(256 * 30);
+                read(8'h14, value);
+                $display("beta after 30 windows above the set value: %0d (%0.4f LSB)", value, value / 16384.0);
+                check("beta below its reset value, lock held", value < 16'd4096 && lock && !lol);
+                write(8'h00, 16'h0004);
+                cycles(2);
+                read(8'h14, value);
+                check("servo off returns beta to its register", value == 16'd4096);
+            end
+
+            // reset values, then every writable field read back
+            else if (name == "registers") begin
+                logic [15:0] expected [0:14];
+                logic [15:0] written  [0:14];
+                expected = '{16'h0000, 16'd16, 16'd256, 16'd8, 16'd0, 16'd192, 16'd32, 16'd125,
+                             16'd32, 16'd16, 16'd0, 16'd4096, 16'd64, 16'd40, 16'd6};
+                written  = '{16'h001f, 16'h001f, 16'h01ff, 16'h000f, 16'h0007, 16'hffff, 16'hffff,
+                             16'hffff, 16'h03ff, 16'h03ff, 16'hffff, 16'hffff, 16'h00ff, 16'hffff,
+                             16'h0fff};
+                rst_n = 1'b0;
+                #21 rst_n = 1'b1;
+                cycles(2);
+                changed = 1'b0;
+                for (int a = 0; a < 15; a++) begin
+                    read(8'(a), value);
+                    if (value !== expected[a]) begin
+                        $display("address %02h resets to %04h, expected %04h", a, value, expected[a]);
+                        changed = 1'b1;
+                    end
+                end
+                check("reset values", !changed);
+                write(8'h00, 16'h0001);
+                changed = 1'b0;
+                for (int a = 1; a < 15; a++) begin
+                    write(8'(a), 16'hffff);
+                    read(8'(a), value);
+                    if (value !== written[a]) begin
+                        $display("address %02h reads %04h after writing ffff, expected %04h", a, value, written[a]);
+                        changed = 1'b1;
+                    end
+                end
+                write(8'h00, 16'h001f);
+                read(8'h00, value);
+                check("fields read back", !changed && value == 16'h001f);
+                write(8'h0a, 16'h03c0);
+                read(8'h0a, value);
+                check("servo set value is signed", value == 16'hffc0);
+            end
+
+            // new fine code one REF cycle after the edge that samples e
+            else if (name == "latency") begin
+                target = 14 * COARSE_STEP + 300.4;
+                preset_start(14, 296, 0, 16'h0000);
+                cycles(10);
+                model = 1'b0;
+                early = 1'b1;
+                cycles(4);
+                @(negedge clk);
+                fine_held = fine;
+                early = 1'b0;
+                @(posedge clk);
+                #1 check("code still from the old e 1 ns after that edge", fine <= fine_held + 9'd2);
+                #10 check("fine code moved 11 ns after the sampling edge", fine > fine_held + 9'd32);
+            end
+
+            else begin
+                $display("FAIL: unknown case %s", name);
+                errors++;
+            end
+        end
+
+        if (errors == 0)
+            $display("PASS");
+        else
+            $display("FAIL: %0d errors", errors);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,69 @@
+# AITQ
+
+AITQ is a 4.000 GHz quadrature clock IP for the receiver of a serial transceiver on IHP SG13G2 (1.2 V ±5 %,
+junction −40 to 125 °C). One bang-bang digital PLL locks an LC quadrature DCO to a 125 MHz reference with a fixed
+divide of 32. Four CML-to-CMOS buffers drive the I, Q, Ib and Qb clocks to four 8 Gb/s half-rate lanes, which
+sample data on I and Ib and edges on Q and Qb. The four phases come from two coupled LC tanks, not from a divider
+at 8 GHz.
+
+```
+ REF 125 MHz ─► kit buffer ─► bbpd ─ e ─► logic (SystemVerilog, REF domain)
+                                ▲           dlf, dsm, seq, lockdet, bwservo, bandcnt, regs
+ div16_tspc (Johnson) ─ ph0 ────┘            │ coarse[4:0]   │ fine[8:0]   │ tail[3:0]   ▲ ahi_i, ahi_q, qlag
+      ▲ ck2 2 GHz                            ▼ (kit cells)   ▼             ▼             │
+ div2_cml ◄── I tank        cgm_bias ─► tail_dac ─ vbt ─► core tails                    │
+                            peak_det and amp_cmp on each tank ──────────────────────────┤
+  ┌─────────────────────────── qdco ─────────────────────────────┐                      │
+  │  coil_i  core_i  <== coupling with phase lag ==>  core_q  coil_q │  bbpd (Q against I) ─┘
+  │  cbank (5-bit MIM, both tanks)      fbank x2 (9-bit varactors) │ ─► clkbuf x4 ─► 16 samplers
+  └────────────────────────────────────────────────────────────────┘
+```
+
+The loop is a constant-bandwidth bang-bang PLL. The proportional step is a fraction of a fine-bank step,
+realised by a first-order ΔΣ on the fine code, and a servo sets β from the sign autocorrelation of the
+detector output. The design and its budgets are in `doc/design.md`, the review of the plan in
+`doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
+
+## Results
+
+Each figure names the run that made it and whether it comes from transistors (schematic with estimated
+wire loads), a behavioural run fitted at the corner, or the model. Nothing is drawn yet, so no figure comes
+from an extracted layout.
+
+RESULTS_TABLE
+
+Rows not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine. Each installs the Python packages it needs
+(`requirements.txt`) and builds the logic for ngspice's `d_cosim` from source.
+
+| command | what it does |
+|---|---|
+| `make loop` | the main job: the loop bench at the typical corner, printing its figures and the rows it meets |
+| `make test` | the project's tests (pytest, the Icarus benches of the logic), then `signoff run` on each configuration in `signoff/`, then the open items |
+
+The project needs the `signoff` command, which is installed on the machine and is not part of this
+repository. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
+the pending list. The tools it uses are ngspice 45 with `d_cosim` and Icarus (`ivlng`), Icarus Verilog 13,
+Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are NumPy, SciPy, pytest and Matplotlib.
+
+While working on one bench, run it alone at one corner:
+
+```
+make rtl
+signoff sim signoff/aitq.toml loop --corner tt
+```
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `spice/` | one leaf cell a file, `qdco.spice` and `pll.spice` (the parents, with estimated wire loads), and `behavioural/` (the fitted oscillator for the settling run) |
+| `rtl/` | the loop logic |
+| `benches/` | command benches (`dco.py`, `loop.py`, `logic_reset.py`), block decks in `blocks/`, and the `d_cosim` wrapper in `cosim/` |
+| `aitq/` | ngspice runner and waveform measurements used by the benches |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest files, Icarus testbenches in `rtl/`, and test inputs in `cases/` |
+| `doc/` | design notes, the review table and the failure log |
