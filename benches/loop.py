@@ -11,7 +11,12 @@ from aitq import measure, sim
 
 REF_PERIOD_NS = 8.0
 REF_EDGE_PS = 50
-FIRST_EDGE_NS = 1.0
+# The DCO's swing and frequency settle for some 50 ns after the start: the oscillation's common mode
+# reaches vbt through the tails' gate-drain capacitance and the bias restores it slowly. REF, and so
+# the divider and the loop, start after that.
+FIRST_EDGE_NS = 60.0
+# frequency is read over the last part of a run
+FREQUENCY_WINDOW_NS = 16.0
 RESET_NS = 0.3
 F_TARGET = 4.000e9
 STEPS_PER_CYCLE = 50
@@ -27,9 +32,11 @@ TAIL_CODE = 9
 
 # lengths, in REF cycles
 OPEN_CYCLES = 3
-SETTLE_CYCLES = 640
+SETTLE_CYCLES = 720
 CHECK_CYCLES = 10
 SLICE_NS = 20.0
+# the coarse search needs the band to a few MHz only
+SEARCH_NS = 12.0
 
 # The full transistor run needs the integrator to settle after the phase step, a few times
 # beta/alpha = 256 cycles of tracking gear. Past this many minutes the two runs stand in.
@@ -95,6 +102,7 @@ class Bench:
         self.corner = sim.Corner()
         self.vdd = self.corner.vdd
         self.tstep_ps = 1e12 / (STEPS_PER_CYCLE * F_TARGET)
+        self.kick = 0.5
 
     # decks
 
@@ -140,20 +148,19 @@ xpll refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
         return [f".ic v({label})={value:.6g}" for label, value in nodes.items()]
 
     def tank_kick(self):
-        """Tanks start in the Q-lagging sequence at about the trimmed swing."""
-        return (f".ic v(xpll.i_p)={self.vdd + 0.5:g} v(xpll.i_n)={self.vdd - 0.5:g} "
+        """Tanks start in the Q-lagging sequence."""
+        return (f".ic v(xpll.i_p)={self.vdd + self.kick:.4g} v(xpll.i_n)={self.vdd - self.kick:.4g} "
                 f"v(xpll.q_p)={self.vdd:g} v(xpll.q_n)={self.vdd:g}")
 
-    def transistor_deck(self, name, edges_ns, coarse, fine, gear, stop_ns, save, logic=True, start=None):
-        """The whole transistor deck with REF through 50 ohm, started from the operating point at these codes."""
+    def transistor_deck(self, name, edges_ns, coarse, fine, gear, stop_ns, save, logic=True):
+        """The whole transistor deck with REF through 50 ohm, started from the operating point with a
+        kick on the tanks."""
         folder = self.corner.folder / name
         folder.mkdir(parents=True, exist_ok=True)
-        start = start if start is not None else self.operating_point(coarse, fine)
+        start = self.operating_point(coarse, fine) + [self.tank_kick()]
         driver = (logic_lines(folder, coarse, fine, gear, "+hold=1") if logic
                   else self.code_sources(coarse, fine, release_ns=FIRST_EDGE_NS))
-        kicked = {"xpll.i_p", "xpll.i_n", "xpll.q_p", "xpll.q_n"}
-        ic = [line for line in start if line[6:line.index(")")] not in kicked]
-        body = "\n".join([self.pll_lines(edges_ns), driver, *ic, self.tank_kick(), ".control",
+        body = "\n".join([self.pll_lines(edges_ns), driver, *start, ".control",
                           f"tran {self.tstep_ps:.4g}p {stop_ns:.4f}n 0 {self.tstep_ps:.4g}p uic",
                           f"wrdata {name}.txt {' '.join(save)}", ".endc"])
         return name, self.corner.deck(f"aitq loop {name}", body, stdcells=True)
@@ -167,21 +174,9 @@ xpll refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
 vdd vdd 0 {{vdd}}
 {ref_source(edges_ns, self.vdd)}
 xrefbuf refb refin vdd 0 sg13g2_buf_2
-xdc4 c4 lc4 vdd 0 sg13g2_buf_1
-xdc3 c3 lc3 vdd 0 sg13g2_buf_1
-xdc2 c2 lc2 vdd 0 sg13g2_buf_1
-xdc1 c1 lc1 vdd 0 sg13g2_buf_1
-xdc0 c0 lc0 vdd 0 sg13g2_buf_1
-xdf8 f8 lf8 vdd 0 sg13g2_buf_1
-xdf7 f7 lf7 vdd 0 sg13g2_buf_1
-xdf6 f6 lf6 vdd 0 sg13g2_buf_1
-xdf5 f5 lf5 vdd 0 sg13g2_buf_1
-xdf4 f4 lf4 vdd 0 sg13g2_buf_1
-xdf3 f3 lf3 vdd 0 sg13g2_buf_1
-xdf2 f2 lf2 vdd 0 sg13g2_buf_1
-xdf1 f1 lf1 vdd 0 sg13g2_buf_1
-xdf0 f0 lf0 vdd 0 sg13g2_buf_1
-xdco i_p i_n q_p q_n ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 vdd 0
+* The behavioural oscillator reads the logic's levels directly. The kit buffers' 50 ps is nothing against
+* the REF cycle, and leaving them out halves the run.
+xdco i_p i_n q_p q_n ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 lc4 lc3 lc2 lc1 lc0 lf8 lf7 lf6 lf5 lf4 lf3 lf2 lf1 lf0 vdd 0
 + dco_behav fnom={F_TARGET} fbase={fit['fbase']:.9e} kc={fit['kc']:.6e} kf={fit['kf']:.6e} tdiv={fit['tdiv']:.6e}
 xbbpd refb ph0 e vdd 0 bbpd
 xw_ph0 ph0 0 cparasitic c=15f
@@ -206,10 +201,10 @@ rusage totcputime
 
     # measurements
 
-    def open_loop(self, coarse, fine, name, behavioural=None, logic=True):
+    def open_loop(self, coarse, fine, name, behavioural=None, logic=True, stop_ns=None):
         """REF gives one edge, so the logic releases the divider and holds the preset codes. Without the
         logic the codes are fixed levels and the divider is released at the same time."""
-        stop_ns = FIRST_EDGE_NS + OPEN_CYCLES * REF_PERIOD_NS
+        stop_ns = stop_ns or FIRST_EDGE_NS + OPEN_CYCLES * REF_PERIOD_NS
         if behavioural is None:
             save = ["v(refb)", "v(ph0)", "v(xpll.i_p)"]
             name, deck = self.transistor_deck(name, [FIRST_EDGE_NS], coarse, fine, START_GEAR, stop_ns, save, logic)
@@ -218,13 +213,16 @@ rusage totcputime
             name, deck = self.behavioural_deck(name, [FIRST_EDGE_NS], behavioural, coarse, fine, START_GEAR,
                                                stop_ns, save)
         t, (refb, div, tank), log, seconds = self.run(name, deck, len(save))
+        settled = t > (stop_ns - min(FREQUENCY_WINDOW_NS, stop_ns / 2)) * 1e-9
+        hertz = measure.frequency(t[settled], tank[settled], self.vdd, skip=2)
+        if stop_ns < FIRST_EDGE_NS:
+            return {"hertz": hertz}
+
         # the first REF edge passes the buffer; its delay sets where REF lands at the detector
         ref_at = measure.crossings(t, refb, self.vdd / 2, "rise")
         if len(ref_at) != 1:
             raise sim.SimError(f"{name}: {len(ref_at)} REF edges at the detector, not 1")
         div_at = measure.crossings(t, div, self.vdd / 2, "rise")
-        settled = t > stop_ns * 1e-9 / 2
-        hertz = measure.frequency(t[settled], tank[settled], self.vdd, skip=2)
         return {"ref_delay": ref_at[0] - FIRST_EDGE_NS * 1e-9, "div": div_at, "hertz": hertz,
                 "seconds": seconds, "stop_ns": stop_ns, "points": len(t)}
 
@@ -238,7 +236,7 @@ rusage totcputime
         """Detector decisions with DIV stepped past REF, one offset a REF cycle. Returns the flip point
         as measured at the detector's pins and as the sources' offset."""
         cycles = len(sweep_ps)
-        ref_edges = [FIRST_EDGE_NS + k * REF_PERIOD_NS for k in range(cycles)]
+        ref_edges = [1.0 + k * REF_PERIOD_NS for k in range(cycles)]
         div_points = ["0 0"]
         for edge, offset in zip(ref_edges, sweep_ps):
             start = edge + offset * 1e-3 - 0.025
@@ -278,7 +276,7 @@ wrdata {name}.txt v(refb) v(div) v(e)
         low, high, tried = 0, 31, {}
         while low <= high:
             code = (low + high) // 2
-            tried[code] = self.open_loop(code, 256, f"coarse{code}", logic=False)["hertz"]
+            tried[code] = self.open_loop(code, 256, f"coarse{code}", logic=False, stop_ns=SEARCH_NS)["hertz"]
             if tried[code] < F_TARGET:
                 low = code + 1
             else:
@@ -286,17 +284,26 @@ wrdata {name}.txt v(refb) v(div) v(e)
         best = min(tried, key=lambda code: abs(tried[code] - F_TARGET))
         return best, tried
 
-    def fit(self, coarse, tried):
+    def fit(self, coarse):
         """Fine-bank slope and the fine code for 4.000 GHz in the chosen band, from two open-loop runs."""
-        upper = self.open_loop(coarse, 384, f"fine{coarse}_384", logic=False)
-        middle = tried[coarse]
-        kf = (upper["hertz"] - middle) / 128
+        upper = self.open_loop(coarse, 384, f"fine{coarse}_384", logic=False, stop_ns=FIRST_EDGE_NS - 1)["hertz"]
+        middle = self.open_loop(coarse, 256, f"fine{coarse}_256", logic=False, stop_ns=FIRST_EDGE_NS - 1)["hertz"]
+        kf = (upper - middle) / 128
         if not 20e3 < kf < 500e3:
             raise sim.SimError(f"fine step of {kf / 1e3:.1f} kHz is not a fine bank's")
         fine = int(round(256 + (F_TARGET - middle) / kf))
-        if not 0 < fine < 511:
-            raise sim.SimError(f"band {coarse} needs fine code {fine} for 4.000 GHz")
-        return fine, kf
+        return fine, kf, middle
+
+    def codes(self):
+        """Coarse and fine codes for 4.000 GHz. The short search runs can miss the band by one code,
+        which the fit on full-length runs shows and the next band mends."""
+        coarse, tried = self.coarse_search()
+        for _ in range(2):
+            fine, kf, middle = self.fit(coarse)
+            if 16 <= fine <= 495:
+                return coarse, fine, kf, middle
+            coarse += 1 if fine > 495 else -1
+        raise sim.SimError(f"no band holds 4.000 GHz with fine-code margin (last: band {coarse}, fine {fine})")
 
     def phase_edges(self, open_run, error_ps, aperture, cycles):
         """REF edges after the first, so REF reaches the detector error_ps after the decision point on DIV."""
@@ -325,8 +332,7 @@ def main():
     # detector decision point and the codes for 4.000 GHz, transistors
     aperture = bench.aperture()
     print(f"aperture_ps = {aperture * 1e12:.3f}")
-    coarse, tried = bench.coarse_search()
-    fine, kf = bench.fit(coarse, tried)
+    coarse, fine, kf, middle = bench.codes()
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {fine}")
     print(f"fine_step_khz = {kf / 1e3:.2f}")
@@ -354,7 +360,7 @@ def main():
         name, deck = bench.transistor_deck("settle", edges, coarse, fine, START_GEAR,
                                            edges[-1] + REF_PERIOD_NS / 2, save)
     else:
-        fit = {"kf": kf, "kc": 0.0, "fbase": tried[coarse] - kf * 256, "tdiv": 150e-12}
+        fit = {"kf": kf, "kc": 0.0, "fbase": middle - kf * 256, "tdiv": 150e-12}
         opened = bench.open_loop(coarse, fine, "open_behavioural", behavioural=fit)
         edges = bench.phase_edges(opened, PHASE_ERROR_PS, aperture, SETTLE_CYCLES)
         name, deck = bench.behavioural_deck("settle", edges, fit, coarse, fine, START_GEAR,
@@ -390,7 +396,8 @@ def main():
     # 32 tank cycles in every DIV period
     tank_edges = measure.crossings(t, tank, vdd, "rise")
     div_edges = measure.crossings(t, div, vdd / 2, "rise")
-    counts = [int(np.sum((tank_edges > a) & (tank_edges <= b))) for a, b in zip(div_edges[1:-1], div_edges[2:])]
+    running = div_edges[div_edges > ref_times[0]]
+    counts = [int(np.sum((tank_edges > a) & (tank_edges <= b))) for a, b in zip(running[:-1], running[1:])]
     count_ok = len(counts) >= CHECK_CYCLES - 2 and all(count == 32 for count in counts)
     print(f"check_periods = {len(counts)}")
     print(f"check_count_ok = {int(count_ok)}")

@@ -17,13 +17,16 @@ module lockdet (
     logic signed [11:0] balance;
     logic signed [11:0] balance_next;
     logic               sat_seen;
-    logic [10:0]        magnitude;
+    logic [10:0]        magnitude, limit;
     logic               window_end, pass;
 
     assign balance_next = balance + (early ? -12'sd1 : 12'sd1);
     assign magnitude    = balance_next < 0 ? 11'(-balance_next) : 11'(balance_next);
     assign window_end   = count + 10'd1 >= window;
-    assign pass         = magnitude < {1'b0, threshold} && !sat_seen && !sat;
+    // Once locked, a window fails only at half as much again, so a loop whose integrator is still
+    // settling in tracking gear does not chatter between lock and loss of lock.
+    assign limit        = lock ? {1'b0, threshold} + {2'b00, threshold[9:1]} : {1'b0, threshold};
+    assign pass         = magnitude < limit && !sat_seen && !sat;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

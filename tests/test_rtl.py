@@ -167,3 +167,9 @@ def test_preset_start_uses_start_gear(tmp_path):
                       ["+coarse=17", "+fine=164", "+gear=7", "+hold=1", "+biaswait=1"])
     print(output)
     assert passed(output)
+
+
+def test_lock_detector_hysteresis(tmp_path):
+    output = simulate("tb_lockdet", [BENCHES / "tb_lockdet.sv", RTL_DIR / "lockdet.sv"], tmp_path)
+    print(output)
+    assert passed(output)

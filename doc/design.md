@@ -47,20 +47,30 @@ Each `clkbuf` is AC-coupled to its tank and drives four lane `sampler` loads and
 
 The `loop` bench (`benches/loop.py`) works at one corner from the block measurements up.
 
-1. The detector's decision point is found by sweeping DIV past REF on the transistor `bbpd`.
-2. The coarse code is found by bisection and the fine code for 4.000 GHz by a two-point fit, each on the
-   whole transistor deck with the codes as fixed levels.
-3. The milliseconds a step of the whole transistor deck with its logic are measured on a 20 ns slice.
-4. A 25 ps phase step is settled in gear 3, and the loop then steps down to tracking gear, where the lock
-   detector (32-cycle window) must assert and stay asserted.
+1. The detector's decision point is found by sweeping DIV past REF on the transistor `bbpd` (REF through the
+   kit buffer, DIV through a kit buffer).
+2. The coarse code is found by bisection on short runs, and the fine code for 4.000 GHz by a two-point fit on
+   runs long enough for the swing to settle. Both use the whole transistor deck with the codes as fixed levels.
+3. The milliseconds a step of the whole transistor deck with its logic are measured on a 20 ns slice, and
+   from them the minutes that the settling run would take on transistors.
+4. A 25 ps phase step (DIV early) is settled in gear 3, and the loop then steps down to tracking gear, 112
+   REF cycles a gear. The lock detector (32-cycle window) must assert and stay asserted for at least two
+   windows before the run ends at 720 cycles.
 
-Step 4 needs about 640 REF cycles, because the integrator's time constant in gears 4 to 6 is 256 cycles. On
+Step 4 needs that many cycles because the integrator's time constant β/α is 128 to 256 REF cycles in gears 3
+to 6, and the step moves the integrator by about 0.5 LSB, twice what tracking gear's β of 1/4 LSB can hold. On
 transistors that is several hours a corner, so the two runs that the specification allows stand in. The
-settling run keeps the transistor detector and REF path and uses the behavioural oscillator and dividers of
-`spice/behavioural/`, fitted at the corner to step 2. Ten REF cycles of the whole transistor deck, started in
-lock with DIV 5 ps late, must then show 32 tank cycles in every DIV period and a fine code that rises while
-the error shrinks. Power comes from this transistor run. `locked` is 1 only when both runs pass.
+settling run keeps REF's kit buffer and the transistor detector and uses the behavioural oscillator and
+divider of `spice/behavioural/dco_behav.spice`, fitted at the corner to step 2. Ten REF cycles of the whole
+transistor deck with its logic, started in lock with DIV 5 ps late, must then show 32 tank cycles in every DIV
+period, a first correction that raises the fine code, and an error that shrinks by more than 1 ps within five
+cycles. Power comes from this run. `locked` is 1 only when both runs pass.
 
-The whole deck's operating point does not converge with the logic's bridges in the loop. The bench therefore
-takes the operating point with the codes as fixed levels and starts the logic run from it with `uic`. The tanks
-start at ±0.5 V in the Q-lagging sequence.
+Every transistor run with the logic starts from the operating point of the deck with the codes as fixed
+levels, taken as `.ic` lines under `uic`, because the operating point with the logic's bridges in the loop
+does not converge. The tanks start from a 0.5 V kick in the Q-lagging sequence. The swing then overshoots and
+takes some 50 ns to settle, during which the DCO moves about 14 MHz, so REF and the divider start at 60 ns.
+The logic's simulation wrapper holds its outputs at the presets, with the bias on and the divider in reset,
+until REF's first edge.
+
+`doc/failures.md` lists what broke on the way.

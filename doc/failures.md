@@ -21,13 +21,34 @@ converges in 3 s. The loop bench now takes that operating point as `.ic` lines a
 logic under `uic`. The simulation wrapper of the logic holds its outputs at the presets with the bias on until
 the presets are loaded, so the bias enable has no glitch at the start.
 
+**The first loop cycle after a preset start used the acquisition gains.** The filter registers its
+gains, so a gear takes effect one REF cycle after the gear register changes. From a preset start the sequencer
+set the start gear only when it left the bias wait, so the first loop cycle ran with gear 0 (β = 32, α = 2) and
+knocked the integrator 2 LSB off its preset. In tracking gear that error was beyond β and the phase ran away.
+The sequencer now holds the start gear during the bias wait. `tests/rtl/tb_preset_start.sv` starts in
+tracking gear with DIV early and fails on the old sequencer.
+
 **Tracking gear could not hold after a 25 ps phase step.** With 32 cycles in each gear, the phase settled in
-gear 3 within 130 ns, but the integrator had moved about 0.5 LSB during the step (α/β = 1/32 there) and gears 4
-to 6 (α = β/256) had no time to take it back. In tracking, β = 1/4 LSB cannot hold a 0.5 LSB error, so the phase
+gear 3 within 130 ns, but the integrator had moved during the step (about 0.5 LSB from α/β = 1/32, and 2 LSB
+more from the gain fault above) and gears 4 to 6 (α = β/256) had no time to take it back. In tracking, β = 1/4 LSB cannot hold a 0.5 LSB error, so the phase
 ran away at about 0.2 ps a cycle and lock never came. The integrator's time constant is β/α, which is 128 to 256
 REF cycles in these gears. The phase-step run now dwells 112 cycles in each gear. The default dwell of 32 cycles,
 and the 2 µs that the plan gives to the gear steps, must be checked against this time constant by the model's
 cold start (pending).
+
+**The transistor check run started 14 MHz off its preset.** The open-loop runs that chose the codes
+read the frequency 12 to 25 ns after the tanks were kicked. The swing overshoots to about 0.64 V and settles
+to 0.43 V (tail code 9, tt) over some 50 ns, and the frequency rises by about 14 MHz meanwhile. In the ten-cycle
+run the phase error grew by 22 ps a cycle although the code moved the right way, and one DIV period counted 33
+tank cycles during start-up. A kick scaled to the settled swing did not help, and neither did starting vbt and
+the tail nodes at their settled means, so the slow part is not in those nodes alone. The bench now lets the DCO
+run 60 ns with the codes held before REF and the divider start, reads frequency over the last 16 ns of that
+time, and counts tank cycles only in DIV periods after the loop has started.
+
+**Lock chattered at ss.** In the settling run at ss the phase held within 2.5 ps in tracking gear, but the
+integrator was still settling, so the sum of e over a window sat near the threshold of 16 and `lock` came and
+went every few windows. It was never held for the two windows the bench asks. The lock detector now keeps lock
+until a window reaches 1.5 times the threshold, and `tests/rtl/tb_lockdet.sv` checks both sides.
 
 ## Blocks
 

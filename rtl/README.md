@@ -68,7 +68,9 @@ the result and the band search then walks away from the target.
 ## Lock detection
 
 In tracking gear `lockdet` adds up e over windows of `LOCK_WINDOW` cycles. A window passes when the
-magnitude of the sum is below `LOCK_THRESHOLD` and `sat` was never set in it. `lock` is asserted after a
+magnitude of the sum is below `LOCK_THRESHOLD` and `sat` was never set in it. Once `lock` is asserted the
+limit is half as much again (24 for the reset value of 16), so a loop whose integrator is still settling in
+tracking gear does not chatter. `lock` is asserted after a
 passing window and cleared by a failing one, and a failing window while locked asserts `lol`, which
 stays until the next passing window. Note that one window can pass while the phase slips through zero
 at a large frequency error, so a single `lock` pulse is not proof of lock.
@@ -97,7 +99,7 @@ The bus writes on a REF edge when `we` is high, and `rdata` follows `addr` combi
 | 0x06 | GEAR_DWELL | [15:0] | 32 | cycles in each of gears 1 to 6 |
 | 0x07 | BIAS_WAIT | [15:0] | 125 | cycles from bias on to divider release |
 | 0x08 | LOCK_WINDOW | [9:0] | 32 | cycles a lock window |
-| 0x09 | LOCK_THRESHOLD | [9:0] | 16 | a window passes when the magnitude of the sum of e is below this |
+| 0x09 | LOCK_THRESHOLD | [9:0] | 16 | a window passes when the magnitude of the sum of e is below this, or below 1.5 times this while locked |
 | 0x0a | SERVO_SET | [9:0] signed | 0 | servo set value, agreements minus disagreements in 256 cycles |
 | 0x0b | BETA_TRACK | [15:0] | 4096 | β in tracking gear in units of 2^−14 LSB (4096 = 1/4 LSB) |
 | 0x0c | BAND_WINDOW | [7:0] | 64 | cycles a band count window |
