@@ -49,16 +49,19 @@ on the pending list (``signoff/pending``).
        tracking.
      - serious
      - ``I`` and ``y`` saturate at 0 and 2^9 - 2^-F, and saturation is reported.
-     - ``tests/rtl`` saturation cases near fine codes 2, 480 and 510.95 in both gears. The planted wrap fault
-       belongs with the logic bench (pending).
+     - ``tests/rtl`` saturation cases near fine codes 2, 480 and 510.95 in both gears. The review's bound of
+       β + 1 LSB on one code step cannot hold, because a sign change moves y by 2β + α, so the bench checks
+       2β + α + 2 LSB and that the code never wraps. A copy of ``dlf`` without the top clamp fails it. The
+       planted wrap fault belongs with the logic bench (pending).
    * - 6
      - Two equal tanks with plain parallel coupling oscillate with either sequence, and noise chooses. With Q
        leading, every lane's phase detector flips sign.
      - serious
      - A phase shift near atan(m) in the coupling path, a second ``bbpd`` giving ``qlag``, and a tail restart
        when Q leads.
-     - Coupling network in ``core`` and the ``qlag`` detector in ``pll.spice``. The iq bench from rest is not
-       built yet (pending).
+     - Coupling network in ``core`` (about 35° of lag) and the ``qlag`` detector in ``pll.spice``. Hand runs
+       of the DCO from rest at tt, ss and ff settled with Q lagging, and a kick toward Q leading returned to Q
+       lagging within 15 ns. The iq bench from rest with 20 seeds is not built yet (pending).
    * - 7
      - The bias block has too few outputs for the DAC, divider, four buffers, two comparators and the
        threshold.
@@ -71,8 +74,9 @@ on the pending list (``signoff/pending``).
      - moderate
      - Lock window set by register (32 cycles in the transistor run). The milliseconds a step are measured on
        a 20 ns slice before the run's length is chosen.
-     - The ``loop`` bench prints ``sim_us_per_min`` from its slice, and CI's wall time is kept with each
-       landing.
+     - The ``loop`` bench prints ``ms_per_step`` and ``sim_us_per_min`` from its slice: about 13 to 16 ms a
+       step and 0.012 to 0.023 µs a minute, so the 720-cycle settling run would take 4 to 8 hours a corner on
+       transistors and the two runs that the specification allows stand in. ``.ci/run`` prints its wall time.
    * - S1
      - The autocorrelation servo reads the mix of white and accumulated noise, not the loop gain alone. With
        0.5 ps rms of white reference jitter it pulls the bandwidth to about 0.5 MHz, where a fixed beta would

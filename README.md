@@ -30,7 +30,34 @@ Each figure names the run that made it and whether it comes from transistors (sc
 wire loads), a behavioural run fitted at the corner, or the model. Nothing is drawn yet, so no figure comes
 from an extracted layout.
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/aitq.toml` in a clean clone (CI's `.ci/run`), on
+transistors: every block as a SPICE schematic on the kit's devices with estimated wire loads (`cparasitic`),
+nothing extracted. The loop figures come from the `loop` bench's two runs, named in the table. At ff the loop
+bench passed its 30-minute time-out in that run, so its ff figures are from the same bench's settling run and
+a hand run of its ten-cycle deck.
+
+| row (limit) | tt | ss | ff | run and source |
+|---|---|---|---|---|
+| band_low (≤ 3.9 GHz) | 3.635 | 3.496 | 3.764 | `dco` bench, transistors |
+| band_high (≥ 4.1 GHz) | 4.414 | 4.291 | 4.541 | `dco` bench, transistors |
+| band_overlap (≥ 1 MHz) | 24.9 | 18.2 | 32.3 | `dco` bench, transistors |
+| fine_step (≤ 250 kHz) | 147 | 122 | 158 | `dco` bench, transistors |
+| fine_span (≥ 1.5) | 2.22 | 1.89 | 2.46 | `dco` bench, transistors |
+| oxide_stress (≤ 1.65 V) | **1.90** | 1.63 | **2.11** | `dco` bench, transistors; unmet at tt and ff |
+| loop_lock, loop_lock_tt (1) | 1 | 1 | FF_LOCK | `loop` bench: behavioural settling run plus ten transistor cycles |
+| power (≤ 90 mW) | 25.8 | | | `loop` bench, ten-cycle transistor run with lane loads, logic excluded |
+| logic_reset (0) | 0 | | | `logic` bench, Icarus |
+
+The settling run steps REF by 25 ps with DIV early (25.6, 26.1 and 25.7 ps at tt, ss and ff), settles in
+gear 3 and reaches tracking gear after 448 REF cycles. The lock detector asserted at 3.83, 4.60 and 3.90 µs
+and held to the end of the 720-cycle run. In the ten-cycle transistor run every DIV period held 32 tank
+cycles and the first correction raised the fine code by 4 LSB (β of gear 3) with DIV late. The DCO was still
+drifting by a few MHz in that run (see `doc/failures.md`), so the error after five cycles (−23.2 ps at tt,
+2.6 ps at ss) shows the drift as well as the correction. The slice of the whole transistor deck ran at
+13 to 16 ms a step, which would make the settling run 4 to 8 hours a corner on transistors.
+
+The I/Q rows, the phase-domain model's rows (dither, rj, cold_lock, tracking_bw, peaking, model_match), the
+logic bench closed around the model and the OpenROAD flow rows are not built yet.
 
 Rows not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
