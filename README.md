@@ -44,16 +44,20 @@ a hand run of its ten-cycle deck.
 | fine_step (≤ 250 kHz) | 147 | 122 | 158 | `dco` bench, transistors |
 | fine_span (≥ 1.5) | 2.22 | 1.89 | 2.46 | `dco` bench, transistors |
 | oxide_stress (≤ 1.65 V) | **1.90** | 1.63 | **2.11** | `dco` bench, transistors; unmet at tt and ff |
-| loop_lock, loop_lock_tt (1) | 1 | 1 | FF_LOCK | `loop` bench: behavioural settling run plus ten transistor cycles |
-| power (≤ 90 mW) | 25.8 | | | `loop` bench, ten-cycle transistor run with lane loads, logic excluded |
+| loop_lock, loop_lock_tt (1) | 1 | 1 | 1 | `loop` bench: behavioural settling run plus ten transistor cycles |
+| power (≤ 90 mW) | 25.8 | 22.2 | 29.3 | `loop` bench, ten-cycle transistor run with lane loads, logic excluded; the row is at tt |
 | logic_reset (0) | 0 | | | `logic` bench, Icarus |
 
 The settling run steps REF by 25 ps with DIV early (25.6, 26.1 and 25.7 ps at tt, ss and ff), settles in
 gear 3 and reaches tracking gear after 448 REF cycles. The lock detector asserted at 3.83, 4.60 and 3.90 µs
 and held to the end of the 720-cycle run. In the ten-cycle transistor run every DIV period held 32 tank
-cycles and the first correction raised the fine code by 4 LSB (β of gear 3) with DIV late. The DCO was still
-drifting by a few MHz in that run (see `doc/failures.md`), so the error after five cycles (−23.2 ps at tt,
-2.6 ps at ss) shows the drift as well as the correction. The slice of the whole transistor deck ran at
+cycles and the first correction raised the fine code by 4 LSB (β of gear 3) with DIV late. The DCO ran about
+2.5 MHz faster at tt (about 6 MHz at ff) than the preset fit predicted, so the error after five cycles
+(−23.2 ps at tt, 2.6 ps at ss, −56.6 ps at ff) shows that offset as well as the correction. The bench's sign test (first step up, error lower after five
+cycles) is weaker than it should be, since such an offset alone can lower the error. A fit of the phase slope
+against the fine code over the tt run, made by hand from the bench's waveforms and not part of the bench,
+gives 0.231 ps a cycle for each LSB at tt and 0.194 at ff, against 0.216 and 0.231 expected from the fine
+step, with the right sign. The slice of the whole transistor deck ran at
 13 to 16 ms a step, which would make the settling run 4 to 8 hours a corner on transistors.
 
 The I/Q rows, the phase-domain model's rows (dither, rj, cold_lock, tracking_bw, peaking, model_match), the
