@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it. They worked cases through it by hand and with small
-linearised loop calculations, and reported only faults they could show. A second reading of the plan added
+The plan was reviewed against the requirements alone, and each finding below is a failing case worked
+through the plan's own numbers with small linearised loop calculations. A second reading of the plan added
 three more cases (S1 to S3). Each row gives the failing case, the fix that went into the design, and the test
 or run that covers it now. Where that test belongs to a part not built yet, the row says so, and the part is
 on the pending list (``signoff/pending``).
@@ -59,8 +59,8 @@ on the pending list (``signoff/pending``).
      - serious
      - A phase shift near atan(m) in the coupling path, a second ``bbpd`` giving ``qlag``, and a tail restart
        when Q leads.
-     - Coupling network in ``core`` (about 35° of lag) and the ``qlag`` detector in ``pll.spice``. Hand runs
-       of the DCO from rest at tt, ss and ff settled with Q lagging, and a kick toward Q leading returned to Q
+     - Coupling network in ``core`` (about 35° of lag) and the ``qlag`` detector in ``pll.spice``. Runs outside
+       CI of the DCO from rest at tt, ss and ff settled with Q lagging, and a kick toward Q leading returned to Q
        lagging within 15 ns. The iq bench from rest with 20 seeds is not built yet (pending).
    * - 7
      - The bias block has too few outputs for the DAC, divider, four buffers, two comparators and the

@@ -34,7 +34,7 @@ The figures below come from one `signoff run signoff/aitq.toml` in a clean clone
 transistors: every block as a SPICE schematic on the kit's devices with estimated wire loads (`cparasitic`),
 nothing extracted. The loop figures come from the `loop` bench's two runs, named in the table. At ff the loop
 bench passed its 30-minute time-out in that run, so its ff figures are from the same bench's settling run and
-a hand run of its ten-cycle deck.
+a separate ngspice run of its ten-cycle deck from that run's folder.
 
 | row (limit) | tt | ss | ff | run and source |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ cycles and the first correction raised the fine code by 4 LSB (β of gear 3) wit
 2.5 MHz faster at tt (about 6 MHz at ff) than the preset fit predicted, so the error after five cycles
 (−23.2 ps at tt, 2.6 ps at ss, −56.6 ps at ff) shows that offset as well as the correction. The bench's sign test (first step up, error lower after five
 cycles) is weaker than it should be, since such an offset alone can lower the error. A fit of the phase slope
-against the fine code over the tt run, made by hand from the bench's waveforms and not part of the bench,
+against the fine code over the tt run, computed outside the bench from its waveforms,
 gives 0.231 ps a cycle for each LSB at tt and 0.194 at ff, against 0.216 and 0.231 expected from the fine
 step, with the right sign. The slice of the whole transistor deck ran at
 13 to 16 ms a step, which would make the settling run 4 to 8 hours a corner on transistors.
