@@ -11,13 +11,13 @@ from aitq import measure, sim
 
 REF_PERIOD_NS = 8.0
 REF_EDGE_PS = 50
-# The DCO's swing and frequency settle for some 50 ns after the start: the oscillation's common mode
-# reaches vbt through the tails' gate-drain capacitance and the bias restores it slowly. REF, and so
-# the divider and the loop, start after that.
+# The DCO's swing and frequency settle for some 50 ns after the start, whatever the kick, and the
+# slow node is not found yet. REF, and so the divider and the loop, start after that.
 FIRST_EDGE_NS = 60.0
 # frequency is read over the last part of a run
 FREQUENCY_WINDOW_NS = 16.0
 RESET_NS = 0.3
+TANK_KICK_V = 0.5
 F_TARGET = 4.000e9
 STEPS_PER_CYCLE = 50
 PHASE_ERROR_PS = 25.0
@@ -102,7 +102,6 @@ class Bench:
         self.corner = sim.Corner()
         self.vdd = self.corner.vdd
         self.tstep_ps = 1e12 / (STEPS_PER_CYCLE * F_TARGET)
-        self.kick = 0.5
 
     # decks
 
@@ -149,7 +148,7 @@ xpll refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
 
     def tank_kick(self):
         """Tanks start in the Q-lagging sequence."""
-        return (f".ic v(xpll.i_p)={self.vdd + self.kick:.4g} v(xpll.i_n)={self.vdd - self.kick:.4g} "
+        return (f".ic v(xpll.i_p)={self.vdd + TANK_KICK_V:.4g} v(xpll.i_n)={self.vdd - TANK_KICK_V:.4g} "
                 f"v(xpll.q_p)={self.vdd:g} v(xpll.q_n)={self.vdd:g}")
 
     def transistor_deck(self, name, edges_ns, coarse, fine, gear, stop_ns, save, logic=True):
