@@ -13,28 +13,33 @@ from aitq import sim
 COARSE_CODES = range(32)
 FINE_TOP = 511
 FINE_STEPS = [0, 1, 255, 256, 510, 511]
+TAIL_TOP = 15
 
-# tail mirror input, as tail_dac will sink it
-TAIL_UA = 125
-TAIL_MAX_UA = 150
-
-# Stand-in for each tank node's later load (div2_cml input or dummy 15 fF, peak_det 10 fF,
-# two AC-coupled clkbuf inputs 2 x 10 fF), drawn as a 40 fF MIM.
-LOAD_MIM = "w=5.16u l=5.16u"
+# trim runs at mid band, as the sequencer does
+TRIM_CODES = (16, 256)
+TRIM_START_CODE = 8
 
 # run timing (ns)
 KICK_NS = 0.6
-COARSE_START_NS = 3.0
-COARSE_STOP_NS = 5.1
+TRIM_START_NS = 15.0
+TRIM_STOP_NS = 16.0
+COARSE_START_NS = 2.4
+COARSE_STOP_NS = 4.6
 COARSE_PERIODS = 6
 FINE_START_NS = 4.0
-FINE_STOP_NS = 8.2
+FINE_STOP_NS = 8.8
 FINE_PERIODS = 16
-OXIDE_START_NS = 7.0
-OXIDE_STOP_NS = 10.0
+OXIDE_START_NS = 4.0
+OXIDE_STOP_NS = 7.0
 SETTLED_START_NS = 9.0
 SETTLED_STOP_NS = 12.0
 SETTLED_PERIODS = 10
+START_STOP_NS = 15.0
+START_WINDOWS_NS = [(0.3, 1.3), (4.0, 5.0), (9.0, 10.0), (14.0, 15.0)]
+
+# A start-up kick of 20 uA for 0.25 ns, a few mV on the tank, against 1.5 mA for the other runs.
+SMALL_KICK_MA = 0.02
+SMALL_KICK_NS = 0.25
 
 STEPS_PER_CYCLE = 50
 
@@ -52,31 +57,54 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def testbench(corner, tail_ua):
-    """The DCO with its tail mirror input, code buffers, tank loads and a start-up kick."""
+def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco"):
+    """The DCO on its own bias and DAC, loaded by its next stages, with a start-up kick.
+
+    Codes come from DC sources through kit buffers, and set_code moves them between runs.
+    """
     vdd = corner.vdd
     lines = [f'.include "{sim.ROOT / "spice" / "qdco.spice"}"',
              "vdd vdd 0 {vdd}",
-             f"ibias vdd vbt dc {tail_ua}u",
-             "xdiode vbt vbt 0 0 sg13_lv_nmos w=10u l=0.5u"]
+             "vdd_dco vdd_dco 0 {vdd}"]
+
+    # bias and tail DAC
+    lines += ["ven en_in 0 dc {vdd}",
+              "xbuf_en en en_in vdd 0 sg13g2_buf_1",
+              "xbias vdd 0 en ib_dac ib_div ib_dq ib_b0 ib_b1 ib_b2 ib_b3 ib_c0 ib_c1 vref cgm_bias",
+              "xdac vdd 0 ib_dac tb3 tb2 tb1 tb0 vbp tail_dac",
+              "xw_vref vref 0 cparasitic c=20f"]
 
     # codes through kit buffers
-    for k in range(5):
-        lines.append(f"vc{k} cs{k} 0 dc 0")
-        lines.append(f"xbc{k} cb{k} cs{k} vdd 0 sg13g2_buf_1")
-    for k in range(9):
-        lines.append(f"vf{k} fs{k} 0 dc 0")
-        lines.append(f"xbf{k} fb{k} fs{k} vdd 0 sg13g2_buf_1")
+    for name, width in (("t", 4), ("c", 5), ("f", 9)):
+        for k in range(width):
+            lines.append(f"v{name}{k} {name}s{k} 0 dc 0")
+            lines.append(f"xb{name}{k} {name}b{k} {name}s{k} vdd 0 sg13g2_buf_1")
 
     coarse_pins = " ".join(f"cb{k}" for k in range(4, -1, -1))
     fine_pins = " ".join(f"fb{k}" for k in range(8, -1, -1))
-    lines.append(f"xdco i_p i_n q_p q_n {coarse_pins} {fine_pins} vbt vdd 0 qdco")
-    for node in ("i_p", "i_n", "q_p", "q_n"):
-        lines.append(f"xload_{node} {node} 0 cap_cmim {LOAD_MIM}")
+    lines.append(f"xdco i_p i_n q_p q_n {coarse_pins} {fine_pins} vbp vdd_dco 0 {dco}")
+
+    # amplitude detection
+    lines += ["xpk_i i_p i_n vpk_i vdd 0 peak_det",
+              "xpk_q q_p q_n vpk_q vdd 0 peak_det",
+              "xcmp_i vpk_i vref ahi_i ib_c0 vdd 0 amp_cmp",
+              "xcmp_q vpk_q vref ahi_q ib_c1 vdd 0 amp_cmp"]
+
+    # divider on I, its dummy on Q
+    lines += ["xdiv2 i_p i_n ck2 ib_div vdd 0 div2_cml",
+              "xdiv2_dummy q_p q_n ck2_dummy ib_dq vdd 0 div2_cml",
+              "xw_ck2 ck2 0 cparasitic c=10f"]
+
+    # buffers with their lanes and routes
+    for phase, (plus, minus, bias) in {"i": ("i_p", "i_n", "ib_b0"), "q": ("q_p", "q_n", "ib_b1"),
+                                       "ib": ("i_n", "i_p", "ib_b2"), "qb": ("q_n", "q_p", "ib_b3")}.items():
+        lines.append(f"xbuf_{phase} {plus} {minus} clk_{phase} {bias} vdd 0 clkbuf")
+        lines += [f"xs_{phase}{lane} clk_{phase} vdd 0 sampler" for lane in range(4)]
+        lines.append(f"xw_clk_{phase} clk_{phase} 0 cparasitic c=80f")
 
     # The kick starts both tanks in the Q-lagging mode, so the run skips the slow build-up from noise.
-    lines.append(f"bkick_i i_p i_n i=1.5m*sin(2*pi*4e9*time)*(time<{KICK_NS}n)")
-    lines.append(f"bkick_q q_p q_n i=-1.5m*cos(2*pi*4e9*time)*(time<{KICK_NS}n)")
+    lines.append(f"bkick_i i_p i_n i={kick_ma}m*sin(2*pi*4e9*time)*(time<{kick_ns}n)")
+    lines.append(f"bkick_q q_p q_n i=-{kick_ma}m*cos(2*pi*4e9*time)*(time<{kick_ns}n)")
     lines.append(".options method=trap")
     return "\n".join(lines)
 
@@ -100,17 +128,53 @@ def window_measures(tag, start_ns, stop_ns):
             f"meas tran {tag}_lag trig vi val=0 rise=1 td={start_ns}n targ vq val=0 rise=1 td={start_ns}n"]
 
 
-def coarse_deck(corner, codes, title):
+def opening(corner, saves, **kick):
+    return [testbench(corner, **kick), ".control", "set numdgt = 12", "save " + " ".join(saves)]
+
+
+def setting(corner, tail, coarse, fine):
+    """Every code for the next run.
+
+    A run after another in the same session starts from a wrong state unless the circuit is reset
+    (a centre tap began one run at 1.3 V), and reset undoes every alter, so each run sets all codes.
+    """
+    return (["reset"] + set_code(corner, "vt", tail, 4) + set_code(corner, "vc", coarse, 5)
+            + set_code(corner, "vf", fine, 9))
+
+
+TANK_SAVES = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"]
+
+
+def trim_deck(corner, tail):
+    """One trim trial at mid band: both comparator outputs, the detector levels and the swing."""
+    body = opening(corner, TANK_SAVES + ["v(ahi_i)", "v(ahi_q)", "v(vpk_i)", "v(vpk_q)", "v(vref)", "i(vdd_dco)"])
+    body += setting(corner, tail, *TRIM_CODES)
+    body.append(f"tran {step_ps(guess_hertz(TRIM_CODES[0])):.4g}p {TRIM_STOP_NS}n")
+    window = f"from={TRIM_START_NS}n to={TRIM_STOP_NS}n"
+    body += [f"meas tran trim_ahi_i avg v(ahi_i) {window}",
+             f"meas tran trim_ahi_q avg v(ahi_q) {window}",
+             f"meas tran trim_vpk_i avg v(vpk_i) {window}",
+             f"meas tran trim_vpk_q avg v(vpk_q) {window}",
+             f"meas tran trim_vref avg v(vref) {window}",
+             f"meas tran trim_idd avg i(vdd_dco) {window}",
+             f"meas tran trim_max max v(i_p) {window}",
+             f"meas tran trim_min min v(i_p) {window}",
+             f"meas tran trim_qmax max v(q_p) {window}",
+             f"meas tran trim_qmin min v(q_p) {window}"]
+    body.append(".endc")
+    return corner.deck(f"dco trim at tail {tail}", "\n".join(body), stdcells=True), TRIM_STOP_NS
+
+
+def coarse_deck(corner, tail, codes, title):
     """Two runs a coarse code, with the fine code at 0 and at 511.
 
     Each code gets its own start, because a fine step of 511 in a running tank rings for several ns.
     """
-    body = [testbench(corner, TAIL_UA), ".control", "set numdgt = 12", "save v(i_p) v(i_n) v(q_p) v(q_n)"]
+    body = opening(corner, TANK_SAVES)
     for code in codes:
-        body += set_code(corner, "vc", code, 5)
         for end, fine in (("lo", 0), ("hi", FINE_TOP)):
             tag = f"c{code}{end}"
-            body += set_code(corner, "vf", fine, 9)
+            body += setting(corner, tail, code, fine)
             body.append(f"tran {step_ps(guess_hertz(code)):.4g}p {COARSE_STOP_NS}n")
             body += ["let vi = v(i_p) - v(i_n)", "let vq = v(q_p) - v(q_n)"]
             body += frequency_measures(tag, COARSE_START_NS, COARSE_PERIODS)
@@ -120,22 +184,21 @@ def coarse_deck(corner, codes, title):
     return corner.deck(title, "\n".join(body), stdcells=True), 2 * COARSE_STOP_NS * len(codes)
 
 
-def fine_deck(corner, band, top_hertz, target_codes):
+def fine_deck(corner, tail, band, top_hertz, target_codes):
     """One run a fine code, all alike up to the code, so the start-up drift cancels in each step.
 
     A last, longer run checks the code for 4.000 GHz and takes the settled tank swing there.
     """
-    body = [testbench(corner, TAIL_UA), ".control", "set numdgt = 12", "save v(i_p) v(i_n) v(q_p) v(q_n)"]
-    body += set_code(corner, "vc", band, 5)
+    body = opening(corner, TANK_SAVES)
     for code in FINE_STEPS:
-        body += set_code(corner, "vf", code, 9)
+        body += setting(corner, tail, band, code)
         body.append(f"tran {step_ps(top_hertz):.4g}p {FINE_STOP_NS}n")
         body += ["let vi = v(i_p) - v(i_n)"]
         body += frequency_measures(f"f{code}", FINE_START_NS, FINE_PERIODS)
         body.append("destroy all")
 
     coarse, fine = target_codes
-    body += set_code(corner, "vc", coarse, 5) + set_code(corner, "vf", fine, 9)
+    body += setting(corner, tail, coarse, fine)
     body.append(f"tran {step_ps(guess_hertz(coarse)):.4g}p {SETTLED_STOP_NS}n")
     body += ["let vi = v(i_p) - v(i_n)", "let vq = v(q_p) - v(q_n)"]
     body += frequency_measures("target", SETTLED_START_NS, SETTLED_PERIODS)
@@ -143,6 +206,68 @@ def fine_deck(corner, band, top_hertz, target_codes):
     body.append(".endc")
     span = FINE_STOP_NS * len(FINE_STEPS) + SETTLED_STOP_NS
     return corner.deck("dco fine steps", "\n".join(body), stdcells=True), span
+
+
+def startup_deck(corner, tail):
+    """Lowest band from a small kick: the swing over time, then the settled swing."""
+    body = opening(corner, TANK_SAVES, kick_ma=SMALL_KICK_MA, kick_ns=SMALL_KICK_NS)
+    body += setting(corner, tail, 0, 0)
+    body.append(f"tran {step_ps(guess_hertz(0)):.4g}p {START_STOP_NS}n")
+    body += ["let vi = v(i_p) - v(i_n)", "let vq = v(q_p) - v(q_n)"]
+    for index, (begin, end) in enumerate(START_WINDOWS_NS):
+        window = f"from={begin}n to={end}n"
+        body += [f"meas tran start{index}_max max vi {window}", f"meas tran start{index}_min min vi {window}"]
+    body += frequency_measures("start", START_STOP_NS - 3, 8)
+    body += window_measures("start", START_STOP_NS - 3, START_STOP_NS)
+    body.append(".endc")
+    return corner.deck(f"dco start-up at tail {tail}", "\n".join(body), stdcells=True), START_STOP_NS
+
+
+def open_loop_cells():
+    """qdco_open: qdco with each core's cross-coupled gates taken out to pins.
+
+    The loop gain is the tank's differential response to a differential drive at those gates, with
+    the gates held at their tank's DC level so that the operating point stays that of the DCO.
+    """
+    core = (sim.ROOT / "spice" / "core.spice").read_text()
+    qdco = (sim.ROOT / "spice" / "qdco.spice").read_text()
+    edits = [(core, ".subckt core t_p t_n ct c_p c_n vbp vdd vss",
+              ".subckt core_open t_p t_n ct c_p c_n vbp vdd vss gx_p gx_n"),
+             (core, "xsw_p t_p t_n vss", "xsw_p t_p gx_n vss"),
+             (core, "xsw_n t_n t_p vss", "xsw_n t_n gx_p vss"),
+             (qdco, "f1 f0 vbp vdd vss\n", "f1 f0 vbp vdd vss gi_p gi_n gq_p gq_n\n"),
+             (qdco, ".subckt qdco ", ".subckt qdco_open "),
+             (qdco, "vbp vdd vss core\nxcore_q", "vbp vdd vss gi_p gi_n core_open\nxcore_q"),
+             (qdco, "i_n i_p vbp vdd vss core\n", "i_n i_p vbp vdd vss gq_p gq_n core_open\n")]
+    texts = {"core": core, "qdco": qdco}
+    for text, old, new in edits:
+        name = "core" if text is core else "qdco"
+        if texts[name].count(old) != 1:
+            raise sim.SimError(f"open-loop copy: '{old.strip()}' is not found exactly once in {name}")
+        texts[name] = texts[name].replace(old, new)
+    return texts["core"] + "\n" + texts["qdco"]
+
+
+def loop_gain_deck(corner, tail):
+    """AC loop gain of the I core's cross-coupled pair in the lowest band, Q core's pair held at DC.
+
+    A 1 H choke and a 1 F capacitor are the usual AC loop break: they hold each open gate at its
+    own tank node's DC level and pass only the test signal.
+    """
+    deck = open_loop_cells() + "\n" + testbench(corner, kick_ma=0, dco="gi_p gi_n gq_p gq_n qdco_open")
+    probe = []
+    for gate, tank in (("gi_p", "i_p"), ("gi_n", "i_n"), ("gq_p", "q_p"), ("gq_n", "q_n")):
+        probe.append(f"lchoke_{gate} {tank} {gate} 1")
+        probe.append(f"cbreak_{gate} {gate} drive_{gate} 1")
+    probe += ["vdrive_p drive_gi_p 0 dc 0 ac 0.5", "vdrive_n drive_gi_n 0 dc 0 ac -0.5",
+              "vhold_p drive_gq_p 0 dc 0", "vhold_n drive_gq_n 0 dc 0"]
+    body = [deck, "\n".join(probe), ".control"]
+    body += setting(corner, tail, 0, 0)
+    body += [f"ac lin 401 {guess_hertz(0) * 0.7 / 1.06:.6g} {guess_hertz(0) * 1.25 / 1.06:.6g}",
+             "let gain = mag(v(i_p) - v(i_n))",
+             "meas ac loop_gain max gain",
+             ".endc"]
+    return corner.deck(f"dco loop gain at tail {tail}", "\n".join(body), stdcells=True), 0.0
 
 
 # hierarchy, for the oxide check
@@ -199,14 +324,14 @@ def mos_terminals(cells, cell, nets, prefix):
     return found
 
 
-def oxide_deck(corner):
-    """Top band and fine code 0 at the highest tail current: every gate-to-terminal voltage."""
+def oxide_deck(corner, tail):
+    """Top band and fine code 0 at the given tail code: every gate-to-terminal voltage under qdco."""
     cells = read_subcircuits([sim.ROOT / "spice" / "qdco.spice", corner.netlist, sim.STDCELLS])
     if "qdco" not in cells:
         raise sim.SimError("qdco not found for the oxide check")
     ports = cells["qdco"][0]
     pins = (["i_p", "i_n", "q_p", "q_n"] + [f"cb{k}" for k in range(4, -1, -1)]
-            + [f"fb{k}" for k in range(8, -1, -1)] + ["vbt", "vdd", "0"])
+            + [f"fb{k}" for k in range(8, -1, -1)] + ["vbp", "vdd_dco", "0"])
     devices = mos_terminals(cells, "qdco", dict(zip(ports, pins)), "xdco")
     if len(devices) < 20:
         raise sim.SimError(f"only {len(devices)} devices found under qdco")
@@ -217,33 +342,65 @@ def oxide_deck(corner):
     def volts(node):
         return "0" if node == "0" else f"v({node})"
 
-    saves = sorted({node for pair in pairs for node in pair if node != "0"})
-    body = [testbench(corner, TAIL_MAX_UA), ".control", "save " + " ".join(f"v({n})" for n in saves)]
-    body += set_code(corner, "vc", COARSE_CODES[-1], 5)
+    saves = sorted({f"v({node})" for pair in pairs for node in pair if node != "0"})
+    body = opening(corner, saves)
+    body += setting(corner, tail, COARSE_CODES[-1], 0)
     body.append(f"tran {step_ps(guess_hertz(COARSE_CODES[-1])):.4g}p {OXIDE_STOP_NS}n")
     for index, (gate, other) in enumerate(pairs):
         body.append(f"let ox{index} = abs({volts(gate)} - {volts(other)})")
         body.append(f"meas tran oxide{index} max ox{index} from={OXIDE_START_NS}n to={OXIDE_STOP_NS}n")
+    body += [f"meas tran oxide_max max v(i_p) from={OXIDE_START_NS}n to={OXIDE_STOP_NS}n",
+             f"meas tran oxide_min min v(i_p) from={OXIDE_START_NS}n to={OXIDE_STOP_NS}n"]
     body.append(".endc")
     return corner.deck("dco oxide", "\n".join(body), stdcells=True), OXIDE_STOP_NS, pairs, len(devices)
+
+
+def trim_search(corner, run):
+    """The sequencer's search: from mid code, clear each trial bit whose run sets either comparator.
+
+    It ends on the largest code for which neither output is high, if the swing rises with code.
+    """
+    code, trials = TRIM_START_CODE, []
+    for bit in range(3, -1, -1):
+        deck, span = trim_deck(corner, code)
+        values = sim.measures(run(f"trim{code}", deck, span))
+        high = max(values["trim_ahi_i"], values["trim_ahi_q"]) > corner.vdd / 2
+        trials.append((code, high, values))
+        if high:
+            code &= ~(1 << bit)
+        if bit:
+            code |= 1 << (bit - 1)
+    return code, trials
 
 
 def main():
     corner = sim.Corner()
     clock = time.monotonic()
-    simulated_ns = 0.0
+    simulated = {}
 
-    # coarse sweep in two halves, oxide run behind them
+    def run(name, deck, span):
+        simulated[name] = span
+        return corner.run(name, deck)
+
+    # trim, then every other run at the code it selects
+    tail, trials = trim_search(corner, run)
+    swing_of = {code: (values["trim_max"] - values["trim_min"]) / 2 for code, _, values in trials}
+    tail_top = min(tail + 1, TAIL_TOP)
+    tail_low = max(tail - 1, 0)
+
+    # coarse sweep in two halves, oxide, start-up and loop gain behind them
     halves = [list(COARSE_CODES)[:17], list(COARSE_CODES)[17:]]
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = []
         for index, codes in enumerate(halves):
-            deck, span = coarse_deck(corner, codes, f"dco coarse {index}")
-            simulated_ns += span
-            jobs.append(pool.submit(corner.run, f"coarse{index}", deck))
-        deck, span, pairs, device_count = oxide_deck(corner)
-        simulated_ns += span
-        oxide_job = pool.submit(corner.run, "oxide", deck)
+            deck, span = coarse_deck(corner, tail, codes, f"dco coarse {index}")
+            jobs.append(pool.submit(run, f"coarse{index}", deck, span))
+        deck, span, pairs, device_count = oxide_deck(corner, tail_top)
+        oxide_job = pool.submit(run, "oxide", deck, span)
+        deck, span = startup_deck(corner, tail_low)
+        start_job = pool.submit(run, "startup", deck, span)
+        deck, span = loop_gain_deck(corner, tail_low)
+        gain_job = pool.submit(run, "loop_gain", deck, span)
         values = {}
         for job in jobs:
             values.update(sim.measures(job.result()))
@@ -276,11 +433,13 @@ def main():
         coarse = min(inside, key=lambda code: abs(target - (low[code] + high[code]) / 2))
         fine = round(FINE_TOP * (target - low[coarse]) / (high[coarse] - low[coarse]))
 
-        deck, span = fine_deck(corner, band, high[band], (coarse, fine))
-        simulated_ns += span
-        fine_job = pool.submit(corner.run, "fine", deck)
+        deck, span = fine_deck(corner, tail, band, high[band], (coarse, fine))
+        fine_job = pool.submit(run, "fine", deck, span)
         fine_values = sim.measures(fine_job.result())
         oxide_values = sim.measures(oxide_job.result())
+        start_values = sim.measures(start_job.result())
+        gain_log = gain_job.result()
+        gain_values = sim.measures(gain_log)
 
     # figures
     fine_hertz = {code: fine_values[f"f{code}_hz"] for code in FINE_STEPS}
@@ -293,6 +452,11 @@ def main():
     target_lag = (fine_values["target_lag"] * fine_values["target_hz"] * 360) % 360
     if not 45 < target_lag < 135:
         raise sim.SimError(f"at the 4 GHz codes Q is {target_lag:.0f} degrees behind I, not near 90")
+    start_swing = [(start_values[f"start{index}_max"] - start_values[f"start{index}_min"]) / 4
+                   for index in range(len(START_WINDOWS_NS))]
+    started = start_swing[-1] > 0.1 and start_swing[-1] > 5 * start_swing[0]
+    fine_4g = (high[coarse] - low[coarse]) / FINE_TOP
+    trimmed = trials[-1][2] if trials[-1][0] == tail else None
 
     figures = {
         "fmin_ghz": min(low.values()) / 1e9,
@@ -301,16 +465,28 @@ def main():
         "fine_step_max_khz": max(fine_steps + mean_lsb) / 1e3,
         "fine_span_steps": span_ratio,
         "vox_max_v": max(oxide),
+        "tail_code": tail,
+        "oxide_tail_code": tail_top,
         "f_4g_coarse": coarse,
         "f_4g_fine": fine,
+        "kf_4g_khz": fine_4g / 1e3,
         "tank_amp_v": (fine_values["target_max"] - fine_values["target_min"]) / 2,
+        "start_tail_code": tail_low,
+        "start_amp_v": start_swing[-1],
+        "loop_gain": gain_values["loop_gain"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if not started:
+        raise sim.SimError(f"no start-up at tail {tail_low} in the lowest band: swing {start_swing}")
 
     # log
     log = sys.stderr
-    print(f"corner {corner.name}, tail {TAIL_UA} uA, {STEPS_PER_CYCLE} steps a cycle or more", file=log)
+    print(f"corner {corner.name}, {STEPS_PER_CYCLE} steps a cycle or more", file=log)
+    print("trim at coarse {} fine {}: ".format(*TRIM_CODES) + ", ".join(
+        f"code {code} swing {(v['trim_max'] - v['trim_min']) / 2:.3f} V vpk {v['trim_vpk_i']:.3f}/"
+        f"{v['trim_vpk_q']:.3f} vref {v['trim_vref']:.3f} {'high' if high else 'low'} "
+        f"core {-v['trim_idd'] * 1e3:.2f} mA" for code, high, v in trials) + f", ends on {tail}", file=log)
     print("code  f(fine 0) GHz  f(fine 511) GHz  step MHz  overlap MHz  early swing V", file=log)
     for code in COARSE_CODES:
         step = steps.get(code, math.nan) / 1e6
@@ -321,11 +497,17 @@ def main():
         f"{a}->{b} {(fine_hertz[b] - fine_hertz[a]) / 1e3:.1f} kHz"
         for a, b in zip(FINE_STEPS[::2], FINE_STEPS[1::2])), file=log)
     print(f"codes {coarse}/{fine} run at {fine_values['target_hz'] / 1e9:.5f} GHz, "
-          f"Q {target_lag:.1f} degrees behind I", file=log)
+          f"Q {target_lag:.1f} degrees behind I, mean fine LSB in band {coarse} {fine_4g / 1e3:.1f} kHz", file=log)
     worst = max(range(len(pairs)), key=lambda index: oxide[index])
-    print(f"oxide at {TAIL_MAX_UA} uA over {device_count} devices: {oxide[worst]:.3f} V "
-          f"between {pairs[worst][0]} and {pairs[worst][1]}", file=log)
-    print(f"simulated {simulated_ns / 1e3:.3f} us in {time.monotonic() - clock:.0f} s wall", file=log)
+    print(f"oxide at tail {tail_top} over {device_count} devices: {oxide[worst]:.3f} V "
+          f"between {pairs[worst][0]} and {pairs[worst][1]}, swing "
+          f"{(oxide_values['oxide_max'] - oxide_values['oxide_min']) / 2:.3f} V", file=log)
+    print(f"start-up at tail {tail_low}, coarse 0, fine 0, from a {SMALL_KICK_MA * 1e3:.0f} uA kick: "
+          "swing " + ", ".join(f"{value:.4f} V at {end:.0f} ns" for value, (_, end)
+                               in zip(start_swing, START_WINDOWS_NS))
+          + f", then {start_values['start_hz'] / 1e9:.4f} GHz; AC loop gain {gain_values['loop_gain']:.3f}",
+          file=log)
+    print(f"simulated {sum(simulated.values()) / 1e3:.3f} us in {time.monotonic() - clock:.0f} s wall", file=log)
     return 0
 
 

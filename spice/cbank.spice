@@ -7,11 +7,18 @@ xinv3 on3 c3 vdd vss sg13g2_inv_4
 xinv2 on2 c2 vdd vss sg13g2_inv_2
 xinv1 on1 c1 vdd vss sg13g2_inv_1
 xinv0 on0 c0 vdd vss sg13g2_inv_1
-xlift4 lift4 on4 vdd vss sg13g2_inv_1
-xlift3 lift3 on3 vdd vss sg13g2_inv_1
-xlift2 lift2 on2 vdd vss sg13g2_inv_1
-xlift1 lift1 on1 vdd vss sg13g2_inv_1
-xlift0 lift0 on0 vdd vss sg13g2_inv_1
+
+* lift rail
+* An open drain carries about 0.88 of the tank swing on top of its lift level, so the lift
+* inverters run from 0.58 vdd (0.70 V at tt) rather than vdd to keep gate to drain under 1.5 V.
+xrlt vdd vlift vss rhigh w=0.5u l=16.8u $ with xrlb, 10 uA
+xrlb vlift vss vss rhigh w=0.5u l=23.2u
+xclift vlift vss cap_cmim w=20u l=20u $ 0.6 pF against the drain steps
+xlift4 lift4 on4 vlift vss sg13g2_inv_1
+xlift3 lift3 on3 vlift vss sg13g2_inv_1
+xlift2 lift2 on2 vlift vss sg13g2_inv_1
+xlift1 lift1 on1 vlift vss sg13g2_inv_1
+xlift0 lift0 on0 vlift vss sg13g2_inv_1
 
 * Unit: 36 fF MIM on a 24 um switch, Q about 40 when on. The bottom plate faces the tank to keep
 * its substrate load off the switch drain. An open switch has its drain pulled up by the lift

@@ -39,8 +39,8 @@ xo_c1 ib_c1 pbias vdd vdd sg13_lv_pmos w=16u l=1u
 * swing. Both dividers are rhigh ratios of vdd, so the threshold follows the detector over process and
 * temperature but scales with vdd (about 4 % of trip amplitude per 5 % of supply).
 xvsw vtop enb vdd vdd sg13_lv_pmos w=4u l=0.13u $ wide so its drop does not move the ratio
-xrvt vtop vgate vss rhigh w=0.5u l=9u $ vgate = 0.93 vdd, trip at 0.55 V tank swing at tt
-xrvb vgate vss vss rhigh w=0.5u l=124u $ with xrvt, 3 uA
+xrvt vtop vgate vss rhigh w=0.5u l=33u $ vgate = 0.75 vdd, trip near 0.33 V tank swing
+xrvb vgate vss vss rhigh w=0.5u l=100u $ with xrvt, 3 uA
 xfol vdd vgate vref vss sg13_lv_nmos w=1u l=0.13u m=8 $ 1/8 of the detector current density keeps vgate below vdd
 xrbl vref vss vss rhigh w=0.5u l=80u $ same bleed as peak_det
 xcref vref vss cap_cmim w=15u l=15u $ 0.34 pF holds vref against kickback

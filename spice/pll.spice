@@ -30,10 +30,10 @@ xddr divrst ldivrst vdd vss sg13g2_buf_1
 
 * bias and tails
 xbias vdd vss en ib_dac ib_div ib_dq ib_b0 ib_b1 ib_b2 ib_b3 ib_c0 ib_c1 vref cgm_bias
-xdac vdd vss ib_dac t3 t2 t1 t0 vbt tail_dac
+xdac vdd vss ib_dac t3 t2 t1 t0 vbp tail_dac
 
 * oscillator
-xdco i_p i_n q_p q_n c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 vbt vdd vss qdco
+xdco i_p i_n q_p q_n c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 vbp vdd vss qdco
 
 * amplitude detection
 xpk_i i_p i_n vpk_i vdd vss peak_det

@@ -11,13 +11,13 @@ xenbuf en enin vdd_load 0 sg13g2_buf_1
 * consumers, each output sensed by a zero-volt source
 * tail_dac and amp_cmp are the real cells; div2_cml and the clkbufs are diode stand-ins.
 vs_dac ib_dac d_dac 0
-xdac vdd_load 0 d_dac t3 t2 t1 t0 vbt tail_dac
+xdac vdd_load 0 d_dac t3 t2 t1 t0 vbp tail_dac
 xtbuf3 t3 0 vdd_load 0 sg13g2_buf_1
 xtbuf2 t2 vdd_load vdd_load 0 sg13g2_buf_1
 xtbuf1 t1 0 vdd_load 0 sg13g2_buf_1
 xtbuf0 t0 0 vdd_load 0 sg13g2_buf_1
 vtail tdrain 0 0.5
-xtails tdrain vbt 0 0 sg13_lv_nmos w=10u l=0.5u m=80
+xtails tdrain vbp vdd_load vdd_load sg13_lv_pmos w=20u l=0.5u m=80
 
 vs_c0 ib_c0 d_c0 0
 xcmp0 vref vref ahi0 d_c0 vdd_load 0 amp_cmp

@@ -1,5 +1,5 @@
 * tail_dac block bench: code sweep 0 to 15 into the two core tails
-xdac vdd_dac 0 ib t3 t2 t1 t0 vbt tail_dac
+xdac vdd_dac 0 ib t3 t2 t1 t0 vbp tail_dac
 
 vdd vdd 0 {vdd}
 vdd_dac vdd_dac 0 {vdd}
@@ -21,20 +21,20 @@ xtbuf2 t2 tin2 vdd 0 sg13g2_buf_1
 vt3 tin3 0 pwl(0 0 100.0n 0 250.0n 0 250.1n 0 400.0n 0 400.1n 0 550.0n 0 550.1n 0 700.0n 0 700.1n 0 850.0n 0 850.1n 0 1000.0n 0 1000.1n 0 1150.0n 0 1150.1n 0 1300.0n 0 1300.1n {vdd} 1450.0n {vdd} 1450.1n {vdd} 1600.0n {vdd} 1600.1n {vdd} 1750.0n {vdd} 1750.1n {vdd} 1900.0n {vdd} 1900.1n {vdd} 2050.0n {vdd} 2050.1n {vdd} 2200.0n {vdd} 2200.1n {vdd} 2350.0n {vdd} 2350.1n {vdd})
 xtbuf3 t3 tin3 vdd 0 sg13g2_buf_1
 
-* both core tails on vbt, drains held at the tank common source
+* both core tails on vbp, drains held at the centre-tap level
 vtail tdrain 0 0.5
-xtails tdrain vbt 0 0 sg13_lv_nmos w=10u l=0.5u m=80
+xtails tdrain vbp vdd vdd sg13_lv_pmos w=20u l=0.5u m=80
 
 .option method=gear
 
 .control
 tran 0.5n 2500n
 
-* DAC current from the cell supply less the flip branch, which carries 0.9 ib
-let idac = (-i(vdd_dac) - 0.9*i(vib))*1e6
+* DAC current, all of which the vbp diode takes from the cell supply
+let idac = -i(vdd_dac)*1e6
 
 * tail current per unit device
-let itail = -i(vtail)/80*1e6
+let itail = i(vtail)/80*1e6
 meas tran i0 find idac at=245n
 meas tran i1 find idac at=395n
 meas tran i2 find idac at=545n
@@ -55,8 +55,8 @@ let ibv = i(vib)*1e6
 meas tran ib_ua find ibv at=245n
 meas tran tail0 find itail at=245n
 meas tran tail15 find itail at=2495n
-meas tran vbt_min_v find v(vbt) at=245n
-meas tran vbt_max_v find v(vbt) at=2495n
+meas tran vbp_max_v find v(vbp) at=245n
+meas tran vbp_min_v find v(vbp) at=2495n
 let idac_min_ua = i0
 let idac_max_ua = i15
 let lsb_ua = (i15 - i0)/15
