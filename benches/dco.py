@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DCO bench: frequency against coarse and fine code, band overlap, fine steps and oxide voltage."""
+"""DCO bench on its own bias and loads: trim, bands, fine steps, oxide voltage, start-up and loop gain."""
 
 import math
 import re
@@ -384,7 +384,8 @@ def main():
 
     # trim, then every other run at the code it selects
     tail, trials = trim_search(corner, run)
-    swing_of = {code: (values["trim_max"] - values["trim_min"]) / 2 for code, _, values in trials}
+    # An offset in either comparator can move the search one code either way, so the oxide runs one
+    # code above the trimmed code and the start-up one code below it.
     tail_top = min(tail + 1, TAIL_TOP)
     tail_low = max(tail - 1, 0)
 
@@ -456,7 +457,6 @@ def main():
                    for index in range(len(START_WINDOWS_NS))]
     started = start_swing[-1] > 0.1 and start_swing[-1] > 5 * start_swing[0]
     fine_4g = (high[coarse] - low[coarse]) / FINE_TOP
-    trimmed = trials[-1][2] if trials[-1][0] == tail else None
 
     figures = {
         "fmin_ghz": min(low.values()) / 1e9,
@@ -487,6 +487,14 @@ def main():
         f"code {code} swing {(v['trim_max'] - v['trim_min']) / 2:.3f} V vpk {v['trim_vpk_i']:.3f}/"
         f"{v['trim_vpk_q']:.3f} vref {v['trim_vref']:.3f} {'high' if high else 'low'} "
         f"core {-v['trim_idd'] * 1e3:.2f} mA" for code, high, v in trials) + f", ends on {tail}", file=log)
+    tried = {code: values for code, _, values in trials}
+    for code in sorted(tried):
+        if code + 1 in tried:
+            lower, upper = tried[code], tried[code + 1]
+            swing_step = ((upper["trim_max"] - upper["trim_min"]) - (lower["trim_max"] - lower["trim_min"])) / 2
+            vpk_step = upper["trim_vpk_i"] - lower["trim_vpk_i"]
+            print(f"one code step at {code}: swing +{swing_step * 1e3:.1f} mV, vpk +{vpk_step * 1e3:.1f} mV",
+                  file=log)
     print("code  f(fine 0) GHz  f(fine 511) GHz  step MHz  overlap MHz  early swing V", file=log)
     for code in COARSE_CODES:
         step = steps.get(code, math.nan) / 1e6

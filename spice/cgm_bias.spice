@@ -35,11 +35,12 @@ xo_c0 ib_c0 pbias vdd vdd sg13_lv_pmos w=16u l=1u
 xo_c1 ib_c1 pbias vdd vdd sg13_lv_pmos w=16u l=1u
 
 * amplitude threshold
-* Replica of the peak_det follower and bleed, with its gate raised above the detector bias by the target
-* swing. Both dividers are rhigh ratios of vdd, so the threshold follows the detector over process and
-* temperature but scales with vdd (about 4 % of trip amplitude per 5 % of supply).
+* Replica of the peak_det follower and bleed, with its gate 0.1 vdd above the detector bias. The
+* detector passes only about half of the tank swing to vpk, so this trips near 0.30 to 0.33 V of
+* swing. Both dividers are rhigh ratios of vdd, so the threshold follows the detector over process
+* and temperature but scales with vdd.
 xvsw vtop enb vdd vdd sg13_lv_pmos w=4u l=0.13u $ wide so its drop does not move the ratio
-xrvt vtop vgate vss rhigh w=0.5u l=33u $ vgate = 0.75 vdd, trip near 0.33 V tank swing
+xrvt vtop vgate vss rhigh w=0.5u l=33u $ vgate = 0.75 vdd
 xrvb vgate vss vss rhigh w=0.5u l=100u $ with xrvt, 3 uA
 xfol vdd vgate vref vss sg13_lv_nmos w=1u l=0.13u m=8 $ 1/8 of the detector current density keeps vgate below vdd
 xrbl vref vss vss rhigh w=0.5u l=80u $ same bleed as peak_det

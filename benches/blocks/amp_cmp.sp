@@ -18,11 +18,11 @@ xs_b3 s_b3 s_b3 0 0 sg13_lv_nmos w=2u l=1u
 xs_c1 s_c1 s_c1 0 0 sg13_lv_nmos w=2u l=1u
 xvref2 0 vref 0 0 sg13_lv_nmos w=4u l=0.5u
 
-* tank at 4 GHz around vdd through 50 ohm
-* amplitude ramps 0.45 to 0.65 and back at 0.25 V/us, then steps 0.5 to 0.6 to 0.5
-vamp amp 0 pwl(0 0.45 0.3u 0.45 1.1u 0.65 1.3u 0.65 2.1u 0.45 2.1001u 0.5 2.4u 0.5 2.4001u 0.6 2.7u 0.6 2.7001u 0.5 3u 0.5)
-bp sp 0 v=v(vdd) + v(amp)*sin(2*pi*4e9*time)
-bn sn 0 v=v(vdd) - v(amp)*sin(2*pi*4e9*time)
+* tank at 4 GHz around 0.5 V (the centre-tap level) through 50 ohm
+* amplitude ramps 0.2 to 0.45 and back at 0.3125 V/us, then steps 0.3 to 0.36 to 0.3
+vamp amp 0 pwl(0 0.2 0.3u 0.2 1.1u 0.45 1.3u 0.45 2.1u 0.2 2.1001u 0.3 2.4u 0.3 2.4001u 0.36 2.7u 0.36 2.7001u 0.3 3u 0.3)
+bp sp 0 v=0.5 + v(amp)*sin(2*pi*4e9*time)
+bn sn 0 v=0.5 - v(amp)*sin(2*pi*4e9*time)
 rsp sp p 50
 rsn sn n 50
 xpd p n vpk vdd 0 peak_det
