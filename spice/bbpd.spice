@@ -1,28 +1,52 @@
-* Bang-bang phase detector, TSPC sampler and retiming flop
+* Bang-bang phase detector, sense-amplifier flop and retiming flop
 .subckt bbpd ref div e vdd vss
+
+* complement of div for the differential front end
+* Its delay only moves the decision point, which the detector bench measures.
+xdip divb div vdd vdd sg13_lv_pmos w=1u l=0.13u  $ small, it loads ph0 and the clock buffers
+xdin divb div vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * refb for the retiming flop
 xpi refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u
 xni refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* sampling flop, div on the rising ref edge
-xp1s xs div vdd vdd sg13_lv_pmos w=2u l=0.13u  $ series pair at ss sets the 4 GHz limit
-xp2s as ref xs vdd sg13_lv_pmos w=2u l=0.13u
-xn1s as div vss vss sg13_lv_nmos w=0.5u l=0.13u
-xp3s bs ref vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn2s bs as ys vss sg13_lv_nmos w=1u l=0.13u
-xn3s ys ref vss vss sg13_lv_nmos w=1u l=0.13u
-xp4s nbs bs vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xn4s nbs ref zs vss sg13_lv_nmos w=1u l=0.13u
-xn5s zs bs vss vss sg13_lv_nmos w=1u l=0.13u
-xp6s qs nbs vdd vdd sg13_lv_pmos w=1u l=0.13u  $ light load, only the retiming flop
-xn6s qs nbs vss vss sg13_lv_nmos w=0.5u l=0.13u
+* StrongARM front end, evaluates while ref is high
+* sn falls when div is above divb at the edge
+xtail tl ref vss vss sg13_lv_nmos w=4u l=0.13u  $ wide, so the qlag copy decides within a 4 GHz half period at ss
+xinp xp div tl vss sg13_lv_nmos w=2u l=0.13u
+xinn xn divb tl vss sg13_lv_nmos w=2u l=0.13u
+xlnp sn sp xp vss sg13_lv_nmos w=1u l=0.13u
+xlnn sp sn xn vss sg13_lv_nmos w=1u l=0.13u
+xlpp sn sp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlpn sp sn vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* always-on short between the input drains
+* A DIV edge that comes while the latch regenerates turns one input device off, which leaves
+* that side with no pull-down and parks the outputs for hundreds of ps. The short keeps a path.
+xshort xp vdd xn vss sg13_lv_nmos w=0.3u l=0.13u  $ weak, it costs input gain
+
+* precharge while ref is low, internal nodes too, so no charge is left from the last decision
+xrsp sp ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ must recharge within 125 ps at 4 GHz
+xrsn sn ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xrxp xp ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xrxn xn ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* SR latch of NAND pairs, holds while both inputs are precharged high
+* q is high when div was high at the rising ref edge
+xsp1 q sn vdd vdd sg13_lv_pmos w=1.12u l=0.13u  $ kit nand2_1 sizes
+xsp2 q qb vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xsn1 q sn sa vss sg13_lv_nmos w=0.74u l=0.13u
+xsn2 sa qb vss vss sg13_lv_nmos w=0.74u l=0.13u
+xrp1 qb sp vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xrp2 qb q vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xrn1 qb sp ra vss sg13_lv_nmos w=0.74u l=0.13u
+xrn2 ra q vss vss sg13_lv_nmos w=0.74u l=0.13u
 
 * retiming flop on the falling ref edge
 * e then settles half a period before the logic samples it on the next rising REF edge.
-xp1r xr qs vdd vdd sg13_lv_pmos w=2u l=0.13u
+xp1r xr q vdd vdd sg13_lv_pmos w=2u l=0.13u
 xp2r ar refb xr vdd sg13_lv_pmos w=2u l=0.13u
-xn1r ar qs vss vss sg13_lv_nmos w=0.5u l=0.13u
+xn1r ar q vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp3r br refb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn2r br ar yr vss sg13_lv_nmos w=1u l=0.13u
 xn3r yr refb vss vss sg13_lv_nmos w=1u l=0.13u
