@@ -31,16 +31,24 @@ xrsn sn ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xrxp xp ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xrxn xn ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* SR latch of NAND pairs, holds while both inputs are precharged high
+* inverters between the front end and the latch
+* The latch's input devices load sp and sn by a capacitance that depends on the stored state,
+* which gave 2.7 ps of hysteresis at ss. Both inverters sit in the same state during precharge.
+xisp nsp sp vdd vdd sg13_lv_pmos w=1.12u l=0.13u  $ kit inv_1 sizes
+xisn nsp sp vss vss sg13_lv_nmos w=0.74u l=0.13u
+xinp2 nsn sn vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xinn2 nsn sn vss vss sg13_lv_nmos w=0.74u l=0.13u
+
+* SR latch of NOR pairs, holds while both inputs are low
 * q is high when div was high at the rising ref edge
-xsp1 q sn vdd vdd sg13_lv_pmos w=1.12u l=0.13u  $ kit nand2_1 sizes
-xsp2 q qb vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xsn1 q sn sa vss sg13_lv_nmos w=0.74u l=0.13u
-xsn2 sa qb vss vss sg13_lv_nmos w=0.74u l=0.13u
-xrp1 qb sp vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xrp2 qb q vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xrn1 qb sp ra vss sg13_lv_nmos w=0.74u l=0.13u
-xrn2 ra q vss vss sg13_lv_nmos w=0.74u l=0.13u
+xsn1 qb nsn vss vss sg13_lv_nmos w=0.74u l=0.13u  $ kit nor2_1 sizes
+xsn2 qb q vss vss sg13_lv_nmos w=0.74u l=0.13u
+xsp1 sa nsn vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xsp2 qb q sa vdd sg13_lv_pmos w=1.12u l=0.13u
+xrn1 q nsp vss vss sg13_lv_nmos w=0.74u l=0.13u
+xrn2 q qb vss vss sg13_lv_nmos w=0.74u l=0.13u
+xrp1 ra nsp vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xrp2 q qb ra vdd sg13_lv_pmos w=1.12u l=0.13u
 
 * retiming flop on the falling ref edge
 * e then settles half a period before the logic samples it on the next rising REF edge.
