@@ -18,7 +18,7 @@ xm4 mb ma hm vss sg13_lv_nmos w=2u l=0.13u
 xm5 cm gp vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xm6 hm gn vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xrma vdd ma vss rppd w=1u l=8u  $ 2.2 k, divides down to 0.3 V peak at ss
-xrmb vdd mb vss rppd w=1u l=8.16u  $ 2 % long, so a noiseless simulation leaves the balanced state
+xrmb vdd mb vss rppd w=1u l=8u
 
 * slave latch, tracks while gn is high, fed back inverted
 xs1 sb ma cs vss sg13_lv_nmos w=2u l=0.13u
