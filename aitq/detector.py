@@ -328,7 +328,15 @@ meas tran ipower avg i(vdut) from=1n to={ref_ns[-1]:.4f}n
         return float((sources_ps[k] + sources_ps[k + 1]) / 2)
 
     def noise(self, tau, slope):
-        """Added noise referred to time, from .noise at the front end's balance point with ref high."""
+        """Added noise referred to time, an estimate.
+
+        ngspice devices are silent in transient, so we take .noise at the front end's balance point
+        with ref high, refer the output noise to the differential input through the AC gain there,
+        weight it by a single pole at the regeneration time constant and divide by the slope of the
+        input at the flip. At that point the tail is fully on and the input pair sits in triode, as it
+        does when a late DIV edge decides, so the input gain is low and the estimate errs high.
+        """
+        # ref and div are held by DC sources here alone, since a kit buffer would add its own noise
         name = "balance"
         body = f"""
 vdd vdd 0 {{vdd}}
@@ -396,8 +404,10 @@ def summary(results, nominal=0.5):
 
 
 def characterise(corner, duties=DUTIES):
-    """The detector at a corner: decision point, metastability window and added noise (an estimate),
-    all in seconds, with the results at each REF duty under "duties"."""
+    """The detector at a corner, in seconds: the decision point (DIV minus REF at the pins where e
+    flips), hysteresis, metastability window, regeneration time constant and added noise (an
+    estimate), with the results at each REF duty under "duties". Each duty costs about 40 s of CPU
+    at ss and the noise a few seconds, so a bench short of time can ask for duties=(0.5,)."""
     detector = Detector(corner)
     coarse, _ = detector.sweep("coarse", COARSE_PS, 0.5)
     coarse_ps = detector.flip_source(coarse, COARSE_PS)

@@ -1,10 +1,13 @@
 div16_tspc block bench, divide ratio, clock-to-DIV delay, power and top clock rate
 * Each ph drives a kit buf_1, and ph0 also drives a bbpd. rst is held for the first 5 ns.
+* The clock comes through 50 ohm and a kit buf_16, which stands in for the divide-by-2's driver.
 
 vdd vdd 0 {vdd}
 vld vld 0 {vdd}
 vck cks 0 pulse(0 {vdd} 0 40p 40p 210p 500p)
-rck cks ck2 100
+rck cks ckin 50
+xck ck2 ckin vld 0 sg13g2_buf_16
+xw_ck2 ck2 0 cparasitic c=10f
 vrs rsts 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
 xrb rst rsts vld 0 sg13g2_buf_1
 

@@ -34,6 +34,8 @@ set vd = $&vd
 set half = $&half
 
 * 4 GHz at the lower swing
+* The delay runs from the last input crossing before the output edge, so it is known modulo one
+* input period. Ratios are read over 16 output periods, a whole Johnson cycle of the load.
 meas tran per trig v(ck2) val=$half rise=16 targ v(ck2) val=$half rise=32
 meas tran per16 trig v(ph0) val=$half rise=2 targ v(ph0) val=$half rise=3
 meas tran ipow avg i(vdd) from=12n to=20n
