@@ -15,8 +15,8 @@ xni refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtail tl ref vss vss sg13_lv_nmos w=4u l=0.13u  $ wide, so the qlag copy decides within a 4 GHz half period at ss
 xinp xp div tl vss sg13_lv_nmos w=2u l=0.13u  $ twice the latch pair, input gain against latch noise
 xinn xn divb tl vss sg13_lv_nmos w=2u l=0.13u
-xlnp sn sp xp vss sg13_lv_nmos w=1u l=0.13u  $ latch pair, sized with the inverters it drives
-xlnn sp sn xn vss sg13_lv_nmos w=1u l=0.13u
+xlnp sn sp xp vss sg13_lv_nmos w=2u l=0.13u  $ wide, its noise at balance is referred through a weak input pair
+xlnn sp sn xn vss sg13_lv_nmos w=2u l=0.13u
 xlpp sn sp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlpn sp sn vdd vdd sg13_lv_pmos w=1u l=0.13u
 
