@@ -13,7 +13,7 @@ xni refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u
 * StrongARM front end, evaluates while ref is high
 * sn falls when div is above divb at the edge
 xtail tl ref vss vss sg13_lv_nmos w=4u l=0.13u  $ wide, so the qlag copy decides within a 4 GHz half period at ss
-xinp xp div tl vss sg13_lv_nmos w=2u l=0.13u  $ twice the latch pair, input gain against latch noise
+xinp xp div tl vss sg13_lv_nmos w=2u l=0.13u  $ small, it loads ph0 and the clock buffers
 xinn xn divb tl vss sg13_lv_nmos w=2u l=0.13u
 xlnp sn sp xp vss sg13_lv_nmos w=2u l=0.13u  $ wide, its noise at balance is referred through a weak input pair
 xlnn sp sn xn vss sg13_lv_nmos w=2u l=0.13u
@@ -23,7 +23,7 @@ xlpn sp sn vdd vdd sg13_lv_pmos w=1u l=0.13u
 * always-on short between the input drains
 * A DIV edge that comes while the latch regenerates turns one input device off, which leaves
 * that side with no pull-down and parks the outputs for hundreds of ps. The short keeps a path.
-xshort xp vdd xn vss sg13_lv_nmos w=0.3u l=0.13u  $ weak, it costs input gain
+xshort xp vdd xn vss sg13_lv_nmos w=0.3u l=0.13u  $ narrow to keep input gain, but short, as at l=1u the outputs parked again at ss
 
 * precharge while ref is low, internal nodes too, so no charge is left from the last decision
 xrsp sp ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ must recharge within 125 ps at 4 GHz
