@@ -414,7 +414,7 @@ def characterise(corner, duties=DUTIES):
     results = {duty: detector.duty(duty, coarse_ps) for duty in duties}
     figures = summary(results)
     nominal = results[0.5]
-    # The growth fit and the resolve-time slope can differ by three times near the flip. The
+    # The growth fit and the resolve-time slope can differ several times over near the flip. The
     # shorter one widens the noise band, so the estimate takes it.
     band_tau = min(nominal["tau"], nominal["tau_resolve"])
     figures["noise"], figures["density"] = detector.noise(band_tau, nominal["slope"])
