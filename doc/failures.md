@@ -70,3 +70,46 @@ fine code fixes it, and the latency is now one REF cycle, within the 1.5-cycle b
 **Cold start in the logic bench did not converge without a divider reset.** Acquisition started at an
 arbitrary DIV phase. The sequencer now resets the divider for one REF cycle after band search, after a hop and
 on relock, and releases it on a REF edge.
+
+## Detector and divider
+
+**The StrongARM front end parked its outputs.** Without a short between the input drains, a DIV edge that
+arrived during regeneration switched one input device off and left that side with no pull-down, so the outputs
+sat at 0.57 and 0.93 V for about 700 ps at tt. An always-on short NMOS between the input drains fixed it. A
+latch pair from the outputs straight to the tail, tried first, discharged both outputs together and slowed the
+decision to 140 to 200 ps. A longer short (l = 1 µm), tried to lower the noise, brought the parking back at ss.
+
+**The SR latch gave the detector hysteresis.** A NAND latch directly on the front end's outputs loaded them by
+a capacitance that depended on the stored state, which moved the flip by 2.7 ps between sweeping up and down at
+ss. Kit-size inverters ahead of a NOR latch brought it to 0.1 ps or less.
+
+**Detector sweeps stopped at REF breakpoints.** Under default tolerances the sweeps ended in "timestep too
+small". The detector decks set `reltol=1e-4` and `chgtol=1e-16`.
+
+**The divider's first `.ic` broke the operating point at ff.** Starting the latches 0.1 and 0.4 V below vdd made
+the operating point fail. A small imbalance about the balance point (vdd − 0.17 V and vdd − 0.20 V) converges at
+every corner. Note that the CML-to-CMOS stage loads the slave latch unequally, so the divider also left balance
+without any `.ic`.
+
+## Logic
+
+**The LFSR's first window was correlated.** Started from 1, the 15-bit LFSR gave a lag-one autocorrelation of
+128 in the first 512 cycles, which the fast calibration phase read as loop gain. It now starts from 0x4ee5.
+
+**Lock dropped while the phase held.** In tracking gear a 32-cycle window of e summed to 24 to 32 in 2 % of
+locked windows, so 58 of 423 logic-bench cases lost lock with the phase within 1 ps. Once locked, lock is now
+held on the Johnson phase and saturation alone.
+
+**Acquisition was left too early.** A ringing loop balanced a single window at its zero crossing (cold start at
+ss with the target at 4010 MHz, start phases 1, 2 and 7), and the loop never locked. A gear is now left after
+two quiet windows in a row, with the Johnson phase checked as well as e.
+
+**A refused hop re-pinned the integrator.** The divider restart after a refused hop started DIV late, which
+pinned the integrator again until the sequencer failed (the end-code case at fine 480 from gear 0, and an
+overshoot case at ff). A refused hop no longer restarts the divider.
+
+**A repeated band search started in the wrong gear.** A search after a timeout started in the preset start gear
+(tracking) and never locked. It now starts in acquisition.
+
+**The calibration missed timing.** Its compare and clamp made an 11 ns path on the slow library before layout.
+They are pipelined, and the new β takes effect two REF edges after a window ends.
