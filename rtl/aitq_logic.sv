@@ -1,7 +1,7 @@
 // AITQ loop logic, all on the 125 MHz reference.
 // The sequencer brings the oscillator up and steps the filter's gears, the filter and delta-sigma
-// turn the bang-bang sign into the fine code, and lock detection and the beta servo watch the same
-// sign. In MANUAL the code outputs come straight from the registers.
+// turn the bang-bang sign into the fine code, and the lock detector and the gain calibration watch
+// the same sign. In MANUAL the code outputs come straight from the registers.
 
 module aitq_logic (
     input  logic        clk,
@@ -37,7 +37,7 @@ module aitq_logic (
     logic [1:0]         qlag_pipe, ahi_pipe;
 
     logic [1:0]         mode;
-    logic               preset, servo_en, relock_en;
+    logic               preset, cal_en, relock_en;
     logic [4:0]         coarse_set;
     logic [8:0]         fine_set;
     logic [3:0]         tail_set;
@@ -45,9 +45,13 @@ module aitq_logic (
     logic [15:0]        acq_dwell, gear_dwell, bias_wait, trim_wait;
     logic [11:0]        band_limit;
     logic [9:0]         lock_window, lock_threshold;
-    logic signed [9:0]  servo_set;
-    logic [15:0]        beta_track, beta;
-    logic [7:0]         band_window;
+    logic signed [15:0] cal_target;
+    logic [15:0]        beta_track, beta, beta_min, beta_max, track_timeout;
+    logic [7:0]         band_window, cal_fast;
+    logic [3:0]         cal_lag, lock_run;
+    logic signed [13:0] cal_count;
+    logic               dither_on, dither_up;
+    logic signed [3:0]  band_step;
 
     logic [3:0]         state;
     logic [4:0]         coarse_loop;
@@ -82,30 +86,34 @@ module aitq_logic (
 
     regs u_regs (
         .clk, .rst_n(rst_core_n), .we, .addr, .wdata, .rdata,
-        .mode, .preset, .servo_en, .relock_en, .coarse_set, .fine_set, .tail_set, .start_gear,
-        .acq_dwell, .gear_dwell, .bias_wait, .lock_window, .lock_threshold, .servo_set,
-        .beta_track, .band_window, .trim_wait, .band_limit,
+        .mode, .preset, .cal_en, .relock_en, .coarse_set, .fine_set, .tail_set, .start_gear,
+        .acq_dwell, .gear_dwell, .bias_wait, .lock_window, .lock_threshold, .cal_target,
+        .beta_track, .band_window, .trim_wait, .band_limit, .cal_lag, .beta_min, .beta_max,
+        .cal_fast, .lock_run, .track_timeout,
         .state, .lock, .lol, .fail, .sat, .track, .gear, .bias_en, .div_rst,
-        .coarse, .fine, .tail, .beta, .band_error
+        .coarse, .fine, .tail, .beta, .band_error, .cal_count
     );
 
     seq u_seq (
         .clk, .rst_n(rst_core_n),
         .mode, .preset, .relock_en, .coarse_set, .fine_set, .tail_set, .start_gear,
-        .acq_dwell, .gear_dwell, .bias_wait, .trim_wait, .band_limit,
-        .int_high, .int_low, .lol, .qlag(qlag_pipe[1]), .ahi(ahi_pipe[1]), .band_error, .band_done,
+        .acq_dwell, .gear_dwell, .bias_wait, .trim_wait, .band_limit, .lock_window, .lock_threshold,
+        .track_timeout,
+        .early, .int_high, .int_low, .lock, .lol, .qlag(qlag_pipe[1]), .ahi(ahi_pipe[1]), .band_error,
+        .band_done,
         .state, .coarse(coarse_loop), .tail(tail_loop), .gear, .bias_en, .div_rst, .track, .fail,
         .run, .freeze, .load, .load_code, .band_start
     );
 
     bwservo u_bwservo (
-        .clk, .rst_n(rst_core_n), .enable(servo_en), .active(track && run), .freeze, .early,
-        .setpoint(servo_set), .beta_init(beta_track), .beta
+        .clk, .rst_n(rst_core_n), .enable(cal_en), .active(track && run), .freeze, .early,
+        .lag(cal_lag), .target(cal_target), .fast_windows(cal_fast), .beta_min, .beta_max,
+        .beta_init(beta_track), .beta, .dither_on, .dither_up, .last_count(cal_count)
     );
 
     dlf #(.F(F)) u_dlf (
         .clk, .rst_n(rst_core_n), .run, .freeze, .load, .load_code, .early, .gear,
-        .beta_track(beta), .y, .sat(sat_now), .int_high, .int_low
+        .beta_track(beta), .dither_on, .dither_up, .y, .sat(sat_now), .int_high, .int_low
     );
 
     dsm #(.F(F)) u_dsm (
@@ -114,12 +122,13 @@ module aitq_logic (
 
     lockdet u_lockdet (
         .clk, .rst_n(rst_core_n), .active(track && run), .freeze, .early, .sat(sat_now),
-        .window(lock_window), .threshold(lock_threshold), .lock, .lol
+        .step(band_step), .window(lock_window), .threshold(lock_threshold), .run_length(lock_run),
+        .lock, .lol
     );
 
     bandcnt u_bandcnt (
         .clk, .rst_n(rst_core_n), .ph, .start(band_start), .window(band_window),
-        .error(band_error), .done(band_done)
+        .error(band_error), .done(band_done), .step(band_step)
     );
 
     always_ff @(posedge clk or negedge rst_core_n) begin

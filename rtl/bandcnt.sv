@@ -2,6 +2,7 @@
 // We synchronise ph[7:0] every REF cycle, decode it to 0..15 and add up how far each modulo-16
 // step differs from 16. Only one ph bit moves at a time, so a sample taken mid-transition still reads
 // a neighbouring state and the error does not build up. A positive result means the DCO runs fast.
+// The step of every cycle also goes to the lock detector.
 
 module bandcnt (
     input  logic               clk,
@@ -10,12 +11,12 @@ module bandcnt (
     input  logic               start,
     input  logic [7:0]         window,
     output logic signed [11:0] error,
-    output logic               done
+    output logic               done,
+    output logic signed [3:0]  step
 );
 
     logic [7:0]         ph_meta, ph_sync;
     logic [3:0]         state, previous;
-    logic signed [3:0]  step;
     logic signed [11:0] step_wide;
     logic signed [11:0] total;
     logic [7:0]         count;

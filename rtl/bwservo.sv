@@ -1,13 +1,15 @@
-// Tracking-gear beta servo on the lag-one sign autocorrelation.
-// Over each window we count agreements minus disagreements of e[n] and e[n-1]. More agreement than
-// the set value means long runs of one sign, so the loop gain is short and beta grows by 1/16; less
-// means beta shrinks by 1/16. Beta stays at its register value while the servo is off or out of
-// tracking gear.
+// Background gain calibration of the tracking gear's beta.
+// A 15-bit LFSR picks a dither of +beta/4 or -beta/4 for every cycle, which the filter adds to y.
+// We count how often e agrees with the dither sign applied lag cycles earlier, minus how often it
+// does not. That count grows with the loop gain, so beta shrinks when a window reads more than the
+// target and grows when it reads less. Short windows with coarse steps come first, then long
+// windows with fine steps. Outside tracking gear, or with the calibration off, beta is the register
+// value and the dither is off.
 
 module bwservo #(
-    parameter int          WINDOW   = 256,
-    parameter logic [15:0] BETA_MIN = 16'd512,
-    parameter logic [15:0] BETA_MAX = 16'd32768
+    parameter int          FAST_LENGTH = 512,
+    parameter int          SLOW_LENGTH = 4096,
+    parameter logic [14:0] SEED        = 15'd1
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -15,53 +17,91 @@ module bwservo #(
     input  logic               active,
     input  logic               freeze,
     input  logic               early,
-    input  logic signed [9:0]  setpoint,
+    input  logic [3:0]         lag,
+    input  logic signed [15:0] target,
+    input  logic [7:0]         fast_windows,
+    input  logic [15:0]        beta_min,
+    input  logic [15:0]        beta_max,
     input  logic [15:0]        beta_init,
-    output logic [15:0]        beta
+    output logic [15:0]        beta,
+    output logic               dither_on,
+    output logic               dither_up,
+    output logic signed [13:0] last_count
 );
 
-    localparam int CW = $clog2(WINDOW);
+    localparam int FAST_SHIFT = $clog2(SLOW_LENGTH / FAST_LENGTH);
 
-    logic [CW-1:0]       count;
-    logic signed [10:0]  correlation, correlation_next;
-    logic                last_early, primed;
-    logic signed [10:0]  target;
-    logic [16:0]         beta_up;
-    logic [15:0]         beta_down;
+    logic [14:0]         lfsr;
+    logic [15:0]         history;
+    logic [4:0]          filled;
+    logic [12:0]         count;
+    logic signed [13:0]  correlation, correlation_next;
+    logic [7:0]          windows;
+    logic                fast, window_end, counting;
+    logic signed [17:0]  reading;
+    logic [15:0]         step;
+    logic [16:0]         beta_new;
 
-    assign correlation_next = correlation + ((early == last_early) ? 11'sd1 : -11'sd1);
-    assign target           = {setpoint[9], setpoint};
-    assign beta_up          = {1'b0, beta} + {5'b0, beta[15:4]};
-    assign beta_down        = beta - {4'b0, beta[15:4]};
+    // x^15 + x^14 + 1; the dither sign is the bit shifted out
+    assign dither_on = enable && active;
+    assign dither_up = lfsr[14];
+
+    assign fast             = windows < fast_windows;
+    assign counting         = filled > {1'b0, lag};
+    assign correlation_next = correlation + ((early == history[lag]) ? 14'sd1 : -14'sd1);
+    assign window_end       = count == (fast ? 13'(FAST_LENGTH - 1) : 13'(SLOW_LENGTH - 1));
+
+    // a short window's count is scaled to the long window's target
+    assign reading   = fast ? 18'(correlation_next) <<< FAST_SHIFT : 18'(correlation_next);
+    assign step      = fast ? {2'b0, beta[15:2]} : {4'b0, beta[15:4]};
+    assign beta_new  = (reading > 18'(target)) ? 17'(beta - step) : {1'b0, beta} + {1'b0, step};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             beta        <= 16'd4096;
+            lfsr        <= SEED;
+            history     <= '0;
+            filled      <= '0;
             count       <= '0;
             correlation <= '0;
-            last_early  <= 1'b0;
-            primed      <= 1'b0;
+            windows     <= '0;
+            last_count  <= '0;
         end else if (freeze) begin
             beta <= beta;
-        end else if (!(enable && active)) begin
+        end else if (!dither_on) begin
             beta        <= beta_init;
+            lfsr        <= SEED;
+            history     <= '0;
+            filled      <= '0;
             count       <= '0;
             correlation <= '0;
-            primed      <= 1'b0;
-        end else if (!primed) begin
-            last_early <= early;
-            primed     <= 1'b1;
+            windows     <= '0;
         end else begin
-            last_early <= early;
-            count      <= count + 1'b1;
-            if (count == CW'(WINDOW - 1)) begin
-                correlation <= '0;
-                if (correlation_next > target)
-                    beta <= (beta_up > 17'(BETA_MAX)) ? BETA_MAX : beta_up[15:0];
-                else if (correlation_next < target)
-                    beta <= (beta_down < BETA_MIN) ? BETA_MIN : beta_down;
-            end else begin
-                correlation <= correlation_next;
+            // history[k] holds the sign that reaches y k edges after this one is pushed
+            lfsr    <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+            history <= {history[14:0], lfsr[14]};
+            if (!filled[4])
+                filled <= filled + 5'd1;
+
+            if (counting) begin
+                if (window_end) begin
+                    count       <= '0;
+                    correlation <= '0;
+                    last_count  <= correlation_next;
+                    if (fast)
+                        windows <= windows + 8'd1;
+                    if (reading != 18'(target)) begin
+                        if (beta_new > 17'(beta_max))
+                            beta <= beta_max;
+                        else if (beta_new < 17'(beta_min))
+                            beta <= beta_min;
+                        else
+                            beta <= beta_new[15:0];
+                    end
+                end else begin
+                    count       <= count + 13'd1;
+                    correlation <= correlation_next;
+                end
             end
         end
     end

@@ -1,8 +1,8 @@
-// Proportional-integral loop filter with gear shifting and end-code saturation.
-// Each REF cycle the bang-bang sign e moves the integrator I by alpha and the output y = I + beta*e.
-// Both are held inside [0, 2^9 - 2^-F] so the fine code can never wrap. Gears 0 to 6 halve beta from
-// 32 LSB, and gear 7 is tracking with the servo's beta. The REF edge that samples e registers y, and
-// dsm turns it into the fine code on the next edge.
+// Proportional-integral loop filter with gear shifting, dither input and end-code saturation.
+// Each REF cycle the bang-bang sign e moves the integrator I by alpha and the output to
+// y = I + beta*e + d, where d is the calibration's +-beta/4 dither. Both are held inside
+// [0, 2^9 - 2^-F] so the fine code can never wrap. The REF edge that samples e registers y, and dsm
+// turns it into the fine code on the next edge.
 
 module dlf #(
     parameter int F = 14
@@ -16,6 +16,8 @@ module dlf #(
     input  logic          early,
     input  logic [2:0]    gear,
     input  logic [15:0]   beta_track,
+    input  logic          dither_on,
+    input  logic          dither_up,
     output logic [8+F:0]  y,
     output logic          sat,
     output logic          int_high,
@@ -26,43 +28,45 @@ module dlf #(
     localparam logic [W-1:0] TOP = '1;
 
     logic [W-1:0] integ, y_next;
-    logic [W-1:0] alpha_next, beta_next;
-    logic [W-1:0] alpha, kick;
+    logic [W-1:0] alpha_next, beta_next, dither_next;
+    logic [W-1:0] alpha, rise, fall;
     logic [W:0]   integ_up, y_up;
     logic [W:0]   integ_down, y_down;
     logic         integ_over, y_over, integ_under, y_under;
 
-    // gains in units of 2^-F LSB
+    // gains in units of 2^-F LSB: beta halves from 32 LSB, alpha is beta/32 in gears 1 to 6
     always_comb begin
         if (gear == 3'd7) begin
             beta_next  = W'(beta_track);
             alpha_next = W'(beta_track >> 8);
         end else begin
             beta_next  = W'(1) << (5 + F - int'(gear));
-            alpha_next = (gear < 3'd4) ? W'(1) << (1 + F - 2 * int'(gear))
-                                       : W'(1) << (F - 3 - int'(gear));
+            alpha_next = (gear == 3'd0) ? W'(1) << (1 + F) : W'(1) << (F - int'(gear));
         end
+        dither_next = dither_on ? beta_next >> 2 : '0;
     end
 
-    // Gains are registered to keep the decode and the kick adder off the code path. A gear step
-    // takes effect one REF cycle late.
+    // Gains and dither are registered to keep the decode and the kick adders off the code path. A
+    // gear step takes effect one REF cycle late, and so does each dither sign.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             alpha <= W'(1) << (1 + F);
-            kick  <= (W'(1) << (1 + F)) + (W'(1) << (5 + F));
-        end else begin
+            rise  <= (W'(1) << (1 + F)) + (W'(1) << (5 + F));
+            fall  <= (W'(1) << (1 + F)) + (W'(1) << (5 + F));
+        end else if (!freeze) begin
             alpha <= alpha_next;
-            kick  <= alpha_next + beta_next;
+            rise  <= dither_up ? alpha_next + beta_next + dither_next : alpha_next + beta_next - dither_next;
+            fall  <= dither_up ? alpha_next + beta_next - dither_next : alpha_next + beta_next + dither_next;
         end
     end
 
-    // Both signs are worked out from the registers, so early only drives the final select. Alpha
-    // and beta act in the same direction, so clamping I + alpha + beta once gives the same y as
-    // clamping I first.
+    // Both signs are worked out from the registers, so early only drives the final select. Alpha,
+    // beta and the dither (at most beta/4) act in the same direction, so clamping the whole kick
+    // once gives the same y as clamping I first.
     assign integ_up    = {1'b0, integ} + {1'b0, alpha};
-    assign y_up        = {1'b0, integ} + {1'b0, kick};
+    assign y_up        = {1'b0, integ} + {1'b0, rise};
     assign integ_down  = {1'b0, integ} - {1'b0, alpha};
-    assign y_down      = {1'b0, integ} - {1'b0, kick};
+    assign y_down      = {1'b0, integ} - {1'b0, fall};
     assign integ_over  = integ_up[W];
     assign y_over      = y_up[W];
     assign integ_under = integ_down[W];

@@ -2,9 +2,11 @@
 // After reset we turn the bias on, wait, release the divider and then either take the preset codes
 // and start gear from the registers or run the tail trim, the I/Q sequence check and the coarse band
 // search. The divider is reset for one REF cycle before the loop closes, and the loop then steps down
-// from its start gear to tracking with a dwell in each gear. A fine code pinned at an end in
-// acquisition hops one band. HOLD freezes everything where it stands, MANUAL opens the loop, and
-// leaving MANUAL restarts the sequence.
+// from its start gear to tracking, leaving each gear after its dwell and a balanced window of e. An
+// integrator pinned at an end in acquisition hops one band once a band count confirms it, and pinned
+// in any later gear it returns the loop to acquisition. Restarts that never reach lock end in FAIL.
+// HOLD freezes everything where it stands, MANUAL opens the loop, and leaving MANUAL restarts the
+// sequence.
 
 module seq (
     input  logic               clk,
@@ -22,9 +24,14 @@ module seq (
     input  logic [15:0]        bias_wait,
     input  logic [15:0]        trim_wait,
     input  logic [11:0]        band_limit,
+    input  logic [9:0]         lock_window,
+    input  logic [9:0]         lock_threshold,
+    input  logic [15:0]        track_timeout,
 
+    input  logic               early,
     input  logic               int_high,
     input  logic               int_low,
+    input  logic               lock,
     input  logic               lol,
     input  logic               qlag,
     input  logic               ahi,
@@ -64,8 +71,15 @@ module seq (
     localparam logic [1:0] MODE_HOLD   = 2'd1;
     localparam logic [1:0] MODE_MANUAL = 2'd2;
 
-    // consecutive integrator clips in acquisition before a band hop
+    // consecutive integrator clips before a band hop or a return to acquisition
     localparam logic [4:0]  PINNED_LIMIT = 5'd16;
+
+    // 2 beta/alpha, the shortest dwell in acquisition and in gears 1 to 6
+    localparam logic [15:0] ACQ_DWELL_MIN  = 16'd32;
+    localparam logic [15:0] GEAR_DWELL_MIN = 16'd64;
+
+    // hops, refused hops, returns to acquisition and timeouts allowed without reaching lock
+    localparam logic [2:0]  RESTART_LIMIT = 3'd4;
 
     // sequence check: qlag votes, agreement needed, bias-off time, tries
     localparam logic [15:0] CHECK_CYCLES = 16'd16;
@@ -82,6 +96,15 @@ module seq (
     logic               hop_up, hop_up_next;
     logic               bias_en_next, div_rst_next;
     logic               lol_last;
+
+    // gear windows of e
+    logic [9:0]         window_count, window_count_next;
+    logic signed [10:0] window_sum, window_sum_next;
+    logic [10:0]        window_size;
+    logic               window_end, balanced;
+    logic [15:0]        dwell;
+    logic [2:0]         restarts, restarts_next;
+    logic               short, hop_go;
 
     // search bookkeeping
     logic [2:0]         bit_index, bit_index_next;
@@ -106,8 +129,27 @@ module seq (
 
     assign run        = state == ACQ || state == GEAR || state == TRACK;
     assign freeze     = state == HOLD || mode == MODE_HOLD;
-    assign band_start = state == BAND && !band_wait && mode != MODE_HOLD && mode != MODE_MANUAL;
+    assign band_start = (state == BAND || state == HOP) && !band_wait && mode != MODE_HOLD
+                        && mode != MODE_MANUAL;
     assign error_size = band_error < 0 ? 12'(-band_error) : 12'(band_error);
+
+    // a gear is left at the end of a balanced window once its dwell is over
+    assign window_count_next = window_count + 10'd1;
+    assign window_sum_next   = window_sum + (early ? -11'sd1 : 11'sd1);
+    assign window_size       = window_sum_next < 0 ? 11'(-window_sum_next) : 11'(window_sum_next);
+    assign window_end        = window_count_next >= lock_window;
+    assign balanced          = window_size < {1'b0, lock_threshold};
+    always_comb begin
+        if (gear == 3'd0)
+            dwell = acq_dwell < ACQ_DWELL_MIN ? ACQ_DWELL_MIN : acq_dwell;
+        else
+            dwell = gear_dwell < GEAR_DWELL_MIN ? GEAR_DWELL_MIN : gear_dwell;
+    end
+
+    // The end code is short of the target unless the count shows the DCO clearly past it there.
+    assign short  = hop_up ? band_error <= 0 : band_error >= 0;
+    assign hop_go = state == HOP && band_wait && band_done && short
+                    && (hop_up ? coarse != 5'd31 : coarse != 5'd0) && restarts < RESTART_LIMIT;
 
     always_comb begin
         load      = 1'b0;
@@ -115,7 +157,7 @@ module seq (
         if (state == BIAS) begin
             load      = 1'b1;
             load_code = preset ? fine_set : 9'd256;
-        end else if (state == HOP) begin
+        end else if (hop_go && mode != MODE_HOLD && mode != MODE_MANUAL) begin
             load = 1'b1;
         end else if (state == MANUAL) begin
             load      = 1'b1;
@@ -145,6 +187,7 @@ module seq (
         fast_code_next = fast_code;
         slow_size_next = slow_size;
         fast_size_next = fast_size;
+        restarts_next  = lock ? 3'd0 : restarts;
         coarse_trial   = coarse;
         tail_trial     = tail;
 
@@ -163,6 +206,18 @@ module seq (
             state_next     = resume;
             band_wait_next = 1'b0;
         end else begin
+            if (run) begin
+                if (int_high) begin
+                    pinned_next = (hop_up && pinned != '0) ? pinned + 5'd1 : 5'd1;
+                    hop_up_next = 1'b1;
+                end else if (int_low) begin
+                    pinned_next = (!hop_up && pinned != '0) ? pinned + 5'd1 : 5'd1;
+                    hop_up_next = 1'b0;
+                end else begin
+                    pinned_next = '0;
+                end
+            end
+
             case (state)
                 IDLE: begin
                     state_next   = BIAS;
@@ -177,6 +232,7 @@ module seq (
                     tail_next   = tail_set;
                     gear_next   = preset ? start_gear : 3'd0;
                     count_next  = count + 16'd1;
+                    restarts_next = '0;
                     if (count_next >= bias_wait) begin
                         div_rst_next = 1'b0;
                         count_next   = '0;
@@ -286,33 +342,44 @@ module seq (
                     end
                 end
 
-                ACQ: begin
-                    count_next = count + 16'd1;
-                    if (int_high) begin
-                        pinned_next = (hop_up && pinned != '0) ? pinned + 5'd1 : 5'd1;
-                        hop_up_next = 1'b1;
-                    end else if (int_low) begin
-                        pinned_next = (!hop_up && pinned != '0) ? pinned + 5'd1 : 5'd1;
-                        hop_up_next = 1'b0;
-                    end else begin
-                        pinned_next = '0;
-                    end
+                // acquisition and gears 1 to 6
+                ACQ, GEAR: begin
+                    count_next = (count == 16'hffff) ? count : count + 16'd1;
                     if (pinned_next >= PINNED_LIMIT) begin
-                        state_next = HOP;
-                    end else if (count_next >= acq_dwell) begin
+                        if (state == ACQ) begin
+                            state_next = HOP;
+                        end else if (restarts >= RESTART_LIMIT) begin
+                            state_next = FAIL;
+                        end else begin
+                            restarts_next = restarts + 3'd1;
+                            gear_next     = 3'd0;
+                            div_rst_next  = 1'b1;
+                            state_next    = SYNC;
+                        end
+                    end else if (count_next >= dwell && window_end && balanced) begin
                         count_next = '0;
-                        gear_next  = 3'd1;
-                        state_next = GEAR;
+                        gear_next  = gear + 3'd1;
+                        state_next = gear_state(gear_next);
                     end
                 end
 
+                // The filter holds the end code while a band count tells whether the DCO there is
+                // still short of the target. Only then do we hop; otherwise acquisition overshot
+                // and starts again in this band.
                 HOP: begin
-                    if (hop_up ? coarse == 5'd31 : coarse == 5'd0) begin
-                        state_next = FAIL;
-                    end else begin
-                        coarse_next  = hop_up ? coarse + 5'd1 : coarse - 5'd1;
-                        div_rst_next = 1'b1;
-                        state_next   = SYNC;
+                    if (!band_wait) begin
+                        band_wait_next = 1'b1;
+                    end else if (band_done) begin
+                        band_wait_next = 1'b0;
+                        if (restarts >= RESTART_LIMIT || (short && (hop_up ? coarse == 5'd31 : coarse == 5'd0))) begin
+                            state_next = FAIL;
+                        end else begin
+                            restarts_next = restarts + 3'd1;
+                            if (short)
+                                coarse_next = hop_up ? coarse + 5'd1 : coarse - 5'd1;
+                            div_rst_next = 1'b1;
+                            state_next   = SYNC;
+                        end
                     end
                 end
 
@@ -325,20 +392,19 @@ module seq (
                     state_next   = gear_state(gear);
                 end
 
-                GEAR: begin
-                    count_next = count + 16'd1;
-                    if (count_next >= gear_dwell) begin
-                        count_next = '0;
-                        gear_next  = gear + 3'd1;
-                        state_next = gear_state(gear_next);
-                    end
-                end
-
                 TRACK: begin
-                    if (relock_en && lol && !lol_last) begin
-                        gear_next    = start_gear;
-                        div_rst_next = 1'b1;
-                        state_next   = SYNC;
+                    count_next = lock ? 16'd0 : count + 16'd1;
+                    if (pinned_next >= PINNED_LIMIT || (relock_en && lol && !lol_last)
+                            || count_next >= track_timeout) begin
+                        if (restarts >= RESTART_LIMIT || (!relock_en && count_next >= track_timeout
+                                                          && pinned_next < PINNED_LIMIT)) begin
+                            state_next = FAIL;
+                        end else begin
+                            restarts_next = restarts + 3'd1;
+                            gear_next     = pinned_next >= PINNED_LIMIT ? 3'd0 : start_gear;
+                            div_rst_next  = 1'b1;
+                            state_next    = SYNC;
+                        end
                     end
                 end
 
@@ -362,6 +428,9 @@ module seq (
             track     <= 1'b0;
             fail      <= 1'b0;
             lol_last  <= 1'b0;
+            restarts  <= '0;
+            window_count <= '0;
+            window_sum   <= '0;
             bit_index <= '0;
             votes     <= '0;
             tries     <= '0;
@@ -387,6 +456,14 @@ module seq (
             track     <= state_next == TRACK || (state_next == HOLD && resume_next == TRACK);
             fail      <= state_next == FAIL;
             lol_last  <= lol;
+            restarts  <= restarts_next;
+            if (!run || freeze || window_end || state_next != state || gear_next != gear) begin
+                window_count <= '0;
+                window_sum   <= '0;
+            end else begin
+                window_count <= window_count_next;
+                window_sum   <= window_sum_next;
+            end
             bit_index <= bit_index_next;
             votes     <= votes_next;
             tries     <= tries_next;

@@ -32,16 +32,18 @@ module aitq_cosim (
 
 
     // run presets, product reset values unless a plusarg says otherwise
-    integer mode = 0, preset = 1, servo = 0, relock = 0;
+    integer mode = 0, preset = 1, cal = 1, relock = 0;
     integer coarse_set = 16, fine_set = 256, tail_set = 8, start_gear = 0;
-    integer acq_dwell = 192, gear_dwell = 32, bias_wait = 1;
-    integer lock_window = 32, lock_threshold = 16, servo_set = 0, beta = 4096, band_window = 64;
+    integer acq_dwell = 192, gear_dwell = 64, bias_wait = 1;
+    integer lock_window = 32, lock_threshold = 16, cal_target = 129, beta = 4096, band_window = 64;
     integer trim_wait = 40, band_limit = 6, hold = 0;
+    integer lag = 3, beta_min = 3277, beta_max = 4915, cal_fast = 12, lock_run = 4;
+    integer track_timeout = 2048;
 
     initial begin
         void'($value$plusargs("mode=%d", mode));
         void'($value$plusargs("preset=%d", preset));
-        void'($value$plusargs("servo=%d", servo));
+        void'($value$plusargs("cal=%d", cal));
         void'($value$plusargs("relock=%d", relock));
         void'($value$plusargs("coarse=%d", coarse_set));
         void'($value$plusargs("fine=%d", fine_set));
@@ -52,12 +54,18 @@ module aitq_cosim (
         void'($value$plusargs("biaswait=%d", bias_wait));
         void'($value$plusargs("window=%d", lock_window));
         void'($value$plusargs("threshold=%d", lock_threshold));
-        void'($value$plusargs("servoset=%d", servo_set));
+        void'($value$plusargs("caltarget=%d", cal_target));
         void'($value$plusargs("beta=%d", beta));
         void'($value$plusargs("bandwindow=%d", band_window));
         void'($value$plusargs("hold=%d", hold));
         void'($value$plusargs("trimwait=%d", trim_wait));
         void'($value$plusargs("bandlimit=%d", band_limit));
+        void'($value$plusargs("lag=%d", lag));
+        void'($value$plusargs("betamin=%d", beta_min));
+        void'($value$plusargs("betamax=%d", beta_max));
+        void'($value$plusargs("calfast=%d", cal_fast));
+        void'($value$plusargs("lockrun=%d", lock_run));
+        void'($value$plusargs("tracktimeout=%d", track_timeout));
     end
 
     // With +hold=1 the outputs show the presets, bias on and the divider held, until the presets are
@@ -69,9 +77,9 @@ module aitq_cosim (
                                          : {gear, fail, sat, track, lol, lock, div_rst, bias_en, tail, fine, coarse};
 
     // The registers are loaded on a private 100 GHz clock right after rst_n rises, so the codes show
-    // the presets within 200 ps instead of after 15 REF cycles. REF takes the clock back
+    // the presets within 250 ps instead of after 15 REF cycles. REF takes the clock back
     // only while low to avoid a false edge.
-    localparam integer BURST = 18;
+    localparam integer BURST = 24;
 
     task automatic pulse;
         begin
@@ -96,7 +104,7 @@ module aitq_cosim (
         loading = 1'b1;
         pulse();
         pulse();
-        write(8'h00, (relock << 4) | (servo << 3) | (preset << 2) | mode);
+        write(8'h00, (relock << 4) | (cal << 3) | (preset << 2) | mode);
         write(8'h01, coarse_set);
         write(8'h02, fine_set);
         write(8'h03, tail_set);
@@ -105,11 +113,17 @@ module aitq_cosim (
         write(8'h06, gear_dwell);
         write(8'h08, lock_window);
         write(8'h09, lock_threshold);
-        write(8'h0a, servo_set);
+        write(8'h0a, cal_target);
         write(8'h0b, beta);
         write(8'h0c, band_window);
         write(8'h0d, trim_wait);
         write(8'h0e, band_limit);
+        write(8'h0f, lag);
+        write(8'h18, beta_min);
+        write(8'h19, beta_max);
+        write(8'h1a, cal_fast);
+        write(8'h1b, lock_run);
+        write(8'h1c, track_timeout);
         write(8'h07, bias_wait + BURST - 3);
         pulse();
         wait (!ref_clk);
