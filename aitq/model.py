@@ -299,7 +299,13 @@ class Plant:
         return 0.0
 
     def modulate(self, ref_phase_s):
-        """REF phase modulation in seconds, one entry a REF edge from the first one returned."""
+        """REF phase modulation in seconds, one entry a REF edge from the first one returned.
+
+        A callable is taken as the modulation against the edge number, counted from 1.
+        """
+        if callable(ref_phase_s):
+            self._modulation = lambda edge: float(ref_phase_s(edge))
+            return
         table = np.asarray(ref_phase_s, dtype=float)
 
         def modulation(edge):
@@ -360,6 +366,7 @@ def run_pair(params, coarse, fine, start_error_s, gear, cycles, seed=1) -> Trace
     """One fixed gear from preset codes and a starting phase error, noiseless like the transistor run."""
     from aitq.logic_model import LoopFilter
 
-    filt = LoopFilter(fine=fine, gear=gear, calibrate=False, lfsr_seed=1)
+    # the longest dwells hold the start gear for the whole run
+    filt = LoopFilter(fine=fine, gear=gear, calibrate=False, lfsr_seed=1, acq_dwell=0xFFFF, gear_dwell=0xFFFF)
     plant = Plant(params.noiseless(), seed, start_error_s=start_error_s)
     return _run(filt, plant, coarse, fine, cycles)
