@@ -11,6 +11,7 @@ PINNED_LIMIT = 16
 FAST_LENGTH = 512
 SLOW_LENGTH = 4096
 FAST_SHIFT = 3
+LFSR_SEED = 0x4EE5
 
 # reset values of the registers that the model reads
 REGISTERS = {
@@ -47,7 +48,7 @@ class LoopFilter:
     RTL leaves the loop states.
     """
 
-    def __init__(self, fine=256, gear=7, beta_track=4096, calibrate=True, lag=3, lfsr_seed=1, **registers):
+    def __init__(self, fine=256, gear=7, beta_track=4096, calibrate=True, lag=3, lfsr_seed=LFSR_SEED, **registers):
         unknown = set(registers) - set(REGISTERS)
         if unknown:
             raise TypeError(f"unknown registers: {', '.join(sorted(unknown))}")

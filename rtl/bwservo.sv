@@ -9,7 +9,9 @@
 module bwservo #(
     parameter int          FAST_LENGTH = 512,
     parameter int          SLOW_LENGTH = 4096,
-    parameter logic [14:0] SEED        = 15'd1
+    // A state well into the sequence: started from 1 the LFSR puts out long runs of one sign for
+    // hundreds of cycles, which bias the first windows through the loop's memory.
+    parameter logic [14:0] SEED        = 15'h4ee5
 ) (
     input  logic               clk,
     input  logic               rst_n,

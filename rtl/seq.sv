@@ -157,6 +157,8 @@ module seq (
         if (state == BIAS) begin
             load      = 1'b1;
             load_code = preset ? fine_set : 9'd256;
+        end else if (state == BAND) begin
+            load = 1'b1;
         end else if (hop_go && mode != MODE_HOLD && mode != MODE_MANUAL) begin
             load = 1'b1;
         end else if (state == MANUAL) begin
@@ -392,18 +394,32 @@ module seq (
                     state_next   = gear_state(gear);
                 end
 
+                // A loop that cycle-slips can balance its windows of e and step down every gear,
+                // yet it never passes the lock detector's phase check. After the timeout we search
+                // the bands again, or report failure when relock is off.
                 TRACK: begin
                     count_next = lock ? 16'd0 : count + 16'd1;
-                    if (pinned_next >= PINNED_LIMIT || (relock_en && lol && !lol_last)
-                            || count_next >= track_timeout) begin
-                        if (restarts >= RESTART_LIMIT || (!relock_en && count_next >= track_timeout
-                                                          && pinned_next < PINNED_LIMIT)) begin
+                    if (pinned_next >= PINNED_LIMIT || (relock_en && lol && !lol_last)) begin
+                        if (restarts >= RESTART_LIMIT) begin
                             state_next = FAIL;
                         end else begin
                             restarts_next = restarts + 3'd1;
                             gear_next     = pinned_next >= PINNED_LIMIT ? 3'd0 : start_gear;
                             div_rst_next  = 1'b1;
                             state_next    = SYNC;
+                        end
+                    end else if (count_next >= track_timeout) begin
+                        if (!relock_en || restarts >= RESTART_LIMIT) begin
+                            state_next = FAIL;
+                        end else begin
+                            restarts_next  = restarts + 3'd1;
+                            coarse_next    = 5'b10000;
+                            bit_index_next = 3'd4;
+                            band_wait_next = 1'b0;
+                            verify_next    = 1'b0;
+                            have_slow_next = 1'b0;
+                            have_fast_next = 1'b0;
+                            state_next     = BAND;
                         end
                     end
                 end

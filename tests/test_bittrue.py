@@ -25,7 +25,7 @@ LINE = re.compile(r"^cycle (\d+) fine (\d+) beta (\d+) gear (\d+) sat (\d+)$", r
 
 def model_for(settings):
     return LoopFilter(fine=settings["fine"], gear=settings["gear"], beta_track=settings["beta"],
-                      calibrate=True, lag=settings["lag"], lfsr_seed=1,
+                      calibrate=True, lag=settings["lag"],
                       acq_dwell=settings["acqdwell"], gear_dwell=settings["geardwell"],
                       lock_window=settings["window"], lock_threshold=settings["threshold"],
                       cal_target=settings["caltarget"], beta_min=settings["betamin"],

@@ -15,8 +15,10 @@ MODULES = ["aitq_logic", "seq", "dlf", "dsm", "bwservo", "lockdet", "regs", "ban
 RTL = [RTL_DIR / f"{name}.sv" for name in MODULES]
 COSIM = ROOT / "benches/cosim/aitq_cosim.sv"
 
-LOGIC_CASES = ["lock", "relock", "hold", "manual", "hop", "hop_end", "latency", "cold", "cold_restart",
-               "cold_wrong_sequence", "cold_unreachable", "cold_sweep", "servo", "registers"]
+LOGIC_CASES = ["lock", "relock", "hold", "manual", "hop", "hop_end", "hop_overshoot", "latency", "cold",
+               "cold_restart", "cold_wrong_sequence", "cold_unreachable", "cold_sweep", "gear_dwell",
+               "pinned_late", "pinned_gear", "saturated_tracking", "calibration",
+               "calibration_lag_short", "registers"]
 
 
 def need(tool):

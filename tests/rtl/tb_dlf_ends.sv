@@ -1,4 +1,5 @@
-// Filter and delta-sigma against a bang-bang phase model with targets at and beyond the code ends
+// Filter and delta-sigma against a bang-bang phase model with targets at and beyond the code ends,
+// with the calibration's dither on in tracking gear
 `timescale 1ns/1ps
 
 module tb_dlf_ends;
@@ -7,6 +8,7 @@ module tb_dlf_ends;
 
     logic          clk = 1'b0, rst_n = 1'b0;
     logic          run = 1'b0, load = 1'b0, early = 1'b0;
+    logic          dither_on = 1'b0, dither_up = 1'b0;
     logic [8:0]    load_code = 9'd256;
     logic [2:0]    gear = 3'd0;
     logic [15:0]   beta_track = 16'd4096;
@@ -16,7 +18,7 @@ module tb_dlf_ends;
 
     dlf #(.F(F)) u_dlf (
         .clk, .rst_n, .run, .freeze(1'b0), .load, .load_code, .early, .gear, .beta_track,
-        .y, .sat, .int_high, .int_low
+        .dither_on, .dither_up, .y, .sat, .int_high, .int_low
     );
 
     dsm #(.F(F)) u_dsm (.clk, .rst_n, .freeze(1'b0), .y, .code);
@@ -24,6 +26,10 @@ module tb_dlf_ends;
     always #4 clk = ~clk;
 
     int errors = 0;
+    int seed = 3;
+
+    always @(posedge clk)
+        dither_up <= $urandom(seed) & 1;
 
     // One case: preset, close the loop for the given cycles, then check the last half.
     task automatic run_case(input int g, input real target, input int start, input int cycles,
@@ -33,6 +39,7 @@ module tb_dlf_ends;
         bit     wrapped;
 
         gear      = 3'(g);
+        dither_on = g == 7;
         load_code = 9'(start);
         load      = 1'b1;
         run       = 1'b0;
@@ -45,10 +52,10 @@ module tb_dlf_ends;
         #1 run = 1'b1;
 
         beta_lsb  = (g == 7) ? beta_track / 16384.0 : 32.0 / (1 << g);
-        alpha_lsb = (g == 7) ? (beta_track >> 8) / 16384.0
-                  : (g < 4) ? 2.0 / (1 << (2 * g)) : beta_lsb / 256.0;
-        // The kick reverses with e, and the delta-sigma residue adds less than 2 LSB either way.
-        bound     = $ceil(2.0 * beta_lsb + alpha_lsb + 2.0) - 1.0;
+        alpha_lsb = (g == 7) ? (beta_track >> 8) / 16384.0 : (g == 0) ? 2.0 : beta_lsb / 32.0;
+        // The kick reverses with e, the dither swings by beta/2, and the delta-sigma residue adds
+        // less than 2 LSB either way.
+        bound     = $ceil(2.0 * beta_lsb + (dither_on ? beta_lsb / 2.0 : 0.0) + alpha_lsb + 2.0) - 1.0;
 
         phase     = 0.0;
         previous  = code;

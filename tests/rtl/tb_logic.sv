@@ -30,6 +30,9 @@ module tb_logic;
 
     real target = 0.0;
     real phase  = 0.0;
+    real noise  = 0.0;
+    int  noise_seed = 1;
+    bit  decided = 1'b0;
     real clocks = 0.0;
     real clock_offset = 0.0;
     bit  model  = 1'b1;
@@ -41,7 +44,8 @@ module tb_logic;
         return fine + COARSE_STEP * coarse;
     endfunction
 
-    // bang-bang detector
+    // Bang-bang detector with white noise at its input, in fine-LSB cycles (one is about 0.21 ps).
+    // Its retiming flop hands each decision to the logic one REF cycle after it was taken.
     always @(posedge clk) begin
         #1;
         if (div_rst || !model) begin
@@ -52,7 +56,8 @@ module tb_logic;
                 phase = phase - PERIOD;
             if (phase < -PERIOD / 2)
                 phase = phase + PERIOD;
-            early = phase > 0.0;
+            early   = decided;
+            decided = phase + noise * $dist_normal(noise_seed, 0, 1000) / 1000.0 > 0.0;
         end
     end
 
@@ -108,17 +113,17 @@ module tb_logic;
 
     // preset start: codes, start gear, short dwells
     task automatic preset_start(input int c, input int f, input int g, input logic [15:0] ctrl_bits,
-                              input int acq_dwell = 96);
+                              input int acq_dwell = 96, input int gear_dwell = 32);
         rst_n = 1'b0;
         #21 rst_n = 1'b1;
         cycles(2);
-        write(8'h00, 16'h0004 | ctrl_bits);
+        write(8'h00, 16'h000c | ctrl_bits);
         write(8'h01, 16'(c));
         write(8'h02, 16'(f));
         write(8'h03, 16'd9);
         write(8'h04, 16'(g));
         write(8'h05, 16'(acq_dwell));
-        write(8'h06, 16'd32);
+        write(8'h06, 16'(gear_dwell));
         write(8'h07, 16'd2);
     endtask
 
@@ -152,7 +157,8 @@ module tb_logic;
 
     string name;
     int taken;
-    logic [15:0] value;
+    logic [15:0] value, beta_held;
+    real mean;
     logic [4:0] coarse_held;
     logic [8:0] fine_held;
     logic [3:0] tail_held;
@@ -203,7 +209,7 @@ module tb_logic;
                 target = 14 * COARSE_STEP + 300.4;
                 preset_start(14, 280, 0, 16'h0000);
                 cycles(40);
-                write(8'h00, 16'h0005);
+                write(8'h00, 16'h000d);
                 cycles(1);
                 coarse_held = coarse;
                 fine_held   = fine;
@@ -222,9 +228,21 @@ module tb_logic;
                 read(8'h10, value);
                 check("status reads HOLD", value[3:0] == 4'd9);
                 model = 1'b1;
-                write(8'h00, 16'h0004);
+                write(8'h00, 16'h000c);
                 wait_for(2000, LOCK, taken);
                 check("AUTO again resumes and locks", lock && !fail);
+
+                // HOLD in tracking gear holds the calibration too
+                cycles(1000);
+                write(8'h00, 16'h000d);
+                read(8'h14, value);
+                model = 1'b0;
+                for (int n = 0; n < 5000; n++) begin
+                    early = $urandom(n) & 1;
+                    @(posedge clk);
+                end
+                read(8'h14, beta_held);
+                check("beta frozen for 5000 cycles of HOLD", beta_held == value);
             end
 
             // MANUAL drives the codes from the registers with the loop open
@@ -328,66 +346,197 @@ module tb_logic;
                 check("every sweep point locked", errors == 0);
             end
 
-            // servo on: a set value far below the correlation drives beta up, far above drives it
-            // down, and lock holds either way
-            else if (name == "servo") begin
+            // Calibration from two noise levels, a wide clamp and 0.4 ms of tracking. The count of
+            // 129 in 4096 cycles wants a loop gain of 0.126 a cycle, which is a beta of about 0.16
+            // sigma, so twice the noise must give about twice the beta.
+            else if (name == "calibration") begin
+                real first, second;
+                for (int level = 0; level < 2; level++) begin
+                    noise = level == 0 ? 1.2 : 2.4;
+                    target = 14 * COARSE_STEP + 300.4;
+                    preset_start(14, 300, 7, 16'h0000);
+                    write(8'h18, 16'd1024);
+                    write(8'h19, 16'd16384);
+                    wait_for(2000, LOCK, taken);
+                    check($sformatf("lock at noise %0.1f", noise), lock);
+                    mean = 0.0;
+                    for (int w = 0; w < 12; w++) begin
+                        cycles(4096);
+                        read(8'h14, value);
+                        if (w >= 4)
+                            mean = mean + value / 16384.0 / 8.0;
+                    end
+                    $display("noise %0.1f LSB cycles: beta %0.4f LSB over the last 8 long windows, after %0.2f ms",
+                             noise, mean, 0.008 * (2000 + 12 * 4096) / 1000.0);
+                    check("lock held through the calibration", lock && !lol && !fail);
+                    if (level == 0)
+                        first = mean;
+                    else
+                        second = mean;
+                end
+                check("beta near 0.16 sigma at the lower noise", first > 0.13 * 1.2 && first < 0.22 * 1.2);
+                check("beta near 0.16 sigma at the higher noise", second > 0.13 * 2.4 && second < 0.22 * 2.4);
+                check("twice the noise, 1.6 to 2.5 times the beta", second > 1.6 * first && second < 2.5 * first);
+            end
+
+            // a lag one cycle short sees none of the dither and drives beta to its clamp
+            else if (name == "calibration_lag_short") begin
+                noise = 1.6;
                 target = 14 * COARSE_STEP + 300.4;
-                preset_start(14, 296, 0, 16'h0008);
-                write(8'h0a, -16'sd200);
+                preset_start(14, 300, 7, 16'h0000);
+                write(8'h0f, 16'd2);
                 wait_for(2000, LOCK, taken);
-                check("lock asserted", lock);
-                cycles(256 * 8);
+                cycles(6144 + 8 * 4096);
                 read(8'h14, value);
-                $display("beta after 8 windows below the set value: %0d (%0.4f LSB)", value, value / 16384.0);
-                check("beta above its reset value, lock held", value > 16'd4096 && lock && !lol);
-                write(8'h0a, 16'd200);
-                cycles(256 * 30);
-                read(8'h14, value);
-                $display("beta after 30 windows above the set value: %0d (%0.4f LSB)", value, value / 16384.0);
-                check("beta below its reset value, lock held", value < 16'd4096 && lock && !lol);
+                $display("lag 2: beta %0d (%0.4f LSB)", value, value / 16384.0);
+                check("beta at the top of its range", value == 16'd4915 && lock && !fail);
+                write(8'h0f, 16'd3);
                 write(8'h00, 16'h0004);
                 cycles(2);
+                write(8'h00, 16'h000c);
+                cycles(6144 + 8 * 4096);
                 read(8'h14, value);
-                check("servo off returns beta to its register", value == 16'd4096);
+                $display("lag 3: beta %0d (%0.4f LSB)", value, value / 16384.0);
+                check("with the right lag beta stays inside its range", value < 16'd4915 && value > 16'd3277);
+            end
+
+            // every gear lasts at least 2 beta/alpha cycles and ends on a balanced window
+            else if (name == "gear_dwell") begin
+                int entered, gear_was, balance;
+                int history [$];
+                target = 14 * COARSE_STEP + 300.4;
+                preset_start(14, 250, 0, 16'h0000, 8, 16);
+                entered  = 0;
+                gear_was = gear;
+                changed  = 1'b0;
+                for (int n = 0; n < 3000 && gear_was != 7; n++) begin
+                    @(negedge clk);
+                    history.push_back(early ? -1 : 1);
+                    @(posedge clk);
+                    #2;
+                    if (gear != gear_was) begin
+                        balance = 0;
+                        for (int k = history.size() - 32; k < history.size(); k++)
+                            balance = balance + history[k];
+                        $display("gear %0d lasted %0d cycles, last window %0d", gear_was, n + 1 - entered, balance);
+                        if (n + 1 - entered < (gear_was == 0 ? 32 : 64) || balance >= 16 || balance <= -16)
+                            changed = 1'b1;
+                        entered  = n + 1;
+                        gear_was = gear;
+                    end
+                end
+                check("dwells of 32 and 64 cycles at least, balanced windows", !changed && gear == 3'd7);
+                wait_for(2000, LOCK, taken);
+                check("lock", lock && !fail);
+            end
+
+            // Target 50 LSB above the top of band 14 and a preset far below it. The loop slips
+            // cycles, balances its windows of e and reaches tracking gear, but lock never comes.
+            // With relock off the timeout reports failure. With relock on the band search runs
+            // again and the loop locks in band 15.
+            else if (name == "pinned_late") begin
+                target = 14 * COARSE_STEP + 561.0;
+                preset_start(14, 100, 0, 16'h0000);
+                wait (track);
+                wait_for(2100, FAIL, taken);
+                $display("failure %0d cycles into tracking gear", taken);
+                check("failure after the 2048-cycle timeout", fail && !lock && taken >= 2046 && taken <= 2050);
+                cycles(2000);
+                check("no lock after failure", fail && !lock);
+
+                preset_start(14, 100, 0, 16'h0010);
+                changed = 1'b0;
+                for (int n = 0; n < 8000 && !(lock && coarse == 5'd15); n++) begin
+                    @(posedge clk);
+                    if (lock && coarse != 5'd15)
+                        changed = 1'b1;
+                end
+                #2 check("relock on: never locked outside band 15", !changed);
+                check("locked in band 15 near fine 331", lock && coarse == 5'd15 && fine > 9'd323 && fine < 9'd339);
+                cycles(2000);
+                check("lock held", lock && !lol && !fail);
+            end
+
+            // From gear 3 the integrator pins at the top, the loop returns to acquisition, where a
+            // band count confirms the DCO is short at the top code, and it hops to band 15.
+            else if (name == "pinned_gear") begin
+                target = 14 * COARSE_STEP + 561.0;
+                preset_start(14, 480, 3, 16'h0000);
+                wait (dut.state == 4'd5 && coarse == 5'd14);
+                check("back in acquisition from gear 3", gear == 3'd0);
+                wait_for(6000, LOCK, taken);
+                check("locked in band 15", lock && coarse == 5'd15 && !fail);
+            end
+
+            // Target 3 LSB above the top code in tracking gear: the integrator creeps up to the top
+            // and stays, which returns the loop to acquisition, and from there it hops.
+            else if (name == "saturated_tracking") begin
+                target = 14 * COARSE_STEP + 514.0;
+                preset_start(14, 510, 7, 16'h0000);
+                wait (dut.state == 4'd5);
+                check("acquisition after the integrator pinned in tracking", coarse == 5'd14 && !lock);
+                wait_for(6000, LOCK, taken);
+                check("locked in band 15 near fine 284", lock && coarse == 5'd15 && fine > 9'd276 && fine < 9'd292);
+            end
+
+            // Acquisition overshoot: the phase starts far behind, so the integrator pins at the top
+            // though the DCO there is fast. The band count refuses the hop, and the loop starts
+            // again in band 14.
+            else if (name == "hop_overshoot") begin
+                target = 14 * COARSE_STEP + 460.0;
+                preset_start(14, 511, 0, 16'h0000);
+                wait (!div_rst);
+                @(negedge clk);
+                phase = -6000.0;
+                wait (dut.state == 4'd6);
+                check("hop check after the integrator pinned", coarse == 5'd14);
+                wait_for(6000, LOCK, taken);
+                check("locked in band 14 near fine 460", lock && coarse == 5'd14 && fine > 9'd452 && fine < 9'd468);
             end
 
             // reset values, then every writable field read back
             else if (name == "registers") begin
-                logic [15:0] expected [0:14];
-                logic [15:0] written  [0:14];
-                expected = '{16'h0000, 16'd16, 16'd256, 16'd8, 16'd0, 16'd192, 16'd32, 16'd125,
-                             16'd32, 16'd16, 16'd0, 16'd4096, 16'd64, 16'd40, 16'd6};
+                logic [7:0]  address  [0:20];
+                logic [15:0] expected [0:20];
+                logic [15:0] written  [0:20];
+                address  = '{8'h00, 8'h01, 8'h02, 8'h03, 8'h04, 8'h05, 8'h06, 8'h07, 8'h08, 8'h09,
+                             8'h0a, 8'h0b, 8'h0c, 8'h0d, 8'h0e, 8'h0f, 8'h18, 8'h19, 8'h1a, 8'h1b,
+                             8'h1c};
+                expected = '{16'h0008, 16'd16, 16'd256, 16'd8, 16'd0, 16'd192, 16'd64, 16'd125,
+                             16'd32, 16'd16, 16'd129, 16'd4096, 16'd64, 16'd40, 16'd6, 16'd3,
+                             16'd3277, 16'd4915, 16'd12, 16'd4, 16'd2048};
                 written  = '{16'h001f, 16'h001f, 16'h01ff, 16'h000f, 16'h0007, 16'hffff, 16'hffff,
                              16'hffff, 16'h03ff, 16'h03ff, 16'hffff, 16'hffff, 16'h00ff, 16'hffff,
-                             16'h0fff};
+                             16'h0fff, 16'h000f, 16'hffff, 16'hffff, 16'h00ff, 16'h000f, 16'hffff};
                 rst_n = 1'b0;
                 #21 rst_n = 1'b1;
                 cycles(2);
                 changed = 1'b0;
-                for (int a = 0; a < 15; a++) begin
-                    read(8'(a), value);
+                for (int a = 0; a < 21; a++) begin
+                    read(address[a], value);
                     if (value !== expected[a]) begin
-                        $display("address %02h resets to %04h, expected %04h", a, value, expected[a]);
+                        $display("address %02h resets to %04h, expected %04h", address[a], value, expected[a]);
                         changed = 1'b1;
                     end
                 end
                 check("reset values", !changed);
                 write(8'h00, 16'h0001);
                 changed = 1'b0;
-                for (int a = 1; a < 15; a++) begin
-                    write(8'(a), 16'hffff);
-                    read(8'(a), value);
+                for (int a = 1; a < 21; a++) begin
+                    write(address[a], 16'hffff);
+                    read(address[a], value);
                     if (value !== written[a]) begin
-                        $display("address %02h reads %04h after writing ffff, expected %04h", a, value, written[a]);
+                        $display("address %02h reads %04h after writing ffff, expected %04h", address[a], value,
+                                 written[a]);
                         changed = 1'b1;
                     end
                 end
                 write(8'h00, 16'h001f);
                 read(8'h00, value);
                 check("fields read back", !changed && value == 16'h001f);
-                write(8'h0a, 16'h03c0);
+                write(8'h0a, 16'hff80);
                 read(8'h0a, value);
-                check("servo set value is signed", value == 16'hffc0);
+                check("calibration target is signed", value == 16'hff80 && $signed(dut.cal_target) == -128);
             end
 
             // new fine code one REF cycle after the edge that samples e
