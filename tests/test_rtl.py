@@ -1,5 +1,6 @@
 """Self-checking Icarus testbenches of the loop logic, its d_cosim build and its synthesis."""
 
+import importlib.util
 import re
 import shutil
 import subprocess
@@ -104,18 +105,35 @@ def test_logic(tmp_path, case):
     assert passed(output)
 
 
+def load_reset_bench():
+    spec = importlib.util.spec_from_file_location("logic_reset", ROOT / "benches/logic_reset.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
 def test_reset_outputs_known():
     run = subprocess.run([sys.executable, str(ROOT / "benches/logic_reset.py")], capture_output=True,
                          text=True, cwd=ROOT)
     assert run.returncode == 0, run.stderr
     assert re.search(r"^reset_x_outputs = 0$", run.stdout, re.M), run.stdout + run.stderr
+    assert re.search(r"^reset_x_outputs_netlist = 0$", run.stdout, re.M), run.stdout
 
 
 def test_reset_bench_sees_unreset_flop(tmp_path):
-    sources = mutate(tmp_path, "aitq_logic", "sat <= 1'b0;", "sat <= sat;")
-    output = simulate("tb_reset", [BENCHES / "tb_reset.sv", *sources], tmp_path)
-    found = re.search(r"^xz_bits (\d+)$", output, re.M)
-    assert found and int(found.group(1)) > 0
+    bench = load_reset_bench()
+    bench.RTL = mutate(tmp_path, "aitq_logic", "sat <= 1'b0;", "sat <= sat;")
+    assert bench.simulate([bench.BENCH, *bench.RTL], tmp_path, "rtl") > 0
+    assert bench.simulate([bench.BENCH, bench.synthesise(tmp_path)], tmp_path, "netlist") > 0
+
+
+def test_reset_bench_needs_every_state():
+    bench = load_reset_bench()
+    output = "state 1 visited\nstate 5 visited\nlock_seen 1\nxz_bits 0\n"
+    with pytest.raises(bench.BenchError, match="never reached"):
+        bench.parse(output, "rtl")
+    with pytest.raises(bench.BenchError, match="no result"):
+        bench.parse("lock_seen 1\n", "rtl")
 
 
 # d_cosim wrapper
