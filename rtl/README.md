@@ -4,37 +4,66 @@ The loop logic turns the bang-bang detector's sign into DCO codes. Everything ru
 reference. `rst_n` asserts asynchronously and is released through two flops on REF, so a bus write in
 the first two REF cycles after release is lost.
 
-Each REF edge samples `early` (1 when the divided clock came before REF, so the DCO is fast). On that
-edge the filter `dlf` moves its integrator I by α and registers y = I + β·e, both against `early`. On
-the next edge `dsm` turns y into the 9-bit fine code, so the code moves one REF cycle plus a
-clock-to-output delay after the edge that sampled `early`. We pay that cycle because the adder of the
-filter and the adder of the ΔΣ in series do not fit in 8 ns at the slow corner. I and y are unsigned
-9.14 fixed point and are clamped at 0 and 512 − 2^−14, so the fine code can never wrap. A clamp sets
-`sat`.
+Each REF edge samples `early` (1 when the divided clock came before REF, so the DCO is fast, and e = −1).
+On that edge the filter `dlf` moves its integrator I by α·e and registers y = I + β·e + d, where d is the
+calibration's dither. On the next edge `dsm` turns y into the 9-bit fine code, so the code moves one REF
+cycle plus a clock-to-output delay after the edge that sampled `early`. We pay that cycle because the
+adder of the filter and the adder of the ΔΣ in series do not fit in 8 ns at the slow corner. I and y are
+unsigned 9.14 fixed point and are clamped at 0 and 512 − 2^−14, so neither the filter output nor the ΔΣ
+can wrap. A clamp of y sets `sat`.
+
+The gains and the dither sign are registered from the gear, β and the LFSR one edge before they act, so a
+gear step and each dither sign reach y one REF cycle late.
 
 ## Gears
 
-| gear | β (fine LSB) | α (fine LSB a cycle) |
-|---|---|---|
-| 0 (acquisition) | 32 | 2 |
-| 1 | 16 | 1/2 |
-| 2 | 8 | 1/8 |
-| 3 | 4 | 1/32 |
-| 4 | 2 | 1/128 |
-| 5 | 1 | 1/256 |
-| 6 | 1/2 | 1/512 |
-| 7 (tracking) | β_track, 1/4 at reset | β_track/256 |
+| gear | β (fine LSB) | α (fine LSB a cycle) | shortest dwell (2β/α) |
+|---|---|---|---|
+| 0 (acquisition) | 32 | 2 | 32 |
+| 1 | 16 | 1/2 | 64 |
+| 2 | 8 | 1/4 | 64 |
+| 3 | 4 | 1/8 | 64 |
+| 4 | 2 | 1/16 | 64 |
+| 5 | 1 | 1/32 | 64 |
+| 6 | 1/2 | 1/64 | 64 |
+| 7 (tracking) | β_track from the calibration | β_track/256 | |
 
-In tracking gear `bwservo` can set β_track. Over windows of 256 cycles it counts agreements minus
-disagreements of e[n] and e[n−1]. When the count is above `SERVO_SET`, long runs of one sign show too
-little loop gain and β grows by 1/16. When it is below, β shrinks by 1/16. β stays between 1/32 and
-2 LSB. With the servo off, or outside tracking gear, β_track is the `BETA_TRACK` register.
+The integrator relaxes with a time constant of β/α cycles, so a gear is left only after its dwell and at
+the end of a balanced window of e. Gear 0 dwells for `ACQ_DWELL` and gears 1 to 6 for `GEAR_DWELL`
+cycles, but never for less than the table's 2β/α whatever the register holds. Windows of `LOCK_WINDOW`
+cycles are counted from the gear's first cycle, and a window is balanced when the magnitude of its sum
+of e is below `LOCK_THRESHOLD`. With the reset values and a settled loop the gears take 32 + 6·64 = 416
+cycles.
+
+## Gain calibration
+
+In tracking gear with `CTRL.cal` set, `bwservo` sets β_track. A 15-bit LFSR (x^15 + x^14 + 1, started
+from 0x4ee5 on every entry to tracking gear) gives a dither of +β/4 or −β/4 each cycle, which the filter
+adds to y. Each cycle the calibration adds 1 to its count when `early` equals the sign of the dither that
+reached y `CAL_LAG` edges before, and subtracts 1 otherwise. A larger loop gain shows more of the dither
+at the detector, so a count above the target shrinks β and a count below grows it.
+
+| phase | window | count compared with | step of β |
+|---|---|---|---|
+| first `CAL_FAST` windows | 512 cycles | 8 × count against `CAL_TARGET` | β/4 |
+| after them | 4096 cycles | count against `CAL_TARGET` | β/16 |
+
+A count equal to the target leaves β alone. After each step β is clamped to `BETA_MIN` to `BETA_MAX`
+(0.2 to 0.3 LSB at reset). The first window starts `CAL_LAG` + 1 cycles into tracking gear, once the
+history holds only dither that was applied. The count per cycle is about a quarter of the loop gain per
+cycle, so the target of 129 in 4096 cycles stands for a loop gain of 0.126, a 2.5 MHz bandwidth. With `CAL_LAG` one
+cycle short of the loop's real latency the count reads about zero and β runs to `BETA_MAX`.
+
+The LFSR does not start from 1, because from there it puts out long runs of one sign for several hundred
+cycles, and the loop's memory turns them into a bias in the first windows. Outside tracking gear, or with
+`CTRL.cal` clear, the dither is off and β_track is the `BETA_TRACK` register. HOLD freezes the LFSR, the
+count and β. `CAL_COUNT` reads the last finished window's count.
 
 ## Start-up
 
 With `CTRL.preset` set, the sequencer takes coarse, fine, tail and start gear from the registers,
 turns `bias_en` on, waits `BIAS_WAIT` cycles, releases `div_rst` on a REF edge and then steps the gears
-down to tracking. Each gear lasts `GEAR_DWELL` cycles, except gear 0 which lasts `ACQ_DWELL`.
+down to tracking.
 
 Without `preset` the full sequence runs at mid band (coarse 16, fine 256):
 
@@ -44,73 +73,92 @@ Without `preset` the full sequence runs at mid band (coarse 16, fine 256):
 3. Sequence check: `qlag` is sampled for 16 cycles and must be high in at least 12. Otherwise the
    bias is turned off for 16 cycles and back on, and the check repeats after `TRIM_WAIT` cycles. The
    third failed check reports failure.
-4. Band search: a 5-bit binary search on the coarse code with one `bandcnt` window per code. A positive
-   count means the DCO is fast and clears the bit under test. Of the two codes either side of the
-   target, the one with the smaller count is kept, and one more window on it must read within
-   `BAND_LIMIT` clocks or the search fails.
-5. The divider is reset for one REF cycle, which starts acquisition near zero phase, and the gears
-   step down from the start gear.
+4. Band search: a 5-bit binary search on the coarse code with one `bandcnt` window per code, with the
+   fine code held at 256. A positive count means the DCO is fast and clears the bit under test. Of the
+   two codes either side of the target, the one with the smaller count is kept, and one more window on
+   it must read within `BAND_LIMIT` clocks or the search fails.
+5. The divider is reset for one REF cycle (SYNC), which starts acquisition near zero phase, and the
+   gears step down from the start gear.
 
-In acquisition gear, an integrator held at an end code for 16 cycles in a row hops the coarse code
-one step that way, re-centres the fine code and resynchronises the divider. A hop past code 0 or 31
-reports failure. With `CTRL.relock` set, a loss of lock in tracking gear resynchronises the divider
-and starts again from the start gear with the codes in use.
+With the model in `tests/rtl/tb_logic.sv` (230 fine LSB a coarse step, 105 kHz an LSB, one cycle of
+detector retiming) a cold start locks after 1403 REF cycles (11.2 µs) with the reset values.
 
-With the model used in `tests/rtl/tb_logic.sv` (230 fine LSB a coarse step, 105 kHz an LSB), a cold
-start locks after about 1115 REF cycles (8.9 µs) with the reset values.
+## Leaving the loop
+
+The integrator held at an end code for 16 cycles in a row, in the same direction, is pinned.
+
+| where | event | action |
+|---|---|---|
+| acquisition | pinned | HOP: the filter holds the end code for one `bandcnt` window. If the count does not show the DCO clearly past the target there (at most 0 when pinned high, at least 0 when pinned low), the coarse code moves one step that way, the fine code goes to 256 and the divider restarts (SYNC). Otherwise acquisition overshot, and it starts again in the same band after SYNC |
+| HOP | the hop would pass code 0 or 31 | FAIL |
+| gears 1 to 7 | pinned | back to acquisition through SYNC, with the codes in use |
+| tracking | `lol` rises and `CTRL.relock` is set | SYNC, then the start gear with the codes in use |
+| tracking | no lock for `TRACK_TIMEOUT` cycles | band search again when `CTRL.relock` is set, FAIL otherwise |
+
+Every action in the table except FAIL is a restart. Lock clears the count of restarts, and a fifth
+restart without lock between reports failure instead. FAIL holds the codes and never asserts lock.
 
 `bandcnt` synchronises the divider's Johnson state `ph[7:0]` every REF cycle and decodes it to 0 to 15.
 It assumes that each 2 GHz clock shifts `ph[i]` into `ph[i+1]` and the inverted `ph7` into `ph0`, so the
 states read 0x00, 0x01, 0x03 … 0xff, 0xfe … 0x80. The modulo-16 step from one REF cycle to the next,
-less 16, is added up over `BAND_WINDOW` cycles. A counter that shifts the other way flips the sign of
-the result and the band search then walks away from the target.
+less 16, is the phase moved in 2 GHz clocks. A window adds the steps over `BAND_WINDOW` cycles, and the
+lock detector takes every step. A counter that shifts the other way flips the sign of the result and the
+band search then walks away from the target.
 
 ## Lock detection
 
-In tracking gear `lockdet` adds up e over windows of `LOCK_WINDOW` cycles. A window passes when the
-magnitude of the sum is below `LOCK_THRESHOLD` and `sat` was never set in it. Once `lock` is asserted the
-limit is half as much again (24 for the reset value of 16), so a loop whose integrator is still settling in
-tracking gear does not chatter. `lock` is asserted after a
-passing window and cleared by a failing one, and a failing window while locked asserts `lol`, which
-stays until the next passing window. Note that one window can pass while the phase slips through zero
-at a large frequency error, so a single `lock` pulse is not proof of lock.
+In tracking gear `lockdet` looks at windows of `LOCK_WINDOW` cycles. A window passes when the magnitude of
+its sum of e is below `LOCK_THRESHOLD`, `sat` was never set in it, and the Johnson phase has moved by at
+most one 2 GHz clock since the run of passing windows began. `lock` is asserted after `LOCK_RUN` passing
+windows in a row and cleared by a failing one. Once `lock` is asserted the e limit is half as much again
+(24 for the reset value of 16), so a loop whose integrator is still settling does not chatter. The phase
+limit stays at one clock. A failing window while locked asserts `lol`, which stays until lock is asserted
+again. We need the phase check because one window of e can balance while the phase slips through whole
+DIV periods at a large frequency error, and a slip of even two clocks (1 ns) fails the window.
 
 ## Modes
 
 | `CTRL.mode` | behaviour |
 |---|---|
 | 0 AUTO (3 acts as AUTO) | runs the start-up sequence, then tracks |
-| 1 HOLD | freezes the sequencer, filter, ΔΣ, servo and lock detector, so every code holds. Back in AUTO the sequence carries on where it stopped |
+| 1 HOLD | freezes the sequencer, filter, ΔΣ, calibration and lock detector, so every code holds. Back in AUTO the sequence carries on where it stopped, except that a gear's window of e starts again |
 | 2 MANUAL | the code outputs are `COARSE`, `FINE` and `TAIL`, bias on and divider running, loop open. Leaving MANUAL restarts the sequence from the bias step |
 
 ## Registers
 
 The bus writes on a REF edge when `we` is high, and `rdata` follows `addr` combinationally. Data are
-16 bits and unused bits read 0.
+16 bits and unused bits read 0. β values are in units of 2^−14 fine LSB (4096 = 1/4 LSB).
 
 | addr | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0x00 | CTRL | [1:0] mode, [2] preset, [3] servo, [4] relock | 0 | |
+| 0x00 | CTRL | [1:0] mode, [2] preset, [3] cal, [4] relock | 0x0008 | |
 | 0x01 | COARSE | [4:0] | 16 | preset and MANUAL coarse code |
 | 0x02 | FINE | [8:0] | 256 | preset and MANUAL fine code |
 | 0x03 | TAIL | [3:0] | 8 | preset and MANUAL tail code, also the tail during the bias wait |
 | 0x04 | START_GEAR | [2:0] | 0 | gear that the loop starts in |
-| 0x05 | ACQ_DWELL | [15:0] | 192 | cycles in gear 0 |
-| 0x06 | GEAR_DWELL | [15:0] | 32 | cycles in each of gears 1 to 6 |
+| 0x05 | ACQ_DWELL | [15:0] | 192 | cycles in gear 0, at least 32 |
+| 0x06 | GEAR_DWELL | [15:0] | 64 | cycles in each of gears 1 to 6, at least 64 |
 | 0x07 | BIAS_WAIT | [15:0] | 125 | cycles from bias on to divider release |
-| 0x08 | LOCK_WINDOW | [9:0] | 32 | cycles a lock window |
-| 0x09 | LOCK_THRESHOLD | [9:0] | 16 | a window passes when the magnitude of the sum of e is below this, or below 1.5 times this while locked |
-| 0x0a | SERVO_SET | [9:0] signed | 0 | servo set value, agreements minus disagreements in 256 cycles |
-| 0x0b | BETA_TRACK | [15:0] | 4096 | β in tracking gear in units of 2^−14 LSB (4096 = 1/4 LSB) |
+| 0x08 | LOCK_WINDOW | [9:0] | 32 | cycles a lock window and a gear window |
+| 0x09 | LOCK_THRESHOLD | [9:0] | 16 | a window of e is balanced when the magnitude of its sum is below this (1.5 times this while locked) |
+| 0x0a | CAL_TARGET | [15:0] signed | 129 | calibration target, count in a 4096-cycle window |
+| 0x0b | BETA_TRACK | [15:0] | 4096 | β_track with the calibration off, and where it starts |
 | 0x0c | BAND_WINDOW | [7:0] | 64 | cycles a band count window |
 | 0x0d | TRIM_WAIT | [15:0] | 40 | cycles a trim trial, and the settling time after a restart |
 | 0x0e | BAND_LIMIT | [11:0] | 6 | largest count, in 2 GHz clocks a window, accepted after the search |
+| 0x0f | CAL_LAG | [3:0] | 3 | lag D from the edge a dither sign reaches y to the edge whose `early` it is compared with, 1 to 15 |
 | 0x10 | STATUS | [3:0] state, [4] lock, [5] lol, [6] fail, [7] sat, [8] track, [11:9] gear, [12] bias_en, [13] div_rst | read only | |
 | 0x11 | COARSE_USED | [4:0] | read only | coarse code on the outputs |
 | 0x12 | FINE_USED | [8:0] | read only | fine code on the outputs |
 | 0x13 | TAIL_USED | [3:0] | read only | tail code on the outputs |
 | 0x14 | BETA_USED | [15:0] | read only | β_track in use |
 | 0x15 | BAND_ERROR | [11:0] sign-extended | read only | last band count |
+| 0x16 | CAL_COUNT | [13:0] sign-extended | read only | count of the last calibration window |
+| 0x18 | BETA_MIN | [15:0] | 3277 | lowest β_track the calibration sets (0.2 LSB) |
+| 0x19 | BETA_MAX | [15:0] | 4915 | highest β_track the calibration sets (0.3 LSB) |
+| 0x1a | CAL_FAST | [7:0] | 12 | number of 512-cycle windows before the 4096-cycle ones |
+| 0x1b | LOCK_RUN | [3:0] | 4 | passing windows in a row that assert lock |
+| 0x1c | TRACK_TIMEOUT | [15:0] | 2048 | cycles in tracking gear without lock before a new band search or failure |
 
 | state | code |
 |---|---|
@@ -150,8 +198,8 @@ The bus writes on a REF edge when `we` is high, and `rdata` follows `addr` combi
 
 `d_cosim` connects the first node of each list to the top bit of the vector, so the node lists run
 from bit 13 (and bit 27) down to bit 0. On the rising edge of `rst_n` the wrapper writes the run's
-presets through the bus on its own 100 GHz clock, which takes 180 ps, and hands the clock back to REF
-while REF is low. `rst_n` must therefore rise while REF is low and at least 0.2 ns before the next
+presets through the bus on its own 100 GHz clock, which takes 240 ps, and hands the clock back to REF
+while REF is low. `rst_n` must therefore rise while REF is low and at least 0.25 ns before the next
 rising REF edge. The divider is released on REF edge number `biaswait` after that, which must be 1 or
 more. The presets are plusargs given in `sim_args` after the image. Keep them and the image path in
 lower case, because ngspice lowers the case of `sim_args`.
@@ -159,24 +207,53 @@ lower case, because ngspice lowers the case of `sim_args`.
 | plusarg | register | wrapper default |
 |---|---|---|
 | `+preset=` | CTRL.preset | 1 |
-| `+mode=`, `+servo=`, `+relock=` | CTRL | 0 |
+| `+mode=`, `+relock=` | CTRL | 0 |
+| `+cal=` | CTRL.cal | 1 |
 | `+coarse=`, `+fine=`, `+tail=` | COARSE, FINE, TAIL | 16, 256, 8 |
 | `+gear=` | START_GEAR | 0 |
-| `+acqdwell=`, `+geardwell=` | ACQ_DWELL, GEAR_DWELL | 192, 32 |
+| `+acqdwell=`, `+geardwell=` | ACQ_DWELL, GEAR_DWELL | 192, 64 |
 | `+biaswait=` | REF edges to divider release | 1 |
-| `+window=`, `+threshold=` | LOCK_WINDOW, LOCK_THRESHOLD | 32, 16 |
-| `+servoset=`, `+beta=` | SERVO_SET, BETA_TRACK | 0, 4096 |
+| `+window=`, `+threshold=`, `+lockrun=` | LOCK_WINDOW, LOCK_THRESHOLD, LOCK_RUN | 32, 16, 4 |
+| `+caltarget=`, `+beta=`, `+lag=` | CAL_TARGET, BETA_TRACK, CAL_LAG | 129, 4096, 3 |
+| `+betamin=`, `+betamax=`, `+calfast=` | BETA_MIN, BETA_MAX, CAL_FAST | 3277, 4915, 12 |
 | `+bandwindow=`, `+trimwait=`, `+bandlimit=` | BAND_WINDOW, TRIM_WAIT, BAND_LIMIT | 64, 40, 6 |
+| `+tracktimeout=` | TRACK_TIMEOUT | 2048 |
 
 `benches/cosim/smoke.sp` is a small example. It holds `early` low and shows the fine code climbing
 from its preset of 100 (136 at 40 ns, 176 at 200 ns). Run it from the repository root after `make rtl`.
+
+## Python model
+
+`aitq/logic_model.py` holds `LoopFilter`, a bit-true copy of the filter, the ΔΣ, the gear stepping and the
+calibration from the first loop cycle of a preset start. Each call of `step(early)` is one REF edge and
+returns the fine code after it, as the RTL puts it out. Its attributes `integrator`, `y`, `beta` and
+`dither` are integers in 2^−14 LSB, and `sat` and `gear` are as in STATUS. The hop, the returns to
+acquisition, lock and the timeout are not in the model. An integrator pinned for 16 cycles raises
+`SequencerAction`, because the RTL leaves the loop there.
+
+```python
+from aitq.logic_model import LoopFilter
+loop = LoopFilter(fine=300, gear=7, beta_track=4096, calibrate=True, lag=3)
+fine = loop.step(early=True)
+```
 
 ## Tests
 
 `make test-rtl` runs `tests/test_rtl.py`, which builds and runs the self-checking Icarus testbenches in
 `tests/rtl/`, runs the smoke deck in ngspice and checks that Yosys synthesises `aitq_logic` with no
-latch. `python3 benches/logic_reset.py` runs the reset test and prints `reset_x_outputs`.
+latch. `tests/test_bittrue.py` feeds one closed-loop sign sequence of 11,500 cycles, through every gear and
+six calibration windows, to the RTL and to `LoopFilter` and compares the fine code, β, gear and `sat` on
+every cycle.
 
-Note that from one cycle to the next the fine code can step by anything less than 2β + α + 2 LSB
-(67 in acquisition gear, 2 in tracking gear), because the kick reverses with e and the ΔΣ residue adds
-less than 2 LSB. The end-code bench holds the code to that bound.
+`python3 benches/logic_reset.py` runs the reset test on the RTL and on the gate netlist that Yosys
+synthesises from it (`synth -top aitq_logic`, written with `write_verilog -noattr`). The testbench
+starts from power-up x, writes presets, locks around a small phase model, and goes through HOLD, MANUAL
+and a cold start with trim, sequence check and band search. It prints `reset_x_outputs`, the number of
+output bits (of 44, `rdata` included while every address is read in turn) that were ever x or z from reset
+on, for each run and in total. A run that misses one of BIAS, TRIM, SEQCHK, BAND, ACQ, GEAR, TRACK, HOLD
+and MANUAL, or never locks, fails the bench.
+
+Note that from one cycle to the next the fine code can step by anything less than 2β + α + 2 LSB in
+gears 0 to 6 (67 in acquisition gear), because the kick reverses with e and the ΔΣ residue adds less
+than 2 LSB. The dither adds β/2 in tracking gear, where the step is at most 2 LSB at β = 1/4. The
+end-code bench holds the code to that bound.
