@@ -1,8 +1,10 @@
 """LoopFilter against aitq_logic in Icarus on one closed-loop sign sequence, cycle by cycle."""
 
+import math
 import random
 import re
 import shutil
+import statistics
 import subprocess
 from pathlib import Path
 
@@ -124,3 +126,66 @@ def test_pinned_integrator_leaves_the_loop():
     with pytest.raises(SequencerAction):
         for _ in range(100000):
             model.step(False)
+
+
+# tracking gear with beta pinned, so that the dither is on but the loop gain stays put
+
+def tracking_run(sigma, beta, half_cycle=False, cycles=100000, seed=7):
+    """Tracking gear around a phase model with white detector noise and one cycle of retiming.
+    Returns, for every cycle, the sign the logic took, the phase that sign was decided on and the
+    sign of the dither that reached y. With half_cycle the new code reaches the DCO half a REF cycle
+    after the logic edge."""
+    rng = random.Random(seed)
+    model = LoopFilter(fine=300, gear=7, beta_track=beta, beta_min=beta, beta_max=beta)
+    phase, last = 0.0, 300
+    pipeline = [(False, 0.0), (False, 0.0)]
+    rows = []
+    for _ in range(cycles):
+        early, decided_on = pipeline[0]
+        fine = model.step(early)
+        rows.append((1 if early else -1, decided_on, 1 if model.dither > 0 else -1))
+        phase += ((fine + last) / 2 if half_cycle else fine) - 300.4
+        last = fine
+        pipeline = [pipeline[1], (phase + rng.gauss(0.0, sigma) > 0.0, phase)]
+    return rows[2000:]
+
+
+def lagged_mean(rows, column, lag):
+    return sum(row[column] * earlier[2] for row, earlier in zip(rows[lag:], rows)) / (len(rows) - lag)
+
+
+@pytest.fixture(scope="module")
+def tracking():
+    return tracking_run(1.6, 4096)
+
+
+def test_dither_reaches_the_sampled_phase_at_lag_3(tracking):
+    # phase moved by each dither sign, in units of its beta/4 step
+    step = 4096 / 2 ** 14 / 4
+    seen = {lag: lagged_mean(tracking, 1, lag) / step for lag in (2, 3, 4)}
+    print({lag: round(value, 3) for lag, value in seen.items()})
+    assert abs(seen[2]) < 0.15
+    assert 0.85 < seen[3] < 1.1
+    assert 0.8 < seen[4] <= seen[3] + 0.05
+
+
+def test_half_cycle_late_code_shows_half_the_dither_at_lag_3():
+    rows = tracking_run(1.6, 4096, half_cycle=True)
+    step = 4096 / 2 ** 14 / 4
+    seen = {lag: lagged_mean(rows, 1, lag) / step for lag in (3, 4)}
+    print({lag: round(value, 3) for lag, value in seen.items()})
+    assert 0.35 < seen[3] < 0.65
+    assert 0.85 < seen[4] < 1.1
+
+
+@pytest.mark.parametrize("sigma", [0.8, 1.6])
+def test_calibration_count_follows_loop_gain(tracking, sigma):
+    """The count at the lag is a quarter of the loop gain, K_BB * beta a cycle, where
+    K_BB = sqrt(2/pi)/sigma_e and sigma_e adds the loop's own phase wander to the detector noise."""
+    rows = tracking if sigma == 1.6 else tracking_run(sigma, 4096)
+    wander = statistics.pstdev(row[1] for row in rows)
+    sigma_e = math.hypot(sigma, wander)
+    count = 4096 * lagged_mean(rows, 0, 3)
+    expected = 4096 * math.sqrt(2 / math.pi) / sigma_e * (4096 / 2 ** 14) / 4
+    print(f"sigma {sigma} ({sigma_e:.2f} with the wander): count {count:.0f} in 4096 cycles, expected {expected:.0f}")
+    assert 0.75 * expected < count < 1.25 * expected
