@@ -32,7 +32,7 @@ The integrator relaxes with a time constant of β/α cycles, so a gear is left o
 the end of a balanced window of e. Gear 0 dwells for `ACQ_DWELL` and gears 1 to 6 for `GEAR_DWELL`
 cycles, but never for less than the table's 2β/α whatever the register holds. Windows of `LOCK_WINDOW`
 cycles are counted from the gear's first cycle, and a window is balanced when the magnitude of its sum
-of e is below `LOCK_THRESHOLD`. With the reset values and a settled loop the gears take 32 + 6·64 = 416
+of e is below `LOCK_THRESHOLD`. With the reset values and a settled loop the gears take 192 + 6·64 = 576
 cycles.
 
 ## Gain calibration
@@ -51,8 +51,10 @@ at the detector, so a count above the target shrinks β and a count below grows 
 A count equal to the target leaves β alone. After each step β is clamped to `BETA_MIN` to `BETA_MAX`
 (0.2 to 0.3 LSB at reset). The first window starts `CAL_LAG` + 1 cycles into tracking gear, once the
 history holds only dither that was applied. The count per cycle is about a quarter of the loop gain per
-cycle, so the target of 129 in 4096 cycles stands for a loop gain of 0.126, a 2.5 MHz bandwidth. With `CAL_LAG` one
-cycle short of the loop's real latency the count reads about zero and β runs to `BETA_MAX`.
+cycle, so the target of 129 in 4096 cycles stands for a loop gain of 0.126, a 2.5 MHz bandwidth. With
+`CAL_LAG` one cycle short of the loop's real latency the count reads about zero and β runs to
+`BETA_MAX`. One cycle long costs a few percent of the count, because the loop has barely started to
+correct the dither by then.
 
 The LFSR does not start from 1, because from there it puts out long runs of one sign for several hundred
 cycles, and the loop's memory turns them into a bias in the first windows. Outside tracking gear, or with
