@@ -3,6 +3,7 @@
 import dataclasses
 import math
 import os
+import re
 import traceback
 
 import cocotb
@@ -14,6 +15,7 @@ from aitq.closed import Loop, ctrl_word, first_true, reachable_bands
 GROUP = os.environ.get("AITQ_GROUP", "main")
 RESULTS = os.environ.get("AITQ_RESULTS", "results.jsonl")
 DUMP = os.environ.get("AITQ_DUMP")
+ONLY = os.environ.get("AITQ_ONLY")
 
 COLD_LIMIT_S = 20e-6
 HOLD_CYCLES = 256
@@ -31,6 +33,8 @@ def report(case, passed, detail, loop=None, **figures):
 
 async def guarded(case, body):
     """Run one case; an exception (an x on an output, a model error) fails it and the next case goes on."""
+    if ONLY and not re.search(ONLY, case):
+        return
     try:
         await body()
     except Exception as error:  # noqa: BLE001
@@ -80,7 +84,9 @@ def judge_lock(loop, records, target_hz, start, limit_cycles, name):
             problems.append(f"locked in band {coarse}, which does not reach the target")
         dropped = first_true(records["lock"][lock_at:] == 0)
         if dropped is not None:
-            problems.append(f"lock dropped {dropped} cycles after it was asserted")
+            error = np.nanmax(np.abs(records["error_s"][lock_at:lock_at + dropped + 1]))
+            problems.append(f"lock dropped {dropped} cycles after it was asserted, with the phase error "
+                            f"inside {error * 1e12:.1f} ps")
     detail = ""
     if lock_at is not None:
         detail = (f"lock at {(lock_at - start) / loop.f_ref * 1e6:.2f} us in band {int(records['coarse'][lock_at])} "
