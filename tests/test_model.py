@@ -166,3 +166,40 @@ def test_comparators_trip_above_threshold(tt):
     assert trips == sorted(trips)
     assert 0 < sum(trips) < 16
     assert tt.swing(trips.index(1)) > tt.trim_threshold_v > tt.swing(trips.index(1) - 1)
+
+
+def test_flicker_sets_the_rms_of_its_increments(tt):
+    params = model.dataclasses.replace(tt.noiseless(), flicker_s=0.1e-12)
+    coarse, fine = tt.tuning(4e9)
+    plant = model.Plant(params, seed=5)
+    phases = np.array([plant.cycle(coarse, round(fine)).div_phase_s for _ in range(20000)])
+    steps = np.diff(phases)
+    steps -= steps.mean()
+    assert np.std(steps) == pytest.approx(0.1e-12, rel=0.25)
+    assert np.corrcoef(steps[:-1], steps[1:])[0, 1] > 0.5
+
+
+def test_reference_modulation_moves_ref_edges(tt):
+    coarse, fine = tt.tuning(4e9)
+    plant = model.Plant(tt.noiseless(), seed=1)
+    plant.modulate([0.0, 0.0, 10e-12, 10e-12])
+    samples = [plant.cycle(coarse, round(fine)) for _ in range(5)]
+    assert [sample.ref_phase_s for sample in samples] == [0.0, 0.0, 10e-12, 10e-12, 0.0]
+    assert samples[2].error_s == pytest.approx(samples[1].error_s - 10e-12, abs=0.1e-12)
+
+
+def test_check_pair_corrects_with_the_right_sign(tt):
+    coarse, fine = tt.tuning(4e9)
+    late = model.run_pair(tt, coarse, round(fine), 15e-12, 3, 10)
+    early = model.run_pair(tt, coarse, round(fine), -15e-12, 3, 10)
+    assert late.fine[1] - late.fine[0] == 4 and early.fine[1] - early.fine[0] == -5
+    assert set(late.gear) == {3}
+    assert abs(late.error_s[-1]) < 15e-12 and abs(early.error_s[-1]) < 15e-12
+
+
+def test_tracking_run_is_seeded(tt):
+    first = model.run_tracking(tt, 3000, seed=4)
+    again = model.run_tracking(tt, 3000, seed=4)
+    assert np.array_equal(first.fine, again.fine)
+    assert np.all(first.gear == 7)
+    assert np.nanstd(first.error_s[2000:]) < 0.5e-12
