@@ -33,10 +33,14 @@ def main():
     folder = Path(scratch) / "logic" if scratch else Path(tempfile.mkdtemp(prefix="logic_bench_"))
     started = time.monotonic()
 
+    # cocotb's runner exits through SystemExit when the simulator is missing
     try:
         outcomes, crashed = closed.run(folder)
-    except Exception as problem:  # noqa: BLE001
+    except (Exception, SystemExit) as problem:  # noqa: BLE001
         print(f"logic bench could not run: {type(problem).__name__}: {problem}", file=sys.stderr)
+        log = folder / "build.log"
+        if log.exists():
+            print(log.read_text()[-3000:], file=sys.stderr)
         return 1
 
     # The figures are read as "name = number", so case lines carry no equals sign.
