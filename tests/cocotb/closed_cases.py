@@ -314,13 +314,19 @@ async def modes(dut):
             values = records[name][mark + 2:]
             if np.ptp(values) != 0:
                 problems.append(f"{name} moved in HOLD ({values.min():.0f} to {values.max():.0f})")
+        report("hold_mid_track_tt", not problems, "; ".join(problems) or
+               "codes, gear and beta frozen for 1000 cycles of HOLD", loop)
+
+        # back in AUTO the loop carries on from where HOLD stopped it
         await loop.write("CTRL", ctrl_word("auto"))
         back = loop.cycle
         await loop.run(limit, stop_after_lock(loop, HOLD_CYCLES))
         records = loop.arrays()
         more, detail, _ = judge_lock(loop, records, target, back, limit, "hold")
-        report("hold_mid_track_tt", not (problems or more), "; ".join(problems + more) or
-               f"codes and beta frozen for 1000 cycles, then {detail} after AUTO", loop)
+        drift = records["error_s"][back]
+        report("resume_after_hold_tt", not more, "; ".join(more + [f"phase error {drift * 1e12:.0f} ps when HOLD "
+                                                                  f"ended"]) if more else
+               f"{detail} after AUTO, from a phase error of {drift * 1e12:.0f} ps when HOLD ended", loop)
 
     async def manual():
         loop = Loop(dut, params, seed=32)
