@@ -94,6 +94,8 @@ class LoopFilter:
         self.cal_count = 0
         self.correlation = 0
         self.windows = 0
+        self.judge = None
+        self.settle = None
 
     @property
     def fast(self):
@@ -137,6 +139,23 @@ class LoopFilter:
             self.beta = self.beta_track
             self._reset_calibration()
         else:
+            # the step and the clamp follow a window's end by one and two edges
+            if self.settle is not None:
+                if self.settle > regs["beta_max"]:
+                    self.beta = regs["beta_max"]
+                elif self.settle < regs["beta_min"]:
+                    self.beta = regs["beta_min"]
+                else:
+                    self.beta = self.settle
+                self.settle = None
+            if self.judge is not None:
+                count, fast = self.judge
+                self.judge = None
+                reading = count << FAST_SHIFT if fast else count
+                size = self.beta >> 2 if fast else self.beta >> 4
+                if reading != regs["cal_target"]:
+                    self.settle = self.beta - size if reading > regs["cal_target"] else self.beta + size
+
             counting = self.filled > self.lag
             applied = self.history >> self.lag & 1
             self.lfsr = (self.lfsr << 1 & 0x7FFF) | ((self.lfsr >> 14 ^ self.lfsr >> 13) & 1)
@@ -149,17 +168,9 @@ class LoopFilter:
                     self.cal_count = 0
                     self.correlation = 0
                     self.last_count = correlation
+                    self.judge = (correlation, fast)
                     if fast:
                         self.windows += 1
-                    reading = correlation << FAST_SHIFT if fast else correlation
-                    size = self.beta >> 2 if fast else self.beta >> 4
-                    if reading != regs["cal_target"]:
-                        value = self.beta - size if reading > regs["cal_target"] else self.beta + size
-                        if value > regs["beta_max"]:
-                            value = regs["beta_max"]
-                        elif value < regs["beta_min"]:
-                            value = regs["beta_min"]
-                        self.beta = value
                 else:
                     self.cal_count += 1
                     self.correlation = correlation
@@ -186,8 +197,6 @@ class LoopFilter:
             if self.count >= dwell and window_end and abs(window_sum) < regs["lock_threshold"]:
                 self.count = 0
                 gear_next = self.gear + 1
-        else:
-            self.count += 1
         if window_end or gear_next != self.gear:
             window_count = window_sum = 0
         self.window_count = window_count

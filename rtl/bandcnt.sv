@@ -33,17 +33,19 @@ module bandcnt (
         return 4'd0 - ones;
     endfunction
 
+    // the decoded state is registered to keep the decode off the lock detector's path
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ph_meta <= '0;
             ph_sync <= '0;
+            state   <= '0;
         end else begin
             ph_meta <= ph;
             ph_sync <= ph_meta;
+            state   <= johnson(ph_sync);
         end
     end
 
-    assign state = johnson(ph_sync);
     assign step      = $signed(state - previous);
     assign step_wide = {{8{step[3]}}, step};
 

@@ -4,7 +4,8 @@
 // does not. That count grows with the loop gain, so beta shrinks when a window reads more than the
 // target and grows when it reads less. Short windows with coarse steps come first, then long
 // windows with fine steps. Outside tracking gear, or with the calibration off, beta is the register
-// value and the dither is off.
+// value and the dither is off. The step and its clamp take the two cycles after a window ends, to
+// keep the count, the compare and the clamp in separate cycles at 125 MHz.
 
 module bwservo #(
     parameter int          FAST_LENGTH = 512,
@@ -40,9 +41,10 @@ module bwservo #(
     logic signed [13:0]  correlation, correlation_next;
     logic [7:0]          windows;
     logic                fast, window_end, counting;
+    logic                judge, judged_fast, settle, move;
     logic signed [17:0]  reading;
     logic [15:0]         step;
-    logic [16:0]         beta_new;
+    logic [16:0]         beta_new, candidate;
 
     // x^15 + x^14 + 1; the dither sign is the bit shifted out
     assign dither_on = enable && active;
@@ -54,8 +56,8 @@ module bwservo #(
     assign window_end       = count == (fast ? 13'(FAST_LENGTH - 1) : 13'(SLOW_LENGTH - 1));
 
     // a short window's count is scaled to the long window's target
-    assign reading   = fast ? 18'(correlation_next) <<< FAST_SHIFT : 18'(correlation_next);
-    assign step      = fast ? {2'b0, beta[15:2]} : {4'b0, beta[15:4]};
+    assign reading   = judged_fast ? 18'(last_count) <<< FAST_SHIFT : 18'(last_count);
+    assign step      = judged_fast ? {2'b0, beta[15:2]} : {4'b0, beta[15:4]};
     assign beta_new  = (reading > 18'(target)) ? 17'(beta - step) : {1'b0, beta} + {1'b0, step};
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -68,6 +70,11 @@ module bwservo #(
             correlation <= '0;
             windows     <= '0;
             last_count  <= '0;
+            judge       <= 1'b0;
+            judged_fast <= 1'b0;
+            settle      <= 1'b0;
+            move        <= 1'b0;
+            candidate   <= '0;
         end else if (freeze) begin
             beta <= beta;
         end else if (!dither_on) begin
@@ -78,8 +85,10 @@ module bwservo #(
             count       <= '0;
             correlation <= '0;
             windows     <= '0;
+            judge       <= 1'b0;
+            settle      <= 1'b0;
         end else begin
-            // history[k] holds the sign that reaches y k edges after this one is pushed
+            // before an edge, history[k] is the sign that reached y k edges earlier
             lfsr    <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
             history <= {history[14:0], lfsr[14]};
             if (!filled[4])
@@ -90,19 +99,32 @@ module bwservo #(
                     count       <= '0;
                     correlation <= '0;
                     last_count  <= correlation_next;
+                    judge       <= 1'b1;
+                    judged_fast <= fast;
                     if (fast)
                         windows <= windows + 8'd1;
-                    if (reading != 18'(target)) begin
-                        if (beta_new > 17'(beta_max))
-                            beta <= beta_max;
-                        else if (beta_new < 17'(beta_min))
-                            beta <= beta_min;
-                        else
-                            beta <= beta_new[15:0];
-                    end
                 end else begin
                     count       <= count + 13'd1;
                     correlation <= correlation_next;
+                end
+            end
+
+            // step, then clamp
+            if (judge) begin
+                judge     <= 1'b0;
+                settle    <= 1'b1;
+                move      <= reading != 18'(target);
+                candidate <= beta_new;
+            end
+            if (settle) begin
+                settle <= 1'b0;
+                if (move) begin
+                    if (candidate > 17'(beta_max))
+                        beta <= beta_max;
+                    else if (candidate < 17'(beta_min))
+                        beta <= beta_min;
+                    else
+                        beta <= candidate[15:0];
                 end
             end
         end

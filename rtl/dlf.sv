@@ -28,7 +28,7 @@ module dlf #(
     localparam logic [W-1:0] TOP = '1;
 
     logic [W-1:0] integ, y_next;
-    logic [W-1:0] alpha_next, beta_next, dither_next;
+    logic [W-1:0] alpha_next, beta_next, quarter, plain, plus, minus;
     logic [W-1:0] alpha, rise, fall;
     logic [W:0]   integ_up, y_up;
     logic [W:0]   integ_down, y_down;
@@ -43,8 +43,13 @@ module dlf #(
             beta_next  = W'(1) << (5 + F - int'(gear));
             alpha_next = (gear == 3'd0) ? W'(1) << (1 + F) : W'(1) << (F - int'(gear));
         end
-        dither_next = dither_on ? beta_next >> 2 : '0;
     end
+
+    // The dither's enable comes late from the sequencer's state, so it only selects between sums.
+    assign quarter = beta_next >> 2;
+    assign plain   = alpha_next + beta_next;
+    assign plus    = plain + quarter;
+    assign minus   = plain - quarter;
 
     // Gains and dither are registered to keep the decode and the kick adders off the code path. A
     // gear step takes effect one REF cycle late, and so does each dither sign.
@@ -55,8 +60,8 @@ module dlf #(
             fall  <= (W'(1) << (1 + F)) + (W'(1) << (5 + F));
         end else if (!freeze) begin
             alpha <= alpha_next;
-            rise  <= dither_up ? alpha_next + beta_next + dither_next : alpha_next + beta_next - dither_next;
-            fall  <= dither_up ? alpha_next + beta_next - dither_next : alpha_next + beta_next + dither_next;
+            rise  <= !dither_on ? plain : dither_up ? plus : minus;
+            fall  <= !dither_on ? plain : dither_up ? minus : plus;
         end
     end
 

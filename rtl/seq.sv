@@ -100,9 +100,9 @@ module seq (
     // gear windows of e
     logic [9:0]         window_count, window_count_next;
     logic signed [10:0] window_sum, window_sum_next;
-    logic [10:0]        window_size;
-    logic               window_end, balanced;
-    logic [15:0]        dwell;
+    logic signed [11:0] window_limit;
+    logic               window_end, balanced, dwell_done, gear_leave;
+    logic [15:0]        dwell, dwell_last;
     logic [2:0]         restarts, restarts_next;
     logic               short, hop_go;
 
@@ -133,12 +133,15 @@ module seq (
                         && mode != MODE_MANUAL;
     assign error_size = band_error < 0 ? 12'(-band_error) : 12'(band_error);
 
-    // a gear is left at the end of a balanced window once its dwell is over
+    // A gear is left at the end of a balanced window once its dwell is over. The compares are
+    // made against the registers before the increments, to keep the adders off the path to the
+    // next state.
     assign window_count_next = window_count + 10'd1;
     assign window_sum_next   = window_sum + (early ? -11'sd1 : 11'sd1);
-    assign window_size       = window_sum_next < 0 ? 11'(-window_sum_next) : 11'(window_sum_next);
-    assign window_end        = window_count_next >= lock_window;
-    assign balanced          = window_size < {1'b0, lock_threshold};
+    assign window_limit      = {2'b00, lock_threshold};
+    assign window_end        = lock_window == 10'd0 || window_count >= lock_window - 10'd1;
+    assign balanced          = 12'(window_sum_next) < window_limit && 12'(window_sum_next) > -window_limit;
+    assign dwell_done        = count >= dwell_last;
     always_comb begin
         if (gear == 3'd0)
             dwell = acq_dwell < ACQ_DWELL_MIN ? ACQ_DWELL_MIN : acq_dwell;
@@ -190,6 +193,7 @@ module seq (
         slow_size_next = slow_size;
         fast_size_next = fast_size;
         restarts_next  = lock ? 3'd0 : restarts;
+        gear_leave     = 1'b0;
         coarse_trial   = coarse;
         tail_trial     = tail;
 
@@ -358,7 +362,8 @@ module seq (
                             div_rst_next  = 1'b1;
                             state_next    = SYNC;
                         end
-                    end else if (count_next >= dwell && window_end && balanced) begin
+                    end else if (dwell_done && window_end && balanced) begin
+                        gear_leave = 1'b1;
                         count_next = '0;
                         gear_next  = gear + 3'd1;
                         state_next = gear_state(gear_next);
@@ -447,6 +452,7 @@ module seq (
             restarts  <= '0;
             window_count <= '0;
             window_sum   <= '0;
+            dwell_last   <= ACQ_DWELL_MIN - 16'd1;
             bit_index <= '0;
             votes     <= '0;
             tries     <= '0;
@@ -473,7 +479,10 @@ module seq (
             fail      <= state_next == FAIL;
             lol_last  <= lol;
             restarts  <= restarts_next;
-            if (!run || freeze || window_end || state_next != state || gear_next != gear) begin
+            // The dwell follows the gear a cycle late, which is safe because a gear lasts 32
+            // cycles at least.
+            dwell_last <= dwell - 16'd1;
+            if (!run || freeze || window_end || gear_leave) begin
                 window_count <= '0;
                 window_sum   <= '0;
             end else begin

@@ -59,9 +59,10 @@ module tb_bwservo;
         @(negedge clk) active = 1'b1;
     endtask
 
-    // Windows count from the first edge whose lag-old sign was applied, lag + 1 edges after start.
+    // Windows count from the first edge whose lag-old sign was applied, lag + 1 edges after start,
+    // and beta takes its step two edges after a window ends.
     task automatic after_windows(input int fast, input int slow);
-        repeat (lag + 1 + 512 * fast + 4096 * slow) @(posedge clk);
+        repeat (lag + 1 + 512 * fast + 4096 * slow + 2) @(posedge clk);
         #1;
     endtask
 
@@ -145,8 +146,10 @@ module tb_bwservo;
         repeat (3000) @(posedge clk);
         #1 expect_beta("frozen through 3000 cycles", beta == 16'd4096);
         freeze = 1'b0;
-        repeat (512 + lag + 1 - 300) @(posedge clk);
-        #1 expect_beta("window ends 512 loop cycles after the start", beta == 16'd5120, 5120);
+        repeat (512 + lag + 1 - 300 + 1) @(posedge clk);
+        #1 expect_beta("no step one edge after the window's end", beta == 16'd4096);
+        @(posedge clk);
+        #1 expect_beta("step two edges after the window's end", beta == 16'd5120, 5120);
 
         // leaving tracking gear restores the register value
         active = 1'b0;
