@@ -49,7 +49,8 @@ at the detector, so a count above the target shrinks β and a count below grows 
 | after them | 4096 cycles | count against `CAL_TARGET` | β/16 |
 
 A count equal to the target leaves β alone. After each step β is clamped to `BETA_MIN` to `BETA_MAX`
-(0.2 to 0.3 LSB at reset). The first window starts `CAL_LAG` + 1 cycles into tracking gear, once the
+(0.2 to 0.3 LSB at reset). The new β is in place two edges after the window's last cycle, because the
+step and the clamp take a cycle each. The first window starts `CAL_LAG` + 1 cycles into tracking gear, once the
 history holds only dither that was applied. The count per cycle is about a quarter of the loop gain per
 cycle, so the target of 129 in 4096 cycles stands for a loop gain of 0.126, a 2.5 MHz bandwidth. With
 `CAL_LAG` one cycle short of the loop's real latency the count reads about zero and β runs to
