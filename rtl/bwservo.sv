@@ -1,11 +1,8 @@
-// Background gain calibration of the tracking gear's beta.
-// A 15-bit LFSR picks a dither of +beta/4 or -beta/4 for every cycle, which the filter adds to y.
-// We count how often e agrees with the dither sign applied lag cycles earlier, minus how often it
-// does not. That count grows with the loop gain, so beta shrinks when a window reads more than the
-// target and grows when it reads less. Short windows with coarse steps come first, then long
-// windows with fine steps. Outside tracking gear, or with the calibration off, beta is the register
-// value and the dither is off. The step and its clamp take the two cycles after a window ends, to
-// keep the count, the compare and the clamp in separate cycles at 125 MHz.
+// Background calibration of the tracking gear's beta.
+// A 15-bit LFSR gives a dither of +beta/4 or -beta/4 that the filter adds to y every cycle, and we
+// count how often early agrees with the dither that reached y lag cycles before, minus how often it
+// does not. The count grows with the loop gain, so beta shrinks after a window that reads above the
+// target and grows after one below, first in short windows with coarse steps, then in long ones.
 
 module bwservo #(
     parameter int          FAST_LENGTH = 512,
@@ -78,6 +75,7 @@ module bwservo #(
         end else if (freeze) begin
             beta <= beta;
         end else if (!dither_on) begin
+            // off or outside tracking gear
             beta        <= beta_init;
             lfsr        <= SEED;
             history     <= '0;
@@ -109,7 +107,8 @@ module bwservo #(
                 end
             end
 
-            // step, then clamp
+            // The step and its clamp take a cycle each after the window ends, to keep the count, the
+            // compare and the clamp apart at 125 MHz.
             if (judge) begin
                 judge     <= 1'b0;
                 settle    <= 1'b1;

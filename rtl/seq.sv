@@ -1,12 +1,8 @@
 // Start-up sequencer and gear stepping.
-// After reset we turn the bias on, wait, release the divider and then either take the preset codes
-// and start gear from the registers or run the tail trim, the I/Q sequence check and the coarse band
-// search. The divider is reset for one REF cycle before the loop closes, and the loop then steps down
-// from its start gear to tracking, leaving each gear after its dwell and a balanced window of e. An
-// integrator pinned at an end in acquisition hops one band once a band count confirms it, and pinned
-// in any later gear it returns the loop to acquisition. Restarts that never reach lock end in FAIL.
-// HOLD freezes everything where it stands, MANUAL opens the loop, and leaving MANUAL restarts the
-// sequence.
+// After reset we turn the bias on, release the divider and either take the preset codes or run the
+// tail trim, the I/Q sequence check and the band search. The loop then steps down from its start
+// gear to tracking, leaving a gear after its dwell and a balanced window of e. A pinned integrator
+// hops a band or returns the loop to acquisition, and restarts that never reach lock end in FAIL.
 
 module seq (
     input  logic               clk,
