@@ -118,7 +118,7 @@ def test_compare_sees_one_lsb():
 
 def test_unknown_register_is_refused():
     with pytest.raises(TypeError):
-        LoopFilter(servo_set=3)
+        LoopFilter(setpoint=3)
 
 
 def test_pinned_integrator_leaves_the_loop():

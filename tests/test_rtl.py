@@ -84,7 +84,7 @@ def test_delta_sigma_half_fraction_is_caught(tmp_path):
     assert not passed(output)
 
 
-def test_servo(tmp_path):
+def test_gain_calibration(tmp_path):
     output = simulate("tb_bwservo", [BENCHES / "tb_bwservo.sv", RTL_DIR / "bwservo.sv"], tmp_path)
     print(output)
     assert passed(output)

@@ -284,7 +284,7 @@ module tb_logic;
                 check("no lock after failure", fail && !lock);
             end
 
-            // without presets the sequence needs trim and band search, which are not built
+            // cold start through trim, sequence check and band search
             else if (name == "cold") begin
                 target = 14 * COARSE_STEP + 300.4;
                 cold_start();
