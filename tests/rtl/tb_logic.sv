@@ -282,6 +282,10 @@ module tb_logic;
                 check("failure at the top band", fail && !lock && coarse == 5'd31);
                 cycles(2000);
                 check("no lock after failure", fail && !lock);
+                target = -200.0;
+                preset_start(0, 40, 0, 16'h0000);
+                wait_for(2000, FAIL, taken);
+                check("failure at the bottom band", fail && !lock && coarse == 5'd0 && fine == 9'd0);
             end
 
             // cold start through trim, sequence check and band search
