@@ -1,7 +1,7 @@
 // Lock and loss of lock from windows of the bang-bang sign and of the divider's Johnson phase.
-// A window passes when e is balanced, the filter never saturated, and the Johnson phase has moved
-// by at most one 2 GHz clock since the run of passing windows began. Lock needs a run of passes,
-// because one window of e can balance while cycles slip, and the Johnson phase catches the slip.
+// A window passes when the filter never saturated and the Johnson phase has moved by at most one
+// 2 GHz clock since the run of passing windows began, and before lock also when e is balanced. Lock
+// needs a run of passes, because one window of e can balance while cycles slip.
 
 module lockdet (
     input  logic              clk,
@@ -22,7 +22,7 @@ module lockdet (
     logic signed [11:0] balance, balance_next;
     logic signed [11:0] drift, drift_next;
     logic               sat_seen;
-    logic [10:0]        magnitude, limit;
+    logic [10:0]        magnitude;
     logic [3:0]         passes;
     logic               window_end, pass;
 
@@ -30,11 +30,10 @@ module lockdet (
     assign drift_next   = drift + 12'(step);
     assign magnitude    = balance_next < 0 ? 11'(-balance_next) : 11'(balance_next);
     assign window_end   = count + 10'd1 >= window;
-    // Once locked, a window fails only at half as much again, so a loop whose integrator is still
-    // settling in tracking gear does not chatter between lock and loss of lock.
-    assign limit        = lock ? {1'b0, threshold} + {2'b00, threshold[9:1]} : {1'b0, threshold};
-    assign pass         = magnitude < limit && !sat_seen && !sat && drift_next <= 12'sd1
-                          && drift_next >= -12'sd1;
+    // Once locked, e no longer counts. In tracking gear the bang-bang steps are smaller than the
+    // DCO's wander over a cycle, so a locked loop can hold one sign for a whole window.
+    assign pass         = (lock || magnitude < {1'b0, threshold}) && !sat_seen && !sat
+                          && drift_next <= 12'sd1 && drift_next >= -12'sd1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

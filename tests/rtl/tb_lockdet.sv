@@ -1,4 +1,5 @@
-// Lock detector: runs of passing windows, hysteresis, and a slow slip that balanced windows hide
+// Lock detector: runs of passing windows, e ignored once locked, and a slow slip that balanced
+// windows hide
 `timescale 1ns/1ps
 
 module tb_lockdet;
@@ -46,14 +47,15 @@ module tb_lockdet;
         window_of(16);
         expect_lock(1'b1, "three balanced windows");
 
-        // hysteresis: 20 keeps lock
+        // once locked, windows of one sign keep lock, and a slip of two clocks ends it
         window_of(26);
-        window_of(26);
-        expect_lock(1'b1, "sum 20 while locked");
         window_of(32);
-        expect_lock(1'b0, "sum 32 while locked");
+        window_of(0);
+        expect_lock(1'b1, "windows of 26, 32 and 0 early signs while locked");
+        window_of(16, 2);
+        expect_lock(1'b0, "two clocks of phase while locked");
         if (lol !== 1'b1) begin
-            $display("FAIL: no loss of lock after a window of 32");
+            $display("FAIL: no loss of lock after a slip");
             failures = failures + 1;
         end
 

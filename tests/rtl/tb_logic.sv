@@ -182,8 +182,11 @@ module tb_logic;
                 check("lock held for 2000 cycles", lock && !lol && !sat && !fail);
                 read(8'h10, value);
                 check("status reads tracking and lock", value[3:0] == 4'd8 && value[4] && value[8]);
+                // 60 LSB slips two 2 GHz clocks in 80 cycles at most, the window ends within 32 more,
+                // and the synchroniser and decode add 3
                 target = target + 60.0;
-                wait_for(100, LOL, taken);
+                wait_for(115, LOL, taken);
+                $display("loss of lock %0d cycles after the step", taken);
                 check("loss of lock after a 60 LSB step", lol && !lock);
                 cycles(500);
                 check("no relock while relock is off", lol && !lock && gear == 3'd7);
@@ -196,7 +199,7 @@ module tb_logic;
                 wait_for(2000, LOCK, taken);
                 check("lock asserted", lock);
                 target = target + 60.0;
-                wait_for(100, LOL, taken);
+                wait_for(115, LOL, taken);
                 check("loss of lock", lol && !lock);
                 cycles(2);
                 check("back to the start gear", gear == 3'd0);

@@ -110,14 +110,18 @@ band search then walks away from the target.
 
 ## Lock detection
 
-In tracking gear `lockdet` looks at windows of `LOCK_WINDOW` cycles. A window passes when the magnitude of
-its sum of e is below `LOCK_THRESHOLD`, `sat` was never set in it, and the Johnson phase has moved by at
-most one 2 GHz clock since the run of passing windows began. `lock` is asserted after `LOCK_RUN` passing
-windows in a row and cleared by a failing one. Once `lock` is asserted the e limit is half as much again
-(24 for the reset value of 16), so a loop whose integrator is still settling does not chatter. The phase
-limit stays at one clock. A failing window while locked asserts `lol`, which stays until lock is asserted
-again. We need the phase check because one window of e can balance while the phase slips through whole
-DIV periods at a large frequency error, and a slip of even two clocks (1 ns) fails the window.
+In tracking gear `lockdet` looks at windows of `LOCK_WINDOW` cycles. Before lock a window passes when the
+magnitude of its sum of e is below `LOCK_THRESHOLD`, `sat` was never set in it, and the Johnson phase has
+moved by at most one 2 GHz clock since the run of passing windows began. `lock` is asserted after
+`LOCK_RUN` passing windows in a row. We need the phase check because one window of e can balance while
+the phase slips through whole DIV periods at a large frequency error.
+
+Once `lock` is asserted, e no longer counts, and a window fails only on `sat` or on the phase moving by two
+clocks (1 ns) or more since the run began. In tracking gear the bang-bang step is smaller than the DCO's
+wander over a cycle, so a locked loop can hold one sign for a whole window (a run of the logic bench with
+the phase-domain model saw sums of 24 to 32 in 2 % of the windows while locked, with the phase within
+1 ps). A failing window clears `lock` and asserts `lol`, which stays until lock is asserted again. A step
+of 60 fine LSB (6.3 MHz) in the model of `tests/rtl/tb_logic.sv` asserts `lol` within 115 cycles.
 
 ## Modes
 
@@ -143,7 +147,7 @@ The bus writes on a REF edge when `we` is high, and `rdata` follows `addr` combi
 | 0x06 | GEAR_DWELL | [15:0] | 64 | cycles in each of gears 1 to 6, at least 64 |
 | 0x07 | BIAS_WAIT | [15:0] | 125 | cycles from bias on to divider release |
 | 0x08 | LOCK_WINDOW | [9:0] | 32 | cycles a lock window and a gear window |
-| 0x09 | LOCK_THRESHOLD | [9:0] | 16 | a window of e is balanced when the magnitude of its sum is below this (1.5 times this while locked) |
+| 0x09 | LOCK_THRESHOLD | [9:0] | 16 | a window of e is balanced when the magnitude of its sum is below this |
 | 0x0a | CAL_TARGET | [15:0] signed | 129 | calibration target, count in a 4096-cycle window |
 | 0x0b | BETA_TRACK | [15:0] | 4096 | β_track with the calibration off, and where it starts |
 | 0x0c | BAND_WINDOW | [7:0] | 64 | cycles a band count window |
