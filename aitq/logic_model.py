@@ -23,6 +23,7 @@ REGISTERS = {
     "beta_min": 3277,
     "beta_max": 4915,
     "cal_fast": 12,
+    "track_timeout": 2048,
 }
 
 
@@ -43,9 +44,10 @@ class LoopFilter:
     """aitq_logic's loop from the first cycle after a preset start, one REF edge a call.
 
     Values are integers in the RTL's units: integrator, y, beta and dither in 2^-14 fine LSB. The
-    sequencer's band hop, return to acquisition, lock detection and tracking timeout are not
-    modelled. An integrator pinned for 16 cycles raises SequencerAction, because from there on the
-    RTL leaves the loop states.
+    model takes the divider's Johnson phase as still, so a window of e that is balanced is quiet.
+    The band hop, the returns to acquisition, lock and the timeout in tracking gear are not modelled.
+    An integrator pinned for 16 cycles, or a gear held for TRACK_TIMEOUT cycles, raises
+    SequencerAction, because from there on the RTL leaves the loop states.
     """
 
     def __init__(self, fine=256, gear=7, beta_track=4096, calibrate=True, lag=3, lfsr_seed=LFSR_SEED, **registers):
@@ -79,6 +81,7 @@ class LoopFilter:
         self.count = 0
         self.window_count = 0
         self.window_sum = 0
+        self.quiet_last = False
         self.pinned = 0
         self.hop_up = False
 
@@ -185,6 +188,7 @@ class LoopFilter:
         window_count = self.window_count + 1
         window_sum = self.window_sum + (-1 if early else 1)
         window_end = window_count >= regs["lock_window"]
+        quiet = abs(window_sum) < regs["lock_threshold"]
         gear_next = self.gear
         if self.pinned >= PINNED_LIMIT:
             raise SequencerAction(f"integrator pinned {'high' if self.hop_up else 'low'} in gear {self.gear}")
@@ -194,9 +198,15 @@ class LoopFilter:
             else:
                 dwell = max(regs["gear_dwell"], GEAR_DWELL_MIN)
             self.count = min(self.count + 1, 0xFFFF)
-            if self.count >= dwell and window_end and abs(window_sum) < regs["lock_threshold"]:
+            if self.count >= dwell and window_end and quiet and self.quiet_last:
                 self.count = 0
                 gear_next = self.gear + 1
+            elif self.count >= regs["track_timeout"]:
+                raise SequencerAction(f"gear {self.gear} held for {self.count} cycles")
+        if gear_next != self.gear:
+            self.quiet_last = False
+        elif window_end:
+            self.quiet_last = quiet
         if window_end or gear_next != self.gear:
             window_count = window_sum = 0
         self.window_count = window_count

@@ -99,7 +99,7 @@ module aitq_logic (
         .mode, .preset, .relock_en, .coarse_set, .fine_set, .tail_set, .start_gear,
         .acq_dwell, .gear_dwell, .bias_wait, .trim_wait, .band_limit, .lock_window, .lock_threshold,
         .track_timeout,
-        .early, .int_high, .int_low, .lock, .lol, .qlag(qlag_pipe[1]), .ahi(ahi_pipe[1]), .band_error,
+        .early, .band_step, .int_high, .int_low, .lock, .lol, .qlag(qlag_pipe[1]), .ahi(ahi_pipe[1]), .band_error,
         .band_done,
         .state, .coarse(coarse_loop), .tail(tail_loop), .gear, .bias_en, .div_rst, .track, .fail,
         .run, .freeze, .load, .load_code, .band_start

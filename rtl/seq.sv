@@ -1,8 +1,8 @@
 // Start-up sequencer and gear stepping.
 // After reset we turn the bias on, release the divider and either take the preset codes or run the
 // tail trim, the I/Q sequence check and the band search. The loop then steps down from its start
-// gear to tracking, leaving a gear after its dwell and a balanced window of e. A pinned integrator
-// hops a band or returns the loop to acquisition, and restarts that never reach lock end in FAIL.
+// gear to tracking, leaving a gear after its dwell and two quiet windows. A pinned integrator hops
+// a band or returns the loop to acquisition, and restarts that never reach lock end in FAIL.
 
 module seq (
     input  logic               clk,
@@ -25,6 +25,7 @@ module seq (
     input  logic [15:0]        track_timeout,
 
     input  logic               early,
+    input  logic signed [3:0]  band_step,
     input  logic               int_high,
     input  logic               int_low,
     input  logic               lock,
@@ -97,7 +98,8 @@ module seq (
     logic [9:0]         window_count, window_count_next;
     logic signed [10:0] window_sum, window_sum_next;
     logic signed [11:0] window_limit;
-    logic               window_end, balanced, dwell_done, gear_leave;
+    logic signed [5:0]  window_drift, window_drift_next;
+    logic               window_end, balanced, quiet, quiet_last, dwell_done, gear_leave, timeout;
     logic [15:0]        dwell, dwell_last;
     logic [2:0]         restarts, restarts_next;
     logic               short, hop_go;
@@ -129,14 +131,18 @@ module seq (
                         && mode != MODE_MANUAL;
     assign error_size = band_error < 0 ? 12'(-band_error) : 12'(band_error);
 
-    // A gear is left at the end of a balanced window once its dwell is over. The compares are
-    // made against the registers before the increments, to keep the adders off the path to the
-    // next state.
+    // A window is quiet when e is balanced and the Johnson phase moved by one clock at most. A gear
+    // is left at the end of its second quiet window in a row once its dwell is over, because a loop
+    // still ringing after a large step balances the one window in which its phase crosses zero. The
+    // compares are made against the registers before the increments, to keep the adders off the
+    // path to the next state.
     assign window_count_next = window_count + 10'd1;
     assign window_sum_next   = window_sum + (early ? -11'sd1 : 11'sd1);
+    assign window_drift_next = window_drift + 6'(band_step);
     assign window_limit      = {2'b00, lock_threshold};
     assign window_end        = lock_window == 10'd0 || window_count >= lock_window - 10'd1;
     assign balanced          = 12'(window_sum_next) < window_limit && 12'(window_sum_next) > -window_limit;
+    assign quiet             = balanced && window_drift_next <= 6'sd1 && window_drift_next >= -6'sd1;
     assign dwell_done        = count >= dwell_last;
     always_comb begin
         if (gear == 3'd0)
@@ -190,6 +196,7 @@ module seq (
         fast_size_next = fast_size;
         restarts_next  = lock ? 3'd0 : restarts;
         gear_leave     = 1'b0;
+        timeout        = 1'b0;
         coarse_trial   = coarse;
         tail_trial     = tail;
 
@@ -312,7 +319,8 @@ module seq (
                         band_wait_next = 1'b0;
                         if (verify) begin
                             if (error_size <= band_limit) begin
-                                gear_next    = start_gear;
+                                // a search after a timeout starts again in acquisition
+                                gear_next    = restarts != '0 ? 3'd0 : start_gear;
                                 div_rst_next = 1'b1;
                                 state_next   = SYNC;
                             end else begin
@@ -358,11 +366,13 @@ module seq (
                             div_rst_next  = 1'b1;
                             state_next    = SYNC;
                         end
-                    end else if (dwell_done && window_end && balanced) begin
+                    end else if (dwell_done && window_end && quiet && quiet_last) begin
                         gear_leave = 1'b1;
                         count_next = '0;
                         gear_next  = gear + 3'd1;
                         state_next = gear_state(gear_next);
+                    end else if (count_next >= track_timeout) begin
+                        timeout = 1'b1;
                     end
                 end
 
@@ -410,23 +420,28 @@ module seq (
                             state_next    = SYNC;
                         end
                     end else if (count_next >= track_timeout) begin
-                        if (!relock_en || restarts >= RESTART_LIMIT) begin
-                            state_next = FAIL;
-                        end else begin
-                            restarts_next  = restarts + 3'd1;
-                            coarse_next    = 5'b10000;
-                            bit_index_next = 3'd4;
-                            band_wait_next = 1'b0;
-                            verify_next    = 1'b0;
-                            have_slow_next = 1'b0;
-                            have_fast_next = 1'b0;
-                            state_next     = BAND;
-                        end
+                        timeout = 1'b1;
                     end
                 end
 
                 default: ;
             endcase
+
+            // a gear that never settles, or tracking that never locks
+            if (timeout) begin
+                if (!relock_en || restarts >= RESTART_LIMIT) begin
+                    state_next = FAIL;
+                end else begin
+                    restarts_next  = restarts + 3'd1;
+                    coarse_next    = 5'b10000;
+                    bit_index_next = 3'd4;
+                    band_wait_next = 1'b0;
+                    verify_next    = 1'b0;
+                    have_slow_next = 1'b0;
+                    have_fast_next = 1'b0;
+                    state_next     = BAND;
+                end
+            end
         end
     end
 
@@ -448,6 +463,8 @@ module seq (
             restarts  <= '0;
             window_count <= '0;
             window_sum   <= '0;
+            window_drift <= '0;
+            quiet_last   <= 1'b0;
             dwell_last   <= ACQ_DWELL_MIN - 16'd1;
             bit_index <= '0;
             votes     <= '0;
@@ -481,10 +498,16 @@ module seq (
             if (!run || freeze || window_end || gear_leave) begin
                 window_count <= '0;
                 window_sum   <= '0;
+                window_drift <= '0;
             end else begin
                 window_count <= window_count_next;
                 window_sum   <= window_sum_next;
+                window_drift <= window_drift_next;
             end
+            if (!run || freeze || gear_leave)
+                quiet_last <= 1'b0;
+            else if (window_end)
+                quiet_last <= quiet;
             bit_index <= bit_index_next;
             votes     <= votes_next;
             tries     <= tries_next;

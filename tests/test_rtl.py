@@ -18,7 +18,7 @@ COSIM = ROOT / "benches/cosim/aitq_cosim.sv"
 
 LOGIC_CASES = ["lock", "relock", "hold", "manual", "hop", "hop_end", "hop_overshoot", "latency", "cold",
                "cold_restart", "cold_wrong_sequence", "cold_unreachable", "cold_sweep", "gear_dwell",
-               "pinned_late", "pinned_gear", "saturated_tracking", "calibration",
+               "pinned_late", "pinned_gear", "saturated_tracking", "tracking_timeout", "calibration",
                "calibration_lag_short", "registers"]
 
 

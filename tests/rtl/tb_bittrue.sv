@@ -5,7 +5,8 @@ module tb_bittrue;
 
     logic        clk = 1'b0, rst_n = 1'b0;
     logic        early = 1'b0, qlag = 1'b1, ahi_i = 1'b0, ahi_q = 1'b0;
-    logic [7:0]  ph = 8'h00;
+    // a divider exactly on frequency shows the same Johnson state at every REF edge
+    logic [7:0]  ph = 8'h0f;
     logic        we = 1'b0;
     logic [7:0]  addr = 8'h14;
     logic [15:0] wdata = 16'h0000;
@@ -22,10 +23,6 @@ module tb_bittrue;
     );
 
     always #4 clk = ~clk;
-
-    // Johnson state of a divider exactly on frequency
-    always @(negedge clk)
-        ph = {ph[6:0], ~ph[7]};
 
     localparam int MAX_CYCLES = 65536;
     logic signs [0:MAX_CYCLES-1];

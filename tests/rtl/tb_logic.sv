@@ -422,20 +422,34 @@ module tb_logic;
             end
 
             // Target 50 LSB above the top of band 14 and a preset far below it. The loop slips
-            // cycles, balances its windows of e and reaches tracking gear, but lock never comes.
-            // With relock off the timeout reports failure. With relock on the band search runs
-            // again and the loop locks in band 15.
+            // cycles, and the Johnson phase keeps it in acquisition until the integrator pins at
+            // the top. The hop check then finds the DCO short there, and the loop locks in band 15.
             else if (name == "pinned_late") begin
                 target = 14 * COARSE_STEP + 561.0;
                 preset_start(14, 100, 0, 16'h0000);
-                wait (track);
+                changed = 1'b0;
+                for (int n = 0; n < 8000 && !(lock && coarse == 5'd15); n++) begin
+                    @(posedge clk);
+                    if (lock && coarse != 5'd15 || gear != 3'd0 && coarse == 5'd14)
+                        changed = 1'b1;
+                end
+                #2 check("never past acquisition or locked in band 14", !changed);
+                check("locked in band 15 near fine 331", lock && coarse == 5'd15 && fine > 9'd323 && fine < 9'd339);
+                cycles(2000);
+                check("lock held", lock && !lol && !fail);
+            end
+
+            // Tracking gear preset far from the target slips and never locks. With relock off the
+            // timeout reports failure, and with relock on the band search runs again.
+            else if (name == "tracking_timeout") begin
+                target = 14 * COARSE_STEP + 561.0;
+                preset_start(14, 341, 7, 16'h0000);
                 wait_for(2100, FAIL, taken);
                 $display("failure %0d cycles into tracking gear", taken);
                 check("failure after the 2048-cycle timeout", fail && !lock && taken >= 2046 && taken <= 2050);
                 cycles(2000);
                 check("no lock after failure", fail && !lock);
-
-                preset_start(14, 100, 0, 16'h0010);
+                preset_start(14, 341, 7, 16'h0010);
                 changed = 1'b0;
                 for (int n = 0; n < 8000 && !(lock && coarse == 5'd15); n++) begin
                     @(posedge clk);
@@ -443,9 +457,7 @@ module tb_logic;
                         changed = 1'b1;
                 end
                 #2 check("relock on: never locked outside band 15", !changed);
-                check("locked in band 15 near fine 331", lock && coarse == 5'd15 && fine > 9'd323 && fine < 9'd339);
-                cycles(2000);
-                check("lock held", lock && !lol && !fail);
+                check("locked in band 15 after a new band search", lock && coarse == 5'd15 && !fail);
             end
 
             // From gear 3 the integrator pins at the top, the loop returns to acquisition, where a
