@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import json
+import logging
 import math
 import os
 import re
@@ -351,6 +352,10 @@ def run(folder, *, sources=None, groups=("sweep", "main"), tests=None):
     folder.mkdir(parents=True, exist_ok=True)
     sources = [Path(path).resolve() for path in (sources or rtl_sources())]
     build = folder / "build"
+
+    # The runner logs under its class name and warns on stdout when a later build call finds the image up
+    # to date, which every group's call does.
+    logging.getLogger("Icarus").setLevel(logging.ERROR)
 
     def build_image(always):
         runner = get_runner("icarus")

@@ -317,16 +317,21 @@ async def modes(dut):
         report("hold_mid_track_tt", not problems, "; ".join(problems) or
                "codes, gear and beta frozen for 1000 cycles of HOLD", loop)
 
-        # back in AUTO the loop carries on from where HOLD stopped it
+        # Back in AUTO the loop carries on from where HOLD stopped it, and the phase that drifted during
+        # HOLD must be pulled in again within the cold-start time.
         await loop.write("CTRL", ctrl_word("auto"))
         back = loop.cycle
-        await loop.run(limit, stop_after_lock(loop, HOLD_CYCLES))
+        await loop.run(limit)
         records = loop.arrays()
         more, detail, _ = judge_lock(loop, records, target, back, limit, "hold")
         drift = records["error_s"][back]
+        settled = np.nanmax(np.abs(records["error_s"][-HOLD_CYCLES:]))
+        if settled > 5e-12:
+            more.append(f"phase error still {settled * 1e12:.1f} ps after 20 us")
         report("resume_after_hold_tt", not more, "; ".join(more + [f"phase error {drift * 1e12:.0f} ps when HOLD "
                                                                   f"ended"]) if more else
-               f"{detail} after AUTO, from a phase error of {drift * 1e12:.0f} ps when HOLD ended", loop)
+               f"{detail} after AUTO, from a phase error of {drift * 1e12:.0f} ps when HOLD ended to "
+               f"under {settled * 1e12:.1f} ps at 20 us", loop)
 
     async def manual():
         loop = Loop(dut, params, seed=32)
