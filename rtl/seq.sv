@@ -102,7 +102,7 @@ module seq (
     logic               window_end, balanced, quiet, quiet_last, dwell_done, gear_leave, timeout;
     logic [15:0]        dwell, dwell_last;
     logic [2:0]         restarts, restarts_next;
-    logic               short, hop_go;
+    logic               short, hop_go, refused, refused_next;
 
     // search bookkeeping
     logic [2:0]         bit_index, bit_index_next;
@@ -156,6 +156,9 @@ module seq (
     assign hop_go = state == HOP && band_wait && band_done && short
                     && (hop_up ? coarse != 5'd31 : coarse != 5'd0) && restarts < RESTART_LIMIT;
 
+    // After a refused hop the integrator may stay at the end code while the phase catches up, as
+    // long as the gear timeout allows. A divider restart there would only make DIV late again.
+
     always_comb begin
         load      = 1'b0;
         load_code = 9'd256;
@@ -197,6 +200,7 @@ module seq (
         restarts_next  = lock ? 3'd0 : restarts;
         gear_leave     = 1'b0;
         timeout        = 1'b0;
+        refused_next   = (state == ACQ || state == HOP) ? refused : 1'b0;
         coarse_trial   = coarse;
         tail_trial     = tail;
 
@@ -217,10 +221,10 @@ module seq (
         end else begin
             if (run) begin
                 if (int_high) begin
-                    pinned_next = (hop_up && pinned != '0) ? pinned + 5'd1 : 5'd1;
+                    pinned_next = (hop_up && pinned != '0) ? pinned + 5'(pinned != 5'd31) : 5'd1;
                     hop_up_next = 1'b1;
                 end else if (int_low) begin
-                    pinned_next = (!hop_up && pinned != '0) ? pinned + 5'd1 : 5'd1;
+                    pinned_next = (!hop_up && pinned != '0) ? pinned + 5'(pinned != 5'd31) : 5'd1;
                     hop_up_next = 1'b0;
                 end else begin
                     pinned_next = '0;
@@ -355,7 +359,9 @@ module seq (
                 // acquisition and gears 1 to 6
                 ACQ, GEAR: begin
                     count_next = (count == 16'hffff) ? count : count + 16'd1;
-                    if (pinned_next >= PINNED_LIMIT) begin
+                    if (pinned_next == '0)
+                        refused_next = 1'b0;
+                    if (pinned_next >= PINNED_LIMIT && !(state == ACQ && refused)) begin
                         if (state == ACQ) begin
                             state_next = HOP;
                         end else if (restarts >= RESTART_LIMIT) begin
@@ -384,14 +390,16 @@ module seq (
                         band_wait_next = 1'b1;
                     end else if (band_done) begin
                         band_wait_next = 1'b0;
-                        if (restarts >= RESTART_LIMIT || (short && (hop_up ? coarse == 5'd31 : coarse == 5'd0))) begin
+                        if (!short) begin
+                            refused_next = 1'b1;
+                            state_next   = ACQ;
+                        end else if (restarts >= RESTART_LIMIT || (hop_up ? coarse == 5'd31 : coarse == 5'd0)) begin
                             state_next = FAIL;
                         end else begin
                             restarts_next = restarts + 3'd1;
-                            if (short)
-                                coarse_next = hop_up ? coarse + 5'd1 : coarse - 5'd1;
-                            div_rst_next = 1'b1;
-                            state_next   = SYNC;
+                            coarse_next   = hop_up ? coarse + 5'd1 : coarse - 5'd1;
+                            div_rst_next  = 1'b1;
+                            state_next    = SYNC;
                         end
                     end
                 end
@@ -461,6 +469,7 @@ module seq (
             fail      <= 1'b0;
             lol_last  <= 1'b0;
             restarts  <= '0;
+            refused   <= 1'b0;
             window_count <= '0;
             window_sum   <= '0;
             window_drift <= '0;
@@ -492,6 +501,7 @@ module seq (
             fail      <= state_next == FAIL;
             lol_last  <= lol;
             restarts  <= restarts_next;
+            refused   <= refused_next;
             // The dwell follows the gear a cycle late, which is safe because a gear lasts 32
             // cycles at least.
             dwell_last <= dwell - 16'd1;
