@@ -28,12 +28,15 @@ gear step and each dither sign reach y one REF cycle late.
 | 6 | 1/2 | 1/64 | 64 |
 | 7 (tracking) | β_track from the calibration | β_track/256 | |
 
-The integrator relaxes with a time constant of β/α cycles, so a gear is left only after its dwell and at
-the end of a balanced window of e. Gear 0 dwells for `ACQ_DWELL` and gears 1 to 6 for `GEAR_DWELL`
-cycles, but never for less than the table's 2β/α whatever the register holds. Windows of `LOCK_WINDOW`
-cycles are counted from the gear's first cycle, and a window is balanced when the magnitude of its sum
-of e is below `LOCK_THRESHOLD`. With the reset values and a settled loop the gears take 192 + 6·64 = 576
-cycles.
+The integrator relaxes with a time constant of β/α cycles, so a gear is left only after its dwell and
+at the end of the second quiet window in a row. Gear 0 dwells for `ACQ_DWELL` and gears 1 to 6 for
+`GEAR_DWELL` cycles, but never for less than the table's 2β/α whatever the register holds. Windows of
+`LOCK_WINDOW` cycles are counted from the gear's first cycle. A window is quiet when the magnitude of its
+sum of e is below `LOCK_THRESHOLD` and the divider's Johnson phase moved by one 2 GHz clock at most. We
+ask for two windows because a loop still ringing after a large frequency step balances the one window
+in which its phase crosses zero. With the reset values and a settled loop the gears take 192 + 6·64 = 576
+cycles. A gear that is not left within `TRACK_TIMEOUT` cycles is treated as tracking without lock (see
+below).
 
 ## Gain calibration
 
@@ -92,14 +95,18 @@ The integrator held at an end code for 16 cycles in a row, in the same direction
 
 | where | event | action |
 |---|---|---|
-| acquisition | pinned | HOP: the filter holds the end code for one `bandcnt` window. If the count does not show the DCO clearly past the target there (at most 0 when pinned high, at least 0 when pinned low), the coarse code moves one step that way, the fine code goes to 256 and the divider restarts (SYNC). Otherwise acquisition overshot, and it starts again in the same band after SYNC |
+| acquisition | pinned | HOP: the filter holds the end code for one `bandcnt` window. If the count does not show the DCO clearly past the target there (at most 0 when pinned high, at least 0 when pinned low), the coarse code moves one step that way, the fine code goes to 256 and the divider restarts (SYNC) |
+| HOP | the count shows the DCO past the target at the end code | acquisition overshot: back to acquisition with no divider restart, and no further hop check until the integrator leaves the end code, so the phase can catch up there |
 | HOP | the hop would pass code 0 or 31 | FAIL |
 | gears 1 to 7 | pinned | back to acquisition through SYNC, with the codes in use |
 | tracking | `lol` rises and `CTRL.relock` is set | SYNC, then the start gear with the codes in use |
-| tracking | no lock for `TRACK_TIMEOUT` cycles | band search again when `CTRL.relock` is set, FAIL otherwise |
+| tracking | no lock for `TRACK_TIMEOUT` cycles | band search again, then acquisition, when `CTRL.relock` is set; FAIL otherwise |
+| gears 0 to 6 | `TRACK_TIMEOUT` cycles in one gear | as the tracking timeout |
 
-Every action in the table except FAIL is a restart. Lock clears the count of restarts, and a fifth
-restart without lock between reports failure instead. FAIL holds the codes and never asserts lock.
+Every action in the table except FAIL and the refused hop is a restart. Lock clears the count of
+restarts, and a fifth restart without lock between reports failure instead. FAIL holds the codes and
+never asserts lock. Note that the divider restarts on a REF edge, so DIV starts late by the delay of the
+release, and acquisition must make up that phase.
 
 `bandcnt` synchronises the divider's Johnson state `ph[7:0]` every REF cycle and decodes it to 0 to 15.
 It assumes that each 2 GHz clock shifts `ph[i]` into `ph[i+1]` and the inverted `ph7` into `ph0`, so the
@@ -165,7 +172,7 @@ The bus writes on a REF edge when `we` is high, and `rdata` follows `addr` combi
 | 0x19 | BETA_MAX | [15:0] | 4915 | highest β_track the calibration sets (0.3 LSB) |
 | 0x1a | CAL_FAST | [7:0] | 12 | number of 512-cycle windows before the 4096-cycle ones |
 | 0x1b | LOCK_RUN | [3:0] | 4 | passing windows in a row that assert lock |
-| 0x1c | TRACK_TIMEOUT | [15:0] | 2048 | cycles in tracking gear without lock before a new band search or failure |
+| 0x1c | TRACK_TIMEOUT | [15:0] | 2048 | cycles in one gear, or in tracking gear without lock, before a new band search or failure |
 
 | state | code |
 |---|---|
