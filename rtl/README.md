@@ -241,9 +241,11 @@ from its preset of 100 (136 at 40 ns, 176 at 200 ns). Run it from the repository
 `aitq/logic_model.py` holds `LoopFilter`, a bit-true copy of the filter, the ΔΣ, the gear stepping and the
 calibration from the first loop cycle of a preset start. Each call of `step(early)` is one REF edge and
 returns the fine code after it, as the RTL puts it out. Its attributes `integrator`, `y`, `beta` and
-`dither` are integers in 2^−14 LSB, and `sat` and `gear` are as in STATUS. The hop, the returns to
-acquisition, lock and the timeout are not in the model. An integrator pinned for 16 cycles raises
-`SequencerAction`, because the RTL leaves the loop there.
+`dither` are integers in 2^−14 LSB, and `sat` and `gear` are as in STATUS. The model takes the Johnson
+phase as still, so it counts every balanced window as quiet. The hop, the returns to acquisition, lock
+and the tracking timeout are not in the model. An integrator pinned for 16 cycles, or a gear held for
+`TRACK_TIMEOUT` cycles, raises `SequencerAction`, because the RTL leaves the loop there. The LFSR
+starts from 0x4ee5 unless `lfsr_seed` says otherwise.
 
 ```python
 from aitq.logic_model import LoopFilter
