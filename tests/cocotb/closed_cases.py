@@ -64,7 +64,7 @@ def settled_frequency(loop, records, cycles=64):
     return float(np.mean([loop.frequency(c, round(f)) for c, f in zip(coarse, fine)]))
 
 
-def judge_lock(loop, records, target_hz, start, limit_cycles, name):
+def judge_lock(loop, records, target_hz, start, limit_cycles):
     """Lock within limit_cycles of start, in a band that reaches the target, held, and never false."""
     problems = []
     lock_at = first_true(records["lock"], start)
@@ -142,7 +142,7 @@ async def cold_sweep(dut, corner, stride_mhz):
                 limit = round(COLD_LIMIT_S * f_ref)
                 await loop.run(limit + HOLD_CYCLES, stop_after_lock(loop, HOLD_CYCLES))
                 records = loop.arrays()
-                problems, detail, lock_at = judge_lock(loop, records, target, loop.release, limit, case)
+                problems, detail, lock_at = judge_lock(loop, records, target, loop.release, limit)
                 lock_us = (lock_at - loop.release) / f_ref * 1e6 if lock_at is not None else math.nan
                 report(case, not problems, "; ".join(problems) or detail, loop, lock_us=lock_us)
 
@@ -180,7 +180,7 @@ async def reference_high(dut):
                 problems.append(f"lock asserted at cycle {lock_at - loop.release}")
             if fail_at is None:
                 problems.append("search failure never reported in 6000 cycles (40 us)")
-            detail = f"failure reported at {(fail_at - loop.release) / 150e6 * 1e6:.2f} us" if fail_at else ""
+            detail = "" if fail_at is None else f"failure reported at {(fail_at - loop.release) / 150e6 * 1e6:.2f} us"
             report(case, not problems, "; ".join(problems) or detail + ", lock never asserted", loop)
 
         await guarded(case, body)
@@ -188,9 +188,9 @@ async def reference_high(dut):
 
 # preset starts that the loop cannot finish in their band (R13)
 
-async def off_band(dut, corner, case, fine, gear):
+async def off_band(dut, corner, case, fine, gear, above_lsb=50):
     params = model.parameters(corner)
-    target = params.frequency(14, 511) + 50 * params.kf_hz[14]
+    target = params.frequency(14, 511) + above_lsb * params.kf_hz[14]
     f_ref = target / model.N_DIV
     loop = Loop(dut, params, seed=11, f_ref=f_ref)
     await start(loop, {"COARSE": 14, "FINE": fine, "START_GEAR": gear}, preset=True)
@@ -199,9 +199,10 @@ async def off_band(dut, corner, case, fine, gear):
 
     count, first_bad = false_locks(loop, records, target, loop.release)
     fail_at = first_true(records["fail"])
-    gears = records["gear"][loop.release:].astype(int)
+    running = first_true(records["div_rst"] == 0, loop.release)
+    gears = records["gear"][running:].astype(int)
     back = bool(np.any((gears[1:] == 0) & (gears[:-1] > 0))) or gear == 0
-    hops = int(np.count_nonzero(np.diff(records["coarse"][loop.release:])))
+    hops = int(np.count_nonzero(np.diff(records["coarse"][running:])))
     locked_right = bool(records["lock"][-1]) and abs(settled_frequency(loop, records) - target) < FALSE_LOCK_HZ
 
     problems = []
@@ -213,7 +214,8 @@ async def off_band(dut, corner, case, fine, gear):
         problems.append("never returned to acquisition")
     outcome = "locked on the target" if locked_right else ("failure reported" if fail_at is not None else "open")
     report(case, not problems, "; ".join(problems) or
-           f"{outcome}, {hops} band hops, final band {int(records['coarse'][-1])}, returned to acquisition {back}",
+           f"{outcome}, {hops} band hops, final band {int(records['coarse'][-1])}, returned to acquisition {back}, "
+           f"sat in {int(records['sat'][running:].sum())} cycles",
            loop)
 
 
@@ -226,9 +228,13 @@ async def pinned_late(dut):
 
 @cocotb.test(skip=GROUP != "main")
 async def saturated_tracking(dut):
+    # With the target 5 LSB above the top code the phase runs one way for thousands of cycles, so the
+    # integrator climbs at beta/256 a cycle from 511 into its clamp. With 50 LSB from fine 341 the phase
+    # slips every 170 cycles or so, the integrator hardly moves, and only the tracking timeout can end it.
     for corner in ("tt", "ss", "ff"):
-        case = f"saturated_tracking_{corner}"
-        await guarded(case, lambda: off_band(dut, corner, case, 341, 7))
+        for fine, above, name in ((511, 5, "saturated_tracking"), (341, 50, "tracking_off_band")):
+            case = f"{name}_{corner}"
+            await guarded(case, lambda: off_band(dut, corner, case, fine, 7, above))
 
 
 # calibration in tracking gear
@@ -323,7 +329,7 @@ async def modes(dut):
         back = loop.cycle
         await loop.run(limit)
         records = loop.arrays()
-        more, detail, _ = judge_lock(loop, records, target, back, limit, "hold")
+        more, detail, _ = judge_lock(loop, records, target, back, limit)
         drift = records["error_s"][back]
         settled = np.nanmax(np.abs(records["error_s"][-HOLD_CYCLES:]))
         if settled > 5e-12:
@@ -354,7 +360,7 @@ async def modes(dut):
         back = loop.cycle
         limit = round(COLD_LIMIT_S * model.F_REF)
         await loop.run(limit + HOLD_CYCLES, stop_after_lock(loop, HOLD_CYCLES))
-        more, detail, _ = judge_lock(loop, loop.arrays(), target, back, limit, "manual")
+        more, detail, _ = judge_lock(loop, loop.arrays(), target, back, limit)
         report("manual_tt", not (problems or more), "; ".join(problems + more) or
                f"codes followed the registers, then {detail} after AUTO", loop)
 
@@ -370,7 +376,7 @@ async def modes(dut):
         if lost is None:
             problems.append("lock never dropped after a 4 ns REF phase step")
         else:
-            more, detail, _ = judge_lock(loop, records, target, mark + lost, limit, "relock")
+            more, detail, _ = judge_lock(loop, records, target, mark + lost, limit)
             problems += more
         report("relock_after_loss_tt", not problems, "; ".join(problems) or
                f"lock dropped {lost} cycles after a 4 ns REF step, then {detail}", loop)
@@ -387,7 +393,7 @@ async def modes(dut):
         back = loop.cycle
         loop.release = back
         await loop.run(limit + HOLD_CYCLES, stop_after_lock(loop, HOLD_CYCLES))
-        more, detail, _ = judge_lock(loop, loop.arrays(), target, back, limit, "reset")
+        more, detail, _ = judge_lock(loop, loop.arrays(), target, back, limit)
         report("reset_mid_run_tt", not (problems or more), "; ".join(problems + more) or
                f"reset values on every output, then {detail} after release", loop)
 
@@ -470,7 +476,7 @@ async def acquisition_overshoot(dut):
                     if past > resolution or after not in reachable_bands(params, target, margin_lsb=0):
                         problems.append(f"hop {before} to {after} at cycle {at - loop.release} although fine "
                                         f"{end} passes the target by {past / 1e6:.1f} MHz")
-                more, detail, _ = judge_lock(loop, records, target, loop.release, 4000, case)
+                more, detail, _ = judge_lock(loop, records, target, loop.release, 4000)
                 problems += more
                 saturated = int(np.count_nonzero((fine == 511) | (fine == 0)))
                 report(case, not problems, "; ".join(problems) or
