@@ -353,12 +353,10 @@ def run(folder, *, sources=None, groups=("sweep", "main"), tests=None):
     sources = [Path(path).resolve() for path in (sources or rtl_sources())]
     build = folder / "build"
 
-    # The runner logs under its class name and warns on stdout when a later build call finds the image up
-    # to date, which every group's call does.
-    logging.getLogger("Icarus").setLevel(logging.ERROR)
-
     def build_image(always):
         runner = get_runner("icarus")
+        # every group's own build call finds the image up to date, which the runner would print as a warning
+        runner.log.setLevel(logging.ERROR)
         runner.build(sources=sources, hdl_toplevel="aitq_logic", build_dir=build, timescale=("1ns", "1ps"),
                      always=always, log_file=folder / "build.log")
         return runner
