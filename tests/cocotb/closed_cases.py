@@ -150,14 +150,14 @@ async def cold_sweep(dut, corner, stride_mhz):
 
 
 @cocotb.test(skip=GROUP != "sweep")
-async def cold_start_tt(dut):
+async def cold_start_tt_ss(dut):
     await cold_sweep(dut, "tt", 1)
+    await cold_sweep(dut, "ss", 1)
 
 
 @cocotb.test(skip=GROUP != "main")
-async def cold_start_ss_ff(dut):
-    await cold_sweep(dut, "ss", 2)
-    await cold_sweep(dut, "ff", 2)
+async def cold_start_ff(dut):
+    await cold_sweep(dut, "ff", 1)
 
 
 # unreachable reference
