@@ -19,7 +19,7 @@ test-rtl:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
-.PHONY: deps test test-unit signoff pending loop
+.PHONY: deps test test-unit signoff pending loop model
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -41,3 +41,6 @@ test: deps test-unit signoff pending
 
 loop: deps rtl
 	signoff sim signoff/aitq.toml loop --corner tt
+
+model: deps rtl
+	signoff sim signoff/aitq.toml model --corner tt

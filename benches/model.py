@@ -1,0 +1,618 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, the fit, and the phase-domain model's rows."""
+
+import dataclasses
+import math
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from aitq import fit, measure, model, noise, sim
+
+F_TARGET = 4.000e9
+F_REF = 125e6
+STEPS_PER_CYCLE = 50
+ISF_STEPS_PER_CYCLE = 50
+EDGE_PS = 50
+
+PLL_PORTS = ("refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 "
+             "lc4 lc3 lc2 lc1 lc0 lf8 lf7 lf6 lf5 lf4 lf3 lf2 lf1 lf0 lt3 lt2 lt1 lt0 lbias ldivrst "
+             "clk_i clk_q clk_ib clk_qb vdd vss").split()
+
+# The tank runs keep every load the tanks see and drop what only the detectors and lanes see:
+# the lane samplers, the detectors and the divide-by-16. The divider run keeps the divider and the
+# REF-to-DIV detector, whose pin loads ph0.
+TANK_DROP = {"sampler", "bbpd", "div16_tspc"}
+DIVIDER_DROP = {"sampler"}
+DIVIDER_DROP_NAMES = {"xqlag", "xqdum1", "xqdum2", "xqdum3"}
+
+# mid tail code until the corner's trim is run here
+TAIL_CODE = 8
+
+# tuning run timing (ns): a settling wait, then one code a segment, frequency over its last part
+PROBE_NS = 5.0
+BAND_NS = 6.0
+READ_NS = 1.5
+FINE_PROBES = (128, 384)
+DIVIDER_RELEASE_NS = 1.0
+KICK_NS = 0.6
+KICK_MA = 1.5
+# 1/f^2 falls by its own amount for each coarse bit set, so codes 0, 1, 3, 7, 15 and 31 give every band.
+BAND_PROBES = [0, 1, 3, 7, 15, 31]
+
+# ISF run: differential kicks on the I tank, then common-mode kicks on its tail node
+ISF_START_NS = 4.0
+ISF_SPACING_CYCLES = 3.618
+ISF_DIFF_KICKS = 16
+ISF_TAIL_KICKS = 8
+ISF_KICK_PS = 20.0
+ISF_CHARGE_FRACTION = 0.01
+ISF_READ_CYCLES = 2
+
+# .noise at the cycle's bias points
+NOISE_PHASES = 16
+NOISE_OCTAVES = 19
+
+COIL_DIFFERENTIAL_H = 1.5e-9
+
+BAND_LOW_HZ = 10e3
+BAND_HIGH_HZ = 62.5e6
+
+# model runs, in REF cycles: 0.4 ms for the calibration to settle, then the window that is read
+SETTLE_CYCLES = 50_000
+WINDOW_CYCLES = 32_768
+TRANSFER_CYCLES = 131_072
+DITHER_CYCLES = 4_096
+
+# The tones stay small against the detector's own jitter, since a bang-bang loop slews on large ones.
+TONES_HZ = [0.1e6, 0.2e6, 0.4e6, 0.7e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.2e6, 4.5e6, 6.5e6]
+TONE_PS = 0.05
+REF_JITTER_PS = 0.5
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+# decks
+
+def derived_pll(name, drop_cells, drop_names=()):
+    """spice/pll.spice as a new subcircuit without the instances of some cells."""
+    text = re.sub(r"\n\+", " ", (sim.ROOT / "spice" / "pll.spice").read_text())
+    lines, dropped = [], 0
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower() == ".subckt":
+            line = " ".join([".subckt", name] + words[2:])
+        elif words and words[0].lower().startswith("x"):
+            cell = [word for word in words if "=" not in word][-1].lower()
+            if cell in drop_cells or words[0].lower() in drop_names:
+                dropped += 1
+                continue
+        lines.append(line)
+    if dropped == 0:
+        raise sim.SimError(f"{name}: no instance of {sorted(drop_cells)} found in pll.spice")
+    return "\n".join(lines) + "\n"
+
+
+def core_tail_node(instance):
+    """The node of the I core's tail, where its tail noise enters: the coil centre tap of a top-biased
+    core, or the pair's common source of a bottom-biased one."""
+    qdco = re.sub(r"\n\+", " ", (sim.ROOT / "spice" / "qdco.spice").read_text())
+    core = re.sub(r"\n\+", " ", (sim.ROOT / "spice" / "core.spice").read_text())
+    ports = re.search(r"(?im)^\.subckt\s+core\s+(.*)$", core).group(1).split()
+    line = re.search(r"(?im)^xcore_i\s+(.*)$", qdco).group(1).split()
+    if "ct" in ports:
+        return f"{instance}.xdco.{line[ports.index('ct')]}"
+    if re.search(r"(?im)^x\w+\s+t_p\s+t_n\s+tail\s", core):
+        return f"{instance}.xdco.xcore_i.tail"
+    raise sim.SimError("the core has neither a centre-tap port nor a tail node")
+
+
+def pwl_bits(name, node, width, schedule, vdd):
+    """Code sources with real edges: schedule is [(start_ns, code)], the first at 0."""
+    lines = []
+    for k in range(width):
+        points, level = [], None
+        for start, code in schedule:
+            value = vdd * ((code >> k) & 1)
+            if level is None:
+                points.append((0.0, value))
+            elif value != level:
+                points += [(start, level), (start + EDGE_PS * 1e-3, value)]
+            level = value
+        text = " ".join(f"{t:.4f}n {v:g}" for t, v in points)
+        lines.append(f"v{name}{k} {node}{k} 0 pwl({text})")
+    return lines
+
+
+def instance_lines(instance, cell, coarse, fine, tail, vdd, divider_release_ns=None, tie=()):
+    """One derived pll with its code sources (through the pll's own kit buffers) and its start-up kick."""
+    nets = {port: f"{instance}_{port}" for port in PLL_PORTS}
+    nets["vdd"], nets["vss"] = "vdd", "0"
+    for port in tie:
+        nets[port] = "0"
+    lines = [f"x{instance} " + " ".join(nets[port] for port in PLL_PORTS) + f" {cell}"]
+    for prefix, width, schedule in (("lc", 5, coarse), ("lf", 9, fine)):
+        lines += pwl_bits(f"{prefix}_{instance}_", f"{instance}_{prefix}", width, schedule, vdd)
+    for k, bit in enumerate(bits(tail, 4)):
+        lines.append(f"vlt_{instance}_{k} {instance}_lt{k} 0 {vdd * bit:g}")
+    lines.append(f"vbias_{instance} {nets['lbias']} 0 {vdd:g}")
+    if divider_release_ns is None:
+        lines.append(f"vdivrst_{instance} {nets['ldivrst']} 0 {vdd:g}")
+    else:
+        lines.append(f"vdivrst_{instance} {nets['ldivrst']} 0 pwl(0 {vdd:g} {divider_release_ns}n {vdd:g} "
+                     f"{divider_release_ns + EDGE_PS * 1e-3:.4f}n 0)")
+    if "refin" not in tie:
+        lines.append(f"vref_{instance} {nets['refin']} 0 0")
+
+    # The kick starts both tanks in the Q-lagging sequence, so the run skips the slow build-up from noise.
+    node = f"x{instance}"
+    lines.append(f"bkick_i_{instance} {node}.i_p {node}.i_n "
+                 f"i={KICK_MA}m*sin(2*pi*{F_TARGET:g}*time)*(time<{KICK_NS}n)")
+    lines.append(f"bkick_q_{instance} {node}.q_p {node}.q_n "
+                 f"i=-{KICK_MA}m*cos(2*pi*{F_TARGET:g}*time)*(time<{KICK_NS}n)")
+    return lines
+
+
+TANK_TIES = ("refin", "refb", "e", "qlag", "ph7", "ph6", "ph5", "ph4", "ph3", "ph2", "ph1", "ph0")
+
+
+class Bench:
+    def __init__(self):
+        self.corner = sim.Corner()
+        self.vdd = self.corner.vdd
+        self.cpu = {}
+        self.figures = {}
+        self.tank_cell = self._subcircuit("tank", TANK_DROP)
+        self.divider_cell = self._subcircuit("divider", DIVIDER_DROP, DIVIDER_DROP_NAMES)
+
+    def _subcircuit(self, name, drop_cells, drop_names=()):
+        path = self.corner.folder / f"{name}.spice"
+        path.write_text(derived_pll(name, drop_cells, drop_names))
+        return path
+
+    def deck(self, title, cells, body):
+        includes = [f'.include "{sim.ROOT / "spice" / "qdco.spice"}"'] + [f'.include "{path}"' for path in cells]
+        return self.corner.deck(title, "\n".join(includes + [f"vdd vdd 0 {self.vdd:g}", body]), stdcells=True)
+
+    def run(self, name, deck):
+        wall = time.monotonic()
+        log_text = self.corner.run(name, deck)
+        cpu = re.findall(r"(?m)^Total elapsed time \(seconds\) = ([0-9.]+)", log_text)
+        self.cpu[name] = float(cpu[-1]) if cpu else time.monotonic() - wall
+        points = re.findall(r"(?m)^Accepted timepoints\s*=\s*(\d+)", log_text)
+        log(f"{name}: {self.cpu[name]:.1f} s, {points[-1] if points else '?'} time points")
+        return log_text
+
+    def waveforms(self, name, columns):
+        return sim.read_wrdata(self.corner.folder / name / f"{name}.txt", columns)
+
+    # tuning
+
+    def transient(self, name, copies, stop_ns, save, steps_per_cycle=STEPS_PER_CYCLE, extra=()):
+        """One transient of derived plls side by side, each given as (instance, cell, coarse, fine, release_ns)."""
+        step_ps = 1e12 / (steps_per_cycle * F_TARGET)
+        lines, cells = [], []
+        for instance, cell, coarse, fine, release_ns in copies:
+            ties = TANK_TIES if cell == self.tank_cell else ("e", "qlag")
+            lines += instance_lines(instance, cell.stem, [(0.0, coarse)], [(0.0, fine)], TAIL_CODE, self.vdd,
+                                    release_ns, ties)
+            if cell not in cells:
+                cells.append(cell)
+        body = "\n".join(lines + list(extra) + [
+            ".options method=trap", ".control",
+            f"tran {step_ps:.4g}p {stop_ns}n 0 {step_ps:.4g}p",
+            f"wrdata {name}.txt {' '.join(save)}", ".endc"])
+        self.run(name, self.deck(f"model {name}", cells, body))
+        return self.waveforms(name, len(save))
+
+    @staticmethod
+    def tank_edges(t, positive, negative):
+        return measure.crossings(t, positive - negative, 0.0, "rise")
+
+    @staticmethod
+    def window_frequency(edges, start_ns, stop_ns):
+        inside = edges[(edges >= start_ns * 1e-9) & (edges <= stop_ns * 1e-9)]
+        if inside.size < 4:
+            raise sim.SimError(f"{inside.size} tank edges between {start_ns} and {stop_ns} ns")
+        return (inside.size - 1) / (inside[-1] - inside[0])
+
+    def probe(self, coarse):
+        t, (p, n) = self.transient(f"probe{coarse}", [("a", self.tank_cell, coarse, 0, None)], PROBE_NS,
+                                   ["v(xa.i_p)", "v(xa.i_n)"])
+        return self.window_frequency(self.tank_edges(t, p, n), PROBE_NS - READ_NS, PROBE_NS)
+
+    def tuning(self, pool):
+        """Frequencies at fine code 0 of the probe bands, each from its own operating point."""
+        jobs = {code: pool.submit(self.probe, code) for code in BAND_PROBES}
+        return {code: job.result() for code, job in jobs.items()}
+
+    @staticmethod
+    def band_table(probes):
+        """Every band at fine code 0, and the band that puts 4.000 GHz nearest mid fine code."""
+        inverse = {code: 1 / hertz ** 2 for code, hertz in probes.items()}
+        weights = [inverse[(1 << k) - 1] - inverse[(1 << (k + 1)) - 1] for k in range(5)]
+        if min(weights) <= 0:
+            raise sim.SimError(f"a coarse bit does not raise the frequency: {weights}")
+        bands = [1 / math.sqrt(inverse[0] - sum(w for k, w in enumerate(weights) if code >> k & 1))
+                 for code in range(32)]
+        below = [code for code in range(31) if bands[code] <= F_TARGET]
+        if not below:
+            raise sim.SimError("4.000 GHz lies below every coarse band")
+
+        # the fine span taken as about twice a coarse step, for the choice alone
+        def distance(code):
+            lsb = 2.2 * (bands[code + 1] - bands[code]) / 511
+            return abs((F_TARGET - bands[code]) / lsb - 255.5)
+
+        return bands, min(below, key=distance)
+
+    def band_run(self, coarse):
+        """The band that holds 4.000 GHz at two fine codes side by side, one copy with its divider running."""
+        low, high = FINE_PROBES
+        save = ["v(xa.i_p)", "v(xa.i_n)", "v(xb.i_p)", "v(xb.i_n)", "v(xa.ck2)", "v(a_ph0)"]
+        copies = [("a", self.divider_cell, coarse, low, DIVIDER_RELEASE_NS),
+                  ("b", self.tank_cell, coarse, high, None)]
+        t, (ap, an, bp, bn, ck2, ph0) = self.transient("band", copies, BAND_NS, save)
+        edges_low, edges_high = self.tank_edges(t, ap, an), self.tank_edges(t, bp, bn)
+        f_low = self.window_frequency(edges_low, BAND_NS - READ_NS, BAND_NS)
+        f_high = self.window_frequency(edges_high, BAND_NS - READ_NS, BAND_NS)
+        kf = (f_high - f_low) / (high - low)
+        if not 20e3 < kf < 500e3:
+            raise sim.SimError(f"fine step of {kf / 1e3:.1f} kHz is not a fine bank's")
+
+        # divider delay: tank to ck2, then ck2 to ph0, each shorter than its own input period
+        clock_edges = measure.crossings(t, ck2, self.vdd / 2, "rise")
+        div_edges = measure.crossings(t, ph0, self.vdd / 2, "rise")
+        div_edges = div_edges[div_edges > DIVIDER_RELEASE_NS * 1e-9]
+        if div_edges.size == 0:
+            raise sim.SimError("the divider gave no DIV edge")
+        delays = []
+        for edge in div_edges:
+            clock = clock_edges[clock_edges < edge][-1]
+            delays.append(edge - edges_low[edges_low < clock][-1])
+        window = t > (BAND_NS - READ_NS) * 1e-9
+        swing = float(np.ptp((ap - an)[window]) / 4)
+        return {"kf": kf, "f_low": f_low, "f_high": f_high, "divider_s": float(np.mean(delays)), "swing_v": swing}
+
+
+    # ISF
+
+    def isf_run(self, coarse, fine, swing_v):
+        """Two equal copies at the 4 GHz codes, one of them kicked: differential kicks on the I tank, then kicks on
+        its tail node. Both copies share every time step, so the solver's own phase error cancels between them."""
+        period = 1 / F_TARGET
+        node_capacitance = 2 / ((2 * math.pi * F_TARGET) ** 2 * COIL_DIFFERENTIAL_H)
+        charge = ISF_CHARGE_FRACTION * node_capacitance * swing_v
+        kicks = ISF_START_NS * 1e-9 + np.arange(ISF_DIFF_KICKS + ISF_TAIL_KICKS) * ISF_SPACING_CYCLES * period
+        stop_ns = (kicks[-1] + ISF_SPACING_CYCLES * period) * 1e9
+
+        def pulses(times):
+            width = ISF_KICK_PS * 1e-12
+            peak = 2 * charge / width
+            points = ["0 0"]
+            for at in times:
+                points += [f"{(at - width / 2) * 1e9:.6f}n 0", f"{at * 1e9:.6f}n {peak:.6g}",
+                           f"{(at + width / 2) * 1e9:.6f}n 0"]
+            return " ".join(points)
+
+        tail_a, tail_b = core_tail_node("xa"), core_tail_node("xb")
+        extra = [f"ikick_diff xb.i_n xb.i_p pwl({pulses(kicks[:ISF_DIFF_KICKS])})",
+                 f"ikick_tail 0 {tail_b} pwl({pulses(kicks[ISF_DIFF_KICKS:])})"]
+        self.bias_nodes = ["xa.i_p", "xa.i_n", "xa.q_p", "xa.q_n", tail_a, tail_a.replace("_i", "_q")]
+        save = ["v(xb.i_p)", "v(xb.i_n)"] + [f"v({node})" for node in self.bias_nodes]
+        copies = [("a", self.tank_cell, coarse, fine, None), ("b", self.tank_cell, coarse, fine, None)]
+        t, signals = self.transient("isf", copies, stop_ns, save, ISF_STEPS_PER_CYCLE, extra)
+        kicked = self.tank_edges(t, signals[0], signals[1])
+        reference = self.tank_edges(t, signals[2], signals[3])
+        phases = noise.kick_phases(reference, kicks)
+        shifts = noise.phase_steps(reference, kicked, kicks, ISF_READ_CYCLES)
+        differential = noise.Isf(phases[:ISF_DIFF_KICKS], shifts[:ISF_DIFF_KICKS], charge, harmonics=3)
+        tail = noise.Isf(phases[ISF_DIFF_KICKS:], shifts[ISF_DIFF_KICKS:], charge, harmonics=2)
+
+        # bias points over the last whole cycle of the reference copy
+        last = reference[-2]
+        cycle = reference[-1] - last
+        points = last + np.arange(NOISE_PHASES) / NOISE_PHASES * cycle
+        bias = {node: np.interp(points, t, values) for node, values in zip(self.bias_nodes, signals[2:])}
+        return {"differential": differential, "tail": tail, "charge": charge, "f0": 1 / cycle,
+                "bias": bias, "phases": np.arange(NOISE_PHASES) / NOISE_PHASES}
+
+
+    # device noise at the cycle's bias points
+
+    def noise_run(self, coarse, fine, isf):
+        """.noise with the tank and tail nodes held at their voltages at each phase of the cycle. The noise
+        current into the I tank's two node sources and into its tail node source is read at f0, which holds
+        the white level (and the coil's loss at its parallel value), and down to f0 / 2^19 for the flicker."""
+        f0 = isf["f0"]
+        bias = isf["bias"]
+        nodes = [node.replace("xa.", "xn.", 1) for node in bias]
+        held = ["vhold_ip", "vhold_in", "vhold_qp", "vhold_qn", "vhold_ti", "vhold_tq"]
+        lines = instance_lines("n", self.tank_cell.stem, [(0.0, coarse)], [(0.0, fine)], TAIL_CODE, self.vdd,
+                               None, TANK_TIES)
+        lines = [line for line in lines if not line.startswith("bkick")]
+        for name, node, values in zip(held, nodes, bias.values()):
+            lines.append(f"{name} {node} 0 dc {values[0]:.6f}")
+        lines += ["hsense_ip sense_ip 0 vhold_ip 1", "hsense_in sense_in 0 vhold_in 1",
+                  "hsense_ti sense_ti 0 vhold_ti 1", "vnoise_in noise_in 0 dc 0 ac 1",
+                  "rnoise_in noise_in 0 1k", ".options sparse", ".control"]
+        start = f0 / 2 ** NOISE_OCTAVES
+        plot = 0
+        for index in range(NOISE_PHASES):
+            for name, values in zip(held, bias.values()):
+                lines.append(f"alter {name} dc = {values[index]:.6f}")
+            for output, tag in (("v(sense_ip,sense_in)", "d"), ("v(sense_ti)", "t")):
+                lines.append(f"noise {output} vnoise_in oct 1 {start:.6g} {f0:.6g}")
+                plot += 1
+                lines += [f"setplot noise{2 * plot - 1}", f"let {tag}{index} = onoise_spectrum",
+                          f"print {tag}{index}"]
+        lines.append(".endc")
+        log_text = self.run("noise", self.deck("model noise", [self.tank_cell], "\n".join(lines)))
+
+        spectra = {}
+        for tag, index, block in re.findall(r"(?ms)^Index\s+frequency\s+([dt])(\d+)\s*\n-+\n(.*?)(?=\n\s*\n|\Z)",
+                                             log_text):
+            rows = [line.split() for line in block.splitlines() if re.match(r"^\d+\s", line)]
+            spectra[tag, int(index)] = np.array([[float(row[1]), float(row[2])] for row in rows])
+        missing = [(tag, index) for tag in "dt" for index in range(NOISE_PHASES) if (tag, index) not in spectra]
+        if missing or any(spectrum.shape != (NOISE_OCTAVES + 1, 2) for spectrum in spectra.values()):
+            raise sim.SimError(f"noise spectra missing or short in the log: {missing[:4]}")
+        frequency = spectra["d", 0][:, 0]
+        density = {tag: np.array([spectra[tag, index][:, 1] ** 2 for index in range(NOISE_PHASES)]) for tag in "dt"}
+        return frequency, density
+
+
+    # detector
+
+    def detector(self):
+        """Decision point, metastability window and added noise of bbpd at this corner."""
+        try:
+            from aitq import detector
+        except ImportError:
+            detector = None
+        if detector is not None:
+            figures = detector.characterise(self.corner, duties=(0.5,))
+            nominal = figures["duties"][0.5]
+            return {"decision_s": nominal["decision"], "meta_s": nominal["window"],
+                    "noise_s": figures["noise"], "noise_measured": True}
+        return self.detector_sweep()
+
+    def detector_sweep(self):
+        """The detector's decision point and an upper bound of its window from our own sweeps, until the
+        detector's own measurement is there. Its added noise is then not measured."""
+        coarse_ps = np.linspace(-60, 60, 25)
+        flip_ps = self.decision_sweep("detector_coarse", coarse_ps)[1]
+        fine_ps = flip_ps + np.linspace(-4, 4, 33)
+        point, _, undecided = self.decision_sweep("detector_fine", fine_ps)
+        step = (fine_ps[1] - fine_ps[0]) * 1e-12
+        return {"decision_s": point, "meta_s": step * (1 + undecided), "noise_s": 0.0, "noise_measured": False}
+
+    def decision_sweep(self, name, sweep_ps):
+        """DIV stepped past REF, one offset a REF cycle, both through kit buffers from 50 ohm sources, with e
+        read where the logic samples it. Returns the flip point at the pins, the source offset of the flip and
+        the count of reads that were not yet at a rail."""
+        period_ns = 1e9 / F_REF
+        cycles = len(sweep_ps)
+        ref_edges = [1.0 + k * period_ns for k in range(cycles + 1)]
+        rise = EDGE_PS * 1e-3
+
+        def pulses(edges):
+            points = ["0 0"]
+            for edge in edges:
+                points += [f"{edge - rise / 2:.6f}n 0", f"{edge + rise / 2:.6f}n {self.vdd:g}",
+                           f"{edge + period_ns / 2 - rise / 2:.6f}n {self.vdd:g}",
+                           f"{edge + period_ns / 2 + rise / 2:.6f}n 0"]
+            return " ".join(points)
+
+        div_edges = [edge + offset * 1e-3 for edge, offset in zip(ref_edges, sweep_ps)]
+        body = f"""
+vrefsrc refsrc 0 pwl({pulses(ref_edges)})
+rref refsrc refin 50
+vdivsrc divsrc 0 pwl({pulses(div_edges)})
+rdiv divsrc divin 50
+xrefbuf refb refin vdd 0 sg13g2_buf_2
+xdivbuf div divin vdd 0 sg13g2_buf_1
+xbbpd refb div e vdd 0 bbpd
+xload e_out e vdd 0 sg13g2_buf_1
+.options method=trap
+.control
+tran 1p {ref_edges[-1] + 0.5:.4f}n 0 20p
+wrdata {name}.txt v(refb) v(div) v(e)
+.endc
+"""
+        self.run(name, self.corner.deck(f"model {name}", f"vdd vdd 0 {self.vdd:g}\n" + body, stdcells=True))
+        t, (refb, div, e) = self.waveforms(name, 3)
+        keep = np.concatenate(([True], np.diff(t) > 0))
+        t, refb, div, e = t[keep], refb[keep], div[keep], e[keep]
+        ref_at = measure.crossings(t, refb, self.vdd / 2, "rise")
+        div_at = measure.crossings(t, div, self.vdd / 2, "rise")
+        if len(ref_at) != cycles + 1 or len(div_at) != cycles:
+            raise sim.SimError(f"{name}: {len(ref_at)} REF and {len(div_at)} DIV edges, not {cycles + 1} and {cycles}")
+        offsets = div_at - ref_at[:-1]
+        levels = np.interp(ref_at[1:] - 50e-12, t, e)
+        decisions = levels > self.vdd / 2
+        undecided = int(np.count_nonzero(np.abs(levels - self.vdd / 2) < 0.3 * self.vdd))
+        flips = np.flatnonzero(decisions[:-1] != decisions[1:])
+        if len(flips) != 1 or not decisions[0] or decisions[-1]:
+            raise sim.SimError(f"{name}: decisions {decisions.astype(int).tolist()} do not flip once from 1 to 0")
+        k = flips[0]
+        return (offsets[k] + offsets[k + 1]) / 2, (sweep_ps[k] + sweep_ps[k + 1]) / 2, undecided
+
+
+    # phase noise
+
+    def phase_noise(self, isf, frequency, density):
+        """L(f) of the DCO by source: the I tank's differential and tail noise, each white and baseband, then
+        both tanks. Returns the offsets inside the record and a column a source."""
+        phases = isf["phases"]
+        g_diff, g_tail = isf["differential"](phases), isf["tail"](phases)
+        offsets = frequency[:-1]
+        sources = {}
+        for tag, g, spectra in (("differential", g_diff, density["d"] / 4), ("tail", g_tail, density["t"])):
+            white = spectra[:, -1]
+            sources[f"{tag}_white"] = np.full(offsets.size, noise.white_level(g, white)) / offsets ** 2
+            sources[f"{tag}_baseband"] = np.array([
+                noise.baseband_level(g, np.clip(spectra[:, k] - white, 0, None)) for k in range(offsets.size)
+            ]) / offsets ** 2
+        total = 2 * sum(sources.values())
+        return offsets, sources, total
+
+
+def model_runs(params, seed):
+    """The tracking gear closed around the bit-true filter: noise alone, then REF tones, then tones with white
+    REF jitter. Each runs the settling time first and reads the window after it."""
+    cycles = SETTLE_CYCLES + WINDOW_CYCLES
+    window = slice(SETTLE_CYCLES, cycles)
+    results = {}
+
+    quiet = model.run_tracking(params, cycles, seed)
+    error = quiet.error_s[window]
+    results["sigma_e_s"] = float(np.std(error))
+    results["dither_pp_s"] = fit.peak_to_peak(quiet.error_s, DITHER_CYCLES)
+    results["rj_s"] = fit.integrated_rms(quiet.div_phase_s[window], BAND_LOW_HZ, BAND_HIGH_HZ)
+    results["beta_lsb"] = float(np.mean(quiet.beta_lsb[window]))
+
+    cycles = SETTLE_CYCLES + TRANSFER_CYCLES
+    window = slice(SETTLE_CYCLES, cycles)
+    tones = fit.tones(TONES_HZ, TRANSFER_CYCLES)
+    modulation = fit.tone_modulation(tones, TONE_PS * 1e-12, cycles)
+    for tag, jitter in (("", 0.0), ("_refjitter", REF_JITTER_PS * 1e-12)):
+        varied = dataclasses.replace(params, ref_jitter_s=jitter)
+        trace = model.run_tracking(varied, cycles, seed + 1, ref_phase_s=modulation)
+        gains = fit.transfer(modulation[window], trace.div_phase_s[window], tones)
+        bandwidth, peaking = fit.bandwidth_and_peaking(tones, gains)
+        results[f"bw{tag}_hz"] = bandwidth
+        results[f"peaking{tag}_db"] = peaking
+        results[f"beta_read{tag}"] = (float(trace.beta_lsb[SETTLE_CYCLES]), float(trace.beta_lsb[-1]))
+        results[f"gains{tag}"] = gains
+    results["tones_hz"] = tones
+    return results
+
+
+def block_runs(bench):
+    """Tuning, divider, detector, ISF and .noise on transistors at the bench's corner."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        probes = bench.tuning(pool)
+        _, coarse = bench.band_table(probes)
+        detector_job = pool.submit(bench.detector)
+        band = bench.band_run(coarse)
+        band_hz = band["f_low"] - FINE_PROBES[0] * band["kf"]
+        fine = round((F_TARGET - band_hz) / band["kf"])
+        if not 16 <= fine <= 495:
+            raise sim.SimError(f"4.000 GHz sits at fine code {fine} in band {coarse}, too near an end")
+        isf = bench.isf_run(coarse, fine, band["swing_v"])
+        frequency, density = bench.noise_run(coarse, fine, isf)
+        detector = detector_job.result()
+    return dict(probes=probes, coarse=coarse, band=band, band_hz=band_hz, fine=fine, isf=isf,
+                frequency=frequency, density=density, detector=detector)
+
+
+def main(blocks=None):
+    started = time.monotonic()
+    bench = Bench()
+    corner = bench.corner.name
+    log(f"# corner {corner}: block runs on transistors, {STEPS_PER_CYCLE} steps a 4 GHz cycle "
+        f"({ISF_STEPS_PER_CYCLE} in the ISF run), tail code {TAIL_CODE}")
+    blocks = blocks or block_runs(bench)
+    probes, coarse, band, band_hz, fine, isf, frequency, density, detector = (
+        blocks[key] for key in ("probes", "coarse", "band", "band_hz", "fine", "isf", "frequency", "density",
+                                "detector"))
+
+    bands, lsbs, anchor_error = fit.band_table(probes, coarse, band_hz, band["kf"])
+    offsets, sources, total = bench.phase_noise(isf, frequency, density)
+    white, flicker = noise.fit_walk_flicker(offsets, total, BAND_LOW_HZ, BAND_HIGH_HZ)
+    f0 = isf["f0"]
+    walk = noise.walk_per_cycle(white, f0, 1 / F_REF)
+    flicker_cycle = fit.flicker_per_cycle(flicker, f0)
+    rj_free = noise.integrated_jitter(offsets, total, f0, BAND_LOW_HZ, BAND_HIGH_HZ)
+
+    base = model.parameters(corner)
+    params = dataclasses.replace(
+        base, band_hz=bands, kf_hz=lsbs, decision_s=detector["decision_s"], meta_s=detector["meta_s"],
+        detector_noise_s=detector["noise_s"], walk_s=walk, flicker_s=flicker_cycle,
+        source=f"model bench at {corner}: bands, fine LSB, ISF, .noise and detector from its block runs; "
+               "latency, swing and trim threshold typed in")
+
+    # block figures
+    figure = bench.figures
+    figure["band_coarse"] = coarse
+    figure["band_fine"] = fine
+    figure["band_ghz"] = band_hz / 1e9
+    figure["kf_khz"] = band["kf"] / 1e3
+    figure["band_fit_error_pct"] = anchor_error * 100
+    figure["coarse_step_mhz"] = (bands[coarse + 1] - bands[coarse]) / 1e6
+    figure["divider_delay_ps"] = band["divider_s"] * 1e12
+    figure["tank_swing_v"] = band["swing_v"]
+    figure["decision_ps"] = detector["decision_s"] * 1e12
+    figure["meta_window_ps"] = detector["meta_s"] * 1e12
+    figure["detector_noise_fs"] = detector["noise_s"] * 1e15
+    figure["detector_noise_measured"] = int(detector["noise_measured"])
+    q_max = isf["charge"] / ISF_CHARGE_FRACTION
+    figure["isf_rms"] = isf["differential"].rms * q_max
+    figure["isf_dc"] = isf["differential"].dc * q_max
+    figure["isf_tail_rms"] = isf["tail"].rms * q_max
+    figure["isf_fit_residual"] = isf["differential"].residual / isf["differential"].rms
+    at_1mhz = float(np.exp(np.interp(np.log(1e6), np.log(offsets), np.log(total))))
+    figure["pn_1mhz_est_dbc"] = 10 * math.log10(at_1mhz)
+    figure["flicker_corner_est_khz"] = flicker / white / 1e3 if white > 0 else math.inf
+    figure["walk_fs"] = walk * 1e15
+    figure["flicker_fs"] = flicker_cycle * 1e15
+    figure["rj_free_running_est_ps"] = rj_free * 1e12
+
+    # model rows
+    results = model_runs(params, seed=1)
+    sigma = results["sigma_e_s"]
+    k_bb = fit.bang_bang_gain(sigma)
+    figure["sigma_e_ps"] = sigma * 1e12
+    figure["kbb_per_ps"] = k_bb * 1e-12
+    figure["beta_lsb"] = results["beta_lsb"]
+    figure["bw_linear_mhz"] = fit.linear_bandwidth(k_bb, results["beta_lsb"], lsbs[coarse], F_TARGET) / 1e6
+    figure["dither_pp_ps"] = results["dither_pp_s"] * 1e12
+    figure["rj_ps"] = results["rj_s"] * 1e12
+    figure["bw_mhz"] = results["bw_hz"] / 1e6
+    figure["peaking_db"] = results["peaking_db"]
+    figure["bw_refjitter_mhz"] = results["bw_refjitter_hz"] / 1e6
+    figure["peaking_refjitter_db"] = results["peaking_refjitter_db"]
+
+    for name, value in figure.items():
+        print(f"{name} = {value:.6g}")
+
+    # log
+    log(f"bands at fine 0 (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in bands))
+    log(f"probes (GHz): " + ", ".join(f"{code}: {value / 1e9:.4f}" for code, value in probes.items()))
+    log(f"4.000 GHz at coarse {coarse}, fine {fine}; K_F {band['kf'] / 1e3:.2f} kHz a code")
+    log(f"ISF kicks of {isf['charge'] * 1e15:.2f} fC (1 % of q_max with C_node from f0 and "
+        f"{COIL_DIFFERENTIAL_H * 1e9:.1f} nH); differential ISF "
+        + " ".join(f"{value:.3g}" for value in isf["differential"].coefficients * q_max))
+    log("phase noise estimate (dBc/Hz), both tanks: " + ", ".join(
+        f"{f / 1e6:g} MHz {10 * math.log10(value):.1f}" for f, value in zip(offsets, total) if 1e4 <= f <= 1e8))
+    window_start_us = SETTLE_CYCLES / F_REF * 1e6
+    for tag in ("", "_refjitter"):
+        first, last = results[f"beta_read{tag}"]
+        log(f"transfer{tag or ' (no REF jitter)'}: beta read {first:.4f} LSB at {window_start_us:.0f} us and "
+            f"{last:.4f} at {(SETTLE_CYCLES + TRANSFER_CYCLES) / F_REF * 1e6:.0f} us; |H| dB "
+            + " ".join(f"{f / 1e6:g}:{20 * math.log10(g):.2f}" for f, g in zip(results["tones_hz"], results[f"gains{tag}"])))
+    if not detector["noise_measured"]:
+        log("the detector's added noise is not measured in this run (no aitq/detector.py), so it is left out")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    cpu = sum(item.ru_utime + item.ru_stime for item in usage)
+    log(f"cpu {cpu / 60:.2f} min, wall {(time.monotonic() - started) / 60:.2f} min")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimError, measure.MeasureError, noise.NoiseError, fit.FitError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
