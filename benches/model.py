@@ -2,6 +2,7 @@
 """Model bench: block runs at the corner, the fit, and the phase-domain model's rows."""
 
 import dataclasses
+import json
 import math
 import re
 import resource
@@ -72,6 +73,9 @@ DITHER_CYCLES = 4_096
 TONES_HZ = [0.1e6, 0.2e6, 0.4e6, 0.7e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.2e6, 4.5e6, 6.5e6]
 TONE_PS = 0.05
 REF_JITTER_PS = 0.5
+
+# cold starts from reset, one a DIV start phase
+COLD_PHASES = 4
 
 
 def bits(value, width):
@@ -499,6 +503,44 @@ def model_runs(params, seed):
     return results
 
 
+def cold_lock(params, folder):
+    """Cold starts of the RTL in Icarus closed around the fitted model: the worst lock time in us over the
+    DIV start phases, or None where a start did not lock or locked falsely."""
+    from cocotb_tools.runner import get_runner
+
+    from aitq import closed
+
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters_file = folder / "params.json"
+    parameters_file.write_text(json.dumps(dataclasses.asdict(params)))
+    results = folder / "results.jsonl"
+    if results.exists():
+        results.unlink()
+    for path in (str(sim.ROOT), str(sim.ROOT / "benches")):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    runner = get_runner("icarus")
+    build = folder / "build"
+    runner.build(sources=closed.rtl_sources(), hdl_toplevel="aitq_logic", build_dir=build,
+                 timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
+    xunit = folder / "results.xml"
+    runner.test(test_module="model_cold", hdl_toplevel="aitq_logic", build_dir=build, test_dir=folder,
+                extra_env={"AITQ_PARAMS": str(parameters_file), "AITQ_RESULTS": str(results),
+                           "AITQ_PHASES": str(COLD_PHASES)},
+                results_xml=str(xunit), log_file=folder / "cocotb.log", seed=1)
+    crashed, count = closed.read_xunit(xunit)
+    if crashed or count == 0:
+        raise sim.SimError(f"the cold-start run crashed or ran no test; see {folder / 'cocotb.log'}")
+    outcomes = closed.read_results(results)
+    if len(outcomes) != COLD_PHASES:
+        raise sim.SimError(f"{len(outcomes)} cold starts reported, not {COLD_PHASES}")
+    for outcome in outcomes:
+        log(f"{outcome['case']}: {outcome['detail']}")
+    if not all(outcome["passed"] for outcome in outcomes):
+        return None
+    return max(outcome["lock_us"] for outcome in outcomes)
+
+
 def block_runs(bench):
     """Tuning, divider, detector, ISF and .noise on transistors at the bench's corner."""
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -583,6 +625,12 @@ def main(blocks=None):
     figure["peaking_db"] = results["peaking_db"]
     figure["bw_refjitter_mhz"] = results["bw_refjitter_hz"] / 1e6
     figure["peaking_refjitter_db"] = results["peaking_refjitter_db"]
+
+    lock_us = cold_lock(params, bench.corner.folder / "cold")
+    if lock_us is None:
+        figure["cold_lock_failed"] = 1
+    else:
+        figure["lock_us"] = lock_us
 
     for name, value in figure.items():
         print(f"{name} = {value:.6g}")
