@@ -68,3 +68,86 @@ def bang_bang_gain(sigma_s):
 def linear_bandwidth(k_bb, beta_lsb, kf_hz, f0, f_ref=model.F_REF):
     """The loop bandwidth that the linearised detector gives: gain a cycle times f_ref / 2 pi."""
     return k_bb * beta_lsb * kf_hz / (f_ref * f0) * f_ref / (2 * math.pi)
+
+
+# figures from model runs
+
+def tones(targets_hz, cycles, f_ref=model.F_REF):
+    """Tone frequencies on whole bins of a window of cycles, nearest the targets, each bin once."""
+    bins = sorted({max(1, round(target * cycles / f_ref)) for target in targets_hz})
+    if len(bins) != len(targets_hz) or bins[-1] >= cycles // 2:
+        raise FitError("tones fall on the same bin or above half the REF rate")
+    return np.array(bins) * f_ref / cycles
+
+
+def tone_modulation(frequencies_hz, amplitude_s, count, start=0, f_ref=model.F_REF):
+    """REF phase modulation, one entry a REF edge: a sum of sines of equal amplitude, phases spread so the
+    peaks do not line up."""
+    k = np.arange(start, start + count)
+    total = np.zeros(count)
+    for index, frequency in enumerate(frequencies_hz):
+        total += amplitude_s * np.sin(2 * np.pi * frequency * k / f_ref + np.pi * index ** 2 / len(frequencies_hz))
+    return total
+
+
+def transfer(ref_phase_s, out_phase_s, frequencies_hz, f_ref=model.F_REF):
+    """|H| at each tone from the ratio of output to input on the tone's own bin of the window."""
+    ref = np.asarray(ref_phase_s, dtype=float)
+    out = np.asarray(out_phase_s, dtype=float)
+    if ref.ndim != 1 or ref.shape != out.shape or ref.size < 64:
+        raise FitError("input and output phases must be equal vectors of at least 64 cycles")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(out))):
+        raise FitError("a phase is not finite: the divider was held or the run failed")
+    cycles = ref.size
+    spectrum_in = np.fft.rfft(ref - ref.mean())
+    spectrum_out = np.fft.rfft(out - out.mean())
+    gains = []
+    for frequency in frequencies_hz:
+        position = frequency * cycles / f_ref
+        bin_ = round(position)
+        if abs(position - bin_) > 1e-6 or not 0 < bin_ < cycles // 2:
+            raise FitError(f"tone {frequency:g} Hz is not on a bin of {cycles} cycles")
+        if abs(spectrum_in[bin_]) == 0:
+            raise FitError(f"no input at {frequency:g} Hz")
+        gains.append(abs(spectrum_out[bin_] / spectrum_in[bin_]))
+    return np.array(gains)
+
+
+def bandwidth_and_peaking(frequencies_hz, gains):
+    """-3 dB frequency (log interpolation between the tones about the first crossing) and peaking in dB.
+
+    A type-II loop passes dc with a gain of exactly 1, so the peaking is never taken below 0 dB.
+    """
+    frequencies = np.asarray(frequencies_hz, dtype=float)
+    decibels = 20 * np.log10(np.asarray(gains, dtype=float))
+    if frequencies.size != decibels.size or frequencies.size < 3 or np.any(np.diff(frequencies) <= 0):
+        raise FitError("tones must rise and have one gain each")
+    below = np.flatnonzero(decibels < -3.0)
+    if below.size == 0 or below[0] == 0:
+        raise FitError("the -3 dB point lies outside the tones")
+    k = below[0]
+    fraction = (decibels[k - 1] + 3.0) / (decibels[k - 1] - decibels[k])
+    log_f = np.log(frequencies[k - 1]) + fraction * (np.log(frequencies[k]) - np.log(frequencies[k - 1]))
+    return float(np.exp(log_f)), float(max(0.0, np.max(decibels[:k])))
+
+
+def integrated_rms(phase_s, low_hz, high_hz, f_ref=model.F_REF, segment=32768):
+    """Rms of a phase record (one sample a REF cycle) from its Welch spectrum between low_hz and high_hz."""
+    from scipy import signal
+
+    phase = np.asarray(phase_s, dtype=float)
+    if phase.ndim != 1 or phase.size < segment or not np.all(np.isfinite(phase)):
+        raise FitError(f"the phase record must be at least {segment} finite cycles")
+    if not 0 < low_hz < high_hz <= f_ref / 2 or low_hz < 2 * f_ref / segment:
+        raise FitError(f"band {low_hz:g} to {high_hz:g} Hz does not fit segments of {segment} cycles")
+    frequency, density = signal.welch(phase, fs=f_ref, window="hann", nperseg=segment, detrend="linear")
+    inside = (frequency >= low_hz) & (frequency <= high_hz)
+    step = frequency[1] - frequency[0]
+    return float(np.sqrt(np.sum(density[inside]) * step))
+
+
+def peak_to_peak(values, cycles):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < cycles or not np.all(np.isfinite(values[-cycles:])):
+        raise FitError(f"fewer than {cycles} finite cycles to read")
+    return float(np.ptp(values[-cycles:]))

@@ -626,14 +626,15 @@ def main(blocks=None):
     figure["bw_refjitter_mhz"] = results["bw_refjitter_hz"] / 1e6
     figure["peaking_refjitter_db"] = results["peaking_refjitter_db"]
 
-    lock_us = cold_lock(params, bench.corner.folder / "cold")
-    if lock_us is None:
-        figure["cold_lock_failed"] = 1
-    else:
-        figure["lock_us"] = lock_us
-
     for name, value in figure.items():
         print(f"{name} = {value:.6g}")
+
+    # cold starts last, so that a failed build of the logic leaves the other rows printed
+    lock_us = cold_lock(params, bench.corner.folder / "cold")
+    if lock_us is None:
+        print("cold_lock_failed = 1")
+    else:
+        print(f"lock_us = {lock_us:.6g}")
 
     # log
     log(f"bands at fine 0 (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in bands))
@@ -661,6 +662,6 @@ def main(blocks=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimError, measure.MeasureError, noise.NoiseError, fit.FitError, ValueError) as error:
+    except (sim.SimError, measure.MeasureError, noise.NoiseError, fit.FitError, ValueError, RuntimeError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
