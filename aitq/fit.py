@@ -80,13 +80,13 @@ def tones(targets_hz, cycles, f_ref=model.F_REF):
     return np.array(bins) * f_ref / cycles
 
 
-def tone_modulation(frequencies_hz, amplitude_s, count, start=0, f_ref=model.F_REF):
-    """REF phase modulation, one entry a REF edge: a sum of sines of equal amplitude, phases spread so the
-    peaks do not line up."""
+def tone_modulation(frequencies_hz, amplitudes_s, count, start=0, f_ref=model.F_REF):
+    """REF phase modulation, one entry a REF edge: a sum of sines, phases spread so the peaks do not line up."""
+    amplitudes = np.broadcast_to(np.asarray(amplitudes_s, dtype=float), (len(frequencies_hz),))
     k = np.arange(start, start + count)
     total = np.zeros(count)
-    for index, frequency in enumerate(frequencies_hz):
-        total += amplitude_s * np.sin(2 * np.pi * frequency * k / f_ref + np.pi * index ** 2 / len(frequencies_hz))
+    for index, (frequency, amplitude) in enumerate(zip(frequencies_hz, amplitudes)):
+        total += amplitude * np.sin(2 * np.pi * frequency * k / f_ref + np.pi * index ** 2 / len(frequencies_hz))
     return total
 
 

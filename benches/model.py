@@ -69,10 +69,17 @@ WINDOW_CYCLES = 32_768
 TRANSFER_CYCLES = 131_072
 DITHER_CYCLES = 4_096
 
-# The tones stay small against the detector's own jitter, since a bang-bang loop slews on large ones.
+# A bang-bang loop slews on a tone whose slope is large against its correction a cycle, so the tones
+# above 1 MHz stay at 0.05 ps. Below that they grow as 1/f, which keeps the same slope and lifts them out
+# of the DCO's flicker that the loop leaves in.
 TONES_HZ = [0.1e6, 0.2e6, 0.4e6, 0.7e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.2e6, 4.5e6, 6.5e6]
 TONE_PS = 0.05
+TONE_FLAT_HZ = 1e6
 REF_JITTER_PS = 0.5
+
+# The logic registers e on the REF edge after the detector's and drives the codes through kit buffers.
+# Its clock-to-output is an estimate, since the logic is not simulated on transistors here.
+LOGIC_OUTPUT_S = 0.5e-9
 
 # cold starts from reset, one a DIV start phase
 COLD_PHASES = 4
@@ -384,12 +391,31 @@ class Bench:
             from aitq import detector
         except ImportError:
             detector = None
-        if detector is not None:
+        self.lag = self.detector_lag()
+
+        # The detector's own measurement reads e on the REF edge after the sampling one. A detector that
+        # needs more edges than that gets our sweep, which reads e where the logic does.
+        if detector is not None and self.lag == 1:
             figures = detector.characterise(self.corner, duties=(0.5,))
             nominal = figures["duties"][0.5]
-            return {"decision_s": nominal["decision"], "meta_s": nominal["window"],
-                    "noise_s": figures["noise"], "noise_measured": True}
-        return self.detector_sweep()
+            found = {"decision_s": nominal["decision"], "meta_s": nominal["window"],
+                     "noise_s": figures["noise"], "noise_measured": True}
+        else:
+            found = self.detector_sweep()
+        found["lag"] = self.lag
+        return found
+
+    def detector_lag(self):
+        """REF edges from the one that samples DIV to the first at which the logic can read the decision."""
+        pattern_ps = [-80, 120, -80, -80, 120, 120, -80, 120, -80, -80]
+        early = np.array([offset < 0 for offset in pattern_ps])
+        _, levels, _ = self.decision_reads("detector_lag", pattern_ps)
+        reads = levels > self.vdd / 2
+        for lag in (1, 2, 3):
+            if np.array_equal(reads[lag - 1:], early[:early.size - lag + 1]):
+                return lag
+        raise sim.SimError(f"detector reads {reads.astype(int).tolist()} follow no lag of the pattern "
+                           f"{early.astype(int).tolist()}")
 
     def detector_sweep(self):
         """The detector's decision point and an upper bound of its window from our own sweeps, until the
@@ -402,9 +428,31 @@ class Bench:
         return {"decision_s": point, "meta_s": step * (1 + undecided), "noise_s": 0.0, "noise_measured": False}
 
     def decision_sweep(self, name, sweep_ps):
-        """DIV stepped past REF, one offset a REF cycle, both through kit buffers from 50 ohm sources, with e
-        read where the logic samples it. Returns the flip point at the pins, the source offset of the flip and
-        the count of reads that were not yet at a rail."""
+        """DIV stepped past REF, one offset a REF cycle, with e read where the logic samples it, self.lag REF
+        edges later. Returns the flip point at the pins, the source offset of the flip and the count of reads
+        that were not yet at a rail."""
+        sweep_ps = list(sweep_ps) + [sweep_ps[-1]] * (self.lag - 1)
+        offsets, levels, _ = self.decision_reads(name, sweep_ps)
+        count = len(sweep_ps) - (self.lag - 1)
+        offsets, levels = offsets[:count], levels[self.lag - 1:self.lag - 1 + count]
+        sweep_ps = sweep_ps[:count]
+        decisions = levels > self.vdd / 2
+        undecided = int(np.count_nonzero(np.abs(levels - self.vdd / 2) < 0.3 * self.vdd))
+        if not decisions[0] or decisions[-1]:
+            raise sim.SimError(f"{name}: decisions {decisions.astype(int).tolist()} do not go from 1 to 0")
+
+        # Where the decisions mix, the flip is the middle of the mixed stretch and its width counts as
+        # undecided reads.
+        first_low = int(np.argmin(decisions))
+        last_high = int(np.flatnonzero(decisions)[-1])
+        low, high = min(first_low, last_high + 1), max(first_low, last_high + 1)
+        if high - low > 1:
+            undecided = max(undecided, high - low - 1)
+        return ((offsets[low - 1] + offsets[high]) / 2, (sweep_ps[low - 1] + sweep_ps[high]) / 2, undecided)
+
+    def decision_reads(self, name, sweep_ps):
+        """One transient of the detector with DIV stepped past REF, both through kit buffers from 50 ohm
+        sources. Returns the offsets at the pins, e just before each following REF edge, and the time."""
         period_ns = 1e9 / F_REF
         cycles = len(sweep_ps)
         ref_edges = [1.0 + k * period_ns for k in range(cycles + 1)]
@@ -442,15 +490,7 @@ wrdata {name}.txt v(refb) v(div) v(e)
         div_at = measure.crossings(t, div, self.vdd / 2, "rise")
         if len(ref_at) != cycles + 1 or len(div_at) != cycles:
             raise sim.SimError(f"{name}: {len(ref_at)} REF and {len(div_at)} DIV edges, not {cycles + 1} and {cycles}")
-        offsets = div_at - ref_at[:-1]
-        levels = np.interp(ref_at[1:] - 50e-12, t, e)
-        decisions = levels > self.vdd / 2
-        undecided = int(np.count_nonzero(np.abs(levels - self.vdd / 2) < 0.3 * self.vdd))
-        flips = np.flatnonzero(decisions[:-1] != decisions[1:])
-        if len(flips) != 1 or not decisions[0] or decisions[-1]:
-            raise sim.SimError(f"{name}: decisions {decisions.astype(int).tolist()} do not flip once from 1 to 0")
-        k = flips[0]
-        return (offsets[k] + offsets[k + 1]) / 2, (sweep_ps[k] + sweep_ps[k + 1]) / 2, undecided
+        return div_at - ref_at[:-1], np.interp(ref_at[1:] - 50e-12, t, e), t
 
 
     # phase noise
@@ -472,6 +512,16 @@ wrdata {name}.txt v(refb) v(div) v(e)
         return offsets, sources, total
 
 
+def write_phase_noise(path, offsets, sources, total, fitted):
+    """L(f) by source for both tanks, the sum, and what the model's walk and flicker terms give."""
+    names = list(sources)
+    lines = ["offset_hz," + ",".join(names) + ",total,model"]
+    for k, offset in enumerate(offsets):
+        values = [2 * sources[name][k] for name in names] + [total[k], fitted[k]]
+        lines.append(f"{offset:.6g}," + ",".join(f"{value:.6e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
 def model_runs(params, seed):
     """The tracking gear closed around the bit-true filter: noise alone, then REF tones, then tones with white
     REF jitter. Each runs the settling time first and reads the window after it."""
@@ -489,7 +539,8 @@ def model_runs(params, seed):
     cycles = SETTLE_CYCLES + TRANSFER_CYCLES
     window = slice(SETTLE_CYCLES, cycles)
     tones = fit.tones(TONES_HZ, TRANSFER_CYCLES)
-    modulation = fit.tone_modulation(tones, TONE_PS * 1e-12, cycles)
+    amplitudes = TONE_PS * 1e-12 * np.maximum(1.0, TONE_FLAT_HZ / tones)
+    modulation = fit.tone_modulation(tones, amplitudes, cycles)
     for tag, jitter in (("", 0.0), ("_refjitter", REF_JITTER_PS * 1e-12)):
         varied = dataclasses.replace(params, ref_jitter_s=jitter)
         trace = model.run_tracking(varied, cycles, seed + 1, ref_phase_s=modulation)
@@ -577,13 +628,17 @@ def main(blocks=None):
     walk = noise.walk_per_cycle(white, f0, 1 / F_REF)
     flicker_cycle = fit.flicker_per_cycle(flicker, f0)
     rj_free = noise.integrated_jitter(offsets, total, f0, BAND_LOW_HZ, BAND_HIGH_HZ)
+    write_phase_noise(bench.corner.folder / "phase_noise.csv", offsets, sources,
+                      total, fit.model_ssb(offsets, walk, flicker_cycle, f0))
 
     base = model.parameters(corner)
+    latency = detector["lag"] / F_REF + LOGIC_OUTPUT_S
     params = dataclasses.replace(
-        base, band_hz=bands, kf_hz=lsbs, decision_s=detector["decision_s"], meta_s=detector["meta_s"],
+        base, band_hz=bands, kf_hz=lsbs, latency_s=latency, decision_s=detector["decision_s"],
+        meta_s=detector["meta_s"],
         detector_noise_s=detector["noise_s"], walk_s=walk, flicker_s=flicker_cycle,
         source=f"model bench at {corner}: bands, fine LSB, ISF, .noise and detector from its block runs; "
-               "latency, swing and trim threshold typed in")
+               "the logic's clock-to-output, swing and trim threshold typed in")
 
     # block figures
     figure = bench.figures
@@ -595,6 +650,8 @@ def main(blocks=None):
     figure["coarse_step_mhz"] = (bands[coarse + 1] - bands[coarse]) / 1e6
     figure["divider_delay_ps"] = band["divider_s"] * 1e12
     figure["tank_swing_v"] = band["swing_v"]
+    figure["detector_lag_cycles"] = detector["lag"]
+    figure["latency_ns"] = latency * 1e9
     figure["decision_ps"] = detector["decision_s"] * 1e12
     figure["meta_window_ps"] = detector["meta_s"] * 1e12
     figure["detector_noise_fs"] = detector["noise_s"] * 1e15
