@@ -151,3 +151,31 @@ def peak_to_peak(values, cycles):
     if values.ndim != 1 or values.size < cycles or not np.all(np.isfinite(values[-cycles:])):
         raise FitError(f"fewer than {cycles} finite cycles to read")
     return float(np.ptp(values[-cycles:]))
+
+
+# detector reads
+
+def decision_flip(decisions):
+    """Indices of the last read before and the first read after the flip of a sweep that runs from early
+    (1) to late (0), and the count of reads between them. Where the decisions mix, the flip spans the
+    mixed stretch, from before its first 0 to after its last 1."""
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1 or decisions.size < 3 or not np.isin(decisions, (0, 1)).all():
+        raise FitError("decisions must be a vector of at least three 0s and 1s")
+    if decisions[0] != 1 or decisions[-1] != 0:
+        raise FitError(f"decisions {decisions.astype(int).tolist()} do not go from 1 to 0")
+    first_low = int(np.argmin(decisions))
+    last_high = int(np.flatnonzero(decisions)[-1])
+    before, after = min(first_low, last_high + 1) - 1, max(first_low, last_high + 1)
+    return before, after, after - before - 1
+
+
+def read_lag(reads, early):
+    """REF edges from the sampling one to the first at which reads[k] shows early[k - lag + 1]."""
+    reads, early = np.asarray(reads, dtype=bool), np.asarray(early, dtype=bool)
+    if reads.shape != early.shape or reads.size < 6 or early.all() or not early.any():
+        raise FitError("reads and the early pattern must be equal vectors of six or more, with both signs")
+    for lag in (1, 2, 3):
+        if np.array_equal(reads[lag - 1:], early[:early.size - lag + 1]):
+            return lag
+    raise FitError(f"reads {reads.astype(int).tolist()} follow no lag of {early.astype(int).tolist()}")

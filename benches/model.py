@@ -410,12 +410,7 @@ class Bench:
         pattern_ps = [-80, 120, -80, -80, 120, 120, -80, 120, -80, -80]
         early = np.array([offset < 0 for offset in pattern_ps])
         _, levels, _ = self.decision_reads("detector_lag", pattern_ps)
-        reads = levels > self.vdd / 2
-        for lag in (1, 2, 3):
-            if np.array_equal(reads[lag - 1:], early[:early.size - lag + 1]):
-                return lag
-        raise sim.SimError(f"detector reads {reads.astype(int).tolist()} follow no lag of the pattern "
-                           f"{early.astype(int).tolist()}")
+        return fit.read_lag(levels > self.vdd / 2, early)
 
     def detector_sweep(self):
         """The detector's decision point and an upper bound of its window from our own sweeps, until the
@@ -436,19 +431,10 @@ class Bench:
         count = len(sweep_ps) - (self.lag - 1)
         offsets, levels = offsets[:count], levels[self.lag - 1:self.lag - 1 + count]
         sweep_ps = sweep_ps[:count]
-        decisions = levels > self.vdd / 2
         undecided = int(np.count_nonzero(np.abs(levels - self.vdd / 2) < 0.3 * self.vdd))
-        if not decisions[0] or decisions[-1]:
-            raise sim.SimError(f"{name}: decisions {decisions.astype(int).tolist()} do not go from 1 to 0")
-
-        # Where the decisions mix, the flip is the middle of the mixed stretch and its width counts as
-        # undecided reads.
-        first_low = int(np.argmin(decisions))
-        last_high = int(np.flatnonzero(decisions)[-1])
-        low, high = min(first_low, last_high + 1), max(first_low, last_high + 1)
-        if high - low > 1:
-            undecided = max(undecided, high - low - 1)
-        return ((offsets[low - 1] + offsets[high]) / 2, (sweep_ps[low - 1] + sweep_ps[high]) / 2, undecided)
+        before, after, mixed = fit.decision_flip(levels > self.vdd / 2)
+        return ((offsets[before] + offsets[after]) / 2, (sweep_ps[before] + sweep_ps[after]) / 2,
+                max(undecided, mixed))
 
     def decision_reads(self, name, sweep_ps):
         """One transient of the detector with DIV stepped past REF, both through kit buffers from 50 ohm

@@ -146,3 +146,26 @@ def test_bang_bang_gain_and_linear_bandwidth():
     # gain a cycle 0.1 gives 0.1 * 125 MHz / 2 pi
     k_bb = 0.1 * F_REF * 4e9 / (0.25 * 100e3)
     assert fit.linear_bandwidth(k_bb, 0.25, 100e3, 4e9) == pytest.approx(0.1 * F_REF / (2 * math.pi))
+
+
+def test_decision_flip_clean_and_mixed():
+    assert fit.decision_flip([1, 1, 1, 0, 0]) == (2, 3, 0)
+    assert fit.decision_flip([1, 1, 0, 1, 0, 0, 0]) == (1, 4, 2)
+    assert fit.decision_flip([1, 0, 1, 1, 0, 0]) == (0, 4, 3)
+    with pytest.raises(fit.FitError):
+        fit.decision_flip([0, 0, 1, 1])
+    with pytest.raises(fit.FitError):
+        fit.decision_flip([1, 1, 1, 1])
+    with pytest.raises(fit.FitError):
+        fit.decision_flip([1, 2, 0])
+
+
+def test_read_lag_finds_the_shift():
+    early = np.array([1, 0, 1, 1, 0, 0, 1, 0, 1, 1], dtype=bool)
+    assert fit.read_lag(early, early) == 1
+    late = np.concatenate(([early[0]], early[:-1]))
+    assert fit.read_lag(late, early) == 2
+    with pytest.raises(fit.FitError):
+        fit.read_lag(~early, early)
+    with pytest.raises(fit.FitError):
+        fit.read_lag(early[:5], early[:5])
