@@ -614,8 +614,9 @@ def main(blocks=None):
     walk = noise.walk_per_cycle(white, f0, 1 / F_REF)
     flicker_cycle = fit.flicker_per_cycle(flicker, f0)
     rj_free = noise.integrated_jitter(offsets, total, f0, BAND_LOW_HZ, BAND_HIGH_HZ)
-    write_phase_noise(bench.corner.folder / "phase_noise.csv", offsets, sources,
-                      total, fit.model_ssb(offsets, walk, flicker_cycle, f0))
+    # the model accumulates its noise once a REF cycle, so it has no L(f) above half the REF rate
+    fitted = np.where(offsets < F_REF / 2, fit.model_ssb(offsets, walk, flicker_cycle, f0), np.nan)
+    write_phase_noise(bench.corner.folder / "phase_noise.csv", offsets, sources, total, fitted)
 
     base = model.parameters(corner)
     latency = detector["lag"] / F_REF + LOGIC_OUTPUT_S
