@@ -17,6 +17,8 @@ from aitq import fit, measure, model, noise, sim
 F_TARGET = 4.000e9
 F_REF = 125e6
 STEPS_PER_CYCLE = 50
+# The ISF run's two copies share every time step, so the solver's phase error cancels between them.
+# At tt 50 steps a cycle gave an ISF rms within 3 % of 100 steps.
 ISF_STEPS_PER_CYCLE = 50
 EDGE_PS = 50
 
@@ -31,10 +33,11 @@ TANK_DROP = {"sampler", "bbpd", "div16_tspc"}
 DIVIDER_DROP = {"sampler"}
 DIVIDER_DROP_NAMES = {"xqlag", "xqdum1", "xqdum2", "xqdum3"}
 
-# mid tail code until the corner's trim is run here
+# The block runs use the mid tail code. The trim search is not run here, so the model keeps its typed
+# swing against tail code.
 TAIL_CODE = 8
 
-# tuning run timing (ns): a settling wait, then one code a segment, frequency over its last part
+# tuning runs (ns), each from its own operating point, frequency over the last READ_NS
 PROBE_NS = 5.0
 BAND_NS = 6.0
 READ_NS = 1.5
@@ -181,7 +184,6 @@ class Bench:
     def __init__(self):
         self.corner = sim.Corner()
         self.vdd = self.corner.vdd
-        self.cpu = {}
         self.figures = {}
         self.tank_cell = self._subcircuit("tank", TANK_DROP)
         self.divider_cell = self._subcircuit("divider", DIVIDER_DROP, DIVIDER_DROP_NAMES)
@@ -196,12 +198,9 @@ class Bench:
         return self.corner.deck(title, "\n".join(includes + [f"vdd vdd 0 {self.vdd:g}", body]), stdcells=True)
 
     def run(self, name, deck):
-        wall = time.monotonic()
+        started = time.monotonic()
         log_text = self.corner.run(name, deck)
-        cpu = re.findall(r"(?m)^Total elapsed time \(seconds\) = ([0-9.]+)", log_text)
-        self.cpu[name] = float(cpu[-1]) if cpu else time.monotonic() - wall
-        points = re.findall(r"(?m)^Accepted timepoints\s*=\s*(\d+)", log_text)
-        log(f"{name}: {self.cpu[name]:.1f} s, {points[-1] if points else '?'} time points")
+        log(f"{name}: {time.monotonic() - started:.1f} s wall")
         return log_text
 
     def waveforms(self, name, columns):
@@ -224,7 +223,10 @@ class Bench:
             f"tran {step_ps:.4g}p {stop_ns}n 0 {step_ps:.4g}p",
             f"wrdata {name}.txt {' '.join(save)}", ".endc"])
         self.run(name, self.deck(f"model {name}", cells, body))
-        return self.waveforms(name, len(save))
+        t, signals = self.waveforms(name, len(save))
+        log(f"{name}: {t.size} points over {stop_ns:.2f} ns, at most {step_ps:.3g} ps a step "
+            f"({t.size / (stop_ns * 1e-9 * F_TARGET):.1f} points a 4 GHz cycle)")
+        return t, signals
 
     @staticmethod
     def tank_edges(t, positive, negative):
