@@ -31,7 +31,7 @@ REGISTERS = {
 OUTPUTS = ("coarse", "fine", "tail", "gear", "lock", "lol", "fail", "track", "sat", "div_rst", "bias_en")
 MODES = {"auto": 0, "hold": 1, "manual": 2}
 
-# beta in fine LSB, gear by gear; tracking gear reads its own register
+# beta and alpha of gears 0 to 6, in fine LSB
 GEAR_BETA = [32.0, 16.0, 8.0, 4.0, 2.0, 1.0, 0.5]
 GEAR_ALPHA = [2.0, 0.5, 0.25, 0.125, 1 / 16, 1 / 32, 1 / 64]
 

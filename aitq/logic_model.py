@@ -23,6 +23,7 @@ REGISTERS = {
     "beta_min": 3277,
     "beta_max": 4915,
     "cal_fast": 12,
+    "track_timeout": 2048,
 }
 
 
@@ -43,9 +44,10 @@ class LoopFilter:
     """aitq_logic's loop from the first cycle after a preset start, one REF edge a call.
 
     Values are integers in the RTL's units: integrator, y, beta and dither in 2^-14 fine LSB. The
-    sequencer's band hop, return to acquisition, lock detection and tracking timeout are not
-    modelled. An integrator pinned for 16 cycles raises SequencerAction, because from there on the
-    RTL leaves the loop states.
+    model takes the divider's Johnson phase as still, so a window of e that is balanced is quiet.
+    The band hop, the returns to acquisition, lock and the timeout in tracking gear are not modelled.
+    An integrator pinned for 16 cycles, or a gear held for TRACK_TIMEOUT cycles, raises
+    SequencerAction, because from there on the RTL leaves the loop states.
     """
 
     def __init__(self, fine=256, gear=7, beta_track=4096, calibrate=True, lag=3, lfsr_seed=LFSR_SEED, **registers):
@@ -79,6 +81,7 @@ class LoopFilter:
         self.count = 0
         self.window_count = 0
         self.window_sum = 0
+        self.quiet_last = False
         self.pinned = 0
         self.hop_up = False
 
@@ -94,6 +97,8 @@ class LoopFilter:
         self.cal_count = 0
         self.correlation = 0
         self.windows = 0
+        self.judge = None
+        self.settle = None
 
     @property
     def fast(self):
@@ -137,6 +142,23 @@ class LoopFilter:
             self.beta = self.beta_track
             self._reset_calibration()
         else:
+            # the step and the clamp follow a window's end by one and two edges
+            if self.settle is not None:
+                if self.settle > regs["beta_max"]:
+                    self.beta = regs["beta_max"]
+                elif self.settle < regs["beta_min"]:
+                    self.beta = regs["beta_min"]
+                else:
+                    self.beta = self.settle
+                self.settle = None
+            if self.judge is not None:
+                count, fast = self.judge
+                self.judge = None
+                reading = count << FAST_SHIFT if fast else count
+                size = self.beta >> 2 if fast else self.beta >> 4
+                if reading != regs["cal_target"]:
+                    self.settle = self.beta - size if reading > regs["cal_target"] else self.beta + size
+
             counting = self.filled > self.lag
             applied = self.history >> self.lag & 1
             self.lfsr = (self.lfsr << 1 & 0x7FFF) | ((self.lfsr >> 14 ^ self.lfsr >> 13) & 1)
@@ -149,17 +171,9 @@ class LoopFilter:
                     self.cal_count = 0
                     self.correlation = 0
                     self.last_count = correlation
+                    self.judge = (correlation, fast)
                     if fast:
                         self.windows += 1
-                    reading = correlation << FAST_SHIFT if fast else correlation
-                    size = self.beta >> 2 if fast else self.beta >> 4
-                    if reading != regs["cal_target"]:
-                        value = self.beta - size if reading > regs["cal_target"] else self.beta + size
-                        if value > regs["beta_max"]:
-                            value = regs["beta_max"]
-                        elif value < regs["beta_min"]:
-                            value = regs["beta_min"]
-                        self.beta = value
                 else:
                     self.cal_count += 1
                     self.correlation = correlation
@@ -174,6 +188,7 @@ class LoopFilter:
         window_count = self.window_count + 1
         window_sum = self.window_sum + (-1 if early else 1)
         window_end = window_count >= regs["lock_window"]
+        quiet = abs(window_sum) < regs["lock_threshold"]
         gear_next = self.gear
         if self.pinned >= PINNED_LIMIT:
             raise SequencerAction(f"integrator pinned {'high' if self.hop_up else 'low'} in gear {self.gear}")
@@ -183,11 +198,15 @@ class LoopFilter:
             else:
                 dwell = max(regs["gear_dwell"], GEAR_DWELL_MIN)
             self.count = min(self.count + 1, 0xFFFF)
-            if self.count >= dwell and window_end and abs(window_sum) < regs["lock_threshold"]:
+            if self.count >= dwell and window_end and quiet and self.quiet_last:
                 self.count = 0
                 gear_next = self.gear + 1
-        else:
-            self.count += 1
+            elif self.count >= regs["track_timeout"]:
+                raise SequencerAction(f"gear {self.gear} held for {self.count} cycles")
+        if gear_next != self.gear:
+            self.quiet_last = False
+        elif window_end:
+            self.quiet_last = quiet
         if window_end or gear_next != self.gear:
             window_count = window_sum = 0
         self.window_count = window_count
