@@ -110,7 +110,11 @@ class Isf:
         self.harmonics = harmonics
         basis = self._basis(phases)
         self.coefficients, *_ = np.linalg.lstsq(basis, shifts / charge, rcond=None)
-        self.residual = float(np.std(shifts / charge - basis @ self.coefficients))
+        misfit = shifts / charge - basis @ self.coefficients
+        self.residual = float(np.std(misfit))
+        freedom = max(phases.size - basis.shape[1], 1)
+        covariance = np.sum(misfit ** 2) / freedom * np.linalg.inv(basis.T @ basis)
+        self.errors = np.sqrt(np.diag(covariance))
         self.phases, self.shifts, self.charge = phases, shifts, charge
 
     def _basis(self, phases):
@@ -126,6 +130,11 @@ class Isf:
     def dc(self):
         """Mean of the ISF in rad/C."""
         return float(self.coefficients[0])
+
+    @property
+    def dc_error(self):
+        """Standard error of the fitted mean in rad/C."""
+        return float(self.errors[0])
 
     @property
     def rms(self):

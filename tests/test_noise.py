@@ -151,3 +151,13 @@ def test_walk_per_cycle_matches_the_accumulated_jitter():
 
 def test_thermal_density():
     assert noise.thermal_density(1e3, 27) == pytest.approx(1.6576e-23, rel=1e-4)
+
+
+def test_isf_mean_error_shrinks_with_a_cleaner_fit():
+    reference, kicked, times, _, steps = kicked_run(0.4, dc=0.05)
+    phases = noise.kick_phases(reference, times)
+    exact = noise.Isf(phases, noise.phase_steps(reference, kicked, times), CHARGE)
+    rng = np.random.default_rng(4)
+    noisy = noise.Isf(phases, steps + rng.normal(0, 0.02, steps.size) * CHARGE / Q_MAX, CHARGE)
+    assert exact.dc_error * Q_MAX < 1e-6
+    assert 0.002 < noisy.dc_error * Q_MAX < 0.02
