@@ -57,6 +57,9 @@ ISF_KICK_PS = 20.0
 ISF_CHARGE_FRACTION = 0.01
 ISF_READ_CYCLES = 2
 
+# dc current into the I tank's tail node for its pushing
+PUSH_UA = 50.0
+
 # .noise at the cycle's bias points
 NOISE_PHASES = 16
 NOISE_OCTAVES = 19
@@ -341,6 +344,19 @@ class Bench:
                 "bias": bias, "phases": np.arange(NOISE_PHASES) / NOISE_PHASES}
 
 
+    def pushing_run(self, coarse, fine):
+        """The I tank's tail node pushed by a dc current, against an equal copy without it: the mean of the
+        tail node's ISF in rad/C, 2 pi df/dI. A kick on that node moves the amplitude, which relaxes over
+        many cycles, so its kicks read the mean too poorly for the flicker that enters there."""
+        tail_b = core_tail_node("xb")
+        save = ["v(xa.i_p)", "v(xa.i_n)", "v(xb.i_p)", "v(xb.i_n)"]
+        copies = [("a", self.tank_cell, coarse, fine, None), ("b", self.tank_cell, coarse, fine, None)]
+        t, (ap, an, bp, bn) = self.transient("pushing", copies, BAND_NS, save,
+                                             extra=[f"ipush 0 {tail_b} dc {PUSH_UA}u"])
+        f_a = self.window_frequency(self.tank_edges(t, ap, an), BAND_NS - READ_NS, BAND_NS)
+        f_b = self.window_frequency(self.tank_edges(t, bp, bn), BAND_NS - READ_NS, BAND_NS)
+        return 2 * math.pi * (f_b - f_a) / (PUSH_UA * 1e-6)
+
     # device noise at the cycle's bias points
 
     def noise_run(self, coarse, fine, isf):
@@ -487,7 +503,8 @@ wrdata {name}.txt v(refb) v(div) v(e)
         """L(f) of the DCO by source: the I tank's differential and tail noise, each white and baseband, then
         both tanks. Returns the offsets inside the record and a column a source."""
         phases = isf["phases"]
-        g_diff, g_tail = isf["differential"](phases), isf["tail"](phases)
+        g_diff = isf["differential"](phases)
+        g_tail = isf["tail"](phases) - isf["tail"].dc + isf["tail_pushing"]
         offsets = frequency[:-1]
         sources = {}
         for tag, g, spectra in (("differential", g_diff, density["d"] / 4), ("tail", g_tail, density["t"])):
@@ -591,9 +608,11 @@ def block_runs(bench):
         fine = round((F_TARGET - band_hz) / band["kf"])
         if not 16 <= fine <= 495:
             raise sim.SimError(f"4.000 GHz sits at fine code {fine} in band {coarse}, too near an end")
+        pushing_job = pool.submit(bench.pushing_run, coarse, fine)
         isf = bench.isf_run(coarse, fine, band["swing_v"])
         frequency, density = bench.noise_run(coarse, fine, isf)
         detector = detector_job.result()
+        isf["tail_pushing"] = pushing_job.result()
     return dict(probes=probes, coarse=coarse, band=band, band_hz=band_hz, fine=fine, isf=isf,
                 frequency=frequency, density=density, detector=detector)
 
@@ -649,8 +668,10 @@ def main(blocks=None):
     figure["isf_rms"] = isf["differential"].rms * q_max
     figure["isf_dc"] = isf["differential"].dc * q_max
     figure["isf_tail_rms"] = isf["tail"].rms * q_max
-    figure["isf_tail_dc"] = isf["tail"].dc * q_max
-    figure["isf_tail_dc_error"] = isf["tail"].dc_error * q_max
+    figure["isf_tail_dc_kicks"] = isf["tail"].dc * q_max
+    figure["isf_tail_dc_kicks_error"] = isf["tail"].dc_error * q_max
+    figure["isf_tail_dc"] = isf["tail_pushing"] * q_max
+    figure["tail_pushing_mhz_per_ma"] = isf["tail_pushing"] / (2 * math.pi) / 1e9
     figure["isf_fit_residual"] = isf["differential"].residual / isf["differential"].rms
     at_1mhz = float(np.exp(np.interp(np.log(1e6), np.log(offsets), np.log(total))))
     figure["pn_1mhz_est_dbc"] = 10 * math.log10(at_1mhz)
