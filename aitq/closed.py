@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import json
+import logging
 import math
 import os
 import re
@@ -354,6 +355,8 @@ def run(folder, *, sources=None, groups=("sweep", "main"), tests=None):
 
     def build_image(always):
         runner = get_runner("icarus")
+        # every group's own build call finds the image up to date, which the runner would print as a warning
+        runner.log.setLevel(logging.ERROR)
         runner.build(sources=sources, hdl_toplevel="aitq_logic", build_dir=build, timescale=("1ns", "1ps"),
                      always=always, log_file=folder / "build.log")
         return runner
