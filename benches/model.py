@@ -415,8 +415,7 @@ class Bench:
         # needs more edges than that gets our sweep, which reads e where the logic does.
         if detector is not None and self.lag == 1:
             figures = detector.characterise(self.corner, duties=(0.5,))
-            nominal = figures["duties"][0.5]
-            found = {"decision_s": nominal["decision"], "meta_s": nominal["window"],
+            found = {"decision_s": figures["decision"], "meta_s": figures["window"],
                      "noise_s": figures["noise"], "noise_measured": True}
         else:
             found = self.detector_sweep()
