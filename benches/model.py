@@ -533,9 +533,11 @@ def model_runs(params, seed):
     window = slice(SETTLE_CYCLES, cycles)
     results = {}
 
+    # The detector's own noise adds to the jitter it decides on, though the plant's error leaves it out.
     quiet = model.run_tracking(params, cycles, seed)
     error = quiet.error_s[window]
-    results["sigma_e_s"] = float(np.std(error))
+    results["sigma_loop_s"] = float(np.std(error))
+    results["sigma_e_s"] = math.hypot(results["sigma_loop_s"], params.detector_noise_s)
     results["dither_pp_s"] = fit.peak_to_peak(quiet.error_s, DITHER_CYCLES)
     results["rj_s"] = fit.integrated_rms(quiet.div_phase_s[window], BAND_LOW_HZ, BAND_HIGH_HZ)
     results["beta_lsb"] = float(np.mean(quiet.beta_lsb[window]))
@@ -683,6 +685,7 @@ def main(blocks=None):
     results = model_runs(params, seed=1)
     sigma = results["sigma_e_s"]
     k_bb = fit.bang_bang_gain(sigma)
+    figure["sigma_loop_ps"] = results["sigma_loop_s"] * 1e12
     figure["sigma_e_ps"] = sigma * 1e12
     figure["kbb_per_ps"] = k_bb * 1e-12
     figure["beta_lsb"] = results["beta_lsb"]
