@@ -114,7 +114,7 @@ def test_peaking_is_the_largest_gain_wherever_it_lies():
     late = lowpass(tones, 2e6)
     late[5] *= 1.2
     assert fit.bandwidth_and_peaking(tones, early)[1] == pytest.approx(20 * math.log10(1.1))
-    assert fit.bandwidth_and_peaking(tones, late)[1] == pytest.approx(20 * math.log10(1.2 * late[5] / 1.2))
+    assert fit.bandwidth_and_peaking(tones, late)[1] == pytest.approx(20 * math.log10(late[5]))
     assert fit.bandwidth_and_peaking(tones, late)[1] > 0.5
 
 
