@@ -298,6 +298,21 @@ def test_iq_error_takes_worst(lags, worst):
     assert phases == pytest.approx(lags, abs=0.02)
 
 
+@pytest.mark.parametrize("lag", [1.5, 3.0, 6.0])
+def test_iq_error_scales_with_lag(lag):
+    t = grid(10 / 4e9, 2001)
+    error, phases = iq_phase_error(t, *quadrature(t, (0, 90 - lag, 180, 270)), 0.6)
+    assert error == pytest.approx(lag, abs=0.02)
+    assert phases[1] == pytest.approx(90 - lag, abs=0.02)
+
+
+def test_iq_error_on_i_moves_the_others():
+    t = grid(10 / 4e9, 2001)
+    error, phases = iq_phase_error(t, *quadrature(t, (3, 90, 180, 270)), 0.6)
+    assert error == pytest.approx(3.0, abs=0.02)
+    assert phases == pytest.approx((0, 87, 177, 267), abs=0.02)
+
+
 def test_iq_swap_flips_sign():
     t = grid(10 / 4e9, 2001)
     i, q, ib, qb = quadrature(t)
@@ -344,6 +359,27 @@ def test_iq_refuses_truncated_waveforms():
             iq_phase_error(t, i, q, clock(t, hertz, 180), qb, 0.6)
     with pytest.raises(MeasureError):
         iq_phase_error(t, i, q, ib, qb, 2.0)
+
+
+def test_iq_refuses_other_frequencies():
+    t = grid(10 / 4e9, 4001)
+    i, q, ib, qb = quadrature(t)
+    for hertz in (8e9, 2e9):
+        with pytest.raises(MeasureError):
+            iq_phase_error(t, i, clock(t, hertz, 90), ib, qb, 0.6)
+        with pytest.raises(MeasureError):
+            iq_phase_error(t, clock(t, hertz), q, ib, qb, 0.6)
+
+
+def test_iq_ngspice_record():
+    t, (i, q, ib, qb) = read_wrdata(CASES / "quadrature.txt", 4)
+    error, phases = iq_phase_error(t, i, q, ib, qb, 0.6)
+    assert error == pytest.approx(3.0, abs=0.02)
+    assert phases == pytest.approx((0, 87, 180, 270), abs=0.02)
+    assert iq_phase_error(t, q, i, qb, ib, 0.6)[1][1] == pytest.approx(-87, abs=0.02)
+    short = t < 0.4e-9
+    with pytest.raises(MeasureError):
+        iq_phase_error(t[short], i[short], q[short], ib[short], qb[short], 0.6)
 
 
 def test_iq_refuses_garbled_input():

@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+"""I/Q bench: phase error of the four lane clocks, DCO started from rest with this sample's mismatch."""
+
+import resource
+import sys
+
+import numpy as np
+
+from aitq import measure, sim
+
+F_NOMINAL = 4.0e9
+FINE_CODE = 256
+TAIL_CODE = 8
+
+# Band nearest 4.000 GHz at mid fine code. The bench checks the frequency it ran at against this table.
+COARSE_CODES = {"tt": 14, "ss": 20, "ff": 10, "sf": 14, "fs": 14}
+F_TOLERANCE = 0.03
+
+# Settling, in cycles. Kicked the right way the phases settle to 0.05 degree in about 20 cycles
+# at tt. Kicked the wrong way the tanks reverse within about 20 cycles and need some 25 more.
+SETTLE_CYCLES = 20
+SETTLE_CYCLES_WRONG_KICK = 46
+MEASURE_CYCLES = 8
+STEPS_PER_CYCLE = 100
+
+# largest change of any phase between the two halves of the window, for a settled run
+DRIFT_LIMIT_DEG = 0.1
+
+# Kick: a decaying 4 GHz burst into each tank, Q's a quarter cycle behind I's or ahead of it.
+KICK_MA = 3.0
+KICK_DECAY_NS = 0.4
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def code_pins(value, width):
+    """A static code as rail names, most significant bit first."""
+    return " ".join("vdd" if bit else "0" for bit in reversed(bits(value, width)))
+
+
+def testbench(coarse, q_leads):
+    qdco = sim.ROOT / "spice" / "qdco.spice"
+    q_phase = 90 if q_leads else -90
+    return f"""
+.include "{qdco}"
+vdd vdd 0 {{vdd}}
+
+* bias and tails
+xbias vdd 0 vdd ib_dac ib_div ib_dq ib_b0 ib_b1 ib_b2 ib_b3 ib_c0 ib_c1 vref cgm_bias
+xdac vdd 0 ib_dac {code_pins(TAIL_CODE, 4)} vbt tail_dac
+
+* oscillator
+xdco i_p i_n q_p q_n {code_pins(coarse, 5)} {code_pins(FINE_CODE, 9)} vbt vdd 0 qdco
+
+* amplitude detection
+xpk_i i_p i_n vpk_i vdd 0 peak_det
+xpk_q q_p q_n vpk_q vdd 0 peak_det
+xcmp_i vpk_i vref ahi_i ib_c0 vdd 0 amp_cmp
+xcmp_q vpk_q vref ahi_q ib_c1 vdd 0 amp_cmp
+
+* divider and its dummy
+xdiv2 i_p i_n ck2 ib_div vdd 0 div2_cml
+xdiv2_dummy q_p q_n ck2_dummy ib_dq vdd 0 div2_cml
+
+* sequence detector and its dummies on the buffers
+xqlag clk_i clk_qb qlag vdd 0 bbpd
+xqdum1 clk_q clk_i qdum1 vdd 0 bbpd
+xqdum2 clk_ib clk_q qdum2 vdd 0 bbpd
+xqdum3 clk_qb clk_ib qdum3 vdd 0 bbpd
+
+* clock buffers, Ib and Qb with swapped inputs
+xbuf_i i_p i_n clk_i ib_b0 vdd 0 clkbuf
+xbuf_q q_p q_n clk_q ib_b1 vdd 0 clkbuf
+xbuf_ib i_n i_p clk_ib ib_b2 vdd 0 clkbuf
+xbuf_qb q_n q_p clk_qb ib_b3 vdd 0 clkbuf
+
+* lane samplers
+{samplers()}
+
+* wire loads as in the PLL
+xw_clk_i clk_i 0 cparasitic c=80f
+xw_clk_q clk_q 0 cparasitic c=80f
+xw_clk_ib clk_ib 0 cparasitic c=80f
+xw_clk_qb clk_qb 0 cparasitic c=80f
+xw_ck2 ck2 0 cparasitic c=10f
+xw_qlag qlag 0 cparasitic c=5f
+xw_vref vref 0 cparasitic c=20f
+
+* start-up kick
+ikick_i i_n i_p sin(0 {KICK_MA}m {F_NOMINAL:g} 0 {1 / (KICK_DECAY_NS * 1e-9):g} 0)
+ikick_q q_n q_p sin(0 {KICK_MA}m {F_NOMINAL:g} 0 {1 / (KICK_DECAY_NS * 1e-9):g} {q_phase})
+.options method=trap
+"""
+
+
+def samplers():
+    lines = []
+    for phase in ("i", "q", "ib", "qb"):
+        lines += [f"xs_{phase}{lane} clk_{phase} vdd 0 sampler" for lane in range(4)]
+    return "\n".join(lines)
+
+
+def main():
+    corner = sim.Corner()
+    if corner.name not in COARSE_CODES:
+        raise sim.SimError(f"no band is set for corner {corner.name}")
+    coarse = COARSE_CODES[corner.name]
+    seed = corner.seed or 0
+    q_leads = seed % 2 == 1
+
+    settle_cycles = SETTLE_CYCLES_WRONG_KICK if q_leads else SETTLE_CYCLES
+    period_ps = 1e12 / F_NOMINAL
+    step_ps = period_ps / STEPS_PER_CYCLE
+    settle_ns = settle_cycles * period_ps * 1e-3
+    stop_ns = settle_ns + MEASURE_CYCLES * period_ps * 1e-3
+    body = "\n".join([testbench(coarse, q_leads), ".control",
+                      f"tran {step_ps:.4g}p {stop_ns:.4f}n 0 {step_ps:.4g}p",
+                      "wrdata iq.txt v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(i_p) v(i_n) v(q_p) v(q_n)",
+                      ".endc"])
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    corner.run("iq", corner.deck(f"iq {corner.name} sample {seed}", body))
+    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
+    t, signals = sim.read_wrdata(corner.folder / "iq" / "iq.txt", 8)
+    window = t >= settle_ns * 1e-9
+    t = t[window]
+    clocks = [v[window] for v in signals[:4]]
+    i_p, i_n, q_p, q_n = (v[window] for v in signals[4:])
+    tanks = [i_p - i_n, q_p - q_n, i_n - i_p, q_n - q_p]
+
+    # whole window, then each half for the drift
+    level = corner.vdd / 2
+    error, phases = measure.iq_phase_error(t, *clocks, level, cycles=MEASURE_CYCLES - 2)
+    tank_error, tank_phases = measure.iq_phase_error(t, *tanks, 0.0, cycles=MEASURE_CYCLES - 2)
+    middle = t[0] + (t[-1] - t[0]) / 2
+    halves = [measure.iq_phase_error(t[part], *(v[part] for v in clocks), level,
+                                     cycles=MEASURE_CYCLES // 2 - 2)[1]
+              for part in (t <= middle, t >= middle)]
+    drift = max(abs(late - early) for early, late in zip(*halves))
+    if drift > DRIFT_LIMIT_DEG:
+        raise sim.SimError(f"phases still move by {drift:.3f} degrees between the halves of the window "
+                           f"after {settle_cycles} cycles")
+
+    hertz = measure.frequency(t, clocks[0], level, skip=0)
+    if abs(hertz / F_NOMINAL - 1) > F_TOLERANCE:
+        raise sim.SimError(f"coarse {coarse} runs at {hertz / 1e9:.4f} GHz, outside "
+                           f"{F_TOLERANCE:.0%} of {F_NOMINAL / 1e9:.3f} GHz")
+    swing = max(float(np.ptp(tank)) / 4 for tank in tanks[:2])
+
+    print(f"phase_err_deg = {error:.4f}")
+    print(f"q_deg = {phases[1]:.4f}")
+    print(f"ib_deg = {phases[2]:.4f}")
+    print(f"qb_deg = {phases[3]:.4f}")
+    print(f"tank_err_deg = {tank_error:.4f}")
+    print(f"tank_q_deg = {tank_phases[1]:.4f}")
+    print(f"drift_deg = {drift:.4f}")
+    print(f"f_ghz = {hertz / 1e9:.5f}")
+    print(f"tank_amp_v = {swing:.4f}")
+    print(f"kicked_q_leading = {int(q_leads)}")
+    print(f"# corner {corner.name} sample {seed}: coarse {coarse}, fine {FINE_CODE}, tail {TAIL_CODE}, "
+          f"{settle_cycles} cycles to settle, {cpu_seconds:.1f} CPU seconds in ngspice", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimError, measure.MeasureError) as error:
+        print(f"iq bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
