@@ -18,8 +18,8 @@ F_TOLERANCE = 0.03
 
 # Settling, in cycles. Kicked the right way the phases settle to 0.05 degree in about 20 cycles
 # at tt. Kicked the wrong way the tanks reverse within about 20 cycles and need some 25 more.
-SETTLE_CYCLES = 20
-SETTLE_CYCLES_WRONG_KICK = 46
+SETTLE_CYCLES = 32
+SETTLE_CYCLES_WRONG_KICK = 56
 MEASURE_CYCLES = 8
 STEPS_PER_CYCLE = 100
 
