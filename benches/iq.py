@@ -21,6 +21,8 @@ F_TOLERANCE = 0.03
 SETTLE_CYCLES = 32
 SETTLE_CYCLES_WRONG_KICK = 56
 MEASURE_CYCLES = 8
+# One transient keeps one maximum step, so the window runs at the settling step too. At tt samples
+# 1 and 2, a run at 200 steps a cycle gave the same phases within 0.01 degree.
 STEPS_PER_CYCLE = 100
 
 # largest change of any phase between the two halves of the window, for a settled run
@@ -142,8 +144,11 @@ def main():
         raise sim.SimError(f"phases still move by {drift:.3f} degrees between the halves of the window "
                            f"after {settle_cycles} cycles")
 
+    # The wrong sequence runs some 5 % low, so the band is checked only when Q lags. A run held in
+    # the wrong sequence reads near 180 degrees and fails the row on its own figure.
     hertz = measure.frequency(t, clocks[0], level, skip=0)
-    if abs(hertz / F_NOMINAL - 1) > F_TOLERANCE:
+    q_lags = abs(tank_phases[1] - 90) < 90
+    if q_lags and abs(hertz / F_NOMINAL - 1) > F_TOLERANCE:
         raise sim.SimError(f"coarse {coarse} runs at {hertz / 1e9:.4f} GHz, outside "
                            f"{F_TOLERANCE:.0%} of {F_NOMINAL / 1e9:.3f} GHz")
     swing = max(float(np.ptp(tank)) / 4 for tank in tanks[:2])
