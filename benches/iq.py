@@ -63,6 +63,7 @@ xcmp_i vpk_i vref ahi_i ib_c0 vdd 0 amp_cmp
 xcmp_q vpk_q vref ahi_q ib_c1 vdd 0 amp_cmp
 
 * divider and its dummy
+* div16_tspc is left off ck2. With it in, tt sample 2 moved no phase by 0.001 degree and ran 70 % longer.
 xdiv2 i_p i_n ck2 ib_div vdd 0 div2_cml
 xdiv2_dummy q_p q_n ck2_dummy ib_dq vdd 0 div2_cml
 
@@ -117,9 +118,10 @@ def main():
     step_ps = period_ps / STEPS_PER_CYCLE
     settle_ns = settle_cycles * period_ps * 1e-3
     stop_ns = settle_ns + MEASURE_CYCLES * period_ps * 1e-3
-    body = "\n".join([testbench(coarse, q_leads), ".control",
+    saved = "v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(i_p) v(i_n) v(q_p) v(q_n)"
+    body = "\n".join([testbench(coarse, q_leads), ".control", f"save {saved}",
                       f"tran {step_ps:.4g}p {stop_ns:.4f}n 0 {step_ps:.4g}p",
-                      "wrdata iq.txt v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(i_p) v(i_n) v(q_p) v(q_n)",
+                      f"wrdata iq.txt {saved}",
                       ".endc"])
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     corner.run("iq", corner.deck(f"iq {corner.name} sample {seed}", body))
