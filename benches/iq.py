@@ -10,25 +10,36 @@ from aitq import measure, sim
 
 F_NOMINAL = 4.0e9
 FINE_CODE = 256
-TAIL_CODE = 8
+
+# Tail code that the amplitude trim ends on at each corner: the sequencer's 4-bit search from mid
+# code at coarse 16 and fine 256, run once on this deck with nominal models. Mismatch can move a
+# sample's own trim by a code. On the bottom-tailed core, four codes either way moved the error of
+# tt sample 2 by up to 0.8 degree.
+TAIL_CODES = {"tt": 4, "ss": 7, "ff": 2, "sf": 4, "fs": 4}
 
 # Band nearest 4.000 GHz at mid fine code. The bench checks the frequency it ran at against this table.
-COARSE_CODES = {"tt": 14, "ss": 20, "ff": 10, "sf": 14, "fs": 14}
-F_TOLERANCE = 0.03
+COARSE_CODES = {"tt": 19, "ss": 25, "ff": 13, "sf": 19, "fs": 19}
+F_TOLERANCE = 0.02
 
-# Settling, in cycles. Kicked the right way the phases settle to 0.05 degree in about 20 cycles
-# at tt. Kicked the wrong way the tanks reverse within about 20 cycles and need some 25 more.
-SETTLE_CYCLES = 32
-SETTLE_CYCLES_WRONG_KICK = 56
+# Settling, in cycles, from the slowest samples seen at tt and ff. Kicked the right way the phases
+# settle to 0.05 degree in about 30 cycles. Kicked the wrong way the tanks reverse within about 20
+# cycles and settle some 30 later.
+SETTLE_CYCLES = 40
+SETTLE_CYCLES_WRONG_KICK = 60
 MEASURE_CYCLES = 8
 # One transient keeps one maximum step, so the window runs at the settling step too. At tt samples
-# 1 and 2, a run at 200 steps a cycle gave the same phases within 0.01 degree.
+# 1 and 2 of the bottom-tailed core, a run at 200 steps a cycle gave the same phases within 0.01
+# degree.
 STEPS_PER_CYCLE = 100
 
 # largest change of any phase between the two halves of the window, for a settled run
 DRIFT_LIMIT_DEG = 0.1
 
-# Kick: a decaying 4 GHz burst into each tank, Q's a quarter cycle behind I's or ahead of it.
+# Kick: a decaying 4 GHz burst into each tank, Q's a quarter cycle behind I's for the right sequence.
+# For the wrong one Q's burst leads by an eighth of a cycle, which starts the Q-leading mode at 2.4
+# times the amplitude of the Q-lagging one. A burst a quarter cycle ahead held the wrong sequence for
+# some 70 cycles at ff, against 20 for this one. A core with its coupling lag cut to a few degrees
+# still held the wrong sequence from this kick.
 KICK_MA = 3.0
 KICK_DECAY_NS = 0.4
 
@@ -42,19 +53,19 @@ def code_pins(value, width):
     return " ".join("vdd" if bit else "0" for bit in reversed(bits(value, width)))
 
 
-def testbench(coarse, q_leads):
+def testbench(coarse, tail, q_leads):
     qdco = sim.ROOT / "spice" / "qdco.spice"
-    q_phase = 90 if q_leads else -90
+    q_phase = 45 if q_leads else -90
     return f"""
 .include "{qdco}"
 vdd vdd 0 {{vdd}}
 
 * bias and tails
 xbias vdd 0 vdd ib_dac ib_div ib_dq ib_b0 ib_b1 ib_b2 ib_b3 ib_c0 ib_c1 vref cgm_bias
-xdac vdd 0 ib_dac {code_pins(TAIL_CODE, 4)} vbt tail_dac
+xdac vdd 0 ib_dac {code_pins(tail, 4)} vbp tail_dac
 
 * oscillator
-xdco i_p i_n q_p q_n {code_pins(coarse, 5)} {code_pins(FINE_CODE, 9)} vbt vdd 0 qdco
+xdco i_p i_n q_p q_n {code_pins(coarse, 5)} {code_pins(FINE_CODE, 9)} vbp vdd 0 qdco
 
 * amplitude detection
 xpk_i i_p i_n vpk_i vdd 0 peak_det
@@ -107,9 +118,10 @@ def samplers():
 
 def main():
     corner = sim.Corner()
-    if corner.name not in COARSE_CODES:
-        raise sim.SimError(f"no band is set for corner {corner.name}")
+    if corner.name not in COARSE_CODES or corner.name not in TAIL_CODES:
+        raise sim.SimError(f"no band or tail code is set for corner {corner.name}")
     coarse = COARSE_CODES[corner.name]
+    tail = TAIL_CODES[corner.name]
     seed = corner.seed or 0
     q_leads = seed % 2 == 1
 
@@ -119,7 +131,7 @@ def main():
     settle_ns = settle_cycles * period_ps * 1e-3
     stop_ns = settle_ns + MEASURE_CYCLES * period_ps * 1e-3
     saved = "v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(i_p) v(i_n) v(q_p) v(q_n)"
-    body = "\n".join([testbench(coarse, q_leads), ".control", f"save {saved}",
+    body = "\n".join([testbench(coarse, tail, q_leads), ".control", f"save {saved}",
                       f"tran {step_ps:.4g}p {stop_ns:.4f}n 0 {step_ps:.4g}p",
                       f"wrdata iq.txt {saved}",
                       ".endc"])
@@ -165,7 +177,7 @@ def main():
     print(f"f_ghz = {hertz / 1e9:.5f}")
     print(f"tank_amp_v = {swing:.4f}")
     print(f"kicked_q_leading = {int(q_leads)}")
-    print(f"# corner {corner.name} sample {seed}: coarse {coarse}, fine {FINE_CODE}, tail {TAIL_CODE}, "
+    print(f"# corner {corner.name} sample {seed}: coarse {coarse}, fine {FINE_CODE}, tail {tail}, "
           f"{settle_cycles} cycles to settle, {cpu_seconds:.1f} CPU seconds in ngspice", file=sys.stderr)
     return 0
 
