@@ -282,3 +282,129 @@ def iq_phase_error(t, i, q, ib, qb, level, hysteresis=None, cycles=2):
     errors = [(phase - target + 180.0) % 360.0 - 180.0 for phase, target in zip(phases, nominal)]
     phases = tuple(target + error for target, error in zip(nominal, errors))
     return float(max(abs(error) for error in errors)), phases
+
+
+def window_frequency(t, v, level, start, stop, hysteresis=None):
+    """Mean frequency from the rising crossings inside [start, stop], and its drift: the change of
+    the cycle-by-cycle frequency across the window, from a straight-line fit.
+
+    Returns (hertz, drift_hz).
+    """
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if not start < stop:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is empty")
+    edges = crossings(t, v, level, "rise", hysteresis)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    _check_regular("signal", edges, 4)
+    spacing = np.diff(edges)
+    middle = (edges[1:] + edges[:-1]) / 2
+    slope = np.polyfit(middle - middle[0], 1 / spacing, 1)[0]
+    return spacing.size / float(edges[-1] - edges[0]), float(slope * (stop - start))
+
+
+def nearest_offsets(ref_edges, div_edges, limit):
+    """For each ref edge, the nearest div edge minus that ref edge. Every ref edge must find its own
+    div edge within limit seconds.
+
+    Returns (offsets, the div edges paired).
+    """
+    ref_edges = _vector("ref edges", ref_edges)
+    div_edges = _vector("div edges", div_edges)
+    limit = _number("limit", limit)
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(div_edges) <= 0):
+        raise MeasureError("edge times do not increase")
+    index = np.abs(div_edges[None, :] - ref_edges[:, None]).argmin(axis=1)
+    offsets = div_edges[index] - ref_edges
+    if np.any(np.abs(offsets) > limit):
+        worst = offsets[np.abs(offsets).argmax()]
+        raise MeasureError(f"a ref edge has no div edge within {limit:.3g} s (nearest {worst:.3g} s)")
+    if np.unique(index).size != index.size:
+        raise MeasureError("two ref edges pair with one div edge")
+    return offsets, div_edges[index]
+
+
+def interval_means(t, values, edges):
+    """Time-weighted mean of values between each pair of consecutive edges (trapezoidal)."""
+    t, (values,) = _waveform(t, values=values)
+    edges = _vector("edges", edges)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges must be two or more increasing times")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError(f"edges {edges[0]:.4g} to {edges[-1]:.4g} s lie outside the record")
+    grid = np.union1d(t, edges)
+    level = np.interp(grid, t, values)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (level[1:] + level[:-1]) * np.diff(grid))))
+    at = np.interp(edges, grid, area)
+    return np.diff(at) / np.diff(edges)
+
+
+def first_difference(t_a, codes_a, t_b, codes_b, least=0.0):
+    """First time at which two runs' codes differ by more than least. Each code holds until its run's
+    next time point."""
+    t_a, (codes_a,) = _waveform(t_a, codes_a=codes_a)
+    t_b, (codes_b,) = _waveform(t_b, codes_b=codes_b)
+    least = _number("least", least)
+    index = np.searchsorted(t_b, t_a, side="right") - 1
+    inside = index >= 0
+    differs = np.flatnonzero(inside & (np.abs(codes_a - codes_b[index.clip(0)]) > least))
+    if differs.size == 0:
+        raise MeasureError("the codes never differ")
+    return float(t_a[differs[0]])
+
+
+def phase_slope(error_a, error_b, code_a, code_b, least=1.0):
+    """Loop gain from a pair of runs that differ only in their codes: the fall of the error
+    difference over each REF cycle against the code difference over that cycle.
+
+    error_x holds the phase error at consecutive REF edges (seconds) and code_x the mean code over
+    each cycle between them, one entry fewer. With a DCO that speeds up as the code rises, the slope
+    is K_F*T_REF/f0 seconds an LSB and positive. Cycles where the codes differ by less than least
+    LSB count too, and at least two must differ by more.
+
+    Returns (slope, rms residual in seconds).
+    """
+    error_a = _vector("error_a", error_a)
+    error_b = _vector("error_b", error_b)
+    code_a = _vector("code_a", code_a)
+    code_b = _vector("code_b", code_b)
+    if error_a.size != error_b.size or code_a.size != code_b.size:
+        raise MeasureError("the two runs have different lengths")
+    if code_a.size != error_a.size - 1:
+        raise MeasureError(f"{code_a.size} code means for {error_a.size} errors, not one fewer")
+    fall = -np.diff(error_a - error_b)
+    spread = code_a - code_b
+    if np.count_nonzero(np.abs(spread) >= least) < 2:
+        raise MeasureError("the codes differ in fewer than two cycles")
+    slope = float(np.dot(spread, fall) / np.dot(spread, spread))
+    residual = float(np.sqrt(np.mean((fall - slope * spread) ** 2)))
+    return slope, residual
+
+
+def gain_within(slope, expected, tolerance):
+    """True when a measured loop gain lies within tolerance (a fraction) of the expected one."""
+    slope = _number("slope", slope)
+    expected = _number("expected", expected)
+    tolerance = _number("tolerance", tolerance)
+    if expected <= 0 or tolerance <= 0:
+        raise MeasureError(f"expected gain {expected:.4g} and tolerance {tolerance:.4g} must be positive")
+    return abs(slope / expected - 1) <= tolerance
+
+
+def cancel_time(difference):
+    """REF cycles from the first entry until a falling error difference reaches zero, interpolated
+    between edges. A record that ends before the crossing is extended at its last cycle's rate.
+    """
+    difference = _vector("difference", difference)
+    if difference.size < 3:
+        raise MeasureError(f"{difference.size} cycles are too few to tell the cancelling")
+    if difference[0] <= 0:
+        raise MeasureError(f"the difference starts at {difference[0]:.4g}, not above zero")
+    crossed = np.flatnonzero(difference <= 0)
+    if crossed.size:
+        k = crossed[0]
+        return float(k - 1 + difference[k - 1] / (difference[k - 1] - difference[k]))
+    rate = difference[-2] - difference[-1]
+    if rate <= 0:
+        raise MeasureError("the difference does not fall at the end of the record")
+    return float(difference.size - 1 + difference[-1] / rate)

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
-"""Loop bench: block measurements at the corner, the speed of the transistor deck, and the closed loop."""
+"""Loop bench: block measurements at the corner, the behavioural settling run and the transistor check pair."""
 
+import dataclasses
+import math
+import os
 import re
 import sys
 import time
@@ -11,40 +14,55 @@ from aitq import measure, sim
 
 REF_PERIOD_NS = 8.0
 REF_EDGE_PS = 50
-# The DCO's swing and frequency settle for some 50 ns after the start, whatever the kick, and the
-# slow node is not found yet. REF, and so the divider and the loop, start after that.
-FIRST_EDGE_NS = 60.0
-# frequency is read over the last part of a run
-FREQUENCY_WINDOW_NS = 16.0
 RESET_NS = 0.3
-TANK_KICK_V = 0.5
 F_TARGET = 4.000e9
 STEPS_PER_CYCLE = 50
-PHASE_ERROR_PS = 25.0
-CHECK_ERROR_PS = 5.0
+DIV_RATIO = 32
 
-# run registers: a mid gear for the phase step, then the gears down to tracking
+# Each tank gets a short current burst, Q a quarter cycle after I, so the DCO starts in the Q-lagging
+# sequence close to its final swing.
+KICK_MA = 3.0
+KICK_NS = 0.1
+KICK_PS = 60
+
+# The first REF edge only releases the divider. The loop samples from the second DIV edge on, and the
+# DCO is read over the DIV period that follows, before the first code change.
+RELEASE_NS = 2.0
+STOP_AFTER_NS = 0.3
+
+# transistor check pair
+CHECK_GEAR = 1
+CHECK_BETA = 16
+CHECK_ERROR_PS = 15.0
+CHECK_EDGES = 5
+NULL_SHIFT_STEPS = 0.4
+SLOPE_TOLERANCE = 0.25
+MODEL_TOLERANCE = 0.20
+FREQUENCY_TOLERANCE_LSB = 2.0
+
+# band search and fine fit
+FIRST_BAND = 16
+FINE_MID = 256
+FINE_LOW, FINE_HIGH = 16, 495
+FIT_SPAN = 12
+BAND_STEP = 24e6
+FINE_STEP = 105e3
+
+# behavioural settling run: a mid gear for the phase step, then the gears down to tracking
 START_GEAR = 3
-GEAR_DWELL = 112
+GEAR_DWELL = 64
 LOCK_WINDOW = 32
 LOCK_THRESHOLD = 16
 TAIL_CODE = 9
-
-# lengths, in REF cycles
+PHASE_ERROR_PS = 25.0
+SETTLE_CYCLES = 400
+SETTLE_BAND_PS = 2.0
 OPEN_CYCLES = 3
-SETTLE_CYCLES = 720
-CHECK_CYCLES = 10
-SLICE_NS = 20.0
-# the coarse search needs the band to a few MHz only
-SEARCH_NS = 12.0
-
-# The full transistor run needs the integrator to settle after the phase step, a few times
-# beta/alpha = 256 cycles of tracking gear. Past this many minutes the two runs stand in.
-FULL_RUN_LIMIT_MIN = 30
 
 LOGIC_OUT = ["g2", "g1", "g0", "fail", "sat", "track", "lol", "lock", "divrst", "bias",
              "t3", "t2", "t1", "t0", "f8", "f7", "f6", "f5", "f4", "f3", "f2", "f1", "f0",
              "c4", "c3", "c2", "c1", "c0"]
+FINE_BITS = [f"v(xpll.f{k})" for k in range(8, -1, -1)]
 
 
 def bits(value, width):
@@ -54,6 +72,13 @@ def bits(value, width):
 def code_value(levels, vdd):
     """A code from its bit voltages, most significant first."""
     return sum((1 << (len(levels) - 1 - k)) for k, level in enumerate(levels) if level > vdd / 2)
+
+
+def read_codes(signals, vdd):
+    """Codes along a run from their bit waveforms, most significant first."""
+    weights = 1 << np.arange(len(signals) - 1, -1, -1)
+    levels = np.array(signals) > vdd / 2
+    return weights @ levels
 
 
 def ref_source(edges_ns, vdd):
@@ -68,6 +93,15 @@ def ref_source(edges_ns, vdd):
     return f"vrefsrc refsrc 0 pwl({text})\nrref refsrc refin 50"
 
 
+def check_edges(first_ns, count):
+    return [RELEASE_NS] + [first_ns + k * REF_PERIOD_NS for k in range(count)]
+
+
+def lag_from_latency(latency_s):
+    """The gain calibration's lag D: the latency in REF cycles, rounded up, plus one."""
+    return math.ceil(latency_s / (REF_PERIOD_NS * 1e-9) - 1e-6) + 1
+
+
 def logic_lines(folder, coarse, fine, gear, extra=""):
     """The loop logic in d_cosim, its input bridges and the bridges back to CMOS levels."""
     vvp = sim.ROOT / "build" / "rtl" / "aitq_cosim.vvp"
@@ -78,7 +112,7 @@ def logic_lines(folder, coarse, fine, gear, extra=""):
         link.unlink()
     link.symlink_to(vvp)
     args = [f"+coarse={coarse}", f"+fine={fine}", f"+tail={TAIL_CODE}", f"+gear={gear}",
-            f"+geardwell={GEAR_DWELL}", f"+biaswait=1", f"+window={LOCK_WINDOW}",
+            f"+geardwell={GEAR_DWELL}", "+biaswait=1", f"+window={LOCK_WINDOW}",
             f"+threshold={LOCK_THRESHOLD}"] + extra.split()
     quoted = " ".join(f'"{arg}"' for arg in ["./cosim.vvp"] + args)
     digital_out = " ".join("d" + name for name in LOGIC_OUT)
@@ -102,11 +136,13 @@ class Bench:
         self.corner = sim.Corner()
         self.vdd = self.corner.vdd
         self.tstep_ps = 1e12 / (STEPS_PER_CYCLE * F_TARGET)
+        self.ledger = []
 
     # decks
 
     def pll_lines(self, edges_ns):
         return f"""
+.options klu
 .include "{sim.ROOT / 'spice' / 'qdco.spice'}"
 .include "{sim.ROOT / 'spice' / 'pll.spice'}"
 vdd vdd 0 {{vdd}}
@@ -116,9 +152,15 @@ xpll refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
 + clk_i clk_q clk_ib clk_qb vdd 0 pll
 """
 
+    def tank_kick(self):
+        quarter_ns = 0.25e9 / F_TARGET
+        width_ns = KICK_PS * 1e-3
+        return "\n".join(
+            f"ikick_{tank} xpll.{tank}_n xpll.{tank}_p pulse(0 {KICK_MA}m {start:.4f}n 10p 10p {width_ns:.4f}n)"
+            for tank, start in (("i", KICK_NS), ("q", KICK_NS + quarter_ns)))
+
     def code_sources(self, coarse, fine, release_ns=None):
-        """The logic's outputs as fixed levels, for runs without the logic. The divider is held, or
-        released at release_ns."""
+        """The logic's outputs as fixed levels. The divider is held, or released at release_ns."""
         lines = []
         for prefix, value, width in (("lc", coarse, 5), ("lf", fine, 9), ("lt", TAIL_CODE, 4)):
             for k, bit in enumerate(bits(value, width)):
@@ -127,16 +169,17 @@ xpll refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
         if release_ns is None:
             lines.append(f"vdivrst ldivrst 0 {self.vdd:g}")
         else:
-            lines.append(f"vdivrst ldivrst 0 pwl(0 {self.vdd:g} {release_ns}n {self.vdd:g} {release_ns + 0.05}n 0)")
+            lines.append(f"vdivrst ldivrst 0 pwl(0 {self.vdd:g} {release_ns}n {self.vdd:g} "
+                         f"{release_ns + 0.05}n 0)")
         return "\n".join(lines)
 
     def operating_point(self, coarse, fine):
-        """Node voltages of the whole deck with the bias on, the codes set and the divider held, as .ic
-        lines. Runs with the logic start from these with uic, because the operating point with the
-        logic's bridges in the loop does not converge."""
+        """Node voltages of the whole deck with the bias on, the codes set and the divider held, as
+        .ic lines. The decks with the logic converge from these, held through their own operating
+        point, but not from nothing."""
         name = f"op_{coarse}_{fine}"
         body = self.pll_lines([]) + self.code_sources(coarse, fine) + "\n.control\nop\nprint all\n.endc\n"
-        log = self.corner.run(name, self.corner.deck(f"aitq loop {name}", body, stdcells=True))
+        log = self.run_logged(name, self.corner.deck(f"aitq loop {name}", body, stdcells=True))
         nodes = {}
         for label, value in re.findall(r"(?m)^([\w.]+) = ([-+0-9.eE]+)$", log):
             driven = label in ("vdd", "refsrc", "refin") or (label[0] == "l" and "." not in label)
@@ -146,21 +189,19 @@ xpll refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
             raise sim.SimError(f"{name}: only {len(nodes)} node voltages in the operating point")
         return [f".ic v({label})={value:.6g}" for label, value in nodes.items()]
 
-    def tank_kick(self):
-        """Tanks start in the Q-lagging sequence."""
-        return (f".ic v(xpll.i_p)={self.vdd + TANK_KICK_V:.4g} v(xpll.i_n)={self.vdd - TANK_KICK_V:.4g} "
-                f"v(xpll.q_p)={self.vdd:g} v(xpll.q_n)={self.vdd:g}")
-
-    def transistor_deck(self, name, edges_ns, coarse, fine, gear, stop_ns, save, logic=True):
-        """The whole transistor deck with REF through 50 ohm, started from the operating point with a
-        kick on the tanks."""
+    def transistor_deck(self, name, edges_ns, coarse, fine, stop_ns, save, start=None, gear=CHECK_GEAR):
+        """The whole transistor deck with REF through 50 ohm and the tanks kicked. With start (the
+        .ic lines of its operating point) the logic drives the codes, else fixed levels do and the
+        divider stays held."""
         folder = self.corner.folder / name
         folder.mkdir(parents=True, exist_ok=True)
-        start = self.operating_point(coarse, fine) + [self.tank_kick()]
-        driver = (logic_lines(folder, coarse, fine, gear, "+hold=1") if logic
-                  else self.code_sources(coarse, fine, release_ns=FIRST_EDGE_NS))
-        body = "\n".join([self.pll_lines(edges_ns), driver, *start, ".control",
-                          f"tran {self.tstep_ps:.4g}p {stop_ns:.4f}n 0 {self.tstep_ps:.4g}p uic",
+        if start is None:
+            driver, start = self.code_sources(coarse, fine), []
+        else:
+            driver = logic_lines(folder, coarse, fine, gear, "+hold=1")
+        step = f"{self.tstep_ps:.4g}p"
+        body = "\n".join([self.pll_lines(edges_ns), self.tank_kick(), driver, *start, ".control",
+                          f"tran {step} {stop_ns:.4f}n 0 {step}",
                           f"wrdata {name}.txt {' '.join(save)}", ".endc"])
         return name, self.corner.deck(f"aitq loop {name}", body, stdcells=True)
 
@@ -176,9 +217,11 @@ xrefbuf refb refin vdd 0 sg13g2_buf_2
 * The behavioural oscillator reads the logic's levels directly. The kit buffers' 50 ps is nothing against
 * the REF cycle, and leaving them out halves the run.
 xdco i_p i_n q_p q_n ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 lc4 lc3 lc2 lc1 lc0 lf8 lf7 lf6 lf5 lf4 lf3 lf2 lf1 lf0 vdd 0
-+ dco_behav fnom={F_TARGET} fbase={fit['fbase']:.9e} kc={fit['kc']:.6e} kf={fit['kf']:.6e} tdiv={fit['tdiv']:.6e}
-xbbpd refb ph0 e vdd 0 bbpd
-xw_ph0 ph0 0 cparasitic c=15f
++ dco_behav fnom={F_TARGET} fbase={fit['fbase']:.9e} kc=0 kf={fit['kf']:.6e} tdiv={fit['tdiv']:.6e}
+rdiv ph0 divin 50
+xdivbuf div divin vdd 0 sg13g2_buf_1
+xbbpd refb div e vdd 0 bbpd
+xw_div div 0 cparasitic c=15f
 vq qlag 0 0
 vai ahi_i 0 0
 vaq ahi_q 0 0
@@ -186,54 +229,48 @@ vaq ahi_q 0 0
 .control
 tran {2 * self.tstep_ps:.4g}p {stop_ns:.4f}n
 wrdata {name}.txt {' '.join(save)}
-rusage totcputime
 .endc
 """
         return name, self.corner.deck(f"aitq loop {name}", body, stdcells=True)
 
-    def run(self, name, deck, columns):
-        started = time.monotonic()
+    # runs
+
+    def run_logged(self, name, deck):
+        """One ngspice run; its CPU time goes in the ledger."""
+        before = os.times()
         log = self.corner.run(name, deck)
-        seconds = time.monotonic() - started
+        after = os.times()
+        seconds = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+        self.ledger.append((name, seconds))
+        print(f"# {name}: {seconds:.1f} CPU s", file=sys.stderr)
+        return log
+
+    def run(self, name, deck, columns):
+        self.run_logged(name, deck)
         t, signals = sim.read_wrdata(self.corner.folder / name / f"{name}.txt", columns)
-        return t, signals, log, seconds
+        return t, signals
 
-    # measurements
+    def cpu_seconds(self, prefix=""):
+        return sum(seconds for name, seconds in self.ledger if name.startswith(prefix))
 
-    def open_loop(self, coarse, fine, name, behavioural=None, logic=True, stop_ns=None):
-        """REF gives one edge, so the logic releases the divider and holds the preset codes. Without the
-        logic the codes are fixed levels and the divider is released at the same time."""
-        stop_ns = stop_ns or FIRST_EDGE_NS + OPEN_CYCLES * REF_PERIOD_NS
-        if behavioural is None:
-            save = ["v(refb)", "v(ph0)", "v(xpll.i_p)"]
-            name, deck = self.transistor_deck(name, [FIRST_EDGE_NS], coarse, fine, START_GEAR, stop_ns, save, logic)
-        else:
-            save = ["v(refb)", "v(ph0)", "v(i_p)"]
-            name, deck = self.behavioural_deck(name, [FIRST_EDGE_NS], behavioural, coarse, fine, START_GEAR,
-                                               stop_ns, save)
-        t, (refb, div, tank), log, seconds = self.run(name, deck, len(save))
-        settled = t > (stop_ns - min(FREQUENCY_WINDOW_NS, stop_ns / 2)) * 1e-9
-        hertz = measure.frequency(t[settled], tank[settled], self.vdd, skip=2)
-        if stop_ns < FIRST_EDGE_NS:
-            return {"hertz": hertz}
+    def points_per_cycle(self, name, t, hertz):
+        points = len(t) / ((t[-1] - t[0]) * hertz)
+        print(f"# {name}: {len(t)} points, {points:.1f} a DCO cycle", file=sys.stderr)
+        return points
 
-        # the first REF edge passes the buffer; its delay sets where REF lands at the detector
-        ref_at = measure.crossings(t, refb, self.vdd / 2, "rise")
-        if len(ref_at) != 1:
-            raise sim.SimError(f"{name}: {len(ref_at)} REF edges at the detector, not 1")
-        div_at = measure.crossings(t, div, self.vdd / 2, "rise")
-        return {"ref_delay": ref_at[0] - FIRST_EDGE_NS * 1e-9, "div": div_at, "hertz": hertz,
-                "seconds": seconds, "stop_ns": stop_ns, "points": len(t)}
+    # detector
 
     def aperture(self):
         """The REF-to-DIV offset at which the detector's decision flips: a wide sweep, then a fine one."""
-        _, source_ps = self.decision_sweep("aperture_wide", np.linspace(-150, 250, 33))
-        flip, _ = self.decision_sweep("aperture_fine", source_ps + np.linspace(-10, 10, 21))
+        _, source_ps = self.decision_sweep("aperture_wide", np.linspace(-100, 150, 11), 5)
+        flip, _ = self.decision_sweep("aperture_fine", source_ps + np.linspace(-10, 10, 11), 1.5)
         return flip
 
-    def decision_sweep(self, name, sweep_ps):
+    def decision_sweep(self, name, sweep_ps, step_ps):
         """Detector decisions with DIV stepped past REF, one offset a REF cycle. Returns the flip point
-        as measured at the detector's pins and as the sources' offset."""
+        as measured at the detector's pins and as the sources' offset. The wide sweep only brackets the
+        flip, so it takes a coarse step. A 2 ps step stopped on a DIV corner with "timestep too small"
+        in some sweeps, so the fine one takes 1.5 ps."""
         cycles = len(sweep_ps)
         ref_edges = [1.0 + k * REF_PERIOD_NS for k in range(cycles)]
         div_points = ["0 0"]
@@ -251,12 +288,11 @@ xdivbuf div divin vdd 0 sg13g2_buf_1
 xbbpd refb div e vdd 0 bbpd
 xload e_out e vdd 0 sg13g2_buf_1
 .control
-tran 2p {ref_edges[-1] + REF_PERIOD_NS:.3f}n
+tran {step_ps}p {ref_edges[-1] + REF_PERIOD_NS:.3f}n
 wrdata {name}.txt v(refb) v(div) v(e)
 .endc
 """
-        self.corner.run(name, self.corner.deck(f"aitq loop {name}", body, stdcells=True))
-        t, (refb, div, e) = sim.read_wrdata(self.corner.folder / name / f"{name}.txt", 3)
+        t, (refb, div, e) = self.run(name, self.corner.deck(f"aitq loop {name}", body, stdcells=True), 3)
         ref_at = measure.crossings(t, refb, self.vdd / 2, "rise")
         div_at = measure.crossings(t, div, self.vdd / 2, "rise")
         if len(ref_at) != cycles or len(div_at) != cycles:
@@ -270,150 +306,307 @@ wrdata {name}.txt v(refb) v(div) v(e)
         k = flips[0]
         return (offsets[k] + offsets[k + 1]) / 2, (sweep_ps[k] + sweep_ps[k + 1]) / 2
 
-    def coarse_search(self):
-        """The coarse code whose mid fine code lies nearest 4.000 GHz, by bisection on open-loop runs."""
-        low, high, tried = 0, 31, {}
-        while low <= high:
-            code = (low + high) // 2
-            tried[code] = self.open_loop(code, 256, f"coarse{code}", logic=False, stop_ns=SEARCH_NS)["hertz"]
-            if tried[code] < F_TARGET:
-                low = code + 1
-            else:
-                high = code - 1
+    # DCO on the whole deck
+
+    def band(self, coarse):
+        """DCO frequency at the mid fine code, divider held, read over the last DIV period's worth of
+        a short run. Enough to choose the band."""
+        name = f"band{coarse}"
+        stop_ns = RELEASE_NS + REF_PERIOD_NS + 1.0
+        deck = self.transistor_deck(name, [], coarse, FINE_MID, stop_ns, ["v(xpll.i_p)", "v(xpll.i_n)"])
+        t, (i_p, i_n) = self.run(*deck, 2)
+        hertz, _ = measure.window_frequency(t, i_p - i_n, 0.0, (stop_ns - 4.0) * 1e-9, stop_ns * 1e-9)
+        self.points_per_cycle(name, t, hertz)
+        return hertz
+
+    def open_run(self, coarse, fine):
+        """The check deck at fixed codes: the logic releases the divider on the first REF edge and then
+        sees no more. The DCO is read over the DIV period in which the pair will take its first
+        sample."""
+        name = f"fit{coarse}_{fine}"
+        start = self.operating_point(coarse, fine)
+        stop_ns = RELEASE_NS + 2 * REF_PERIOD_NS + 1.5
+        save = ["v(refb)", "v(ph0)", "v(xpll.i_p)", "v(xpll.i_n)", "v(xpll.ck2)"]
+        deck = self.transistor_deck(name, [RELEASE_NS], coarse, fine, stop_ns, save, start=start)
+        t, (refb, div, i_p, i_n, ck2) = self.run(*deck, len(save))
+        ref_at = measure.crossings(t, refb, self.vdd / 2, "rise")
+        if len(ref_at) != 1:
+            raise sim.SimError(f"{name}: {len(ref_at)} REF edges at the detector, not 1")
+        div_at = measure.crossings(t, div, self.vdd / 2, "rise")
+        div_at = div_at[div_at > ref_at[0]]
+        if len(div_at) < 3:
+            raise sim.SimError(f"{name}: {len(div_at)} DIV edges after the release, fewer than 3")
+        tank = i_p - i_n
+        hertz, drift = measure.window_frequency(t, tank, 0.0, div_at[1], div_at[2])
+        tank_at = measure.crossings(t, tank, 0.0, "rise")
+        cycles = np.sum((tank_at > div_at[1]) & (tank_at <= div_at[2]))
+        if cycles != DIV_RATIO:
+            raise sim.SimError(f"{name}: {cycles} DCO cycles in a DIV period, not {DIV_RATIO}")
+        return {"name": name, "fine": fine, "hertz": hertz, "drift": drift, "div": div_at,
+                "ref_delay": ref_at[0] - RELEASE_NS * 1e-9, "points": self.points_per_cycle(name, t, hertz),
+                "tdiv": divider_delay(t, tank, ck2, div_at[1:], self.vdd)}
+
+    def band_search(self):
+        """The coarse code whose mid fine code lies nearest 4.000 GHz. Each band's 1/f^2 is close to
+        linear in the code, so the next try comes from the last two."""
+        tried = {FIRST_BAND: self.band(FIRST_BAND)}
+        coarse, slope = FIRST_BAND, -2 * BAND_STEP / F_TARGET ** 3
+        for _ in range(4):
+            guess = coarse + (tried[coarse] ** -2 - F_TARGET ** -2) / -slope
+            guess = int(np.clip(round(guess), 0, 31))
+            if guess in tried:
+                break
+            tried[guess] = self.band(guess)
+            slope = (tried[guess] ** -2 - tried[coarse] ** -2) / (guess - coarse)
+            coarse = guess
         best = min(tried, key=lambda code: abs(tried[code] - F_TARGET))
         return best, tried
 
-    def fit(self, coarse):
-        """Fine-bank slope and the fine code for 4.000 GHz in the chosen band, from two open-loop runs."""
-        upper = self.open_loop(coarse, 384, f"fine{coarse}_384", logic=False, stop_ns=FIRST_EDGE_NS - 1)["hertz"]
-        middle = self.open_loop(coarse, 256, f"fine{coarse}_256", logic=False, stop_ns=FIRST_EDGE_NS - 1)["hertz"]
-        kf = (upper - middle) / 128
-        if not 20e3 < kf < 500e3:
-            raise sim.SimError(f"fine step of {kf / 1e3:.1f} kHz is not a fine bank's")
-        fine = int(round(256 + (F_TARGET - middle) / kf))
-        return fine, kf, middle
-
-    def codes(self):
-        """Coarse and fine codes for 4.000 GHz. The short search runs can miss the band by one code,
-        which the fit on full-length runs shows and the next band mends."""
-        coarse, tried = self.coarse_search()
+    def fine_fit(self, coarse, middle):
+        """Two runs of the check deck FIT_SPAN codes either side of the estimate, and a third if 4.000 GHz
+        falls well outside them. Returns the fine code for 4.000 GHz, the fine step and the runs."""
+        guess = int(np.clip(round(FINE_MID + (F_TARGET - middle) / FINE_STEP), FINE_LOW + FIT_SPAN,
+                            FINE_HIGH - FIT_SPAN))
+        runs = [self.open_run(coarse, guess - FIT_SPAN), self.open_run(coarse, guess + FIT_SPAN)]
         for _ in range(2):
-            fine, kf, middle = self.fit(coarse)
-            if 16 <= fine <= 495:
-                return coarse, fine, kf, middle
-            coarse += 1 if fine > 495 else -1
-        raise sim.SimError(f"no band holds 4.000 GHz with fine-code margin (last: band {coarse}, fine {fine})")
+            low, high = sorted(runs, key=lambda run: abs(run["hertz"] - F_TARGET))[:2]
+            low, high = sorted((low, high), key=lambda run: run["fine"])
+            kf = (high["hertz"] - low["hertz"]) / (high["fine"] - low["fine"])
+            if not 20e3 < kf < 500e3:
+                raise sim.SimError(f"fine step of {kf / 1e3:.1f} kHz is not a fine bank's")
+            exact = low["fine"] + (F_TARGET - low["hertz"]) / kf
+            fine = int(round(exact))
+            if not FINE_LOW <= fine <= FINE_HIGH:
+                raise sim.SimError(f"band {coarse} needs fine code {fine}, outside {FINE_LOW} to {FINE_HIGH}")
+            if low["fine"] - FIT_SPAN <= exact <= high["fine"] + FIT_SPAN or any(r["fine"] == fine for r in runs):
+                break
+            runs.append(self.open_run(coarse, fine))
+        return fine, kf, low, high, runs
 
-    def phase_edges(self, open_run, error_ps, aperture, cycles):
-        """REF edges after the first, so REF reaches the detector error_ps after the decision point on DIV."""
-        div = open_run["div"]
-        if len(div) < 3:
-            raise sim.SimError("the open-loop run gave fewer than three DIV edges")
-        period = np.mean(np.diff(div[1:]))
-        first = div[1]
-        target = first - aperture + error_ps * 1e-12 - open_run["ref_delay"]
-        while target < (FIRST_EDGE_NS + REF_PERIOD_NS / 2 + 1) * 1e-9:
-            target += period
-        return [FIRST_EDGE_NS] + [(target + k * REF_PERIOD_NS * 1e-9) * 1e9 for k in range(cycles)]
+    def place(self, low, high, fine, aperture, error_s):
+        """Source time of the first sampling REF edge, so that REF reaches the detector error_s before
+        the decision point on the DIV edge, that DIV edge read between the two nearest fit runs."""
+        if abs(low["div"][1] - high["div"][1]) > 0.25 / F_TARGET:
+            raise sim.SimError(f"the fit runs' DIV edges are {abs(low['div'][1] - high['div'][1]) * 1e12:.0f} ps "
+                               "apart, so the divider started on different DCO cycles")
+        share = (fine - low["fine"]) / (high["fine"] - low["fine"])
+        div_at = low["div"][1] + share * (high["div"][1] - low["div"][1])
+        ref_delay = low["ref_delay"] + share * (high["ref_delay"] - low["ref_delay"])
+        return (div_at - aperture - error_s - ref_delay) * 1e9
+
+    # check pair
+
+    def check_run(self, name, first_ns, coarse, fine, start):
+        edges = check_edges(first_ns, CHECK_EDGES)
+        save = ["v(refb)", "v(ph0)", "v(xpll.i_p)", "v(xpll.i_n)", "i(vdd)"] + FINE_BITS
+        deck = self.transistor_deck(name, edges, coarse, fine, edges[-1] + STOP_AFTER_NS, save, start=start)
+        t, signals = self.run(*deck, len(save))
+        refb, div, i_p, i_n, supply = signals[:5]
+        tank = i_p - i_n
+        ref_at = measure.crossings(t, refb, self.vdd / 2, "rise")[1:]
+        div_at = measure.crossings(t, div, self.vdd / 2, "rise")
+        if len(ref_at) != CHECK_EDGES:
+            raise sim.SimError(f"{name}: {len(ref_at)} sampling REF edges, not {CHECK_EDGES}")
+        offsets, paired = measure.nearest_offsets(ref_at, div_at, REF_PERIOD_NS * 1e-9 / 4)
+        tank_at = measure.crossings(t, tank, 0.0, "rise")
+        running = div_at[div_at > ref_at[0] - REF_PERIOD_NS * 1e-9 / 2]
+        counts = [int(np.sum((tank_at > a) & (tank_at <= b))) for a, b in zip(running[:-1], running[1:])]
+        return {"name": name, "t": t, "ref": ref_at, "div": paired, "offsets": offsets, "counts": counts,
+                "tank": tank, "supply": supply, "codes": read_codes(signals[5:], self.vdd)}
 
 
-def read_codes(signals, vdd):
-    """Codes along a run from their bit waveforms, most significant first."""
-    return np.array([code_value(levels, vdd) for levels in zip(*signals)])
+def divider_delay(t, tank, ck2, div_at, vdd):
+    """Delay from the DCO edge that clocks the divider to each DIV edge: the 2 GHz clock's last rising
+    edge before DIV, and the DCO's last rising edge before that."""
+    ck2_at = measure.crossings(t, ck2, float(np.mean(ck2)), "rise")
+    tank_at = measure.crossings(t, tank, 0.0, "rise")
+    delays = []
+    for edge in div_at:
+        clock = ck2_at[ck2_at < edge]
+        source = tank_at[tank_at < clock[-1]] if len(clock) else []
+        if not len(clock) or not len(source):
+            raise sim.SimError("no DCO and 2 GHz edges before a DIV edge")
+        delays.append(edge - source[-1])
+    return float(np.mean(delays))
 
 
-def main():
-    clock = time.monotonic()
-    bench = Bench()
+def check_pair(bench, coarse, fine, kf, low, high, aperture):
+    """The transistor pair, REF either side of the decision point, and the null run of the same sign
+    as the first, shifted by a fraction of a time step."""
+    start = bench.operating_point(coarse, fine)
+    shift = NULL_SHIFT_STEPS * bench.tstep_ps * 1e-12
+    late = bench.place(low, high, fine, aperture, CHECK_ERROR_PS * 1e-12)
+    early = bench.place(low, high, fine, aperture, -CHECK_ERROR_PS * 1e-12)
+    runs = {"late": bench.check_run("check_late", late, coarse, fine, start),
+            "early": bench.check_run("check_early", early, coarse, fine, start),
+            "null": bench.check_run("check_null", late - shift * 1e9, coarse, fine, start)}
+    return runs, shift
+
+
+def report_pair(bench, runs, shift, fine, kf, aperture):
     vdd = bench.vdd
-    print(f"# corner {bench.corner.name}: block measurements on transistors", file=sys.stderr)
+    period = REF_PERIOD_NS * 1e-9
+    late, early, null = runs["late"], runs["early"], runs["null"]
+    errors = {key: run["offsets"] - aperture for key, run in runs.items()}
+    print(f"check_error_late_ps = {errors['late'][0] * 1e12:.2f}")
+    print(f"check_error_early_ps = {errors['early'][0] * 1e12:.2f}")
+    placed = all(abs(abs(errors[key][0]) - CHECK_ERROR_PS * 1e-12) < 3e-12 for key in ("late", "early"))
 
-    # detector decision point and the codes for 4.000 GHz, transistors
-    aperture = bench.aperture()
-    print(f"aperture_ps = {aperture * 1e12:.3f}")
-    coarse, fine, kf, middle = bench.codes()
-    print(f"preset_coarse = {coarse}")
-    print(f"preset_fine = {fine}")
-    print(f"fine_step_khz = {kf / 1e3:.2f}")
+    # 32 DCO cycles in every DIV period
+    counts = late["counts"] + early["counts"] + null["counts"]
+    count_ok = all(len(run["counts"]) >= CHECK_EDGES - 1 for run in runs.values()) and set(counts) == {DIV_RATIO}
+    print(f"check_periods = {len(counts)}")
+    print(f"check_count_ok = {int(count_ok)}")
 
-    # speed of the whole transistor deck on a slice
-    save = ["v(refb)", "v(ph0)"]
-    name, deck = bench.transistor_deck("slice", [FIRST_EDGE_NS], coarse, fine, START_GEAR, SLICE_NS, save)
-    t, _, _, seconds = bench.run(name, deck, len(save))
-    us_per_min = SLICE_NS * 1e-3 / (seconds / 60)
-    print(f"ms_per_step = {seconds * 1e3 / len(t):.3f}")
-    print(f"sim_us_per_min = {us_per_min:.4f}")
-    full_minutes = SETTLE_CYCLES * REF_PERIOD_NS * 1e-3 / us_per_min
-    print(f"full_run_min = {full_minutes:.1f}")
-    whole = full_minutes <= FULL_RUN_LIMIT_MIN
-    print(f"# the settling run on transistors would take {full_minutes:.0f} min, so "
-          f"{'it runs whole' if whole else 'the behavioural settling run and a ten-cycle transistor run stand in'}",
-          file=sys.stderr)
-    print(f"settle_on_transistors = {int(whole)}")
+    # DCO over the first DIV period, before any code moves
+    hertz, drift = measure.window_frequency(late["t"], late["tank"], 0.0, late["div"][0], late["div"][1])
+    frequency_lsb = (hertz - F_TARGET) / kf
+    print(f"check_freq_err_lsb = {frequency_lsb:.2f}")
+    print(f"drift_lsb = {drift / kf:.2f}")
+    bench.points_per_cycle(late["name"], late["t"], hertz)
 
-    # settling run from the preset codes and a phase error
-    save = ["v(refb)", "v(ph0)", "v(llock)", "v(ltrack)"]
-    if whole:
-        opened = bench.open_loop(coarse, fine, "open_transistor")
-        edges = bench.phase_edges(opened, PHASE_ERROR_PS, aperture, SETTLE_CYCLES)
-        name, deck = bench.transistor_deck("settle", edges, coarse, fine, START_GEAR,
-                                           edges[-1] + REF_PERIOD_NS / 2, save)
-    else:
-        fit = {"kf": kf, "kc": 0.0, "fbase": middle - kf * 256, "tdiv": 150e-12}
-        opened = bench.open_loop(coarse, fine, "open_behavioural", behavioural=fit)
-        edges = bench.phase_edges(opened, PHASE_ERROR_PS, aperture, SETTLE_CYCLES)
-        name, deck = bench.behavioural_deck("settle", edges, fit, coarse, fine, START_GEAR,
-                                            edges[-1] + REF_PERIOD_NS / 2, save)
-    t, (refb, div, lock, track), _, _ = bench.run(name, deck, len(save))
+    # codes along the pair, from the preset, averaged over each DIV period
+    means = {key: measure.interval_means(run["t"], run["codes"] - fine, run["div"]) for key, run in runs.items()}
+    # The codes also differ for the few ps by which the two runs' logic edges are apart, so the split
+    # is the first difference larger than any single correction.
+    split = measure.first_difference(late["t"], late["codes"], early["t"], early["codes"], 1.5 * CHECK_BETA)
+    latency = split - late["ref"][0]
+    print(f"latency_ns = {latency * 1e9:.3f}")
+    print(f"lag_d = {lag_from_latency(latency)}")
+
+    # Each run's first correction is taken from the middle of the two codes just after they split,
+    # because the sample at the release edge saw DIV held and moved both codes alike a cycle earlier.
+    after = [int(run["codes"][np.searchsorted(run["t"], split + 0.5e-9)]) for run in (late, early)]
+    middle = (after[0] + after[1]) / 2
+    print(f"check_first_late_lsb = {after[0] - middle:.1f}")
+    print(f"check_first_early_lsb = {after[1] - middle:.1f}")
+    step_ok = abs(after[0] - middle - CHECK_BETA) <= 1.5 and abs(after[1] - middle + CHECK_BETA) <= 1.5
+
+    difference = errors["late"] - errors["early"]
+    code_difference = means["late"] - means["early"]
+    for k in range(len(difference) - 1):
+        print(f"# cycle {k}: error difference {difference[k] * 1e12:8.3f} ps, code difference "
+              f"{code_difference[k]:7.2f} LSB", file=sys.stderr)
+    slope, residual = measure.phase_slope(errors["late"], errors["early"], means["late"], means["early"])
+    expected = kf * period / F_TARGET
+    null_steps = np.abs(np.diff(errors["null"] - errors["late"]))
+    if np.max(np.abs(means["null"] - means["late"])) > 0.1:
+        raise sim.SimError("the null run's codes differ from the late run's, so it is no null")
+    floor = float(np.max(null_steps))
+    print(f"check_slope_ps_per_lsb = {slope * 1e12:.4f}")
+    print(f"check_expected_ps_per_lsb = {expected * 1e12:.4f}")
+    print(f"check_slope_ratio = {slope / expected:.3f}")
+    print(f"check_residual_ps = {residual * 1e12:.4f}")
+    print(f"check_floor_ps = {floor * 1e12:.4f}")
+    print(f"check_floor_ps_per_lsb = {floor / np.max(np.abs(code_difference)) * 1e12:.5f}")
+    slope_ok = measure.gain_within(slope, expected, SLOPE_TOLERANCE)
+
+    power = np.mean([measure.average_power(run["t"], run["supply"], vdd, run["ref"][0], run["t"][-1])
+                     for run in (late, early)])
+    print(f"power_mw = {power * 1e3:.3f}")
+    return placed and count_ok and step_ok and slope_ok and abs(frequency_lsb) <= FREQUENCY_TOLERANCE_LSB, \
+        {"latency": latency, "errors": errors}
+
+
+def model_cancel_time(model, params, coarse, fine, starts):
+    """REF cycles for the model's pair, run like the transistor pair, to cancel the step between them."""
+    traces = [model.run_pair(params, coarse, fine, start, CHECK_GEAR, CHECK_EDGES) for start in starts]
+    return measure.cancel_time(traces[0].error_s - traces[1].error_s)
+
+
+def model_match(bench, coarse, fine, kf, fit_run, latency, aperture, errors):
+    """The phase-domain model's pair, with this bench's fine step, band, latency and decision point,
+    against the transistor pair on the time to cancel the step between the two runs."""
+    try:
+        from aitq import model
+    except ImportError:
+        print("# the phase-domain model is not in this tree, so settle_err_pct is not measured", file=sys.stderr)
+        return None
+    params = model.parameters(bench.corner.name)
+    band, steps = list(params.band_hz), list(params.kf_hz)
+    band[coarse] = fit_run["hertz"] - kf * fit_run["fine"]
+    steps[coarse] = kf
+    params = dataclasses.replace(params, band_hz=band, kf_hz=steps, latency_s=latency, decision_s=aperture)
+    pair = measure.cancel_time(errors["late"] - errors["early"])
+    modelled = model_cancel_time(model, params, coarse, fine, (errors["late"][0], errors["early"][0]))
+    print(f"check_cancel_cycles = {pair:.3f}")
+    print(f"model_cancel_cycles = {modelled:.3f}")
+    return 100 * abs(modelled - pair) / pair
+
+
+def settle(bench, coarse, fine, kf, fit_run, aperture):
+    """The behavioural settling run from the preset codes and a phase error, with its open run to place REF."""
+    vdd = bench.vdd
+    fit = {"kf": kf, "fbase": fit_run["hertz"] - kf * fit_run["fine"], "tdiv": fit_run["tdiv"]}
+    name, deck = bench.behavioural_deck("settle_open", [RELEASE_NS], fit, coarse, fine, START_GEAR,
+                                        RELEASE_NS + OPEN_CYCLES * REF_PERIOD_NS, ["v(refb)", "v(div)"])
+    t, (refb, div) = bench.run(name, deck, 2)
+    ref_at = measure.crossings(t, refb, vdd / 2, "rise")
+    div_at = measure.crossings(t, div, vdd / 2, "rise")
+    div_at = div_at[div_at > ref_at[0] + REF_PERIOD_NS * 1e-9 / 2 + 1e-9]
+    if len(ref_at) != 1 or len(div_at) < 1:
+        raise sim.SimError(f"settle_open: {len(ref_at)} REF and {len(div_at)} DIV edges")
+    first = (div_at[0] - aperture + PHASE_ERROR_PS * 1e-12 - (ref_at[0] - RELEASE_NS * 1e-9)) * 1e9
+    edges = check_edges(first, SETTLE_CYCLES)
+
+    save = ["v(refb)", "v(div)", "v(llock)", "v(ltrack)"]
+    name, deck = bench.behavioural_deck("settle", edges, fit, coarse, fine, START_GEAR,
+                                        edges[-1] + REF_PERIOD_NS / 2, save)
+    t, (refb, div, lock, track) = bench.run(name, deck, len(save))
     ref_times, offsets = measure.edge_offsets(t, refb, div, vdd / 2)
-    # the first REF edge only releases the divider
     ref_times, error = ref_times[1:], offsets[1:] - aperture
     print(f"initial_error_ps = {error[0] * 1e12:.2f}")
-    settle = measure.settle_time(ref_times, error, 2e-12)
-    print(f"settle_ns = {(settle - ref_times[0]) * 1e9:.1f}")
+    settled = measure.settle_time(ref_times, error, SETTLE_BAND_PS * 1e-12)
+    print(f"settle_ns = {(settled - ref_times[0]) * 1e9:.1f}")
     locked_at = measure.lock_time(t, lock, vdd / 2)
     held = locked_at is not None and t[-1] - locked_at >= 2 * LOCK_WINDOW * REF_PERIOD_NS * 1e-9
     if locked_at is not None:
         print(f"lock_ns = {(locked_at - ref_times[0]) * 1e9:.1f}")
     print(f"settle_locked = {int(held)}")
-    if whole:
-        print(f"locked = {int(held)}")
-        return
+    return held
 
-    # ten REF cycles on transistors alone, started in lock with DIV 5 ps late
-    opened = bench.open_loop(coarse, fine, "open_transistor")
-    edges = bench.phase_edges(opened, -CHECK_ERROR_PS, aperture, CHECK_CYCLES)
-    save = ["v(refb)", "v(ph0)", "v(xpll.i_p)", "i(vdd)"] + [f"v(lf{k})" for k in range(8, -1, -1)]
-    name, deck = bench.transistor_deck("check", edges, coarse, fine, START_GEAR,
-                                       edges[-1] + REF_PERIOD_NS / 2, save)
-    t, signals, _, _ = bench.run(name, deck, len(save))
-    refb, div, tank, supply = signals[:4]
-    fine_codes = read_codes(signals[4:], vdd)
-    ref_times, offsets = measure.edge_offsets(t, refb, div, vdd / 2)
-    ref_times, error = ref_times[1:], offsets[1:] - aperture
 
-    # 32 tank cycles in every DIV period
-    tank_edges = measure.crossings(t, tank, vdd, "rise")
-    div_edges = measure.crossings(t, div, vdd / 2, "rise")
-    running = div_edges[div_edges > ref_times[0]]
-    counts = [int(np.sum((tank_edges > a) & (tank_edges <= b))) for a, b in zip(running[:-1], running[1:])]
-    count_ok = len(counts) >= CHECK_CYCLES - 2 and all(count == 32 for count in counts)
-    print(f"check_periods = {len(counts)}")
-    print(f"check_count_ok = {int(count_ok)}")
+def main():
+    clock = time.monotonic()
+    bench = Bench()
+    print(f"# corner {bench.corner.name}", file=sys.stderr)
 
-    # DIV starts late, so the first correction must raise the code and the error must then shrink.
-    # The code moves one REF cycle after the edge that sampled, and the error one cycle after that.
-    first_code = fine_codes[np.searchsorted(t, ref_times[1] + 0.5 * REF_PERIOD_NS * 1e-9)]
-    sign_ok = first_code > fine and error[0] > 0 and error[5] < error[0] - 1e-12
-    print(f"check_first_step = {int(first_code) - fine}")
-    print(f"check_error_first_ps = {error[0] * 1e12:.2f}")
-    print(f"check_error_fifth_ps = {error[5] * 1e12:.2f}")
-    print(f"check_sign_ok = {int(sign_ok)}")
+    # detector decision point, transistors
+    aperture = bench.aperture()
+    print(f"aperture_ps = {aperture * 1e12:.3f}")
 
-    window = (t >= ref_times[2]) & (t <= ref_times[-1])
-    power = measure.average_power(t[window], supply[window], vdd, t[window][0], t[window][-1])
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"locked = {int(held and count_ok and sign_ok)}")
+    # band and fine code for 4.000 GHz on the check deck
+    coarse, tried = bench.band_search()
+    for code in sorted(tried):
+        print(f"# band {code}: {tried[code] / 1e9:.6f} GHz at fine {FINE_MID}", file=sys.stderr)
+    fine, kf, low, high, runs = bench.fine_fit(coarse, tried[coarse])
+    for run in runs:
+        print(f"# {run['name']}: {run['hertz'] / 1e9:.7f} GHz, drift {run['drift'] / 1e3:.1f} kHz, "
+              f"{run['points']:.1f} points a cycle", file=sys.stderr)
+    print(f"preset_coarse = {coarse}")
+    print(f"preset_fine = {fine}")
+    print(f"fine_step_khz = {kf / 1e3:.2f}")
+    print(f"div_delay_ps = {low['tdiv'] * 1e12:.1f}")
+    print(f"fit_points_per_cycle = {min(run['points'] for run in runs):.1f}")
+
+    # transistor check pair
+    runs, shift = check_pair(bench, coarse, fine, kf, low, high, aperture)
+    pair_ok, pair = report_pair(bench, runs, shift, fine, kf, aperture)
+    print(f"check_ok = {int(pair_ok)}")
+
+    # model against the pair
+    nearest = min((low, high), key=lambda run: abs(run["fine"] - fine))
+    mismatch = model_match(bench, coarse, fine, kf, nearest, pair["latency"], aperture, pair["errors"])
+    if mismatch is not None:
+        print(f"settle_err_pct = {mismatch:.1f}")
+
+    # behavioural settling run
+    held = settle(bench, coarse, fine, kf, nearest, aperture)
+
+    print(f"locked = {int(held and pair_ok)}")
+    for stage in ("aperture", "band", "op", "fit", "check", "settle"):
+        print(f"cpu_s_{stage} = {bench.cpu_seconds(stage):.1f}")
+    print(f"cpu_min = {bench.cpu_seconds() / 60:.2f}")
     print(f"# wall {time.monotonic() - clock:.0f} s", file=sys.stderr)
 
 

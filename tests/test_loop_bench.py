@@ -38,3 +38,24 @@ def test_ref_edges_land_where_asked():
 
 def test_ref_source_has_its_impedance():
     assert re.search(r"(?m)^rref refsrc refin 50$", loop.ref_source([1.0], 1.2))
+
+
+def test_codes_along_a_run_match_single_reads():
+    levels = [[1.2, 0.0, 1.2], [0.0, 0.0, 1.2], [0.0, 1.2, 1.2]]
+    codes = loop.read_codes(levels, 1.2)
+    assert codes.tolist() == [loop.code_value(list(column), 1.2) for column in zip(*levels)]
+    assert codes.tolist() == [4, 1, 7]
+
+
+def test_lag_is_latency_rounded_up_plus_one():
+    assert loop.lag_from_latency(16.1e-9) == 4
+    assert loop.lag_from_latency(12.0e-9) == 3
+    assert loop.lag_from_latency(16.0e-9) == 3
+    assert loop.lag_from_latency(4.0e-9) == 2
+
+
+def test_check_edges_release_then_sample():
+    edges = loop.check_edges(10.6, 5)
+    assert edges[0] == loop.RELEASE_NS
+    assert edges[1:] == pytest.approx([10.6, 18.6, 26.6, 34.6, 42.6])
+    assert edges[1] - edges[0] > loop.REF_PERIOD_NS / 2

@@ -5,6 +5,8 @@ import pytest
 
 from aitq.measure import (MeasureError, average_power, crossings, edge_offsets, frequency,
                           iq_phase_error, lock_time, periods, settle_time)
+from aitq.measure import (cancel_time, first_difference, gain_within, interval_means, nearest_offsets, phase_slope,
+                          window_frequency)
 from aitq.sim import read_wrdata
 
 CASES = Path(__file__).parent / "cases" / "measure"
@@ -355,3 +357,157 @@ def test_iq_refuses_garbled_input():
             iq_phase_error(t, i, q, ib, qb, level)
     with pytest.raises(MeasureError):
         iq_phase_error(t, i, q, ib, qb, 0.6, cycles=0)
+
+
+# DCO frequency over a window
+
+def test_window_frequency_of_sine():
+    t = grid(20 * NS, 20001)
+    hertz, drift = window_frequency(t, clock(t, 4e9), 0.6, 5 * NS, 15 * NS)
+    assert hertz == pytest.approx(4e9, rel=1e-6)
+    assert abs(drift) < 2e3
+
+
+@pytest.mark.parametrize("sweep", [2e6, -5e6])
+def test_window_frequency_reads_drift(sweep):
+    t = grid(20 * NS, 40001)
+    rate = sweep / (10 * NS)
+    v = 0.6 + 0.5 * np.sin(2 * np.pi * (4e9 * t + 0.5 * rate * (t - 5 * NS) ** 2))
+    hertz, drift = window_frequency(t, v, 0.6, 5 * NS, 15 * NS)
+    assert hertz == pytest.approx(4e9 + sweep / 2, rel=2e-5)
+    assert drift == pytest.approx(sweep, rel=0.02)
+
+
+def test_window_frequency_refuses_empty_window_and_input():
+    t = grid(20 * NS, 20001)
+    v = clock(t, 4e9)
+    for start, stop in ((5 * NS, 5 * NS), (15 * NS, 5 * NS), (19.9 * NS, 20 * NS), (None, 5 * NS)):
+        with pytest.raises(MeasureError):
+            window_frequency(t, v, 0.6, start, stop)
+    refuses(window_frequency, t, [v], 0.6, 5 * NS, 15 * NS)
+
+
+# check pair
+
+def test_nearest_offsets_pair_each_edge():
+    ref = np.array([10, 18, 26]) * NS
+    div = ref + np.array([34, 4, -10]) * PS
+    offsets, paired = nearest_offsets(ref, np.concatenate(([2 * NS], div)), 2 * NS)
+    assert offsets == pytest.approx(np.array([34, 4, -10]) * PS, abs=1e-15)
+    assert paired == pytest.approx(div)
+
+
+def test_nearest_offsets_refuse_missing_edge():
+    ref = np.array([10, 18, 26]) * NS
+    div = ref + 20 * PS
+    with pytest.raises(MeasureError):
+        nearest_offsets(ref, div[:2], 2 * NS)
+    with pytest.raises(MeasureError):
+        nearest_offsets(ref, div, 10 * PS)
+    for broken in (None, [], [np.nan, 1, 2], div[::-1]):
+        with pytest.raises(MeasureError):
+            nearest_offsets(ref, broken, 2 * NS)
+        with pytest.raises(MeasureError):
+            nearest_offsets(broken, div, 2 * NS)
+
+
+def test_interval_means_of_steps():
+    t = grid(10 * NS, 2001)
+    code = np.where(t < 3 * NS, 0.0, 10.0)
+    means = interval_means(t, code, np.array([0, 4, 8]) * NS)
+    assert means == pytest.approx([2.5, 10], abs=0.01)
+
+
+def test_interval_means_refuse_bad_edges_and_input():
+    t = grid(10 * NS, 2001)
+    code = np.where(t < 3 * NS, 0.0, 10.0)
+    for edges in ([1 * NS], [4 * NS, 2 * NS], [1 * NS, 11 * NS], None):
+        with pytest.raises(MeasureError):
+            interval_means(t, code, edges)
+    refuses(interval_means, t, [code], np.array([1, 4]) * NS)
+
+
+def test_first_difference_finds_the_split():
+    t_a = grid(10 * NS, 2001, seed=2)
+    t_b = grid(10 * NS, 1501, seed=3)
+    a = np.where(t_a < 5 * NS, 256, 273)
+    b = np.where(t_b < 5 * NS, 256, 240)
+    assert first_difference(t_a, a, t_b, b) == pytest.approx(5 * NS, abs=0.02 * NS)
+    with pytest.raises(MeasureError):
+        first_difference(t_a, a, t_a, a)
+
+
+def test_first_difference_skips_a_short_skew():
+    t = grid(10 * NS, 4001, seed=2)
+    a = np.where(t < 2 * NS, 256, 273) + np.where(t < 6 * NS, 0, 16)
+    b = np.where(t < 2.03 * NS, 256, 273) - np.where(t < 6 * NS, 0, 17)
+    assert first_difference(t, a, t, b) == pytest.approx(2 * NS, abs=0.01 * NS)
+    assert first_difference(t, a, t, b, 24) == pytest.approx(6 * NS, abs=0.01 * NS)
+    with pytest.raises(MeasureError):
+        first_difference(t, a, t, b, 40)
+
+
+def pair(gain, cycles=6, split=2, beta=16.5, common=-4.9 * PS):
+    """Errors and cycle code means of a check pair whose DCO moves gain seconds a cycle an LSB."""
+    late = np.zeros(cycles - 1)
+    early = np.zeros(cycles - 1)
+    late[split:] = beta + 0.5 * np.arange(cycles - 1 - split)
+    early[split:] = -beta - 0.5 * np.arange(cycles - 1 - split)
+    late[split - 1] = early[split - 1] = 16.5
+    errors = []
+    for start, codes in ((15 * PS, late), (-15 * PS, early)):
+        error = [start]
+        for code in codes:
+            error.append(error[-1] + common - gain * code)
+        errors.append(np.array(error))
+    return errors[0], errors[1], late, early
+
+
+EXPECTED = 105e3 * 8 * NS / 4e9
+
+
+def test_phase_slope_reads_the_gain_in_both_orders():
+    late_error, early_error, late, early = pair(EXPECTED)
+    slope, residual = phase_slope(late_error, early_error, late, early)
+    assert slope == pytest.approx(EXPECTED, rel=1e-9)
+    assert residual < 1e-18
+    assert gain_within(slope, EXPECTED, 0.25)
+    assert phase_slope(early_error, late_error, early, late)[0] == pytest.approx(EXPECTED, rel=1e-9)
+
+
+@pytest.mark.parametrize("gain", [2 * EXPECTED, EXPECTED / 2, -EXPECTED])
+def test_phase_slope_fails_a_wrong_gain_or_sign(gain):
+    slope, _ = phase_slope(*pair(gain))
+    assert slope == pytest.approx(gain, rel=1e-9)
+    assert not gain_within(slope, EXPECTED, 0.25)
+
+
+def test_phase_slope_refuses_garbled_pairs():
+    late_error, early_error, late, early = pair(EXPECTED)
+    with pytest.raises(MeasureError):
+        phase_slope(late_error, early_error, late, late)
+    with pytest.raises(MeasureError):
+        phase_slope(late_error[:-1], early_error, late, early)
+    with pytest.raises(MeasureError):
+        phase_slope(late_error, early_error, late[:-1], early[:-1])
+    holed = late_error.copy()
+    holed[3] = np.nan
+    for broken in (None, [], holed):
+        with pytest.raises(MeasureError):
+            phase_slope(broken, early_error, late, early)
+    with pytest.raises(MeasureError):
+        gain_within(EXPECTED, 0.0, 0.25)
+
+
+def test_cancel_time_inside_and_past_the_record():
+    falling = np.array([30, 30, 30, 22.5, 15, 7.5, -0.5, -8]) * PS
+    assert cancel_time(falling) == pytest.approx(5 + 7.5 / 8, rel=1e-9)
+    assert cancel_time(falling[:5]) == pytest.approx(6, rel=1e-9)
+    assert cancel_time(falling[:5]) != pytest.approx(cancel_time(np.array([30, 30, 30, 15, 0]) * PS))
+
+
+def test_cancel_time_refuses_a_difference_that_does_not_fall():
+    for broken in (np.array([30, 30, 31]) * PS, np.array([-30, -20, -10]) * PS, np.array([30, 20]) * PS,
+                   None, [30 * PS, np.nan, 10 * PS]):
+        with pytest.raises(MeasureError):
+            cancel_time(broken)
