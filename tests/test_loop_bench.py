@@ -59,3 +59,23 @@ def test_check_edges_release_then_sample():
     assert edges[0] == loop.RELEASE_NS
     assert edges[1:] == pytest.approx([10.6, 18.6, 26.6, 34.6, 42.6])
     assert edges[1] - edges[0] > loop.REF_PERIOD_NS / 2
+
+
+def test_model_with_twice_the_fine_step_misses_the_match():
+    import dataclasses
+
+    from aitq import model
+
+    params = model.parameters("tt")
+    coarse, fine = params.tuning(4e9)
+    fine = round(fine)
+    starts = (15e-12, -15e-12)
+    base = loop.model_cancel_time(model, params, coarse, fine, starts)
+    # the preset frequency stays where it was, so only the gain differs
+    band = [f - step * fine for f, step in zip(params.band_hz, params.kf_hz)]
+    doubled = dataclasses.replace(params, band_hz=band, kf_hz=[2 * step for step in params.kf_hz])
+    assert doubled.frequency(coarse, fine) == pytest.approx(params.frequency(coarse, fine))
+    twice = loop.model_cancel_time(model, doubled, coarse, fine, starts)
+    assert loop.model_cancel_time(model, params, coarse, fine, starts) == base
+    assert twice < base
+    assert abs(twice - base) / base > loop.MODEL_TOLERANCE
