@@ -339,18 +339,22 @@ def interval_means(t, values, edges):
     return np.diff(at) / np.diff(edges)
 
 
-def first_difference(t_a, codes_a, t_b, codes_b, least=0.0):
-    """First time at which two runs' codes differ by more than least. Each code holds until its run's
-    next time point."""
+def first_difference(t_a, codes_a, t_b, codes_b, least=0.0, hold=0.0):
+    """First time from which two runs' codes differ by more than least for at least hold seconds.
+    Each code holds until its run's next time point."""
     t_a, (codes_a,) = _waveform(t_a, codes_a=codes_a)
     t_b, (codes_b,) = _waveform(t_b, codes_b=codes_b)
     least = _number("least", least)
+    hold = _number("hold", hold)
     index = np.searchsorted(t_b, t_a, side="right") - 1
-    inside = index >= 0
-    differs = np.flatnonzero(inside & (np.abs(codes_a - codes_b[index.clip(0)]) > least))
-    if differs.size == 0:
-        raise MeasureError("the codes never differ")
-    return float(t_a[differs[0]])
+    differs = (index >= 0) & (np.abs(codes_a - codes_b[index.clip(0)]) > least)
+    starts = np.flatnonzero(differs & ~np.concatenate(([False], differs[:-1])))
+    ends = np.flatnonzero(differs & ~np.concatenate((differs[1:], [False])))
+    for start, end in zip(starts, ends):
+        last = t_a[end + 1] if end + 1 < t_a.size else t_a[end]
+        if last - t_a[start] >= hold:
+            return float(t_a[start])
+    raise MeasureError(f"the codes never differ by more than {least:g} for {hold:.3g} s")
 
 
 def phase_slope(error_a, error_b, code_a, code_b, least=1.0):

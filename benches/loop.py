@@ -242,7 +242,7 @@ wrdata {name}.txt {' '.join(save)}
         after = os.times()
         seconds = (after.children_user + after.children_system) - (before.children_user + before.children_system)
         self.ledger.append((name, seconds))
-        print(f"# {name}: {seconds:.1f} CPU s", file=sys.stderr)
+        print(f"# {name}: {seconds:.1f} CPU s")
         return log
 
     def run(self, name, deck, columns):
@@ -255,7 +255,7 @@ wrdata {name}.txt {' '.join(save)}
 
     def points_per_cycle(self, name, t, hertz):
         points = len(t) / ((t[-1] - t[0]) * hertz)
-        print(f"# {name}: {len(t)} points, {points:.1f} a DCO cycle", file=sys.stderr)
+        print(f"# {name}: {len(t)} points, {points:.1f} a DCO cycle")
         return points
 
     # detector
@@ -467,9 +467,9 @@ def report_pair(bench, runs, shift, fine, kf, aperture):
 
     # codes along the pair, from the preset, averaged over each DIV period
     means = {key: measure.interval_means(run["t"], run["codes"] - fine, run["div"]) for key, run in runs.items()}
-    # The codes also differ for the few ps by which the two runs' logic edges are apart, so the split
-    # is the first difference larger than any single correction.
-    split = measure.first_difference(late["t"], late["codes"], early["t"], early["codes"], 1.5 * CHECK_BETA)
+    # The codes also differ for the few ps by which the two runs' logic edges are apart, and while the
+    # bits of a code change pass through other codes, so the split must last a nanosecond.
+    split = measure.first_difference(late["t"], late["codes"], early["t"], early["codes"], CHECK_BETA, 1e-9)
     latency = split - late["ref"][0]
     print(f"latency_ns = {latency * 1e9:.3f}")
     print(f"lag_d = {lag_from_latency(latency)}")
@@ -484,9 +484,9 @@ def report_pair(bench, runs, shift, fine, kf, aperture):
 
     difference = errors["late"] - errors["early"]
     code_difference = means["late"] - means["early"]
-    for k in range(len(difference) - 1):
-        print(f"# cycle {k}: error difference {difference[k] * 1e12:8.3f} ps, code difference "
-              f"{code_difference[k]:7.2f} LSB", file=sys.stderr)
+    for k in range(len(difference)):
+        spread = f", code difference over the next cycle {code_difference[k]:7.2f} LSB" if k < len(code_difference) else ""
+        print(f"# REF edge {k}: error difference {difference[k] * 1e12:8.3f} ps{spread}")
     slope, residual = measure.phase_slope(errors["late"], errors["early"], means["late"], means["early"])
     expected = kf * period / F_TARGET
     null_steps = np.abs(np.diff(errors["null"] - errors["late"]))
@@ -578,11 +578,11 @@ def main():
     # band and fine code for 4.000 GHz on the check deck
     coarse, tried = bench.band_search()
     for code in sorted(tried):
-        print(f"# band {code}: {tried[code] / 1e9:.6f} GHz at fine {FINE_MID}", file=sys.stderr)
+        print(f"# band {code}: {tried[code] / 1e9:.6f} GHz at fine {FINE_MID}")
     fine, kf, low, high, runs = bench.fine_fit(coarse, tried[coarse])
     for run in runs:
         print(f"# {run['name']}: {run['hertz'] / 1e9:.7f} GHz, drift {run['drift'] / 1e3:.1f} kHz, "
-              f"{run['points']:.1f} points a cycle", file=sys.stderr)
+              f"{run['points']:.1f} points a cycle")
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {fine}")
     print(f"fine_step_khz = {kf / 1e3:.2f}")

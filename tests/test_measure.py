@@ -441,10 +441,14 @@ def test_first_difference_skips_a_short_skew():
     t = grid(10 * NS, 4001, seed=2)
     a = np.where(t < 2 * NS, 256, 273) + np.where(t < 6 * NS, 0, 16)
     b = np.where(t < 2.03 * NS, 256, 273) - np.where(t < 6 * NS, 0, 17)
+    glitch = np.where((t > 3 * NS) & (t < 3.02 * NS), 64, 0)
     assert first_difference(t, a, t, b) == pytest.approx(2 * NS, abs=0.01 * NS)
-    assert first_difference(t, a, t, b, 24) == pytest.approx(6 * NS, abs=0.01 * NS)
+    assert first_difference(t, a + glitch, t, b, 24) == pytest.approx(3 * NS, abs=0.01 * NS)
+    assert first_difference(t, a + glitch, t, b, 24, 1 * NS) == pytest.approx(6 * NS, abs=0.01 * NS)
     with pytest.raises(MeasureError):
         first_difference(t, a, t, b, 40)
+    with pytest.raises(MeasureError):
+        first_difference(t, a, t, b, 24, 5 * NS)
 
 
 def pair(gain, cycles=6, split=2, beta=16.5, common=-4.9 * PS):
