@@ -27,8 +27,9 @@ KICK_PS = 60
 
 # The first REF edge only releases the divider. The loop samples from the second DIV edge on, and the
 # DCO is read over the DIV period that follows, before the first code change.
-RELEASE_NS = 2.0
+RELEASE_NS = 7.0
 STOP_AFTER_NS = 0.3
+BAND_RUN_NS = 11.0
 
 # transistor check pair
 CHECK_GEAR = 1
@@ -309,10 +310,10 @@ wrdata {name}.txt v(refb) v(div) v(e)
     # DCO on the whole deck
 
     def band(self, coarse):
-        """DCO frequency at the mid fine code, divider held, read over the last DIV period's worth of
-        a short run. Enough to choose the band."""
+        """DCO frequency at the mid fine code with the divider held, read over the last 4 ns of a short
+        run. Enough to choose the band."""
         name = f"band{coarse}"
-        stop_ns = RELEASE_NS + REF_PERIOD_NS + 1.0
+        stop_ns = BAND_RUN_NS
         deck = self.transistor_deck(name, [], coarse, FINE_MID, stop_ns, ["v(xpll.i_p)", "v(xpll.i_n)"])
         t, (i_p, i_n) = self.run(*deck, 2)
         hertz, _ = measure.window_frequency(t, i_p - i_n, 0.0, (stop_ns - 4.0) * 1e-9, stop_ns * 1e-9)
