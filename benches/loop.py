@@ -46,15 +46,18 @@ FIRST_BAND = 16
 FINE_MID = 256
 FINE_LOW, FINE_HIGH = 16, 495
 FIT_SPAN = 12
-BAND_STEP = 24e6
-FINE_STEP = 105e3
+BAND_STEP = 23e6
+FINE_STEP = 88e3
 
 # behavioural settling run: a mid gear for the phase step, then the gears down to tracking
 START_GEAR = 3
 GEAR_DWELL = 64
 LOCK_WINDOW = 32
 LOCK_THRESHOLD = 16
-TAIL_CODE = 9
+# Tail codes that the amplitude trim selects at each corner. The typical one is the dco bench's trim
+# at tt. The slow and fast ones are set from the DAC currents that the trim target needs there
+# (about 125 and 50 uA) until the dco bench's trim has run at those corners.
+TAIL_CODES = {"tt": 4, "ss": 12, "ff": 2}
 PHASE_ERROR_PS = 25.0
 SETTLE_CYCLES = 400
 SETTLE_BAND_PS = 2.0
@@ -103,7 +106,7 @@ def lag_from_latency(latency_s):
     return math.ceil(latency_s / (REF_PERIOD_NS * 1e-9) - 1e-6) + 1
 
 
-def logic_lines(folder, coarse, fine, gear, extra=""):
+def logic_lines(folder, coarse, fine, tail, gear, extra=""):
     """The loop logic in d_cosim, its input bridges and the bridges back to CMOS levels."""
     vvp = sim.ROOT / "build" / "rtl" / "aitq_cosim.vvp"
     if not vvp.exists():
@@ -112,7 +115,7 @@ def logic_lines(folder, coarse, fine, gear, extra=""):
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(vvp)
-    args = [f"+coarse={coarse}", f"+fine={fine}", f"+tail={TAIL_CODE}", f"+gear={gear}",
+    args = [f"+coarse={coarse}", f"+fine={fine}", f"+tail={tail}", f"+gear={gear}",
             f"+geardwell={GEAR_DWELL}", "+biaswait=1", f"+window={LOCK_WINDOW}",
             f"+threshold={LOCK_THRESHOLD}"] + extra.split()
     quoted = " ".join(f'"{arg}"' for arg in ["./cosim.vvp"] + args)
@@ -138,6 +141,9 @@ class Bench:
         self.vdd = self.corner.vdd
         self.tstep_ps = 1e12 / (STEPS_PER_CYCLE * F_TARGET)
         self.ledger = []
+        if self.corner.name not in TAIL_CODES:
+            raise sim.SimError(f"no preset tail code for corner {self.corner.name}")
+        self.tail = TAIL_CODES[self.corner.name]
 
     # decks
 
@@ -163,7 +169,7 @@ xpll refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
     def code_sources(self, coarse, fine, release_ns=None):
         """The logic's outputs as fixed levels. The divider is held, or released at release_ns."""
         lines = []
-        for prefix, value, width in (("lc", coarse, 5), ("lf", fine, 9), ("lt", TAIL_CODE, 4)):
+        for prefix, value, width in (("lc", coarse, 5), ("lf", fine, 9), ("lt", self.tail, 4)):
             for k, bit in enumerate(bits(value, width)):
                 lines.append(f"v{prefix}{k} {prefix}{k} 0 {self.vdd * bit:g}")
         lines.append(f"vbias lbias 0 {self.vdd:g}")
@@ -199,7 +205,7 @@ xpll refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
         if start is None:
             driver, start = self.code_sources(coarse, fine), []
         else:
-            driver = logic_lines(folder, coarse, fine, gear, "+hold=1")
+            driver = logic_lines(folder, coarse, fine, self.tail, gear, "+hold=1")
         step = f"{self.tstep_ps:.4g}p"
         body = "\n".join([self.pll_lines(edges_ns), self.tank_kick(), driver, *start, ".control",
                           f"tran {step} {stop_ns:.4f}n 0 {step}",
@@ -226,7 +232,7 @@ xw_div div 0 cparasitic c=15f
 vq qlag 0 0
 vai ahi_i 0 0
 vaq ahi_q 0 0
-{logic_lines(folder, coarse, fine, gear, extra)}
+{logic_lines(folder, coarse, fine, self.tail, gear, extra)}
 .control
 tran {2 * self.tstep_ps:.4g}p {stop_ns:.4f}n
 wrdata {name}.txt {' '.join(save)}
@@ -412,8 +418,10 @@ wrdata {name}.txt v(refb) v(div) v(e)
         tank_at = measure.crossings(t, tank, 0.0, "rise")
         running = div_at[div_at > ref_at[0] - REF_PERIOD_NS * 1e-9 / 2]
         counts = [int(np.sum((tank_at > a) & (tank_at <= b))) for a, b in zip(running[:-1], running[1:])]
+        first = (t >= ref_at[0]) & (t <= ref_at[1])
         return {"name": name, "t": t, "ref": ref_at, "div": paired, "offsets": offsets, "counts": counts,
-                "tank": tank, "supply": supply, "codes": read_codes(signals[5:], self.vdd)}
+                "tank": tank, "supply": supply, "codes": read_codes(signals[5:], self.vdd),
+                "swing": float(np.ptp(i_p[first]) / 2)}
 
 
 def divider_delay(t, tank, ck2, div_at, vdd):
@@ -464,6 +472,7 @@ def report_pair(bench, runs, shift, fine, kf, aperture):
     frequency_lsb = (hertz - F_TARGET) / kf
     print(f"check_freq_err_lsb = {frequency_lsb:.2f}")
     print(f"drift_lsb = {drift / kf:.2f}")
+    print(f"check_swing_v = {late['swing']:.3f}")
     bench.points_per_cycle(late["name"], late["t"], hertz)
 
     # codes along the pair, from the preset, averaged over each DIV period
@@ -586,6 +595,7 @@ def main():
               f"{run['points']:.1f} points a cycle")
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {fine}")
+    print(f"preset_tail = {bench.tail}")
     print(f"fine_step_khz = {kf / 1e3:.2f}")
     print(f"div_delay_ps = {low['tdiv'] * 1e12:.1f}")
     print(f"fit_points_per_cycle = {min(run['points'] for run in runs):.1f}")

@@ -55,9 +55,10 @@ def test_lag_is_latency_rounded_up_plus_one():
 
 
 def test_check_edges_release_then_sample():
-    edges = loop.check_edges(10.6, 5)
+    first = loop.RELEASE_NS + 8.6
+    edges = loop.check_edges(first, 5)
     assert edges[0] == loop.RELEASE_NS
-    assert edges[1:] == pytest.approx([10.6, 18.6, 26.6, 34.6, 42.6])
+    assert edges[1:] == pytest.approx([first + 8 * k for k in range(5)])
     assert edges[1] - edges[0] > loop.REF_PERIOD_NS / 2
 
 
