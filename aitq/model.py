@@ -98,10 +98,10 @@ def tail_swing(volts_per_amp, limit_v=0.45, low_a=35e-6, high_a=150e-6):
     return [min(volts_per_amp * (low_a + code * step), limit_v) for code in range(TAIL_CODES)]
 
 
-# Band edges and the largest fine step are the dco bench's transistor figures of the last signoff run in the
-# README's results. The decision points are the detector figures of the first review (R9), the DCO walk and the
-# detector noise are the figures of review case R12, and the latency is one REF cycle plus an estimated 0.5 ns
-# of clock-to-output. Meta window, flicker and swing are estimates until the model bench fits them at the corner.
+# Band edges and the largest fine step are the dco bench's transistor figures from the last signoff run.
+# The decision points come from the design review (item R9), the DCO walk and the detector noise from its case
+# R12, and the latency is one REF cycle plus an estimated 0.5 ns of clock-to-output. The meta window, flicker
+# and swing are estimates until the model bench fits them at the corner.
 _CORNERS = {
     "tt": dict(edges=(3.635e9, 4.414e9, 147e3), decision_s=19.2e-12, swing=3.9e3),
     "ss": dict(edges=(3.496e9, 4.291e9, 122e3), decision_s=26.5e-12, swing=2.64e3),
@@ -126,9 +126,9 @@ def parameters(corner: str) -> Params:
         flicker_s=0.02e-12,
         swing_v=tail_swing(typed["swing"]),
         trim_threshold_v=0.33,
-        source=f"typed in: dco bench band_low, band_high and fine_step at {corner} (signoff run of the README "
-               f"results, transistors); detector decision point from review item R9; walk and detector noise "
-               f"from review case R12; latency, meta window, flicker and swing are estimates",
+        source=f"typed in: band_low, band_high and fine_step at {corner} from the dco bench of the last signoff "
+               f"run (transistors), the decision point from design review item R9, walk and detector noise from "
+               f"review case R12; latency, meta window, flicker and swing are estimates",
     )
 
 

@@ -269,7 +269,7 @@ wrdata {name}.txt {' '.join(save)}
 
     def aperture(self):
         """The REF-to-DIV offset at which the detector's decision flips: a wide sweep, then a fine one."""
-        _, source_ps = self.decision_sweep("aperture_wide", np.linspace(-100, 150, 11), 5)
+        _, source_ps = self.decision_sweep("aperture_wide", np.linspace(-100, 140, 13), 5)
         flip, _ = self.decision_sweep("aperture_fine", source_ps + np.linspace(-10, 10, 11), 1.5)
         return flip
 
