@@ -54,10 +54,8 @@ START_GEAR = 3
 GEAR_DWELL = 64
 LOCK_WINDOW = 32
 LOCK_THRESHOLD = 16
-# Tail codes that the amplitude trim selects at each corner. The typical one is the dco bench's trim
-# at tt. The slow and fast ones are set from the DAC currents that the trim target needs there
-# (about 125 and 50 uA) until the dco bench's trim has run at those corners.
-TAIL_CODES = {"tt": 4, "ss": 12, "ff": 2}
+# tail codes that the dco bench's amplitude trim selects at each corner
+TAIL_CODES = {"tt": 4, "ss": 7, "ff": 2}
 PHASE_ERROR_PS = 25.0
 SETTLE_CYCLES = 400
 SETTLE_BAND_PS = 2.0
