@@ -349,7 +349,7 @@ wrdata {name}.txt v(refb) v(div) v(e)
             raise sim.SimError(f"{name}: {cycles} DCO cycles in a DIV period, not {DIV_RATIO}")
         return {"name": name, "fine": fine, "hertz": hertz, "drift": drift, "div": div_at,
                 "ref_delay": ref_at[0] - RELEASE_NS * 1e-9, "points": self.points_per_cycle(name, t, hertz),
-                "tdiv": divider_delay(t, tank, ck2, div_at[1:], self.vdd)}
+                "tdiv": divider_delay(t, tank, ck2, div_at[1:])}
 
     def band_search(self):
         """The coarse code whose mid fine code lies nearest 4.000 GHz. Each band's 1/f^2 is close to
@@ -422,7 +422,7 @@ wrdata {name}.txt v(refb) v(div) v(e)
                 "swing": float(np.ptp(i_p[first]) / 2)}
 
 
-def divider_delay(t, tank, ck2, div_at, vdd):
+def divider_delay(t, tank, ck2, div_at):
     """Delay from the DCO edge that clocks the divider to each DIV edge: the 2 GHz clock's last rising
     edge before DIV, and the DCO's last rising edge before that."""
     ck2_at = measure.crossings(t, ck2, float(np.mean(ck2)), "rise")
@@ -437,7 +437,7 @@ def divider_delay(t, tank, ck2, div_at, vdd):
     return float(np.mean(delays))
 
 
-def check_pair(bench, coarse, fine, kf, low, high, aperture):
+def check_pair(bench, coarse, fine, low, high, aperture):
     """The transistor pair, REF either side of the decision point, and the null run of the same sign
     as the first, shifted by a fraction of a time step."""
     start = bench.operating_point(coarse, fine)
@@ -447,10 +447,10 @@ def check_pair(bench, coarse, fine, kf, low, high, aperture):
     runs = {"late": bench.check_run("check_late", late, coarse, fine, start),
             "early": bench.check_run("check_early", early, coarse, fine, start),
             "null": bench.check_run("check_null", late - shift * 1e9, coarse, fine, start)}
-    return runs, shift
+    return runs
 
 
-def report_pair(bench, runs, shift, fine, kf, aperture):
+def report_pair(bench, runs, fine, kf, aperture):
     vdd = bench.vdd
     period = REF_PERIOD_NS * 1e-9
     late, early, null = runs["late"], runs["early"], runs["null"]
@@ -599,8 +599,8 @@ def main():
     print(f"fit_points_per_cycle = {min(run['points'] for run in runs):.1f}")
 
     # transistor check pair
-    runs, shift = check_pair(bench, coarse, fine, kf, low, high, aperture)
-    pair_ok, pair = report_pair(bench, runs, shift, fine, kf, aperture)
+    runs = check_pair(bench, coarse, fine, low, high, aperture)
+    pair_ok, pair = report_pair(bench, runs, fine, kf, aperture)
     print(f"check_ok = {int(pair_ok)}")
 
     # model against the pair
