@@ -61,6 +61,10 @@ SETTLE_CYCLES = 400
 SETTLE_BAND_PS = 2.0
 OPEN_CYCLES = 3
 
+# The dividers' CML latches are symmetric, so a noiseless run starts them from a set state.
+LATCH_START = {"xpll.xdiv2.ma": "{vdd - 0.17}", "xpll.xdiv2.mb": "{vdd - 0.2}",
+               "xpll.xdiv2_dummy.ma": "{vdd - 0.17}", "xpll.xdiv2_dummy.mb": "{vdd - 0.2}"}
+
 LOGIC_OUT = ["g2", "g1", "g0", "fail", "sat", "track", "lol", "lock", "divrst", "bias",
              "t3", "t2", "t1", "t0", "f8", "f7", "f6", "f5", "f4", "f3", "f2", "f1", "f0",
              "c4", "c3", "c2", "c1", "c0"]
@@ -204,6 +208,8 @@ xpll refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
             driver, start = self.code_sources(coarse, fine), []
         else:
             driver = logic_lines(folder, coarse, fine, self.tail, gear, "+hold=1")
+        start = [line for line in start if line.split("(")[1].split(")")[0] not in LATCH_START]
+        start += [f".ic v({node})={value}" for node, value in LATCH_START.items()]
         step = f"{self.tstep_ps:.4g}p"
         body = "\n".join([self.pll_lines(edges_ns), self.tank_kick(), driver, *start, ".control",
                           f"tran {step} {stop_ns:.4f}n 0 {step}",
