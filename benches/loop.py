@@ -12,6 +12,9 @@ import numpy as np
 
 from aitq import measure, sim
 
+# REF is timed at its buffer's input. The detector's kickback moves the buffer's output edge by a
+# few ps with the state of DIV, so that edge would put the decision point in a different place in
+# every run.
 REF_PERIOD_NS = 8.0
 REF_EDGE_PS = 50
 RESET_NS = 0.3
@@ -279,7 +282,7 @@ wrdata {name}.txt {' '.join(save)}
 
     def decision_sweep(self, name, sweep_ps, step_ps):
         """Detector decisions with DIV stepped past REF, one offset a REF cycle. Returns the flip point
-        as measured at the detector's pins and as the sources' offset. The wide sweep only brackets the
+        as DIV at the detector less REF at its buffer's input, and as the sources' offset. The wide sweep only brackets the
         flip, so it takes a coarse step. A 2 ps step stopped on a DIV corner with "timestep too small"
         in some sweeps, so the fine one takes 1.5 ps."""
         cycles = len(sweep_ps)
@@ -296,15 +299,16 @@ xrefbuf refb refin vdd 0 sg13g2_buf_2
 vdivsrc divsrc 0 pwl({' '.join(div_points)})
 rdiv divsrc divin 50
 xdivbuf div divin vdd 0 sg13g2_buf_1
+xw_refb refb 0 cparasitic c=15f
 xbbpd refb div e vdd 0 bbpd
 xload e_out e vdd 0 sg13g2_buf_1
 .control
 tran {step_ps}p {ref_edges[-1] + REF_PERIOD_NS:.3f}n
-wrdata {name}.txt v(refb) v(div) v(e)
+wrdata {name}.txt v(refin) v(div) v(e)
 .endc
 """
-        t, (refb, div, e) = self.run(name, self.corner.deck(f"aitq loop {name}", body, stdcells=True), 3)
-        ref_at = measure.crossings(t, refb, self.vdd / 2, "rise")
+        t, (ref, div, e) = self.run(name, self.corner.deck(f"aitq loop {name}", body, stdcells=True), 3)
+        ref_at = measure.crossings(t, ref, self.vdd / 2, "rise")
         div_at = measure.crossings(t, div, self.vdd / 2, "rise")
         if len(ref_at) != cycles or len(div_at) != cycles:
             raise sim.SimError(f"{name}: {len(ref_at)} REF and {len(div_at)} DIV edges, not {cycles}")
@@ -337,10 +341,10 @@ wrdata {name}.txt v(refb) v(div) v(e)
         name = f"fit{coarse}_{fine}"
         start = self.operating_point(coarse, fine)
         stop_ns = RELEASE_NS + 2 * REF_PERIOD_NS + 1.5
-        save = ["v(refb)", "v(ph0)", "v(xpll.i_p)", "v(xpll.i_n)", "v(xpll.ck2)"]
+        save = ["v(refin)", "v(ph0)", "v(xpll.i_p)", "v(xpll.i_n)", "v(xpll.ck2)"]
         deck = self.transistor_deck(name, [RELEASE_NS], coarse, fine, stop_ns, save, start=start)
-        t, (refb, div, i_p, i_n, ck2) = self.run(*deck, len(save))
-        ref_at = measure.crossings(t, refb, self.vdd / 2, "rise")
+        t, (ref, div, i_p, i_n, ck2) = self.run(*deck, len(save))
+        ref_at = measure.crossings(t, ref, self.vdd / 2, "rise")
         if len(ref_at) != 1:
             raise sim.SimError(f"{name}: {len(ref_at)} REF edges at the detector, not 1")
         div_at = measure.crossings(t, div, self.vdd / 2, "rise")
@@ -395,7 +399,7 @@ wrdata {name}.txt v(refb) v(div) v(e)
         return fine, kf, low, high, runs
 
     def place(self, low, high, fine, aperture, error_s):
-        """Source time of the first sampling REF edge, so that REF reaches the detector error_s before
+        """Source time of the first sampling REF edge, so that REF reaches its buffer error_s before
         the decision point on the DIV edge, that DIV edge read between the two nearest fit runs."""
         if abs(low["div"][1] - high["div"][1]) > 0.25 / F_TARGET:
             raise sim.SimError(f"the fit runs' DIV edges are {abs(low['div'][1] - high['div'][1]) * 1e12:.0f} ps "
@@ -409,12 +413,12 @@ wrdata {name}.txt v(refb) v(div) v(e)
 
     def check_run(self, name, first_ns, coarse, fine, start):
         edges = check_edges(first_ns, CHECK_EDGES)
-        save = ["v(refb)", "v(ph0)", "v(xpll.i_p)", "v(xpll.i_n)", "i(vdd)"] + FINE_BITS
+        save = ["v(refin)", "v(ph0)", "v(xpll.i_p)", "v(xpll.i_n)", "i(vdd)"] + FINE_BITS
         deck = self.transistor_deck(name, edges, coarse, fine, edges[-1] + STOP_AFTER_NS, save, start=start)
         t, signals = self.run(*deck, len(save))
-        refb, div, i_p, i_n, supply = signals[:5]
+        ref, div, i_p, i_n, supply = signals[:5]
         tank = i_p - i_n
-        ref_at = measure.crossings(t, refb, self.vdd / 2, "rise")[1:]
+        ref_at = measure.crossings(t, ref, self.vdd / 2, "rise")[1:]
         div_at = measure.crossings(t, div, self.vdd / 2, "rise")
         if len(ref_at) != CHECK_EDGES:
             raise sim.SimError(f"{name}: {len(ref_at)} sampling REF edges, not {CHECK_EDGES}")
@@ -553,9 +557,9 @@ def settle(bench, coarse, fine, kf, fit_run, aperture):
     vdd = bench.vdd
     fit = {"kf": kf, "fbase": fit_run["hertz"] - kf * fit_run["fine"], "tdiv": fit_run["tdiv"]}
     name, deck = bench.behavioural_deck("settle_open", [RELEASE_NS], fit, coarse, fine, START_GEAR,
-                                        RELEASE_NS + OPEN_CYCLES * REF_PERIOD_NS, ["v(refb)", "v(div)"])
-    t, (refb, div) = bench.run(name, deck, 2)
-    ref_at = measure.crossings(t, refb, vdd / 2, "rise")
+                                        RELEASE_NS + OPEN_CYCLES * REF_PERIOD_NS, ["v(refin)", "v(div)"])
+    t, (ref, div) = bench.run(name, deck, 2)
+    ref_at = measure.crossings(t, ref, vdd / 2, "rise")
     div_at = measure.crossings(t, div, vdd / 2, "rise")
     div_at = div_at[div_at > ref_at[0] + REF_PERIOD_NS * 1e-9 / 2 + 1e-9]
     if len(ref_at) != 1 or len(div_at) < 1:
@@ -563,11 +567,11 @@ def settle(bench, coarse, fine, kf, fit_run, aperture):
     first = (div_at[0] - aperture + PHASE_ERROR_PS * 1e-12 - (ref_at[0] - RELEASE_NS * 1e-9)) * 1e9
     edges = check_edges(first, SETTLE_CYCLES)
 
-    save = ["v(refb)", "v(div)", "v(llock)", "v(ltrack)"]
+    save = ["v(refin)", "v(div)", "v(llock)", "v(ltrack)"]
     name, deck = bench.behavioural_deck("settle", edges, fit, coarse, fine, START_GEAR,
                                         edges[-1] + REF_PERIOD_NS / 2, save)
-    t, (refb, div, lock, track) = bench.run(name, deck, len(save))
-    ref_times, offsets = measure.edge_offsets(t, refb, div, vdd / 2)
+    t, (ref, div, lock, track) = bench.run(name, deck, len(save))
+    ref_times, offsets = measure.edge_offsets(t, ref, div, vdd / 2)
     ref_times, error = ref_times[1:], offsets[1:] - aperture
     print(f"initial_error_ps = {error[0] * 1e12:.2f}")
     settled = measure.settle_time(ref_times, error, SETTLE_BAND_PS * 1e-12)
