@@ -38,3 +38,45 @@ def test_ref_edges_land_where_asked():
 
 def test_ref_source_has_its_impedance():
     assert re.search(r"(?m)^rref refsrc refin 50$", loop.ref_source([1.0], 1.2))
+
+
+def test_codes_along_a_run_match_single_reads():
+    levels = [[1.2, 0.0, 1.2], [0.0, 0.0, 1.2], [0.0, 1.2, 1.2]]
+    codes = loop.read_codes(levels, 1.2)
+    assert codes.tolist() == [loop.code_value(list(column), 1.2) for column in zip(*levels)]
+    assert codes.tolist() == [4, 1, 7]
+
+
+def test_lag_is_latency_rounded_up_plus_one():
+    assert loop.lag_from_latency(16.1e-9) == 4
+    assert loop.lag_from_latency(12.0e-9) == 3
+    assert loop.lag_from_latency(16.0e-9) == 3
+    assert loop.lag_from_latency(4.0e-9) == 2
+
+
+def test_check_edges_release_then_sample():
+    first = loop.RELEASE_NS + 8.6
+    edges = loop.check_edges(first, 5)
+    assert edges[0] == loop.RELEASE_NS
+    assert edges[1:] == pytest.approx([first + 8 * k for k in range(5)])
+    assert edges[1] - edges[0] > loop.REF_PERIOD_NS / 2
+
+
+def test_model_with_twice_the_fine_step_misses_the_match():
+    import dataclasses
+
+    from aitq import model
+
+    params = model.parameters("tt")
+    coarse, fine = params.tuning(4e9)
+    fine = round(fine)
+    starts = (15e-12, -15e-12)
+    base = loop.model_cancel_time(model, params, coarse, fine, starts)
+    # the preset frequency stays where it was, so only the gain differs
+    band = [f - step * fine for f, step in zip(params.band_hz, params.kf_hz)]
+    doubled = dataclasses.replace(params, band_hz=band, kf_hz=[2 * step for step in params.kf_hz])
+    assert doubled.frequency(coarse, fine) == pytest.approx(params.frequency(coarse, fine))
+    twice = loop.model_cancel_time(model, doubled, coarse, fine, starts)
+    assert loop.model_cancel_time(model, params, coarse, fine, starts) == base
+    assert twice < base
+    assert abs(twice - base) / base > loop.MODEL_TOLERANCE
