@@ -24,8 +24,9 @@ on the pending list (``signoff/pending``).
      - Windows count 2 GHz clocks through the Johnson state of ``div16_tspc`` (2/Tw resolution), five
        windows of 0.5 us, then the nearer of the last two codes. A band hop when the fine code saturates in
        acquisition, and failure when a search or hop would pass an end code.
-     - ``bandcnt`` unit test (Johnson sequence one clock a REF cycle fast and slow). The band search itself
-       and the logic bench sweep around the model are not built yet (pending).
+     - ``bandcnt`` unit test (Johnson sequence one clock a REF cycle fast and slow), and the ``logic`` bench's
+       cold starts around the model: every 1 MHz across one coarse step with eight DIV start phases at tt, ss
+       and ff (576 runs) all lock in the right band within 20 us, and the 150 MHz reference reports failure.
    * - 2
      - An 8-bit fine bank cannot meet both the fine step and the fine span: span over step falls to 1.40 at
        ss, and raising the LSB to hold 1.5 puts the ff top-band step at 246 to 255 kHz.
@@ -37,13 +38,15 @@ on the pending list (``signoff/pending``).
        a beta table keyed by band makes ss worse.
      - serious
      - alpha = beta/256, no band table, beta set by the autocorrelation servo.
-     - Filter gear table in ``dlf`` and the servo direction unit test. The model rows (tracking_bw, peaking)
-       are not built yet (pending).
+     - The ``model`` bench's tracking_bw and peaking rows at tt, ss and ff, in the band each corner's fit
+       selects. The runs with sigma_e forced to 0.25 and 0.7 ps and the test of K_F across bands are not done
+       (pending).
    * - 4
      - Pull-in after the search takes 8 to 11.9 us against a 5 us budget.
      - serious
      - The Johnson count leaves at most 16 MHz; acquisition uses beta = 32 and alpha = 2.
-     - Acquisition gear values in ``dlf``. The model's cold start (cold_lock) is not built yet (pending).
+     - The ``model`` bench's cold_lock row (the RTL closed around the fitted model from reset) at tt, ss and
+       ff, and the ``logic`` bench's cold-start sweep.
    * - 5
      - Filter output and delta-sigma wrap at the fine-code ends: a 32 MHz kick in acquisition, a 74 ps hit in
        tracking.
@@ -52,7 +55,8 @@ on the pending list (``signoff/pending``).
      - ``tests/rtl`` saturation cases near fine codes 2, 480 and 510.95 in both gears. The review's bound of
        β + 1 LSB on one code step cannot hold, because a sign change moves y by 2β + α, so the bench checks
        2β + α + 2 LSB and that the code never wraps. A copy of ``dlf`` without the top clamp fails it. The
-       planted wrap fault belongs with the logic bench (pending).
+       ``logic`` bench's end-code cases start in gear 0 and gear 3, and the planted wrap fault
+       (``signoff/faults/logic_wrap.patch``) fails them.
    * - 6
      - Two equal tanks with plain parallel coupling oscillate with either sequence, and noise chooses. With Q
        leading, every lane's phase detector flips sign.
@@ -82,17 +86,19 @@ on the pending list (``signoff/pending``).
        0.5 ps rms of white reference jitter it pulls the bandwidth to about 0.5 MHz, where a fixed beta would
        give 1.1 MHz.
      - serious
-     - Open. The suggested fix measures the gain directly, by correlating e with a small known
-       pseudo-random sequence added to the fine code.
-     - Not built yet. The model must run tracking_bw with 0.5 ps of reference jitter (pending).
+     - The servo is replaced by the background gain calibration (R12 below), which correlates e with a
+       pseudo-random sequence of plus or minus beta/4 added to the filter output.
+     - The project's rows tracking_bw_refjitter and peaking_refjitter (``model`` bench, 0.5 ps rms of white
+       reference jitter, 0.4 ms of calibration), and the ``logic`` bench's reference-jitter cases on the RTL.
    * - S2
      - Ordinary overshoot in acquisition saturates the fine code and triggers a hop out of the right band,
        because nothing aligns DIV to REF before acquisition.
      - serious
      - The divider's reset is released on a REF edge when acquisition starts, and a hop needs ``bandcnt`` to
        confirm that the saturated frequency is still short of the target.
-     - Divider reset released synchronously in ``seq``. The hop and a start-phase sweep in the logic bench
-       are not built yet (pending).
+     - Divider reset released synchronously in ``seq``. ``tests/rtl/tb_logic.sv`` cases hop and
+       hop_overshoot, and the ``logic`` bench's overshoot cases near fine codes 11 and 500 at tt, ss and ff,
+       where every hop agrees with ``bandcnt`` and the loop locks in the right band.
    * - S3
      - A DIV count and the Johnson state captured apart can be 16 clocks (64 MHz in 0.5 us) wrong, so the
        search keeps the wrong half.
@@ -100,3 +106,162 @@ on the pending list (``signoff/pending``).
      - No DIV counter. ``bandcnt`` takes the modulo-16 difference of successive synchronised Johnson states
        each REF cycle and accumulates its deviation from 16.
      - ``bandcnt`` unit test.
+
+Review after the first loop
+---------------------------
+
+The first loop was then read as a netlist, and each block was run alone at one corner. A reading of the revised
+plan and a trial of the top-biased core at ss and ff added R15 to R22. The figures in the last column name the
+bench that gives them. All are from transistor schematics with estimated wire loads, or from the model where
+the column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 22 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Fine varactors with the bit low saw vdd plus the swing across their oxide (1.89 V at tt).
+     - serious
+     - PMOS tail sources at the coil centre taps, NMOS pairs with their sources at ground, so the tanks sit
+       near 0.5 V.
+     - oxide_stress in the ``dco`` bench at the highest tail code that trim selects, every DCO device, gate to
+       source, drain and bulk: 1.20, 1.14 and 1.27 V at tt, ss and ff.
+   * - R2
+     - The loop bench's start left most internal nodes at 0 V under ``uic``, and the bias node then drifted for
+       50 ns.
+     - serious
+     - Every run starts from its own deck's operating point with the ``.ic`` lines held, and the tanks are
+       kicked by a short current burst.
+     - The ``loop`` bench prints the DCO's drift over its start-up wait in fine LSB.
+   * - R3
+     - The DCO barely started at ss, and the trim target was out of reach there.
+     - serious
+     - Top-biased cores, a 35 to 150 uA DAC, and a target of 0.30 to 0.35 V of swing.
+     - The ``dco`` bench's trim search ends inside the code range (codes 4, 7 and 2 at tt, ss and ff), and the
+       DCO starts at ss 125 C in the lowest band from a 20 uA kick at the lowest code trim selects. Its
+       small-signal loop gain there is 1.01, short of the aim of 2 (pending).
+   * - R4
+     - The coil halves had no mutual coupling, so the centre tap saw 0.375 nH of common-mode inductance.
+     - moderate
+     - ``K`` of 0.5 between the halves, 1.5 nH differential.
+     - ``coil.spice``, in every ``dco``, ``loop`` and ``iq`` run.
+   * - R5
+     - The ``dco`` bench used an ideal tail current and capacitors in place of the next stages.
+     - moderate
+     - The bench uses ``cgm_bias`` and ``tail_dac``, with ``div2_cml`` and its dummy, ``peak_det`` with
+       ``amp_cmp``, and the four ``clkbuf`` with their samplers and routes as tank loads.
+     - ``dco`` bench.
+   * - R6
+     - The behavioural settling run started from a frequency the transistor deck never runs at, because
+       trapezoidal integration pulls the DCO down by (omega h)^2/12 and the fit runs took a different step.
+     - serious
+     - The fit comes from runs of the same deck with the same maximum step, and the divider delay from its own
+       run at the corner. Every frequency run prints its points a cycle.
+     - ``loop`` bench (the check pair's frequency error in fine LSB) and ``model`` bench (every frequency at
+       50 steps a cycle).
+   * - R7
+     - The ten-cycle transistor check passed with the DCO gain reversed.
+     - serious
+     - A pair of runs with REF about 15 ps either side of the decision point in gear 1 (beta = 16). The slope of
+       the error difference against the code difference must equal K_F T_REF / f0 within 25 %.
+     - ``loop`` bench at tt, ss and ff, and the slope measurement's tests, which fail on a gain off by 2 and
+       on a swapped sign.
+   * - R8
+     - A whole-deck settling run with lock held does not fit in 30 minutes a corner.
+     - moderate
+     - The behavioural settling run and the transistor pair stand in, and model_match compares the model with
+       the pair.
+     - ``loop`` bench, model_match row.
+   * - R9
+     - The TSPC detector held its decision as a level on a dynamic node with no regeneration.
+     - moderate
+     - A StrongARM sense-amplifier flop with a NOR latch, then the TSPC retiming flop on the falling REF edge.
+     - ``bbpd`` block bench (``aitq/detector.py``) at tt, ss and ff and at 40, 50 and 60 % REF duty: decision
+       point 27.0, 37.6 and 19.6 ps, hysteresis at most 0.1 ps, and an added noise estimate of 0.35, 0.53 and
+       0.20 ps rms against a budget of 0.2 ps (pending). ``bbpd_4g`` bench for the ``qlag`` instance.
+   * - R10
+     - ``div2_cml`` had one load resistor 2 % long, and the behavioural run drove the detector from an ideal
+       source.
+     - moderate
+     - Equal resistors, symmetry broken by ``.ic`` in the benches, and kit buffers in front of every
+       transistor input driven by a source.
+     - ``div2_cml`` block bench at tt, ss and ff from the trimmed tank swing with the real ``div16_tspc``
+       load.
+   * - R11
+     - The logic bench closed the loop one REF cycle early, and a 32-cycle gear dwell left most of the
+       integrator's error.
+     - serious
+     - The bench models the hardware's latency. alpha = beta/32 in gears 1 to 6, and a gear is left after at
+       least 2 beta/alpha cycles and two quiet windows.
+     - ``logic`` bench (every case runs with the retiming and register latency) and ``tests/rtl/tb_logic.sv``
+       gear_dwell.
+   * - R12
+     - The autocorrelation servo drove beta to its clamp (9 MHz).
+     - serious
+     - Background gain calibration with a plus or minus beta/4 LFSR sequence, correlated with e at lag D.
+     - tracking_bw, peaking and the project's two reference-jitter rows (``model`` bench), the ``logic``
+       bench's reference-jitter cases, ``tb_bwservo`` and ``tests/test_bittrue.py``.
+   * - R13
+     - Lock was asserted while cycles slipped, and a failed acquisition was never reported.
+     - serious
+     - Lock needs the Johnson phase within one 2 GHz clock over LOCK_RUN windows. Saturation held 16 cycles
+       returns to acquisition, and a tracking timeout relocks or fails.
+     - ``logic`` bench cases pinned_late, saturated_tracking and tracking_off_band at tt, ss and ff, and
+       ``tb_lockdet``.
+   * - R14
+     - The reset test never left the first states.
+     - moderate
+     - The test writes presets, drives HOLD and MANUAL and runs a phase model, on the RTL and on the Yosys
+       netlist.
+     - logic_reset row (``benches/logic_reset.py``).
+   * - R15
+     - A calibration lag one cycle short drives beta to the clamp, and a mid-cycle code change halves the
+       step that lag 3 sees.
+     - serious
+     - D is a register (CAL_LAG, 3), and beta is clamped to 0.2 to 0.3 LSB.
+     - ``logic`` bench cases cal_lag_short and cal_mid_cycle, ``tests/test_bittrue.py`` dither timing, and the
+       planted retiming-edge fault (``signoff/faults/retime_edge.patch``), which fails
+       tracking_bw_refjitter.
+   * - R16
+     - In tracking gear the check pair's signal is near the simulator's own error.
+     - moderate
+     - The pair runs in gear 1, and a null run prints the numerical floor beside the slope.
+     - ``loop`` bench.
+   * - R17
+     - The calibration took longer than cold lock.
+     - moderate
+     - A first phase of 512-cycle windows with beta/4 steps, and the clamp keeps cold lock inside the limits.
+     - The model's reference-jitter rows read beta after 0.4 ms, and the ``logic`` bench's reference-jitter
+       cases print when beta is read.
+   * - R18
+     - The start-up table no longer added up with alpha = beta/32.
+     - moderate
+     - Budget of 13 to 14 us.
+     - cold_lock: 12.5, 12.3 and 11.2 us at tt, ss and ff (model, worst of four start phases).
+   * - R19
+     - The trim target sat at the top-biased tank's voltage limit.
+     - moderate
+     - Target 0.30 to 0.35 V, with one code step raising the detected peak by more than the comparator's
+       offset.
+     - ``dco`` bench trim: 0.303, 0.295 and 0.321 V, 16 to 20 mV at the detector a code. The comparator's
+       mismatch offset is not simulated (pending).
+   * - R20
+     - The fine span was short at ss with the top-biased core.
+     - serious
+     - Fine unit widened. At 0.20 um the loaded bench still gave 1.35 at ss, so the unit is 0.24 um.
+     - fine_span and fine_step in the ``dco`` bench: 1.84, 1.61 and 2.36, and 122, 114 and 153 kHz.
+   * - R21
+     - Open coarse switches saw 1.87 V at ff with their drains lifted to vdd.
+     - serious
+     - Drains lifted to 0.58 vdd.
+     - oxide_stress at ff at one code above trim (1.27 V).
+   * - R22
+     - The tail range missed the trim target at both ends.
+     - moderate
+     - A DAC from about 39 to 156 uA at tt, searched from mid code.
+     - ``dco`` bench trim at tt, ss and ff.
