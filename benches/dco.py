@@ -13,6 +13,7 @@ from aitq import sim
 COARSE_CODES = range(32)
 FINE_TOP = 511
 FINE_STEPS = [0, 1, 255, 256, 510, 511]
+OXIDE_FINE = 0b101010101
 TAIL_TOP = 15
 
 # trim runs at mid band, as the sequencer does
@@ -325,7 +326,11 @@ def mos_terminals(cells, cell, nets, prefix):
 
 
 def oxide_deck(corner, tail):
-    """Top band and fine code 0 at the given tail code: every gate-to-terminal voltage under qdco."""
+    """Top band at the given tail code: every gate-to-terminal voltage under qdco.
+
+    Alternate fine bits are set, so varactors with their bit high (channel at vdd, gate at the tank
+    trough) and low (channel at ground, gate at the tank peak) are both seen.
+    """
     cells = read_subcircuits([sim.ROOT / "spice" / "qdco.spice", corner.netlist, sim.STDCELLS])
     if "qdco" not in cells:
         raise sim.SimError("qdco not found for the oxide check")
@@ -344,7 +349,7 @@ def oxide_deck(corner, tail):
 
     saves = sorted({f"v({node})" for pair in pairs for node in pair if node != "0"})
     body = opening(corner, saves)
-    body += setting(corner, tail, COARSE_CODES[-1], 0)
+    body += setting(corner, tail, COARSE_CODES[-1], OXIDE_FINE)
     body.append(f"tran {step_ps(guess_hertz(COARSE_CODES[-1])):.4g}p {OXIDE_STOP_NS}n")
     for index, (gate, other) in enumerate(pairs):
         body.append(f"let ox{index} = abs({volts(gate)} - {volts(other)})")
