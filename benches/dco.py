@@ -294,7 +294,9 @@ def read_subcircuits(paths):
                 read(path.parent / words[1].strip("'\""))
             elif head == ".subckt":
                 ports = [word.lower() for word in words[2:] if "=" not in word]
-                current = cells.setdefault(words[1].lower(), (ports, []))[1]
+                # A cell defined twice (the netlist carries copies of kit cells) keeps its last body.
+                current = []
+                cells[words[1].lower()] = (ports, current)
             elif head == ".ends":
                 current = None
             elif current is not None and head.startswith("x"):

@@ -1,0 +1,111 @@
+"""The dco bench's own helpers: the trim search, the oxide walk, the open-loop copy and the code lines."""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import dco  # noqa: E402
+from aitq import sim  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "dco"
+
+
+class FakeCorner:
+    vdd = 1.2
+
+    def deck(self, title, body, stdcells=False):
+        return body
+
+
+def trim_runner(threshold, garble=None):
+    """A run that sets ahi when the tail code is at or above threshold, and logs the codes it saw."""
+    seen = []
+
+    def run(name, deck, span):
+        code = int(re.fullmatch(r"trim(\d+)", name).group(1))
+        seen.append(code)
+        high = 1.2 if code >= threshold else 0.0
+        lines = [f"trim_ahi_i = {high}", "trim_ahi_q = 0.0"]
+        lines += [f"{key} = 0.5" for key in ("trim_vpk_i", "trim_vpk_q", "trim_vref", "trim_idd",
+                                              "trim_max", "trim_min", "trim_qmax", "trim_qmin")]
+        if garble == code:
+            lines = ["error: measure trim_ahi_i failed"]
+        return "\n".join(lines)
+
+    return run, seen
+
+
+@pytest.mark.parametrize("threshold, expected", [(5, 4), (16, 15), (0, 0), (8, 7), (9, 8)])
+def test_trim_ends_on_largest_code_below_the_threshold(threshold, expected):
+    run, seen = trim_runner(threshold)
+    code, trials = dco.trim_search(FakeCorner(), run)
+    assert code == expected
+    assert seen[0] == 8 and len(seen) == 4
+
+
+def test_trim_takes_either_comparator():
+    def run(name, deck, span):
+        code = int(name[4:])
+        values = {key: 0.5 for key in ("trim_vpk_i", "trim_vpk_q", "trim_vref", "trim_idd",
+                                        "trim_max", "trim_min", "trim_qmax", "trim_qmin")}
+        values["trim_ahi_i"] = 0.0
+        values["trim_ahi_q"] = 1.2 if code >= 3 else 0.0
+        return "\n".join(f"{key} = {value}" for key, value in values.items())
+
+    assert dco.trim_search(FakeCorner(), run)[0] == 2
+
+
+def test_trim_fails_on_a_failed_measure():
+    run, _ = trim_runner(5, garble=4)
+    with pytest.raises(sim.SimError):
+        dco.trim_search(FakeCorner(), run)
+
+
+def test_oxide_walk_finds_every_device_once():
+    cells = dco.read_subcircuits([CASES / "oxide_cells.spice"])
+    devices = dco.mos_terminals(cells, "top", {"a": "n1", "b": "n2", "ctl": "c", "vdd": "vdd", "vss": "0"}, "xt")
+    assert sorted(devices) == sorted([
+        ("n1", "c", "xt.mid", "0"), ("xt.mid", "c", "n1", "vdd"),
+        ("n2", "c", "0", "0"), ("n2", "c", "vdd", "vdd")])
+
+
+def test_oxide_walk_of_a_missing_cell_fails():
+    cells = dco.read_subcircuits([CASES / "oxide_cells.spice"])
+    assert dco.mos_terminals(cells, "leaf", {}, "x")
+    with pytest.raises(KeyError):
+        dco.mos_terminals(cells, "absent", {}, "x")
+
+
+def test_open_loop_copy_takes_the_gates_out():
+    text = dco.open_loop_cells()
+    assert ".subckt core_open t_p t_n ct c_p c_n vbp vdd vss gx_p gx_n" in text
+    assert re.search(r"(?m)^xsw_p t_p gx_n vss", text) and re.search(r"(?m)^xsw_n t_n gx_p vss", text)
+    assert re.search(r"(?m)^xcore_i .* gi_p gi_n core_open$", text)
+    assert re.search(r"(?m)^xcore_q .* gq_p gq_n core_open$", text)
+
+
+def test_open_loop_copy_fails_when_the_core_changes(monkeypatch, tmp_path):
+    (tmp_path / "spice").mkdir()
+    for name in ("core", "qdco"):
+        text = (ROOT / "spice" / f"{name}.spice").read_text()
+        if name == "core":
+            text = text.replace("xsw_p t_p t_n vss", "xsw_p t_p t_n tail")
+        (tmp_path / "spice" / f"{name}.spice").write_text(text)
+    monkeypatch.setattr(sim, "ROOT", tmp_path)
+    with pytest.raises(sim.SimError):
+        dco.open_loop_cells()
+
+
+def test_setting_resets_then_sets_every_code_lsb_first():
+    lines = dco.setting(FakeCorner(), 0b1010, 0b00011, 0b100000001)
+    assert lines[0] == "reset"
+    assert "alter vt1 dc = 1.2" in lines and "alter vt0 dc = 0.0" in lines and "alter vt3 dc = 1.2" in lines
+    assert "alter vc0 dc = 1.2" in lines and "alter vc4 dc = 0.0" in lines
+    assert "alter vf8 dc = 1.2" in lines and "alter vf1 dc = 0.0" in lines
+    assert len(lines) == 1 + 4 + 5 + 9
