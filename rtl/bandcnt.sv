@@ -2,6 +2,7 @@
 // We synchronise ph[7:0] every REF cycle, decode it to 0..15 and add up how far each modulo-16
 // step differs from 16. Only one ph bit moves at a time, so a sample taken mid-transition still reads
 // a neighbouring state and the error does not build up. A positive result means the DCO runs fast.
+// The step of every cycle also goes to the lock detector.
 
 module bandcnt (
     input  logic               clk,
@@ -10,12 +11,12 @@ module bandcnt (
     input  logic               start,
     input  logic [7:0]         window,
     output logic signed [11:0] error,
-    output logic               done
+    output logic               done,
+    output logic signed [3:0]  step
 );
 
     logic [7:0]         ph_meta, ph_sync;
     logic [3:0]         state, previous;
-    logic signed [3:0]  step;
     logic signed [11:0] step_wide;
     logic signed [11:0] total;
     logic [7:0]         count;
@@ -32,17 +33,19 @@ module bandcnt (
         return 4'd0 - ones;
     endfunction
 
+    // the decoded state is registered to keep the decode off the lock detector's path
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ph_meta <= '0;
             ph_sync <= '0;
+            state   <= '0;
         end else begin
             ph_meta <= ph;
             ph_sync <= ph_meta;
+            state   <= johnson(ph_sync);
         end
     end
 
-    assign state = johnson(ph_sync);
     assign step      = $signed(state - previous);
     assign step_wide = {{8{step[3]}}, step};
 

@@ -1,5 +1,6 @@
 """Self-checking Icarus testbenches of the loop logic, its d_cosim build and its synthesis."""
 
+import importlib.util
 import re
 import shutil
 import subprocess
@@ -15,8 +16,10 @@ MODULES = ["aitq_logic", "seq", "dlf", "dsm", "bwservo", "lockdet", "regs", "ban
 RTL = [RTL_DIR / f"{name}.sv" for name in MODULES]
 COSIM = ROOT / "benches/cosim/aitq_cosim.sv"
 
-LOGIC_CASES = ["lock", "relock", "hold", "manual", "hop", "hop_end", "latency", "cold", "cold_restart",
-               "cold_wrong_sequence", "cold_unreachable", "cold_sweep", "servo", "registers"]
+LOGIC_CASES = ["lock", "relock", "hold", "manual", "hop", "hop_end", "hop_overshoot", "latency", "cold",
+               "cold_restart", "cold_wrong_sequence", "cold_unreachable", "cold_sweep", "gear_dwell",
+               "pinned_late", "pinned_gear", "saturated_tracking", "tracking_timeout", "calibration",
+               "calibration_lag_short", "registers"]
 
 
 def need(tool):
@@ -81,7 +84,7 @@ def test_delta_sigma_half_fraction_is_caught(tmp_path):
     assert not passed(output)
 
 
-def test_servo(tmp_path):
+def test_gain_calibration(tmp_path):
     output = simulate("tb_bwservo", [BENCHES / "tb_bwservo.sv", RTL_DIR / "bwservo.sv"], tmp_path)
     print(output)
     assert passed(output)
@@ -102,18 +105,35 @@ def test_logic(tmp_path, case):
     assert passed(output)
 
 
+def load_reset_bench():
+    spec = importlib.util.spec_from_file_location("logic_reset", ROOT / "benches/logic_reset.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
 def test_reset_outputs_known():
     run = subprocess.run([sys.executable, str(ROOT / "benches/logic_reset.py")], capture_output=True,
                          text=True, cwd=ROOT)
     assert run.returncode == 0, run.stderr
     assert re.search(r"^reset_x_outputs = 0$", run.stdout, re.M), run.stdout + run.stderr
+    assert re.search(r"^reset_x_outputs_netlist = 0$", run.stdout, re.M), run.stdout
 
 
 def test_reset_bench_sees_unreset_flop(tmp_path):
-    sources = mutate(tmp_path, "aitq_logic", "sat <= 1'b0;", "sat <= sat;")
-    output = simulate("tb_reset", [BENCHES / "tb_reset.sv", *sources], tmp_path)
-    found = re.search(r"^xz_bits (\d+)$", output, re.M)
-    assert found and int(found.group(1)) > 0
+    bench = load_reset_bench()
+    bench.RTL = mutate(tmp_path, "aitq_logic", "sat <= 1'b0;", "sat <= sat;")
+    assert bench.simulate([bench.BENCH, *bench.RTL], tmp_path, "rtl") > 0
+    assert bench.simulate([bench.BENCH, bench.synthesise(tmp_path)], tmp_path, "netlist") > 0
+
+
+def test_reset_bench_needs_every_state():
+    bench = load_reset_bench()
+    output = "state 1 visited\nstate 5 visited\nlock_seen 1\nxz_bits 0\n"
+    with pytest.raises(bench.BenchError, match="never reached"):
+        bench.parse(output, "rtl")
+    with pytest.raises(bench.BenchError, match="no result"):
+        bench.parse("lock_seen 1\n", "rtl")
 
 
 # d_cosim wrapper
