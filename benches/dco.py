@@ -16,7 +16,9 @@ FINE_STEPS = [0, 1, 255, 256, 510, 511]
 OXIDE_FINE = 0b101010101
 TAIL_TOP = 15
 
-# trim runs at mid band, as the sequencer does
+# Trim runs at mid band, as the sequencer does. Each trial needs its full 16 ns because the detector
+# output still rose by 1 mV a ns at 14 ns in a tt run, and code 5 turned the comparator high only after
+# 12 ns there.
 TRIM_CODES = (16, 256)
 TRIM_START_CODE = 8
 
@@ -61,7 +63,7 @@ def bits(value, width):
 def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco"):
     """The DCO on its own bias and DAC, loaded by its next stages, with a start-up kick.
 
-    Codes come from DC sources through kit buffers, and set_code moves them between runs.
+    Codes come from DC sources through kit inverters, and set_code moves them between runs.
     """
     vdd = corner.vdd
     lines = [f'.include "{sim.ROOT / "spice" / "qdco.spice"}"',
@@ -69,17 +71,19 @@ def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco"):
              "vdd_dco vdd_dco 0 {vdd}"]
 
     # bias and tail DAC
-    lines += ["ven en_in 0 dc {vdd}",
-              "xbuf_en en en_in vdd 0 sg13g2_buf_1",
+    lines += ["ven en_in 0 dc 0",
+              "xinv_en en en_in vdd 0 sg13g2_inv_1",
               "xbias vdd 0 en ib_dac ib_div ib_dq ib_b0 ib_b1 ib_b2 ib_b3 ib_c0 ib_c1 vref cgm_bias",
               "xdac vdd 0 ib_dac tb3 tb2 tb1 tb0 vbp tail_dac",
               "xw_vref vref 0 cparasitic c=20f"]
 
-    # codes through kit buffers
+    # codes through kit inverters
+    # An inverter from an inverted source has the output stage of sg13g2_buf_1 with half its devices,
+    # which are a fifth of the deck. Every code line starts at 0.
     for name, width in (("t", 4), ("c", 5), ("f", 9)):
         for k in range(width):
-            lines.append(f"v{name}{k} {name}s{k} 0 dc 0")
-            lines.append(f"xb{name}{k} {name}b{k} {name}s{k} vdd 0 sg13g2_buf_1")
+            lines.append(f"v{name}{k} {name}s{k} 0 dc {vdd}")
+            lines.append(f"xb{name}{k} {name}b{k} {name}s{k} vdd 0 sg13g2_inv_1")
 
     coarse_pins = " ".join(f"cb{k}" for k in range(4, -1, -1))
     fine_pins = " ".join(f"fb{k}" for k in range(8, -1, -1))
@@ -106,12 +110,14 @@ def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco"):
     # The kick starts both tanks in the Q-lagging mode, so the run skips the slow build-up from noise.
     lines.append(f"bkick_i i_p i_n i={kick_ma}m*sin(2*pi*4e9*time)*(time<{kick_ns}n)")
     lines.append(f"bkick_q q_p q_n i=-{kick_ma}m*cos(2*pi*4e9*time)*(time<{kick_ns}n)")
-    lines.append(".options method=trap")
+    # KLU gave the same frequencies to 12 digits and saved about 5 % of the run time.
+    lines.append(".options method=trap klu")
     return "\n".join(lines)
 
 
 def set_code(corner, source, code, width):
-    return [f"alter {source}{k} dc = {corner.vdd * bit}" for k, bit in enumerate(bits(code, width))]
+    """The inverted source levels that put a code on its lines."""
+    return [f"alter {source}{k} dc = {corner.vdd * (1 - bit)}" for k, bit in enumerate(bits(code, width))]
 
 
 def frequency_measures(tag, start_ns, periods):
@@ -169,7 +175,9 @@ def trim_deck(corner, tail):
 def coarse_deck(corner, tail, codes, title):
     """Two runs a coarse code, with the fine code at 0 and at 511.
 
-    Each code gets its own start, because a fine step of 511 in a running tank rings for several ns.
+    Each code gets its own start. Codes stepped by PWL sources within one tt run did not settle: after a
+    fine step of 511 the frequency still moved by 2 to 5 MHz a ns, and 2 ns after the carry from coarse 15
+    to 16 it was 10 MHz low. Even a step of coarse bit 0 alone read 1.7 MHz away from its own run.
     """
     body = opening(corner, TANK_SAVES)
     for code in codes:

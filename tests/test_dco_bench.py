@@ -103,9 +103,18 @@ def test_open_loop_copy_fails_when_the_core_changes(monkeypatch, tmp_path):
 
 
 def test_setting_resets_then_sets_every_code_lsb_first():
+    # the sources are inverted, as each code line is driven by a kit inverter
     lines = dco.setting(FakeCorner(), 0b1010, 0b00011, 0b100000001)
     assert lines[0] == "reset"
-    assert "alter vt1 dc = 1.2" in lines and "alter vt0 dc = 0.0" in lines and "alter vt3 dc = 1.2" in lines
-    assert "alter vc0 dc = 1.2" in lines and "alter vc4 dc = 0.0" in lines
-    assert "alter vf8 dc = 1.2" in lines and "alter vf1 dc = 0.0" in lines
+    assert "alter vt1 dc = 0.0" in lines and "alter vt0 dc = 1.2" in lines and "alter vt3 dc = 0.0" in lines
+    assert "alter vc0 dc = 0.0" in lines and "alter vc4 dc = 1.2" in lines
+    assert "alter vf8 dc = 0.0" in lines and "alter vf1 dc = 1.2" in lines
     assert len(lines) == 1 + 4 + 5 + 9
+
+
+def test_code_lines_start_at_zero_through_inverters():
+    deck = dco.testbench(FakeCorner())
+    sources = re.findall(r"(?m)^v([tcf]\d) \w+ 0 dc (\S+)$", deck)
+    drivers = re.findall(r"(?m)^xb([tcf]\d) \w+ \w+ vdd 0 (\S+)$", deck)
+    assert len(sources) == 18 and all(level == "1.2" for _, level in sources)
+    assert len(drivers) == 18 and all(cell == "sg13g2_inv_1" for _, cell in drivers)
