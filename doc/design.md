@@ -1,76 +1,270 @@
 # AITQ design notes
 
 AITQ locks an LC quadrature DCO at 4.000 GHz to a 125 MHz reference through a divide-by-32 and a bang-bang
-phase detector. The loop filter, ΔΣ, sequencer, lock detector and register block are SystemVerilog in `rtl/`
-(see `rtl/README.md` for the gears, the start-up sequence and the register map). Every analog block is a
-hand-written SPICE subcircuit in `spice/`, one cell a file, built on the kit's devices. This page describes the
-analog side and how the loop is simulated.
+phase detector. The loop filter, ΔΣ, sequencer, gain calibration, lock detector and register block are
+SystemVerilog in `rtl/`. Every analog block is a hand-written SPICE subcircuit in `spice/`, one cell a file,
+built on the kit's devices. This page explains the analog side, the loop as a whole and how we simulate it.
+The gears, the start-up sequence, the registers and the logic's own tests are described in `rtl/README.md`,
+and this page uses its register names without repeating its tables.
 
 ## Oscillator
 
-Two NMOS cross-coupled cores, each with its own 1.5 nH centre-tapped coil, are coupled through a second
-NMOS pair on the same tail (coupling ratio m = 0.375). The coupling gates reach the other tank through a
-`rppd` resistor of about 600 Ω, which lags the coupling current by about 35°. Two equal tanks with plain
-coupling can run with Q either leading or lagging I. The lag gives the Q-lagging mode more loop gain, so it is
-the one that grows from any start. We raised it above atan(m) because at 21° a kick toward the wrong sequence
-survived for 38 ns at ff.
+Each tank has an NMOS cross-coupled pair and a parallel NMOS coupling pair (coupling ratio m = 0.375), both
+with their sources at ground. The current comes from the top: a PMOS tail of 40 units (20 µm × 0.5 µm each)
+feeds the coil's centre tap, and the tail capacitor sits on that node too. The tank therefore rests near
+0.5 V rather than near the supply. The first design had NMOS tails at the bottom and the tank at vdd, where a
+fine varactor saw vdd plus the swing across its oxide (1.89 V at tt against the kit's 1.65 V).
 
-The coil is a pi model of ideal elements, since the kit has no inductor model. Its series resistance follows
-TopMetal2's TC1 of 3800 ppm/K (SG13G2 Process Specification, section 2.13), so Q is 10 at 27 °C, 7.4 at 125 °C
-and 13 at −40 °C.
+The coupling gates reach the other tank through an `rppd` resistor of about 600 Ω, which lags the coupling
+current by about 35°. Two equal tanks with plain coupling can run with Q either leading or lagging I. The lag
+gives the Q-lagging mode more loop gain, so it is the one that grows from any start. We raised the lag above
+atan(m) because at 21° a kick toward the wrong sequence survived for about 40 ns at ff. The dco bench reads Q
+90.0° behind I at every corner.
+
+The kit has no inductor model, so the coil is a pi model of ideal elements. Each coil is two 0.5 nH halves
+coupled with K = 0.5, which gives 1.5 nH across the tank and about 0.125 nH of common-mode inductance at the
+centre tap. The series resistance follows TopMetal2's TC1 of 3800 ppm/K (SG13G2 Process Specification,
+section 2.13), so Q is 10 at 27 °C, 7.4 at 125 °C and 13 at −40 °C.
 
 | bank | contents | step |
 |---|---|---|
-| `cbank` | both tanks' 5-bit binary banks, 36 fF·2^k `cap_cmim` a side with `sg13_lv_nmos` switches, off drains lifted through `rhigh` by a second inverter | 18 to 32 MHz a code |
-| `fbank` | one 9-bit bank a tank, one minimum `sg13_lv_nmos` varactor (0.16 × 0.13 µm) a unit, m = 2^k | about 109 kHz an LSB at 4.0 GHz |
+| `cbank` | both tanks' 5-bit binary banks, 36 fF·2^k `cap_cmim` a side on `sg13_lv_nmos` switches, open drains lifted by a second inverter through `rhigh` | about 20 to 26 MHz a code near 4 GHz |
+| `fbank` | one 9-bit bank a tank, one `sg13_lv_nmos` inversion-mode varactor of 0.24 µm × 0.13 µm a unit, 2^k units a bit | 88 to 103 kHz an LSB, mean in the 4 GHz band (dco bench) |
 
-Codes count frequency up. A set coarse bit opens its switch, and a set fine bit depletes its varactors.
+Codes count frequency up. A set coarse bit opens its switches, and a set fine bit depletes its varactors.
 Both banks are driven from the logic through kit standard cells.
 
-The tails are 40 units of `sg13_lv_nmos` 10 µm × 0.5 µm. `tail_dac` sinks 50 to 150 µA through one such unit
-at `vbt`, so each core runs 2 to 6 mA. `cgm_bias` is a constant-gm reference with one mirrored 20 µA output
-for each consumer and the amplitude threshold `vref`. `peak_det` and `amp_cmp` on each tank trip at a
-single-ended swing of about 0.55 V.
+An open coarse switch carries about 0.88 of the tank swing on its drain, on top of the level it is lifted to.
+The lift inverters therefore run from a resistor-divider rail at 0.58 vdd (0.70 V at tt) instead of vdd, to
+keep gate to drain under 1.5 V. The worst device in the dco bench's oxide run is a code inverter of `cbank`
+at the supply.
+
+The fine unit is 0.24 µm wide and not 0.20 µm. With the tank near 0.5 V the varactor channel forms over only
+part of the cycle, and the larger swing of the top bands flattens C(V) further. At 0.20 µm the dco bench gave
+band 29 only 1.35 coarse steps of fine span at ss. At 0.24 µm the worst span is 1.61 at ss, and the largest
+fine step stays at 153 kHz at ff.
+
+## Bias and amplitude trim
+
+`cgm_bias` is a constant-gm reference with one mirrored 20 µA output for each consumer and the amplitude
+threshold `vref`. `tail_dac` turns its 20 µA into a base current and four binary bits (nominally 35 µA plus
+7.5 µA an LSB) and sinks it through one PMOS unit of the tail, diode-connected, which sets `vbp` for both
+cores. The DAC was run by hand on its block deck:
+
+| corner | code 0 (µA) | code 15 (µA) | LSB (µA) |
+|---|---|---|---|
+| tt | 38.9 | 155.8 | 7.79 |
+| ss | 43.8 | 174.4 | 8.70 |
+| ff | 38.8 | 155.9 | 7.80 |
+
+Each core then runs 1.6 to 6.3 mA. The top code exceeds the 6 mA budget at tt and ss, but the trim never
+selects it there. At the trimmed codes both cores together draw 5.87 mA at tt, 8.52 mA at ss and 4.70 mA at ff.
+
+`peak_det` on each tank is a pair of AC-coupled source followers into a 0.1 pF hold capacitor. It passes only
+about half of the tank swing to `vpk`. `vref` comes from a replica follower whose gate sits at 0.75 vdd, so
+`amp_cmp` trips at a single-ended swing of 0.30 to 0.35 V. The first design's 0.55 V is out of reach of a tank
+centred near 0.5 V, where the swing stops rising with current at about 0.45 V. The comparator has 20 µA stages and short loads and
+decides a 20 mV step in 2 ns, well inside a trim trial. With the first design's 1 µm loads it took 10.6 ns.
+
+The sequencer's 4-bit search keeps the largest tail code with neither `ahi_i` nor `ahi_q` high. In the dco
+bench it ends on code 4 at tt, 7 at ss and 2 at ff, with a mid-band swing of 0.303, 0.295 and 0.321 V. One code
+raises the swing by 25 to 31 mV and `vpk` by 16 to 20 mV. The comparator's mismatch offset is not simulated yet,
+so we do not know yet how many codes it can move the trim.
+
+In the lowest band at the dco bench's start-up code (3, 6 and 1 at tt, ss and ff), the small-signal loop gain
+of the core is 1.17 at tt, 1.01 at ss and 1.30 at ff, against our aim of 2. The DCO still starts from a 20 µA kick at every corner, although at ss
+the swing is still rising after 15 ns.
+
+## Phase noise
+
+The model bench estimates the DCO's phase noise from the impulse sensitivity and the device noise. Charge
+kicks on the I tank give the differential ISF, and `.noise` at 16 bias points of the cycle gives the noise
+densities. The tail node's ISF mean comes from a dc pushing run (50 µA into the centre tap) instead of from
+kicks. A kick there moves the amplitude, which relaxes over many cycles, so the kicks read the mean as zero
+and understate the tail's flicker.
+
+![Estimated DCO phase noise by source at tt](phase_noise.png)
+
+The figure is an estimate, not a simulated spectrum. It comes from the model bench at tt on transistors and is
+drawn by `doc/phase_noise.py` from the bench's `phase_noise.csv`. The dashed line is the walk and flicker that
+the phase-domain model is given. The estimate at 1 MHz is −106.9, −108.0 and −106.8 dBc/Hz at tt, ss and ff,
+which misses the −110 dBc/Hz aim of the architecture (AITQ architecture, DCO frequency plan). Below 10 MHz the
+near-dc noise on the tail node dominates. A filter on `vbp` is the likely fix and has not been tried.
 
 ## Dividers, detector and buffers
 
-`div2_cml` is AC-coupled to the I tank and drives `div16_tspc`, a synchronous Johnson counter of eight TSPC
-flops at 2 GHz. Its state changes one bit a clock, so the logic's band counter can sample `ph[7:0]` through
-synchronisers. `ph0` is DIV.
+`div2_cml` is AC-coupled to the I tank. Its clock devices are mirrors with no tail below them, so the large
+swing switches them fully and the stack keeps its headroom at 1.14 V. Both load resistors of each latch are
+equal. An identical, biased copy on the Q tank has its output left open, so both tanks see the same load. The
+divider feeds `div16_tspc`, a synchronous Johnson counter of eight TSPC flops at 2 GHz with a self-correcting
+input on flop 5. Its state changes one bit a clock, so the logic's band counter can sample `ph[7:0]` through
+synchronisers. `ph0` is DIV. Clocked through a kit `buf_16`, the counter divides at 3.0 GHz at ss and fails at
+3.3 GHz, so it meets the 3 GHz aim with no margin.
 
-`bbpd` samples DIV on REF's rising edge with a TSPC flop and retimes on the falling edge. A second `bbpd`
-samples the Qb buffer on the I buffer's edge and gives `qlag`, which the sequencer checks at start-up.
+`bbpd` is a StrongARM front end that evaluates while REF is high and precharges every internal node while REF
+is low. Kit-size inverters follow it into a NOR SR latch, and a TSPC retiming flop on the falling REF edge
+drives `e`. The logic samples `e` on the next rising edge, so the detector's lag is one REF cycle.
 
-Each `clkbuf` is AC-coupled to its tank and drives four lane `sampler` loads and about 600 µm of route.
+Two details of the detector are not obvious:
 
-## Simulating the loop
+- A narrow NMOS is always on between the two input drains. Without it a DIV edge during regeneration turns
+  one input device off, that side loses its pull-down and the outputs park for hundreds of ps.
+- The inverters sit between the front end and the latch because the latch's inputs load the front end by a
+  capacitance that depends on the stored state. Connected directly, that gave 2.7 ps of hysteresis at ss.
 
-The `loop` bench (`benches/loop.py`) works at one corner from the block measurements up.
+The detector bench (`bbpd`, `python3 -m aitq.detector`) drives REF through a kit `buf_2` and DIV through a
+`buf_1`, each from a 50 Ω source with 50 ps edges. Its figures feed the model.
 
-1. The detector's decision point is found by sweeping DIV past REF on the transistor `bbpd` (REF through the
-   kit buffer, DIV through a kit buffer).
-2. The coarse code is found by bisection on short runs, and the fine code for 4.000 GHz by a two-point fit on
-   runs long enough for the swing to settle. Both use the whole transistor deck with the codes as fixed levels.
-3. The milliseconds a step of the whole transistor deck with its logic are measured on a 20 ns slice, and
-   from them the minutes that the settling run would take on transistors.
-4. A 25 ps phase step (DIV early) is settled in gear 3, and the loop then steps down to tracking gear, 112
-   REF cycles a gear. The lock detector (32-cycle window) must assert and stay asserted for at least two
-   windows before the run ends at 720 cycles.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| decision point, DIV less REF at the pins (ps) | 27.0 | 37.6 | 19.6 |
+| worst hysteresis (ps) | 0.017 | 0.03 | 0.098 |
+| added noise, estimate (ps rms) | 0.35 | 0.53 | 0.20 |
+| power at 125 MHz (µW) | 9.1 | 9.5 | 11.0 |
 
-Step 4 needs that many cycles because the integrator's time constant β/α is 128 to 256 REF cycles in gears 3
-to 6, and the step moves the integrator by about 0.5 LSB, twice what tracking gear's β of 1/4 LSB can hold. On
-transistors that is several hours a corner, so the two runs that the specification allows stand in. The
-settling run keeps REF's kit buffer and the transistor detector and uses the behavioural oscillator and
-divider of `spice/behavioural/dco_behav.spice`, fitted at the corner to step 2. Ten REF cycles of the whole
-transistor deck with its logic, started in lock with DIV 5 ps late, must then show 32 tank cycles in every DIV
-period, a first correction that raises the fine code, and an error that shrinks by more than 1 ps within five
-cycles. Power comes from this run. `locked` is 1 only when both runs pass.
+The decision point moves by at most 0.42 ps between 40 % and 60 % REF duty. The added noise comes from
+`.noise` at the front end's balance point with REF high, where the input pair is in triode, so the estimate
+is probably high. It is still over the 0.2 ps budget at tt and ss. A second `bbpd` samples the Qb buffer on
+the I buffer's edge and gives `qlag`. The `bbpd_4g` bench checks that it reads Qb 62.5 ps early as high and
+late as low at every corner.
+
+Each `clkbuf` is AC-coupled to its tank into self-biased inverters and a small keeper pair, then six stages
+drive four lane `sampler` loads and about 600 µm of route. Three dummy detectors in a ring give every buffer
+one `ref` and one `div` pin. The buffers are the weak point of the design at present. A buffer takes about
+185 ps, and its delay mismatch is about 2 ps sigma against the 0.25 ps budget. About half of that comes from
+the first driver after the self-biased inverter, whose slow input edge meets a trip point that is not
+self-biased. At ss (1.14 V, 125 °C) the duty cycle distorts through the chain until the last stage swallows
+the pulse. The tanks alone stay within 2.9° of quadrature, so the I/Q error is the buffers' error.
+
+## Loop
+
+The proportional step β is a fraction of a fine step, realised by the first-order ΔΣ on the fine code, and
+the integrator moves by α = β/32 a cycle in gears 1 to 6. A gear is left after its dwell, never shorter than
+2β/α, and two quiet windows in a row. A quiet window has e balanced and the divider's Johnson phase moved by
+one 2 GHz clock at most. We ask for two because a loop still ringing after a large frequency step balances
+the one window in which its phase crosses zero.
+
+In tracking gear a background calibration sets β. The logic adds a dither of ±β/4 from an LFSR to the filter
+output and counts, each cycle, whether `early` agrees with the dither sign applied D = `CAL_LAG` edges before.
+A higher loop gain shows more of the dither at the detector, so a count above `CAL_TARGET` shrinks β. The first
+`CAL_FAST` windows last 512 cycles and step β by a quarter. Later windows last 4096 cycles and step it by a
+sixteenth. β is clamped to 0.2 to 0.3 LSB. D must match the loop's real latency. One cycle short, the count
+reads about zero and β runs to its upper clamp. The check pair of the loop bench measured 16.3 to 16.5 ns from
+the sampling REF edge to the fine bank, which by our rule (latency in cycles rounded up, plus one) asks for
+D = 4, while `CAL_LAG` resets to 3. The model and the logic bench run with 3 and meet tracking_bw, but no
+transistor run has settled which lag the RTL's indexing needs. Across 12 model seeds β spreads by 25 to 35 %
+rms after 0.4 ms and by 16 % in steady state, against the ±14 % that we planned for.
+
+Lock is judged on the Johnson phase as well as on e. `lock` is asserted after `LOCK_RUN` passing windows, each
+with e balanced and the phase within one 2 GHz clock of where the run began. Once locked, only a phase move
+of two clocks (1 ns) or `sat` clears it, because in tracking gear a locked loop can hold one sign of e for a
+whole window. In acquisition a pinned integrator no longer hops straight away. A `bandcnt` window first
+confirms that the DCO is short of the target at the end code, and a refused hop returns to acquisition
+without restarting the divider. `TRACK_TIMEOUT` bounds every gear and tracking without lock.
+
+## Phase-domain model
+
+The loop's noise and bandwidth rows come from a model that steps one REF cycle at a time, fitted at each
+corner to transistor runs of the blocks.
+
+| module | contents |
+|---|---|
+| `aitq/model.py` | `Params` and `Plant`: the DCO frequency band_hz[c] + kf_hz[c]·fine, divider and detector with its decision point, metastability window, added noise and latency, DCO walk and flicker (five poles, one a decade), REF jitter |
+| `aitq/logic_model.py` | `LoopFilter`, a bit-true copy of the filter, ΔΣ, gear stepping and calibration (see `rtl/README.md`) |
+| `aitq/noise.py` | ISF from kicks, phase noise from the ISF and `.noise`, walk and flicker a cycle |
+| `aitq/fit.py` | band table from six probe codes, model spectrum, jitter-transfer tones, bandwidth and peaking, integrated jitter |
+| `aitq/closed.py` | the RTL in Icarus closed around `Plant` through cocotb |
+
+The fine code takes effect `latency_s` after the REF edge that sampled `early`. The model bench sets the
+latency to the detector's measured lag plus an estimated 0.5 ns of clock-to-output for the logic, which is not
+simulated on transistors. The band table rests on each coarse bit removing its own capacitance, so 1/f² is
+linear in the bits, and codes 0, 1, 3, 7, 15 and 31 give every band. The fine LSB scales as f³ from the band
+that was measured. `model.parameters(corner)` returns typed-in sets for the tests. Their latency (8.5 ns),
+metastability window (0.2 ps), flicker (0.02 ps) and swing table are estimates, not bench figures.
+
+The model bench fits, at tt, ss and ff:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| codes for 4.000 GHz (coarse/fine) | 19/169 | 24/316 | 12/219 |
+| K_F (kHz an LSB) | 96.2 | 88.3 | 113.4 |
+| divider delay (ps) | 238 | 372 | 167 |
+| walk a REF cycle (fs) | 63.2 | 69.8 | 58.5 |
+| flicker a REF cycle (fs) | 21.8 | 15.6 | 23.0 |
+| σ_e (ps) | 0.425 | 0.592 | 0.281 |
+| calibrated β (LSB) | 0.253 | 0.294 | 0.212 |
+
+At ff β sits near its 0.2 LSB floor and the tracking bandwidth (3.88 MHz) is close to its 4 MHz limit.
+
+## Benches
+
+Every bench runs at the corner that `signoff` gives it. Rows, figures and CPU times are in the Results section
+of `README.md`.
+
+`dco` (`benches/dco.py`) runs `qdco` on transistors with its own `cgm_bias` and `tail_dac`, loaded by
+`div2_cml` and its dummy, `peak_det` and `amp_cmp`, and four `clkbuf` with their 16 samplers and 80 fF routes.
+The code lines come through kit buffers. It runs the trim search at mid band, then every band over the whole
+fine bank, the fine steps, the oxide voltage at one code above the trim, the start-up from a 20 µA kick and the
+small-signal loop gain. ngspice keeps the state from one run to the next in a session, so the bench resets
+before every run and sets every code again afterwards.
+
+`loop` (`benches/loop.py`) works from the block measurements up:
+
+1. The detector's decision point is found by sweeping DIV past REF on the transistor `bbpd`.
+2. The coarse code is found on short runs of the whole transistor deck, and the fine code for 4.000 GHz by a
+   two-point fit on runs that release the divider.
+3. The transistor check pair runs the whole deck with the logic in `d_cosim`, in gear 1 (β = 16 LSB), with REF
+   placed 15 ps late in one run and 15 ps early in the other, and a null run a fraction of a time step from
+   the late one. Every DIV period must hold 32 tank cycles, the first correction must be ±16 LSB, the phase
+   slope against the code difference must be within 25 % of K_F·T_REF/f0, and the DCO must start within 2 LSB
+   of 4.000 GHz. The pair also gives the latency and the power.
+4. The model runs the same pair with the bench's band, fine step, latency and decision point, and
+   `settle_err_pct` compares the cycles it takes to cancel the step between the two runs.
+5. The behavioural settling run uses `spice/behavioural/dco_behav.spice`, fitted at the corner to step 2, with
+   REF's kit buffer, the transistor detector and the logic. A 25 ps phase step (DIV early) is settled in gear 3,
+   the gears step down every 64 cycles, and the lock detector must assert and hold for two 32-cycle windows
+   within 640 REF cycles.
+
+`locked` is 1 only when the pair and the settling run both pass. The settling run needs 640 cycles because
+with the regenerative detector the loop locked at cycle 543 at ss. The tail codes are the dco bench's trims
+(4, 7 and 2). REF is timed at its buffer's input, since the detector's kickback moves the buffer's output edge
+by a few ps with the state of DIV.
 
 Every transistor run with the logic starts from the operating point of the deck with the codes as fixed
-levels, taken as `.ic` lines under `uic`, because the operating point with the logic's bridges in the loop
-does not converge. The tanks start from a 0.5 V kick in the Q-lagging sequence. The swing then overshoots and
-takes some 50 ns to settle, during which the DCO moves about 14 MHz, so REF and the divider start at 60 ns.
-The logic's simulation wrapper holds its outputs at the presets, with the bias on and the divider in reset,
-until REF's first edge.
+levels, taken as `.ic` lines, because the operating point with the logic's bridges in the loop does not
+converge. The dividers' CML latches are symmetric, so they start from a set state. Each tank gets a short
+current burst, Q a quarter cycle after I, so the DCO starts in the Q-lagging sequence near its final swing.
+Note that with the top-biased core the swing then overshoots and decays with a time constant of about 6 ns.
+The DCO drifts by −1.9 fine LSB at tt over the pair's first DIV period, against a budget of one.
 
-`doc/failures.md` lists what broke on the way.
+`model` (`benches/model.py`) runs the blocks on transistors at tail code 8 (tuning probes, one band, the
+divider, the detector, ISF kicks, the pushing run and `.noise`), fits the model and runs it in tracking gear.
+Each model run first lets the calibration settle for 0.4 ms (50,000 cycles).
+
+| row | run after settling |
+|---|---|
+| dither | peak-to-peak error over 4096 cycles |
+| rj | DIV phase over 32,768 cycles, integrated from 10 kHz to 62.5 MHz |
+| tracking_bw, peaking | REF tones over 131,072 cycles, 0.05 ps above 1 MHz and growing as 1/f below |
+| tracking_bw_refjitter, peaking_refjitter | the same with 0.5 ps rms of white REF jitter |
+| cold_lock | the RTL in Icarus around the fitted model through cocotb, worst of four DIV start phases |
+
+Tones of equal size do not work here. At 0.15 ps the loop slews and the bandwidth reads about half, and at
+0.05 ps the low tones drown in the DCO's flicker. The bench does not run the trim search, so the model keeps
+its typed swing against tail code.
+
+`iq` (`benches/iq.py`) runs `qdco` on transistors with `cgm_bias`, `tail_dac`, the four buffers, 16 samplers
+and the routes of `pll.spice`, the divider and its dummy, the amplitude detectors and the detector ring, with
+the codes tied to the rails. The tail code (4, 7, 2, 4 and 4 at tt, ss, ff, sf and fs) comes from the
+sequencer's search run once on this deck, and the coarse code is checked to run within 2 % of 4 GHz. Each of
+20 samples carries its own mismatch. Odd samples are kicked an eighth of a cycle toward the wrong sequence.
+A run settles for 40 cycles (60 after a wrong kick) and is measured over 8 cycles at 100 steps a cycle. It
+fails if any phase moves by more than 0.1° between the two halves of that window.
+
+`logic` (`benches/logic.py`) runs `aitq_logic` in Icarus closed around the phase-domain model through cocotb
+(`aitq/closed.py` and `tests/cocotb/closed_cases.py`): 610 cases of cold start, hops at band edges, pinned and
+saturated integrators, HOLD, MANUAL, relock and calibration with REF jitter. It then runs the reset test on
+the RTL and on the Yosys netlist.
+
+The block benches `bbpd`, `bbpd_4g`, `div2_cml` and `div16_tspc` have no rows of their own, so CI does not
+run them. `doc/failures.md` lists what broke on the way.
