@@ -11,7 +11,7 @@ at 8 GHz.
                                 ▲           dlf, dsm, seq, lockdet, bwservo, bandcnt, regs
  div16_tspc (Johnson) ─ ph0 ────┘            │ coarse[4:0]   │ fine[8:0]   │ tail[3:0]   ▲ ahi_i, ahi_q, qlag
       ▲ ck2 2 GHz                            ▼ (kit cells)   ▼             ▼             │
- div2_cml ◄── I tank        cgm_bias ─► tail_dac ─ vbt ─► core tails                    │
+ div2_cml ◄── I tank        cgm_bias ─► tail_dac ─ vbp ─► PMOS tails, centre taps       │
                             peak_det and amp_cmp on each tank ──────────────────────────┤
   ┌─────────────────────────── qdco ─────────────────────────────┐                      │
   │  coil_i  core_i  <== coupling with phase lag ==>  core_q  coil_q │  bbpd (Q against I) ─┘
@@ -19,51 +19,63 @@ at 8 GHz.
   └────────────────────────────────────────────────────────────────┘
 ```
 
-The loop is a constant-bandwidth bang-bang PLL. The proportional step is a fraction of a fine-bank step,
-realised by a first-order ΔΣ on the fine code, and a servo sets β from the sign autocorrelation of the
-detector output. The design and its budgets are in `doc/design.md`, the review of the plan in
-`doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
+The oscillator has two NMOS cores fed from PMOS tails at their coils' centre taps, so the tanks rest near
+0.5 V. The loop is a bang-bang PLL with gears. The proportional step is a fraction of a fine-bank step,
+realised by a first-order ΔΣ on the fine code, and in tracking gear a background calibration sets β from the
+correlation of the detector's output with a small pseudo-random dither. Lock is judged on the divider's
+Johnson phase as well as on the detector's output. The design is explained in `doc/design.md`, the logic and
+its registers in `rtl/README.md`, the review of the plan in `doc/design_review.rst`, and the design failures met
+so far in `doc/failures.md`.
 
 ## Results
 
-Each figure names the run that made it and whether it comes from transistors (schematic with estimated
-wire loads), a behavioural run fitted at the corner, or the model. Nothing is drawn yet, so no figure comes
-from an extracted layout.
+Nothing is drawn yet, so no figure comes from an extracted layout. Each figure below comes from one
+`signoff sim signoff/aitq.toml BENCH --corner X` run of the bench named in the last column, and says whether it
+comes from transistors (the schematic with estimated wire loads), from the phase-domain model fitted to
+transistor block runs at the same corner, or from a behavioural run fitted at the corner. A dash marks a corner
+at which the row is not judged. Figures that miss their limit are in bold.
 
-The figures below come from one `signoff run signoff/aitq.toml` in a clean clone (CI's `.ci/run`), on
-transistors: every block as a SPICE schematic on the kit's devices with estimated wire loads (`cparasitic`),
-nothing extracted. The loop figures come from the `loop` bench's two runs, named in the table. At ff the loop
-bench passed its 30-minute time-out in that run, so its ff figures are from the same bench's settling run and
-a separate ngspice run of its ten-cycle deck from that run's folder.
+| row (limit) | tt | ss | ff | sf | fs | run and source |
+|---|---|---|---|---|---|---|
+| band_low (≤ 3.9 GHz) | 3.5957 | 3.4641 | 3.7360 | – | – | `signoff sim` dco, transistors |
+| band_high (≥ 4.1 GHz) | 4.3468 | 4.2183 | 4.4836 | – | – | `signoff sim` dco, transistors |
+| band_overlap (≥ 1 MHz) | 18.15 | 15.99 | 26.54 | – | – | `signoff sim` dco, transistors |
+| fine_step (≤ 250 kHz) | 121.8 | 113.7 | 152.6 | – | – | `signoff sim` dco, transistors |
+| fine_span (≥ 1.5) | 1.836 | 1.612 | 2.359 | – | – | `signoff sim` dco, transistors |
+| oxide_stress (≤ 1.65 V) | 1.204 | 1.144 | 1.265 | – | – | `signoff sim` dco, transistors, one tail code above the trim |
+| iq_phase (≤ 3°) | **10.43** | **no figure** | **8.55** | **10.88** | **9.80** | `signoff sim` iq, transistors, worst of 20 mismatch samples; at ss the buffers lost edges in every sample |
+| iq_phase_stretch (≤ 1.5°) | **10.43** | **no figure** | **8.55** | **10.88** | **9.80** | the same iq runs |
+| dither (≤ 5 ps) | 1.60 | 1.77 | 1.36 | – | – | `signoff sim` model, model |
+| rj (≤ 1.5 ps) | 0.241 | 0.268 | 0.193 | – | – | `signoff sim` model, model estimate |
+| rj_stretch (≤ 1.2 ps) | 0.241 | 0.268 | 0.193 | – | – | the same model runs |
+| cold_lock (≤ 20 µs) | 12.51 | 12.26 | 11.23 | – | – | `signoff sim` model, RTL in Icarus around the model, worst of four start phases |
+| tracking_bw (1 to 4 MHz) | 2.49 | 1.64 | 3.88 | – | – | `signoff sim` model, model |
+| peaking (≤ 1 dB) | 0.34 | 0.40 | 0.26 | – | – | `signoff sim` model, model |
+| tracking_bw_refjitter (1 to 4 MHz) | 1.37 | 1.18 | 2.35 | – | – | `signoff sim` model, model with 0.5 ps rms REF jitter |
+| peaking_refjitter (≤ 1 dB) | 0.39 | 0.48 | 0.38 | – | – | `signoff sim` model, model with 0.5 ps rms REF jitter |
+| loop_lock (1) | 1 | **0** | not run | – | – | `signoff sim` loop, transistor check pair and behavioural settling run of 400 cycles |
+| loop_lock_tt (1) | 1 | – | – | – | – | the same tt run |
+| model_match (≤ 20 %) | 7.6 | 4.7 | not run | – | – | `signoff sim` loop, model against the transistor check pair |
+| power (≤ 90 mW) | 21.61 | – | – | – | – | `signoff sim` loop, transistor check pair with lane loads |
+| logic_bench (0) | 0 | – | – | – | – | `signoff sim` logic, RTL in Icarus around the model (610 cases) |
+| logic_reset (0) | 0 | – | – | – | – | `signoff sim` logic, RTL and Yosys netlist in Icarus |
+| flow_route (0) | not run | – | – | – | – | the OpenROAD flow is not built |
+| flow_setup (≥ 0 ns) | not run | – | – | – | – | the OpenROAD flow is not built |
+| flow_hold (≥ 0 ns) | not run | – | – | – | – | the OpenROAD flow is not built |
 
-| row (limit) | tt | ss | ff | run and source |
-|---|---|---|---|---|
-| band_low (≤ 3.9 GHz) | 3.635 | 3.496 | 3.764 | `dco` bench, transistors |
-| band_high (≥ 4.1 GHz) | 4.414 | 4.291 | 4.541 | `dco` bench, transistors |
-| band_overlap (≥ 1 MHz) | 24.9 | 18.2 | 32.3 | `dco` bench, transistors |
-| fine_step (≤ 250 kHz) | 147 | 122 | 158 | `dco` bench, transistors |
-| fine_span (≥ 1.5) | 2.22 | 1.89 | 2.46 | `dco` bench, transistors |
-| oxide_stress (≤ 1.65 V) | **1.90** | 1.63 | **2.11** | `dco` bench, transistors; unmet at tt and ff |
-| loop_lock, loop_lock_tt (1) | 1 | 1 | 1 | `loop` bench: behavioural settling run plus ten transistor cycles |
-| power (≤ 90 mW) | 25.8 | 22.2 | 29.3 | `loop` bench, ten-cycle transistor run with lane loads, logic excluded; the row is at tt |
-| logic_reset (0) | 0 | | | `logic` bench, Icarus |
+The loop figures at tt and ss come from runs with a 400-cycle settling run. At tt the check pair's phase
+slope was 1.112 times K_F·T_REF/f0, its null floor 0.049 ps, and the DCO drifted by −1.92 fine LSB over the
+pair's first DIV period. At ss the slope was 1.061, but the 400-cycle settling run did not lock, so `locked`
+read 0. A separate 700-cycle settling run at ss locked at cycle 543, and the bench now runs 640 cycles. That
+version has not been run at ss, and the loop bench at ff was not completed. The I/Q error is the clock
+buffers' delay mismatch, since the tanks alone stay within 2.9° of quadrature (2.69° at tt).
 
-The settling run steps REF by 25 ps with DIV early (25.6, 26.1 and 25.7 ps at tt, ss and ff), settles in
-gear 3 and reaches tracking gear after 448 REF cycles. The lock detector asserted at 3.83, 4.60 and 3.90 µs
-and held to the end of the 720-cycle run. In the ten-cycle transistor run every DIV period held 32 tank
-cycles and the first correction raised the fine code by 4 LSB (β of gear 3) with DIV late. The DCO ran about
-2.5 MHz faster at tt (about 6 MHz at ff) than the preset fit predicted, so the error after five cycles
-(−23.2 ps at tt, 2.6 ps at ss, −56.6 ps at ff) shows that offset as well as the correction. The bench's sign test (first step up, error lower after five
-cycles) is weaker than it should be, since such an offset alone can lower the error. A fit of the phase slope
-against the fine code over the tt run, computed outside the bench from its waveforms,
-gives 0.231 ps a cycle for each LSB at tt and 0.194 at ff, against 0.216 and 0.231 expected from the fine
-step, with the right sign. The slice of the whole transistor deck ran at
-13 to 16 ms a step, which would make the settling run 4 to 8 hours a corner on transistors.
+These are working runs. The figures that count are those of the coordinator's CI run (`.ci/run` on a clean
+clone), and `signoff/pending`, which CI prints, lists every row and item that is still open with its reason.
 
-The I/Q rows, the phase-domain model's rows (dither, rj, cold_lock, tracking_bw, peaking, model_match), the
-logic bench closed around the model and the OpenROAD flow rows are not built yet.
-
-Rows not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
+The benches took these CPU times a corner on a loaded machine: dco 12 to 14.5 minutes (a cut is under way),
+loop 14 to 17 minutes, model about 4 minutes, and iq about 0.7 minutes a sample with 20 samples a corner. The
+logic bench, which runs at no corner, took 3.4 minutes in all.
 
 ## Set-up and use
 
@@ -72,13 +84,15 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the loop bench at the typical corner, printing its figures and the rows it meets |
+| `make loop` | the main job: the loop bench at tt, printing its figures and the rows it meets |
+| `make model` | the model bench at tt, printing its block figures and the model's rows |
 | `make test` | the project's tests (pytest, the Icarus benches of the logic), then `signoff run` on each configuration in `signoff/`, then the open items |
 
 The project needs the `signoff` command, which is installed on the machine and is not part of this
 repository. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the pending list. The tools it uses are ngspice 45 with `d_cosim` and Icarus (`ivlng`), Icarus Verilog 13,
-Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are NumPy, SciPy, pytest and Matplotlib.
+Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are NumPy, SciPy, pytest, Matplotlib and
+cocotb, which runs the logic in Icarus around the phase-domain model.
 
 While working on one bench, run it alone at one corner:
 
@@ -91,10 +105,10 @@ signoff sim signoff/aitq.toml loop --corner tt
 
 | folder | contents |
 |---|---|
-| `spice/` | one leaf cell a file, `qdco.spice` and `pll.spice` (the parents, with estimated wire loads), and `behavioural/` (the fitted oscillator for the settling run) |
-| `rtl/` | the loop logic |
-| `benches/` | command benches (`dco.py`, `loop.py`, `logic_reset.py`), block decks in `blocks/`, and the `d_cosim` wrapper in `cosim/` |
-| `aitq/` | ngspice runner and waveform measurements used by the benches |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest files, Icarus testbenches in `rtl/`, and test inputs in `cases/` |
-| `doc/` | design notes, the review table and the failure log |
+| `spice/` | one leaf cell a file, `qdco.spice` and `pll.spice` (the parents, with estimated wire loads), and `behavioural/` (the fitted oscillator for the loop's settling run) |
+| `rtl/` | the loop logic and its description |
+| `benches/` | command benches (`dco.py`, `loop.py`, `model.py` with its cocotb cold starts in `model_cold.py`, `iq.py`, `logic.py`, `logic_reset.py`), block decks in `blocks/`, and the `d_cosim` wrapper in `cosim/` |
+| `aitq/` | ngspice runner (`sim.py`), waveform measurements (`measure.py`), the detector bench (`detector.py`), the phase-domain model (`model.py`, `logic_model.py`, `noise.py`, `fit.py`) and the closed logic runs (`closed.py`) |
+| `signoff/` | the configuration, the locked limits, the planted faults and the pending list |
+| `tests/` | pytest files, Icarus testbenches in `rtl/`, cocotb cases in `cocotb/`, and test inputs in `cases/` |
+| `doc/` | design notes, the phase-noise estimate with its generator, the review table and the failure log |

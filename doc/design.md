@@ -234,8 +234,8 @@ Every transistor run with the logic starts from the operating point of the deck 
 levels, taken as `.ic` lines, because the operating point with the logic's bridges in the loop does not
 converge. The dividers' CML latches are symmetric, so they start from a set state. Each tank gets a short
 current burst, Q a quarter cycle after I, so the DCO starts in the Q-lagging sequence near its final swing.
-Note that with the top-biased core the swing then overshoots and decays with a time constant of about 6 ns.
-The DCO drifts by −1.9 fine LSB at tt over the pair's first DIV period, against a budget of one.
+Note that with the top-biased core the swing then overshoots and decays with a time constant of about 6 ns,
+so the DCO is still drifting over the pair's first DIV period by more than the one fine LSB we allow for.
 
 `model` (`benches/model.py`) runs the blocks on transistors at tail code 8 (tuning probes, one band, the
 divider, the detector, ISF kicks, the pushing run and `.noise`), fits the model and runs it in tracking gear.
