@@ -113,3 +113,59 @@ overshoot case at ff). A refused hop no longer restarts the divider.
 
 **The calibration missed timing.** Its compare and clamp made an 11 ns path on the slow library before layout.
 They are pipelined, and the new β takes effect two REF edges after a window ends.
+
+## Oscillator and its bench
+
+**Runs chained in one ngspice session started from a stale state.** One centre tap began at 1.32 V, swings in
+the coarse sweep ranged from 0.01 to 0.65 V, and one band read Q 154° behind I. The dco bench now resets the
+circuit before every run and sets every code again, because `reset` undoes every `alter`.
+
+**The comparator was too slow for the trim trials.** `amp_cmp` took 10.6 ns to decide a 20 mV step, so 16 ns
+trim trials read low with the detected peak 35 mV above `vref`. Shorter loads and 20 µA stages bring it to 2 ns.
+
+**The fine span was short at ss with the top-biased core.** With a 0.20 µm unit, band 29 spanned only 1.35
+coarse steps at ss. The tank sits near 0.5 V, so the varactor channel forms over part of the cycle only, and the
+larger swing in the top bands flattens C(V) further. A 0.24 µm unit gives 1.61 at ss, with fine_step at or below
+153 kHz at ff.
+
+**The amplitude threshold was too high.** The comparator tripped near 0.55 V of swing. The `vref` divider was
+lowered to 0.75 vdd, which moves the trip to 0.30 to 0.35 V, because the peak detector passes about half the
+swing.
+
+**Codes stepped within one run read the wrong frequency.** To save CPU time we tried stepping the codes through
+one transient. A reading 2 to 4 ns after a code change was 1.7 MHz off its own run for a one-bit coarse change,
+and 10 to 19 MHz low for several ns after the carry from code 15 to 16. A run held at coarse 15, fine 511 for
+30 ns still moved by 1.7 MHz between 3 ns and 25 ns. The bank keeps state for over 10 ns (the lift rail of the
+open switches is the likely slow node, not yet checked), so each coarse code keeps its own start, and the dco
+bench stays at 10 to 12 CPU-minutes a corner.
+
+## Model bench
+
+**The tail node's ISF mean read as zero.** Charge kicks on the tail node read its ISF mean as −0.026 ± 0.033
+at ss, statistically zero, because a kick there moves the amplitude, which relaxes over many cycles. That
+tripled the tail-flicker estimate and failed dither, cold_lock and the reference-jitter rows at ss. The mean
+now comes from a dc pushing run (50 µA into the centre tap, two copies sharing every time step).
+
+**Jitter-transfer tones drove the loop into slewing.** Equal tones of 0.15 ps made the bang-bang loop slew, so
+tracking_bw read about half its linear value. Equal tones of 0.05 ps lost the low tones in the DCO's flicker and
+read 1.08 dB of peaking at ss. The tones are now 0.05 ps above 1 MHz, growing as 1/f below.
+
+## Loop bench
+
+**The fit deck ran slow.** Runs without the logic ran 0.3 to 0.45 MHz low, because the logic's input bridges add
+time points (53 against 51 a cycle) and so change the trapezoidal pull. The fit now runs on the check deck
+itself.
+
+**The loop's latency is two REF cycles.** From the sampling REF edge to the fine bank's change the check pair
+measures 16.25 to 16.47 ns, not the 1.5 cycles or less that the plan states, because the retiming flop, the
+filter register and the ΔΣ register each take part of a cycle. The calibration lag that this implies is open
+(`cal_lag` in the pending list).
+
+**Both runs of the pair took a common first step.** The release edge samples a held DIV, so both runs take a
+common +β step one cycle before they split. Each run's first correction is read from the middle of the split
+codes.
+
+**The detector's kickback moved the measured start errors.** The regenerative detector kicks back on its REF
+and DIV pins, which moved the start errors to +20.3 and −12.6 ps for a ±15 ps placement and raised the slope
+ratio from 0.98 to 1.11. REF is now timed at its buffer's input, and the start errors are held only to their
+signs.
