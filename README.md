@@ -53,9 +53,9 @@ at which the row is not judged. Figures that miss their limit are in bold.
 | peaking (≤ 1 dB) | 0.34 | 0.40 | 0.26 | – | – | `signoff sim` model, model |
 | tracking_bw_refjitter (1 to 4 MHz) | 1.37 | 1.18 | 2.35 | – | – | `signoff sim` model, model with 0.5 ps rms REF jitter |
 | peaking_refjitter (≤ 1 dB) | 0.39 | 0.48 | 0.38 | – | – | `signoff sim` model, model with 0.5 ps rms REF jitter |
-| loop_lock (1) | 1 | **0** | not run | – | – | `signoff sim` loop, transistor check pair and behavioural settling run of 400 cycles |
+| loop_lock (1) | 1 | 1 | 1 | – | – | `signoff sim` loop, transistor check pair and behavioural settling run of 640 cycles |
 | loop_lock_tt (1) | 1 | – | – | – | – | the same tt run |
-| model_match (≤ 20 %) | 7.6 | 4.7 | not run | – | – | `signoff sim` loop, model against the transistor check pair |
+| model_match (≤ 20 %) | 7.6 | 4.7 | 7.1 | – | – | `signoff sim` loop, model against the transistor check pair |
 | power (≤ 90 mW) | 21.61 | – | – | – | – | `signoff sim` loop, transistor check pair with lane loads |
 | logic_bench (0) | 0 | – | – | – | – | `signoff sim` logic, RTL in Icarus around the model (610 cases) |
 | logic_reset (0) | 0 | – | – | – | – | `signoff sim` logic, RTL and Yosys netlist in Icarus |
@@ -63,19 +63,18 @@ at which the row is not judged. Figures that miss their limit are in bold.
 | flow_setup (≥ 0 ns) | not run | – | – | – | – | the OpenROAD flow is not built |
 | flow_hold (≥ 0 ns) | not run | – | – | – | – | the OpenROAD flow is not built |
 
-The loop figures at tt and ss come from runs with a 400-cycle settling run. At tt the check pair's phase
-slope was 1.112 times K_F·T_REF/f0, its null floor 0.049 ps, and the DCO drifted by −1.92 fine LSB over the
-pair's first DIV period. At ss the slope was 1.061, but the 400-cycle settling run did not lock, so `locked`
-read 0. A separate 700-cycle settling run at ss locked at cycle 543, and the bench now runs 640 cycles. That
-version has not been run at ss, and the loop bench at ff was not completed. The I/Q error is the clock
-buffers' delay mismatch, since the tanks alone stay within 2.9° of quadrature (2.69° at tt).
+The loop figures come from runs of the whole repository at tt, ss and ff, with the 640-cycle settling run.
+The behavioural settling run locked at 3.06, 3.32 and 3.06 µs. The check pair's phase slope was 1.112, 1.061
+and 1.089 times K_F·T_REF/f0, against a null floor of 0.049, 0.045 and 0.040 ps, and the DCO drifted by
+−1.92, −0.26 and −3.53 fine LSB over the pair's first DIV period. The I/Q error is the clock buffers' delay
+mismatch, since the tanks alone stay within 2.9° of quadrature (2.69° at tt).
 
-These are working runs. The figures that count are those of the coordinator's CI run (`.ci/run` on a clean
-clone), and `signoff/pending`, which CI prints, lists every row and item that is still open with its reason.
+These are working runs. The figures of record are those of the CI run (`.ci/run` on a clean clone), and
+`signoff/pending`, which CI prints, lists every row and item that is still open with its reason.
 
-The benches took these CPU times a corner on a loaded machine: dco 12 to 14.5 minutes (a cut is under way),
-loop 14 to 17 minutes, model about 4 minutes, and iq about 0.7 minutes a sample with 20 samples a corner. The
-logic bench, which runs at no corner, took 3.4 minutes in all.
+The benches took these CPU times a corner on a loaded machine: dco 10 to 12 minutes, loop 14.6 to 21.7
+minutes, model about 4 minutes, and iq about 0.7 minutes a sample with 20 samples a corner. The logic bench,
+which runs at no corner, took 3.1 minutes in all.
 
 ## Set-up and use
 
