@@ -1,8 +1,8 @@
 clkbuf block bench, tank drive at 4 GHz, four samplers and 600 um of route
 * The tank is a differential sine of 0.5 V peak a side around vdd through 50 ohm.
 * The samplers and the route run from their own supply so the buffer power stands alone.
-* Input capacitance is the quadrature part of each input current at the fundamental. The drivers
-* hang on the in_n half.
+* Input capacitance is the quadrature part of each input current at the fundamental. The chain
+* hangs on the in_p half and the in_n half carries its dummy.
 
 vdd vdd 0 {vdd}
 vld vld 0 {vdd}
