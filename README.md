@@ -43,8 +43,8 @@ at which the row is not judged. Figures that miss their limit are in bold.
 | fine_step (≤ 250 kHz) | 121.8 | 113.7 | 152.6 | – | – | `signoff sim` dco, transistors |
 | fine_span (≥ 1.5) | 1.836 | 1.612 | 2.359 | – | – | `signoff sim` dco, transistors |
 | oxide_stress (≤ 1.65 V) | 1.204 | 1.144 | 1.265 | – | – | `signoff sim` dco, transistors, one tail code above the trim |
-| iq_phase (≤ 3°) | **10.43** | **no figure** | **8.55** | **10.88** | **9.80** | `signoff sim` iq, transistors, worst of 20 mismatch samples; at ss the buffers lost edges in every sample |
-| iq_phase_stretch (≤ 1.5°) | **10.43** | **no figure** | **8.55** | **10.88** | **9.80** | the same iq runs |
+| iq_phase (≤ 3°) | **10.35** | **10.67** | not run | not run | not run | `signoff sim` iq, transistors, worst of 20 mismatch samples, with the present buffer |
+| iq_phase_stretch (≤ 1.5°) | **10.35** | **10.67** | not run | not run | not run | the same iq runs |
 | dither (≤ 5 ps) | 1.60 | 1.77 | 1.36 | – | – | `signoff sim` model, model |
 | rj (≤ 1.5 ps) | 0.241 | 0.268 | 0.193 | – | – | `signoff sim` model, model estimate |
 | rj_stretch (≤ 1.2 ps) | 0.241 | 0.268 | 0.193 | – | – | the same model runs |
@@ -67,7 +67,9 @@ The loop figures come from runs of the whole repository at tt, ss and ff, with t
 The behavioural settling run locked at 3.06, 3.32 and 3.06 µs. The check pair's phase slope was 1.112, 1.061
 and 1.089 times K_F·T_REF/f0, against a null floor of 0.049, 0.045 and 0.040 ps, and the DCO drifted by
 −1.92, −0.26 and −3.53 fine LSB over the pair's first DIV period. The I/Q error is the clock buffers' delay
-mismatch, since the tanks alone stay within 2.9° of quadrature (2.69° at tt).
+mismatch, since the tanks alone stay within 2.9° of quadrature (2.69° at tt). With the first buffer the
+worst samples were 10.43° at tt, 8.55° at ff, 10.88° at sf and 9.80° at fs, and at ss the buffers lost edges
+in every sample.
 
 These are working runs. The figures of record are those of the CI run (`.ci/run` on a clean clone), and
 `signoff/pending`, which CI prints, lists every row and item that is still open with its reason.

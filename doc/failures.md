@@ -169,3 +169,17 @@ codes.
 and DIV pins, which moved the start errors to +20.3 and −12.6 ps for a ±15 ps placement and raised the slope
 ratio from 0.98 to 1.11. REF is now timed at its buffer's input, and the start errors are held only to their
 signs.
+
+## Clock buffers
+
+**Buffer mismatch sets the I/Q error.** With the tanks within 2.9° of quadrature, the buffered clocks were 1.0
+to 10.9° off in the iq bench. The first buffer took about 185 ps through six stages, and mismatch spread that
+by about 2 ps sigma. About half came from the first plain inverter after the self-biased input stage, whose slow
+input edge met a trip point that was not self-biased. Two more AC-coupled, self-biased stages ahead of the
+driver brought the delay to about 142 ps and the spread to about 1.4 ps sigma, which moved 4 of 20 samples at tt
+under 3° but left the worst at 10.35°. The first stage still drives rail to rail, so its self-bias cancels only
+part of its offset. The row stays open.
+
+**Buffers lost edges at ss.** Duty-cycle distortion grew through the old driver chain at 1.14 V and 125 °C until
+the last stage swallowed the pulse. With the self-biased stages the duty cycle stays at 55 to 58 % at ss and
+every sample keeps its edges.
