@@ -128,13 +128,16 @@ is probably high. It is still over the 0.2 ps budget at tt and ss. A second `bbp
 the I buffer's edge and gives `qlag`. The `bbpd_4g` bench checks that it reads Qb 62.5 ps early as high and
 late as low at every corner.
 
-Each `clkbuf` is AC-coupled to its tank into self-biased inverters and a small keeper pair, then six stages
-drive four lane `sampler` loads and about 600 µm of route. Three dummy detectors in a ring give every buffer
-one `ref` and one `div` pin. The buffers are the weak point of the design at present. A buffer takes about
-185 ps, and its delay mismatch is about 2 ps sigma against the 0.25 ps budget. About half of that comes from
-the first driver after the self-biased inverter, whose slow input edge meets a trip point that is not
-self-biased. At ss (1.14 V, 125 °C) the duty cycle distorts through the chain until the last stage swallows
-the pulse. The tanks alone stay within 2.9° of quadrature, so the I/Q error is the buffers' error.
+Each `clkbuf` is AC-coupled to its tank into a self-biased inverter, then two more AC-coupled, self-biased
+stages and one driver, which drives four lane `sampler` loads and about 600 µm of route. The `in_n` half of the
+first two stages is a dummy, so each tank node sees one driving and one dummy half (Ib and Qb take the inputs
+swapped). Three dummy detectors in a ring give every buffer one `ref` and one `div` pin. The buffers are the
+weak point of the design at present. A buffer takes about 142 ps, and its delay mismatch is about 1.4 ps sigma
+against the 0.25 ps budget. The first design put plain inverters after the self-biased input, and the first of
+them met a slow edge at its own mismatched trip point, which doubled the spread and, at ss, distorted the duty
+cycle until the last stage swallowed the pulse. Self-biasing those stages keeps the edges at ss, but the first
+stage still drives rail to rail, so its self-bias cancels only part of its offset. The tanks alone stay within
+2.9° of quadrature, so the I/Q error is the buffers' error.
 
 ## Loop
 
