@@ -137,7 +137,9 @@ the column says so.
      - serious
      - Every run starts from its own deck's operating point with the ``.ic`` lines held, and the tanks are
        kicked by a short current burst.
-     - The ``loop`` bench prints the DCO's drift over its start-up wait in fine LSB.
+     - The ``loop`` bench prints the DCO's drift over the check pair's first DIV period: -1.92, -0.26 and
+       -3.53 fine LSB at tt, ss and ff. Above one LSB at tt and ff, so the swing's slow settling stays open
+       (pending).
    * - R3
      - The DCO barely started at ss, and the trim target was out of reach there.
      - serious
@@ -162,21 +164,24 @@ the column says so.
      - serious
      - The fit comes from runs of the same deck with the same maximum step, and the divider delay from its own
        run at the corner. Every frequency run prints its points a cycle.
-     - ``loop`` bench (the check pair's frequency error in fine LSB) and ``model`` bench (every frequency at
-       50 steps a cycle).
+     - ``loop`` bench, whose fit runs on the check deck itself: the pair's frequency error is 0.14, 0.47 and
+       0.37 fine LSB at tt, ss and ff. ``model`` bench, with every frequency at 50 steps a cycle.
    * - R7
      - The ten-cycle transistor check passed with the DCO gain reversed.
      - serious
      - A pair of runs with REF about 15 ps either side of the decision point in gear 1 (beta = 16). The slope of
        the error difference against the code difference must equal K_F T_REF / f0 within 25 %.
-     - ``loop`` bench at tt, ss and ff, and the slope measurement's tests, which fail on a gain off by 2 and
-       on a swapped sign.
+     - ``loop`` bench: slopes of 1.112, 1.061 and 1.089 times K_F T_REF / f0 at tt, ss and ff, first
+       corrections of +16.5 and -16.5 LSB, 32 tank cycles in every DIV period. The tests of ``phase_slope`` in
+       ``tests/test_measure.py`` fail on a gain off by 2 and on a swapped sign.
    * - R8
      - A whole-deck settling run with lock held does not fit in 30 minutes a corner.
      - moderate
      - The behavioural settling run and the transistor pair stand in, and model_match compares the model with
        the pair.
-     - ``loop`` bench, model_match row.
+     - model_match row of the ``loop`` bench: 7.6, 4.7 and 7.1 % at tt, ss and ff. A test shows that a model
+       with K_F doubled misses the 20 % bar. loop_lock from the behavioural settling run (640 cycles, lock at
+       3.06, 3.32 and 3.06 us) and the pair.
    * - R9
      - The TSPC detector held its decision as a level on a dynamic node with no regeneration.
      - moderate
@@ -231,7 +236,8 @@ the column says so.
      - In tracking gear the check pair's signal is near the simulator's own error.
      - moderate
      - The pair runs in gear 1, and a null run prints the numerical floor beside the slope.
-     - ``loop`` bench.
+     - ``loop`` bench: floor of 0.049, 0.045 and 0.040 ps at tt, ss and ff, against about 6 ps a cycle of
+       signal.
    * - R17
      - The calibration took longer than cold lock.
      - moderate
