@@ -29,54 +29,53 @@ so far in `doc/failures.md`.
 
 ## Results
 
-Nothing is drawn yet, so no figure comes from an extracted layout. Each figure below comes from one
-`signoff sim signoff/aitq.toml BENCH --corner X` run of the bench named in the last column, and says whether it
-comes from transistors (the schematic with estimated wire loads), from the phase-domain model fitted to
-transistor block runs at the same corner, or from a behavioural run fitted at the corner. A dash marks a corner
-at which the row is not judged. Figures that miss their limit are in bold.
+Nothing is drawn yet, so no figure comes from an extracted layout. Every figure below comes from one run of
+`.ci/run` (`signoff run signoff/aitq.toml`) in a clean clone, and says whether it comes from transistors (the
+schematic with estimated wire loads), from the phase-domain model fitted to transistor block runs at the same
+corner, or from a behavioural run fitted at the corner. A dash marks a corner at which the row is not judged.
+Figures that miss their limit are in bold.
 
-| row (limit) | tt | ss | ff | sf | fs | run and source |
+| row (limit) | tt | ss | ff | sf | fs | bench and source |
 |---|---|---|---|---|---|---|
-| band_low (≤ 3.9 GHz) | 3.5957 | 3.4641 | 3.7360 | – | – | `signoff sim` dco, transistors |
-| band_high (≥ 4.1 GHz) | 4.3468 | 4.2183 | 4.4836 | – | – | `signoff sim` dco, transistors |
-| band_overlap (≥ 1 MHz) | 18.15 | 15.99 | 26.54 | – | – | `signoff sim` dco, transistors |
-| fine_step (≤ 250 kHz) | 121.8 | 113.7 | 152.6 | – | – | `signoff sim` dco, transistors |
-| fine_span (≥ 1.5) | 1.836 | 1.612 | 2.359 | – | – | `signoff sim` dco, transistors |
-| oxide_stress (≤ 1.65 V) | 1.204 | 1.144 | 1.265 | – | – | `signoff sim` dco, transistors, one tail code above the trim |
-| iq_phase (≤ 3°) | **10.35** | **10.67** | not run | not run | not run | `signoff sim` iq, transistors, worst of 20 mismatch samples, with the present buffer |
-| iq_phase_stretch (≤ 1.5°) | **10.35** | **10.67** | not run | not run | not run | the same iq runs |
-| dither (≤ 5 ps) | 1.60 | 1.77 | 1.36 | – | – | `signoff sim` model, model |
-| rj (≤ 1.5 ps) | 0.241 | 0.268 | 0.193 | – | – | `signoff sim` model, model estimate |
-| rj_stretch (≤ 1.2 ps) | 0.241 | 0.268 | 0.193 | – | – | the same model runs |
-| cold_lock (≤ 20 µs) | 12.51 | 12.26 | 11.23 | – | – | `signoff sim` model, RTL in Icarus around the model, worst of four start phases |
-| tracking_bw (1 to 4 MHz) | 2.49 | 1.64 | 3.88 | – | – | `signoff sim` model, model |
-| peaking (≤ 1 dB) | 0.34 | 0.40 | 0.26 | – | – | `signoff sim` model, model |
-| tracking_bw_refjitter (1 to 4 MHz) | 1.37 | 1.18 | 2.35 | – | – | `signoff sim` model, model with 0.5 ps rms REF jitter |
-| peaking_refjitter (≤ 1 dB) | 0.39 | 0.48 | 0.38 | – | – | `signoff sim` model, model with 0.5 ps rms REF jitter |
-| loop_lock (1) | 1 | 1 | 1 | – | – | `signoff sim` loop, transistor check pair and behavioural settling run of 640 cycles |
+| band_low (≤ 3.9 GHz) | 3.596 | 3.462 | 3.736 | – | – | dco, transistors |
+| band_high (≥ 4.1 GHz) | 4.348 | 4.218 | 4.483 | – | – | dco, transistors |
+| band_overlap (≥ 1 MHz) | 17.9 | 15.8 | 26.3 | – | – | dco, transistors |
+| fine_step (≤ 250 kHz) | 124 | 115 | 151 | – | – | dco, transistors |
+| fine_span (≥ 1.5) | 1.84 | 1.61 | 2.29 | – | – | dco, transistors |
+| oxide_stress (≤ 1.65 V) | 1.20 | 1.14 | 1.26 | – | – | dco, transistors, one tail code above the trimmed code |
+| iq_phase (≤ 3°) | **10.35** | **10.67** | **9.41** | **10.43** | **10.08** | iq, transistors, worst of 20 mismatch samples |
+| iq_phase_stretch (≤ 1.5°) | **10.35** | **10.67** | **9.41** | **10.43** | **10.08** | the same iq runs |
+| dither (≤ 5 ps) | 1.62 | 1.95 | 1.48 | – | – | model |
+| rj (≤ 1.5 ps) | 0.240 | 0.291 | 0.191 | – | – | model estimate |
+| rj_stretch (≤ 1.2 ps) | 0.240 | 0.291 | 0.191 | – | – | the same model runs |
+| cold_lock (≤ 20 µs) | 12.26 | 12.26 | 11.49 | – | – | model, RTL in Icarus around the model, worst of four start phases |
+| tracking_bw (1 to 4 MHz) | 2.32 | 1.57 | 3.73 | – | – | model |
+| peaking (≤ 1 dB) | 0.30 | 0.44 | 0.26 | – | – | model |
+| tracking_bw_refjitter (1 to 4 MHz) | 1.46 | 1.17 | 2.25 | – | – | model with 0.5 ps rms of white REF jitter, β read after 0.4 ms |
+| peaking_refjitter (≤ 1 dB) | 0.41 | 0.50 | 0.42 | – | – | the same model runs |
+| loop_lock (1) | 1 | 1 | 1 | – | – | loop, behavioural settling run of 640 cycles and the transistor check pair |
 | loop_lock_tt (1) | 1 | – | – | – | – | the same tt run |
-| model_match (≤ 20 %) | 7.6 | 4.7 | 7.1 | – | – | `signoff sim` loop, model against the transistor check pair |
-| power (≤ 90 mW) | 21.61 | – | – | – | – | `signoff sim` loop, transistor check pair with lane loads |
-| logic_bench (0) | 0 | – | – | – | – | `signoff sim` logic, RTL in Icarus around the model (610 cases) |
-| logic_reset (0) | 0 | – | – | – | – | `signoff sim` logic, RTL and Yosys netlist in Icarus |
+| model_match (≤ 20 %) | 8.2 | 4.8 | 7.5 | – | – | loop, model against the transistor check pair |
+| power (≤ 90 mW) | 21.3 | – | – | – | – | loop, transistor check pair with lane loads |
+| logic_bench (0) | 0 | – | – | – | – | logic, RTL in Icarus around the model (610 cases) |
+| logic_reset (0) | 0 | – | – | – | – | logic, RTL and Yosys netlist in Icarus |
 | flow_route (0) | not run | – | – | – | – | the OpenROAD flow is not built |
 | flow_setup (≥ 0 ns) | not run | – | – | – | – | the OpenROAD flow is not built |
 | flow_hold (≥ 0 ns) | not run | – | – | – | – | the OpenROAD flow is not built |
 
-The loop figures come from runs of the whole repository at tt, ss and ff, with the 640-cycle settling run.
-The behavioural settling run locked at 3.06, 3.32 and 3.06 µs. The check pair's phase slope was 1.112, 1.061
-and 1.089 times K_F·T_REF/f0, against a null floor of 0.049, 0.045 and 0.040 ps, and the DCO drifted by
-−1.92, −0.26 and −3.53 fine LSB over the pair's first DIV period. The I/Q error is the clock buffers' delay
-mismatch, since the tanks alone stay within 2.9° of quadrature (2.69° at tt). With the first buffer the
-worst samples were 10.43° at tt, 8.55° at ff, 10.88° at sf and 9.80° at fs, and at ss the buffers lost edges
-in every sample.
+In the loop bench the behavioural settling run locked at 3.06 µs at every corner. The check pair's phase slope
+was 1.120, 1.066 and 1.094 times K_F·T_REF/f0 at tt, ss and ff, against a null floor of 0.075, 0.044 and
+0.041 ps, and the DCO drifted by −2.81, −0.82 and −3.27 fine LSB over the pair's first DIV period. The I/Q
+error is the clock buffers' delay mismatch, since the tanks alone stay within 2.9° of quadrature. With the
+first buffer the worst samples were 10.43° at tt, 8.55° at ff, 10.88° at sf and 9.80° at fs, and at ss the
+buffers lost edges in every sample (`signoff sim` runs of the iq bench).
 
-These are working runs. The figures of record are those of the CI run (`.ci/run` on a clean clone), and
 `signoff/pending`, which CI prints, lists every row and item that is still open with its reason.
 
-The benches took these CPU times a corner on a loaded machine: dco 10 to 12 minutes, loop 14.6 to 21.7
-minutes, model about 4 minutes, and iq about 0.7 minutes a sample with 20 samples a corner. The logic bench,
-which runs at no corner, took 3.1 minutes in all.
+In that run, on a fully loaded 8-core machine, the loop bench took 19.0 to 24.9 CPU-minutes a corner, the
+model bench about 5, and the iq bench 0.87 a sample on average (20 samples a corner). The dco bench took 10 to
+12 CPU-minutes a corner in working runs, and the logic bench, which runs at no corner, about 3 in all. The
+rows' part of the run took 41 minutes of wall time.
 
 ## Set-up and use
 
