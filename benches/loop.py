@@ -10,7 +10,7 @@ import time
 
 import numpy as np
 
-from aitq import measure, sim
+from aitq import codes, measure, sim
 
 # REF is timed at its buffer's input. The detector's kickback moves the buffer's output edge by a
 # few ps with the state of DIV, so that edge would put the decision point in a different place in
@@ -73,10 +73,6 @@ LOGIC_OUT = ["g2", "g1", "g0", "fail", "sat", "track", "lol", "lock", "divrst", 
              "t3", "t2", "t1", "t0", "f8", "f7", "f6", "f5", "f4", "f3", "f2", "f1", "f0",
              "c4", "c3", "c2", "c1", "c0"]
 FINE_BITS = [f"v(xpll.f{k})" for k in range(8, -1, -1)]
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
 
 
 def code_value(levels, vdd):
@@ -176,14 +172,8 @@ xpll refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
         """The logic's outputs as fixed levels. The divider is held, or released at release_ns."""
         lines = []
         for prefix, value, width in (("lc", coarse, 5), ("lf", fine, 9), ("lt", self.tail, 4)):
-            for k, bit in enumerate(bits(value, width)):
-                lines.append(f"v{prefix}{k} {prefix}{k} 0 {self.vdd * bit:g}")
-        lines.append(f"vbias lbias 0 {self.vdd:g}")
-        if release_ns is None:
-            lines.append(f"vdivrst ldivrst 0 {self.vdd:g}")
-        else:
-            lines.append(f"vdivrst ldivrst 0 pwl(0 {self.vdd:g} {release_ns}n {self.vdd:g} "
-                         f"{release_ns + 0.05}n 0)")
+            lines += codes.level_bits(prefix, prefix, value, width, self.vdd)
+        lines += codes.bias_and_reset(self.vdd, release_ns=release_ns)
         return "\n".join(lines)
 
     def operating_point(self, coarse, fine):

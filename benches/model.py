@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from aitq import fit, measure, model, noise, sim
+from aitq import codes, fit, measure, model, noise, sim
 
 F_TARGET = 4.000e9
 F_REF = 125e6
@@ -91,10 +91,6 @@ LOGIC_OUTPUT_S = 0.5e-9
 COLD_PHASES = 4
 
 
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
-
-
 def log(text):
     print(text, file=sys.stderr)
 
@@ -160,14 +156,9 @@ def instance_lines(instance, cell, coarse, fine, tail, vdd, divider_release_ns=N
     lines = [f"x{instance} " + " ".join(nets[port] for port in PLL_PORTS) + f" {cell}"]
     for prefix, width, schedule in (("lc", 5, coarse), ("lf", 9, fine)):
         lines += pwl_bits(f"{prefix}_{instance}_", f"{instance}_{prefix}", width, schedule, vdd)
-    for k, bit in enumerate(bits(tail, 4)):
-        lines.append(f"vlt_{instance}_{k} {instance}_lt{k} 0 {vdd * bit:g}")
-    lines.append(f"vbias_{instance} {nets['lbias']} 0 {vdd:g}")
-    if divider_release_ns is None:
-        lines.append(f"vdivrst_{instance} {nets['ldivrst']} 0 {vdd:g}")
-    else:
-        lines.append(f"vdivrst_{instance} {nets['ldivrst']} 0 pwl(0 {vdd:g} {divider_release_ns}n {vdd:g} "
-                     f"{divider_release_ns + EDGE_PS * 1e-3:.4f}n 0)")
+    lines += codes.level_bits(f"lt_{instance}_", f"{instance}_lt", tail, 4, vdd)
+    lines += codes.bias_and_reset(vdd, f"_{instance}", nets["lbias"], nets["ldivrst"], divider_release_ns,
+                                  EDGE_PS * 1e-3)
     if "refin" not in tie:
         lines.append(f"vref_{instance} {nets['refin']} 0 0")
 
