@@ -9,19 +9,22 @@ class MeasureError(ValueError):
     pass
 
 
-def _vector(name, values):
+def _vector(name, values, size=None, error=MeasureError):
+    """A finite, non-empty float vector, with size entries when size is given."""
     if values is None:
-        raise MeasureError(f"{name} is missing")
+        raise error(f"{name} is missing")
     try:
         array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not numeric: {error}") from error
+    except (TypeError, ValueError) as problem:
+        raise error(f"{name} is not numeric: {problem}") from problem
     if array.ndim != 1:
-        raise MeasureError(f"{name} has shape {array.shape}, not a vector")
+        raise error(f"{name} has shape {array.shape}, not a vector")
     if array.size == 0:
-        raise MeasureError(f"{name} is empty")
+        raise error(f"{name} is empty")
     if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds NaN or infinite values")
+        raise error(f"{name} holds NaN or infinite values")
+    if size is not None and array.size != size:
+        raise error(f"{name} has {array.size} entries, not {size}")
     return array
 
 

@@ -5,6 +5,8 @@ import numbers
 
 import numpy as np
 
+from aitq import measure
+
 BOLTZMANN = 1.380649e-23
 
 
@@ -13,19 +15,7 @@ class NoiseError(ValueError):
 
 
 def _vector(name, values, size=None):
-    if values is None:
-        raise NoiseError(f"{name} is missing")
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise NoiseError(f"{name} is not numeric: {error}") from error
-    if array.ndim != 1 or array.size == 0:
-        raise NoiseError(f"{name} must be a non-empty vector, not shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise NoiseError(f"{name} holds NaN or infinite values")
-    if size is not None and array.size != size:
-        raise NoiseError(f"{name} has {array.size} entries, not {size}")
-    return array
+    return measure._vector(name, values, size, NoiseError)
 
 
 def _positive(name, value):

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from aitq import measure
 from aitq.measure import (MeasureError, average_power, crossings, edge_offsets, frequency,
                           iq_phase_error, lock_time, periods, settle_time)
 from aitq.measure import (cancel_time, first_difference, gain_within, interval_means, nearest_offsets, phase_slope,
@@ -551,3 +552,15 @@ def test_cancel_time_refuses_a_difference_that_does_not_fall():
                    None, [30 * PS, np.nan, 10 * PS]):
         with pytest.raises(MeasureError):
             cancel_time(broken)
+
+
+def test_vector_checks_size_and_raises_the_given_error():
+    class OwnError(ValueError):
+        pass
+
+    assert measure._vector("x", [1, 2, 3], 3).tolist() == [1.0, 2.0, 3.0]
+    with pytest.raises(MeasureError, match="has 2 entries, not 3"):
+        measure._vector("x", [1, 2], 3)
+    for broken in (None, [], [[1.0, 2.0]], [1.0, np.inf], ["a"]):
+        with pytest.raises(OwnError):
+            measure._vector("x", broken, error=OwnError)
