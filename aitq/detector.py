@@ -235,11 +235,27 @@ def _pwl(name, edges_ns, high_ns, vdd):
     return f"v{name}src {name}src 0 pwl({' '.join(points)})\nr{name} {name}src {name}in {SOURCE_OHMS}"
 
 
+def _held(div_source):
+    """The detector alone, REF held high and DIV from a DC source. These decks have no kit buffer at
+    the inputs, since a buffer would add its own noise."""
+    return f"""
+vdd vdd 0 {{vdd}}
+vref ref 0 {{vdd}}
+vdiv div 0 {div_source}
+xdut ref div e vdd 0 bbpd
+"""
+
+
 class Detector:
     def __init__(self, corner):
         self.corner = corner
         self.vdd = corner.vdd
         self.runs = 0
+
+    def _run(self, name, body, stdcells=False):
+        log = self.corner.run(name, self.corner.deck(f"aitq detector {name}", body, stdcells=stdcells))
+        self.runs += 1
+        return log
 
     def sweep(self, name, offsets_ps, duty, step_ps=STEP_PS):
         """One transient, DIV stepped past REF by offsets_ps at the sources, one offset a cycle."""
@@ -267,9 +283,7 @@ wrdata {name}.txt v(ref) v(div) v(e) v(xdut.sp) v(xdut.sn) v(xdut.divb)
 meas tran ipower avg i(vdut) from=1n to={ref_ns[-1]:.4f}n
 .endc
 """
-        log = self.corner.run(name, self.corner.deck(f"aitq detector {name}", body, stdcells=True))
-        self.runs += 1
-        values = sim.measures(log)
+        values = sim.measures(self._run(name, body, stdcells=True))
         if "ipower" not in values:
             raise sim.SimError(f"{name}: the supply current was not measured")
         t, signals = sim.read_wrdata(self.corner.folder / name / f"{name}.txt", 6)
@@ -336,34 +350,21 @@ meas tran ipower avg i(vdut) from=1n to={ref_ns[-1]:.4f}n
         input at the flip. At that point the tail is fully on and the input pair sits in triode, as it
         does when a late DIV edge decides, so the input gain is low and the estimate errs high.
         """
-        # ref and div are held by DC sources here alone, since a kit buffer would add its own noise
         name = "balance"
-        body = f"""
-vdd vdd 0 {{vdd}}
-vref ref 0 {{vdd}}
-vdiv div 0 {{vdd/2}}
-xdut ref div e vdd 0 bbpd
-.control
+        body = _held("{vdd/2}") + f""".control
 dc vdiv {0.3 * self.vdd:.4f} {0.7 * self.vdd:.4f} 0.1m
 let gap = v(div) - v(xdut.divb)
 meas dc vtrip when gap=0 cross=1
 .endc
 """
-        log = self.corner.run(name, self.corner.deck(f"aitq detector {name}", body))
-        self.runs += 1
-        values = sim.measures(log)
+        values = sim.measures(self._run(name, body))
         if "vtrip" not in values:
             raise sim.SimError(f"{name}: the inverter's trip point was not found")
         trip = values["vtrip"]
 
         name = "noise"
         node = self.vdd - 0.25
-        body = f"""
-vdd vdd 0 {{vdd}}
-vref ref 0 {{vdd}}
-vdiv div 0 dc {trip:.9f} ac 1
-xdut ref div e vdd 0 bbpd
-.nodeset v(xdut.sp)={node:.4f} v(xdut.sn)={node:.4f}
+        body = _held(f"dc {trip:.9f} ac 1") + f""".nodeset v(xdut.sp)={node:.4f} v(xdut.sn)={node:.4f}
 .control
 op
 let split = abs(v(xdut.sp) - v(xdut.sn))
@@ -376,9 +377,7 @@ let gain = (v(xdut.sp) - v(xdut.sn)) / (v(div) - v(xdut.divb))
 wrdata gain.txt mag(gain)
 .endc
 """
-        log = self.corner.run(name, self.corner.deck(f"aitq detector {name}", body))
-        self.runs += 1
-        split = sim.measures(log).get("split")
+        split = sim.measures(self._run(name, body)).get("split")
         if split is None or split > 0.01:
             raise sim.SimError(f"{name}: the front end is not at balance (outputs {split} V apart)")
         frequency, (output,) = sim.read_wrdata(self.corner.folder / name / "noise.txt", 1)
