@@ -109,6 +109,7 @@ module seq (
     logic [4:0]         votes, votes_next;
     logic [1:0]         tries, tries_next;
     logic               band_wait, band_wait_next;
+    logic               search_start;
     logic               verify, verify_next;
     logic               have_slow, have_slow_next, have_fast, have_fast_next;
     logic [4:0]         slow_code, slow_code_next, fast_code, fast_code_next;
@@ -200,6 +201,7 @@ module seq (
         restarts_next  = lock ? 3'd0 : restarts;
         gear_leave     = 1'b0;
         timeout        = 1'b0;
+        search_start   = 1'b0;
         refused_next   = (state == ACQ || state == HOP) ? refused : 1'b0;
         coarse_trial   = coarse;
         tail_trial     = tail;
@@ -285,13 +287,7 @@ module seq (
                     if (count_next >= CHECK_CYCLES) begin
                         count_next = '0;
                         if (votes_next >= CHECK_AGREE) begin
-                            coarse_next    = 5'b10000;
-                            bit_index_next = 3'd4;
-                            band_wait_next = 1'b0;
-                            verify_next    = 1'b0;
-                            have_slow_next = 1'b0;
-                            have_fast_next = 1'b0;
-                            state_next     = BAND;
+                            search_start = 1'b1;
                         end else if (tries + 2'd1 >= CHECK_TRIES) begin
                             state_next = FAIL;
                         end else begin
@@ -440,15 +436,20 @@ module seq (
                 if (!relock_en || restarts >= RESTART_LIMIT) begin
                     state_next = FAIL;
                 end else begin
-                    restarts_next  = restarts + 3'd1;
-                    coarse_next    = 5'b10000;
-                    bit_index_next = 3'd4;
-                    band_wait_next = 1'b0;
-                    verify_next    = 1'b0;
-                    have_slow_next = 1'b0;
-                    have_fast_next = 1'b0;
-                    state_next     = BAND;
+                    restarts_next = restarts + 3'd1;
+                    search_start  = 1'b1;
                 end
+            end
+
+            // band search from the middle code
+            if (search_start) begin
+                coarse_next    = 5'b10000;
+                bit_index_next = 3'd4;
+                band_wait_next = 1'b0;
+                verify_next    = 1'b0;
+                have_slow_next = 1'b0;
+                have_fast_next = 1'b0;
+                state_next     = BAND;
             end
         end
     end
