@@ -127,6 +127,13 @@ module tb_logic;
         write(8'h07, 16'd2);
     endtask
 
+    // tracking gear preset with detector noise, for the calibration cases
+    task automatic calibration_start;
+        noise  = 1.6;
+        target = 14 * COARSE_STEP + 300.4;
+        preset_start(14, 300, 7, 16'h0000);
+    endtask
+
     // cold start from reset values
     task automatic cold_start;
         rst_n = 1'b0;
@@ -358,9 +365,7 @@ module tb_logic;
             // Windows of 4096 cycles leave beta wandering by about 15 % rms, and more while it still
             // settles from the short windows, so the bounds are a factor of 2 either way.
             else if (name == "calibration") begin
-                noise = 1.6;
-                target = 14 * COARSE_STEP + 300.4;
-                preset_start(14, 300, 7, 16'h0000);
+                calibration_start();
                 write(8'h18, 16'd1024);
                 write(8'h19, 16'd16384);
                 wait_for(2000, LOCK, taken);
@@ -380,9 +385,7 @@ module tb_logic;
 
             // a lag one cycle short sees none of the dither and drives beta to its clamp
             else if (name == "calibration_lag_short") begin
-                noise = 1.6;
-                target = 14 * COARSE_STEP + 300.4;
-                preset_start(14, 300, 7, 16'h0000);
+                calibration_start();
                 write(8'h0f, 16'd2);
                 wait_for(2000, LOCK, taken);
                 cycles(6144 + 8 * 4096);
