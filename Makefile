@@ -19,7 +19,7 @@ test-rtl:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
-.PHONY: deps test test-unit signoff pending loop model
+.PHONY: deps test test-unit signoff pending loop model crossings
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -44,3 +44,9 @@ loop: deps rtl
 
 model: deps rtl
 	signoff sim signoff/aitq.toml model --corner tt
+
+# Block benches at the range crossings, outside CI. The dco bench runs two ngspice at once on its own.
+CROSSINGS_JOBS ?= 2
+
+crossings: deps rtl
+	$(PYTHON) -m aitq.crossings run --jobs $(CROSSINGS_JOBS)

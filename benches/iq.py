@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """I/Q bench: phase error of the four lane clocks, DCO started from rest with this sample's mismatch."""
 
+import os
 import resource
 import sys
 
@@ -118,10 +119,16 @@ def samplers():
 
 def main():
     corner = sim.Corner()
-    if corner.name not in COARSE_CODES or corner.name not in TAIL_CODES:
+    coarse = COARSE_CODES.get(corner.name)
+    tail = TAIL_CODES.get(corner.name)
+
+    # The range crossings pass the band and trim that the dco bench chose at the same corner, as the
+    # parameters iq_coarse and iq_tail, because the tables above hold only the sign-off corners.
+    if os.environ.get("SIGNOFF_IQ_COARSE") and os.environ.get("SIGNOFF_IQ_TAIL"):
+        coarse = round(float(os.environ["SIGNOFF_IQ_COARSE"]))
+        tail = round(float(os.environ["SIGNOFF_IQ_TAIL"]))
+    if coarse is None or tail is None:
         raise sim.SimError(f"no band or tail code is set for corner {corner.name}")
-    coarse = COARSE_CODES[corner.name]
-    tail = TAIL_CODES[corner.name]
     seed = corner.seed or 0
     q_leads = seed % 2 == 1
 
