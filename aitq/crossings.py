@@ -33,7 +33,8 @@ BENCHES = ["dco", "iq", "bbpd", "div2_cml", "div16_tspc"]
 
 COMMIT = re.compile(r"^# crossings: commit (.+)$", re.M)
 TRAILER = re.compile(r"^# crossings: exit (-?\d+), ([0-9.]+) CPU-minutes$", re.M)
-PAIR = re.compile(r"^([A-Za-z_]\w*)=([-+0-9.eE]+)(?:\.\.([-+0-9.eE]+))?(?:\(sigma [^)]*\))?$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PAIR = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER})(?:\.\.({NUMBER}))?(?:\(sigma [^)]*\))?$")
 MISSED = re.compile(r"^row (\w+), missed\b(.*)$", re.M)
 
 
