@@ -2,6 +2,7 @@
 """DCO bench on its own bias and loads: trim, bands, fine steps, oxide voltage, start-up and loop gain."""
 
 import math
+import os
 import re
 import sys
 import time
@@ -26,14 +27,25 @@ TRIM_START_CODE = 8
 KICK_NS = 0.6
 TRIM_START_NS = 15.0
 TRIM_STOP_NS = 16.0
-COARSE_START_NS = 2.4
-COARSE_STOP_NS = 4.6
-COARSE_PERIODS = 6
-FINE_START_NS = 4.0
-FINE_STOP_NS = 8.8
-FINE_PERIODS = 16
-OXIDE_START_NS = 4.0
-OXIDE_STOP_NS = 7.0
+TRIM_RATE_START_NS = 13.0
+TRIM_RATE_PERIODS = 8
+COARSE_WINDOW_NS = 2.4
+OXIDE_START_NS = 2.4
+OXIDE_STOP_NS = 4.0
+
+# Coarse and fine frequencies are read between rising crossings counted from the start, so that
+# adjacent codes and both fine ends are read at the same point of their settling (the band still
+# drifts by 1 to 2 MHz a ns there). In a tt run of twelve codes, rises 11 to 13 gave spans within
+# 0.25 MHz and steps within 0.15 MHz of rises 18 to 24. The fine pair 255 and 256 differs on every
+# line and drifts apart for longer: its step read 130 kHz from rise 18, 121 kHz from rise 20 and
+# 118 kHz from rise 26, while the other two steps stayed within 2 kHz of each other from rise 10 on.
+COARSE_FIRST_RISE = 11
+COARSE_PERIODS = 2
+FINE_FIRST_RISES = {0: 11, 1: 11, 255: 20, 256: 20, 510: 11, 511: 11}
+FINE_PERIODS = 8
+
+# Each run stops just past its last counted rise, for a band up to 5 % slower than estimated.
+STOP_MARGIN = 0.95
 SETTLED_START_NS = 9.0
 SETTLED_STOP_NS = 12.0
 SETTLED_PERIODS = 10
@@ -110,8 +122,9 @@ def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco"):
     # The kick starts both tanks in the Q-lagging mode, so the run skips the slow build-up from noise.
     lines.append(f"bkick_i i_p i_n i={kick_ma}m*sin(2*pi*4e9*time)*(time<{kick_ns}n)")
     lines.append(f"bkick_q q_p q_n i=-{kick_ma}m*cos(2*pi*4e9*time)*(time<{kick_ns}n)")
-    # KLU gave the same frequencies to 12 digits and saved about 5 % of the run time.
-    lines.append(".options method=trap klu")
+    # KLU gave the same frequencies to 12 digits and saved about 5 % of the run time. The looser
+    # tolerances left four tt coarse runs the same to 1 kHz and took 8 % fewer Newton iterations.
+    lines.append(".options method=trap klu reltol=1e-2 vntol=1e-4 abstol=1e-9")
     return "\n".join(lines)
 
 
@@ -126,6 +139,24 @@ def frequency_measures(tag, start_ns, periods):
             f"meas tran {tag}_b when vi=0 rise={periods + 1} td={start_ns}n",
             f"let {tag}_hz = {periods} / ({tag}_b - {tag}_a)",
             f"print {tag}_hz"]
+
+
+def rise_measures(tag, first, periods):
+    """Frequency between two rising crossings counted from the start of the run."""
+    return [f"meas tran {tag}_a when vi=0 rise={first}",
+            f"meas tran {tag}_b when vi=0 rise={first + periods}",
+            f"let {tag}_hz = {periods} / ({tag}_b - {tag}_a)",
+            f"print {tag}_hz"]
+
+
+def band_estimate(trim_hertz, coarse):
+    """A band's frequency scaled from the trim run's, for the length of a run alone."""
+    return trim_hertz * guess_hertz(coarse) / guess_hertz(TRIM_CODES[0])
+
+
+def stop_ns(last_rise, hertz):
+    """A run length that reaches the given rise even if the band runs 5 % slow."""
+    return math.ceil(last_rise / (STOP_MARGIN * hertz) * 1e11) / 100
 
 
 def window_measures(tag, start_ns, stop_ns):
@@ -157,6 +188,8 @@ def trim_deck(corner, tail):
     body = opening(corner, TANK_SAVES + ["v(ahi_i)", "v(ahi_q)", "v(vpk_i)", "v(vpk_q)", "v(vref)", "i(vdd_dco)"])
     body += setting(corner, tail, *TRIM_CODES)
     body.append(f"tran {step_ps(guess_hertz(TRIM_CODES[0])):.4g}p {TRIM_STOP_NS}n")
+    body.append("let vi = v(i_p) - v(i_n)")
+    body += frequency_measures("trim", TRIM_RATE_START_NS, TRIM_RATE_PERIODS)
     window = f"from={TRIM_START_NS}n to={TRIM_STOP_NS}n"
     body += [f"meas tran trim_ahi_i avg v(ahi_i) {window}",
              f"meas tran trim_ahi_q avg v(ahi_q) {window}",
@@ -172,7 +205,7 @@ def trim_deck(corner, tail):
     return corner.deck(f"dco trim at tail {tail}", "\n".join(body), stdcells=True), TRIM_STOP_NS
 
 
-def coarse_deck(corner, tail, codes, title):
+def coarse_deck(corner, tail, codes, title, trim_hertz):
     """Two runs a coarse code, with the fine code at 0 and at 511.
 
     Each code gets its own start. Codes stepped by PWL sources within one tt run did not settle: after a
@@ -180,31 +213,38 @@ def coarse_deck(corner, tail, codes, title):
     to 16 it was 10 MHz low. Even a step of coarse bit 0 alone read 1.7 MHz away from its own run.
     """
     body = opening(corner, TANK_SAVES)
+    span = 0.0
     for code in codes:
+        stop = max(stop_ns(COARSE_FIRST_RISE + COARSE_PERIODS, band_estimate(trim_hertz, code)),
+                   COARSE_WINDOW_NS + 0.5)
         for end, fine in (("lo", 0), ("hi", FINE_TOP)):
             tag = f"c{code}{end}"
             body += setting(corner, tail, code, fine)
-            body.append(f"tran {step_ps(guess_hertz(code)):.4g}p {COARSE_STOP_NS}n")
+            body.append(f"tran {step_ps(guess_hertz(code)):.4g}p {stop}n")
             body += ["let vi = v(i_p) - v(i_n)", "let vq = v(q_p) - v(q_n)"]
-            body += frequency_measures(tag, COARSE_START_NS, COARSE_PERIODS)
-            body += window_measures(tag, COARSE_START_NS, COARSE_STOP_NS)
+            body += rise_measures(tag, COARSE_FIRST_RISE, COARSE_PERIODS)
+            body += window_measures(tag, COARSE_WINDOW_NS, stop)
             body.append("destroy all")
+            span += stop
     body.append(".endc")
-    return corner.deck(title, "\n".join(body), stdcells=True), 2 * COARSE_STOP_NS * len(codes)
+    return corner.deck(title, "\n".join(body), stdcells=True), span
 
 
-def fine_deck(corner, tail, band, top_hertz, target_codes):
+def fine_deck(corner, tail, band, top_hertz, low_hertz, target_codes):
     """One run a fine code, all alike up to the code, so the start-up drift cancels in each step.
 
     A last, longer run checks the code for 4.000 GHz and takes the settled tank swing there.
     """
     body = opening(corner, TANK_SAVES)
+    span = 0.0
     for code in FINE_STEPS:
+        stop = stop_ns(FINE_FIRST_RISES[code] + FINE_PERIODS, low_hertz)
         body += setting(corner, tail, band, code)
-        body.append(f"tran {step_ps(top_hertz):.4g}p {FINE_STOP_NS}n")
+        body.append(f"tran {step_ps(top_hertz):.4g}p {stop}n")
         body += ["let vi = v(i_p) - v(i_n)"]
-        body += frequency_measures(f"f{code}", FINE_START_NS, FINE_PERIODS)
+        body += rise_measures(f"f{code}", FINE_FIRST_RISES[code], FINE_PERIODS)
         body.append("destroy all")
+        span += stop
 
     coarse, fine = target_codes
     body += setting(corner, tail, coarse, fine)
@@ -213,7 +253,7 @@ def fine_deck(corner, tail, band, top_hertz, target_codes):
     body += frequency_measures("target", SETTLED_START_NS, SETTLED_PERIODS)
     body += window_measures("target", SETTLED_START_NS, SETTLED_STOP_NS)
     body.append(".endc")
-    span = FINE_STOP_NS * len(FINE_STEPS) + SETTLED_STOP_NS
+    span += SETTLED_STOP_NS
     return corner.deck("dco fine steps", "\n".join(body), stdcells=True), span
 
 
@@ -388,6 +428,12 @@ def trim_search(corner, run):
     return code, trials
 
 
+def cpu_seconds():
+    """CPU time of the bench and of every ngspice run it has waited for."""
+    now = os.times()
+    return now.user + now.system + now.children_user + now.children_system
+
+
 def main():
     corner = sim.Corner()
     clock = time.monotonic()
@@ -403,13 +449,14 @@ def main():
     # code above the trimmed code and the start-up one code below it.
     tail_top = min(tail + 1, TAIL_TOP)
     tail_low = max(tail - 1, 0)
+    trim_hertz = trials[-1][2]["trim_hz"]
 
     # coarse sweep in two halves, oxide, start-up and loop gain behind them
     halves = [list(COARSE_CODES)[:17], list(COARSE_CODES)[17:]]
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = []
         for index, codes in enumerate(halves):
-            deck, span = coarse_deck(corner, tail, codes, f"dco coarse {index}")
+            deck, span = coarse_deck(corner, tail, codes, f"dco coarse {index}", trim_hertz)
             jobs.append(pool.submit(run, f"coarse{index}", deck, span))
         deck, span, pairs, device_count = oxide_deck(corner, tail_top)
         oxide_job = pool.submit(run, "oxide", deck, span)
@@ -449,7 +496,7 @@ def main():
         coarse = min(inside, key=lambda code: abs(target - (low[code] + high[code]) / 2))
         fine = round(FINE_TOP * (target - low[coarse]) / (high[coarse] - low[coarse]))
 
-        deck, span = fine_deck(corner, tail, band, high[band], (coarse, fine))
+        deck, span = fine_deck(corner, tail, band, high[band], low[band], (coarse, fine))
         fine_job = pool.submit(run, "fine", deck, span)
         fine_values = sim.measures(fine_job.result())
         oxide_values = sim.measures(oxide_job.result())
@@ -492,12 +539,16 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_min = {cpu_seconds() / 60:.2f}")
     if not started:
         raise sim.SimError(f"no start-up at tail {tail_low} in the lowest band: swing {start_swing}")
 
     # log
     log = sys.stderr
-    print(f"corner {corner.name}, {STEPS_PER_CYCLE} steps a cycle or more", file=log)
+    cycle_steps = [1e12 / (step_ps(guess_hertz(code)) * table[code])
+                   for table in (low, high) for code in COARSE_CODES]
+    print(f"corner {corner.name}, coarse runs at {min(cycle_steps):.1f} to {max(cycle_steps):.1f} steps a cycle, "
+          f"trim run at {trim_hertz / 1e9:.4f} GHz", file=log)
     print("trim at coarse {} fine {}: ".format(*TRIM_CODES) + ", ".join(
         f"code {code} swing {(v['trim_max'] - v['trim_min']) / 2:.3f} V vpk {v['trim_vpk_i']:.3f}/"
         f"{v['trim_vpk_q']:.3f} vref {v['trim_vref']:.3f} {'high' if high else 'low'} "
