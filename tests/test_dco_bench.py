@@ -1,6 +1,7 @@
 """The dco bench's own helpers: the trim search, the oxide walk, the open-loop copy and the code lines."""
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -118,3 +119,41 @@ def test_code_lines_start_at_zero_through_inverters():
     drivers = re.findall(r"(?m)^xb([tcf]\d) \w+ \w+ vdd 0 (\S+)$", deck)
     assert len(sources) == 18 and all(level == "1.2" for _, level in sources)
     assert len(drivers) == 18 and all(cell == "sg13g2_inv_1" for _, cell in drivers)
+
+
+def counted_rise_log(tmp_path, first, periods, stop_ns=3.0):
+    """ngspice on a sine at 2 GHz up to 1 ns and 4 GHz after, read by the bench's rise measures.
+
+    Its rising crossings are at 0.46 and 0.96 ns, then at 1.23 ns and every 0.25 ns on.
+    """
+    phase = "2*pi*(2e9*min(time, 1n) + 4e9*max(time - 1n, 0))"
+    deck = ["* counted rises", "r1 a 0 1k", f"ba 0 a i=sin({phase} + 0.5)*1m", ".control",
+            f"tran 1p {stop_ns}n", "let vi = v(a)"]
+    deck += dco.rise_measures("probe", first, periods) + [".endc", ".end", ""]
+    (tmp_path / "rises.sp").write_text("\n".join(deck))
+    done = subprocess.run(["ngspice", "-b", "rises.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("first, periods, hertz", [(5, 2, 4e9), (3, 4, 4e9), (1, 2, 2 / 0.77e-9)])
+def test_rises_are_counted_from_the_start(tmp_path, first, periods, hertz):
+    values = sim.measures(counted_rise_log(tmp_path, first, periods))
+    assert values["probe_hz"] == pytest.approx(hertz, rel=0.01)
+
+
+def test_rise_beyond_the_run_fails(tmp_path):
+    with pytest.raises(sim.SimError):
+        sim.measures(counted_rise_log(tmp_path, 5, 2, stop_ns=2.0))
+
+
+def test_band_estimate_follows_the_guess_from_the_trim_band():
+    assert dco.band_estimate(3.9e9, dco.TRIM_CODES[0]) == pytest.approx(3.9e9)
+    assert dco.band_estimate(3.9e9, 0) == pytest.approx(3.9e9 * 3.65 / (3.65 + 0.8 * 16 / 31))
+    assert dco.band_estimate(3.9e9, 31) > 3.9e9 > dco.band_estimate(3.9e9, 0)
+
+
+@pytest.mark.parametrize("hertz", [3.4e9, 4.5e9])
+def test_run_reaches_its_last_rise_at_five_percent_slow(hertz):
+    stop = dco.stop_ns(13, hertz)
+    assert 13 / (0.95 * hertz) * 1e9 <= stop < 13 / (0.95 * hertz) * 1e9 + 0.011
