@@ -17,9 +17,11 @@ FINE_STEPS = [0, 1, 255, 256, 510, 511]
 OXIDE_FINE = 0b101010101
 TAIL_TOP = 15
 
-# Trim runs at mid band, as the sequencer does. Each trial needs its full 16 ns because the detector
-# output still rose by 1 mV a ns at 14 ns in a tt run, and code 5 turned the comparator high only after
-# 12 ns there.
+# Trim runs at mid band, as the sequencer does. A trial that stays low needs its full 16 ns because
+# the detector output still rose by 1 mV a ns at 14 ns in a tt run, and code 5 turned the comparator
+# high only after 12 ns there. The detector's gate bias is pulled down by the tank's common-mode drop at
+# the start and recovers over some 10 ns, so the detector output only rises during a trial and a
+# trial can end as soon as either comparator output goes high.
 TRIM_CODES = (16, 256)
 TRIM_START_CODE = 8
 
@@ -27,8 +29,7 @@ TRIM_START_CODE = 8
 KICK_NS = 0.6
 TRIM_START_NS = 15.0
 TRIM_STOP_NS = 16.0
-TRIM_RATE_START_NS = 13.0
-TRIM_RATE_PERIODS = 8
+TRIM_RATE_RISE = 6
 COARSE_WINDOW_NS = 2.4
 OXIDE_START_NS = 2.4
 OXIDE_STOP_NS = 4.0
@@ -187,12 +188,18 @@ def trim_deck(corner, tail):
     """One trim trial at mid band: both comparator outputs, the detector levels and the swing."""
     body = opening(corner, TANK_SAVES + ["v(ahi_i)", "v(ahi_q)", "v(vpk_i)", "v(vpk_q)", "v(vref)", "i(vdd_dco)"])
     body += setting(corner, tail, *TRIM_CODES)
+    body += [f"stop when v(ahi_i) > {corner.vdd / 2}", f"stop when v(ahi_q) > {corner.vdd / 2}"]
     body.append(f"tran {step_ps(guess_hertz(TRIM_CODES[0])):.4g}p {TRIM_STOP_NS}n")
-    body.append("let vi = v(i_p) - v(i_n)")
-    body += frequency_measures("trim", TRIM_RATE_START_NS, TRIM_RATE_PERIODS)
-    window = f"from={TRIM_START_NS}n to={TRIM_STOP_NS}n"
-    body += [f"meas tran trim_ahi_i avg v(ahi_i) {window}",
-             f"meas tran trim_ahi_q avg v(ahi_q) {window}",
+
+    # last nanosecond before the end or the stop
+    body += ["let vi = v(i_p) - v(i_n)",
+             "let trim_end = time[length(time) - 1]",
+             f"let trim_from = trim_end - {(TRIM_STOP_NS - TRIM_START_NS) * 1e-9}",
+             "print trim_end"]
+    body += rise_measures("trim", TRIM_RATE_RISE, COARSE_PERIODS)
+    window = "from=$&trim_from to=$&trim_end"
+    body += ["meas tran trim_ahi_i max v(ahi_i)",
+             "meas tran trim_ahi_q max v(ahi_q)",
              f"meas tran trim_vpk_i avg v(vpk_i) {window}",
              f"meas tran trim_vpk_q avg v(vpk_q) {window}",
              f"meas tran trim_vref avg v(vref) {window}",
@@ -450,6 +457,8 @@ def main():
     tail_top = min(tail + 1, TAIL_TOP)
     tail_low = max(tail - 1, 0)
     trim_hertz = trials[-1][2]["trim_hz"]
+    for code, _, values in trials:
+        simulated[f"trim{code}"] = values["trim_end"] * 1e9
 
     # coarse sweep in two halves, oxide, start-up and loop gain behind them
     halves = [list(COARSE_CODES)[:17], list(COARSE_CODES)[17:]]
@@ -552,7 +561,8 @@ def main():
     print("trim at coarse {} fine {}: ".format(*TRIM_CODES) + ", ".join(
         f"code {code} swing {(v['trim_max'] - v['trim_min']) / 2:.3f} V vpk {v['trim_vpk_i']:.3f}/"
         f"{v['trim_vpk_q']:.3f} vref {v['trim_vref']:.3f} {'high' if high else 'low'} "
-        f"core {-v['trim_idd'] * 1e3:.2f} mA" for code, high, v in trials) + f", ends on {tail}", file=log)
+        f"at {v['trim_end'] * 1e9:.1f} ns core {-v['trim_idd'] * 1e3:.2f} mA" for code, high, v in trials)
+          + f", ends on {tail}", file=log)
     tried = {code: values for code, _, values in trials}
     for code in sorted(tried):
         if code + 1 in tried:

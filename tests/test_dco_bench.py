@@ -157,3 +157,10 @@ def test_band_estimate_follows_the_guess_from_the_trim_band():
 def test_run_reaches_its_last_rise_at_five_percent_slow(hertz):
     stop = dco.stop_ns(13, hertz)
     assert 13 / (0.95 * hertz) * 1e9 <= stop < 13 / (0.95 * hertz) * 1e9 + 0.011
+
+
+def test_trim_trial_ends_on_either_comparator():
+    deck, _ = dco.trim_deck(FakeCorner(), 8)
+    assert "stop when v(ahi_i) > 0.6" in deck and "stop when v(ahi_q) > 0.6" in deck
+    assert re.search(r"(?m)^meas tran trim_ahi_i max v\(ahi_i\)$", deck)
+    assert re.search(r"(?m)^meas tran trim_vpk_i avg v\(vpk_i\) from=\$&trim_from to=\$&trim_end$", deck)
