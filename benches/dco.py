@@ -19,9 +19,11 @@ TAIL_TOP = 15
 
 # Trim runs at mid band, as the sequencer does. A trial that stays low needs its full 16 ns because
 # the detector output still rose by 1 mV a ns at 14 ns in a tt run, and code 5 turned the comparator
-# high only after 12 ns there. The detector's gate bias is pulled down by the tank's common-mode drop at
-# the start and recovers over some 10 ns, so the detector output only rises during a trial and a
-# trial can end as soon as either comparator output goes high.
+# high only after 12 ns there. The tank's common-mode drop at the start pulls the detector's gate bias
+# down by about 30 mV, and it recovers over tens of ns, so the detector output only rises during a
+# trial and a trial ends as soon as either comparator output goes high. Note that a 16-ns trial can
+# still read low where the sequencer's longer wait reads high: in a 48-ns tt run, code 4 was low at
+# 16 ns and high from 24 ns on.
 TRIM_CODES = (16, 256)
 TRIM_START_CODE = 8
 
