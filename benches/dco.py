@@ -38,10 +38,10 @@ OXIDE_STOP_NS = 4.0
 
 # Coarse and fine frequencies are read between rising crossings counted from the start, so that
 # adjacent codes and both fine ends are read at the same point of their settling (the band still
-# drifts by 1 to 2 MHz a ns there). In a tt run of twelve codes, rises 11 to 13 gave spans within
-# 0.25 MHz and steps within 0.15 MHz of rises 18 to 24. The fine pair 255 and 256 differs on every
-# line and drifts apart for longer: its step read 130 kHz from rise 18, 121 kHz from rise 20 and
-# 118 kHz from rise 26, while the other two steps stayed within 2 kHz of each other from rise 10 on.
+# drifts by 1 to 2 MHz a ns there). In tt runs of six codes at both ends, rises 11 to 13 gave spans
+# within 0.25 MHz and steps within 0.15 MHz of rises 18 to 24. The fine pair 255 and 256 differs on
+# every line and drifts apart for longer: its step read 130 kHz from rise 18, 121 kHz from rise 20
+# and 118 kHz from rise 26, while the other two steps stayed within 2 kHz from rise 10 on.
 COARSE_FIRST_RISE = 11
 COARSE_PERIODS = 2
 FINE_FIRST_RISES = {0: 11, 1: 11, 255: 20, 256: 20, 510: 11, 511: 11}
