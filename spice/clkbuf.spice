@@ -1,44 +1,86 @@
 * CML to CMOS clock buffer for one lane phase
 .subckt clkbuf in_p in_n out ib vdd vss
 
-* AC coupling into self-biased inverters
-* Each feedback resistor holds its inverter near its own trip point, so the sine is cut at its
-* crossing and the inverter offset does not skew the edge.
-xcp in_p gp cap_cmim w=6u l=6u  $ 54 fF, about 5x the inverter gate
+* gate bias
+xrb1 vdd vg vss rhigh w=0.5u l=10u  $ with xrb2, vg near 0.7 V at about 18 uA
+xrb2 vg vss vss rhigh w=0.5u l=14u
+xcb vg vss cap_cmim w=10u l=10u  $ 150 fF holds vg against the gate kick
+
+* AC coupling
+* The pair is all that the tank sees, and it loads both nodes alike, so Ib and Qb can swap the
+* inputs without a dummy.
+xcp in_p gp cap_cmim w=6u l=6u  $ 54 fF, about twice the gate side, so the gate keeps 60 % of the swing
 xcn in_n gn cap_cmim w=6u l=6u
-xfp ap gp vss rhigh w=0.5u l=8u  $ about 25 k, corner near 120 MHz
-xfn an gn vss rhigh w=0.5u l=8u
-xipn ap gp vss vss sg13_lv_nmos w=2u l=0.13u
-xipp ap gp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xinn an gn vss vss sg13_lv_nmos w=2u l=0.13u
-xinp an gn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xrp gp vg vss rhigh w=0.5u l=8u  $ about 22 k, corner near 130 MHz
+xrn gn vg vss rhigh w=0.5u l=8u
+
+* CML stage
+* The kit draws 2 nm of length mismatch for every instance whatever its width, so each side is
+* two instances at 0.2 um rather than one at minimum length.
+xa1 on gp tail vss sg13_lv_nmos w=6u l=0.2u ng=2  $ 2.4 um2 a side, about 2.5 mV of offset
+xa2 on gp tail vss sg13_lv_nmos w=6u l=0.2u ng=2
+xb1 op gn tail vss sg13_lv_nmos w=6u l=0.2u ng=2
+xb2 op gn tail vss sg13_lv_nmos w=6u l=0.2u ng=2
+xlp vdd op vss rppd w=2u l=5u  $ about 570 ohm, 0.57 V a side when fully switched
+xln vdd on vss rppd w=2u l=5u
+
+* tail, 50 times ib
+xmb ib ib vss vss sg13_lv_nmos w=4u l=1u  $ long, since its mismatch scales every stage of this buffer
+xt1 tail ib vss vss sg13_lv_nmos w=50u l=1u ng=10
+xt2 tail ib vss vss sg13_lv_nmos w=50u l=1u ng=10
+xt3 tail ib vss vss sg13_lv_nmos w=50u l=1u ng=10
+xt4 tail ib vss vss sg13_lv_nmos w=50u l=1u ng=10
+
+* self-biased converter on the on side
+* A load on one side only delays every buffer alike, which the phases do not see. The CMOS
+* stages are split into many small instances so that their length mismatch averages out.
+xkc on k cap_cmim w=6u l=6u  $ 54 fF, about 3x the stage gate
+xkf c1 k vss rhigh w=0.5u l=4u  $ about 11 k, so the bias settles within a few ns
+xk1n c1 k vss vss sg13_lv_nmos w=1u l=0.13u
+xk1p c1 k vdd vdd sg13_lv_pmos w=2u l=0.13u
+xk2n c1 k vss vss sg13_lv_nmos w=1u l=0.13u
+xk2p c1 k vdd vdd sg13_lv_pmos w=2u l=0.13u
+xk3n c1 k vss vss sg13_lv_nmos w=1u l=0.13u
+xk3p c1 k vdd vdd sg13_lv_pmos w=2u l=0.13u
+xk4n c1 k vss vss sg13_lv_nmos w=1u l=0.13u
+xk4p c1 k vdd vdd sg13_lv_pmos w=2u l=0.13u
+xk5n c1 k vss vss sg13_lv_nmos w=1u l=0.13u
+xk5p c1 k vdd vdd sg13_lv_pmos w=2u l=0.13u
+xk6n c1 k vss vss sg13_lv_nmos w=1u l=0.13u
+xk6p c1 k vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * second self-biased stage
-* The in_n half is a dummy that gives both tank nodes the same load. Ib and Qb take the inputs
-* swapped, so each tank node sees one driving and one dummy half.
-xbcp ap hp cap_cmim w=7u l=7u  $ 74 fF, about 4x the stage gate
-xbcn an hn cap_cmim w=7u l=7u
-xbfp bp hp vss rhigh w=0.5u l=8u
-xbfn bn hn vss rhigh w=0.5u l=8u
-xbpn bp hp vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xbpp bp hp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xbnn bn hn vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xbnp bn hn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* A plain inverter here met the slow edge of c1 at its own trip point and tripled the spread.
+xqc c1 q cap_cmim w=10u l=10u  $ 150 fF, about 3x the stage gate
+xqf c2 q vss rhigh w=0.5u l=4u
+xq1n c2 q vss vss sg13_lv_nmos w=2u l=0.13u
+xq1p c2 q vdd vdd sg13_lv_pmos w=4u l=0.13u
+xq2n c2 q vss vss sg13_lv_nmos w=2u l=0.13u
+xq2p c2 q vdd vdd sg13_lv_pmos w=4u l=0.13u
+xq3n c2 q vss vss sg13_lv_nmos w=2u l=0.13u
+xq3p c2 q vdd vdd sg13_lv_pmos w=4u l=0.13u
+xq4n c2 q vss vss sg13_lv_nmos w=2u l=0.13u
+xq4p c2 q vdd vdd sg13_lv_pmos w=4u l=0.13u
+xq5n c2 q vss vss sg13_lv_nmos w=2u l=0.13u
+xq5p c2 q vdd vdd sg13_lv_pmos w=4u l=0.13u
+xq6n c2 q vss vss sg13_lv_nmos w=2u l=0.13u
+xq6p c2 q vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* third self-biased stage
-* A plain inverter here met the slow edge of bp at its own mismatched trip point and doubled the
-* delay spread. Self-biased, it also keeps the duty cycle near 50 % at ss.
-xccp bp kp cap_cmim w=10u l=10u  $ 150 fF, about 4x the stage gate
-xcfp c1 kp vss rhigh w=0.5u l=8u
-xc1n c1 kp vss vss sg13_lv_nmos w=10u l=0.13u ng=4
-xc1p c1 kp vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
-
-* output driver
-xc2n out c1 vss vss sg13_lv_nmos w=18u l=0.13u ng=6  $ four samplers and 600 um of route, about 130 fF
-xc2p out c1 vdd vdd sg13_lv_pmos w=36u l=0.13u ng=12
-
-* bias sink
-* No stage takes a tail current. The diode keeps the bias output in saturation as in the other
-* consumers of the mirror.
-xmb ib ib vss vss sg13_lv_nmos w=1u l=0.13u
+* driver, self-biased as well
+* As a plain inverter it met the slow edge of c2 at its own trip point, which gave 3 ps of
+* spread at ss.
+xdc c2 g cap_cmim w=14u l=14u  $ 294 fF, about 3x the driver gate
+xdf out g vss rhigh w=0.5u l=2u  $ about 6 k, a time constant of 2 ns with xdc
+xd1n out g vss vss sg13_lv_nmos w=3u l=0.13u  $ four samplers and 600 um of route, about 130 fF
+xd1p out g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xd2n out g vss vss sg13_lv_nmos w=3u l=0.13u
+xd2p out g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xd3n out g vss vss sg13_lv_nmos w=3u l=0.13u
+xd3p out g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xd4n out g vss vss sg13_lv_nmos w=3u l=0.13u
+xd4p out g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xd5n out g vss vss sg13_lv_nmos w=3u l=0.13u
+xd5p out g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xd6n out g vss vss sg13_lv_nmos w=3u l=0.13u
+xd6p out g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 .ends

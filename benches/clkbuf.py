@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Clock buffer block bench: delay and delay spread of eight buffers on one sample's mismatch."""
+
+import resource
+import sys
+
+import numpy as np
+
+from aitq import measure, sim
+
+F_CLOCK = 4.0e9
+
+# Tank-like drive: a sine a side about the tank's own common mode, through a kit resistor. The
+# swing and common mode are those of the tanks at tt in the iq bench.
+TANK_PEAK_V = 0.33
+TANK_COMMON_V = 0.45
+SOURCE_LENGTH_UM = 0.4
+
+# Two bias references feed four buffers each, as cgm_bias does in the DCO.
+COPIES = 8
+SAMPLERS = 4
+ROUTE_FF = 80
+
+STEPS_PER_CYCLE = 200
+SETTLE_CYCLES = 24
+MEASURE_CYCLES = 8
+
+
+def testbench():
+    lines = [
+        "vsrc_p src_p 0 sin({} {} {:g} 0 0 0)".format(TANK_COMMON_V, TANK_PEAK_V, F_CLOCK),
+        "vsrc_n src_n 0 sin({} {} {:g} 0 0 180)".format(TANK_COMMON_V, TANK_PEAK_V, F_CLOCK),
+        "vld vld 0 {vdd}",
+        "vbias vbias 0 {vdd}",
+    ]
+    for reference in range(COPIES // 4):
+        lines.append(f"xbias{reference} vbias 0 vbias dac{reference} div{reference} dq{reference} "
+                     + " ".join(f"ib{4 * reference + k}" for k in range(4))
+                     + f" c0_{reference} c1_{reference} vref{reference} cgm_bias")
+        for unused in ("dac", "div", "dq", "c0_", "c1_"):
+            lines.append(f"xsink_{unused}{reference} {unused}{reference} {unused}{reference} 0 0 "
+                         "sg13_lv_nmos w=4u l=2u")
+
+    # Each buffer has its own supply source, so its current stands alone.
+    for copy in range(COPIES):
+        lines += [
+            f"vdd{copy} vdd{copy} 0 {{vdd}}",
+            f"vsense_p{copy} src_p sp{copy} 0",
+            f"vsense_n{copy} src_n sn{copy} 0",
+            f"xrp{copy} sp{copy} in_p{copy} 0 rppd w=2u l={SOURCE_LENGTH_UM}u",
+            f"xrn{copy} sn{copy} in_n{copy} 0 rppd w=2u l={SOURCE_LENGTH_UM}u",
+            f"xdut{copy} in_p{copy} in_n{copy} out{copy} ib{copy} vdd{copy} 0 clkbuf",
+            f"xroute{copy} out{copy} 0 cparasitic c={ROUTE_FF}f",
+        ]
+        lines += [f"xs{copy}_{k} out{copy} vld 0 sampler" for k in range(SAMPLERS)]
+    return "\n".join(lines)
+
+
+def fundamental(t, v):
+    """Phasor of v at F_CLOCK over whole cycles of t."""
+    w = 2 * np.pi * F_CLOCK
+    return 2 * np.trapezoid(v * np.exp(-1j * w * t), t) / (t[-1] - t[0])
+
+
+def main():
+    corner = sim.Corner()
+    period = 1 / F_CLOCK
+    step_ps = period * 1e12 / STEPS_PER_CYCLE
+    stop = (SETTLE_CYCLES + MEASURE_CYCLES) * period
+
+    saved = [f"v({node}{copy})" for copy in range(COPIES) for node in ("in_p", "in_n", "out")]
+    saved += [f"i({source}{copy})" for copy in range(COPIES) for source in ("vdd", "vsense_p", "vsense_n")]
+    body = "\n".join([testbench(), ".options method=trap", ".control",
+                      f"save {' '.join(saved)}",
+                      f"tran {step_ps:.4g}p {stop * 1e9:.4f}n 0 {step_ps:.4g}p",
+                      f"wrdata clkbuf.txt {' '.join(saved)}",
+                      ".endc"])
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    corner.run("clkbuf", corner.deck(f"clkbuf {corner.name} sample {corner.seed}", body))
+    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
+
+    t, signals = sim.read_wrdata(corner.folder / "clkbuf" / "clkbuf.txt", len(saved))
+    window = t >= SETTLE_CYCLES * period - 1e-15
+    t = t[window]
+    signals = [v[window] for v in signals]
+    level = corner.vdd / 2
+
+    delays, duties, powers, capacitances, conductances = [], [], [], [], []
+    for copy in range(COPIES):
+        in_p, in_n, out = signals[3 * copy: 3 * copy + 3]
+        supply, current_p, current_n = signals[3 * COPIES + 3 * copy: 3 * COPIES + 3 * copy + 3]
+
+        # delay from each rising input crossing to the next rising output crossing
+        starts = measure.crossings(t, in_p - in_n, 0.0, "rise")
+        ends = measure.crossings(t, out, level, "rise")
+        falls = measure.crossings(t, out, level, "fall")
+        if starts.size < MEASURE_CYCLES - 2 or ends.size < MEASURE_CYCLES - 2:
+            raise sim.SimError(f"buffer {copy} gave {ends.size} output edges for {starts.size} input edges")
+        starts = starts[starts < ends[-1]]
+        following = ends[np.searchsorted(ends, starts)]
+        delay = following - starts
+        if np.ptp(delay) > 0.02 * period:
+            raise sim.SimError(f"buffer {copy} delay moves by {np.ptp(delay) * 1e12:.2f} ps in the window")
+        delays.append(float(np.mean(delay)))
+
+        high = falls[np.searchsorted(falls, ends[:-1])] - ends[:-1]
+        duties.append(float(np.mean(high)) / period)
+        powers.append(-float(np.mean(supply)) * corner.vdd)
+
+        # input admittance of each half at the fundamental
+        whole = t <= t[0] + (MEASURE_CYCLES - 1) * period
+        for current, node in ((current_p, in_p), (current_n, in_n)):
+            admittance = fundamental(t[whole], current[whole]) / fundamental(t[whole], node[whole])
+            capacitances.append(admittance.imag / (2 * np.pi * F_CLOCK))
+            conductances.append(admittance.real)
+
+    delays = np.array(delays)
+    print(f"delay_ps = {np.mean(delays) * 1e12:.3f}")
+    print(f"delay_sigma_ps = {np.std(delays, ddof=1) * 1e12:.4f}")
+    print(f"delay_spread_ps = {np.ptp(delays) * 1e12:.4f}")
+    for copy, delay in enumerate(delays):
+        print(f"delay_{copy}_ps = {delay * 1e12:.4f}")
+    print(f"duty_pct = {np.mean(duties) * 100:.2f}")
+    print(f"power_mw = {np.mean(powers) * 1e3:.3f}")
+    print(f"cin_p_ff = {np.mean(capacitances[0::2]) * 1e15:.2f}")
+    print(f"cin_n_ff = {np.mean(capacitances[1::2]) * 1e15:.2f}")
+    print(f"gin_p_us = {np.mean(conductances[0::2]) * 1e6:.1f}")
+    print(f"gin_n_us = {np.mean(conductances[1::2]) * 1e6:.1f}")
+    print(f"# corner {corner.name} sample {corner.seed}: {COPIES} buffers, {STEPS_PER_CYCLE} steps a cycle, "
+          f"{cpu_seconds:.1f} CPU seconds in ngspice", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimError, measure.MeasureError) as error:
+        print(f"clkbuf bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
