@@ -56,10 +56,37 @@ def testbench():
     return "\n".join(lines)
 
 
-def fundamental(t, v):
-    """Phasor of v at F_CLOCK over whole cycles of t."""
-    w = 2 * np.pi * F_CLOCK
-    return 2 * np.trapezoid(v * np.exp(-1j * w * t), t) / (t[-1] - t[0])
+def edge_delay(t, start, end, level, period):
+    """Mean time from each rising zero crossing of start to the next rising crossing of end at level."""
+    starts = measure.crossings(t, start, 0.0, "rise")
+    ends = measure.crossings(t, end, level, "rise")
+    if starts.size < 3 or ends.size < 3:
+        raise sim.SimError(f"{ends.size} output edges for {starts.size} input edges")
+    starts = starts[starts < ends[-1]]
+    delay = ends[np.searchsorted(ends, starts)] - starts
+    if np.ptp(delay) > 0.02 * period:
+        raise sim.SimError(f"delay moves by {np.ptp(delay) * 1e12:.2f} ps in the window")
+    return float(np.mean(delay))
+
+
+def duty(t, v, level, period):
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    if rises.size < 2 or falls.size < 2:
+        raise sim.SimError(f"{rises.size} rising and {falls.size} falling output edges")
+    rises = rises[rises < falls[-1]]
+    return float(np.mean(falls[np.searchsorted(falls, rises)] - rises)) / period
+
+
+def input_admittance(t, current, voltage, hertz):
+    """Current over voltage at hertz, both as phasors over whole cycles of t. The current flows into the node."""
+    t, (current, voltage) = measure._waveform(t, current=current, voltage=voltage)
+    kernel = np.exp(-2j * np.pi * hertz * t)
+    phasor_v = np.trapezoid(voltage * kernel, t)
+    amplitude = 2 * abs(phasor_v) / (t[-1] - t[0])
+    if amplitude < 1e-3 * float(np.max(np.abs(voltage))):
+        raise measure.MeasureError(f"the voltage has no part at {hertz:g} Hz")
+    return np.trapezoid(current * kernel, t) / phasor_v
 
 
 def main():
@@ -89,28 +116,17 @@ def main():
     for copy in range(COPIES):
         in_p, in_n, out = signals[3 * copy: 3 * copy + 3]
         supply, current_p, current_n = signals[3 * COPIES + 3 * copy: 3 * COPIES + 3 * copy + 3]
-
-        # delay from each rising input crossing to the next rising output crossing
-        starts = measure.crossings(t, in_p - in_n, 0.0, "rise")
-        ends = measure.crossings(t, out, level, "rise")
-        falls = measure.crossings(t, out, level, "fall")
-        if starts.size < MEASURE_CYCLES - 2 or ends.size < MEASURE_CYCLES - 2:
-            raise sim.SimError(f"buffer {copy} gave {ends.size} output edges for {starts.size} input edges")
-        starts = starts[starts < ends[-1]]
-        following = ends[np.searchsorted(ends, starts)]
-        delay = following - starts
-        if np.ptp(delay) > 0.02 * period:
-            raise sim.SimError(f"buffer {copy} delay moves by {np.ptp(delay) * 1e12:.2f} ps in the window")
-        delays.append(float(np.mean(delay)))
-
-        high = falls[np.searchsorted(falls, ends[:-1])] - ends[:-1]
-        duties.append(float(np.mean(high)) / period)
+        try:
+            delays.append(edge_delay(t, in_p - in_n, out, level, period))
+            duties.append(duty(t, out, level, period))
+        except sim.SimError as error:
+            raise sim.SimError(f"buffer {copy}: {error}") from error
         powers.append(-float(np.mean(supply)) * corner.vdd)
 
         # input admittance of each half at the fundamental
         whole = t <= t[0] + (MEASURE_CYCLES - 1) * period
         for current, node in ((current_p, in_p), (current_n, in_n)):
-            admittance = fundamental(t[whole], current[whole]) / fundamental(t[whole], node[whole])
+            admittance = input_admittance(t[whole], current[whole], node[whole], F_CLOCK)
             capacitances.append(admittance.imag / (2 * np.pi * F_CLOCK))
             conductances.append(admittance.real)
 

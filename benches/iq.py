@@ -21,16 +21,17 @@ TAIL_CODES = {"tt": 4, "ss": 7, "ff": 2, "sf": 4, "fs": 4}
 COARSE_CODES = {"tt": 19, "ss": 25, "ff": 13, "sf": 19, "fs": 19}
 F_TOLERANCE = 0.02
 
-# Settling, in cycles, from the slowest samples seen at tt and ff. Kicked the right way the phases
-# settle to 0.05 degree in about 30 cycles. Kicked the wrong way the tanks reverse within about 20
-# cycles and settle some 30 later.
-SETTLE_CYCLES = 40
-SETTLE_CYCLES_WRONG_KICK = 60
+# Settling, in cycles. Kicked the wrong way the tanks reverse within about 20 cycles, and at ff
+# the phases then ring for some 50 cycles more (ff sample 1 still moved 0.12 degree between the
+# window's halves after 60). Started after 32 and 50 cycles, tt samples 1 to 4 read up to 0.05
+# degree off.
+SETTLE_CYCLES = 48
+SETTLE_CYCLES_WRONG_KICK = 80
 MEASURE_CYCLES = 8
 # One transient keeps one maximum step, so the window runs at the settling step too. At tt samples
-# 1 and 2 of the bottom-tailed core, a run at 200 steps a cycle gave the same phases within 0.01
-# degree.
-STEPS_PER_CYCLE = 100
+# 1 to 4, 40 steps a cycle gave the phases of 100 within 0.01 degree. At 25 they held within 0.05
+# degree at tt, but both ff samples tried failed the drift check.
+STEPS_PER_CYCLE = 40
 
 # largest change of any phase between the two halves of the window, for a settled run
 DRIFT_LIMIT_DEG = 0.1
