@@ -65,7 +65,9 @@ on the pending list (``signoff/pending``).
        when Q leads.
      - Coupling network in ``core`` (about 35° of lag) and the ``qlag`` detector in ``pll.spice``. Runs outside
        CI of the DCO from rest at tt, ss and ff settled with Q lagging, and a kick toward Q leading returned to Q
-       lagging within 15 ns. The iq bench from rest with 20 seeds is not built yet (pending).
+       lagging within 15 ns. The ``iq`` bench starts every sample from rest and kicks the odd seeds toward Q
+       leading: all 50 wrong-kicked samples of its five-corner runs with the third buffer returned to Q
+       lagging.
    * - 7
      - The bias block has too few outputs for the DAC, divider, four buffers, two comparators and the
        threshold.
@@ -80,7 +82,9 @@ on the pending list (``signoff/pending``).
        a 20 ns slice before the run's length is chosen.
      - The ``loop`` bench prints ``ms_per_step`` and ``sim_us_per_min`` from its slice: about 13 to 16 ms a
        step and 0.012 to 0.023 µs a minute, so the 720-cycle settling run would take 4 to 8 hours a corner on
-       transistors and the two runs that the specification allows stand in. ``.ci/run`` prints its wall time.
+       transistors and the two runs that the specification allows stand in. ``.ci/run`` prints its wall time,
+       and the ``loop`` and ``dco`` benches print their own CPU minutes (``cpu_min``). The whole of CI is still
+       over its CPU aim (pending).
    * - S1
      - The autocorrelation servo reads the mix of white and accumulated noise, not the loop gain alone. With
        0.5 ps rms of white reference jitter it pulls the bandwidth to about 0.5 MHz, where a fixed beta would
@@ -146,7 +150,8 @@ the column says so.
      - Top-biased cores, a 35 to 150 uA DAC, and a target of 0.30 to 0.35 V of swing.
      - The ``dco`` bench's trim search ends inside the code range (codes 4, 7 and 2 at tt, ss and ff), and the
        DCO starts at ss 125 C in the lowest band from a 20 uA kick at the lowest code trim selects. Its
-       small-signal loop gain there is 1.01, short of the aim of 2 (pending).
+       small-signal loop gain there is 1.01, short of the aim of 2 (pending). ``make crossings`` started the
+       DCO at all four range crossings with loop gains of 1.03 to 1.39.
    * - R4
      - The coil halves had no mutual coupling, so the centre tap saw 0.375 nH of common-mode inductance.
      - moderate
@@ -189,6 +194,8 @@ the column says so.
      - ``bbpd`` block bench (``aitq/detector.py``) at tt, ss and ff and at 40, 50 and 60 % REF duty: decision
        point 27.0, 37.6 and 19.6 ps, hysteresis at most 0.1 ps, and an added noise estimate of 0.35, 0.53 and
        0.20 ps rms against a budget of 0.2 ps (pending). ``bbpd_4g`` bench for the ``qlag`` instance.
+       ``make crossings`` ran ``bbpd`` at the four range crossings with no invalid decision, decision points
+       of 19.6 to 39.7 ps and noise estimates up to 0.93 ps at ss and −40 °C.
    * - R10
      - ``div2_cml`` had one load resistor 2 % long, and the behavioural run drove the detector from an ideal
        source.

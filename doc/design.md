@@ -128,16 +128,16 @@ is probably high. It is still over the 0.2 ps budget at tt and ss. A second `bbp
 the I buffer's edge and gives `qlag`. The `bbpd_4g` bench checks that it reads Qb 62.5 ps early as high and
 late as low at every corner.
 
-Each `clkbuf` is AC-coupled to its tank into a self-biased inverter, then two more AC-coupled, self-biased
-stages and one driver, which drives four lane `sampler` loads and about 600 µm of route. The `in_n` half of the
-first two stages is a dummy, so each tank node sees one driving and one dummy half (Ib and Qb take the inputs
-swapped). Three dummy detectors in a ring give every buffer one `ref` and one `div` pin. The buffers are the
-weak point of the design at present. A buffer takes about 142 ps, and its delay mismatch is about 1.4 ps sigma
-against the 0.25 ps budget. The first design put plain inverters after the self-biased input, and the first of
-them met a slow edge at its own mismatched trip point, which doubled the spread and, at ss, distorted the duty
-cycle until the last stage swallowed the pulse. Self-biasing those stages keeps the edges at ss, but the first
-stage still drives rail to rail, so its self-bias cancels only part of its offset. The tanks alone stay within
-2.9° of quadrature, so the I/Q error is the buffers' error.
+Each `clkbuf` is AC-coupled from its tank into an NMOS CML pair with resistor loads and a 1 mA tail, 50 times
+its `ib`. The pair is all that the tank sees and it loads both tank nodes alike, so Ib and Qb can take the
+inputs swapped without a dummy. One side of the pair feeds three AC-coupled, self-biased CMOS stages, the last
+of which drives four lane `sampler` loads and about 600 µm of route. Three dummy detectors in a ring give every
+buffer one `ref` and one `div` pin. A buffer takes about 139 ps at tt and draws 2.8 mW without its loads. Its
+delay spread is 0.66 ps sigma at tt and 0.53 ps at ss in the `clkbuf` block bench (20 samples of 8 buffers),
+still above the 0.25 ps budget. The kit draws its length mismatch once an instance whatever the width, so the
+CMOS stages are built of many small instances, which averages that part out. A plain inverter anywhere after a
+self-biased stage meets the slow edge before it at its own trip point and skews it, so every CMOS stage is
+self-biased. The tanks alone stay within about 2.6° of quadrature, and the worst buffered sample is 2.8 to 3.7°.
 
 ## Loop
 
@@ -208,7 +208,8 @@ of `README.md`.
 `div2_cml` and its dummy, `peak_det` and `amp_cmp`, and four `clkbuf` with their 16 samplers and 80 fF routes.
 The code lines come through kit buffers. It runs the trim search at mid band, then every band over the whole
 fine bank, the fine steps, the oxide voltage at one code above the trim, the start-up from a 20 µA kick and the
-small-signal loop gain. ngspice keeps the state from one run to the next in a session, so the bench resets
+small-signal loop gain. Each coarse run gets its own start, and its frequency is read between counted rising
+crossings about 2.4 ns after the kick, when the slow nodes have recovered from the start. ngspice keeps the state from one run to the next in a session, so the bench resets
 before every run and sets every code again afterwards.
 
 `loop` (`benches/loop.py`) works from the block measurements up:
@@ -261,7 +262,8 @@ and the routes of `pll.spice`, the divider and its dummy, the amplitude detector
 the codes tied to the rails. The tail code (4, 7, 2, 4 and 4 at tt, ss, ff, sf and fs) comes from the
 sequencer's search run once on this deck, and the coarse code is checked to run within 2 % of 4 GHz. Each of
 20 samples carries its own mismatch. Odd samples are kicked an eighth of a cycle toward the wrong sequence.
-A run settles for 40 cycles (60 after a wrong kick) and is measured over 8 cycles at 100 steps a cycle. It
+A run settles for 48 cycles (80 after a wrong kick, since the phases ring at ff once the tanks have
+reversed) and is measured over 8 cycles at 40 steps a cycle, which gave the phases of 100 steps within 0.01°. It
 fails if any phase moves by more than 0.1° between the two halves of that window.
 
 `logic` (`benches/logic.py`) runs `aitq_logic` in Icarus closed around the phase-domain model through cocotb
@@ -269,5 +271,6 @@ fails if any phase moves by more than 0.1° between the two halves of that windo
 saturated integrators, HOLD, MANUAL, relock and calibration with REF jitter. It then runs the reset test on
 the RTL and on the Yosys netlist.
 
-The block benches `bbpd`, `bbpd_4g`, `div2_cml` and `div16_tspc` have no rows of their own, so CI does not
-run them. `doc/failures.md` lists what broke on the way.
+The block benches `bbpd`, `bbpd_4g`, `clkbuf`, `div2_cml` and `div16_tspc` have no rows of their own, so CI
+does not run them. `make crossings` runs the block benches, `dco` and two `iq` samples at the range crossings
+(slow and cold, fast and hot at low supply, passives against devices) and writes `doc/crossings.md`. `doc/failures.md` lists what broke on the way.

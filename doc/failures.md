@@ -183,3 +183,47 @@ part of its offset. The row stays open.
 **Buffers lost edges at ss.** Duty-cycle distortion grew through the old driver chain at 1.14 V and 125 °C until
 the last stage swallowed the pulse. With the self-biased stages the duty cycle stays at 55 to 58 % at ss and
 every sample keeps its edges.
+
+**The third buffer still misses the I/Q row, by less.** An AC-coupled NMOS CML pair with resistor loads and a
+1 mA tail from `ib` replaced the rail-to-rail first inverter, and three AC-coupled, self-biased CMOS stages
+follow it. The delay spread fell to 0.66 ps sigma at tt and 0.53 ps at ss (clkbuf block bench, 20 samples of
+8 buffers) and the worst I/Q error to 2.8 to 3.7° over the five corners, but four corners still have one to
+four samples over 3°. About half of the spread's variance is the kit's length mismatch, which is drawn once
+an instance whatever its width, so the CMOS stages are now built of many small instances. Each buffer input
+now loads its tank node by about 20 fF, against 8 fF before, which took 26 MHz off fmax at ss.
+
+**Plain inverters after a self-biased stage skewed the edge.** Used as the pre-driver and then as the driver,
+a plain inverter met the slow edge of the stage before it at its own trip point. As the pre-driver it raised
+the spread from 0.8 to 2.7 ps at tt, and as the driver it gave 3 to 4 ps at ss. Every CMOS stage is now
+AC-coupled and self-biased.
+
+**The iq bench read a ringing phase at ff.** After a wrong kick the phases at ff ring for some 50 cycles once
+the tanks have reversed, and 60 cycles of settling left 0.12° of drift between the window's halves with the
+new buffer. Settling is now 48 cycles after a right kick and 80 after a wrong one, at 40 steps a cycle, which
+gave the phases of 100 steps a cycle within 0.01° at tt.
+
+## Dco bench run time
+
+**Early coarse windows flattered the fine span.** Read from 1.2 ns after the kick, the spans came out 4 % high
+at tt, and stronger or shorter kicks did not help (code 31 stayed 10 MHz high at 1 ns). The lift rail, the
+divider's input bias and `vbp` recover from the tank's common-mode drop at start (the lift rail fell from
+0.69 to 0.63 V over 3 ns at code 31). We kept about 2.4 ns of settling before the window.
+
+**Windows set from a time read two runs up to a period apart.** While the band drifts 1 to 2 MHz a ns, a
+window that starts at a fixed time can begin on a different cycle in two runs, and one tt fine step read
+41 kHz instead of 107 kHz. Windows now count rising crossings from the start of the run.
+
+## Range crossings
+
+**The fine span is short at slow and cold.** At ss, −40 °C, 1.14 V with wcs passives the fine bank spans 1.35
+of the largest coarse step (1.61 at ss hot). The fine step falls to 99 kHz there while the MIM coarse step does
+not shrink with it. Not mended yet.
+
+**The second buffers did not settle at slow and cold.** At ss, −40 °C the AC-coupled, self-biased stages of the
+second buffer had not settled after 160 cycles, with the Q clock's duty at 0.37 and still moving, while the
+tanks stayed within 0.6°. The rhigh feedback resistors, higher when cold and at wcs, and the weak slow devices
+near their trip point are the likely cause. The crossings have not been rerun with the third buffer.
+
+**The divide-by-16 deck lost its operating point at slow and cold.** At ss, −40 °C the deck's operating point
+failed in gmin and source stepping. The flops' dynamic nodes are held only by leakage while `ck2` is low. With
+`rshunt` set the divider divides by 16, so the deck needs a defined start for those nodes.
