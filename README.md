@@ -30,52 +30,55 @@ so far in `doc/failures.md`.
 ## Results
 
 Nothing is drawn yet, so no figure comes from an extracted layout. Every figure below comes from one run of
-`.ci/run` (`signoff run signoff/aitq.toml`) in a clean clone, and says whether it comes from transistors (the
-schematic with estimated wire loads), from the phase-domain model fitted to transistor block runs at the same
-corner, or from a behavioural run fitted at the corner. A dash marks a corner at which the row is not judged.
-Figures that miss their limit are in bold.
+`.ci/run` (`signoff run signoff/aitq.toml`) in a clean clone at commit 8b00d95, and says whether it comes from
+transistors (the schematic with estimated wire loads), from the phase-domain model fitted to transistor block
+runs at the same corner, or from a behavioural run fitted at the corner. A dash marks a corner at which the row
+is not judged. Figures that miss their limit are in bold.
 
 | row (limit) | tt | ss | ff | sf | fs | bench and source |
 |---|---|---|---|---|---|---|
-| band_low (≤ 3.9 GHz) | 3.596 | 3.462 | 3.736 | – | – | dco, transistors |
-| band_high (≥ 4.1 GHz) | 4.348 | 4.218 | 4.483 | – | – | dco, transistors |
-| band_overlap (≥ 1 MHz) | 17.9 | 15.8 | 26.3 | – | – | dco, transistors |
-| fine_step (≤ 250 kHz) | 124 | 115 | 151 | – | – | dco, transistors |
-| fine_span (≥ 1.5) | 1.84 | 1.61 | 2.29 | – | – | dco, transistors |
+| band_low (≤ 3.9 GHz) | 3.578 | 3.447 | 3.717 | – | – | dco, transistors |
+| band_high (≥ 4.1 GHz) | 4.321 | 4.192 | 4.456 | – | – | dco, transistors |
+| band_overlap (≥ 1 MHz) | 17.5 | 15.6 | 25.5 | – | – | dco, transistors |
+| fine_step (≤ 250 kHz) | 120 | 109 | 154 | – | – | dco, transistors |
+| fine_span (≥ 1.5) | 1.84 | 1.61 | 2.31 | – | – | dco, transistors |
 | oxide_stress (≤ 1.65 V) | 1.20 | 1.14 | 1.26 | – | – | dco, transistors, one tail code above the trimmed code |
-| iq_phase (≤ 3°) | **10.35** | **10.67** | **9.41** | **10.43** | **10.08** | iq, transistors, worst of 20 mismatch samples |
-| iq_phase_stretch (≤ 1.5°) | **10.35** | **10.67** | **9.41** | **10.43** | **10.08** | the same iq runs |
-| dither (≤ 5 ps) | 1.62 | 1.95 | 1.48 | – | – | model |
-| rj (≤ 1.5 ps) | 0.240 | 0.291 | 0.191 | – | – | model estimate |
-| rj_stretch (≤ 1.2 ps) | 0.240 | 0.291 | 0.191 | – | – | the same model runs |
-| cold_lock (≤ 20 µs) | 12.26 | 12.26 | 11.49 | – | – | model, RTL in Icarus around the model, worst of four start phases |
-| tracking_bw (1 to 4 MHz) | 2.32 | 1.57 | 3.73 | – | – | model |
-| peaking (≤ 1 dB) | 0.30 | 0.44 | 0.26 | – | – | model |
-| tracking_bw_refjitter (1 to 4 MHz) | 1.46 | 1.17 | 2.25 | – | – | model with 0.5 ps rms of white REF jitter, β read after 0.4 ms |
-| peaking_refjitter (≤ 1 dB) | 0.41 | 0.50 | 0.42 | – | – | the same model runs |
+| iq_phase (≤ 3°) | **3.19** | 2.79 | **3.73** | **3.004** | **3.41** | iq, transistors, worst of 20 mismatch samples |
+| iq_phase_stretch (≤ 1.5°) | **3.19** | **2.79** | **3.73** | **3.004** | **3.41** | the same iq runs |
+| dither (≤ 5 ps) | 1.72 | 1.91 | 1.41 | – | – | model |
+| rj (≤ 1.5 ps) | 0.266 | 0.304 | 0.195 | – | – | model estimate |
+| rj_stretch (≤ 1.2 ps) | 0.266 | 0.304 | 0.195 | – | – | the same model runs |
+| cold_lock (≤ 20 µs) | 14.56 | 12.26 | 12.26 | – | – | model, RTL in Icarus around the model, worst of four start phases |
+| tracking_bw (1 to 4 MHz) | 2.22 | 1.63 | 3.70 | – | – | model |
+| peaking (≤ 1 dB) | 0.33 | 0.45 | 0.24 | – | – | model |
+| tracking_bw_refjitter (1 to 4 MHz) | 1.38 | 1.18 | 2.08 | – | – | model with 0.5 ps rms of white REF jitter, β read after 0.4 ms |
+| peaking_refjitter (≤ 1 dB) | 0.44 | 0.55 | 0.38 | – | – | the same model runs |
 | loop_lock (1) | 1 | 1 | 1 | – | – | loop, behavioural settling run of 640 cycles and the transistor check pair |
 | loop_lock_tt (1) | 1 | – | – | – | – | the same tt run |
-| model_match (≤ 20 %) | 8.2 | 4.8 | 7.5 | – | – | loop, model against the transistor check pair |
-| power (≤ 90 mW) | 21.3 | – | – | – | – | loop, transistor check pair with lane loads |
+| model_match (≤ 20 %) | 8.8 | 3.8 | 9.0 | – | – | loop, model against the transistor check pair |
+| power (≤ 90 mW) | 23.3 | – | – | – | – | loop, transistor check pair with lane loads |
 | logic_bench (0) | 0 | – | – | – | – | logic, RTL in Icarus around the model (610 cases) |
 | logic_reset (0) | 0 | – | – | – | – | logic, RTL and Yosys netlist in Icarus |
 | flow_route (0) | not run | – | – | – | – | the OpenROAD flow is not built |
 | flow_setup (≥ 0 ns) | not run | – | – | – | – | the OpenROAD flow is not built |
 | flow_hold (≥ 0 ns) | not run | – | – | – | – | the OpenROAD flow is not built |
 
-In the loop bench the behavioural settling run locked at 3.06 µs at every corner. The check pair's phase slope
-was 1.120, 1.066 and 1.094 times K_F·T_REF/f0 at tt, ss and ff, against a null floor of 0.075, 0.044 and
-0.041 ps, and the DCO drifted by −2.81, −0.82 and −3.27 fine LSB over the pair's first DIV period. The I/Q
-error is the clock buffers' delay mismatch, since the tanks alone stay within 2.9° of quadrature. With the
-first buffer the worst samples were 10.43° at tt, 8.55° at ff, 10.88° at sf and 9.80° at fs, and at ss the
-buffers lost edges in every sample (`signoff sim` runs of the iq bench).
+In the loop bench the behavioural settling run locked at 3.06, 3.32 and 3.06 µs at tt, ss and ff. The check
+pair's phase slope was 1.133, 1.019 and 1.116 times K_F·T_REF/f0, against a null floor of 0.050, 0.036 and
+0.069 ps, and the DCO drifted by −4.11, −2.19 and −4.77 fine LSB over the pair's first DIV period. The check
+pair drew 23.3, 20.0 and 26.6 mW. The I/Q error comes mostly from the clock buffers' delay mismatch (0.66 ps
+sigma at tt in the `clkbuf` block bench). The worst sample is the same seed at every corner, and its tanks alone
+are 2.5 to 2.6° from quadrature. The buffers before this one gave 9.4 to 10.7° (see `doc/failures.md`).
 
 `signoff/pending`, which CI prints, lists every row and item that is still open with its reason.
 
-In that run, on a fully loaded 8-core machine, the loop bench took 19.0 to 24.9 CPU-minutes a corner, the
-model bench about 5, and the iq bench 0.87 a sample on average (20 samples a corner). The dco bench took 10 to
-12 CPU-minutes a corner in working runs, and the logic bench, which runs at no corner, about 3 in all. The
-rows' part of the run took 41 minutes of wall time.
+The run took 3109 s of wall time on an 8-core machine that was also running other simulations: 2239 s for the
+rows and 829 s for the planted faults. Under that load each bench reported its own CPU time. The dco bench took
+11.7 to 12.6 CPU-minutes a corner, the loop bench 18.9 to 20.5, and the iq bench 0.64 to 0.79 a sample in
+ngspice (20 samples a corner). The model and logic benches print no CPU time. In single runs at tt outside
+CI, on a lighter load, the model bench took 3.6 to 4.4 CPU-minutes and the logic bench, which runs at no
+corner, 3.3 to 3.7. The dco bench took 7.0 to 8.6 CPU-minutes a corner and the iq bench 0.53 to 0.65 a sample
+in such runs. Each planted fault reruns its row's bench at every corner of the row.
 
 ## Set-up and use
 
@@ -86,6 +89,7 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 |---|---|
 | `make loop` | the main job: the loop bench at tt, printing its figures and the rows it meets |
 | `make model` | the model bench at tt, printing its block figures and the model's rows |
+| `make crossings` | outside CI: the block benches, `dco` and two `iq` samples at the four range crossings, written to `doc/crossings.md` |
 | `make test` | the project's tests (pytest, the Icarus benches of the logic), then `signoff run` on each configuration in `signoff/`, then the open items |
 
 The project needs the `signoff` command, which is installed on the machine and is not part of this
