@@ -60,7 +60,7 @@ LOCK_THRESHOLD = 16
 # tail codes that the dco bench's amplitude trim selects at each corner
 TAIL_CODES = {"tt": 4, "ss": 7, "ff": 2}
 PHASE_ERROR_PS = 25.0
-# The regenerative detector's loop reached lock at cycle 543 at ss, which then holds for two windows.
+# One run at ss reached lock only at cycle 543, which then holds for two windows.
 SETTLE_CYCLES = 640
 SETTLE_BAND_PS = 2.0
 OPEN_CYCLES = 3

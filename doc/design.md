@@ -229,9 +229,10 @@ before every run and sets every code again afterwards.
    the gears step down every 64 cycles, and the lock detector must assert and hold for two 32-cycle windows
    within 640 REF cycles.
 
-`locked` is 1 only when the pair and the settling run both pass. The settling run needs 640 cycles because
-with the regenerative detector the loop locked at cycle 543 at ss. The tail codes are the dco bench's trims
-(4, 7 and 2). REF is timed at its buffer's input, since the detector's kickback moves the buffer's output edge
+`locked` is 1 only when the pair and the settling run both pass. The settling run lasts 640 cycles because
+one earlier run at ss locked only at cycle 543. In the CI run at 8b00d95 lock came at 3.06, 3.32 and 3.06 µs at
+tt, ss and ff (about cycles 383, 415 and 383). The tail codes (4, 7 and 2) are the dco bench's trims from an
+earlier run; in the CI run at 8b00d95 the dco bench trimmed to 4, 7 and 1. REF is timed at its buffer's input, since the detector's kickback moves the buffer's output edge
 by a few ps with the state of DIV.
 
 Every transistor run with the logic starts from the operating point of the deck with the codes as fixed
