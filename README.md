@@ -111,8 +111,8 @@ signoff sim signoff/aitq.toml loop --corner tt
 |---|---|
 | `spice/` | one leaf cell a file, `qdco.spice` and `pll.spice` (the parents, with estimated wire loads), and `behavioural/` (the fitted oscillator for the loop's settling run) |
 | `rtl/` | the loop logic and its description |
-| `benches/` | command benches (`dco.py`, `loop.py`, `model.py` with its cocotb cold starts in `model_cold.py`, `iq.py`, `logic.py`, `logic_reset.py`), block decks in `blocks/`, and the `d_cosim` wrapper in `cosim/` |
-| `aitq/` | ngspice runner (`sim.py`), waveform measurements (`measure.py`), the detector bench (`detector.py`), the phase-domain model (`model.py`, `logic_model.py`, `noise.py`, `fit.py`) and the closed logic runs (`closed.py`) |
+| `benches/` | command benches (`dco.py`, `loop.py`, `model.py` with its cocotb cold starts in `model_cold.py`, `iq.py`, `logic.py`, `logic_reset.py`, and the buffer's block bench `clkbuf.py`), block decks in `blocks/`, the range-crossing corners in `crossings.toml`, and the `d_cosim` wrapper in `cosim/` |
+| `aitq/` | ngspice runner (`sim.py`), code and bias source lines (`codes.py`), waveform measurements (`measure.py`), the detector bench (`detector.py`), the crossings runner and table (`crossings.py`), the phase-domain model (`model.py`, `logic_model.py`, `noise.py`, `fit.py`) and the closed logic runs (`closed.py`) |
 | `signoff/` | the configuration, the locked limits, the planted faults and the pending list |
 | `tests/` | pytest files, Icarus testbenches in `rtl/`, cocotb cases in `cocotb/`, and test inputs in `cases/` |
 | `doc/` | design notes, the phase-noise estimate with its generator, the review table and the failure log |
