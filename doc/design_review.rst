@@ -117,7 +117,7 @@ Review after the first loop
 The first loop was then read as a netlist, and each block was run alone at one corner. A reading of the revised
 plan and a trial of the top-biased core at ss and ff added R15 to R22. The figures in the last column name the
 bench that gives them. All are from transistor schematics with estimated wire loads, or from the model where
-the column says so.
+the column says so. Unless a row names another run, they come from the clean-clone CI run at commit 8b00d95.
 
 .. list-table::
    :header-rows: 1
@@ -134,23 +134,23 @@ the column says so.
      - PMOS tail sources at the coil centre taps, NMOS pairs with their sources at ground, so the tanks sit
        near 0.5 V.
      - oxide_stress in the ``dco`` bench at the highest tail code that trim selects, every DCO device, gate to
-       source, drain and bulk: 1.20, 1.14 and 1.27 V at tt, ss and ff.
+       source, drain and bulk: 1.20, 1.14 and 1.26 V at tt, ss and ff.
    * - R2
      - The loop bench's start left most internal nodes at 0 V under ``uic``, and the bias node then drifted for
        50 ns.
      - serious
      - Every run starts from its own deck's operating point with the ``.ic`` lines held, and the tanks are
        kicked by a short current burst.
-     - The ``loop`` bench prints the DCO's drift over the check pair's first DIV period: -1.92, -0.26 and
-       -3.53 fine LSB at tt, ss and ff. Above one LSB at tt and ff, so the swing's slow settling stays open
+     - The ``loop`` bench prints the DCO's drift over the check pair's first DIV period: -4.11, -2.19 and
+       -4.77 fine LSB at tt, ss and ff. Above one LSB at every corner, so the swing's slow settling stays open
        (pending).
    * - R3
      - The DCO barely started at ss, and the trim target was out of reach there.
      - serious
      - Top-biased cores, a 35 to 150 uA DAC, and a target of 0.30 to 0.35 V of swing.
-     - The ``dco`` bench's trim search ends inside the code range (codes 4, 7 and 2 at tt, ss and ff), and the
+     - The ``dco`` bench's trim search ends inside the code range (codes 4, 7 and 1 at tt, ss and ff), and the
        DCO starts at ss 125 C in the lowest band from a 20 uA kick at the lowest code trim selects. Its
-       small-signal loop gain there is 1.01, short of the aim of 2 (pending). ``make crossings`` started the
+       small-signal loop gain there is 1.03 at ss, short of the aim of 2 (pending). ``make crossings`` started the
        DCO at all four range crossings with loop gains of 1.03 to 1.39.
    * - R4
      - The coil halves had no mutual coupling, so the centre tap saw 0.375 nH of common-mode inductance.
@@ -169,14 +169,14 @@ the column says so.
      - serious
      - The fit comes from runs of the same deck with the same maximum step, and the divider delay from its own
        run at the corner. Every frequency run prints its points a cycle.
-     - ``loop`` bench, whose fit runs on the check deck itself: the pair's frequency error is 0.14, 0.47 and
-       0.37 fine LSB at tt, ss and ff. ``model`` bench, with every frequency at 50 steps a cycle.
+     - ``loop`` bench, whose fit runs on the check deck itself: the pair's frequency error is -0.22, 0.00 and
+       -0.24 fine LSB at tt, ss and ff. ``model`` bench, with every frequency at 50 steps a cycle.
    * - R7
      - The ten-cycle transistor check passed with the DCO gain reversed.
      - serious
      - A pair of runs with REF about 15 ps either side of the decision point in gear 1 (beta = 16). The slope of
        the error difference against the code difference must equal K_F T_REF / f0 within 25 %.
-     - ``loop`` bench: slopes of 1.112, 1.061 and 1.089 times K_F T_REF / f0 at tt, ss and ff, first
+     - ``loop`` bench: slopes of 1.133, 1.019 and 1.116 times K_F T_REF / f0 at tt, ss and ff, first
        corrections of +16.5 and -16.5 LSB, 32 tank cycles in every DIV period. The tests of ``phase_slope`` in
        ``tests/test_measure.py`` fail on a gain off by 2 and on a swapped sign.
    * - R8
@@ -184,7 +184,7 @@ the column says so.
      - moderate
      - The behavioural settling run and the transistor pair stand in, and model_match compares the model with
        the pair.
-     - model_match row of the ``loop`` bench: 7.6, 4.7 and 7.1 % at tt, ss and ff. A test shows that a model
+     - model_match row of the ``loop`` bench: 8.8, 3.8 and 9.0 % at tt, ss and ff. A test shows that a model
        with K_F doubled misses the 20 % bar. loop_lock from the behavioural settling run (640 cycles, lock at
        3.06, 3.32 and 3.06 us) and the pair.
    * - R9
@@ -243,7 +243,7 @@ the column says so.
      - In tracking gear the check pair's signal is near the simulator's own error.
      - moderate
      - The pair runs in gear 1, and a null run prints the numerical floor beside the slope.
-     - ``loop`` bench: floor of 0.049, 0.045 and 0.040 ps at tt, ss and ff, against about 6 ps a cycle of
+     - ``loop`` bench: floor of 0.050, 0.036 and 0.069 ps at tt, ss and ff, against about 6 ps a cycle of
        signal.
    * - R17
      - The calibration took longer than cold lock.
@@ -255,24 +255,25 @@ the column says so.
      - The start-up table no longer added up with alpha = beta/32.
      - moderate
      - Budget of 13 to 14 us.
-     - cold_lock: 12.5, 12.3 and 11.2 us at tt, ss and ff (model, worst of four start phases).
+     - cold_lock: 14.6, 12.3 and 12.3 us at tt, ss and ff (model, worst of four start phases).
    * - R19
      - The trim target sat at the top-biased tank's voltage limit.
      - moderate
      - Target 0.30 to 0.35 V, with one code step raising the detected peak by more than the comparator's
        offset.
-     - ``dco`` bench trim: 0.303, 0.295 and 0.321 V, 16 to 20 mV at the detector a code. The comparator's
+     - ``dco`` bench trim in an earlier run on the second buffer: 0.303, 0.295 and 0.321 V, 16 to 20 mV at the
+       detector a code. The comparator's
        mismatch offset is not simulated (pending).
    * - R20
      - The fine span was short at ss with the top-biased core.
      - serious
      - Fine unit widened. At 0.20 um the loaded bench still gave 1.35 at ss, so the unit is 0.24 um.
-     - fine_span and fine_step in the ``dco`` bench: 1.84, 1.61 and 2.36, and 122, 114 and 153 kHz.
+     - fine_span and fine_step in the ``dco`` bench: 1.84, 1.61 and 2.31, and 120, 109 and 154 kHz.
    * - R21
      - Open coarse switches saw 1.87 V at ff with their drains lifted to vdd.
      - serious
      - Drains lifted to 0.58 vdd.
-     - oxide_stress at ff at one code above trim (1.27 V).
+     - oxide_stress at ff at one code above trim (1.26 V).
    * - R22
      - The tail range missed the trim target at both ends.
      - moderate
