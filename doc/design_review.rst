@@ -191,9 +191,10 @@ the column says so. Unless a row names another run, they come from the clean-clo
      - The TSPC detector held its decision as a level on a dynamic node with no regeneration.
      - moderate
      - A StrongARM sense-amplifier flop with a NOR latch, then the TSPC retiming flop on the falling REF edge.
-     - ``bbpd`` block bench (``aitq/detector.py``) at tt, ss and ff and at 40, 50 and 60 % REF duty: decision
-       point 27.0, 37.6 and 19.6 ps, hysteresis at most 0.1 ps, and an added noise estimate of 0.35, 0.53 and
-       0.20 ps rms against a budget of 0.2 ps (pending). ``bbpd_4g`` bench for the ``qlag`` instance.
+     - ``bbpd`` block bench (``aitq/detector.py``, run outside CI) at tt, ss and ff and at 40, 50 and 60 % REF
+       duty: hysteresis at most 0.1 ps, and the decision point moves by at most 0.42 ps with duty. The
+       ``model`` bench in the CI run gives decision points of 27.0, 37.6 and 19.6 ps and an added noise
+       estimate of 0.35, 0.53 and 0.20 ps rms against a budget of 0.2 ps (pending). ``bbpd_4g`` bench for the ``qlag`` instance.
        ``make crossings`` ran ``bbpd`` at the four range crossings with no invalid decision, decision points
        of 19.6 to 39.7 ps and noise estimates up to 0.93 ps at ss and −40 °C.
    * - R10
@@ -202,8 +203,8 @@ the column says so. Unless a row names another run, they come from the clean-clo
      - moderate
      - Equal resistors, symmetry broken by ``.ic`` in the benches, and kit buffers in front of every
        transistor input driven by a source.
-     - ``div2_cml`` block bench at tt, ss and ff from the trimmed tank swing with the real ``div16_tspc``
-       load.
+     - ``div2_cml`` block bench at tt, ss and ff (run outside CI) from the trimmed tank swing with the real
+       ``div16_tspc`` load, and at the four range crossings in ``make crossings``.
    * - R11
      - The logic bench closed the loop one REF cycle early, and a 32-cycle gear dwell left most of the
        integrator's error.
@@ -255,7 +256,8 @@ the column says so. Unless a row names another run, they come from the clean-clo
      - The start-up table no longer added up with alpha = beta/32.
      - moderate
      - Budget of 13 to 14 us.
-     - cold_lock: 14.6, 12.3 and 12.3 us at tt, ss and ff (model, worst of four start phases).
+     - cold_lock: 14.6, 12.3 and 12.3 us at tt, ss and ff (model, worst of four start phases). At tt that is
+       0.6 us over the budget, though well inside the 20 us row.
    * - R19
      - The trim target sat at the top-biased tank's voltage limit.
      - moderate
