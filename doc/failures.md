@@ -216,13 +216,16 @@ window that starts at a fixed time can begin on a different cycle in two runs, a
 ## Range crossings
 
 **The fine span is short at slow and cold.** At ss, −40 °C, 1.14 V with wcs passives the fine bank spans 1.35
-of the largest coarse step (1.61 at ss hot). The fine step falls to 99 kHz there while the MIM coarse step does
+of the largest coarse step (1.61 at ss hot), and 1.357 in the second run at 177a9e4. The fine step falls to
+99 kHz there while the MIM coarse step does
 not shrink with it. Not mended yet.
 
 **The second buffers did not settle at slow and cold.** At ss, −40 °C the AC-coupled, self-biased stages of the
 second buffer had not settled after 160 cycles, with the Q clock's duty at 0.37 and still moving, while the
 tanks stayed within 0.6°. The rhigh feedback resistors, higher when cold and at wcs, and the weak slow devices
-near their trip point are the likely cause. The crossings have not been rerun with the third buffer.
+near their trip point are the likely cause. A second `make crossings` run at 177a9e4 on the third buffer met the
+I/Q row in both samples at the other three crossings (worst 2.74°), but at ss and −40 °C the phases still moved
+by 0.585° between the halves of the window after 80 cycles. Not mended yet.
 
 **The divide-by-16 deck lost its operating point at slow and cold.** At ss, −40 °C the deck's operating point
 failed in gmin and source stepping. The flops' dynamic nodes are held only by leakage while `ck2` is low. With
