@@ -217,8 +217,7 @@ window that starts at a fixed time can begin on a different cycle in two runs, a
 
 **The fine span is short at slow and cold.** At ss, −40 °C, 1.14 V with wcs passives the fine bank spans 1.35
 of the largest coarse step (1.61 at ss hot), and 1.357 in the second run at 177a9e4. The fine step falls to
-99 kHz there while the MIM coarse step does
-not shrink with it. Not mended yet.
+99 kHz there while the MIM coarse step does not shrink with it. Not mended yet.
 
 **The second buffers did not settle at slow and cold.** At ss, −40 °C the AC-coupled, self-biased stages of the
 second buffer had not settled after 160 cycles, with the Q clock's duty at 0.37 and still moving, while the
