@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from aitq import sim
+from aitq.codes import bits
 
 COARSE_CODES = range(32)
 FINE_TOP = 511
@@ -69,10 +70,6 @@ def step_ps(hertz):
 def guess_hertz(coarse):
     """An upper guess of a band's top frequency at any corner, for the time step alone."""
     return (3.65 + 0.8 * coarse / 31) * 1.06e9
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
 
 
 def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco"):

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from aitq import measure, sim
+from aitq.codes import bits
 
 F_NOMINAL = 4.0e9
 FINE_CODE = 256
@@ -44,10 +45,6 @@ DRIFT_LIMIT_DEG = 0.1
 # still held the wrong sequence from this kick.
 KICK_MA = 3.0
 KICK_DECAY_NS = 0.4
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
 
 
 def code_pins(value, width):
