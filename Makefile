@@ -19,7 +19,7 @@ test-rtl:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
-.PHONY: deps test test-unit signoff pending loop model crossings
+.PHONY: deps test test-unit signoff pending loop model crossings extracted
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -27,7 +27,7 @@ deps:
 test-unit: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl extracted
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run -j $(JOBS) $$config || exit 1; \
@@ -39,10 +39,18 @@ pending:
 
 test: deps test-unit signoff pending
 
-loop: deps rtl
+# The banks' extraction, reduced for the loop decks. signoff reads the reduced netlist through the
+# cbank cell's extracted key in signoff/aitq.toml and matches it against the schematic.
+extracted: build/layout/cbank.reduced.spice
+
+build/layout/cbank.reduced.spice: build/layout/cbank.gds layout/reduce.py
+	signoff extract signoff/cbank.toml cbank
+	$(PYTHON) layout/reduce.py build/extracted/cbank.spice $@
+
+loop: deps rtl extracted
 	signoff sim signoff/aitq.toml loop --corner tt
 
-model: deps rtl
+model: deps rtl extracted
 	signoff sim signoff/aitq.toml model --corner tt
 
 # Block benches at the range crossings, outside CI. The dco bench runs two ngspice at once on its own.
