@@ -4,7 +4,7 @@ PYTHON   ?= python3
 RTL := rtl/aitq_logic.sv rtl/seq.sv rtl/dlf.sv rtl/dsm.sv rtl/bwservo.sv rtl/lockdet.sv \
        rtl/regs.sv rtl/bandcnt.sv
 
-.PHONY: rtl test-rtl
+.PHONY: rtl test-rtl layout layout-picture
 
 rtl: build/rtl/aitq_cosim.vvp
 
@@ -14,6 +14,16 @@ build/rtl/aitq_cosim.vvp: benches/cosim/aitq_cosim.sv $(RTL)
 
 test-rtl:
 	$(PYTHON) -m pytest -q tests/test_rtl.py
+
+# coarse bank layout, drawn from the kit's PCells with KLayout's Python module
+PYTHON_EXE   ?= python3
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/cbank.py
+
+layout-picture: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/picture.py build/layout/cbank.gds doc/cbank_layout.png
 
 # project set-up, benches and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
