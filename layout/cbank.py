@@ -438,7 +438,10 @@ def draw_band(draw, kit, trunk_x, row_width):
 
 
 def main():
+    technology = pya.Technology.create_technology("sg13g2")
+    technology.load(os.path.join(KLAYOUT_TECH, "tech", "sg13g2.lyt"))
     layout = pya.Layout()
+    layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     kit = Kit(layout)
     top = layout.create_cell("cbank")
