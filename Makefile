@@ -51,11 +51,9 @@ test: deps test-unit signoff pending
 
 # The banks' extraction, reduced for the loop decks. signoff reads the reduced netlist through the
 # cbank cell's extracted key in signoff/aitq.toml and matches it against the schematic.
-extracted: build/layout/cbank.reduced.spice
-
-build/layout/cbank.reduced.spice: build/layout/cbank.gds layout/reduce.py
+extracted: layout
 	signoff extract signoff/cbank.toml cbank
-	$(PYTHON) layout/reduce.py build/extracted/cbank.spice $@
+	$(PYTHON) layout/reduce.py build/extracted/cbank.spice build/layout/cbank.reduced.spice
 
 loop: deps rtl extracted
 	signoff sim signoff/aitq.toml loop --corner tt

@@ -17,7 +17,7 @@ STDCELL_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg
 OUTPUT = "build/layout/cbank.gds"
 
 # Fixed MIMs across each tank, side in um. It sets where the band sits and may change.
-FIXED_MIM_SIDE = 12.94
+FIXED_MIM_SIDE = 12.34
 LIFT_MIM_SIDE = 20.0
 DIVIDER_TOP = 16.8
 DIVIDER_BOTTOM = 23.2

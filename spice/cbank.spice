@@ -168,8 +168,8 @@ xs0a_q_n d0a_q_n on0 vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 xr0a_q_n d0a_q_n lift0 vss rhigh w=0.5u l=30u
 
 * fixed tank capacitance, across each tank as antiparallel pairs
-xfix1_i i_p i_n cap_cmim w=12.94u l=12.94u
-xfix2_i i_n i_p cap_cmim w=12.94u l=12.94u
-xfix1_q q_p q_n cap_cmim w=12.94u l=12.94u
-xfix2_q q_n q_p cap_cmim w=12.94u l=12.94u
+xfix1_i i_p i_n cap_cmim w=12.34u l=12.34u
+xfix2_i i_n i_p cap_cmim w=12.34u l=12.34u
+xfix1_q q_p q_n cap_cmim w=12.34u l=12.34u
+xfix2_q q_n q_p cap_cmim w=12.34u l=12.34u
 .ends
