@@ -28,8 +28,8 @@ section 2.13), so Q is 10 at 27 °C, 7.4 at 125 °C and 13 at −40 °C.
 
 | bank | contents | step |
 |---|---|---|
-| `cbank` | both tanks' 5-bit binary banks, 36 fF·2^k `cap_cmim` a side on `sg13_lv_nmos` switches, open drains lifted by a second inverter through `rhigh` | about 20 to 26 MHz a code near 4 GHz |
-| `fbank` | one 9-bit bank a tank, one `sg13_lv_nmos` inversion-mode varactor of 0.24 µm × 0.13 µm a unit, 2^k units a bit | 88 to 103 kHz an LSB, mean in the 4 GHz band (dco bench) |
+| `cbank` | both tanks' 5-bit binary banks, drawn (see below), 36 fF of `cap_cmim` a unit and 2^k units a bit on `sg13_lv_nmos` switches, open drains lifted by a second inverter through `rhigh` | about 20 to 26 MHz a code near 4 GHz |
+| `fbank` | one 9-bit bank a tank, one `sg13_lv_nmos` inversion-mode varactor of 0.28 µm × 0.13 µm a unit, 2^k units a bit | 102 to 115 kHz an LSB in the 4 GHz band (dco bench) |
 
 Codes count frequency up. A set coarse bit opens its switches, and a set fine bit depletes its varactors.
 Both banks are driven from the logic through kit standard cells.
@@ -39,10 +39,44 @@ The lift inverters therefore run from a resistor-divider rail at 0.58 vdd (0.70 
 keep gate to drain under 1.5 V. The worst device in the dco bench's oxide run is a code inverter of `cbank`
 at the supply.
 
-The fine unit is 0.24 µm wide and not 0.20 µm. With the tank near 0.5 V the varactor channel forms over only
-part of the cycle, and the larger swing of the top bands flattens C(V) further. At 0.20 µm the dco bench gave
-band 29 only 1.35 coarse steps of fine span at ss. At 0.24 µm the worst span is 1.61 at ss, and the largest
-fine step stays at 153 kHz at ff.
+The fine unit is 0.28 µm wide. With the tank near 0.5 V the varactor channel forms over only part of the
+cycle, and the larger swing of the top bands flattens C(V) further, so the span is shortest in the top bands at
+ss. At 0.20 µm band 29 spanned only 1.35 coarse steps at ss, and at 0.24 µm the drawn coarse banks left 1.47.
+At 0.28 µm the worst span is 1.71 at ss and the largest fine step is 169 kHz at ff (dco bench on the extracted
+banks).
+
+## Coarse bank layout
+
+The coarse banks of both tanks are one drawn block. `layout/cbank.py` places the kit's `cmim`, `nmos` and
+`rhigh` PCells and the kit's inverters and draws its own routes into `build/layout/cbank.gds` (`make layout`,
+KLayout's Python module). The block is 187 µm × 145 µm.
+
+Each tank node is one row of eleven cells. A cell holds 1, 2 or 4 LSB units: a MIM of 36 fF a unit with its
+bottom plate on the tank, a switch of 24 µm a unit in 4 µm fingers, and the lift resistor, 30 µm of `rhigh` for
+one unit and shorter in proportion, so every cell settles in about 5 ns. Bit 4 is four cells of four units,
+bit 3 two of four, bit 2 two of two, bit 1 two of one and bit 0 one. The row reads 4 3 4 2 1 0 1 2 4 3 4, so
+each bit's centroid is the centre of the row, and a dummy cell with every terminal on `vss` closes each end.
+The tank runs along its row on TopMetal1 over the joined Metal5 bottom plates. Each drain rises on Metal4
+straight from its switch to its top plate, because every femtofarad on a drain lowers the off-state
+capacitance and so the coarse range. A one-unit drain carries about 5.7 fF of wiring and a four-unit drain
+about 17 fF, mostly the switch's own drain strips.
+
+The I half (the row of `i_n` next to the centre line, then `i_p`) is drawn once, and the Q half is its mirror
+image about the horizontal centre line. The inverters, the lift divider and the `vlift` MIM sit on that line,
+and each shared line reaches both halves by tracks placed symmetrically about it. This matters because the
+I/Q error is about (Q/m)·(ΔC/C): with Q near 10 and m = 0.375, a femtofarad of difference between the tanks
+(0.05 % of a tank) would cost about 0.8°. On the capacitance-only extraction the `cbank` bench reads no
+difference between `i_p` and `q_p`, or between `i_n` and `q_n`, at any of the 32 codes at tt, ss and ff (it
+prints to 0.1 aF).
+
+Against the schematic, the extraction adds about 61 fF to each tank node with every switch on and 126 fF with
+every switch off (`cbank` bench at tt, each node driven alone at 4 GHz with the other three held). The fixed
+MIMs across each tank went from 12.94 µm to 12.34 µm to bring the top band back up at ss.
+
+The loop benches simulate the same extraction. `layout/reduce.py` (`make extracted`) merges Magic's switch
+fingers back into the schematic's devices, drops the dummies, and folds metal that touches no device into its
+neighbours as series capacitance. It keeps 1,896 of Magic's 1,984 fF of wiring, and signoff matches the reduced
+netlist against the schematic before the benches use it.
 
 ## Bias and amplitude trim
 
