@@ -16,8 +16,10 @@ test-rtl:
 	$(PYTHON) -m pytest -q tests/test_rtl.py
 
 # coarse bank layout, drawn from the kit's PCells with KLayout's Python module
-PYTHON_EXE   ?= python3
+PDK_ROOT     ?= /opt/pdk
+PYTHON_EXE   ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PDK_ROOT
 
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/cbank.py

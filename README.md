@@ -89,13 +89,15 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 |---|---|
 | `make loop` | the main job: the loop bench at tt, printing its figures and the rows it meets |
 | `make model` | the model bench at tt, printing its block figures and the model's rows |
+| `make layout` | draws the coarse banks into `build/layout/cbank.gds`; `make layout-picture` redraws `doc/cbank_layout.png` from it |
+| `make extracted` | draws the banks, extracts them with `signoff extract` and reduces the extraction for the loop decks |
 | `make crossings` | outside CI: the block benches, `dco` and two `iq` samples at the four range crossings, written to `doc/crossings.md` |
-| `make test` | the project's tests (pytest, the Icarus benches of the logic), then `signoff run` on each configuration in `signoff/`, then the open items |
+| `make test` | the project's tests (pytest, the Icarus benches of the logic), the drawn banks and their reduced extraction, then `signoff run` on each configuration in `signoff/`, then the open items |
 
 The project needs the `signoff` command, which is installed on the machine and is not part of this
 repository. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the pending list. The tools it uses are ngspice 45 with `d_cosim` and Icarus (`ivlng`), Icarus Verilog 13,
-Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are NumPy, SciPy, pytest, Matplotlib and
+Yosys, KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are NumPy, SciPy, pytest, Matplotlib and
 cocotb, which runs the logic in Icarus around the phase-domain model.
 
 While working on one bench, run it alone at one corner:
@@ -109,9 +111,10 @@ signoff sim signoff/aitq.toml loop --corner tt
 
 | folder | contents |
 |---|---|
+| `layout/` | the coarse banks' drawing (`cbank.py`), its picture (`picture.py`) and the reduction of its extraction for the loop decks (`reduce.py`) |
 | `spice/` | one leaf cell a file, `qdco.spice` and `pll.spice` (the parents, with estimated wire loads), and `behavioural/` (the fitted oscillator for the loop's settling run) |
 | `rtl/` | the loop logic and its description |
-| `benches/` | command benches (`dco.py`, `loop.py`, `model.py` with its cocotb cold starts in `model_cold.py`, `iq.py`, `logic.py`, `logic_reset.py`, and the buffer's block bench `clkbuf.py`), block decks in `blocks/`, the range-crossing corners in `crossings.toml`, and the `d_cosim` wrapper in `cosim/` |
+| `benches/` | command benches (`cbank.py` for the drawn banks, `dco.py`, `loop.py`, `model.py` with its cocotb cold starts in `model_cold.py`, `iq.py`, `logic.py`, `logic_reset.py`, and the buffer's block bench `clkbuf.py`), block decks in `blocks/`, the range-crossing corners in `crossings.toml`, and the `d_cosim` wrapper in `cosim/` |
 | `aitq/` | ngspice runner (`sim.py`), code and bias source lines (`codes.py`), waveform measurements (`measure.py`), the detector bench (`detector.py`), the crossings runner and table (`crossings.py`), the phase-domain model (`model.py`, `logic_model.py`, `noise.py`, `fit.py`) and the closed logic runs (`closed.py`) |
 | `signoff/` | the configuration, the locked limits, the planted faults and the pending list |
 | `tests/` | pytest files, Icarus testbenches in `rtl/`, cocotb cases in `cocotb/`, and test inputs in `cases/` |
