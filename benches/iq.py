@@ -20,7 +20,7 @@ FINE_CODE = 256
 TAIL_CODES = {"tt": 4, "ss": 7, "ff": 2, "sf": 4, "fs": 4}
 
 # Band nearest 4.000 GHz at mid fine code. The bench checks the frequency it ran at against this table.
-COARSE_CODES = {"tt": 20, "ss": 24, "ff": 14, "sf": 20, "fs": 20}
+COARSE_CODES = {"tt": 17, "ss": 22, "ff": 10, "sf": 17, "fs": 17}
 F_TOLERANCE = 0.02
 
 # Settling, in cycles. Kicked the wrong way the tanks reverse within about 20 cycles, and at ff
