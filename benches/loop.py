@@ -40,6 +40,7 @@ CHECK_BETA = 16
 CHECK_ERROR_PS = 15.0
 CHECK_EDGES = 5
 NULL_SHIFT_STEPS = 0.4
+STEP_READ_NS = 2.0
 SLOPE_TOLERANCE = 0.25
 MODEL_TOLERANCE = 0.20
 FREQUENCY_TOLERANCE_LSB = 2.0
@@ -488,7 +489,9 @@ def report_pair(bench, runs, fine, kf, aperture):
 
     # Each run's first correction is taken from the middle of the two codes just after they split,
     # because the sample at the release edge saw DIV held and moved both codes alike a cycle earlier.
-    after = [int(run["codes"][np.searchsorted(run["t"], split + 0.5e-9)]) for run in (late, early)]
+    # The codes are read 2 ns after the split, once the bit lines have settled: at ss a step from 407
+    # to 375 passed through 439 and 503 while bit 7 fell, for 0.54 ns.
+    after = [int(run["codes"][np.searchsorted(run["t"], split + STEP_READ_NS * 1e-9)]) for run in (late, early)]
     middle = (after[0] + after[1]) / 2
     print(f"check_first_late_lsb = {after[0] - middle:.1f}")
     print(f"check_first_early_lsb = {after[1] - middle:.1f}")
