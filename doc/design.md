@@ -28,8 +28,8 @@ section 2.13), so Q is 10 at 27 °C, 7.4 at 125 °C and 13 at −40 °C.
 
 | bank | contents | step |
 |---|---|---|
-| `cbank` | both tanks' 5-bit binary banks, drawn (see below), 36 fF of `cap_cmim` a unit and 2^k units a bit on `sg13_lv_nmos` switches, open drains lifted by a second inverter through `rhigh` | about 20 to 26 MHz a code near 4 GHz |
-| `fbank` | one 9-bit bank a tank, one `sg13_lv_nmos` inversion-mode varactor of 0.28 µm × 0.13 µm a unit, 2^k units a bit | 102 to 115 kHz an LSB in the 4 GHz band (dco bench) |
+| `cbank` | both tanks' 5-bit binary banks, drawn (see below), 33.75 fF of `cap_cmim` a unit and 2^k units a bit on `sg13_lv_nmos` switches, open drains lifted by a second inverter through `rhigh` | 18 to 23 MHz a code in the 4 GHz band (model bench) |
+| `fbank` | one 9-bit bank a tank, one `sg13_lv_nmos` inversion-mode varactor of 0.24 µm × 0.13 µm a unit, 2^k units a bit | 87 to 100 kHz an LSB in the 4 GHz band (dco bench) |
 
 Codes count frequency up. A set coarse bit opens its switches, and a set fine bit depletes its varactors.
 Both banks are driven from the logic through kit standard cells.
@@ -39,11 +39,13 @@ The lift inverters therefore run from a resistor-divider rail at 0.58 vdd (0.70 
 keep gate to drain under 1.5 V. The worst device in the dco bench's oxide run is a code inverter of `cbank`
 at the supply.
 
-The fine unit is 0.28 µm wide. With the tank near 0.5 V the varactor channel forms over only part of the
+The fine unit is 0.24 µm wide. With the tank near 0.5 V the varactor channel forms over only part of the
 cycle, and the larger swing of the top bands flattens C(V) further, so the span is shortest in the top bands at
-ss. At 0.20 µm band 29 spanned only 1.35 coarse steps at ss, and at 0.24 µm the drawn coarse banks left 1.47.
-At 0.28 µm the worst span is 1.71 at ss and the largest fine step is 169 kHz at ff (dco bench on the extracted
-banks).
+ss. At 0.20 µm band 29 spanned only 1.35 coarse steps at ss. A wider unit lengthens the span but also raises
+the fine step, and with it the loop gain at ff, where the calibration already holds β at its lower clamp. The
+span is therefore set on the coarse side: the coarse unit is 33.75 fF, whose step is smaller against the fixed
+capacitance of the open switch's drain. The worst span is 1.67 coarse steps at ss and the largest fine
+step 158 kHz at ff (dco bench on the extracted banks, CI_RUN).
 
 ## Coarse bank layout
 
@@ -51,7 +53,7 @@ The coarse banks of both tanks are one drawn block. `layout/cbank.py` places the
 `rhigh` PCells and the kit's inverters and draws its own routes into `build/layout/cbank.gds` (`make layout`,
 KLayout's Python module). The block is 187 µm × 145 µm.
 
-Each tank node is one row of eleven cells. A cell holds 1, 2 or 4 LSB units: a MIM of 36 fF a unit with its
+Each tank node is one row of eleven cells. A cell holds 1, 2 or 4 LSB units: a MIM of 33.75 fF a unit with its
 bottom plate on the tank, a switch of 24 µm a unit in 4 µm fingers, and the lift resistor, 30 µm of `rhigh` for
 one unit and shorter in proportion, so every cell settles in about 5 ns. Bit 4 is four cells of four units,
 bit 3 two of four, bit 2 two of two, bit 1 two of one and bit 0 one. The row reads 4 3 4 2 1 0 1 2 4 3 4, so
@@ -69,8 +71,8 @@ I/Q error is about (Q/m)·(ΔC/C): with Q near 10 and m = 0.375, a femtofarad of
 difference between `i_p` and `q_p`, or between `i_n` and `q_n`, at any of the 32 codes at tt, ss and ff (it
 prints to 0.1 aF).
 
-Against the schematic, the extraction adds about 61 fF to each tank node with every switch on and 126 fF with
-every switch off (`cbank` bench at tt, each node driven alone at 4 GHz with the other three held). The fixed
+Against the schematic, the extraction adds 57 to 62 fF to each tank node with every switch on and 118 to 123 fF
+with every switch off (`cbank` bench at tt, each node driven alone at 4 GHz with the other three held). The fixed
 MIMs across each tank went from 12.94 µm to 12.34 µm to bring the top band back up at ss.
 
 The loop benches simulate the same extraction. `layout/reduce.py` (`make extracted`) merges Magic's switch

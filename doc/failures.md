@@ -130,17 +130,21 @@ larger swing in the top bands flattens C(V) further. A 0.24 µm unit gives 1.61 
 
 **The fine span fell short again on the drawn banks.** Taking the estimated wire loads out of the bank's
 schematic removed about 1.5 fF from each unit's drain, so the coarse step grew and the span at ss fell to 1.46
-with the 0.24 µm unit (dco bench on the schematic at ss, signoff sim at 75ae5f1). The drawn drains carry 5.7 to
-17 fF of wiring, which brought it back to 1.52 on an early extraction, but re-centring the band (next note)
-moved it to 1.47 (signoff sim at 8ec8737, extracted banks). The fine unit is now 0.28 µm, which gives 1.71 at ss
-and a largest fine step of 169 kHz at ff (signoff sim at 1b26a67, extracted banks).
+(dco bench on the schematic at ss, signoff sim at 75ae5f1). The drawn drains carry 5.7 to 17 fF of wiring, which
+brought it back to 1.52 on an early extraction, but re-centring the band (next note) moved it to 1.47 (signoff
+sim at 8ec8737, extracted banks). A 0.28 µm fine unit then gave 1.71 at ss, but it raised the fine step by 16 %
+at ff, where the calibration already held β on its lower clamp of 0.2 LSB, so the model's tracking_bw at ff
+rose to 4.21 MHz against 4 (signoff sim at 1b26a67, reverted). We shrank the coarse unit instead, from 36 to
+33.75 fF: the open switch's drain, some 30 fF, stays in series with the MIM, so the coarse step falls by more
+than the MIM does. That gives 1.67 at ss, with the largest fine step at 158 kHz at ff and
+tracking_bw at ff at 3.91 MHz (CI_RUN).
 
 **The drawn banks lowered the top band at ss.** On an early extraction with the fixed MIMs at 12.94 µm the dco
 bench put band_high at 4.135 GHz at ss, against 4.255 on the schematic with no wire loads (signoff sim at
 a8a980d). The extraction adds about 61 fF to each tank node with every switch on and 126 fF with every switch
 off (`cbank` bench at tt): the TopMetal1 tank runs, the bottom plates' own load, and the drain risers. The fixed
 MIMs went to 12.34 µm, which put band_high at 4.246 GHz at ss and band_low at 3.743 GHz at ff (signoff sim at
-8ec8737), and at 4.219 and 3.718 GHz with the wider fine unit.
+8ec8737), and 4.256 and 3.792 GHz with the 33.75 fF coarse unit (CI_RUN).
 
 **The amplitude threshold was too high.** The comparator tripped near 0.55 V of swing. The `vref` divider was
 lowered to 0.75 vdd, which moves the trip to 0.30 to 0.35 V, because the peak detector passes about half the
