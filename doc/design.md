@@ -240,6 +240,11 @@ At ff β sits near its 0.2 LSB floor and the tracking bandwidth (3.88 MHz) is cl
 Every bench runs at the corner that `signoff` gives it. Rows, figures and CPU times are in the Results section
 of `README.md`.
 
+Wherever a bench includes `qdco`, the coarse banks are their reduced extraction (`make extracted`), and the
+rest is schematic with estimated wire loads. The same fit deck of the whole loop at tt, run side by side at
+8ec8737, took 129 CPU seconds with the extraction and 130 with the bank's schematic, so the extraction costs
+the loop bench no time.
+
 `dco` (`benches/dco.py`) runs `qdco` on transistors with its own `cgm_bias` and `tail_dac`, loaded by
 `div2_cml` and its dummy, `peak_det` and `amp_cmp`, and four `clkbuf` with their 16 samplers and 80 fF routes.
 The code lines come through kit buffers. It runs the trim search at mid band, then every band over the whole
@@ -307,6 +312,11 @@ fails if any phase moves by more than 0.1° between the two halves of that windo
 (`aitq/closed.py` and `tests/cocotb/closed_cases.py`): 610 cases of cold start, hops at band edges, pinned and
 saturated integrators, HOLD, MANUAL, relock and calibration with REF jitter. It then runs the reset test on
 the RTL and on the Yosys netlist.
+
+`cbank` (`benches/cbank.py`, in `signoff/cbank.toml`) holds every tank node at 0.45 V, drives each alone at
+4 GHz with the other three held, and reads its capacitance at each of the 32 codes from Magic's
+capacitance-only extraction. It prints the largest difference between a node of the I tank and its mirror in
+the Q tank.
 
 The block benches `bbpd`, `bbpd_4g`, `clkbuf`, `div2_cml` and `div16_tspc` have no rows of their own, so CI
 does not run them. `make crossings` runs the block benches, `dco` and two `iq` samples at the range crossings
