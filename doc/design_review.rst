@@ -269,8 +269,11 @@ the column says so. Unless a row names another run, they come from the clean-clo
    * - R20
      - The fine span was short at ss with the top-biased core.
      - serious
-     - Fine unit widened. At 0.20 um the loaded bench still gave 1.35 at ss, so the unit is 0.24 um.
-     - fine_span and fine_step in the ``dco`` bench: 1.84, 1.61 and 2.31, and 120, 109 and 154 kHz.
+     - Fine unit widened. At 0.20 um the loaded bench still gave 1.35 at ss, so the unit is 0.24 um. On the
+       drawn banks the coarse unit is 33.75 fF, because a wider fine unit raised the tracking bandwidth at ff
+       past 4 MHz.
+     - fine_span and fine_step in the ``dco`` bench on the extracted banks (CI run at 6d906a8): 1.90, 1.67 and
+       2.42, and 120, 114 and 158 kHz.
    * - R21
      - Open coarse switches saw 1.87 V at ff with their drains lifted to vdd.
      - serious

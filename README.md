@@ -29,33 +29,36 @@ so far in `doc/failures.md`.
 
 ## Results
 
-Nothing is drawn yet, so no figure comes from an extracted layout. Every figure below comes from one run of
-`.ci/run` (`signoff run signoff/aitq.toml`) in a clean clone at commit 8b00d95, and says whether it comes from
-transistors (the schematic with estimated wire loads), from the phase-domain model fitted to transistor block
-runs at the same corner, or from a behavioural run fitted at the corner. A dash marks a corner at which the row
-is not judged. Figures that miss their limit are in bold.
+The two coarse banks are drawn (`layout/cbank.py`, picture in `doc/cbank_layout.png`), and every bench that
+includes the DCO simulates their capacitance-only extraction. Every other block is a schematic with estimated
+wire loads. Every figure below comes from one run of `.ci/run` in a clean clone at commit 6d906a8 (`signoff
+run` on `signoff/aitq.toml` and `signoff/cbank.toml`), and says whether it comes from transistors with the
+extracted banks, from the phase-domain model fitted to transistor block runs at the same corner, or from a
+behavioural run fitted at the corner. A dash marks a corner at which the row is not judged. Figures that miss
+their limit are in bold. There is no datasheet yet.
 
 | row (limit) | tt | ss | ff | sf | fs | bench and source |
 |---|---|---|---|---|---|---|
-| band_low (≤ 3.9 GHz) | 3.578 | 3.447 | 3.717 | – | – | dco, transistors |
-| band_high (≥ 4.1 GHz) | 4.321 | 4.192 | 4.456 | – | – | dco, transistors |
-| band_overlap (≥ 1 MHz) | 17.5 | 15.6 | 25.5 | – | – | dco, transistors |
-| fine_step (≤ 250 kHz) | 120 | 109 | 154 | – | – | dco, transistors |
-| fine_span (≥ 1.5) | 1.84 | 1.61 | 2.31 | – | – | dco, transistors |
-| oxide_stress (≤ 1.65 V) | 1.20 | 1.14 | 1.26 | – | – | dco, transistors, one tail code above the trimmed code |
-| iq_phase (≤ 3°) | **3.19** | 2.79 | **3.73** | **3.004** | **3.41** | iq, transistors, worst of 20 mismatch samples |
-| iq_phase_stretch (≤ 1.5°) | **3.19** | **2.79** | **3.73** | **3.004** | **3.41** | the same iq runs |
-| dither (≤ 5 ps) | 1.72 | 1.91 | 1.41 | – | – | model |
-| rj (≤ 1.5 ps) | 0.266 | 0.304 | 0.195 | – | – | model estimate |
-| rj_stretch (≤ 1.2 ps) | 0.266 | 0.304 | 0.195 | – | – | the same model runs |
-| cold_lock (≤ 20 µs) | 14.56 | 12.26 | 12.26 | – | – | model, RTL in Icarus around the model, worst of four start phases |
-| tracking_bw (1 to 4 MHz) | 2.22 | 1.63 | 3.70 | – | – | model |
-| peaking (≤ 1 dB) | 0.33 | 0.45 | 0.24 | – | – | model |
-| tracking_bw_refjitter (1 to 4 MHz) | 1.38 | 1.18 | 2.08 | – | – | model with 0.5 ps rms of white REF jitter, β read after 0.4 ms |
-| peaking_refjitter (≤ 1 dB) | 0.44 | 0.55 | 0.38 | – | – | the same model runs |
-| loop_lock (1) | 1 | 1 | 1 | – | – | loop, behavioural settling run of 640 cycles and the transistor check pair |
+| band_low (≤ 3.9 GHz) | 3.657 | 3.529 | 3.792 | – | – | dco, transistors, extracted banks |
+| band_high (≥ 4.1 GHz) | 4.375 | 4.256 | 4.499 | – | – | dco, transistors, extracted banks |
+| band_overlap (≥ 1 MHz) | 19.8 | 16.9 | 28.8 | – | – | dco, transistors, extracted banks |
+| fine_step (≤ 250 kHz) | 120 | 114 | 158 | – | – | dco, transistors, extracted banks |
+| fine_span (≥ 1.5) | 1.90 | 1.67 | 2.42 | – | – | dco, transistors, extracted banks |
+| oxide_stress (≤ 1.65 V) | 1.21 | 1.15 | 1.27 | – | – | dco, transistors, extracted banks, one tail code above the trimmed code |
+| iq_cap_mismatch (≤ 500 aF) | 0 | 0 | 0 | – | – | cbank, AC at 4 GHz on Magic's extraction of the banks alone, every code (printed to 0.1 aF) |
+| iq_phase (≤ 3°) | **3.99** | **3.01** | **3.96** | **4.05** | **3.76** | iq, transistors, extracted banks, worst of 20 mismatch samples |
+| iq_phase_stretch (≤ 1.5°) | **3.99** | **3.01** | **3.96** | **4.05** | **3.76** | the same iq runs |
+| dither (≤ 5 ps) | 1.63 | 1.93 | 1.38 | – | – | model |
+| rj (≤ 1.5 ps) | 0.231 | 0.314 | 0.194 | – | – | model estimate |
+| rj_stretch (≤ 1.2 ps) | 0.231 | 0.314 | 0.194 | – | – | the same model runs |
+| cold_lock (≤ 20 µs) | 14.30 | 12.26 | 11.49 | – | – | model, RTL in Icarus around the model, worst of four start phases |
+| tracking_bw (1 to 4 MHz) | 2.57 | 1.58 | 3.91 | – | – | model |
+| peaking (≤ 1 dB) | 0.31 | 0.47 | 0.33 | – | – | model |
+| tracking_bw_refjitter (1 to 4 MHz) | 1.44 | 1.20 | 2.20 | – | – | model with 0.5 ps rms of white REF jitter, β read after 0.4 ms |
+| peaking_refjitter (≤ 1 dB) | 0.46 | 0.51 | 0.38 | – | – | the same model runs |
+| loop_lock (1) | 1 | 1 | 1 | – | – | loop, behavioural settling run of 640 cycles and the transistor check pair on the extracted banks |
 | loop_lock_tt (1) | 1 | – | – | – | – | the same tt run |
-| model_match (≤ 20 %) | 8.8 | 3.8 | 9.0 | – | – | loop, model against the transistor check pair |
+| model_match (≤ 20 %) | 8.7 | 2.4 | 10.7 | – | – | loop, model against the transistor check pair |
 | power (≤ 90 mW) | 23.3 | – | – | – | – | loop, transistor check pair with lane loads |
 | logic_bench (0) | 0 | – | – | – | – | logic, RTL in Icarus around the model (610 cases) |
 | logic_reset (0) | 0 | – | – | – | – | logic, RTL and Yosys netlist in Icarus |
@@ -63,22 +66,26 @@ is not judged. Figures that miss their limit are in bold.
 | flow_setup (≥ 0 ns) | not run | – | – | – | – | the OpenROAD flow is not built |
 | flow_hold (≥ 0 ns) | not run | – | – | – | – | the OpenROAD flow is not built |
 
-In the loop bench the behavioural settling run locked at 3.06, 3.32 and 3.06 µs at tt, ss and ff. The check
-pair's phase slope was 1.133, 1.019 and 1.116 times K_F·T_REF/f0, against a null floor of 0.050, 0.036 and
-0.069 ps, and the DCO drifted by −4.11, −2.19 and −4.77 fine LSB over the pair's first DIV period. The check
-pair drew 23.3, 20.0 and 26.6 mW. The I/Q error comes mostly from the clock buffers' delay mismatch (0.66 ps
-sigma at tt in the `clkbuf` block bench). The worst sample is the same seed at every corner, and its tanks alone
-are 2.5 to 2.6° from quadrature. The buffers before this one gave 9.4 to 10.7° (see `doc/failures.md`).
+The drawn block passes DRC with no error and matches its schematic in LVS (159 devices, 11 ports), and it is
+186 µm × 143 µm (26,564 µm²). The planted layout fault, one MIM left out of the Q half, fails LVS. In the loop
+bench the behavioural settling run locked at 3.06, 3.32 and 3.06 µs at tt, ss and ff. The check pair's phase
+slope was 1.131, 0.840 and 1.148 times K_F·T_REF/f0, against a null floor of 0.041, 0.034 and 0.086 ps, and
+the DCO drifted by −4.24, −2.36 and −5.42 fine LSB over the pair's first DIV period. The check pair drew 23.3,
+20.0 and 26.6 mW. The I/Q error comes mostly from the clock buffers' delay mismatch (0.66 ps sigma at tt in the
+`clkbuf` block bench), and the tanks alone read up to 3.25° on the drawn banks. Every sample's mismatch draw
+changed with the netlist, so the samples cannot be compared one to one with the run on the schematic banks
+(3.19, 2.79, 3.73, 3.00 and 3.41°, CI run at 8b00d95).
 
 `signoff/pending`, which CI prints, lists every row and item that is still open with its reason.
 
-The run took 3109 s of wall time on an 8-core machine that was also running other simulations: 2239 s for the
-rows and 829 s for the planted faults. Under that load each bench reported its own CPU time. The dco bench took
-11.7 to 12.6 CPU-minutes a corner, the loop bench 18.9 to 20.5, and the iq bench 0.64 to 0.79 a sample in
-ngspice (20 samples a corner). The model and logic benches print no CPU time. In single runs at tt outside
-CI, on a lighter load, the model bench took 3.6 to 4.4 CPU-minutes and the logic bench, which runs at no
-corner, 3.3 to 3.7. The dco bench took 7.0 to 8.6 CPU-minutes a corner and the iq bench 0.53 to 0.65 a sample
-in such runs. Each planted fault reruns its row's bench at every corner of the row.
+The run took 3135 s of wall time and 246 CPU-minutes on an 8-core machine (`.ci/run` prints both). The dco
+bench reported 11.6, 12.3 and 11.5 CPU-minutes at tt, ss and ff, the loop bench 21.4, 20.5 and 22.2 (the check
+pair 8.3 to 9.5 of them), and the iq bench 0.62 to 0.79 a sample in ngspice, averaged at each corner (69
+CPU-minutes for its 100 samples). The logic bench took 3.9 CPU-minutes, and the model bench prints no CPU time
+of its own. The three planted faults of `signoff/aitq.toml` took 865 s of wall time, since each reruns its
+row's bench at every corner of the row. `signoff/cbank.toml` with its layout fault took about 40 s of wall time
+in the run, and 1.3 CPU-minutes in a separate run at 8ec8737. A 2-core machine would need about 125 minutes
+for the whole run, over CI's limit of 120, so `ci_cpu_budget` stays on the pending list.
 
 ## Set-up and use
 
@@ -97,8 +104,9 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 The project needs the `signoff` command, which is installed on the machine and is not part of this
 repository. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the pending list. The tools it uses are ngspice 45 with `d_cosim` and Icarus (`ivlng`), Icarus Verilog 13,
-Yosys, KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are NumPy, SciPy, pytest, Matplotlib and
-cocotb, which runs the logic in Icarus around the phase-domain model.
+Yosys, KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`.
+The Python packages are NumPy, SciPy, pytest, Matplotlib and cocotb, which runs the logic in Icarus around the
+phase-domain model.
 
 While working on one bench, run it alone at one corner:
 
@@ -116,6 +124,6 @@ signoff sim signoff/aitq.toml loop --corner tt
 | `rtl/` | the loop logic and its description |
 | `benches/` | command benches (`cbank.py` for the drawn banks, `dco.py`, `loop.py`, `model.py` with its cocotb cold starts in `model_cold.py`, `iq.py`, `logic.py`, `logic_reset.py`, and the buffer's block bench `clkbuf.py`), block decks in `blocks/`, the range-crossing corners in `crossings.toml`, and the `d_cosim` wrapper in `cosim/` |
 | `aitq/` | ngspice runner (`sim.py`), code and bias source lines (`codes.py`), waveform measurements (`measure.py`), the detector bench (`detector.py`), the crossings runner and table (`crossings.py`), the phase-domain model (`model.py`, `logic_model.py`, `noise.py`, `fit.py`) and the closed logic runs (`closed.py`) |
-| `signoff/` | the configuration, the locked limits, the planted faults and the pending list |
+| `signoff/` | the configurations (`aitq.toml` for the loop, its blocks and the model, `cbank.toml` for the drawn banks), the locked limits, the planted faults and the pending list |
 | `tests/` | pytest files, Icarus testbenches in `rtl/`, cocotb cases in `cocotb/`, and test inputs in `cases/` |
-| `doc/` | design notes, the phase-noise estimate with its generator, the review table and the failure log |
+| `doc/` | design notes, the phase-noise estimate with its generator, the layout picture, the review table and the failure log |

@@ -45,13 +45,13 @@ ss. At 0.20 µm band 29 spanned only 1.35 coarse steps at ss. A wider unit lengt
 the fine step, and with it the loop gain at ff, where the calibration already holds β at its lower clamp. The
 span is therefore set on the coarse side: the coarse unit is 33.75 fF, whose step is smaller against the fixed
 capacitance of the open switch's drain. The worst span is 1.67 coarse steps at ss and the largest fine
-step 158 kHz at ff (dco bench on the extracted banks, CI_RUN).
+step 158 kHz at ff (dco bench on the extracted banks, CI run at 6d906a8).
 
 ## Coarse bank layout
 
 The coarse banks of both tanks are one drawn block. `layout/cbank.py` places the kit's `cmim`, `nmos` and
 `rhigh` PCells and the kit's inverters and draws its own routes into `build/layout/cbank.gds` (`make layout`,
-KLayout's Python module). The block is 187 µm × 145 µm.
+KLayout's Python module). The block is 186 µm × 143 µm.
 
 Each tank node is one row of eleven cells. A cell holds 1, 2 or 4 LSB units: a MIM of 33.75 fF a unit with its
 bottom plate on the tank, a switch of 24 µm a unit in 4 µm fingers, and the lift resistor, 30 µm of `rhigh` for
@@ -107,8 +107,8 @@ bench it ends on code 4 at tt, 7 at ss and 2 at ff, with a mid-band swing of 0.3
 raises the swing by 25 to 31 mV and `vpk` by 16 to 20 mV. The comparator's mismatch offset is not simulated yet,
 so we do not know yet how many codes it can move the trim.
 
-In the lowest band at the dco bench's start-up code (3, 6 and 1 at tt, ss and ff), the small-signal loop gain
-of the core is 1.17 at tt, 1.01 at ss and 1.30 at ff, against our aim of 2. The DCO still starts from a 20 µA kick at every corner, although at ss
+In the lowest band at the dco bench's start-up code (3, 6 and 0 at tt, ss and ff), the small-signal loop gain
+of the core is 1.25 at tt, 1.06 at ss and 1.32 at ff (CI run at 6d906a8), against our aim of 2. The DCO still starts from a 20 µA kick at every corner, although at ss
 the swing is still rising after 15 ns.
 
 ## Phase noise
@@ -121,9 +121,10 @@ and understate the tail's flicker.
 
 ![Estimated DCO phase noise by source at tt](phase_noise.png)
 
-The figure is an estimate, not a simulated spectrum. It comes from the model bench at tt on transistors and is
-drawn by `doc/phase_noise.py` from the bench's `phase_noise.csv`. The dashed line is the walk and flicker that
-the phase-domain model is given. The estimate at 1 MHz is −106.9, −108.0 and −106.8 dBc/Hz at tt, ss and ff,
+The figure is an estimate, not a simulated spectrum. It comes from the model bench at tt on transistors with
+the extracted coarse banks (CI run at 6d906a8) and is drawn by `doc/phase_noise.py` from the bench's
+`phase_noise.csv`. The dashed line is the walk and flicker that the phase-domain model is given. The estimate
+at 1 MHz is −106.4, −106.0 and −107.0 dBc/Hz at tt, ss and ff,
 which misses the −110 dBc/Hz aim of the architecture (AITQ architecture, DCO frequency plan). Below 10 MHz the
 near-dc noise on the tail node dominates. A filter on `vbp` is the likely fix and has not been tried.
 
@@ -221,19 +222,22 @@ linear in the bits, and codes 0, 1, 3, 7, 15 and 31 give every band. The fine LS
 that was measured. `model.parameters(corner)` returns typed-in sets for the tests. Their latency (8.5 ns),
 metastability window (0.2 ps), flicker (0.02 ps) and swing table are estimates, not bench figures.
 
-The model bench fits, at tt, ss and ff:
+The model bench fits, at tt, ss and ff (CI run at 6d906a8, on the extracted coarse banks):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| codes for 4.000 GHz (coarse/fine) | 19/169 | 24/316 | 12/219 |
-| K_F (kHz an LSB) | 96.2 | 88.3 | 113.4 |
-| divider delay (ps) | 238 | 372 | 167 |
-| walk a REF cycle (fs) | 63.2 | 69.8 | 58.5 |
-| flicker a REF cycle (fs) | 21.8 | 15.6 | 23.0 |
-| σ_e (ps) | 0.425 | 0.592 | 0.281 |
-| calibrated β (LSB) | 0.253 | 0.294 | 0.212 |
+| codes for 4.000 GHz (coarse/fine) | 17/146 | 22/351 | 10/143 |
+| K_F (kHz an LSB) | 96.6 | 88.1 | 114.2 |
+| coarse step (MHz) | 21.6 | 23.4 | 18.1 |
+| divider delay (ps) | 238 | 365 | 167 |
+| walk a REF cycle (fs) | 62.8 | 71.2 | 57.8 |
+| flicker a REF cycle (fs) | 23.9 | 24.1 | 22.5 |
+| σ_e (ps) | 0.422 | 0.617 | 0.283 |
+| calibrated β (LSB) | 0.287 | 0.281 | 0.203 |
 
-At ff β sits near its 0.2 LSB floor and the tracking bandwidth (3.88 MHz) is close to its 4 MHz limit.
+At ff β sits on its 0.2 LSB floor and the tracking bandwidth (3.91 MHz) is close to its 4 MHz limit. The
+calibration's clamps are the lever there, not the banks: a 0.28 µm fine unit raised K_F at ff by 16 % and put
+the bandwidth at 4.21 MHz.
 
 ## Benches
 
@@ -242,8 +246,9 @@ of `README.md`.
 
 Wherever a bench includes `qdco`, the coarse banks are their reduced extraction (`make extracted`), and the
 rest is schematic with estimated wire loads. The same fit deck of the whole loop at tt, run side by side at
-8ec8737, took 129 CPU seconds with the extraction and 130 with the bank's schematic, so the extraction costs
-the loop bench no time.
+8ec8737, took 129 CPU seconds with the extraction and 130 with the bank's schematic. In the CI run at 6d906a8
+the check pair took 8.3 to 9.5 CPU-minutes a corner, against 7.4 to 8.5 on the schematic banks in the CI run at
+8b00d95, on other codes and under a similar load.
 
 `dco` (`benches/dco.py`) runs `qdco` on transistors with its own `cgm_bias` and `tail_dac`, loaded by
 `div2_cml` and its dummy, `peak_det` and `amp_cmp`, and four `clkbuf` with their 16 samplers and 80 fF routes.
@@ -271,9 +276,9 @@ before every run and sets every code again afterwards.
    within 640 REF cycles.
 
 `locked` is 1 only when the pair and the settling run both pass. The settling run lasts 640 cycles because
-one earlier run at ss locked only at cycle 543. In the CI run at 8b00d95 lock came at 3.06, 3.32 and 3.06 µs at
+one earlier run at ss locked only at cycle 543. In the CI run at 6d906a8 lock came at 3.06, 3.32 and 3.06 µs at
 tt, ss and ff (about cycles 383, 415 and 383). The tail codes (4, 7 and 2) are the dco bench's trims from an
-earlier run; in the CI run at 8b00d95 the dco bench trimmed to 4, 7 and 1. REF is timed at its buffer's input, since the detector's kickback moves the buffer's output edge
+earlier run; in the CI run at 6d906a8 the dco bench trimmed to 4, 7 and 1. REF is timed at its buffer's input, since the detector's kickback moves the buffer's output edge
 by a few ps with the state of DIV.
 
 Every transistor run with the logic starts from the operating point of the deck with the codes as fixed

@@ -137,14 +137,14 @@ at ff, where the calibration already held β on its lower clamp of 0.2 LSB, so t
 rose to 4.21 MHz against 4 (signoff sim at 1b26a67, reverted). We shrank the coarse unit instead, from 36 to
 33.75 fF: the open switch's drain, some 30 fF, stays in series with the MIM, so the coarse step falls by more
 than the MIM does. That gives 1.67 at ss, with the largest fine step at 158 kHz at ff and
-tracking_bw at ff at 3.91 MHz (CI_RUN).
+tracking_bw at ff at 3.91 MHz (CI run at 6d906a8).
 
 **The drawn banks lowered the top band at ss.** On an early extraction with the fixed MIMs at 12.94 µm the dco
 bench put band_high at 4.135 GHz at ss, against 4.255 on the schematic with no wire loads (signoff sim at
 a8a980d). The extraction adds about 61 fF to each tank node with every switch on and 126 fF with every switch
 off (`cbank` bench at tt): the TopMetal1 tank runs, the bottom plates' own load, and the drain risers. The fixed
 MIMs went to 12.34 µm, which put band_high at 4.246 GHz at ss and band_low at 3.743 GHz at ff (signoff sim at
-8ec8737), and 4.256 and 3.792 GHz with the 33.75 fF coarse unit (CI_RUN).
+8ec8737), and 4.256 and 3.792 GHz with the 33.75 fF coarse unit (CI run at 6d906a8).
 
 **The amplitude threshold was too high.** The comparator tripped near 0.55 V of swing. The `vref` divider was
 lowered to 0.75 vdd, which moves the trip to 0.30 to 0.35 V, because the peak detector passes about half the
