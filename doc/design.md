@@ -69,7 +69,9 @@ and each shared line reaches both halves by tracks placed symmetrically about it
 I/Q error is about (Q/m)·(ΔC/C): with Q near 10 and m = 0.375, a femtofarad of difference between the tanks
 (0.05 % of a tank) would cost about 0.8°. On the capacitance-only extraction the `cbank` bench reads no
 difference between `i_p` and `q_p`, or between `i_n` and `q_n`, at any of the 32 codes at tt, ss and ff (it
-prints to 0.1 aF).
+prints to 0.1 aF). Within a tank the outer row's node carries about 4.6 fF more than the inner one
+(1581.9 against 1577.4 fF at code 0 at tt), and both tanks share that imbalance, so it does not move I against
+Q.
 
 Against the schematic, the extraction adds 57 to 62 fF to each tank node with every switch on and 118 to 123 fF
 with every switch off (`cbank` bench at tt, each node driven alone at 4 GHz with the other three held). The fixed
