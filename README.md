@@ -72,7 +72,7 @@ bench the behavioural settling run locked at 3.06, 3.32 and 3.06 µs at tt, ss a
 slope was 1.131, 0.840 and 1.148 times K_F·T_REF/f0, against a null floor of 0.041, 0.034 and 0.086 ps, and
 the DCO drifted by −4.24, −2.36 and −5.42 fine LSB over the pair's first DIV period. The check pair drew 23.3,
 20.0 and 26.6 mW. The I/Q error comes mostly from the clock buffers' delay mismatch (0.66 ps sigma at tt in the
-`clkbuf` block bench), and the tanks alone read up to 3.25° on the drawn banks. Every sample's mismatch draw
+`clkbuf` block bench, a schematic run outside CI on the buffer of c9816bd), and the tanks alone read up to 3.25° on the drawn banks. Every sample's mismatch draw
 changed with the netlist, so the samples cannot be compared one to one with the run on the schematic banks
 (3.19, 2.79, 3.73, 3.00 and 3.41°, CI run at 8b00d95).
 

@@ -61,7 +61,7 @@ each bit's centroid is the centre of the row, and a dummy cell with every termin
 The tank runs along its row on TopMetal1 over the joined Metal5 bottom plates. Each drain rises on Metal4
 straight from its switch to its top plate, because every femtofarad on a drain lowers the off-state
 capacitance and so the coarse range. A one-unit drain carries about 5.7 fF of wiring and a four-unit drain
-about 17 fF, mostly the switch's own drain strips.
+about 17 fF, mostly the switch's own drain strips (Magic's extraction of the drawing at beda1c7).
 
 The I half (the row of `i_n` next to the centre line, then `i_p`) is drawn once, and the Q half is its mirror
 image about the horizontal centre line. The inverters, the lift divider and the `vlift` MIM sit on that line,
@@ -74,12 +74,12 @@ prints to 0.1 aF). Within a tank the outer row's node carries about 4.6 fF more 
 Q.
 
 Against the schematic, the extraction adds 57 to 62 fF to each tank node with every switch on and 118 to 123 fF
-with every switch off (`cbank` bench at tt, each node driven alone at 4 GHz with the other three held). The fixed
+with every switch off (`cbank` bench at tt, signoff sim at 666ebaa, each node driven alone at 4 GHz with the other three held). The fixed
 MIMs across each tank went from 12.94 µm to 12.34 µm to bring the top band back up at ss.
 
 The loop benches simulate the same extraction. `layout/reduce.py` (`make extracted`) merges Magic's switch
 fingers back into the schematic's devices, drops the dummies, and folds metal that touches no device into its
-neighbours as series capacitance. It keeps 1,896 of Magic's 1,984 fF of wiring, and signoff matches the reduced
+neighbours as series capacitance. It keeps 1,897 of Magic's 1,986 fF of wiring (CI run at 6d906a8), and signoff matches the reduced
 netlist against the schematic before the benches use it.
 
 ## Bias and amplitude trim

@@ -142,7 +142,7 @@ tracking_bw at ff at 3.91 MHz (CI run at 6d906a8).
 **The drawn banks lowered the top band at ss.** On an early extraction with the fixed MIMs at 12.94 µm the dco
 bench put band_high at 4.135 GHz at ss, against 4.255 on the schematic with no wire loads (signoff sim at
 a8a980d). The extraction adds about 61 fF to each tank node with every switch on and 126 fF with every switch
-off (`cbank` bench at tt): the TopMetal1 tank runs, the bottom plates' own load, and the drain risers. The fixed
+off (`cbank` bench at tt, signoff sim at 8ec8737): the TopMetal1 tank runs, the bottom plates' own load, and the drain risers. The fixed
 MIMs went to 12.34 µm, which put band_high at 4.246 GHz at ss and band_low at 3.743 GHz at ff (signoff sim at
 8ec8737), and 4.256 and 3.792 GHz with the 33.75 fF coarse unit (CI run at 6d906a8).
 
@@ -169,6 +169,12 @@ tracking_bw read about half its linear value. Equal tones of 0.05 ps lost the lo
 read 1.08 dB of peaking at ss. The tones are now 0.05 ps above 1 MHz, growing as 1/f below.
 
 ## Loop bench
+
+**The check pair read its first correction on a passing code.** On the drawn banks the ss pair starts at
+fine 391, and the early run's step from 407 to 375 passed through 439 and 503 for 0.54 ns while the heavily
+loaded bit-7 line fell. Read 0.5 ns after the split, the first corrections came out as −47.5 and +47.5 LSB and
+the pair failed its ±16 LSB check (signoff sim at 5ad045d). The bench now reads them 2 ns after the split, well
+before the next REF edge, and the ss pair gives ±16.5 (CI run at 6d906a8).
 
 **The fit deck ran slow.** Runs without the logic ran 0.3 to 0.45 MHz low, because the logic's input bridges add
 time points (53 against 51 a cycle) and so change the trapezoidal pull. The fit now runs on the check deck
