@@ -141,9 +141,9 @@ the column says so. Unless a row names another run, they come from the clean-clo
      - serious
      - Every run starts from its own deck's operating point with the ``.ic`` lines held, and the tanks are
        kicked by a short current burst.
-     - The ``loop`` bench prints the DCO's drift over the check pair's first DIV period: -4.11, -2.19 and
-       -4.77 fine LSB at tt, ss and ff. Above one LSB at every corner, so the swing's slow settling stays open
-       (pending).
+     - The ``loop`` bench prints the DCO's drift over the check pair's first DIV period: -4.24, -2.36 and
+       -5.42 fine LSB at tt, ss and ff on the extracted banks (CI run at 6d906a8). Above one LSB at every
+       corner, so the swing's slow settling stays open (pending).
    * - R3
      - The DCO barely started at ss, and the trim target was out of reach there.
      - serious
@@ -244,8 +244,8 @@ the column says so. Unless a row names another run, they come from the clean-clo
      - In tracking gear the check pair's signal is near the simulator's own error.
      - moderate
      - The pair runs in gear 1, and a null run prints the numerical floor beside the slope.
-     - ``loop`` bench: floor of 0.050, 0.036 and 0.069 ps at tt, ss and ff, against about 6 ps a cycle of
-       signal.
+     - ``loop`` bench: floor of 0.041, 0.034 and 0.086 ps at tt, ss and ff on the extracted banks (CI run at
+       6d906a8), against about 6 ps a cycle of signal.
    * - R17
      - The calibration took longer than cold lock.
      - moderate
