@@ -20,8 +20,8 @@ REGISTERS = {
     "lock_window": 32,
     "lock_threshold": 16,
     "cal_target": 129,
-    "beta_min": 3277,
-    "beta_max": 4915,
+    "beta_min": 1638,
+    "beta_max": 9830,
     "cal_fast": 12,
     "track_timeout": 2048,
 }

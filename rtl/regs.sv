@@ -100,8 +100,8 @@ module regs (
             trim_wait      <= 16'd40;
             band_limit     <= 12'd6;
             cal_lag        <= 4'd3;
-            beta_min       <= 16'd3277;
-            beta_max       <= 16'd4915;
+            beta_min       <= 16'd1638;
+            beta_max       <= 16'd9830;
             cal_fast       <= 8'd12;
             lock_run       <= 4'd4;
             track_timeout  <= 16'd2048;

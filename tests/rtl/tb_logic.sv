@@ -391,7 +391,7 @@ module tb_logic;
                 cycles(6144 + 8 * 4096);
                 read(8'h14, value);
                 $display("lag 2: beta %0d (%0.4f LSB)", value, value / 16384.0);
-                check("beta at the top of its range", value == 16'd4915 && lock && !fail);
+                check("beta at the top of its range", value == 16'd9830 && lock && !fail);
             end
 
             // every gear lasts at least 2 beta/alpha cycles and ends on a balanced window
@@ -510,7 +510,7 @@ module tb_logic;
                              8'h1c};
                 expected = '{16'h0008, 16'd16, 16'd256, 16'd8, 16'd0, 16'd192, 16'd64, 16'd125,
                              16'd32, 16'd16, 16'd129, 16'd4096, 16'd64, 16'd40, 16'd6, 16'd3,
-                             16'd3277, 16'd4915, 16'd12, 16'd4, 16'd2048};
+                             16'd1638, 16'd9830, 16'd12, 16'd4, 16'd2048};
                 written  = '{16'h001f, 16'h001f, 16'h01ff, 16'h000f, 16'h0007, 16'hffff, 16'hffff,
                              16'hffff, 16'h03ff, 16'h03ff, 16'hffff, 16'hffff, 16'h00ff, 16'hffff,
                              16'h0fff, 16'h000f, 16'hffff, 16'hffff, 16'h00ff, 16'h000f, 16'hffff};

@@ -52,7 +52,7 @@ at the detector, so a count above the target shrinks β and a count below grows 
 | after them | 4096 cycles | count against `CAL_TARGET` | β/16 |
 
 A count equal to the target leaves β alone. After each step β is clamped to `BETA_MIN` to `BETA_MAX`
-(0.2 to 0.3 LSB at reset). The new β is in place two edges after the window's last cycle, because the
+(0.1 to 0.6 LSB at reset). The new β is in place two edges after the window's last cycle, because the
 step and the clamp take a cycle each. The first window starts `CAL_LAG` + 1 cycles into tracking gear, once the
 history holds only dither that was applied. The count per cycle is about a quarter of the loop gain per
 cycle, so the target of 129 in 4096 cycles stands for a loop gain of 0.126, a 2.5 MHz bandwidth. With
@@ -168,8 +168,8 @@ The bus writes on a REF edge when `we` is high, and `rdata` follows `addr` combi
 | 0x14 | BETA_USED | [15:0] | read only | β_track in use |
 | 0x15 | BAND_ERROR | [11:0] sign-extended | read only | last band count |
 | 0x16 | CAL_COUNT | [13:0] sign-extended | read only | count of the last calibration window |
-| 0x18 | BETA_MIN | [15:0] | 3277 | lowest β_track the calibration sets (0.2 LSB) |
-| 0x19 | BETA_MAX | [15:0] | 4915 | highest β_track the calibration sets (0.3 LSB) |
+| 0x18 | BETA_MIN | [15:0] | 1638 | lowest β_track the calibration sets (0.1 LSB) |
+| 0x19 | BETA_MAX | [15:0] | 9830 | highest β_track the calibration sets (0.6 LSB) |
 | 0x1a | CAL_FAST | [7:0] | 12 | number of 512-cycle windows before the 4096-cycle ones |
 | 0x1b | LOCK_RUN | [3:0] | 4 | passing windows in a row that assert lock |
 | 0x1c | TRACK_TIMEOUT | [15:0] | 2048 | cycles in one gear, or in tracking gear without lock, before a new band search or failure |
@@ -229,7 +229,7 @@ lower case, because ngspice lowers the case of `sim_args`.
 | `+biaswait=` | REF edges to divider release | 1 |
 | `+window=`, `+threshold=`, `+lockrun=` | LOCK_WINDOW, LOCK_THRESHOLD, LOCK_RUN | 32, 16, 4 |
 | `+caltarget=`, `+beta=`, `+lag=` | CAL_TARGET, BETA_TRACK, CAL_LAG | 129, 4096, 3 |
-| `+betamin=`, `+betamax=`, `+calfast=` | BETA_MIN, BETA_MAX, CAL_FAST | 3277, 4915, 12 |
+| `+betamin=`, `+betamax=`, `+calfast=` | BETA_MIN, BETA_MAX, CAL_FAST | 1638, 9830, 12 |
 | `+bandwindow=`, `+trimwait=`, `+bandlimit=` | BAND_WINDOW, TRIM_WAIT, BAND_LIMIT | 64, 40, 6 |
 | `+tracktimeout=` | TRACK_TIMEOUT | 2048 |
 
