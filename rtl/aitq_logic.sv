@@ -1,7 +1,8 @@
-// AITQ loop logic, all on the 125 MHz reference.
+// AITQ loop logic on the 125 MHz reference, with a REF-activity check on DIV.
 // The sequencer brings the oscillator up and steps the filter's gears, the filter and delta-sigma
 // turn the bang-bang sign into the fine code, and the lock detector and the gain calibration watch
-// the same sign. In MANUAL the code outputs come straight from the registers.
+// the same sign. In MANUAL the code outputs come straight from the registers. A missing REF clears
+// `lock` and sets `lol` from the DIV side, since no REF edge is there to do it.
 
 module aitq_logic (
     input  logic        clk,
@@ -57,12 +58,13 @@ module aitq_logic (
     logic [4:0]         coarse_loop;
     logic [3:0]         tail_loop;
     logic [8:0]         fine_loop;
-    logic               run, freeze, load, band_start, band_done;
+    logic               run, freeze, load, band_start, band_done, cal_pause;
     logic [8:0]         load_code;
     logic [8+F:0]       y;
     logic               sat_now, int_high, int_low;
     logic signed [11:0] band_error;
     logic               manual;
+    logic               lock_core, lol_core, ref_missing, ref_gap;
 
     // reset: asynchronous assert, release on REF
     always_ff @(posedge clk or negedge rst_n) begin
@@ -99,15 +101,15 @@ module aitq_logic (
         .mode, .preset, .relock_en, .coarse_set, .fine_set, .tail_set, .start_gear,
         .acq_dwell, .gear_dwell, .bias_wait, .trim_wait, .band_limit, .lock_window, .lock_threshold,
         .track_timeout,
-        .early, .band_step, .int_high, .int_low, .lock, .lol, .qlag(qlag_pipe[1]), .ahi(ahi_pipe[1]), .band_error,
-        .band_done,
+        .early, .band_step, .int_high, .int_low, .lock(lock_core), .lol(lol_core), .ref_gap,
+        .qlag(qlag_pipe[1]), .ahi(ahi_pipe[1]), .band_error, .band_done,
         .state, .coarse(coarse_loop), .tail(tail_loop), .gear, .bias_en, .div_rst, .track, .fail,
-        .run, .freeze, .load, .load_code, .band_start
+        .run, .freeze, .load, .load_code, .band_start, .cal_pause
     );
 
     bwservo u_bwservo (
-        .clk, .rst_n(rst_core_n), .enable(cal_en), .active(track && run), .freeze, .early,
-        .lag(cal_lag), .target(cal_target), .fast_windows(cal_fast), .beta_min, .beta_max,
+        .clk, .rst_n(rst_core_n), .enable(cal_en), .active(track && run), .freeze, .pause(cal_pause),
+        .early, .lag(cal_lag), .target(cal_target), .fast_windows(cal_fast), .beta_min, .beta_max,
         .beta_init(beta_track), .beta, .dither_on, .dither_up, .last_count(cal_count)
     );
 
@@ -121,10 +123,18 @@ module aitq_logic (
     );
 
     lockdet u_lockdet (
-        .clk, .rst_n(rst_core_n), .active(track && run), .freeze, .early, .sat(sat_now),
+        .clk, .rst_n(rst_core_n), .active(track && run), .freeze, .gap(ref_gap), .early, .sat(sat_now),
         .step(band_step), .window(lock_window), .threshold(lock_threshold), .run_length(lock_run),
-        .lock, .lol
+        .lock(lock_core), .lol(lol_core)
     );
+
+    refcheck u_refcheck (
+        .clk, .div(ph[0]), .rst_n(rst_core_n), .missing(ref_missing), .gap(ref_gap)
+    );
+
+    // The DIV-side flag reaches the outputs without a REF edge. It is a flop, so they do not glitch.
+    assign lock = lock_core && !ref_missing;
+    assign lol  = lol_core || ref_missing;
 
     bandcnt u_bandcnt (
         .clk, .rst_n(rst_core_n), .ph, .start(band_start), .window(band_window),

@@ -2,7 +2,8 @@
 // A 15-bit LFSR gives a dither of +beta/4 or -beta/4 that the filter adds to y every cycle, and we
 // count how often early agrees with the dither that reached y lag cycles before, minus how often it
 // does not. The count grows with the loop gain, so beta shrinks after a window that reads above the
-// target and grows after one below, first in short windows with coarse steps, then in long ones.
+// target and grows after one below, first in short windows with coarse steps, then in long ones. A
+// window that ends during `pause` leaves beta alone.
 
 module bwservo #(
     parameter int          FAST_LENGTH = 512,
@@ -16,6 +17,7 @@ module bwservo #(
     input  logic               enable,
     input  logic               active,
     input  logic               freeze,
+    input  logic               pause,
     input  logic               early,
     input  logic [3:0]         lag,
     input  logic signed [15:0] target,
@@ -97,7 +99,7 @@ module bwservo #(
                     count       <= '0;
                     correlation <= '0;
                     last_count  <= correlation_next;
-                    judge       <= 1'b1;
+                    judge       <= !pause;
                     judged_fast <= fast;
                     if (fast)
                         windows <= windows + 8'd1;

@@ -1,13 +1,15 @@
 // Lock and loss of lock from windows of the bang-bang sign and of the divider's Johnson phase.
 // A window passes when the filter never saturated and the Johnson phase has moved by at most one
 // 2 GHz clock since the run of passing windows began, and before lock also when e is balanced. Lock
-// needs a run of passes, because one window of e can balance while cycles slip.
+// needs a run of passes, because one window of e can balance while cycles slip. After a gap in REF we
+// start again from no lock, with `lol` set.
 
 module lockdet (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              active,
     input  logic              freeze,
+    input  logic              gap,
     input  logic              early,
     input  logic              sat,
     input  logic signed [3:0] step,
@@ -44,6 +46,15 @@ module lockdet (
             passes   <= '0;
             lock     <= 1'b0;
             lol      <= 1'b0;
+        end else if (gap) begin
+            // REF has been missing; HOLD does not keep a lock that it never saw
+            count    <= '0;
+            balance  <= '0;
+            drift    <= '0;
+            sat_seen <= 1'b0;
+            passes   <= '0;
+            lock     <= 1'b0;
+            lol      <= 1'b1;
         end else if (freeze) begin
             count <= count;
         end else if (!active) begin
@@ -76,6 +87,77 @@ module lockdet (
             balance  <= balance_next;
             drift    <= drift_next;
             sat_seen <= sat_seen || sat;
+        end
+    end
+
+endmodule
+
+// REF-activity check, clocked by DIV (ph0), which keeps running from the free-running DCO when REF stops.
+// REF flips a toggle on every edge, and we carry it into the DIV domain through two flops. When it has not
+// changed for LIMIT DIV periods, `missing` rises, and the top level clears `lock` and sets `lol` with it
+// at once. Once REF is back, its own two flops bring `missing` over as `gap`, and `missing` falls only
+// after `gap` has come back to the DIV domain, so the REF side sees every loss however short.
+
+module refcheck #(
+    // DIV periods without a REF edge before REF counts as missing. A REF period may last up to
+    // LIMIT - 1 DIV periods, which leaves room for the top band against a reference 20 % low.
+    parameter int LIMIT = 8
+) (
+    input  logic clk,
+    input  logic div,
+    input  logic rst_n,
+    output logic missing,
+    output logic gap
+);
+
+    localparam int WIDTH = $clog2(LIMIT + 1);
+
+    logic             toggle;
+    logic [1:0]       missing_pipe;
+    logic [1:0]       div_reset_pipe;
+    logic             div_rst_n;
+    logic [2:0]       toggle_pipe;
+    logic [1:0]       gap_pipe;
+    logic [WIDTH-1:0] count, count_next;
+    logic             edge_seen;
+
+    // REF side
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            toggle       <= 1'b0;
+            missing_pipe <= '0;
+        end else begin
+            toggle       <= !toggle;
+            missing_pipe <= {missing_pipe[0], missing};
+        end
+    end
+    assign gap = missing_pipe[1];
+
+    // DIV side reset: asynchronous assert, release on DIV
+    always_ff @(posedge div or negedge rst_n) begin
+        if (!rst_n)
+            div_reset_pipe <= '0;
+        else
+            div_reset_pipe <= {div_reset_pipe[0], 1'b1};
+    end
+    assign div_rst_n = div_reset_pipe[1];
+
+    assign edge_seen  = toggle_pipe[2] != toggle_pipe[1];
+    assign count_next = edge_seen ? '0 : count + WIDTH'(count != WIDTH'(LIMIT));
+
+    // Once set, `missing` waits for REF edges and for the REF side's `gap`, which says that side has
+    // cleared its lock detector.
+    always_ff @(posedge div or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            toggle_pipe <= '0;
+            gap_pipe    <= '0;
+            count       <= '0;
+            missing     <= 1'b0;
+        end else begin
+            toggle_pipe <= {toggle_pipe[1:0], toggle};
+            gap_pipe    <= {gap_pipe[0], gap};
+            count       <= count_next;
+            missing     <= count_next == WIDTH'(LIMIT) || (missing && !gap_pipe[1]);
         end
     end
 

@@ -30,6 +30,7 @@ module seq (
     input  logic               int_low,
     input  logic               lock,
     input  logic               lol,
+    input  logic               ref_gap,
     input  logic               qlag,
     input  logic               ahi,
     input  logic signed [11:0] band_error,
@@ -47,7 +48,8 @@ module seq (
     output logic               freeze,
     output logic               load,
     output logic [8:0]         load_code,
-    output logic               band_start
+    output logic               band_start,
+    output logic               cal_pause
 );
 
     localparam logic [3:0] IDLE    = 4'd0;
@@ -312,8 +314,12 @@ module seq (
 
                 // binary search on coarse, a count window per code, then the nearer of the two
                 // codes either side of the target and one more window to confirm it is in reach
+                // A count window that REF stopped in is thrown away, because the Johnson state
+                // moved an unknown number of clocks while no REF edge sampled it.
                 BAND: begin
-                    if (!band_wait) begin
+                    if (ref_gap) begin
+                        band_wait_next = 1'b0;
+                    end else if (!band_wait) begin
                         band_wait_next = 1'b1;
                     end else if (band_done) begin
                         band_wait_next = 1'b0;
@@ -382,7 +388,9 @@ module seq (
                 // still short of the target. Only then do we hop; otherwise acquisition overshot
                 // and starts again in this band.
                 HOP: begin
-                    if (!band_wait) begin
+                    if (ref_gap) begin
+                        band_wait_next = 1'b0;
+                    end else if (!band_wait) begin
                         band_wait_next = 1'b1;
                     end else if (band_done) begin
                         band_wait_next = 1'b0;
@@ -487,6 +495,7 @@ module seq (
             fast_code <= '0;
             slow_size <= '0;
             fast_size <= '0;
+            cal_pause <= 1'b0;
         end else begin
             state     <= state_next;
             resume    <= resume_next;
@@ -530,6 +539,15 @@ module seq (
             fast_code <= fast_code_next;
             slow_size <= slow_size_next;
             fast_size <= fast_size_next;
+
+            // The phase drifted while HOLD held the codes, and the calibration's count means nothing
+            // while the loop slews it back, so windows are not judged until two quiet ones in a row.
+            if (state == HOLD && state_next == TRACK)
+                cal_pause <= 1'b1;
+            else if (state_next != TRACK && state_next != HOLD)
+                cal_pause <= 1'b0;
+            else if (state == TRACK && !freeze && window_end && quiet && quiet_last)
+                cal_pause <= 1'b0;
         end
     end
 

@@ -1,8 +1,9 @@
 # AITQ loop logic
 
 The loop logic turns the bang-bang detector's sign into DCO codes. Everything runs on the 125 MHz
-reference. `rst_n` asserts asynchronously and is released through two flops on REF, so a bus write in
-the first two REF cycles after release is lost.
+reference except a small check that REF is still there, which runs on DIV (`ph0`). `rst_n` asserts
+asynchronously and is released through two flops on REF, so a bus write in the first two REF cycles
+after release is lost.
 
 Each REF edge samples `early` (1 when the divided clock came before REF, so the DCO is fast, and e = −1).
 On that edge the filter `dlf` moves its integrator I by α·e and registers y = I + β·e + d, where d is the
@@ -65,6 +66,13 @@ cycles, and the loop's memory turns them into a bias in the first windows. Outsi
 `CTRL.cal` clear, the dither is off and β_track is the `BETA_TRACK` register. HOLD freezes the LFSR, the
 count and β. `CAL_COUNT` reads the last finished window's count.
 
+When HOLD ends in tracking gear, the phase has drifted while the codes were held (about 130 ps in 1000
+cycles with the model's DCO noise at tt), and the loop slews it back at β·K_F a cycle. The count of a
+window in that time says nothing about the loop gain, so the sequencer pauses the calibration: windows
+go on and `CAL_COUNT` follows them, but β keeps its value until the end of the second quiet window in a
+row (as defined under Gears). Without the pause, the short windows moved β from 0.25 to 0.16 LSB during
+the pull-in, and the phase still rang by 17 ps 20 µs after HOLD.
+
 ## Start-up
 
 With `CTRL.preset` set, the sequencer takes coarse, fine, tail and start gear from the registers,
@@ -86,6 +94,9 @@ Without `preset` the full sequence runs at mid band (coarse 16, fine 256):
 5. The divider is reset for one REF cycle (SYNC), which starts acquisition near zero phase, and the
    gears step down from the start gear.
 
+A band count window that a gap in REF falls into is thrown away and counted again, because the Johnson
+state moved by an unknown number of clocks while no REF edge sampled it.
+
 With the model in `tests/rtl/tb_logic.sv` (230 fine LSB a coarse step, 105 kHz an LSB, one cycle of
 detector retiming) a cold start locks after 1403 REF cycles (11.2 µs) with the reset values.
 
@@ -102,6 +113,7 @@ The integrator held at an end code for 16 cycles in a row, in the same direction
 | tracking | `lol` rises and `CTRL.relock` is set | SYNC, then the start gear with the codes in use |
 | tracking | no lock for `TRACK_TIMEOUT` cycles | band search again, then acquisition, when `CTRL.relock` is set; FAIL otherwise |
 | gears 0 to 6 | `TRACK_TIMEOUT` cycles in one gear | as the tracking timeout |
+| tracking | REF missing (see below), then back | `lol` is set, so as for `lol` above |
 
 Every action in the table except FAIL and the refused hop is a restart. Lock clears the count of
 restarts, and a fifth restart without lock between reports failure instead. FAIL holds the codes and
@@ -130,12 +142,42 @@ the phase-domain model saw sums of 24 to 32 in 2 % of the windows while locked, 
 1 ps). A failing window clears `lock` and asserts `lol`, which stays until lock is asserted again. A step
 of 60 fine LSB (6.3 MHz) in the model of `tests/rtl/tb_logic.sv` asserts `lol` within 115 cycles.
 
+## Missing reference
+
+The lock detector runs on REF, so without REF it would hold `lock` forever. `refcheck` (in `lockdet.sv`)
+watches REF from the DIV side instead, because DIV keeps running from the free-running DCO. A flop on REF
+toggles every edge, and two flops on DIV (`ph0`) bring the toggle over. A 4-bit counter on DIV is cleared
+whenever the toggle moves and counts up otherwise. When it reaches 8, `missing` is set, and at the top
+level it clears `lock` and sets `lol` through a gate, with no REF edge needed.
+
+| figure | value |
+|---|---|
+| count that flags REF as missing | 8 DIV periods without a toggle |
+| `lock` low and `lol` high after the last REF edge | at most 12 DIV periods (96 ns at lock), 10 in the benches |
+| longest REF period that never trips it | 7 DIV periods |
+| slowest DIV that still sees every toggle | half the REF frequency |
+
+The margin matters at the ends of the range. Against a reference 20 % low, the top band runs DIV at 1.4
+times REF, so a REF period lasts 1.4 DIV periods, far from 7. The toggle is seen as long as DIV runs
+faster than half REF, and the bottom band against a reference 20 % high still gives DIV at 0.73 times REF.
+
+When REF comes back, `missing` is brought over to REF through two flops as `gap`. While `gap` is high,
+the lock detector starts again from no lock and sets `lol` (HOLD does not keep its lock through it), and
+the sequencer throws away a band count window that was running. `missing` falls only once DIV has seen
+`gap` through two more flops and REF edges again, so the REF side never misses a gap, however short.
+From there on it is an ordinary loss of lock: with `CTRL.relock` set the sequencer goes through SYNC to
+the start gear, and without it the tracking timeout reports failure. `lol` is set even if lock had not
+been reached (REF stopped in the band search, for example), and as always it clears when lock is asserted.
+
+If REF is missing from reset on, `rst_n` is never released, because its release needs REF edges, and
+the logic stays in reset with the bias off.
+
 ## Modes
 
 | `CTRL.mode` | behaviour |
 |---|---|
 | 0 AUTO (3 acts as AUTO) | runs the start-up sequence, then tracks |
-| 1 HOLD | freezes the sequencer, filter, ΔΣ, calibration and lock detector, so every code holds. Back in AUTO the sequence carries on where it stopped, except that a gear's window of e starts again |
+| 1 HOLD | freezes the sequencer, filter, ΔΣ, calibration and lock detector, so every code holds. Back in AUTO the sequence carries on where it stopped, except that a gear's window of e starts again and the calibration pauses until the phase is pulled in |
 | 2 MANUAL | the code outputs are `COARSE`, `FINE` and `TAIL`, bias on and divider running, loop open. Leaving MANUAL restarts the sequence from the bias step |
 
 ## Registers
@@ -190,6 +232,21 @@ The bus writes on a REF edge when `we` is high, and `rdata` follows `addr` combi
 | RESTART | 11 |
 | SYNC | 12 |
 | FAIL | 15 |
+
+## Clocks for the flow
+
+The design has two clocks, REF on `clk` and DIV on `ph[0]`, and the flow must define both (8 ns each at
+lock, and DIV as fast as 7 ns at the top band). They are asynchronous to each other, so the flow declares
+them as asynchronous clock groups. The paths that cross between them all start at a flop and end at the
+first flop of a two-flop synchroniser (`toggle` into the DIV side, `missing` into the REF side and `gap`
+back into the DIV side). We bound each of them by a maximum delay of one DIV period rather than cutting
+them, and the two flops of each synchroniser must sit next to each other with no logic between them.
+
+`ph[0]` is also data, sampled on REF with the other `ph` bits by `bandcnt`'s synchroniser, so that input
+path is timed against REF with the other `ph` bits and not as a clock. DIV gets its own small clock tree
+(12 flops in `refcheck`). `lock` and `lol` leave through a gate from the DIV-side `missing` flop, so their
+output delay is met from either clock. The reset of the DIV side comes from the REF side's released reset
+and is released again through two flops on DIV, so its recovery and removal checks are on DIV.
 
 ## Running it inside ngspice
 
@@ -263,11 +320,18 @@ every cycle.
 
 `python3 benches/logic_reset.py` runs the reset test on the RTL and on the gate netlist that Yosys
 synthesises from it (`synth -top aitq_logic`, written with `write_verilog -noattr`). The testbench
-starts from power-up x, writes presets, locks around a small phase model, and goes through HOLD, MANUAL
-and a cold start with trim, sequence check and band search. It prints `reset_x_outputs`, the number of
-output bits (of 44, `rdata` included while every address is read in turn) that were ever x or z from reset
-on, for each run and in total. A run that misses one of BIAS, TRIM, SEQCHK, BAND, ACQ, GEAR, TRACK, HOLD
-and MANUAL, or never locks, fails the bench.
+starts from power-up x, writes presets, locks around a small phase model, and goes through HOLD, MANUAL,
+a cold start with trim, sequence check and band search, and a gap of 40 DIV periods in REF. Its `ph`
+runs as DIV throughout, so the DIV side's reset and synchronisers are exercised. It prints
+`reset_x_outputs`, the number of output bits (of 44, `rdata` included while every address is read in
+turn) that were ever x or z from reset on, for each run and in total. A run that misses one of BIAS,
+TRIM, SEQCHK, BAND, ACQ, GEAR, TRACK, HOLD and MANUAL, never locks, or does not clear `lock` and set `lol`
+in the REF gap, fails the bench.
+
+The logic bench (`benches/logic.py`) closes the RTL around the phase-domain model through cocotb. The
+model gives the Johnson state at each REF edge only, so `tests/cocotb/closed_top.sv` inverts `ph` from 2
+to 6 ns after each edge, which makes `ph0` a DIV clock of one REF period. With REF stopped, the bench
+steps the model on the REF grid and inverts `ph` itself.
 
 Note that from one cycle to the next the fine code can step by anything less than 2β + α + 2 LSB in
 gears 0 to 6 (67 in acquisition gear), because the kick reverses with e and the ΔΣ residue adds less
