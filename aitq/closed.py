@@ -19,6 +19,7 @@ from aitq.model import F_REF, N_DIV, Plant
 ROOT = Path(__file__).resolve().parent.parent
 CASES_MODULE = "closed_cases"
 CASES_DIR = ROOT / "tests/cocotb"
+TOP = CASES_DIR / "closed_top.sv"
 
 REGISTERS = {
     "CTRL": 0x00, "COARSE": 0x01, "FINE": 0x02, "TAIL": 0x03, "START_GEAR": 0x04, "ACQ_DWELL": 0x05,
@@ -61,14 +62,19 @@ class Loop:
     The plant sees the codes the RTL drives after each edge, from that edge plus the clock-to-output delay, and
     its sample at the next REF edge is on `early` and `ph` before that edge. So a sign sampled at REF k moves
     the fine code at REF k+1 plus clock-to-output, as in the hardware.
+
+    With `ref_running` false the plant still steps on the REF grid, but no REF edge reaches the RTL and `ph`
+    is inverted half a cycle after each step, so DIV keeps running from the free-running DCO.
     """
 
     HALF_NS = 4
 
     def __init__(self, dut, params, *, seed=1, f_ref=F_REF, start_error_s=0.0, fine_at_s=None, watch="BETA_USED"):
         from cocotb.triggers import Timer
+        from cocotb.utils import get_sim_time
 
         self.Timer = Timer
+        self.get_sim_time = get_sim_time
         self.dut = dut
         self.params = params
         self.f_ref = f_ref
@@ -79,9 +85,10 @@ class Loop:
         self.watch = watch
         self.records = {name: [] for name in ("coarse", "fine", "tail", "gear", "lock", "lol", "fail", "track",
                                               "sat", "div_rst", "bias_en", "error_s", "early", "watched",
-                                              "ref_phase_s", "div_phase_s")}
+                                              "ref_phase_s", "div_phase_s", "ref")}
         self.codes = None
         self.release = 0
+        self.ref_running = True
 
         dut.clk.value = 0
         dut.rst_n.value = 0
@@ -90,12 +97,13 @@ class Loop:
         dut.ahi_i.value = 0
         dut.ahi_q.value = 0
         dut.ph.value = 0
+        dut.div_run.value = 0
         dut.we.value = 0
         dut.addr.value = REGISTERS[watch]
         dut.wdata.value = 0
         self.driven = {}
-        self.inputs = {name: getattr(dut, name) for name in ("early", "ph", "ahi_i", "ahi_q", "qlag", "we", "addr",
-                                                             "wdata")}
+        self.inputs = {name: getattr(dut, name) for name in ("early", "ph", "div_run", "ahi_i", "ahi_q", "qlag", "we",
+                                                             "addr", "wdata")}
         self.outputs = [(name, getattr(dut, name)) for name in OUTPUTS] + [("watched", dut.rdata)]
 
     def _read(self):
@@ -116,6 +124,8 @@ class Loop:
 
         sample = self.plant.cycle(codes["coarse"], codes["fine"], self.fine_at_s, tail=codes["tail"],
                                   div_rst=bool(codes["div_rst"]))
+        running = not math.isnan(sample.div_phase_s)
+        self._drive("div_run", int(running))
         self._drive("early", sample.early)
         self._drive("ph", sample.ph)
         self._drive("ahi_i", sample.ahi_i)
@@ -128,7 +138,11 @@ class Loop:
             self._drive("wdata", value)
         await self.Timer(self.HALF_NS, "ns")
 
-        dut.clk.value = 1
+        # without REF the harness does not invert ph, so we do
+        if self.ref_running:
+            dut.clk.value = 1
+        elif running:
+            self._drive("ph", sample.ph ^ 0xFF)
         await self.Timer(self.HALF_NS, "ns")
         if write is not None:
             self._drive("we", 0)
@@ -145,6 +159,7 @@ class Loop:
         records["early"].append(sample.early)
         records["ref_phase_s"].append(sample.ref_phase_s)
         records["div_phase_s"].append(sample.div_phase_s)
+        records["ref"].append(int(self.ref_running))
         return codes
 
     async def reset(self, held=2):
@@ -156,6 +171,14 @@ class Loop:
         # writes in the first two cycles after release are lost
         for _ in range(2):
             await self.tick()
+
+    def stop_ref(self):
+        """Stop REF from the next cycle on; returns the time of the last REF edge in ns."""
+        self.ref_running = False
+        return self.get_sim_time("ns") - self.HALF_NS
+
+    def start_ref(self):
+        self.ref_running = True
 
     async def write(self, name, value):
         await self.tick((name, value))
@@ -350,14 +373,14 @@ def run(folder, *, sources=None, groups=("sweep", "main"), tests=None):
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [Path(path).resolve() for path in (sources or rtl_sources())]
+    sources = [Path(path).resolve() for path in (sources or rtl_sources())] + [TOP]
     build = folder / "build"
 
     def build_image(always):
         runner = get_runner("icarus")
         # every group's own build call finds the image up to date, which the runner would print as a warning
         runner.log.setLevel(logging.ERROR)
-        runner.build(sources=sources, hdl_toplevel="aitq_logic", build_dir=build, timescale=("1ns", "1ps"),
+        runner.build(sources=sources, hdl_toplevel="closed_top", build_dir=build, timescale=("1ns", "1ps"),
                      always=always, log_file=folder / "build.log")
         return runner
 
@@ -383,7 +406,7 @@ def run(folder, *, sources=None, groups=("sweep", "main"), tests=None):
             "AITQ_RESULTS": str(results),
             "AITQ_GROUP": group,
         }
-        runner.test(test_module=CASES_MODULE, hdl_toplevel="aitq_logic", build_dir=build, test_dir=work,
+        runner.test(test_module=CASES_MODULE, hdl_toplevel="closed_top", build_dir=build, test_dir=work,
                     extra_env=environment, results_xml=str(xunit), log_file=work / "cocotb.log", seed=1, testcase=tests)
         return results, xunit
 

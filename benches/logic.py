@@ -56,7 +56,8 @@ def main():
     print(f"failures = {failures}")
 
     status = reset_test()
-    print(f"bench time {time.monotonic() - started:.0f} s wall, {cpu_seconds() / 60:.2f} CPU-minutes")
+    print(f"bench time {time.monotonic() - started:.0f} s wall")
+    print(f"cpu_min = {cpu_seconds() / 60:.2f}")
     if crashed or status != 0:
         return 1
     return 0

@@ -56,7 +56,8 @@ def simulate(sources, workdir, label):
 def parse(output, label):
     counts = re.findall(r"^xz_bits (\d+)$", output, re.M)
     seen = re.findall(r"^lock_seen (\d)$", output, re.M)
-    if len(counts) != 1 or len(seen) != 1:
+    flagged = re.findall(r"^ref_gap_flagged (\d)$", output, re.M)
+    if len(counts) != 1 or len(seen) != 1 or len(flagged) != 1:
         raise BenchError(f"the {label} run printed no result:\n" + output[-3000:])
     visited = {int(code) for code in re.findall(r"^state (\d+) visited$", output, re.M)}
     missed = [name for name, code in STATES.items() if code not in visited]
@@ -64,6 +65,8 @@ def parse(output, label):
         raise BenchError(f"the {label} run never reached {', '.join(missed)}")
     if seen[0] != "1":
         raise BenchError(f"the {label} run never reached lock")
+    if flagged[0] != "1":
+        raise BenchError(f"the {label} run did not clear lock and set lol while REF was missing")
     for line in output.splitlines():
         if line.startswith("unknown output bit"):
             print(f"{label}: {line}", file=sys.stderr)

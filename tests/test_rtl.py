@@ -19,7 +19,7 @@ COSIM = ROOT / "benches/cosim/aitq_cosim.sv"
 LOGIC_CASES = ["lock", "relock", "hold", "manual", "hop", "hop_end", "hop_overshoot", "latency", "cold",
                "cold_restart", "cold_wrong_sequence", "cold_unreachable", "cold_sweep", "gear_dwell",
                "pinned_late", "pinned_gear", "saturated_tracking", "tracking_timeout", "calibration",
-               "calibration_lag_short", "registers"]
+               "calibration_lag_short", "registers", "ref_stop", "ref_stop_relock", "ref_stop_search"]
 
 
 def need(tool):
@@ -105,6 +105,13 @@ def test_logic(tmp_path, case):
     assert passed(output)
 
 
+def test_missing_ref_is_caught(tmp_path):
+    sources = mutate(tmp_path, "aitq_logic", "assign lock = lock_core && !ref_missing;", "assign lock = lock_core;")
+    output = simulate("tb_logic", [BENCHES / "tb_logic.sv", *sources], tmp_path, ["+case=ref_stop"])
+    assert not passed(output)
+    assert re.search(r"lock low and lol high within 12 DIV periods\s+FAILED", output), output
+
+
 def load_reset_bench():
     spec = importlib.util.spec_from_file_location("logic_reset", ROOT / "benches/logic_reset.py")
     bench = importlib.util.module_from_spec(spec)
@@ -120,18 +127,34 @@ def test_reset_outputs_known():
     assert re.search(r"^reset_x_outputs_netlist = 0$", run.stdout, re.M), run.stdout
 
 
-def test_reset_bench_sees_unreset_flop(tmp_path):
+@pytest.mark.parametrize("module, old, new, refused", [
+    ("aitq_logic", "sat <= 1'b0;", "sat <= sat;", False),
+    ("lockdet", "missing     <= 1'b0;", "missing     <= missing;", True),
+])
+def test_reset_bench_sees_unreset_flop(tmp_path, module, old, new, refused):
     bench = load_reset_bench()
-    bench.RTL = mutate(tmp_path, "aitq_logic", "sat <= 1'b0;", "sat <= sat;")
-    assert bench.simulate([bench.BENCH, *bench.RTL], tmp_path, "rtl") > 0
-    assert bench.simulate([bench.BENCH, bench.synthesise(tmp_path)], tmp_path, "netlist") > 0
+    bench.RTL = mutate(tmp_path, module, old, new)
+
+    # an unknown lock can also keep the run from ever flagging the gap, which fails the bench as well
+    def caught(sources, label):
+        try:
+            return bench.simulate(sources, tmp_path, label) > 0
+        except bench.BenchError:
+            return refused
+
+    assert caught([bench.BENCH, *bench.RTL], "rtl")
+    assert caught([bench.BENCH, bench.synthesise(tmp_path)], "netlist")
 
 
 def test_reset_bench_needs_every_state():
     bench = load_reset_bench()
-    output = "state 1 visited\nstate 5 visited\nlock_seen 1\nxz_bits 0\n"
+    output = "state 1 visited\nstate 5 visited\nlock_seen 1\nref_gap_flagged 1\nxz_bits 0\n"
     with pytest.raises(bench.BenchError, match="never reached"):
         bench.parse(output, "rtl")
+    every = "".join(f"state {code} visited\n" for code in bench.STATES.values())
+    assert bench.parse(every + "lock_seen 1\nref_gap_flagged 1\nxz_bits 0\n", "rtl") == 0
+    with pytest.raises(bench.BenchError, match="REF was missing"):
+        bench.parse(every + "lock_seen 1\nref_gap_flagged 0\nxz_bits 0\n", "rtl")
     with pytest.raises(bench.BenchError, match="no result"):
         bench.parse("lock_seen 1\n", "rtl")
 

@@ -1,6 +1,7 @@
 """Cases of the logic bench: aitq_logic closed around the phase-domain model."""
 
 import dataclasses
+import itertools
 import math
 import os
 import re
@@ -8,6 +9,8 @@ import traceback
 
 import cocotb
 import numpy as np
+from cocotb.triggers import FallingEdge, RisingEdge
+from cocotb.utils import get_sim_time
 
 from aitq import closed, model
 from aitq.closed import Loop, ctrl_word, first_true, reachable_bands
@@ -160,16 +163,16 @@ async def cold_start_ff(dut):
     await cold_sweep(dut, "ff", 1)
 
 
-# unreachable reference
+# unreachable reference, 20 % high and 20 % low
 
 @cocotb.test(skip=GROUP != "main")
-async def reference_high(dut):
-    for corner in ("tt", "ss", "ff"):
-        case = f"ref_150MHz_{corner}"
+async def reference_unreachable(dut):
+    for corner, f_ref in itertools.product(("tt", "ss", "ff"), (150e6, 100e6)):
+        case = f"ref_{f_ref / 1e6:.0f}MHz_{corner}"
 
         async def body():
             params = model.parameters(corner)
-            loop = Loop(dut, params, seed=7, f_ref=150e6)
+            loop = Loop(dut, params, seed=7, f_ref=f_ref)
             await start(loop)
             await loop.run(6000, stop_after_lock(loop, 64))
             records = loop.arrays()
@@ -179,8 +182,8 @@ async def reference_high(dut):
             if lock_at is not None:
                 problems.append(f"lock asserted at cycle {lock_at - loop.release}")
             if fail_at is None:
-                problems.append("search failure never reported in 6000 cycles (40 us)")
-            detail = "" if fail_at is None else f"failure reported at {(fail_at - loop.release) / 150e6 * 1e6:.2f} us"
+                problems.append(f"search failure never reported in 6000 cycles ({6000 / f_ref * 1e6:.0f} us)")
+            detail = "" if fail_at is None else f"failure reported at {(fail_at - loop.release) / f_ref * 1e6:.2f} us"
             report(case, not problems, "; ".join(problems) or detail + ", lock never asserted", loop)
 
         await guarded(case, body)
@@ -400,6 +403,146 @@ async def modes(dut):
     for case, body in (("hold_mid_track_tt", hold), ("manual_tt", manual), ("relock_after_loss_tt", relock),
                        ("reset_mid_run_tt", reset_mid_run)):
         await guarded(case, body)
+
+
+# a missing reference
+
+# The REF-activity check flags a missing REF at most LIMIT + 4 DIV periods after the last REF edge, and the
+# harness runs DIV once a REF-grid cycle.
+REF_LOST_DIV_PERIODS = 12
+DIV_PERIOD_NS = 8
+REF_GAP_CYCLES = 6250      # 50 us
+SEARCH_GAP_CYCLES = 1000   # 8 us
+REF_RETURN_STEP_S = 3e-9
+BAND = 4
+
+
+async def edge_time(trigger, times):
+    await trigger
+    times.append(get_sim_time("ns"))
+
+
+async def ref_gap(loop, cycles, step_s):
+    """REF stopped for `cycles` cycles of its grid, then back with its phase moved by step_s.
+
+    Returns the cycle the gap began, the time of the last REF edge and the times at which lock fell and lol
+    rose, each None where it did not happen.
+    """
+    dut = loop.dut
+    fell, rose = [], []
+    watchers = []
+    if loop.codes["lock"]:
+        watchers.append(cocotb.start_soon(edge_time(FallingEdge(dut.lock), fell)))
+    if not loop.codes["lol"]:
+        watchers.append(cocotb.start_soon(edge_time(RisingEdge(dut.lol), rose)))
+    began = loop.cycle
+    last_ns = loop.stop_ref()
+    await loop.run(cycles)
+    back = loop.plant.edge + 1
+    loop.plant.modulate(lambda edge: step_s if edge >= back else 0.0)
+    loop.start_ref()
+    for watcher in watchers:
+        watcher.cancel()
+    return began, last_ns, fell[0] if fell else None, rose[0] if rose else None
+
+
+def judge_gap(records, began, cycles, last_ns, fell_ns, rose_ns, was_locked):
+    """lock low, lol high and no failure through the gap, from the bound on."""
+    problems = []
+    bound_ns = REF_LOST_DIV_PERIODS * DIV_PERIOD_NS
+    if was_locked:
+        if fell_ns is None:
+            problems.append("lock never fell while REF was missing")
+        elif fell_ns - last_ns > bound_ns:
+            problems.append(f"lock fell {fell_ns - last_ns:.0f} ns after the last REF edge")
+    if rose_ns is not None and rose_ns - last_ns > bound_ns:
+        problems.append(f"lol rose {rose_ns - last_ns:.0f} ns after the last REF edge")
+    settled = slice(began + REF_LOST_DIV_PERIODS, began + cycles)
+    if np.any(records["lock"][settled]):
+        problems.append("lock high while REF was missing")
+    if not np.all(records["lol"][settled]):
+        problems.append("lol low while REF was missing")
+    if np.any(records["fail"][began:began + cycles]):
+        problems.append("fail asserted while REF was missing")
+    timing = ", ".join(f"{name} {value - last_ns:.0f} ns" for name, value in (("lock fell", fell_ns),
+                                                                             ("lol rose", rose_ns))
+                       if value is not None)
+    return problems, f"{timing or 'lock was low and lol high already'} after the last REF edge"
+
+
+@cocotb.test(skip=GROUP != "main")
+async def reference_missing(dut):
+    params = model.parameters("tt")
+    target = model.N_DIV * model.F_REF
+    limit = round(COLD_LIMIT_S * model.F_REF)
+
+    async def after_lock():
+        loop, _ = await locked_cold_start(dut, params, 35, relock=True)
+        was_locked = bool(loop.codes["lock"])
+        began, last_ns, fell_ns, rose_ns = await ref_gap(loop, REF_GAP_CYCLES, REF_RETURN_STEP_S)
+        back = loop.cycle
+        await loop.run(limit + HOLD_CYCLES, stop_after_lock(loop, HOLD_CYCLES))
+        records = loop.arrays()
+        problems, timing = judge_gap(records, began, REF_GAP_CYCLES, last_ns, fell_ns, rose_ns, was_locked)
+        if not was_locked:
+            problems.insert(0, "no lock before REF stopped")
+        more, detail, lock_at = judge_lock(loop, records, target, back, limit)
+        if lock_at is not None and records["lol"][lock_at]:
+            more.append("lol still high at relock")
+        report("ref_stopped_after_lock_tt", not (problems or more), "; ".join(problems + more) or
+               f"REF stopped for 50 us: {timing}; back 3 ns late with relock on, then {detail}", loop)
+
+    async def in_search():
+        loop = Loop(dut, params, seed=36)
+        await start(loop)
+        problems = []
+        if not await loop.run(1000, lambda codes: int(dut.u_logic.u_seq.state.value) == BAND):
+            problems.append("band search not reached in 1000 cycles")
+        await loop.run(20)
+        began, last_ns, fell_ns, rose_ns = await ref_gap(loop, SEARCH_GAP_CYCLES, REF_RETURN_STEP_S)
+        back = loop.cycle
+        await loop.run(limit + HOLD_CYCLES, stop_after_lock(loop, HOLD_CYCLES))
+        records = loop.arrays()
+        gap, timing = judge_gap(records, began, SEARCH_GAP_CYCLES, last_ns, fell_ns, rose_ns, False)
+        if first_true(records["lock"][:back]) is not None:
+            gap.append("lock before REF came back")
+        more, detail, _ = judge_lock(loop, records, target, back, limit)
+        problems += gap + more
+        report("ref_stopped_in_search_tt", not problems, "; ".join(problems) or
+               f"REF stopped for 8 us 20 cycles into the band search: {timing}; back 3 ns late, then {detail}",
+               loop)
+
+    for case, body in (("ref_stopped_after_lock_tt", after_lock), ("ref_stopped_in_search_tt", in_search)):
+        await guarded(case, body)
+
+
+# cold lock with the tracking gear's beta at either end of the calibration's clamp
+
+@cocotb.test(skip=GROUP != "main")
+async def cold_beta_ends(dut):
+    limit = round(COLD_LIMIT_S * model.F_REF)
+    target = model.N_DIV * model.F_REF
+    for corner in ("tt", "ss", "ff"):
+        params = model.parameters(corner)
+        for beta in (1638, 9830):
+            case = f"cold_beta{beta}_{corner}"
+
+            async def body():
+                loop = Loop(dut, params, seed=61, watch="BETA_USED")
+                await start(loop, {"BETA_TRACK": beta})
+                await loop.run(limit + HOLD_CYCLES, stop_after_lock(loop, HOLD_CYCLES))
+                records = loop.arrays()
+                problems, detail, lock_at = judge_lock(loop, records, target, loop.release, limit)
+                tracking = first_true(records["gear"] == 7, loop.release)
+                start_beta = records["watched"][tracking + 1] if tracking is not None else math.nan
+                if start_beta != beta:
+                    problems.append(f"tracking gear started at beta {start_beta:.0f}, not {beta}")
+                at_lock = records["watched"][lock_at] / 2 ** 14 if lock_at is not None else math.nan
+                lock_us = (lock_at - loop.release) / model.F_REF * 1e6 if lock_at is not None else math.nan
+                report(case, not problems, "; ".join(problems) or f"{detail}, beta {beta / 2 ** 14:.3f} LSB into tracking gear and {at_lock:.3f} LSB at lock",
+                       loop, lock_us=lock_us)
+
+            await guarded(case, body)
 
 
 # end codes, both gears (review finding 5)

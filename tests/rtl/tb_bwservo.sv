@@ -4,7 +4,7 @@
 module tb_bwservo;
 
     logic               clk = 1'b0, rst_n = 1'b0;
-    logic               enable = 1'b1, active = 1'b0, freeze = 1'b0, early = 1'b0;
+    logic               enable = 1'b1, active = 1'b0, freeze = 1'b0, pause = 1'b0, early = 1'b0;
     logic [3:0]         lag = 4'd3;
     logic signed [15:0] target = 16'sd129;
     logic [7:0]         fast_windows = 8'd4;
@@ -14,7 +14,7 @@ module tb_bwservo;
     logic signed [13:0] last_count;
 
     bwservo u_cal (
-        .clk, .rst_n, .enable, .active, .freeze, .early, .lag, .target, .fast_windows, .beta_min,
+        .clk, .rst_n, .enable, .active, .freeze, .pause, .early, .lag, .target, .fast_windows, .beta_min,
         .beta_max, .beta_init, .beta, .dither_on, .dither_up, .last_count
     );
 
@@ -150,6 +150,15 @@ module tb_bwservo;
         #1 expect_beta("no step one edge after the window's end", beta == 16'd4096);
         @(posedge clk);
         #1 expect_beta("step two edges after the window's end", beta == 16'd5120, 5120);
+
+        // windows that end in a pause are counted but not judged, and the dither goes on
+        restart();
+        pause = 1'b1;
+        after_windows(2, 0);
+        expect_beta("two windows in a pause", beta == 16'd4096 && last_count == -512 && dither_on);
+        pause = 1'b0;
+        after_windows(1, 0);
+        expect_beta("the next window after it", beta == 16'd5120, 5120);
 
         // leaving tracking gear restores the register value
         active = 1'b0;

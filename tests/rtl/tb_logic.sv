@@ -21,7 +21,9 @@ module tb_logic;
         .coarse, .fine, .tail, .bias_en, .div_rst, .lock, .lol, .track, .sat, .fail, .gear
     );
 
-    always #4 clk = ~clk;
+    // REF stops low while ref_on is clear
+    bit ref_on = 1'b1;
+    always #4 clk = ref_on ? ~clk : 1'b0;
 
     // DCO in fine LSB with 230 LSB a coarse step and 105 kHz an LSB, phase wrapping once a DIV period
     localparam real COARSE_STEP = 230.0;
@@ -72,6 +74,16 @@ module tb_logic;
         for (int i = 0; i < 8; i++)
             ph[i] = state > i && state <= i + 8;
     end
+
+    // Half a DIV period on, every Johnson bit is inverted, so ph0 runs as DIV. Without REF the DCO
+    // runs free and DIV goes on at its nominal period.
+    always @(posedge clk)
+        if (!div_rst)
+            #2 ph = ~ph;
+
+    always #4
+        if (!ref_on && !div_rst)
+            ph = ~ph;
 
     // amplitude comparators and sequence detector
     always @(negedge clk) begin
@@ -162,6 +174,36 @@ module tb_logic;
         #2;
     endtask
 
+    // REF stopped for gap_ns after a rising edge, then back 3 ns late with the Johnson state moved
+    bit  lock_seen = 1'b0;
+    always @(posedge lock)
+        lock_seen = 1'b1;
+
+    task automatic ref_gap(input real gap_ns, input bit was_locked);
+        realtime last;
+        bit held;
+        @(posedge clk);
+        last   = $realtime;
+        ref_on = 1'b0;
+        fork
+            wait (lol && !lock);
+            #200;
+        join_any
+        disable fork;
+        $display("lock %b lol %b %0.1f ns after the last REF edge", lock, lol, $realtime - last);
+        check("lock low and lol high within 12 DIV periods", lol && !lock && $realtime - last <= 96.0);
+        held = 1'b1;
+        repeat ($rtoi(gap_ns / 8.0) - 13) begin
+            #8;
+            held = held && lol && !lock && !fail;
+        end
+        check("held through the gap", held);
+        lock_seen = 1'b0;
+        phase  = phase + 3.0 / 8.0 * PERIOD;
+        clocks = clocks + 5.3;
+        ref_on = 1'b1;
+    endtask
+
     string name;
     int taken;
     logic [15:0] value, beta_held;
@@ -228,7 +270,7 @@ module tb_logic;
                 model       = 1'b0;
                 changed     = 1'b0;
                 for (int n = 0; n < 400; n++) begin
-                    early = $urandom(n) & 1;
+                    early = $urandom(noise_seed) & 1;
                     @(posedge clk);
                     #1;
                     if (coarse != coarse_held || fine != fine_held || tail != tail_held || gear != gear_held)
@@ -248,11 +290,23 @@ module tb_logic;
                 read(8'h14, value);
                 model = 1'b0;
                 for (int n = 0; n < 5000; n++) begin
-                    early = $urandom(n) & 1;
+                    early = $urandom(noise_seed) & 1;
                     @(posedge clk);
                 end
                 read(8'h14, beta_held);
                 check("beta frozen for 5000 cycles of HOLD", beta_held == value);
+
+                // back in AUTO the calibration waits for two quiet windows, then steps again
+                model = 1'b1;
+                write(8'h00, 16'h000c);
+                cycles(4);
+                check("calibration paused after HOLD", dut.cal_pause);
+                changed = 1'b0;
+                for (int n = 0; n < 8 * 512 && !changed; n++) begin
+                    @(posedge clk);
+                    changed = dut.beta != beta_held;
+                end
+                #1 check("calibration steps again after the pull-in", changed && !dut.cal_pause && lock);
             end
 
             // MANUAL drives the codes from the registers with the loop open
@@ -383,15 +437,25 @@ module tb_logic;
                 check("beta within a factor of 2 of 0.16 sigma", mean > 0.08 * noise && mean < 0.32 * noise);
             end
 
-            // a lag one cycle short sees none of the dither and drives beta to its clamp
+            // A lag one cycle short sees none of the dither and drives beta to its clamp. From 0.25 LSB
+            // the long windows' steps of beta/16 need 13 windows to reach 0.6 LSB, and a noisy count
+            // can step it one down from there now and then.
             else if (name == "calibration_lag_short") begin
                 calibration_start();
                 write(8'h0f, 16'd2);
                 wait_for(2000, LOCK, taken);
-                cycles(6144 + 8 * 4096);
+                cycles(6144 + 14 * 4096);
                 read(8'h14, value);
                 $display("lag 2: beta %0d (%0.4f LSB)", value, value / 16384.0);
                 check("beta at the top of its range", value == 16'd9830 && lock && !fail);
+                changed = 1'b0;
+                for (int w = 0; w < 8; w++) begin
+                    cycles(4096);
+                    read(8'h14, beta_held);
+                    if (beta_held < 16'd9830 - 16'd9830 / 16)
+                        changed = 1'b1;
+                end
+                check("beta within one step of the top for 8 more windows", !changed && lock && !fail);
             end
 
             // every gear lasts at least 2 beta/alpha cycles and ends on a balanced window
@@ -543,6 +607,45 @@ module tb_logic;
                 write(8'h0a, 16'hff80);
                 read(8'h0a, value);
                 check("calibration target is signed", value == 16'hff80 && $signed(dut.cal_target) == -128);
+            end
+
+            // REF stops after lock: lock falls and lol rises within 12 DIV periods of the last REF
+            // edge and stay so for 50 us. REF comes back 3 ns late with the Johnson state moved, and
+            // without relock the tracking timeout reports failure.
+            else if (name == "ref_stop" || name == "ref_stop_relock") begin
+                target = 14 * COARSE_STEP + 300.4;
+                preset_start(14, 296, 0, name == "ref_stop" ? 16'h0000 : 16'h0010);
+                wait_for(2000, LOCK, taken);
+                check("lock asserted", lock && !lol);
+                cycles(500);
+                ref_gap(50000.0, 1'b1);
+                if (name == "ref_stop") begin
+                    wait_for(2100, FAIL, taken);
+                    $display("failure %0d cycles after REF came back", taken);
+                    check("failure after the tracking timeout, lock never again", fail && !lock && lol
+                          && !lock_seen && taken >= 2040);
+                end else begin
+                    cycles(8);
+                    check("back to the start gear", gear == 3'd0 || dut.state == 4'd12);
+                    wait_for(3000, LOCK, taken);
+                    $display("relock %0d cycles after REF came back", taken);
+                    check("locked again, lol cleared", lock && !lol && !fail && coarse == 5'd14
+                          && fine > 9'd294 && fine < 9'd307);
+                end
+            end
+
+            // REF stops for 8 us in the band search. The window it stopped in is counted again, and the
+            // search goes on to lock in band 14.
+            else if (name == "ref_stop_search") begin
+                target = 14 * COARSE_STEP + 300.4;
+                cold_start();
+                wait (dut.state == 4'd4);
+                cycles(20);
+                ref_gap(8000.0, 1'b0);
+                wait_for(2500, LOCK, taken);
+                $display("lock %0d cycles after REF came back", taken);
+                check("band 14 and lock", lock && !lol && !fail && coarse == 5'd14
+                      && fine > 9'd294 && fine < 9'd307);
             end
 
             // new fine code one REF cycle after the edge that samples e

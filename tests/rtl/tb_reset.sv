@@ -1,13 +1,13 @@
 // Reset test: every aitq_logic output must stay known from reset on, through a preset lock, HOLD,
-// MANUAL and a cold start around a small phase model. Runs on the RTL and on the gate netlist, so
-// it looks at ports only.
+// MANUAL, a cold start around a small phase model and a gap in REF. Runs on the RTL and on the gate
+// netlist, so it looks at ports only.
 `timescale 1ns/1ps
 
 module tb_reset;
 
     logic        clk = 1'b0, rst_n;
     logic        early = 1'b0, qlag = 1'b0, ahi_i = 1'b0, ahi_q = 1'b0;
-    logic [7:0]  ph = 8'h00;
+    logic [7:0]  ph = 8'h00, ph_next = 8'h00;
     logic        we = 1'b0;
     logic [7:0]  addr = 8'h10;
     logic [15:0] wdata = 16'h0000;
@@ -70,8 +70,11 @@ module tb_reset;
             clocks = 0.0;
         else
             clocks = clocks + 16.0 + 4.2e-4 * (frequency() - target);
+        // half a DIV period after the edge the Johnson state is inverted, so ph0 runs as DIV
+        if (div_rst === 1'b0)
+            ph = ~ph;
         for (int i = 0; i < 8; i++)
-            ph[i] = $rtoi($floor(clocks)) % 16 > i && $rtoi($floor(clocks)) % 16 <= i + 8;
+            ph_next[i] = $rtoi($floor(clocks)) % 16 > i && $rtoi($floor(clocks)) % 16 <= i + 8;
         ahi_i = bias_en === 1'b1 && tail >= 4'd11;
         ahi_q = ahi_i;
         qlag  = bias_en === 1'b1;
@@ -80,6 +83,7 @@ module tb_reset;
     end
 
     always @(negedge clk) begin
+        ph = ph_next;
         sample();
         if (addr == 8'h10 && !we && !$isunknown(rdata[3:0]))
             visited[rdata[3:0]] = 1'b1;
@@ -87,6 +91,26 @@ module tb_reset;
             addr = (cycle % 2 == 0) ? 8'h10 : 8'((cycle / 2) % 32);
         cycle++;
     end
+
+    // REF stopped low, with DIV running on
+    bit ref_on = 1'b1;
+    bit gap_flagged = 1'b0;
+
+    task automatic ref_gap(input int div_periods);
+        bit locked;
+        @(negedge clk);
+        locked = lock === 1'b1;
+        ref_on = 1'b0;
+        repeat (div_periods) begin
+            #4 ph = ~ph;
+            sample();
+            #4 ph = ~ph;
+            sample();
+        end
+        if (locked && lock === 1'b0 && lol === 1'b1)
+            gap_flagged = 1'b1;
+        ref_on = 1'b1;
+    endtask
 
     task automatic cycles(input int n);
         repeat (n) @(posedge clk);
@@ -113,7 +137,7 @@ module tb_reset;
             #4 clk = 1'b0;
         end
         fork
-            forever #4 clk = ~clk;
+            forever #4 clk = ref_on ? ~clk : 1'b0;
         join_none
 
         // preset start into lock
@@ -145,6 +169,10 @@ module tb_reset;
         write(8'h00, 16'h0008);
         cycles(2500);
 
+        // REF missing for 40 DIV periods, then back
+        ref_gap(40);
+        cycles(100);
+
         for (int i = 0; i < 44; i++)
             if (unknown[i])
                 $display("unknown output bit %0d", i);
@@ -152,6 +180,7 @@ module tb_reset;
             if (visited[s])
                 $display("state %0d visited", s);
         $display("lock_seen %0d", lock_seen);
+        $display("ref_gap_flagged %0d", gap_flagged);
         $display("xz_bits %0d", $countones(unknown));
         $finish;
     end
