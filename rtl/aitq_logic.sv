@@ -132,7 +132,7 @@ module aitq_logic (
         .clk, .div(ph[0]), .rst_n(rst_core_n), .missing(ref_missing), .gap(ref_gap)
     );
 
-    // The DIV-side flag reaches the outputs without a REF edge. It is a flop, so they do not glitch.
+    // the DIV-side flag acts on the outputs without a REF edge
     assign lock = lock_core && !ref_missing;
     assign lol  = lol_core || ref_missing;
 

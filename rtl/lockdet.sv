@@ -47,7 +47,7 @@ module lockdet (
             lock     <= 1'b0;
             lol      <= 1'b0;
         end else if (gap) begin
-            // REF has been missing; HOLD does not keep a lock that it never saw
+            // ahead of HOLD, so that a lock held in HOLD cannot outlast a gap in REF
             count    <= '0;
             balance  <= '0;
             drift    <= '0;

@@ -155,11 +155,12 @@ level it clears `lock` and sets `lol` through a gate, with no REF edge needed.
 | count that flags REF as missing | 8 DIV periods without a toggle |
 | `lock` low and `lol` high after the last REF edge | at most 12 DIV periods (96 ns at lock), 10 in the benches |
 | longest REF period that never trips it | 7 DIV periods |
-| slowest DIV that still sees every toggle | half the REF frequency |
+| slowest DIV that never trips it | 0.55 times the REF frequency |
 
-The margin matters at the ends of the range. Against a reference 20 % low, the top band runs DIV at 1.4
-times REF, so a REF period lasts 1.4 DIV periods, far from 7. The toggle is seen as long as DIV runs
-faster than half REF, and the bottom band against a reference 20 % high still gives DIV at 0.73 times REF.
+The margins matter at the ends of the range. Against a reference 20 % low, the top band runs DIV at 1.4
+times REF, so a REF period lasts 1.4 DIV periods, far from 7. A DIV slower than REF misses some toggles,
+and at exactly half REF it would see none. The bottom band against a reference 20 % high gives DIV at 0.73
+times REF, where the sampled toggle still moves at least every second DIV edge.
 
 When REF comes back, `missing` is brought over to REF through two flops as `gap`. While `gap` is high,
 the lock detector starts again from no lock and sets `lol` (HOLD does not keep its lock through it), and
