@@ -237,17 +237,21 @@ The bus writes on a REF edge when `we` is high, and `rdata` follows `addr` combi
 ## Clocks for the flow
 
 The design has two clocks, REF on `clk` and DIV on `ph[0]`, and the flow must define both (8 ns each at
-lock, and DIV as fast as 7 ns at the top band). They are asynchronous to each other, so the flow declares
-them as asynchronous clock groups. The paths that cross between them all start at a flop and end at the
-first flop of a two-flop synchroniser (`toggle` into the DIV side, `missing` into the REF side and `gap`
-back into the DIV side). We bound each of them by a maximum delay of one DIV period rather than cutting
-them, and the two flops of each synchroniser must sit next to each other with no logic between them.
+lock, 6.7 ns for a REF 20 % high and 7 ns for DIV at the top band). They are asynchronous to
+each other, so the flow declares them as asynchronous clock groups. The paths that cross between them all
+start at a flop and end at the first flop of a two-flop synchroniser (`toggle` into the DIV side,
+`missing` into the REF side and `gap` back into the DIV side). We bound each of them by a data-path
+maximum delay of 6 ns, under either clock's period, rather than leaving them cut, and the two flops of
+each synchroniser must sit next to each other with no logic between them.
 
-`ph[0]` is also data, sampled on REF with the other `ph` bits by `bandcnt`'s synchroniser, so that input
-path is timed against REF with the other `ph` bits and not as a clock. DIV gets its own small clock tree
-(12 flops in `refcheck`). `lock` and `lol` leave through a gate from the DIV-side `missing` flop, so their
-output delay is met from either clock. The reset of the DIV side comes from the REF side's released reset
-and is released again through two flops on DIV, so its recovery and removal checks are on DIV.
+`ph[0]` also goes to `bandcnt`'s synchroniser as data, like the other `ph` bits, which are asynchronous
+to REF. The flow must treat that pin as data only, with the same input constraint as the other bits, and
+must not time DIV into `ph_meta[0]` as a clock path. DIV gets its own small clock tree (12 flops in
+`refcheck`). `lock` and `lol` leave through a gate that the DIV-side `missing` flop also drives. Their
+path from REF keeps the usual output delay, and the path from DIV is asynchronous to it and falls under
+the clock groups. The DIV side's reset is the REF side's released reset, asserted asynchronously and
+released through two flops on DIV. The path from `rst_core_n` to those two flops is excluded from
+recovery and removal checks, and every other DIV flop is checked against DIV.
 
 ## Running it inside ngspice
 
