@@ -2,8 +2,10 @@
 """I/Q bench: phase error of the four lane clocks, DCO started from rest with this sample's mismatch."""
 
 import os
-import resource
+import re
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -23,20 +25,27 @@ TAIL_CODES = {"tt": 4, "ss": 7, "ff": 2, "sf": 4, "fs": 4}
 COARSE_CODES = {"tt": 17, "ss": 22, "ff": 10, "sf": 17, "fs": 17}
 F_TOLERANCE = 0.02
 
-# Settling, in cycles. Kicked the wrong way the tanks reverse within about 20 cycles, and at ff
-# the phases then ring for some 50 cycles more (ff sample 1 still moved 0.12 degree between the
-# window's halves after 60). Started after 32 and 50 cycles, tt samples 1 to 4 read up to 0.05
-# degree off.
+# Longest settling, in cycles. Kicked the wrong way the tanks reverse within about 20 cycles, and
+# at ff the phases then ring for some 50 cycles more (ff sample 1 still moved 0.12 degree between
+# the window's halves after 60). A run still moving at the end fails.
 SETTLE_CYCLES = 48
 SETTLE_CYCLES_WRONG_KICK = 80
 MEASURE_CYCLES = 8
 # One transient keeps one maximum step, so the window runs at the settling step too. At tt samples
 # 1 to 4, 40 steps a cycle gave the phases of 100 within 0.01 degree. At 25 they held within 0.05
-# degree at tt, but both ff samples tried failed the drift check.
+# degree at tt, but both ff samples tried failed the drift check. At 32, tt sample 2 and ff samples
+# 2 and 4 read up to 0.034 degree away from 40 in 8-cycle windows.
 STEPS_PER_CYCLE = 40
 
 # largest change of any phase between the two halves of the window, for a settled run
 DRIFT_LIMIT_DEG = 0.1
+
+# Settled once two successive measuring windows agree within SETTLE_LIMIT_DEG, checked every
+# CHECK_CYCLES. At 0.1 degree, tt and ff samples 1 to 4 kicked the right way stopped after 30 to
+# 52 cycles but read up to 0.2 degree off a window over cycles 76 to 100. At 0.05 they stopped
+# after 30 to 54, and their phase errors were as close to that reading as after 48 fixed cycles.
+SETTLE_LIMIT_DEG = 0.05
+CHECK_CYCLES = 2
 
 # Kick: a decaying 4 GHz burst into each tank, Q's a quarter cycle behind I's for the right sequence.
 # For the wrong one Q's burst leads by an eighth of a cycle, which starts the Q-leading mode at 2.4
@@ -45,6 +54,17 @@ DRIFT_LIMIT_DEG = 0.1
 # still held the wrong sequence from this kick.
 KICK_MA = 3.0
 KICK_DECAY_NS = 0.4
+
+# Seeds 1, 8 and 15 of each corner are kicked toward the wrong sequence to show the start direction,
+# and every other sample the right way. At tt and ff the wrong-kicked samples ran 62 to 76 cycles,
+# the others 30 to 54. The start leaves the divider pair and the dummy detectors in one of two
+# states, which moved tt samples 3, 5, 7 and 8 by up to 0.3 degree when their kick was turned, so
+# the choice of seeds must stay fixed.
+WRONG_KICK_EVERY = 7
+WRONG_KICK_FIRST = 1
+
+SAVED = ("v(clk_i)", "v(clk_q)", "v(clk_ib)", "v(clk_qb)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)")
+PIECE_DONE = "@@iq-piece-done"
 
 
 def code_pins(value, width):
@@ -115,7 +135,129 @@ def samplers():
     return "\n".join(lines)
 
 
+def kicked_wrong(seed):
+    """Whether this seed is kicked toward the Q-leading sequence."""
+    return seed is not None and seed % WRONG_KICK_EVERY == WRONG_KICK_FIRST
+
+
+class Transient:
+    """One ngspice transient in pipe mode, halted after a count of time points so that the bench can read it.
+
+    `stop after` counts the points from the start and sets no breakpoint, so the halted and resumed
+    run keeps the steps of an uninterrupted one. A `stop when time > t` would cut the step at t and
+    restart it at a tenth, which moved a wrong-kicked tt sample by 0.07 degree. Each piece ends with
+    an echoed marker, which ngspice prints only once the piece's waveforms are written.
+    """
+
+    def __init__(self, folder, deck, step_ps, stop_ns, saved=SAVED, data="iq.txt"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "iq.sp").write_text(deck)
+        self.tran = f"tran {step_ps:.6g}p {stop_ns:.6g}n 0 {step_ps:.6g}p"
+        self.saved = " ".join(saved)
+        self.columns = len(saved)
+        self.data = data
+        self.stop_ns = stop_ns
+        self.started = False
+        self.log = []
+        self.process = subprocess.Popen(["ngspice", "-p", "iq.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    def _send(self, commands):
+        for command in commands + [f"echo {PIECE_DONE}"]:
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise sim.SimError(f"ngspice ended before the piece was done; see {self.folder}/iq.log")
+            if line.strip() == PIECE_DONE:
+                break
+            lines.append(line)
+        text = re.sub(r"(?m)^ngspice \d+ -> ", "", "".join(lines))
+        self.log.append(text)
+        bad = [match.group(0) for match in sim._ERROR.finditer(text)]
+        if bad:
+            self.close()
+            raise sim.SimError(f"ngspice failed: {bad[:3]}; see {self.folder}/iq.log")
+
+    def run_to(self, points=None):
+        """Go on until the run holds points time points, or to its end, and return what was saved."""
+        commands = ["delete all"]
+        if points is not None:
+            commands.append(f"stop after {points}")
+        if self.started:
+            commands.append("resume")
+        else:
+            commands += [f"save {self.saved}", self.tran]
+            self.started = True
+        commands.append(f"wrdata {self.data} {self.saved}")
+        self._send(commands)
+        t, signals = sim.read_wrdata(self.folder / self.data, self.columns)
+        finished = t[-1] >= self.stop_ns * 1e-9 * (1 - 1e-9)
+        if not finished and (points is None or t.size < points):
+            raise sim.SimError(f"the transient stopped at {t[-1] * 1e9:.4f} ns after {t.size} points")
+        return t, signals, finished
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            rest = self.process.stdout.read()
+            self.log.append(re.sub(r"(?m)^ngspice \d+ -> ", "", rest))
+            self.process.wait()
+        (self.folder / "iq.log").write_text("".join(self.log))
+        return self.process.returncode
+
+
+def window(t, signals, start, stop):
+    part = (t >= start) & (t <= stop)
+    return t[part], [v[part] for v in signals]
+
+
+def window_change(t, clocks, level, end, period):
+    """Largest change of any phase between the two measuring windows that end at end seconds."""
+    span = MEASURE_CYCLES * period
+    readings = []
+    for start in (end - 2 * span, end - span):
+        part_t, parts = window(t, clocks, start, start + span)
+        readings.append(measure.iq_phase_error(part_t, *parts, level, cycles=MEASURE_CYCLES - 2)[1])
+    return max(abs(late - early) for early, late in zip(*readings))
+
+
+def halves_drift(t, clocks, level):
+    """Largest change of any phase between the two halves of a measuring window."""
+    middle = t[0] + (t[-1] - t[0]) / 2
+    halves = [measure.iq_phase_error(t[part], *(v[part] for v in clocks), level,
+                                     cycles=MEASURE_CYCLES // 2 - 2)[1]
+              for part in (t <= middle, t >= middle)]
+    return max(abs(late - early) for early, late in zip(*halves))
+
+
+def q_led_cycles(t, i_tank, q_tank):
+    """I cycles in which the Q tank's rising zero crossing fell in the second half, so Q led I."""
+    i_edges = measure.crossings(t, i_tank, 0.0, "rise")
+    q_edges = measure.crossings(t, q_tank, 0.0, "rise")
+    if i_edges.size < 2 or q_edges.size < 1:
+        raise measure.MeasureError("the tanks have too few rising crossings to compare")
+    inside = q_edges[(q_edges >= i_edges[0]) & (q_edges < i_edges[-1])]
+    cycle = np.searchsorted(i_edges, inside, side="right") - 1
+    turns = (inside - i_edges[cycle]) / (i_edges[cycle + 1] - i_edges[cycle])
+    return int(np.unique(cycle[turns > 0.5]).size)
+
+
+def cpu_seconds():
+    now = os.times()
+    return now.user + now.system + now.children_user + now.children_system
+
+
 def main():
+    cpu_before = cpu_seconds()
     corner = sim.Corner()
     coarse = COARSE_CODES.get(corner.name)
     tail = TAIL_CODES.get(corner.name)
@@ -128,40 +270,55 @@ def main():
     if coarse is None or tail is None:
         raise sim.SimError(f"no band or tail code is set for corner {corner.name}")
     seed = corner.seed or 0
-    q_leads = seed % 2 == 1
+    q_leads = kicked_wrong(corner.seed)
 
-    settle_cycles = SETTLE_CYCLES_WRONG_KICK if q_leads else SETTLE_CYCLES
-    period_ps = 1e12 / F_NOMINAL
-    step_ps = period_ps / STEPS_PER_CYCLE
-    settle_ns = settle_cycles * period_ps * 1e-3
-    stop_ns = settle_ns + MEASURE_CYCLES * period_ps * 1e-3
-    saved = "v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(i_p) v(i_n) v(q_p) v(q_n)"
-    body = "\n".join([testbench(coarse, tail, q_leads), ".control", f"save {saved}",
-                      f"tran {step_ps:.4g}p {stop_ns:.4f}n 0 {step_ps:.4g}p",
-                      f"wrdata iq.txt {saved}",
-                      ".endc"])
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    corner.run("iq", corner.deck(f"iq {corner.name} sample {seed}", body))
-    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
-    t, signals = sim.read_wrdata(corner.folder / "iq" / "iq.txt", 8)
-    window = t >= settle_ns * 1e-9
-    t = t[window]
-    clocks = [v[window] for v in signals[:4]]
-    i_p, i_n, q_p, q_n = (v[window] for v in signals[4:])
+    # run in pieces until two successive windows agree
+    most_cycles = (SETTLE_CYCLES_WRONG_KICK if q_leads else SETTLE_CYCLES) + MEASURE_CYCLES
+    period = 1 / F_NOMINAL
+    step_ps = period * 1e12 / STEPS_PER_CYCLE
+    level = corner.vdd / 2
+    deck = corner.deck(f"iq {corner.name} sample {seed}", testbench(coarse, tail, q_leads))
+    transient = Transient(corner.folder / "iq", deck, step_ps, most_cycles * period * 1e9)
+    most_points = most_cycles * STEPS_PER_CYCLE
+    try:
+        points = 2 * MEASURE_CYCLES * STEPS_PER_CYCLE
+        while True:
+            t, signals, finished = transient.run_to(points if points < most_points else None)
+            if finished:
+                break
+            try:
+                change = window_change(t, signals[:4], level, t[-1], period)
+                last_t, last_clocks = window(t, signals[:4], t[-1] - MEASURE_CYCLES * period, t[-1])
+                if change < SETTLE_LIMIT_DEG and halves_drift(last_t, last_clocks, level) <= DRIFT_LIMIT_DEG:
+                    break
+            except measure.MeasureError:
+                pass
+            points += CHECK_CYCLES * STEPS_PER_CYCLE
+    finally:
+        status = transient.close()
+    if status != 0:
+        raise sim.SimError(f"ngspice exited with {status}; see {transient.folder}/iq.log")
+    settle_s = t[-1] - MEASURE_CYCLES * period
+    settle_cycles = round(settle_s / period)
+
+    all_t, all_signals = t, signals
+    t, signals = window(t, signals, settle_s, t[-1])
+    clocks = signals[:4]
+    i_p, i_n, q_p, q_n = signals[4:]
     tanks = [i_p - i_n, q_p - q_n, i_n - i_p, q_n - q_p]
 
     # whole window, then each half for the drift
-    level = corner.vdd / 2
     error, phases = measure.iq_phase_error(t, *clocks, level, cycles=MEASURE_CYCLES - 2)
     tank_error, tank_phases = measure.iq_phase_error(t, *tanks, 0.0, cycles=MEASURE_CYCLES - 2)
-    middle = t[0] + (t[-1] - t[0]) / 2
-    halves = [measure.iq_phase_error(t[part], *(v[part] for v in clocks), level,
-                                     cycles=MEASURE_CYCLES // 2 - 2)[1]
-              for part in (t <= middle, t >= middle)]
-    drift = max(abs(late - early) for early, late in zip(*halves))
+    drift = halves_drift(t, clocks, level)
     if drift > DRIFT_LIMIT_DEG:
         raise sim.SimError(f"phases still move by {drift:.3f} degrees between the halves of the window "
                            f"after {settle_cycles} cycles")
+
+    # A wrong kick that never made Q lead would not show the start direction.
+    led = q_led_cycles(all_t, all_signals[4] - all_signals[5], all_signals[6] - all_signals[7])
+    if q_leads and led == 0:
+        raise sim.SimError("the kick toward the wrong sequence never made Q lead I")
 
     # The wrong sequence runs some 5 % low, so the band is checked only when Q lags. A run held in
     # the wrong sequence reads near 180 degrees and fails the row on its own figure.
@@ -171,6 +328,7 @@ def main():
         raise sim.SimError(f"coarse {coarse} runs at {hertz / 1e9:.4f} GHz, outside "
                            f"{F_TOLERANCE:.0%} of {F_NOMINAL / 1e9:.3f} GHz")
     swing = max(float(np.ptp(tank)) / 4 for tank in tanks[:2])
+    cpu = cpu_seconds() - cpu_before
 
     print(f"phase_err_deg = {error:.4f}")
     print(f"q_deg = {phases[1]:.4f}")
@@ -182,8 +340,12 @@ def main():
     print(f"f_ghz = {hertz / 1e9:.5f}")
     print(f"tank_amp_v = {swing:.4f}")
     print(f"kicked_q_leading = {int(q_leads)}")
+    print(f"q_led_cycles = {led}")
+    print(f"settle_cycles = {settle_cycles}")
+    print(f"steps_per_cycle = {STEPS_PER_CYCLE}")
+    print(f"cpu_min = {cpu / 60:.3f}")
     print(f"# corner {corner.name} sample {seed}: coarse {coarse}, fine {FINE_CODE}, tail {tail}, "
-          f"{settle_cycles} cycles to settle, {cpu_seconds:.1f} CPU seconds in ngspice", file=sys.stderr)
+          f"{settle_cycles} cycles to settle of at most {most_cycles - MEASURE_CYCLES}", file=sys.stderr)
     return 0
 
 
