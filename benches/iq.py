@@ -146,7 +146,9 @@ class Transient:
     `stop after` counts the points from the start and sets no breakpoint, so the halted and resumed
     run keeps the steps of an uninterrupted one. A `stop when time > t` would cut the step at t and
     restart it at a tenth, which moved a wrong-kicked tt sample by 0.07 degree. Each piece ends with
-    an echoed marker, which ngspice prints only once the piece's waveforms are written.
+    an echoed marker, which ngspice prints only once the piece's waveforms are written. Note that
+    ngspice logs the first halt as "Too many iterations without convergence", although the run goes
+    on exactly as an uninterrupted one.
     """
 
     def __init__(self, folder, deck, step_ps, stop_ns, saved=SAVED, data="iq.txt"):
