@@ -42,15 +42,19 @@ CHECK_EDGES = 5
 NULL_SHIFT_STEPS = 0.4
 STEP_READ_NS = 2.0
 SLOPE_TOLERANCE = 0.25
+# The null run measures the pair's own floor, which needs no corner but the typical one.
+NULL_CORNERS = ("tt",)
 MODEL_TOLERANCE = 0.20
 FREQUENCY_TOLERANCE_LSB = 2.0
 
 # band search and fine fit
-FIRST_BAND = 16
 FINE_MID = 256
 FINE_LOW, FINE_HIGH = 16, 495
 FIT_SPAN = 12
 BAND_STEP = 23e6
+# Coarse steps on the check deck run from 19 to 24 MHz. A band read within 9 MHz of 4.000 GHz is
+# therefore the nearest, and one read farther off gets its neighbour toward 4.000 GHz read too.
+NEIGHBOUR_HZ = 9e6
 FINE_STEP = 88e3
 
 # behavioural settling run: a mid gear for the phase step, then the gears down to tracking
@@ -61,7 +65,8 @@ LOCK_THRESHOLD = 16
 # tail codes that the dco bench's amplitude trim selects at each corner
 TAIL_CODES = {"tt": 4, "ss": 7, "ff": 2}
 PHASE_ERROR_PS = 25.0
-# One run at ss reached lock only at cycle 543, which then holds for two windows.
+# One run at ss reached lock only at cycle 543, which then holds for two windows. The run stops once
+# lock has held for two windows, so this is only its longest.
 SETTLE_CYCLES = 640
 SETTLE_BAND_PS = 2.0
 OPEN_CYCLES = 3
@@ -105,8 +110,40 @@ def check_edges(first_ns, count):
 
 
 def lag_from_latency(latency_s):
-    """The gain calibration's lag D: the latency in REF cycles, rounded up, plus one."""
-    return math.ceil(latency_s / (REF_PERIOD_NS * 1e-9) - 1e-6) + 1
+    """The gain calibration's lag D: the latency from the sampling REF edge to the fine bank in REF
+    cycles, rounded up. With the RTL's indexing 16.3 ns gives D = 3."""
+    return math.ceil(latency_s / (REF_PERIOD_NS * 1e-9) - 1e-6)
+
+
+def lock_stop(step, stop_ns, hold_ns, vdd):
+    """A transient that pauses on every edge of the lock line and ends once lock has stayed high for
+    hold_ns, or at stop_ns."""
+    half = f"{vdd / 2:g}"
+    return f"""let half = {half}
+let hold = {hold_ns * 1e-9:.6e}
+let last = {stop_ns * 1e-9:.6e}
+let rise = -1
+stop when v(llock) > {half}
+tran {step} {stop_ns:.4f}n
+let now = time[length(time) - 1]
+while now < last - 1e-12
+  let level = v(llock)[length(time) - 1]
+  delete all
+  if level > half
+    if rise >= 0
+      break
+    end
+    let rise = now
+    let until = now + hold
+    stop when time > $&until
+    stop when v(llock) < {half}
+  else
+    let rise = -1
+    stop when v(llock) > {half}
+  end
+  resume
+  let now = time[length(time) - 1]
+end"""
 
 
 def logic_lines(folder, coarse, fine, tail, gear, extra=""):
@@ -211,10 +248,13 @@ xpll refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
                           f"wrdata {name}.txt {' '.join(save)}", ".endc"])
         return name, self.corner.deck(f"aitq loop {name}", body, stdcells=True)
 
-    def behavioural_deck(self, name, edges_ns, fit, coarse, fine, gear, stop_ns, save, extra=""):
-        """The settling run: oscillator and dividers behavioural, fitted at this corner; detector on transistors."""
+    def behavioural_deck(self, name, edges_ns, fit, coarse, fine, gear, stop_ns, save, extra="", hold_ns=None):
+        """The settling run: oscillator and dividers behavioural, fitted at this corner; detector on
+        transistors. With hold_ns the run ends once lock has stayed high for that long."""
         folder = self.corner.folder / name
         folder.mkdir(parents=True, exist_ok=True)
+        step = f"{2 * self.tstep_ps:.4g}p"
+        transient = f"tran {step} {stop_ns:.4f}n" if hold_ns is None else lock_stop(step, stop_ns, hold_ns, self.vdd)
         body = f"""
 .include "{sim.ROOT / 'spice' / 'behavioural' / 'dco_behav.spice'}"
 vdd vdd 0 {{vdd}}
@@ -233,7 +273,7 @@ vai ahi_i 0 0
 vaq ahi_q 0 0
 {logic_lines(folder, coarse, fine, self.tail, gear, extra)}
 .control
-tran {2 * self.tstep_ps:.4g}p {stop_ns:.4f}n
+{transient}
 wrdata {name}.txt {' '.join(save)}
 .endc
 """
@@ -354,10 +394,14 @@ wrdata {name}.txt v(refin) v(div) v(e)
                 "tdiv": divider_delay(t, tank, ck2, div_at[1:])}
 
     def band_search(self):
-        """The coarse code whose mid fine code lies nearest 4.000 GHz. Each band's 1/f^2 is close to
-        linear in the code, so the next try comes from the last two."""
-        tried = {FIRST_BAND: self.band(FIRST_BAND)}
-        coarse, slope = FIRST_BAND, -2 * BAND_STEP / F_TARGET ** 3
+        """The coarse code whose mid fine code lies nearest 4.000 GHz. The search starts from the band
+        that the model's typed tuning table gives. Each band's 1/f^2 is close to linear in the code, so
+        the next try comes from the last two."""
+        from aitq import model
+
+        start, _ = model.parameters(self.corner.name).tuning(F_TARGET)
+        tried = {start: self.band(start)}
+        coarse, slope = start, -2 * BAND_STEP / F_TARGET ** 3
         for _ in range(4):
             guess = coarse + (tried[coarse] ** -2 - F_TARGET ** -2) / -slope
             guess = int(np.clip(round(guess), 0, 31))
@@ -366,7 +410,12 @@ wrdata {name}.txt v(refin) v(div) v(e)
             tried[guess] = self.band(guess)
             slope = (tried[guess] ** -2 - tried[coarse] ** -2) / (guess - coarse)
             coarse = guess
+
         best = min(tried, key=lambda code: abs(tried[code] - F_TARGET))
+        neighbour = best - 1 if tried[best] > F_TARGET else best + 1
+        if abs(tried[best] - F_TARGET) > NEIGHBOUR_HZ and neighbour not in tried and 0 <= neighbour <= 31:
+            tried[neighbour] = self.band(neighbour)
+            best = min(tried, key=lambda code: abs(tried[code] - F_TARGET))
         return best, tried
 
     def fine_fit(self, coarse, middle):
@@ -440,22 +489,26 @@ def divider_delay(t, tank, ck2, div_at):
 
 
 def check_pair(bench, coarse, fine, low, high, aperture):
-    """The transistor pair, REF either side of the decision point, and the null run of the same sign
-    as the first, shifted by a fraction of a time step."""
+    """The transistor pair, REF either side of the decision point, and at tt the null run of the same
+    sign as the first, shifted by a fraction of a time step."""
     start = bench.operating_point(coarse, fine)
     shift = NULL_SHIFT_STEPS * bench.tstep_ps * 1e-12
     late = bench.place(low, high, fine, aperture, CHECK_ERROR_PS * 1e-12)
     early = bench.place(low, high, fine, aperture, -CHECK_ERROR_PS * 1e-12)
     runs = {"late": bench.check_run("check_late", late, coarse, fine, start),
-            "early": bench.check_run("check_early", early, coarse, fine, start),
-            "null": bench.check_run("check_null", late - shift * 1e9, coarse, fine, start)}
+            "early": bench.check_run("check_early", early, coarse, fine, start)}
+    if bench.corner.name in NULL_CORNERS:
+        runs["null"] = bench.check_run("check_null", late - shift * 1e9, coarse, fine, start)
+    else:
+        print(f"# check_null: not run at {bench.corner.name}, since the pair's floor is measured at "
+              f"{' and '.join(NULL_CORNERS)} only")
     return runs
 
 
 def report_pair(bench, runs, fine, kf, aperture):
     vdd = bench.vdd
     period = REF_PERIOD_NS * 1e-9
-    late, early, null = runs["late"], runs["early"], runs["null"]
+    late, early = runs["late"], runs["early"]
     errors = {key: run["offsets"] - aperture for key, run in runs.items()}
     print(f"check_error_late_ps = {errors['late'][0] * 1e12:.2f}")
     print(f"check_error_early_ps = {errors['early'][0] * 1e12:.2f}")
@@ -465,7 +518,7 @@ def report_pair(bench, runs, fine, kf, aperture):
                  for key, sign in (("late", 1), ("early", -1)))
 
     # 32 DCO cycles in every DIV period
-    counts = late["counts"] + early["counts"] + null["counts"]
+    counts = [count for run in runs.values() for count in run["counts"]]
     count_ok = all(len(run["counts"]) >= CHECK_EDGES - 1 for run in runs.values()) and set(counts) == {DIV_RATIO}
     print(f"check_periods = {len(counts)}")
     print(f"check_count_ok = {int(count_ok)}")
@@ -504,16 +557,16 @@ def report_pair(bench, runs, fine, kf, aperture):
         print(f"# REF edge {k}: error difference {difference[k] * 1e12:8.3f} ps{spread}")
     slope, residual = measure.phase_slope(errors["late"], errors["early"], means["late"], means["early"])
     expected = kf * period / F_TARGET
-    null_steps = np.abs(np.diff(errors["null"] - errors["late"]))
-    if np.max(np.abs(means["null"] - means["late"])) > 0.1:
-        raise sim.SimError("the null run's codes differ from the late run's, so it is no null")
-    floor = float(np.max(null_steps))
     print(f"check_slope_ps_per_lsb = {slope * 1e12:.4f}")
     print(f"check_expected_ps_per_lsb = {expected * 1e12:.4f}")
     print(f"check_slope_ratio = {slope / expected:.3f}")
     print(f"check_residual_ps = {residual * 1e12:.4f}")
-    print(f"check_floor_ps = {floor * 1e12:.4f}")
-    print(f"check_floor_ps_per_lsb = {floor / np.max(np.abs(code_difference)) * 1e12:.5f}")
+    if "null" in runs:
+        if np.max(np.abs(means["null"] - means["late"])) > 0.1:
+            raise sim.SimError("the null run's codes differ from the late run's, so it is no null")
+        floor = float(np.max(np.abs(np.diff(errors["null"] - errors["late"]))))
+        print(f"check_floor_ps = {floor * 1e12:.4f}")
+        print(f"check_floor_ps_per_lsb = {floor / np.max(np.abs(code_difference)) * 1e12:.5f}")
     slope_ok = measure.gain_within(slope, expected, SLOPE_TOLERANCE)
 
     power = np.mean([measure.average_power(run["t"], run["supply"], vdd, run["ref"][0], run["t"][-1])
@@ -564,10 +617,14 @@ def settle(bench, coarse, fine, kf, fit_run, aperture):
     first = (div_at[0] - aperture + PHASE_ERROR_PS * 1e-12 - (ref_at[0] - RELEASE_NS * 1e-9)) * 1e9
     edges = check_edges(first, SETTLE_CYCLES)
 
+    # Lock is judged at window ends, so half a REF cycle past the second window shows its outcome.
     save = ["v(refin)", "v(div)", "v(llock)", "v(ltrack)"]
+    hold_ns = (2 * LOCK_WINDOW + 0.5) * REF_PERIOD_NS
     name, deck = bench.behavioural_deck("settle", edges, fit, coarse, fine, START_GEAR,
-                                        edges[-1] + REF_PERIOD_NS / 2, save)
+                                        edges[-1] + REF_PERIOD_NS / 2, save, hold_ns=hold_ns)
     t, (ref, div, lock, track) = bench.run(name, deck, len(save))
+    cycles = int(np.sum(np.array(edges[1:]) * 1e-9 <= t[-1]))
+    print(f"settle_cycles = {cycles}")
     ref_times, offsets = measure.edge_offsets(t, ref, div, vdd / 2)
     ref_times, error = ref_times[1:], offsets[1:] - aperture
     print(f"initial_error_ps = {error[0] * 1e12:.2f}")
@@ -577,6 +634,7 @@ def settle(bench, coarse, fine, kf, fit_run, aperture):
     held = locked_at is not None and t[-1] - locked_at >= 2 * LOCK_WINDOW * REF_PERIOD_NS * 1e-9
     if locked_at is not None:
         print(f"lock_ns = {(locked_at - ref_times[0]) * 1e9:.1f}")
+        print(f"lock_cycle = {int(np.sum(ref_times <= locked_at))}")
     print(f"settle_locked = {int(held)}")
     return held
 

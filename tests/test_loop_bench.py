@@ -1,9 +1,11 @@
 """The loop bench's own helpers: codes from bit levels and the REF waveform."""
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,11 +49,12 @@ def test_codes_along_a_run_match_single_reads():
     assert codes.tolist() == [4, 1, 7]
 
 
-def test_lag_is_latency_rounded_up_plus_one():
-    assert loop.lag_from_latency(16.1e-9) == 4
-    assert loop.lag_from_latency(12.0e-9) == 3
-    assert loop.lag_from_latency(16.0e-9) == 3
-    assert loop.lag_from_latency(4.0e-9) == 2
+def test_lag_is_latency_rounded_up():
+    assert loop.lag_from_latency(16.3e-9) == 3
+    assert loop.lag_from_latency(16.54e-9) == 3
+    assert loop.lag_from_latency(12.0e-9) == 2
+    assert loop.lag_from_latency(16.0e-9) == 2
+    assert loop.lag_from_latency(4.0e-9) == 1
 
 
 def test_check_edges_release_then_sample():
@@ -80,3 +83,63 @@ def test_model_with_twice_the_fine_step_misses_the_match():
     assert loop.model_cancel_time(model, params, coarse, fine, starts) == base
     assert twice < base
     assert abs(twice - base) / base > loop.MODEL_TOLERANCE
+
+
+def lock_run(tmp_path, lock_points, stop_ns=1000.0, hold_ns=120.0):
+    """ngspice on a lock line given as a PWL, with the settling run's stop on it; returns the run's end."""
+    text = " ".join(f"{t}n {v}" for t, v in lock_points)
+    deck = ["* lock stop", f"vlock llock 0 pwl({text})", "rlock llock 0 1k", ".control",
+            loop.lock_stop("1n", stop_ns, hold_ns, 1.2), "wrdata lock.txt v(llock)", ".endc", ".end", ""]
+    (tmp_path / "lock.sp").write_text("\n".join(deck))
+    done = subprocess.run(["ngspice", "-b", "lock.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return np.loadtxt(tmp_path / "lock.txt", ndmin=2)[-1, 0] * 1e9
+
+
+def test_settling_run_ends_once_lock_has_held(tmp_path):
+    # lock rises at 100 ns, drops at 150 ns and rises again at 200 ns for good
+    points = [(0, 0), (100, 0), (100.03, 1.2), (150, 1.2), (150.03, 0), (200, 0), (200.03, 1.2)]
+    assert lock_run(tmp_path, points) == pytest.approx(200 + 120, abs=2)
+
+
+def test_settling_run_without_lock_runs_to_its_end(tmp_path):
+    points = [(0, 0), (100, 0), (100.03, 1.2), (150, 1.2), (150.03, 0)]
+    assert lock_run(tmp_path, points) == pytest.approx(1000, abs=1e-3)
+
+
+class Corner:
+    def __init__(self, name):
+        self.name = name
+
+
+def band_bench(corner, hertz):
+    """A bench whose band runs read hertz(coarse), with the runs it made in reads."""
+    bench = object.__new__(loop.Bench)
+    bench.corner = Corner(corner)
+    bench.reads = []
+
+    def band(coarse):
+        bench.reads.append(coarse)
+        return hertz(coarse)
+
+    bench.band = band
+    return bench
+
+
+def test_band_search_starts_from_the_nearest_code():
+    from aitq import model
+
+    start, _ = model.parameters("tt").tuning(loop.F_TARGET)
+    bench = band_bench("tt", lambda coarse: loop.F_TARGET + 21e6 * (coarse - start) - 3e6)
+    assert bench.band_search()[0] == start
+    assert bench.reads == [start]
+
+
+def test_band_search_reads_the_neighbour_of_a_far_band():
+    from aitq import model
+
+    start, _ = model.parameters("ff").tuning(loop.F_TARGET)
+    # 11 MHz high with 19 MHz steps, so the band below lies nearer
+    bench = band_bench("ff", lambda coarse: loop.F_TARGET + 19e6 * (coarse - start) + 11e6)
+    assert bench.band_search()[0] == start - 1
+    assert bench.reads == [start, start - 1]
