@@ -181,6 +181,7 @@ class Bench:
         self.vdd = self.corner.vdd
         self.tstep_ps = 1e12 / (STEPS_PER_CYCLE * F_TARGET)
         self.ledger = []
+        self.starts = {}
         if self.corner.name not in TAIL_CODES:
             raise sim.SimError(f"no preset tail code for corner {self.corner.name}")
         self.tail = TAIL_CODES[self.corner.name]
@@ -217,7 +218,9 @@ xpll refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
     def operating_point(self, coarse, fine):
         """Node voltages of the whole deck with the bias on, the codes set and the divider held, as
         .ic lines. The decks with the logic converge from these, held through their own operating
-        point, but not from nothing."""
+        point, but not from nothing. The pair often sits on a fit run's code, so each code's is kept."""
+        if (coarse, fine) in self.starts:
+            return self.starts[coarse, fine]
         name = f"op_{coarse}_{fine}"
         body = self.pll_lines([]) + self.code_sources(coarse, fine) + "\n.control\nop\nprint all\n.endc\n"
         log = self.run_logged(name, self.corner.deck(f"aitq loop {name}", body, stdcells=True))
@@ -228,7 +231,8 @@ xpll refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
                 nodes[label] = float(value)
         if len(nodes) < 100:
             raise sim.SimError(f"{name}: only {len(nodes)} node voltages in the operating point")
-        return [f".ic v({label})={value:.6g}" for label, value in nodes.items()]
+        self.starts[coarse, fine] = [f".ic v({label})={value:.6g}" for label, value in nodes.items()]
+        return self.starts[coarse, fine]
 
     def transistor_deck(self, name, edges_ns, coarse, fine, stop_ns, save, start=None, gear=CHECK_GEAR):
         """The whole transistor deck with REF through 50 ohm and the tanks kicked. With start (the
