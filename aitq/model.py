@@ -30,6 +30,7 @@ class Params:
     walk_s: float
     flicker_s: float
     ref_jitter_s: float = 0.0
+    register_cycles: int = 1
     swing_v: list[float] = field(default_factory=lambda: [0.0] * TAIL_CODES)
     trim_threshold_v: float = 0.33
     source: str = ""
@@ -43,6 +44,12 @@ class Params:
             raise ValueError(f"{self.corner}: every fine LSB must be positive")
         if self.latency_s < 0 or self.meta_s < 0 or self.detector_noise_s < 0:
             raise ValueError(f"{self.corner}: latency and detector widths must not be negative")
+        if isinstance(self.register_cycles, bool) or int(self.register_cycles) != self.register_cycles \
+                or self.register_cycles < 0:
+            raise ValueError(f"{self.corner}: register_cycles must be a whole count of REF cycles")
+        if self.latency_s < self.register_cycles / F_REF:
+            raise ValueError(f"{self.corner}: a latency of {self.latency_s * 1e9:.2f} ns is shorter than the "
+                             f"logic's {self.register_cycles} register cycles")
 
     def frequency(self, coarse, fine) -> float:
         """f = f_band(c) + K_F(c) * fine."""
@@ -100,13 +107,16 @@ def tail_swing(volts_per_amp, limit_v=0.45, low_a=35e-6, high_a=150e-6):
 
 # Band edges and the largest fine step are the dco bench's transistor figures from the last signoff run.
 # The decision points come from the design review (item R9), the DCO walk and the detector noise from its case
-# R12, and the latency is one REF cycle plus an estimated 0.5 ns of clock-to-output. The meta window, flicker
-# and swing are estimates until the model bench fits them at the corner.
+# R12. The latency is the model bench's own at the corner: the detector's lag of one REF cycle, the logic's
+# register cycle, and the clock-to-output from REF into the fine bank. The meta window, flicker and swing are
+# estimates until the model bench fits them at the corner.
 _CORNERS = {
-    "tt": dict(edges=(3.635e9, 4.414e9, 147e3), decision_s=19.2e-12, swing=3.9e3),
-    "ss": dict(edges=(3.496e9, 4.291e9, 122e3), decision_s=26.5e-12, swing=2.64e3),
-    "ff": dict(edges=(3.764e9, 4.541e9, 158e3), decision_s=15.5e-12, swing=6.6e3),
+    "tt": dict(edges=(3.635e9, 4.414e9, 147e3), decision_s=19.2e-12, swing=3.9e3, output_s=0.110e-9),
+    "ss": dict(edges=(3.496e9, 4.291e9, 122e3), decision_s=26.5e-12, swing=2.64e3, output_s=0.45e-9),
+    "ff": dict(edges=(3.764e9, 4.541e9, 158e3), decision_s=15.5e-12, swing=6.6e3, output_s=0.25e-9),
 }
+DETECTOR_LAG = 1
+REGISTER_CYCLES = 1
 
 
 def parameters(corner: str) -> Params:
@@ -118,7 +128,8 @@ def parameters(corner: str) -> Params:
         corner=corner,
         band_hz=band,
         kf_hz=lsb,
-        latency_s=1.0 / F_REF + 0.5e-9,
+        latency_s=(DETECTOR_LAG + REGISTER_CYCLES) / F_REF + typed["output_s"],
+        register_cycles=REGISTER_CYCLES,
         decision_s=typed["decision_s"],
         meta_s=0.2e-12,
         detector_noise_s=0.2e-12,
@@ -128,7 +139,7 @@ def parameters(corner: str) -> Params:
         trim_threshold_v=0.33,
         source=f"typed in: band_low, band_high and fine_step at {corner} from the dco bench of the last signoff "
                f"run (transistors), the decision point from design review item R9, walk and detector noise from "
-               f"review case R12; latency, meta window, flicker and swing are estimates",
+               f"review case R12, the latency from the model bench; meta window, flicker and swing are estimates",
     )
 
 
@@ -224,14 +235,15 @@ class Plant:
         """Advance to the next REF edge and return the detector's sample there.
 
         The codes (and div_rst) are what the logic drives after the REF edge at the start of this cycle. They
-        reach the tank fine_at_s after that edge. None gives latency_s less the REF cycle that the logic's
-        register stage spends, which the RTL or the bit-true filter supplies itself.
+        reach the tank fine_at_s after that edge. None gives latency_s less the logic's register cycles,
+        which the RTL or the bit-true filter spends itself, since it takes each sample on the edge that
+        made it.
         """
         params = self.params
         _code(coarse, COARSE_CODES, "coarse")
         _code(fine, FINE_CODES, "fine")
         if fine_at_s is None:
-            fine_at_s = params.latency_s - 1.0 / F_REF
+            fine_at_s = params.latency_s - params.register_cycles / F_REF
         if fine_at_s < 0:
             raise ValueError(f"code change {fine_at_s} s before the REF edge that drives it")
         noise, coin = self._draw()
@@ -349,7 +361,7 @@ def run_tracking(params, cycles, seed, *, beta_lsb=None, calibrate=True, lag=Non
 
     coarse, fine = params.tuning(N_DIV * f_ref)
     fine = min(max(round(fine), 0), FINE_CODES - 1)
-    options = dict(fine=fine, gear=7, calibrate=calibrate, lfsr_seed=1)
+    options = dict(fine=fine, gear=7, calibrate=calibrate)
     if beta_lsb is not None:
         options["beta_track"] = round(beta_lsb * 2 ** 14)
     if lag is not None:
@@ -367,6 +379,6 @@ def run_pair(params, coarse, fine, start_error_s, gear, cycles, seed=1) -> Trace
     from aitq.logic_model import LoopFilter
 
     # the longest dwells hold the start gear for the whole run
-    filt = LoopFilter(fine=fine, gear=gear, calibrate=False, lfsr_seed=1, acq_dwell=0xFFFF, gear_dwell=0xFFFF)
+    filt = LoopFilter(fine=fine, gear=gear, calibrate=False, acq_dwell=0xFFFF, gear_dwell=0xFFFF)
     plant = Plant(params.noiseless(), seed, start_error_s=start_error_s)
     return _run(filt, plant, coarse, fine, cycles)

@@ -610,6 +610,16 @@ def main():
     pair_ok, pair = report_pair(bench, runs, fine, kf, aperture)
     print(f"check_ok = {int(pair_ok)}")
 
+    # the model bench's latency from its own block runs at this corner, against the pair's
+    from benches.model import model_latency
+    before = os.times()
+    modelled = model_latency(bench.corner)
+    after = os.times()
+    bench.ledger.append(("model_latency", after.children_user + after.children_system
+                         - before.children_user - before.children_system))
+    print(f"model_latency_ns = {modelled['latency_s'] * 1e9:.3f}")
+    print(f"latency_gap_ns = {abs(modelled['latency_s'] - pair['latency']) * 1e9:.3f}")
+
     # model against the pair
     nearest = min((low, high), key=lambda run: abs(run["fine"] - fine))
     mismatch = model_match(bench, coarse, fine, kf, nearest, pair["latency"], aperture, pair["errors"])

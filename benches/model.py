@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from aitq import codes, fit, measure, model, noise, sim
+from aitq.logic_model import REGISTERS
 
 F_TARGET = 4.000e9
 F_REF = 125e6
@@ -81,11 +82,26 @@ DITHER_CYCLES = 4_096
 TONES_HZ = [0.1e6, 0.2e6, 0.4e6, 0.7e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.2e6, 4.5e6, 6.5e6]
 TONE_PS = 0.05
 TONE_FLAT_HZ = 1e6
-REF_JITTER_PS = 0.5
+# white REF jitter of the refjitter rows, rms
+REF_JITTER_PS = {"": 0.0, "_refjitter": 0.5, "_refjitter1ps": 1.0}
+# The calibration reaches the bottom of its clamp on the corner's own jitter and the top with the larger
+# REF jitter. With the calibration off the loop settles within the integrator's 256 cycles and the phase
+# pull-in.
+CLAMP_CASES = (("beta_min", ""), ("beta_max", "_refjitter1ps"))
+CLAMP_SETTLE_CYCLES = 16_384
 
-# The logic registers e on the REF edge after the detector's and drives the codes through kit buffers.
-# Its clock-to-output is an estimate, since the logic is not simulated on transistors here.
-LOGIC_OUTPUT_S = 0.5e-9
+# Output run: REF into the kit buffer as the loop deck has it, and the logic's fine code back through the
+# pll's kit buffers into both fine banks. The logic is the loop deck's co-simulation, so its delays are the
+# loop deck's bridges: 1 ps into the logic, 10 ps inside it and a 30 ps edge back to CMOS levels. Every bit
+# follows REF, rising on its rising edge and falling on its falling one, so a run of one REF edge each way
+# gives both delays of every bit.
+OUTPUT_REF_NS = (2.0, 6.0)
+OUTPUT_STOP_NS = 8.5
+OUTPUT_CODES = (16, 0)
+BRIDGE_IN_PS = 1
+LOGIC_DELAY_PS = 10
+BRIDGE_EDGE_PS = 30
+FINE_BITS = 9
 
 # cold starts from reset, one a DIV start phase
 COLD_PHASES = 4
@@ -93,6 +109,12 @@ COLD_PHASES = 4
 
 def log(text):
     print(text, file=sys.stderr)
+
+
+def cpu_seconds():
+    """CPU time of the bench and of every ngspice and Icarus run it has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
 # decks
@@ -175,8 +197,8 @@ TANK_TIES = ("refin", "refb", "e", "qlag", "ph7", "ph6", "ph5", "ph4", "ph3", "p
 
 
 class Bench:
-    def __init__(self):
-        self.corner = sim.Corner()
+    def __init__(self, corner=None):
+        self.corner = corner or sim.Corner()
         self.vdd = self.corner.vdd
         self.figures = {}
         self.tank_cell = self._subcircuit("tank", TANK_DROP)
@@ -394,13 +416,14 @@ class Bench:
 
     # detector
 
-    def detector(self):
-        """Decision point, metastability window and added noise of bbpd at this corner."""
+    def detector(self, lag):
+        """Decision point, metastability window and added noise of bbpd at this corner, read lag REF edges
+        after the sampling one."""
         try:
             from aitq import detector
         except ImportError:
             detector = None
-        self.lag = self.detector_lag()
+        self.lag = lag
 
         # The detector's own measurement reads e on the REF edge after the sampling one. A detector that
         # needs more edges than that gets our sweep, which reads e where the logic does.
@@ -487,6 +510,59 @@ wrdata {name}.txt v(refb) v(div) v(e)
         return div_at - ref_at[:-1], np.interp(ref_at[1:] - 50e-12, t, e), t
 
 
+    # logic output
+
+    def output_run(self):
+        """Delay from REF at the detector's pins to each fine bit at the fine banks, rising after the rising REF
+        edge and falling after the falling one, with the tank running at fixed codes."""
+        rise = EDGE_PS * 1e-3
+        (up, down), vdd = OUTPUT_REF_NS, self.vdd
+        points = f"0 0 {up - rise / 2:.6f}n 0 {up + rise / 2:.6f}n {vdd:g} {down - rise / 2:.6f}n {vdd:g} " \
+                 f"{down + rise / 2:.6f}n 0"
+        coarse, fine = OUTPUT_CODES
+        lines = instance_lines("a", self.tank_cell.stem, [(0.0, coarse)], [(0.0, fine)], TAIL_CODE, vdd, None,
+                               TANK_TIES)
+        lines = [line for line in lines if not line.startswith("vlf_a_")]
+        digital = " ".join(f"dq{k}" for k in range(FINE_BITS))
+        levels = " ".join(f"a_lf{k}" for k in range(FINE_BITS))
+        lines += [f"vrefsrc refsrc 0 pwl({points})",
+                  "rref refsrc refin 50",
+                  "xrefbuf refb refin vdd 0 sg13g2_buf_2",
+                  "xw_refb refb 0 cparasitic c=15f",
+                  "xbbpd refb 0 e vdd 0 bbpd",
+                  "aref [refb] [dref] tobits",
+                  f".model tobits adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} "
+                  f"rise_delay={BRIDGE_IN_PS}p fall_delay={BRIDGE_IN_PS}p)"]
+        lines += [f"alogic{k} dref dq{k} logic" for k in range(FINE_BITS)]
+        lines += [f".model logic d_buffer(rise_delay={LOGIC_DELAY_PS}p fall_delay={LOGIC_DELAY_PS}p)",
+                  f"aout [{digital}] [{levels}] tolevels",
+                  f".model tolevels dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
+                  f"t_rise={BRIDGE_EDGE_PS}p t_fall={BRIDGE_EDGE_PS}p)"]
+        save = ["v(refb)", "v(a_lf0)"] + [f"v(xa.f{k})" for k in range(FINE_BITS)]
+        step_ps = 1e12 / (STEPS_PER_CYCLE * F_TARGET)
+        body = "\n".join(lines + [".options method=trap", ".control",
+                                  f"tran {step_ps:.4g}p {OUTPUT_STOP_NS}n 0 {step_ps:.4g}p",
+                                  f"wrdata output.txt {' '.join(save)}", ".endc"])
+        self.run("output", self.deck("model output", [self.tank_cell], body))
+        t, signals = self.waveforms("output", len(save))
+        ref_up = measure.crossings(t, signals[0], vdd / 2, "rise")
+        ref_down = measure.crossings(t, signals[0], vdd / 2, "fall")
+        if ref_up.size != 1 or ref_down.size != 1:
+            raise sim.SimError(f"output: {ref_up.size} rising and {ref_down.size} falling REF edges at the "
+                               "detector's pins, not one each")
+
+        def delay(wave, direction, after, before):
+            crossings = measure.crossings(t, wave, vdd / 2, direction)
+            crossings = crossings[(crossings > after) & (crossings < before)]
+            if crossings.size != 1:
+                raise sim.SimError(f"output: a fine bit crossed {crossings.size} times after a REF edge, not once")
+            return float(crossings[0] - after)
+
+        bridge = delay(signals[1], "rise", ref_up[0], ref_down[0])
+        rising = np.array([delay(wave, "rise", ref_up[0], ref_down[0]) for wave in signals[2:]])
+        falling = np.array([delay(wave, "fall", ref_down[0], t[-1] + 1) for wave in signals[2:]])
+        return {"bridge_s": bridge, "rise_s": rising, "fall_s": falling}
+
     # phase noise
 
     def phase_noise(self, isf, frequency, density):
@@ -519,7 +595,8 @@ def write_phase_noise(path, offsets, sources, total, fitted):
 
 def model_runs(params, seed):
     """The tracking gear closed around the bit-true filter: noise alone, then REF tones, then tones with white
-    REF jitter. Each runs the settling time first and reads the window after it."""
+    REF jitter. Each runs the settling time first and reads the window after it. Then the gain held at
+    each end of the calibration's clamp, with the corner's own noise and with the larger REF jitter."""
     cycles = SETTLE_CYCLES + WINDOW_CYCLES
     window = slice(SETTLE_CYCLES, cycles)
     results = {}
@@ -533,34 +610,36 @@ def model_runs(params, seed):
     results["rj_s"] = fit.integrated_rms(quiet.div_phase_s[window], BAND_LOW_HZ, BAND_HIGH_HZ)
     results["beta_lsb"] = float(np.mean(quiet.beta_lsb[window]))
 
-    cycles = SETTLE_CYCLES + TRANSFER_CYCLES
-    window = slice(SETTLE_CYCLES, cycles)
     tones = fit.tones(TONES_HZ, TRANSFER_CYCLES)
     amplitudes = TONE_PS * 1e-12 * np.maximum(1.0, TONE_FLAT_HZ / tones)
-    modulation = fit.tone_modulation(tones, amplitudes, cycles)
-    for tag, jitter in (("", 0.0), ("_refjitter", REF_JITTER_PS * 1e-12)):
-        varied = dataclasses.replace(params, ref_jitter_s=jitter)
-        trace = model.run_tracking(varied, cycles, seed + 1, ref_phase_s=modulation)
-        gains = fit.transfer(modulation[window], trace.div_phase_s[window], tones)
-        bandwidth, peaking = fit.bandwidth_and_peaking(tones, gains)
-        results[f"bw{tag}_hz"] = bandwidth
-        results[f"peaking{tag}_db"] = peaking
-        results[f"beta_read{tag}"] = (float(trace.beta_lsb[SETTLE_CYCLES]), float(trace.beta_lsb[-1]))
-        results[f"gains{tag}"] = gains
     results["tones_hz"] = tones
+
+    def transfer(tag, jitter_s, settle, **options):
+        cycles = settle + TRANSFER_CYCLES
+        modulation = fit.tone_modulation(tones, amplitudes, cycles)
+        varied = dataclasses.replace(params, ref_jitter_s=jitter_s)
+        trace = model.run_tracking(varied, cycles, seed + 1, ref_phase_s=modulation, **options)
+        gains = fit.transfer(modulation[settle:], trace.div_phase_s[settle:], tones)
+        results[f"bw{tag}_hz"], results[f"peaking{tag}_db"] = fit.bandwidth_and_peaking(tones, gains)
+        results[f"beta_mean{tag}"] = float(np.mean(trace.beta_lsb[settle:]))
+        results[f"beta_read{tag}"] = (float(trace.beta_lsb[settle]), float(trace.beta_lsb[-1]))
+        results[f"gains{tag}"] = gains
+
+    for tag, jitter_ps in REF_JITTER_PS.items():
+        transfer(tag, jitter_ps * 1e-12, SETTLE_CYCLES)
+    for end, tag in CLAMP_CASES:
+        transfer(f"_{end}{tag}", REF_JITTER_PS[tag] * 1e-12, CLAMP_SETTLE_CYCLES, beta_lsb=REGISTERS[end] / 2 ** 14,
+                 calibrate=False)
     return results
 
 
-def cold_lock(params, folder):
-    """Cold starts of the RTL in Icarus closed around the fitted model: the worst lock time in us over the
-    DIV start phases, or None where a start did not lock or locked falsely."""
+def logic_run(folder, module, environment):
+    """One cocotb module on the RTL in Icarus, in its own folder. Returns the outcomes it recorded."""
     from cocotb_tools.runner import get_runner
 
     from aitq import closed
 
     folder.mkdir(parents=True, exist_ok=True)
-    parameters_file = folder / "params.json"
-    parameters_file.write_text(json.dumps(dataclasses.asdict(params)))
     results = folder / "results.jsonl"
     if results.exists():
         results.unlink()
@@ -572,14 +651,51 @@ def cold_lock(params, folder):
     runner.build(sources=closed.rtl_sources(), hdl_toplevel="aitq_logic", build_dir=build,
                  timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
     xunit = folder / "results.xml"
-    runner.test(test_module="model_cold", hdl_toplevel="aitq_logic", build_dir=build, test_dir=folder,
-                extra_env={"AITQ_PARAMS": str(parameters_file), "AITQ_RESULTS": str(results),
-                           "AITQ_PHASES": str(COLD_PHASES)},
-                results_xml=str(xunit), log_file=folder / "cocotb.log", seed=1)
+    runner.test(test_module=module, hdl_toplevel="aitq_logic", build_dir=build, test_dir=folder,
+                extra_env=dict(environment, AITQ_RESULTS=str(results)), results_xml=str(xunit),
+                log_file=folder / "cocotb.log", seed=1)
     crashed, count = closed.read_xunit(xunit)
     if crashed or count == 0:
-        raise sim.SimError(f"the cold-start run crashed or ran no test; see {folder / 'cocotb.log'}")
-    outcomes = closed.read_results(results)
+        raise sim.SimError(f"the {module} run crashed or ran no test; see {folder / 'cocotb.log'}")
+    return closed.read_results(results)
+
+
+def register_cycles(folder):
+    """REF cycles that the logic adds after the edge that takes e, from two RTL runs whose signs split."""
+    outcomes = logic_run(folder, "model_registers", {})
+    if len(outcomes) != 1 or not outcomes[0]["passed"]:
+        raise sim.SimError(f"the register count failed: {outcomes}")
+    log(f"register count: {outcomes[0]['detail']}")
+    return outcomes[0]["edges"] - 1
+
+
+def model_latency(corner, bench=None):
+    """The model's latency at a corner from block runs: the detector's lag in REF cycles, the logic's
+    register cycles on the RTL, and the output run from REF at the detector's pins to the fine banks. The
+    clock-to-output weights each bit by how often a counting code toggles it, since the tracking gear's code
+    moves mostly in its low bits."""
+    bench = bench or Bench(corner)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        output_job = pool.submit(bench.output_run)
+        lag = bench.detector_lag()
+        registers = register_cycles(bench.corner.folder / "registers")
+        output = output_job.result()
+    weights = 0.5 ** np.arange(FINE_BITS)
+    delays = (output["rise_s"] + output["fall_s"]) / 2
+    clock_to_output = float(weights @ delays / weights.sum())
+    latency = (lag + registers) / F_REF + clock_to_output
+    return {"lag": lag, "register_cycles": registers, "output_s": clock_to_output, "latency_s": latency,
+            "output": output}
+
+
+def cold_lock(params, folder):
+    """Cold starts of the RTL in Icarus closed around the fitted model: the worst lock time in us over the
+    DIV start phases, or None where a start did not lock or locked falsely."""
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters_file = folder / "params.json"
+    parameters_file.write_text(json.dumps(dataclasses.asdict(params)))
+    outcomes = logic_run(folder, "model_cold", {"AITQ_PARAMS": str(parameters_file),
+                                                "AITQ_PHASES": str(COLD_PHASES)})
     if len(outcomes) != COLD_PHASES:
         raise sim.SimError(f"{len(outcomes)} cold starts reported, not {COLD_PHASES}")
     for outcome in outcomes:
@@ -591,10 +707,11 @@ def cold_lock(params, folder):
 
 def block_runs(bench):
     """Tuning, divider, detector, ISF and .noise on transistors at the bench's corner."""
+    latency = model_latency(bench.corner, bench)
     with ThreadPoolExecutor(max_workers=2) as pool:
         probes = bench.tuning(pool)
         _, coarse = bench.band_table(probes)
-        detector_job = pool.submit(bench.detector)
+        detector_job = pool.submit(bench.detector, latency["lag"])
         band = bench.band_run(coarse)
         band_hz = band["f_low"] - FINE_PROBES[0] * band["kf"]
         fine = round((F_TARGET - band_hz) / band["kf"])
@@ -606,7 +723,7 @@ def block_runs(bench):
         detector = detector_job.result()
         isf["tail_pushing"] = pushing_job.result()
     return dict(probes=probes, coarse=coarse, band=band, band_hz=band_hz, fine=fine, isf=isf,
-                frequency=frequency, density=density, detector=detector)
+                frequency=frequency, density=density, detector=detector, latency=latency)
 
 
 def main(blocks=None):
@@ -616,9 +733,10 @@ def main(blocks=None):
     log(f"# corner {corner}: block runs on transistors, {STEPS_PER_CYCLE} steps a 4 GHz cycle "
         f"({ISF_STEPS_PER_CYCLE} in the ISF run), tail code {TAIL_CODE}")
     blocks = blocks or block_runs(bench)
-    probes, coarse, band, band_hz, fine, isf, frequency, density, detector = (
+    cpu_blocks = cpu_seconds()
+    probes, coarse, band, band_hz, fine, isf, frequency, density, detector, latency = (
         blocks[key] for key in ("probes", "coarse", "band", "band_hz", "fine", "isf", "frequency", "density",
-                                "detector"))
+                                "detector", "latency"))
 
     bands, lsbs, anchor_error = fit.band_table(probes, coarse, band_hz, band["kf"])
     offsets, sources, total = bench.phase_noise(isf, frequency, density)
@@ -632,13 +750,12 @@ def main(blocks=None):
     write_phase_noise(bench.corner.folder / "phase_noise.csv", offsets, sources, total, fitted)
 
     base = model.parameters(corner)
-    latency = detector["lag"] / F_REF + LOGIC_OUTPUT_S
     params = dataclasses.replace(
-        base, band_hz=bands, kf_hz=lsbs, latency_s=latency, decision_s=detector["decision_s"],
-        meta_s=detector["meta_s"],
+        base, band_hz=bands, kf_hz=lsbs, latency_s=latency["latency_s"],
+        register_cycles=latency["register_cycles"], decision_s=detector["decision_s"], meta_s=detector["meta_s"],
         detector_noise_s=detector["noise_s"], walk_s=walk, flicker_s=flicker_cycle,
-        source=f"model bench at {corner}: bands, fine LSB, ISF, .noise and detector from its block runs; "
-               "the logic's clock-to-output, swing and trim threshold typed in")
+        source=f"model bench at {corner}: bands, fine LSB, ISF, .noise, detector and latency from its block "
+               "runs and the RTL; swing and trim threshold typed in")
 
     # block figures
     figure = bench.figures
@@ -650,8 +767,12 @@ def main(blocks=None):
     figure["coarse_step_mhz"] = (bands[coarse + 1] - bands[coarse]) / 1e6
     figure["divider_delay_ps"] = band["divider_s"] * 1e12
     figure["tank_swing_v"] = band["swing_v"]
-    figure["detector_lag_cycles"] = detector["lag"]
-    figure["latency_ns"] = latency * 1e9
+    figure["detector_lag_cycles"] = latency["lag"]
+    figure["register_cycles"] = latency["register_cycles"]
+    figure["logic_output_ps"] = latency["output_s"] * 1e12
+    figure["fine_lsb_output_ps"] = (latency["output"]["rise_s"][0] + latency["output"]["fall_s"][0]) / 2 * 1e12
+    figure["fine_msb_output_ps"] = max(latency["output"]["rise_s"][-1], latency["output"]["fall_s"][-1]) * 1e12
+    figure["latency_ns"] = latency["latency_s"] * 1e9
     figure["decision_ps"] = detector["decision_s"] * 1e12
     figure["meta_window_ps"] = detector["meta_s"] * 1e12
     figure["detector_noise_fs"] = detector["noise_s"] * 1e15
@@ -673,7 +794,9 @@ def main(blocks=None):
     figure["rj_free_running_est_ps"] = rj_free * 1e12
 
     # model rows
+    cpu_fit = cpu_seconds()
     results = model_runs(params, seed=1)
+    cpu_model = cpu_seconds() - cpu_fit
     sigma = results["sigma_e_s"]
     k_bb = fit.bang_bang_gain(sigma)
     figure["sigma_loop_ps"] = results["sigma_loop_s"] * 1e12
@@ -685,14 +808,23 @@ def main(blocks=None):
     figure["rj_ps"] = results["rj_s"] * 1e12
     figure["bw_mhz"] = results["bw_hz"] / 1e6
     figure["peaking_db"] = results["peaking_db"]
-    figure["bw_refjitter_mhz"] = results["bw_refjitter_hz"] / 1e6
-    figure["peaking_refjitter_db"] = results["peaking_refjitter_db"]
+    for tag in REF_JITTER_PS:
+        if tag:
+            figure[f"bw{tag}_mhz"] = results[f"bw{tag}_hz"] / 1e6
+            figure[f"peaking{tag}_db"] = results[f"peaking{tag}_db"]
+            figure[f"beta{tag}_lsb"] = results[f"beta_mean{tag}"]
+    for end, tag in CLAMP_CASES:
+        figure[f"{end}_lsb"] = REGISTERS[end] / 2 ** 14
+        figure[f"bw_{end}{tag}_mhz"] = results[f"bw_{end}{tag}_hz"] / 1e6
+        figure[f"peaking_{end}{tag}_db"] = results[f"peaking_{end}{tag}_db"]
 
     for name, value in figure.items():
         print(f"{name} = {value:.6g}")
 
     # cold starts last, so that a failed build of the logic leaves the other rows printed
+    cpu_cold = cpu_seconds()
     lock_us = cold_lock(params, bench.corner.folder / "cold")
+    cpu_cold = cpu_seconds() - cpu_cold
     if lock_us is None:
         print("cold_lock_failed = 1")
     else:
@@ -708,16 +840,23 @@ def main(blocks=None):
     log("phase noise estimate (dBc/Hz), both tanks: " + ", ".join(
         f"{f / 1e6:g} MHz {10 * math.log10(value):.1f}" for f, value in zip(offsets, total) if 1e4 <= f <= 1e8))
     window_start_us = SETTLE_CYCLES / F_REF * 1e6
-    for tag in ("", "_refjitter"):
+    for tag in REF_JITTER_PS:
         first, last = results[f"beta_read{tag}"]
         log(f"transfer{tag or ' (no REF jitter)'}: beta read {first:.4f} LSB at {window_start_us:.0f} us and "
             f"{last:.4f} at {(SETTLE_CYCLES + TRANSFER_CYCLES) / F_REF * 1e6:.0f} us; |H| dB "
             + " ".join(f"{f / 1e6:g}:{20 * math.log10(g):.2f}" for f, g in zip(results["tones_hz"], results[f"gains{tag}"])))
+    output = latency["output"]
+    log("fine bits from REF at the detector's pins, rise/fall (ps): " + ", ".join(
+        f"f{k} {rise * 1e12:.0f}/{fall * 1e12:.0f}" for k, (rise, fall) in enumerate(zip(output["rise_s"],
+                                                                                          output["fall_s"]))))
+    log(f"logic output at its bridge {output['bridge_s'] * 1e12:.1f} ps after REF at the detector's pins")
     if not detector["noise_measured"]:
         log("the detector's added noise is not measured in this run (no aitq/detector.py), so it is left out")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
-    cpu = sum(item.ru_utime + item.ru_stime for item in usage)
-    log(f"cpu {cpu / 60:.2f} min, wall {(time.monotonic() - started) / 60:.2f} min")
+    print(f"cpu_s_blocks = {cpu_blocks:.1f}")
+    print(f"cpu_s_model = {cpu_model:.1f}")
+    print(f"cpu_s_cold = {cpu_cold:.1f}")
+    print(f"cpu_min = {cpu_seconds() / 60:.2f}")
+    log(f"wall {(time.monotonic() - started) / 60:.2f} min")
     return 0
 
 

@@ -58,6 +58,12 @@ def test_short_table_fails(tt):
                      meta_s=0, detector_noise_s=0, walk_s=0, flicker_s=0)
 
 
+@pytest.mark.parametrize("latency_s, cycles", [(16.3e-9, 1.5), (16.3e-9, -1), (7e-9, 1)])
+def test_latency_shorter_than_its_register_cycles_fails(tt, latency_s, cycles):
+    with pytest.raises(ValueError):
+        model.dataclasses.replace(tt, latency_s=latency_s, register_cycles=cycles)
+
+
 def test_johnson_sequence():
     bits = [model.johnson_bits(state) for state in range(16)]
     assert bits[:4] == [0x00, 0x01, 0x03, 0x07]
@@ -113,7 +119,24 @@ def test_code_change_reaches_tank_after_its_delay(tt):
     drift = -np.diff([base.cycle(coarse, fine).error_s for _ in range(2)])[0]
     assert -step(0.0) - drift == pytest.approx(10 * lsb * slope, rel=0.01)
     assert -step(4e-9) - drift == pytest.approx(5 * lsb * slope, rel=0.01)
-    assert -step(None) - drift == pytest.approx(10 * lsb * slope * (1 - 0.5 / 8), rel=0.01)
+
+
+def test_code_change_lands_a_latency_after_the_sampling_edge(tt):
+    coarse, fine = tt.tuning(4e9)
+    fine = round(fine)
+    period = 1 / model.F_REF
+    after_edge = tt.latency_s - tt.register_cycles * period
+    assert period < after_edge < 2 * period
+
+    def errors(new_fine):
+        plant = model.Plant(tt.noiseless(), seed=1)
+        plant.cycle(coarse, fine)
+        return np.array([plant.cycle(coarse, code).error_s for code in (new_fine, fine, fine)])
+
+    moved = errors(fine + 10) - errors(fine)
+    assert moved[0] == pytest.approx(0.0, abs=1e-18)
+    expected = -10 * tt.kf_hz[coarse] * (2 * period - after_edge) / 4e9
+    assert moved[1] == pytest.approx(expected, rel=0.01)
 
 
 def test_negative_delay_fails(tt):
@@ -127,9 +150,9 @@ def test_divider_restarts_on_the_next_2ghz_edge(tt):
     coarse, fine = tt.tuning(4e9)
     plant = model.Plant(tt.noiseless(), seed=1, start_error_s=-3e-9)
     plant.cycle(coarse, round(fine))
-    held = plant.cycle(coarse, round(fine), div_rst=True)
+    held = plant.cycle(coarse, round(fine), 0.5e-9, div_rst=True)
     assert held.ph == 0 and held.early == 0 and math.isnan(held.error_s)
-    resumed = plant.cycle(coarse, round(fine), div_rst=False)
+    resumed = plant.cycle(coarse, round(fine), 0.5e-9, div_rst=False)
     late = resumed.error_s + tt.decision_s
     # released 0.5 ns after REF, then up to one 2 GHz period more
     assert 0.45e-9 < late < 1.0e-9
