@@ -112,8 +112,8 @@ def tail_swing(volts_per_amp, limit_v=0.45, low_a=35e-6, high_a=150e-6):
 # estimates until the model bench fits them at the corner.
 _CORNERS = {
     "tt": dict(edges=(3.635e9, 4.414e9, 147e3), decision_s=19.2e-12, swing=3.9e3, output_s=0.110e-9),
-    "ss": dict(edges=(3.496e9, 4.291e9, 122e3), decision_s=26.5e-12, swing=2.64e3, output_s=0.45e-9),
-    "ff": dict(edges=(3.764e9, 4.541e9, 158e3), decision_s=15.5e-12, swing=6.6e3, output_s=0.25e-9),
+    "ss": dict(edges=(3.496e9, 4.291e9, 122e3), decision_s=26.5e-12, swing=2.64e3, output_s=0.144e-9),
+    "ff": dict(edges=(3.764e9, 4.541e9, 158e3), decision_s=15.5e-12, swing=6.6e3, output_s=0.087e-9),
 }
 DETECTOR_LAG = 1
 REGISTER_CYCLES = 1

@@ -596,7 +596,7 @@ def write_phase_noise(path, offsets, sources, total, fitted):
 def model_runs(params, seed):
     """The tracking gear closed around the bit-true filter: noise alone, then REF tones, then tones with white
     REF jitter. Each runs the settling time first and reads the window after it. Then the gain held at
-    each end of the calibration's clamp, with the corner's own noise and with the larger REF jitter."""
+    each end of the calibration's clamp, with the REF jitter that drives the calibration there."""
     cycles = SETTLE_CYCLES + WINDOW_CYCLES
     window = slice(SETTLE_CYCLES, cycles)
     results = {}
