@@ -14,6 +14,11 @@ FINE_CODES = 512
 COARSE_CODES = 32
 TAIL_CODES = 16
 
+# REF cycles from the sampling edge to the edge at which the logic reads e, and from there to the edge
+# that changes the fine code
+DETECTOR_LAG = 1
+REGISTER_CYCLES = 1
+
 # Flicker FM poles, one a decade, each with equal variance so that the sum falls as 1/f between them
 FLICKER_POLES_CYCLES = (3.0, 30.0, 300.0, 3000.0, 30000.0)
 
@@ -30,7 +35,7 @@ class Params:
     walk_s: float
     flicker_s: float
     ref_jitter_s: float = 0.0
-    register_cycles: int = 1
+    register_cycles: int = REGISTER_CYCLES
     swing_v: list[float] = field(default_factory=lambda: [0.0] * TAIL_CODES)
     trim_threshold_v: float = 0.33
     source: str = ""
@@ -115,8 +120,6 @@ _CORNERS = {
     "ss": dict(edges=(3.496e9, 4.291e9, 122e3), decision_s=26.5e-12, swing=2.64e3, output_s=0.144e-9),
     "ff": dict(edges=(3.764e9, 4.541e9, 158e3), decision_s=15.5e-12, swing=6.6e3, output_s=0.087e-9),
 }
-DETECTOR_LAG = 1
-REGISTER_CYCLES = 1
 
 
 def parameters(corner: str) -> Params:
