@@ -5,33 +5,36 @@ vdd vdd 0 {vdd}
 vdd_dac vdd_dac 0 {vdd}
 
 * ib from the reference, enabled from a kit buffer, its spare outputs into one shared stand-in diode
-ven enin 0 pwl(0 0 10n 0 10.2n {vdd})
+ven enin 0 dc {vdd} pwl(0 0 10n 0 10.2n {vdd})
 xenbuf en enin vdd 0 sg13g2_buf_1
 xbias vdd 0 en ibs spare spare spare spare spare spare spare spare vref cgm_bias
 xspare spare spare 0 0 sg13_lv_nmos w=4u l=2u m=8
 vib ibs ib 0
 
 * code t counts up every 150 ns from kit buffers
-vt0 tin0 0 pwl(0 0 100.0n 0 250.0n 0 250.1n {vdd} 400.0n {vdd} 400.1n 0 550.0n 0 550.1n {vdd} 700.0n {vdd} 700.1n 0 850.0n 0 850.1n {vdd} 1000.0n {vdd} 1000.1n 0 1150.0n 0 1150.1n {vdd} 1300.0n {vdd} 1300.1n 0 1450.0n 0 1450.1n {vdd} 1600.0n {vdd} 1600.1n 0 1750.0n 0 1750.1n {vdd} 1900.0n {vdd} 1900.1n 0 2050.0n 0 2050.1n {vdd} 2200.0n {vdd} 2200.1n 0 2350.0n 0 2350.1n {vdd})
+vt0 tin0 0 dc 0 pwl(0 0 100.0n 0 250.0n 0 250.1n {vdd} 400.0n {vdd} 400.1n 0 550.0n 0 550.1n {vdd} 700.0n {vdd} 700.1n 0 850.0n 0 850.1n {vdd} 1000.0n {vdd} 1000.1n 0 1150.0n 0 1150.1n {vdd} 1300.0n {vdd} 1300.1n 0 1450.0n 0 1450.1n {vdd} 1600.0n {vdd} 1600.1n 0 1750.0n 0 1750.1n {vdd} 1900.0n {vdd} 1900.1n 0 2050.0n 0 2050.1n {vdd} 2200.0n {vdd} 2200.1n 0 2350.0n 0 2350.1n {vdd})
 xtbuf0 t0 tin0 vdd 0 sg13g2_buf_1
-vt1 tin1 0 pwl(0 0 100.0n 0 250.0n 0 250.1n 0 400.0n 0 400.1n {vdd} 550.0n {vdd} 550.1n {vdd} 700.0n {vdd} 700.1n 0 850.0n 0 850.1n 0 1000.0n 0 1000.1n {vdd} 1150.0n {vdd} 1150.1n {vdd} 1300.0n {vdd} 1300.1n 0 1450.0n 0 1450.1n 0 1600.0n 0 1600.1n {vdd} 1750.0n {vdd} 1750.1n {vdd} 1900.0n {vdd} 1900.1n 0 2050.0n 0 2050.1n 0 2200.0n 0 2200.1n {vdd} 2350.0n {vdd} 2350.1n {vdd})
+vt1 tin1 0 dc 0 pwl(0 0 100.0n 0 250.0n 0 250.1n 0 400.0n 0 400.1n {vdd} 550.0n {vdd} 550.1n {vdd} 700.0n {vdd} 700.1n 0 850.0n 0 850.1n 0 1000.0n 0 1000.1n {vdd} 1150.0n {vdd} 1150.1n {vdd} 1300.0n {vdd} 1300.1n 0 1450.0n 0 1450.1n 0 1600.0n 0 1600.1n {vdd} 1750.0n {vdd} 1750.1n {vdd} 1900.0n {vdd} 1900.1n 0 2050.0n 0 2050.1n 0 2200.0n 0 2200.1n {vdd} 2350.0n {vdd} 2350.1n {vdd})
 xtbuf1 t1 tin1 vdd 0 sg13g2_buf_1
-vt2 tin2 0 pwl(0 0 100.0n 0 250.0n 0 250.1n 0 400.0n 0 400.1n 0 550.0n 0 550.1n 0 700.0n 0 700.1n {vdd} 850.0n {vdd} 850.1n {vdd} 1000.0n {vdd} 1000.1n {vdd} 1150.0n {vdd} 1150.1n {vdd} 1300.0n {vdd} 1300.1n 0 1450.0n 0 1450.1n 0 1600.0n 0 1600.1n 0 1750.0n 0 1750.1n 0 1900.0n 0 1900.1n {vdd} 2050.0n {vdd} 2050.1n {vdd} 2200.0n {vdd} 2200.1n {vdd} 2350.0n {vdd} 2350.1n {vdd})
+vt2 tin2 0 dc 0 pwl(0 0 100.0n 0 250.0n 0 250.1n 0 400.0n 0 400.1n 0 550.0n 0 550.1n 0 700.0n 0 700.1n {vdd} 850.0n {vdd} 850.1n {vdd} 1000.0n {vdd} 1000.1n {vdd} 1150.0n {vdd} 1150.1n {vdd} 1300.0n {vdd} 1300.1n 0 1450.0n 0 1450.1n 0 1600.0n 0 1600.1n 0 1750.0n 0 1750.1n 0 1900.0n 0 1900.1n {vdd} 2050.0n {vdd} 2050.1n {vdd} 2200.0n {vdd} 2200.1n {vdd} 2350.0n {vdd} 2350.1n {vdd})
 xtbuf2 t2 tin2 vdd 0 sg13g2_buf_1
-vt3 tin3 0 pwl(0 0 100.0n 0 250.0n 0 250.1n 0 400.0n 0 400.1n 0 550.0n 0 550.1n 0 700.0n 0 700.1n 0 850.0n 0 850.1n 0 1000.0n 0 1000.1n 0 1150.0n 0 1150.1n 0 1300.0n 0 1300.1n {vdd} 1450.0n {vdd} 1450.1n {vdd} 1600.0n {vdd} 1600.1n {vdd} 1750.0n {vdd} 1750.1n {vdd} 1900.0n {vdd} 1900.1n {vdd} 2050.0n {vdd} 2050.1n {vdd} 2200.0n {vdd} 2200.1n {vdd} 2350.0n {vdd} 2350.1n {vdd})
+vt3 tin3 0 dc 0 pwl(0 0 100.0n 0 250.0n 0 250.1n 0 400.0n 0 400.1n 0 550.0n 0 550.1n 0 700.0n 0 700.1n 0 850.0n 0 850.1n 0 1000.0n 0 1000.1n 0 1150.0n 0 1150.1n 0 1300.0n 0 1300.1n {vdd} 1450.0n {vdd} 1450.1n {vdd} 1600.0n {vdd} 1600.1n {vdd} 1750.0n {vdd} 1750.1n {vdd} 1900.0n {vdd} 1900.1n {vdd} 2050.0n {vdd} 2050.1n {vdd} 2200.0n {vdd} 2200.1n {vdd} 2350.0n {vdd} 2350.1n {vdd})
 xtbuf3 t3 tin3 vdd 0 sg13g2_buf_1
 
 * both core tails on vbp, drains held at the centre-tap level
 vtail tdrain 0 0.5
 xtails tdrain vbp vdd vdd sg13_lv_pmos w=20u l=0.5u m=80
 
+* small-signal probe of vbp, no current in the transient
+iprobe vdd vbp dc 0 ac 1
+
 .option method=gear
 
 .control
 tran 0.5n 2500n
 
-* DAC current, all of which the vbp diode takes from the cell supply
-let idac = -i(vdd_dac)*1e6
+* reference current a diode unit: the five vbp diode units take all of the cell supply's current
+let idac = -i(vdd_dac)*1e6/5
 
 * tail current per unit device
 let itail = i(vtail)/80*1e6
@@ -90,5 +93,48 @@ echo "step_min_lsb = $&step_min_lsb"
 echo "itail_min_ma = $&itail_min_ma"
 echo "itail_max_ma = $&itail_max_ma"
 echo "settle_ns = $&settle_ns"
+let vdd_v = v(vdd)[0]
+set high = "$&vdd_v"
+
+* vbp time constant at the lowest, middle and highest code, from its impedance
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
+ac dec 50 10k 10g
+let z = mag(v(vbp))
+meas ac z0 find z at=10k
+let zn = z/z0
+meas ac f0 when zn=0.7071 fall=1
+let tau0_ns = 1e9/(2*pi*f0)
+let r0_kohm = z0/1e3
+echo "tau0_ns = $&tau0_ns"
+echo "vbp_r0_kohm = $&r0_kohm"
+alter vt0 dc = $high
+alter vt1 dc = $high
+alter vt2 dc = $high
+alter vt3 dc = 0
+ac dec 50 10k 10g
+let z = mag(v(vbp))
+meas ac z7 find z at=10k
+let zn = z/z7
+meas ac f7 when zn=0.7071 fall=1
+let tau7_ns = 1e9/(2*pi*f7)
+let r7_kohm = z7/1e3
+echo "tau7_ns = $&tau7_ns"
+echo "vbp_r7_kohm = $&r7_kohm"
+alter vt0 dc = $high
+alter vt1 dc = $high
+alter vt2 dc = $high
+alter vt3 dc = $high
+ac dec 50 10k 10g
+let z = mag(v(vbp))
+meas ac z15 find z at=10k
+let zn = z/z15
+meas ac f15 when zn=0.7071 fall=1
+let tau15_ns = 1e9/(2*pi*f15)
+let r15_kohm = z15/1e3
+echo "tau15_ns = $&tau15_ns"
+echo "vbp_r15_kohm = $&r15_kohm"
 .endc
 .end
