@@ -19,8 +19,10 @@ OUTPUT = "build/layout/cbank.gds"
 # Fixed MIMs across each tank, side in um. It sets where the band sits and may change.
 FIXED_MIM_SIDE = 12.34
 LIFT_MIM_SIDE = 20.0
-DIVIDER_TOP = 16.8
-DIVIDER_BOTTOM = 23.2
+LIFT_BIAS_LENGTH = 2.5
+FOLLOWER_FINGERS = 20
+FOLLOWER_FINGER_WIDTH = 2.0
+LIFT_CELLS = {4: "sg13g2_inv_16", 3: "sg13g2_inv_8", 2: "sg13g2_inv_4", 1: "sg13g2_inv_2", 0: "sg13g2_inv_1"}
 
 # bit: LSB units a cell
 UNITS = {4: 4, 3: 4, 2: 2, 1: 1, 0: 1}
@@ -129,12 +131,30 @@ class Kit:
     def nmos(self, units):
         return self.pcell("nmos", w=f"{24 * units:g}u", l="0.13u", ng=f"{6 * units}")
 
+    def follower(self):
+        return self.pcell("nmos", w=f"{FOLLOWER_FINGERS * FOLLOWER_FINGER_WIDTH:g}u", l="0.13u",
+                          ng=f"{FOLLOWER_FINGERS}")
+
     def rhigh(self, length):
         return self.pcell("rhigh", w="0.5u", l=f"{length:g}u")
 
 
 def switch_width(units):
     return 6 * units * FINGER_PITCH + 0.3
+
+
+def finger_strips(left, fingers):
+    """x of each source and drain strip of a PCell transistor placed at left."""
+    return [left + 0.15 + FINGER_PITCH * i for i in range(fingers + 1)]
+
+
+def gate_bar(draw, left, width, y0, fingers, bottom=None):
+    """Poly bar joining the fingers under the device, contacted to a Metal1 bar."""
+    draw.box("poly", left + 0.25, y0 - 0.55, left + width - 0.25, y0 - 0.18)
+    draw.box("m1", left + 0.25, y0 - 0.465 if bottom is None else bottom, left + width - 0.25, y0 - 0.265)
+    for i in range(fingers):
+        finger = left + 0.405 + FINGER_PITCH * i
+        draw.box("cont", finger - 0.08, y0 - 0.445, finger + 0.08, y0 - 0.285)
 
 
 def horizontal_rhigh(draw, kit, length, x, y, rightward):
@@ -222,7 +242,7 @@ def draw_row(draw, kit, y0, trunk_x):
         # Sources take the even strips, the outer ones among them, so the drain has the smaller
         # junction.
         fingers = 6 * units
-        strips = [left + 0.15 + FINGER_PITCH * i for i in range(fingers + 1)]
+        strips = finger_strips(left, fingers)
         for i, strip in enumerate(strips):
             via_y = y_switch + (0.5 if i % 2 == 0 else 3.5)
             draw.box("m1", strip - 0.105, via_y - 0.25, strip + 0.105, via_y + 0.25)
@@ -233,11 +253,7 @@ def draw_row(draw, kit, y0, trunk_x):
             draw.box("m2", strips[1] - 0.2, y_switch + 3.2, strips[-2] + 0.2, y_switch + 3.8)
 
         # gate bar under the fingers
-        draw.box("poly", left + 0.25, y_switch - 0.55, left + width - 0.25, y_switch - 0.18)
-        draw.box("m1", left + 0.25, y_switch - 0.465, left + width - 0.25, y_switch - 0.265)
-        for i in range(fingers):
-            finger = left + 0.405 + FINGER_PITCH * i
-            draw.box("cont", finger - 0.08, y_switch - 0.445, finger + 0.08, y_switch - 0.285)
+        gate_bar(draw, left, width, y_switch, fingers)
         if bit is not None:
             draw.box("m1", x - 0.15, gate_y[bit] - 0.2, x + 0.15, y_switch - 0.3)
             draw.via(1, x, gate_y[bit])
@@ -354,15 +370,40 @@ def pin_stack(draw, x, y):
     draw.box("m3", x - 0.13, y - 0.3, x + 0.13, y + 0.3)
 
 
+def draw_follower(draw, kit, left):
+    """The lift follower on the centre line, drain and gate on vdd, source on vlift.
+
+    Its drain strips reach down to the gate bar and its source strips up to the vlift rail, so it
+    needs Metal1 alone. Returns its right edge.
+    """
+    width = FOLLOWER_FINGERS * FINGER_PITCH + 0.3
+    y0 = -FOLLOWER_FINGER_WIDTH / 2 + 0.1
+    draw.place(kit.follower(), left, y0)
+    gate_bar(draw, left, width, y0, FOLLOWER_FINGERS, bottom=-RAIL_Y + 0.41)
+    for i, strip in enumerate(finger_strips(left, FOLLOWER_FINGERS)):
+        if i % 2:
+            draw.box("m1", strip - 0.08, y0 - 0.3, strip + 0.08, y0 + 0.1)
+        else:
+            draw.box("m1", strip - 0.08, y0 + FOLLOWER_FINGER_WIDTH - 0.1, strip + 0.08, RAIL_Y)
+
+    # gate bar to the vdd rail, left of the device
+    draw.box("m1", left - 0.8, -RAIL_Y + 0.41, left + 0.4, y0 - 0.265)
+    draw.box("m1", left - 0.8, -RAIL_Y + 0.41, left - 0.4, RAIL_Y)
+    return left + width
+
+
 def draw_band(draw, kit, trunk_x, row_width):
-    """Drivers, lift divider and lift capacitor on and about the centre line."""
+    """Drivers, lift follower, lift bias and lift capacitor on and about the centre line."""
     code_cells = [(4, "sg13g2_inv_4"), (3, "sg13g2_inv_4"), (2, "sg13g2_inv_2"), (1, "sg13g2_inv_1"),
                   (0, "sg13g2_inv_1")]
     # A and Y via positions in each cell
     pins = {"sg13g2_inv_1": ((0.44, 1.685), (0.97, 1.685)),
             "sg13g2_inv_2": ((0.445, 1.685), (1.23, 1.685)),
-            "sg13g2_inv_4": ((1.24, 1.71), (2.39, 1.71))}
-    widths = {"sg13g2_inv_1": 1.44, "sg13g2_inv_2": 1.92, "sg13g2_inv_4": 2.88}
+            "sg13g2_inv_4": ((1.24, 1.71), (2.39, 1.71)),
+            "sg13g2_inv_8": ((1.4, 1.7), (3.5, 1.685)),
+            "sg13g2_inv_16": ((8.4, 1.68), (7.085, 1.685))}
+    widths = {"sg13g2_inv_1": 1.44, "sg13g2_inv_2": 1.92, "sg13g2_inv_4": 2.88, "sg13g2_inv_8": 4.8,
+              "sg13g2_inv_16": 9.12}
     on_y = {bit: TRACK_Y0 + TRACK_PITCH * bit for bit in range(5)}
     lift_y = {bit: TRACK_Y0 + TRACK_PITCH * (bit + 5) for bit in range(5)}
     bottom = -RAIL_Y
@@ -393,18 +434,16 @@ def draw_band(draw, kit, trunk_x, row_width):
     code_end = x
     draw.label("m1", "vdd", code_end + 0.5, RAIL_Y)
 
-    # upper divider resistor, vdd to vlift
-    head = code_end + 1.2
-    far = horizontal_rhigh(draw, kit, DIVIDER_TOP, head, 0.0, True)
-    draw.box("m1", code_end - 0.2, RAIL_Y - 0.22, head + 0.2, RAIL_Y + 0.22)
-    draw.box("m1", head - 0.2, 0.0, head + 0.2, RAIL_Y)
-    draw.box("m1", far - 0.2, 0.0, far + 0.2, RAIL_Y)
-    vlift_start = far - 0.2
+    # lift follower, vdd to vlift
+    follower_left = code_end + 1.6
+    draw.box("m1", code_end - 0.2, RAIL_Y - 0.22, follower_left - 0.4, RAIL_Y + 0.22)
+    far = draw_follower(draw, kit, follower_left)
+    vlift_start = follower_left - 0.2
 
     # lift inverters, on<k> to lift<k>, on vlift
-    x = far + 1.2
+    x = far + 1.5
     for bit, _ in code_cells:
-        name = "sg13g2_inv_1"
+        name = LIFT_CELLS[bit]
         draw.place(kit.stdcell(name), x, bottom)
         (a_x, a_y), (y_x, y_y) = pins[name]
         pin_stack(draw, x + a_x, bottom + a_y)
@@ -415,9 +454,9 @@ def draw_band(draw, kit, trunk_x, row_width):
         tracks(f"lift{bit}", lift_y[bit], x + y_x)
         x += widths[name]
 
-    # lower divider resistor, vlift to vss
+    # follower bias resistor, vlift to vss
     head = x + 1.2
-    far = horizontal_rhigh(draw, kit, DIVIDER_BOTTOM, head, 0.0, True)
+    far = horizontal_rhigh(draw, kit, LIFT_BIAS_LENGTH, head, 0.0, True)
     draw.box("m1", head - 0.2, 0.0, head + 0.2, RAIL_Y)
     draw.box("m1", far - 0.2, -RAIL_Y, far + 0.2, 0.0)
 
