@@ -9,7 +9,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from aitq import sim
+from aitq import measure, sim
 from aitq.codes import bits
 
 COARSE_CODES = range(32)
@@ -38,23 +38,37 @@ OXIDE_START_NS = 2.4
 OXIDE_STOP_NS = 4.0
 
 # Coarse and fine frequencies are read between rising crossings counted from the start, so that
-# adjacent codes and both fine ends are read at the same point of their settling (the band still
-# drifts by 1 to 2 MHz a ns there). In tt runs of six codes at both ends, rises 11 to 13 gave spans
-# within 0.25 MHz and steps within 0.15 MHz of rises 18 to 24. The fine pair 255 and 256 differs on
-# every line and drifts apart for longer: its step read 130 kHz from rise 18, 121 kHz from rise 20
-# and 118 kHz from rise 26, while the other two steps stayed within 2 kHz from rise 10 on.
+# adjacent codes and both fine ends are read at the same point of their settling. With the five-unit
+# vbp diode and the lift follower the slow part of the start (tail bias and lift rail, which kept the
+# band moving for over 20 ns) is gone, but the swing and the tank's common mode still settle over about
+# 5 ns, ringing in the top bands. In tt runs of 12 codes against rise 30, rises 11 to 13 read spans
+# 0.08 to 0.64 MHz high and steps within 0.1 MHz, while rises 9 to 11 read spans 0.33 to 1.0 MHz high,
+# so the coarse reading stays at rise 11. One period is enough there: single periods follow a smooth
+# settling curve (0.3 MHz a period at rise 11 at tt), which adjacent codes share. The fine pair 255 and
+# 256 differs on every line and drifts apart for longer: in the top band at tt its step read 182, 132
+# and 127 kHz over eight periods from rises 11, 20 and 26. The steps 0 to 1 and 510 to 511 stayed
+# within 5 kHz of their late values from rise 7 over four periods.
 COARSE_FIRST_RISE = 11
-COARSE_PERIODS = 2
-FINE_FIRST_RISES = {0: 11, 1: 11, 255: 20, 256: 20, 510: 11, 511: 11}
-FINE_PERIODS = 8
+COARSE_PERIODS = 1
+FINE_FIRST_RISES = {0: 7, 1: 7, 255: 20, 256: 20, 510: 7, 511: 7}
+FINE_PERIODS = {0: 4, 1: 4, 255: 8, 256: 8, 510: 4, 511: 4}
+TRIM_RATE_PERIODS = 2
 
 # Each run stops just past its last counted rise, for a band up to 5 % slower than estimated.
 STOP_MARGIN = 0.95
 SETTLED_START_NS = 9.0
 SETTLED_STOP_NS = 12.0
 SETTLED_PERIODS = 10
-START_STOP_NS = 15.0
-START_WINDOWS_NS = [(0.3, 1.3), (4.0, 5.0), (9.0, 10.0), (14.0, 15.0)]
+
+# The run at the 4 GHz codes goes on to read the drift after a start over the window in which the
+# loop's check pair takes its first DIV period, about 10 to 18 ns after its own start, with the
+# check pair's own line fit.
+DRIFT_WINDOW_NS = (10.0, 18.0)
+DRIFT_FILE = "target_tank.txt"
+# A slow start is still a start: at ss, 125 C, tail code 5 the swing from a small kick was 0.073 V
+# at 15 ns and 0.16 V by 24 ns, so the start-up run is read at 30 ns.
+START_STOP_NS = 30.0
+START_WINDOWS_NS = [(0.3, 1.3), (9.0, 10.0), (19.0, 20.0), (29.0, 30.0)]
 
 # A start-up kick of 20 uA for 0.25 ns, a few mV on the tank, against 1.5 mA for the other runs.
 SMALL_KICK_MA = 0.02
@@ -195,7 +209,7 @@ def trim_deck(corner, tail):
              "let trim_end = time[length(time) - 1]",
              f"let trim_from = trim_end - {(TRIM_STOP_NS - TRIM_START_NS) * 1e-9}",
              "print trim_end"]
-    body += rise_measures("trim", TRIM_RATE_RISE, COARSE_PERIODS)
+    body += rise_measures("trim", TRIM_RATE_RISE, TRIM_RATE_PERIODS)
     window = "from=$&trim_from to=$&trim_end"
     body += ["meas tran trim_ahi_i max v(ahi_i)",
              "meas tran trim_ahi_q max v(ahi_q)",
@@ -244,22 +258,24 @@ def fine_deck(corner, tail, band, top_hertz, low_hertz, target_codes):
     body = opening(corner, TANK_SAVES)
     span = 0.0
     for code in FINE_STEPS:
-        stop = stop_ns(FINE_FIRST_RISES[code] + FINE_PERIODS, low_hertz)
+        stop = stop_ns(FINE_FIRST_RISES[code] + FINE_PERIODS[code], low_hertz)
         body += setting(corner, tail, band, code)
         body.append(f"tran {step_ps(top_hertz):.4g}p {stop}n")
         body += ["let vi = v(i_p) - v(i_n)"]
-        body += rise_measures(f"f{code}", FINE_FIRST_RISES[code], FINE_PERIODS)
+        body += rise_measures(f"f{code}", FINE_FIRST_RISES[code], FINE_PERIODS[code])
         body.append("destroy all")
         span += stop
 
     coarse, fine = target_codes
+    stop = DRIFT_WINDOW_NS[1] + 0.3
     body += setting(corner, tail, coarse, fine)
-    body.append(f"tran {step_ps(guess_hertz(coarse)):.4g}p {SETTLED_STOP_NS}n")
+    body.append(f"tran {step_ps(guess_hertz(coarse)):.4g}p {stop}n")
     body += ["let vi = v(i_p) - v(i_n)", "let vq = v(q_p) - v(q_n)"]
     body += frequency_measures("target", SETTLED_START_NS, SETTLED_PERIODS)
     body += window_measures("target", SETTLED_START_NS, SETTLED_STOP_NS)
+    body.append(f"wrdata {DRIFT_FILE} vi")
     body.append(".endc")
-    span += SETTLED_STOP_NS
+    span += stop
     return corner.deck("dco fine steps", "\n".join(body), stdcells=True), span
 
 
@@ -304,28 +320,44 @@ def open_loop_cells():
 
 
 def loop_gain_deck(corner, tail):
-    """AC loop gain of the I core's cross-coupled pair in the lowest band, Q core's pair held at DC.
+    """AC loop gain of the two-core quadrature mode in the lowest band, every cross-coupled pair broken.
 
     A 1 H choke and a 1 F capacitor are the usual AC loop break: they hold each open gate at its
-    own tank node's DC level and pass only the test signal.
+    own tank node's DC level and pass only the test signal. The I gates are driven at 0 degrees and
+    the Q gates at -90 (Q lagging I), then at +90 for the other mode. Each mode's gain is the tanks'
+    response projected back onto its own drive, read where its phase crosses zero.
     """
     deck = open_loop_cells() + "\n" + testbench(corner, kick_ma=0, dco="gi_p gi_n gq_p gq_n qdco_open")
     probe = []
     for gate, tank in (("gi_p", "i_p"), ("gi_n", "i_n"), ("gq_p", "q_p"), ("gq_n", "q_n")):
         probe.append(f"lchoke_{gate} {tank} {gate} 1")
         probe.append(f"cbreak_{gate} {gate} drive_{gate} 1")
-    probe += ["vdrive_p drive_gi_p 0 dc 0 ac 0.5", "vdrive_n drive_gi_n 0 dc 0 ac -0.5",
-              "vhold_p drive_gq_p 0 dc 0", "vhold_n drive_gq_n 0 dc 0"]
+    probe += ["vdrive_ip drive_gi_p 0 dc 0 ac 0.5 0", "vdrive_in drive_gi_n 0 dc 0 ac 0.5 180",
+              "vdrive_qp drive_gq_p 0 dc 0 ac 0.5 -90", "vdrive_qn drive_gq_n 0 dc 0 ac 0.5 90"]
     body = [deck, "\n".join(probe), ".control"]
     body += setting(corner, tail, 0, 0)
-    body += [f"ac lin 401 {guess_hertz(0) * 0.7 / 1.06:.6g} {guess_hertz(0) * 1.25 / 1.06:.6g}",
-             "let gain = mag(v(i_p) - v(i_n))",
-             "meas ac loop_gain max gain",
-             ".endc"]
+    sweep = f"ac lin 801 {guess_hertz(0) * 0.7 / 1.06:.6g} {guess_hertz(0) * 1.25 / 1.06:.6g}"
+    for mode, sign in (("lag", 1), ("lead", -1)):
+        if mode == "lead":
+            body += ["alter @vdrive_qp[acphase] = 90", "alter @vdrive_qn[acphase] = -90"]
+        body += [sweep,
+                 f"let mode = (v(i_p) - v(i_n) + {sign} * j(v(q_p) - v(q_n))) / 2",
+                 "let mode_re = real(mode)",
+                 "let mode_im = imag(mode)",
+                 "let mode_mag = mag(mode)",
+                 f"meas ac gain_{mode} find mode_re when mode_im=0 cross=1",
+                 f"meas ac freq_{mode} when mode_im=0 cross=1",
+                 f"meas ac peak_{mode} max mode_mag"]
+    body.append(".endc")
     return corner.deck(f"dco loop gain at tail {tail}", "\n".join(body), stdcells=True), 0.0
 
 
 # hierarchy, for the oxide check
+
+def uncommented(line):
+    """A netlist line without its inline comment (after ';', or after '$' that follows a blank)."""
+    return re.split(r";|\s\$", line)[0].strip()
+
 
 def read_subcircuits(paths):
     """Every .subckt in the files and what they include: name to (ports, instance lines)."""
@@ -339,7 +371,7 @@ def read_subcircuits(paths):
         text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
         current = None
         for raw in text.splitlines():
-            line = raw.split(";")[0].strip()
+            line = uncommented(raw)
             if not line or line.startswith("*"):
                 continue
             words = line.split()
@@ -361,53 +393,89 @@ def read_subcircuits(paths):
     return cells
 
 
-def mos_terminals(cells, cell, nets, prefix):
-    """(drain, gate, source, bulk) node names of every kit MOS under one instance."""
-    ports, instances = cells[cell]
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+KIT_PASSIVES = ("cap_cmim", "cparasitic", "rhigh", "rppd", "rsil")
+
+
+def instance_lines(text):
+    """The X lines of a netlist's top level, as lower-case words without parameters."""
+    found, depth = [], 0
+    for raw in re.sub(r"\n\+", " ", text).splitlines():
+        line = uncommented(raw)
+        if not line or line.startswith("*"):
+            continue
+        head = line.split()[0].lower()
+        if head == ".subckt":
+            depth += 1
+        elif head == ".ends":
+            depth -= 1
+        elif head == ".control":
+            break
+        elif depth == 0 and head.startswith("x"):
+            found.append([word.lower() for word in line.split() if "=" not in word])
+    return found
+
+
+def mos_devices(cells, instances, nets, prefix):
+    """(path, (drain, gate, source, bulk)) of every kit MOS in a list of instances and below them.
+
+    A subcircuit that is neither read nor a kit passive fails, so no device goes uncounted.
+    """
     found = []
     for words in instances:
         name, connections, model = words[0], words[1:-1], words[-1]
+        path = f"{prefix}.{name}" if prefix else name
 
         def net(node):
             if node in ("0", "gnd"):
                 return "0"
-            return nets.get(node, f"{prefix}.{node}")
+            return nets.get(node, f"{prefix}.{node}" if prefix else node)
 
-        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            found.append(tuple(net(node) for node in connections[:4]))
+        if model in KIT_MOS:
+            found.append((path, tuple(net(node) for node in connections[:4])))
         elif model in cells:
             inner = dict(zip(cells[model][0], (net(node) for node in connections)))
-            found += mos_terminals(cells, model, inner, f"{prefix}.{name}")
+            found += mos_devices(cells, cells[model][1], inner, path)
+        elif model not in KIT_PASSIVES:
+            raise sim.SimError(f"{path}: subcircuit {model} is not read, so its devices would be missed")
     return found
 
 
-def oxide_deck(corner, tail):
-    """Top band at the given tail code: every gate-to-terminal voltage under qdco.
+def mos_terminals(cells, cell, nets, prefix):
+    """(drain, gate, source, bulk) node names of every kit MOS under one instance."""
+    return [terminals for _, terminals in mos_devices(cells, cells[cell][1], nets, prefix)]
 
-    Alternate fine bits are set, so varactors with their bit high (channel at vdd, gate at the tank
-    trough) and low (channel at ground, gate at the tank peak) are both seen.
+
+def oxide_deck(corner, tail):
+    """Top band at the given tail code: every gate-to-terminal voltage of every thin-oxide device.
+
+    The walk covers the whole bench (oscillator, bias, DAC, detectors, comparators, divider,
+    buffers, samplers and the kit cells that drive the codes). Alternate fine bits are set, so
+    varactors with their bit high (channel at vdd, gate at the tank trough) and low (channel at
+    ground, gate at the tank peak) are both seen.
     """
     cells = read_subcircuits([sim.ROOT / "spice" / "qdco.spice", corner.netlist, sim.STDCELLS])
-    if "qdco" not in cells:
-        raise sim.SimError("qdco not found for the oxide check")
-    ports = cells["qdco"][0]
-    pins = (["i_p", "i_n", "q_p", "q_n"] + [f"cb{k}" for k in range(4, -1, -1)]
-            + [f"fb{k}" for k in range(8, -1, -1)] + ["vbp", "vdd_dco", "0"])
-    devices = mos_terminals(cells, "qdco", dict(zip(ports, pins)), "xdco")
-    if len(devices) < 20:
-        raise sim.SimError(f"only {len(devices)} devices found under qdco")
+    bench = testbench(corner)
+    devices = mos_devices(cells, instance_lines(bench), {}, "")
+    inside = sum(path.startswith("xdco.") for path, _ in devices)
+    if inside < 20 or len(devices) - inside < 100:
+        raise sim.SimError(f"only {len(devices)} devices found in the bench, {inside} of them in the DCO")
 
-    pairs = sorted({(gate, other) for drain, gate, source, bulk in devices
-                    for other in (drain, source, bulk) if other != gate})
+    pairs = {}
+    for path, (drain, gate, source, bulk) in devices:
+        for other in (drain, source, bulk):
+            if other != gate:
+                pairs.setdefault((gate, other), path)
+    pairs = sorted(pairs.items())
 
     def volts(node):
         return "0" if node == "0" else f"v({node})"
 
-    saves = sorted({f"v({node})" for pair in pairs for node in pair if node != "0"})
+    saves = sorted({f"v({node})" for (gate, other), _ in pairs for node in (gate, other) if node != "0"})
     body = opening(corner, saves)
     body += setting(corner, tail, COARSE_CODES[-1], OXIDE_FINE)
     body.append(f"tran {step_ps(guess_hertz(COARSE_CODES[-1])):.4g}p {OXIDE_STOP_NS}n")
-    for index, (gate, other) in enumerate(pairs):
+    for index, ((gate, other), _) in enumerate(pairs):
         body.append(f"let ox{index} = abs({volts(gate)} - {volts(other)})")
         body.append(f"meas tran oxide{index} max ox{index} from={OXIDE_START_NS}n to={OXIDE_STOP_NS}n")
     body += [f"meas tran oxide_max max v(i_p) from={OXIDE_START_NS}n to={OXIDE_STOP_NS}n",
@@ -511,6 +579,8 @@ def main():
         start_values = sim.measures(start_job.result())
         gain_log = gain_job.result()
         gain_values = sim.measures(gain_log)
+        if not gain_values["gain_lag"] > 0:
+            raise sim.SimError(f"the lagging mode's phase crosses zero at a gain of {gain_values['gain_lag']:.3f}")
 
     # figures
     fine_hertz = {code: fine_values[f"f{code}_hz"] for code in FINE_STEPS}
@@ -527,6 +597,8 @@ def main():
                    for index in range(len(START_WINDOWS_NS))]
     started = start_swing[-1] > 0.1 and start_swing[-1] > 5 * start_swing[0]
     fine_4g = (high[coarse] - low[coarse]) / FINE_TOP
+    t, (tank,) = sim.read_wrdata(corner.folder / "fine" / DRIFT_FILE, 1)
+    _, drift = measure.window_frequency(t, tank, 0.0, DRIFT_WINDOW_NS[0] * 1e-9, DRIFT_WINDOW_NS[1] * 1e-9)
 
     figures = {
         "fmin_ghz": min(low.values()) / 1e9,
@@ -543,7 +615,8 @@ def main():
         "tank_amp_v": (fine_values["target_max"] - fine_values["target_min"]) / 2,
         "start_tail_code": tail_low,
         "start_amp_v": start_swing[-1],
-        "loop_gain": gain_values["loop_gain"],
+        "loop_gain": gain_values["gain_lag"],
+        "start_drift_lsb": drift / fine_4g,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -582,14 +655,18 @@ def main():
     print(f"codes {coarse}/{fine} run at {fine_values['target_hz'] / 1e9:.5f} GHz, "
           f"Q {target_lag:.1f} degrees behind I, mean fine LSB in band {coarse} {fine_4g / 1e3:.1f} kHz", file=log)
     worst = max(range(len(pairs)), key=lambda index: oxide[index])
-    print(f"oxide at tail {tail_top} over {device_count} devices: {oxide[worst]:.3f} V "
-          f"between {pairs[worst][0]} and {pairs[worst][1]}, swing "
+    (gate, other), device = pairs[worst]
+    print(f"oxide at tail {tail_top} over {device_count} devices: {oxide[worst]:.3f} V on {device} "
+          f"between {gate} and {other}, swing "
           f"{(oxide_values['oxide_max'] - oxide_values['oxide_min']) / 2:.3f} V", file=log)
     print(f"start-up at tail {tail_low}, coarse 0, fine 0, from a {SMALL_KICK_MA * 1e3:.0f} uA kick: "
           "swing " + ", ".join(f"{value:.4f} V at {end:.0f} ns" for value, (_, end)
                                in zip(start_swing, START_WINDOWS_NS))
-          + f", then {start_values['start_hz'] / 1e9:.4f} GHz; AC loop gain {gain_values['loop_gain']:.3f}",
-          file=log)
+          + f", then {start_values['start_hz'] / 1e9:.4f} GHz", file=log)
+    print(f"quadrature loop gain at tail {tail_low}, coarse 0, fine 0: Q lagging {gain_values['gain_lag']:.3f} "
+          f"at {gain_values['freq_lag'] / 1e9:.4f} GHz (peak {gain_values['peak_lag']:.3f}), Q leading "
+          f"{gain_values['gain_lead']:.3f} at {gain_values['freq_lead'] / 1e9:.4f} GHz "
+          f"(peak {gain_values['peak_lead']:.3f})", file=log)
     print(f"simulated {sum(simulated.values()) / 1e3:.3f} us in {time.monotonic() - clock:.0f} s wall", file=log)
     return 0
 
@@ -597,6 +674,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimError, KeyError, ZeroDivisionError, ValueError) as error:
+    except (sim.SimError, measure.MeasureError, KeyError, ZeroDivisionError, ValueError) as error:
         print(f"dco bench failed: {error!r}", file=sys.stderr)
         sys.exit(1)

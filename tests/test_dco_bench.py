@@ -164,3 +164,40 @@ def test_trim_trial_ends_on_either_comparator():
     assert "stop when v(ahi_i) > 0.6" in deck and "stop when v(ahi_q) > 0.6" in deck
     assert re.search(r"(?m)^meas tran trim_ahi_i max v\(ahi_i\)$", deck)
     assert re.search(r"(?m)^meas tran trim_vpk_i avg v\(vpk_i\) from=\$&trim_from to=\$&trim_end$", deck)
+
+
+def test_inline_comments_are_dropped():
+    assert dco.uncommented("xn1 a b c d sg13_lv_nmos w=1u $ minimum, static") == "xn1 a b c d sg13_lv_nmos w=1u"
+    assert dco.uncommented("xn1 a b c d sg13_lv_nmos ; driver") == "xn1 a b c d sg13_lv_nmos"
+    assert dco.uncommented("vbias$1 a 0 1") == "vbias$1 a 0 1"
+
+
+def test_bench_walk_reads_the_top_level_and_every_cell_below():
+    cells = dco.read_subcircuits([CASES / "oxide_cells.spice"])
+    text = (CASES / "oxide_bench.spice").read_text()
+    devices = dict(dco.mos_devices(cells, dco.instance_lines(text), {}, ""))
+    assert devices == {
+        "xtop.xleaf.xn1": ("n1", "c", "xtop.mid", "0"), "xtop.xleaf.xp1": ("xtop.mid", "c", "n1", "vdd"),
+        "xtop.xinv.xn0": ("n2", "c", "0", "0"), "xtop.xinv.xp0": ("n2", "c", "vdd", "vdd"),
+        "xdrv.xn0": ("c", "cin", "0", "0"), "xdrv.xp0": ("c", "cin", "vdd", "vdd"),
+        "xn0": ("n2", "cin", "0", "0")}
+
+
+def test_bench_walk_fails_on_a_cell_it_cannot_read():
+    cells = dco.read_subcircuits([CASES / "oxide_cells.spice"])
+    with pytest.raises(sim.SimError):
+        dco.mos_devices(cells, [["xq", "a", "b", "vdd", "0", "unknown_cell"]], {}, "")
+
+
+def test_loop_gain_breaks_both_cores_and_drives_them_in_quadrature(monkeypatch):
+    monkeypatch.setattr(dco, "testbench", lambda corner, **kick: f"* bench {kick['dco']}")
+    deck, _ = dco.loop_gain_deck(FakeCorner(), 3)
+    assert "gi_p gi_n gq_p gq_n qdco_open" in deck
+    drives = dict(re.findall(r"(?m)^vdrive_(\w+) drive_g\w+ 0 dc 0 ac 0.5 (\S+)$", deck))
+    assert drives == {"ip": "0", "in": "180", "qp": "-90", "qn": "90"}
+    assert "alter @vdrive_qp[acphase] = 90" in deck and "alter @vdrive_qn[acphase] = -90" in deck
+    lag, lead = deck.index("meas ac gain_lag"), deck.index("meas ac gain_lead")
+    assert deck.index("alter @vdrive_qp[acphase]") > lag and lead > lag
+    # each mode's response is projected back onto its own drive
+    assert "(v(i_p) - v(i_n) + 1 * j(v(q_p) - v(q_n))) / 2" in deck
+    assert "(v(i_p) - v(i_n) + -1 * j(v(q_p) - v(q_n))) / 2" in deck

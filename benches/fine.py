@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""Fine-bank steps of the DCO on its own bias and loads, in the top band and the band for 4.000 GHz."""
+
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import dco
+from aitq import sim
+
+TARGET_HZ = 4.0e9
+TOP_BAND = 31
+SEARCH_START = 16
+FINE_MID = 256
+TAIL_CODE = dco.TRIM_START_CODE
+
+# Readings, as rising crossings counted from the start. In a tt run of the top band the steps 0->1
+# and 510->511 over four periods stayed within 5 kHz of their late values from rise 7 on. The pair
+# 255 and 256 differs on every line and settles later: over four periods it read 407, 198, 137 and
+# 137 kHz from rises 7, 11, 20 and 26, and over eight periods 132 kHz from rise 20 and 127 from 26.
+FIRST_RISES = {0: 7, 1: 7, 255: 20, 256: 20, 510: 7, 511: 7}
+PERIODS = 3
+SEARCH_FIRST_RISE = 7
+SEARCH_PERIODS = 2
+SEARCH_TRIES = 3
+STEP_MARGIN = 1.02
+
+# A band's fine 0 runs under its mid code by half its span, about 1 % (2 % with the varactor at twice
+# its width), so a band run stops 3 % past its last counted rise at the mid code's rate.
+BAND_SLOW = 0.97
+
+# A band can run this much under its upper guess at any corner and still reach its last counted rise.
+SEARCH_SLOW = 1.15
+
+
+def band_runs(corner, band, mid_hertz):
+    """One run a fine code in one band, all alike up to the code.
+
+    Run lengths and the time step follow the band's measured mid code. The step is set for 2 % above
+    it, so fine 511 still gets 50 steps a cycle.
+    """
+    body = dco.opening(corner, dco.TANK_SAVES)
+    span = 0.0
+    for code in dco.FINE_STEPS:
+        stop = math.ceil((FIRST_RISES[code] + PERIODS) / (BAND_SLOW * mid_hertz) * 1e11) / 100
+        body += dco.setting(corner, TAIL_CODE, band, code)
+        body.append(f"tran {dco.step_ps(STEP_MARGIN * mid_hertz):.4g}p {stop}n")
+        body.append("let vi = v(i_p) - v(i_n)")
+        body += dco.rise_measures(f"f{code}", FIRST_RISES[code], PERIODS)
+        body.append("destroy all")
+        span += stop
+    body.append(".endc")
+    return corner.deck(f"fine steps in band {band}", "\n".join(body), stdcells=True), span
+
+
+def mid_run(corner, band):
+    """A short run at the mid fine code, enough to place a band against 4.000 GHz."""
+    stop = dco.stop_ns(SEARCH_FIRST_RISE + SEARCH_PERIODS, dco.guess_hertz(band) / SEARCH_SLOW)
+    body = dco.opening(corner, dco.TANK_SAVES)
+    body += dco.setting(corner, TAIL_CODE, band, FINE_MID)
+    body.append(f"tran {dco.step_ps(dco.guess_hertz(band)):.4g}p {stop}n")
+    body.append("let vi = v(i_p) - v(i_n)")
+    body += dco.rise_measures("mid", SEARCH_FIRST_RISE, SEARCH_PERIODS)
+    body.append(".endc")
+    return corner.deck(f"band {band} at the mid fine code", "\n".join(body), stdcells=True), stop
+
+
+def nearest_band(readings, target=TARGET_HZ):
+    """The coarse code whose mid fine code is nearest the target, from 1/f^2 taken as linear in the code.
+
+    readings maps coarse codes to their mid-code frequencies; the two codes nearest the target in
+    frequency set the line.
+    """
+    if len(readings) < 2:
+        raise sim.SimError("a band estimate needs readings of two coarse codes")
+    ranked = sorted(readings, key=lambda code: abs(readings[code] - target))[:2]
+    first, second = sorted(ranked)
+    slope = (readings[second] ** -2 - readings[first] ** -2) / (second - first)
+    if not slope < 0:
+        raise sim.SimError(f"coarse {first} and {second} read {readings[first] / 1e9:.4f} and "
+                           f"{readings[second] / 1e9:.4f} GHz, not rising with the code")
+    code = first + (target ** -2 - readings[first] ** -2) / slope
+    return min(max(round(code), 0), TOP_BAND)
+
+
+def steps(values):
+    """The three single-code steps and the mean LSB over the bank, in Hz."""
+    hertz = {code: values[f"f{code}_hz"] for code in dco.FINE_STEPS}
+    found = {f"{a}->{b}": hertz[b] - hertz[a] for a, b in zip(dco.FINE_STEPS[::2], dco.FINE_STEPS[1::2])}
+    found["mean"] = (hertz[dco.FINE_TOP] - hertz[0]) / dco.FINE_TOP
+    return found, hertz
+
+
+def main():
+    corner = sim.Corner()
+    clock = time.monotonic()
+    simulated = 0.0
+
+    def run(name, deck_and_span):
+        nonlocal simulated
+        deck, span = deck_and_span
+        simulated += span
+        return sim.measures(corner.run(name, deck))
+
+    # bands by their mid codes: the top band, mid band, then the estimate until it has been read
+    readings = {}
+    for code in (TOP_BAND, SEARCH_START):
+        readings[code] = run(f"mid{code}", mid_run(corner, code))["mid_hz"]
+    if readings[TOP_BAND] < TARGET_HZ:
+        raise sim.SimError(f"the top band's mid code runs at {readings[TOP_BAND] / 1e9:.4f} GHz, under 4.000 GHz")
+    band = nearest_band(readings)
+    for _ in range(SEARCH_TRIES):
+        if band in readings:
+            break
+        readings[band] = run(f"mid{band}", mid_run(corner, band))["mid_hz"]
+        band = nearest_band(readings)
+    else:
+        raise sim.SimError(f"no band settles as nearest 4.000 GHz after {SEARCH_TRIES} readings: {readings}")
+
+    # fine steps in both bands, one ngspice each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        top_job = pool.submit(run, "top", band_runs(corner, TOP_BAND, readings[TOP_BAND]))
+        target_job = pool.submit(run, "target", band_runs(corner, band, readings[band]))
+        top_steps, top_hertz = steps(top_job.result())
+        target_steps, target_hertz = steps(target_job.result())
+    if not target_hertz[0] <= TARGET_HZ <= target_hertz[dco.FINE_TOP]:
+        raise sim.SimError(f"band {band} spans {target_hertz[0] / 1e9:.4f} to "
+                           f"{target_hertz[dco.FINE_TOP] / 1e9:.4f} GHz, not 4.000 GHz")
+
+    # figures
+    every = list(top_steps.values()) + list(target_steps.values())
+    print(f"fine_step_max_khz = {max(every) / 1e3:.6g}")
+    print(f"fine_step_min_khz = {min(every) / 1e3:.6g}")
+    print(f"top_lsb_khz = {top_steps['mean'] / 1e3:.6g}")
+    print(f"f_4g_coarse = {band}")
+    print(f"kf_4g_khz = {target_steps['mean'] / 1e3:.6g}")
+    print(f"cpu_min = {dco.cpu_seconds() / 60:.2f}")
+
+    # log
+    log = sys.stderr
+    for name, band_steps, hertz in (("top band", top_steps, top_hertz), (f"band {band}", target_steps, target_hertz)):
+        print(f"{name}: {hertz[0] / 1e9:.5f} to {hertz[dco.FINE_TOP] / 1e9:.5f} GHz, "
+              + ", ".join(f"{key} {value / 1e3:.1f} kHz" for key, value in band_steps.items()), file=log)
+    print("mid codes: " + ", ".join(f"coarse {code} {hertz / 1e9:.4f} GHz" for code, hertz in sorted(readings.items()))
+          + f", tail code {TAIL_CODE}", file=log)
+    cycle_steps = [1e12 / (dco.step_ps(STEP_MARGIN * readings[code]) * hertz[end])
+                   for code, hertz in ((TOP_BAND, top_hertz), (band, target_hertz)) for end in (0, dco.FINE_TOP)]
+    print(f"band runs at {min(cycle_steps):.1f} to {max(cycle_steps):.1f} steps a cycle", file=log)
+    print(f"simulated {simulated:.1f} ns in {time.monotonic() - clock:.0f} s wall", file=log)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimError, KeyError, ZeroDivisionError, ValueError) as error:
+        print(f"fine bench failed: {error!r}", file=sys.stderr)
+        sys.exit(1)
