@@ -23,7 +23,6 @@ FIRST_RISES = {0: 7, 1: 7, 255: 20, 256: 20, 510: 7, 511: 7}
 PERIODS = 3
 SEARCH_FIRST_RISE = 7
 SEARCH_PERIODS = 2
-SEARCH_TRIES = 3
 STEP_MARGIN = 1.02
 
 # A band's fine 0 runs under its mid code by half its span, about 1 % (2 % with the varactor at twice
@@ -84,6 +83,15 @@ def nearest_band(readings, target=TARGET_HZ):
     return min(max(round(code), 0), TOP_BAND)
 
 
+def estimate_hertz(readings, band):
+    """A band's mid-code frequency on the line through the two readings nearest it in code."""
+    if band in readings:
+        return readings[band]
+    first, second = sorted(sorted(readings, key=lambda code: abs(code - band))[:2])
+    inverse = readings[first] ** -2 + (band - first) * (readings[second] ** -2 - readings[first] ** -2) / (second - first)
+    return inverse ** -0.5
+
+
 def steps(values):
     """The three single-code steps and the mean LSB over the bank, in Hz."""
     hertz = {code: values[f"f{code}_hz"] for code in dco.FINE_STEPS}
@@ -103,27 +111,26 @@ def main():
         simulated += span
         return sim.measures(corner.run(name, deck))
 
-    # bands by their mid codes: the top band, mid band, then the estimate until it has been read
+    # bands by their mid codes, the band for 4.000 GHz from the top band and mid band
     readings = {}
     for code in (TOP_BAND, SEARCH_START):
         readings[code] = run(f"mid{code}", mid_run(corner, code))["mid_hz"]
     if readings[TOP_BAND] < TARGET_HZ:
         raise sim.SimError(f"the top band's mid code runs at {readings[TOP_BAND] / 1e9:.4f} GHz, under 4.000 GHz")
     band = nearest_band(readings)
-    for _ in range(SEARCH_TRIES):
-        if band in readings:
-            break
-        readings[band] = run(f"mid{band}", mid_run(corner, band))["mid_hz"]
-        band = nearest_band(readings)
-    else:
-        raise sim.SimError(f"no band settles as nearest 4.000 GHz after {SEARCH_TRIES} readings: {readings}")
+    estimate = estimate_hertz(readings, band)
 
     # fine steps in both bands, one ngspice each
     with ThreadPoolExecutor(max_workers=2) as pool:
         top_job = pool.submit(run, "top", band_runs(corner, TOP_BAND, readings[TOP_BAND]))
-        target_job = pool.submit(run, "target", band_runs(corner, band, readings[band]))
+        target_job = pool.submit(run, f"band{band}", band_runs(corner, band, estimate))
         top_steps, top_hertz = steps(top_job.result())
         target_steps, target_hertz = steps(target_job.result())
+
+    # A band whose fine range misses 4.000 GHz gives way to its neighbour, once.
+    if not target_hertz[0] <= TARGET_HZ <= target_hertz[dco.FINE_TOP]:
+        band += 1 if target_hertz[dco.FINE_TOP] < TARGET_HZ else -1
+        target_steps, target_hertz = steps(run(f"band{band}", band_runs(corner, band, estimate_hertz(readings, band))))
     if not target_hertz[0] <= TARGET_HZ <= target_hertz[dco.FINE_TOP]:
         raise sim.SimError(f"band {band} spans {target_hertz[0] / 1e9:.4f} to "
                            f"{target_hertz[dco.FINE_TOP] / 1e9:.4f} GHz, not 4.000 GHz")
@@ -144,7 +151,7 @@ def main():
               + ", ".join(f"{key} {value / 1e3:.1f} kHz" for key, value in band_steps.items()), file=log)
     print("mid codes: " + ", ".join(f"coarse {code} {hertz / 1e9:.4f} GHz" for code, hertz in sorted(readings.items()))
           + f", tail code {TAIL_CODE}", file=log)
-    cycle_steps = [1e12 / (dco.step_ps(STEP_MARGIN * readings[code]) * hertz[end])
+    cycle_steps = [1e12 / (dco.step_ps(STEP_MARGIN * estimate_hertz(readings, code)) * hertz[end])
                    for code, hertz in ((TOP_BAND, top_hertz), (band, target_hertz)) for end in (0, dco.FINE_TOP)]
     print(f"band runs at {min(cycle_steps):.1f} to {max(cycle_steps):.1f} steps a cycle", file=log)
     print(f"simulated {simulated:.1f} ns in {time.monotonic() - clock:.0f} s wall", file=log)

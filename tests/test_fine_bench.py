@@ -82,3 +82,11 @@ def test_band_runs_step_gives_fifty_steps_a_cycle_at_fine_511():
     deck, _ = fine.band_runs(FakeCorner(), 20, 4.0e9)
     step_ps = float(re.search(r"(?m)^tran ([0-9.]+)p ", deck).group(1))
     assert 1e12 / (step_ps * 4.0e9 * 1.015) >= 50
+
+
+def test_band_frequency_estimate_follows_the_line_and_keeps_readings():
+    table = bands(3.65e9, 6e-22)
+    readings = {16: table[16], 31: table[31]}
+    assert fine.estimate_hertz(readings, 22) == pytest.approx(table[22], rel=1e-9)
+    assert fine.estimate_hertz(readings, 9) == pytest.approx(table[9], rel=1e-9)
+    assert fine.estimate_hertz(readings, 31) == readings[31]
