@@ -19,7 +19,7 @@ OUTPUT = "build/layout/cbank.gds"
 # Fixed MIMs across each tank, side in um. It sets where the band sits and may change.
 FIXED_MIM_SIDE = 12.34
 LIFT_MIM_SIDE = 20.0
-LIFT_BIAS_LENGTH = 2.5
+LIFT_BIAS_LENGTH = 1.6
 FOLLOWER_FINGERS = 20
 FOLLOWER_FINGER_WIDTH = 2.0
 LIFT_CELLS = {4: "sg13g2_inv_16", 3: "sg13g2_inv_8", 2: "sg13g2_inv_4", 1: "sg13g2_inv_2", 0: "sg13g2_inv_1"}

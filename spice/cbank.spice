@@ -10,12 +10,12 @@ xinv0 on0 c0 vdd vss sg13g2_inv_1
 
 * lift rail
 * An open drain carries about 0.88 of the tank swing on top of its lift level, so the lift
-* inverters run from vdd less one NMOS gate-source drop (0.71 V at tt) rather than vdd, to keep
+* inverters run from vdd less one NMOS gate-source drop (0.68 V at tt) rather than vdd, to keep
 * gate to drain under 1.5 V. The follower sources the drains' charge when a bit opens or the tank's
 * common mode drops at start. The resistor divider it replaces (29 kohm against the open drains)
 * left a newly opened bit 4 near ground for over 25 ns, with its switches rectifying the swing.
-xnlift vdd vdd vlift vss sg13_lv_nmos w=40u l=0.13u ng=20 $ about 300 ohm at its bias, 2 um fingers for the centre band
-xrlq vlift vss vss rhigh w=0.5u l=2.5u $ follower bias, about 85 uA
+xnlift vdd vdd vlift vss sg13_lv_nmos w=40u l=0.13u ng=20 $ wide for a low output resistance, 2 um fingers for the centre band
+xrlq vlift vss vss rhigh w=0.5u l=1.6u $ follower bias, about 120 uA, so the rail stays near 400 ohm with every bit open
 xclift vlift vss cap_cmim w=20u l=20u $ 0.6 pF for the first edge of a drain step
 xlift4 lift4 on4 vlift vss sg13g2_inv_16 $ sized to the cells each line lifts, 16 on bit 4
 xlift3 lift3 on3 vlift vss sg13g2_inv_8
