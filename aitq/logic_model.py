@@ -19,10 +19,10 @@ REGISTERS = {
     "gear_dwell": 64,
     "lock_window": 32,
     "lock_threshold": 16,
-    "cal_target": 129,
+    "cal_target": 90,
     "beta_min": 1638,
     "beta_max": 9830,
-    "cal_fast": 12,
+    "cal_fast": 0,
     "track_timeout": 2048,
 }
 

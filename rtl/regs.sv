@@ -94,7 +94,7 @@ module regs (
             bias_wait      <= 16'd125;
             lock_window    <= 10'd32;
             lock_threshold <= 10'd16;
-            cal_target     <= 16'sd129;
+            cal_target     <= 16'sd90;
             beta_track     <= 16'd4096;
             band_window    <= 8'd64;
             trim_wait      <= 16'd40;
@@ -102,7 +102,7 @@ module regs (
             cal_lag        <= 4'd3;
             beta_min       <= 16'd1638;
             beta_max       <= 16'd9830;
-            cal_fast       <= 8'd12;
+            cal_fast       <= 8'd0;
             lock_run       <= 4'd4;
             track_timeout  <= 16'd2048;
         end else if (we) begin

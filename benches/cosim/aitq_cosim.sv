@@ -35,9 +35,9 @@ module aitq_cosim (
     integer mode = 0, preset = 1, cal = 1, relock = 0;
     integer coarse_set = 16, fine_set = 256, tail_set = 8, start_gear = 0;
     integer acq_dwell = 192, gear_dwell = 64, bias_wait = 1;
-    integer lock_window = 32, lock_threshold = 16, cal_target = 129, beta = 4096, band_window = 64;
+    integer lock_window = 32, lock_threshold = 16, cal_target = 90, beta = 4096, band_window = 64;
     integer trim_wait = 40, band_limit = 6, hold = 0;
-    integer lag = 3, beta_min = 1638, beta_max = 9830, cal_fast = 12, lock_run = 4;
+    integer lag = 3, beta_min = 1638, beta_max = 9830, cal_fast = 0, lock_run = 4;
     integer track_timeout = 2048;
 
     initial begin

@@ -70,12 +70,12 @@ module tb_bittrue;
         write(8'h06, setting("geardwell", 64));
         write(8'h08, setting("window", 32));
         write(8'h09, setting("threshold", 16));
-        write(8'h0a, setting("caltarget", 129));
+        write(8'h0a, setting("caltarget", 90));
         write(8'h0b, setting("beta", 4096));
         write(8'h0f, setting("lag", 3));
         write(8'h18, setting("betamin", 1638));
         write(8'h19, setting("betamax", 9830));
-        write(8'h1a, setting("calfast", 12));
+        write(8'h1a, setting("calfast", 0));
         write(8'h1c, 16'hffff);
         write(8'h07, 2);
 

@@ -296,13 +296,14 @@ module tb_logic;
                 read(8'h14, beta_held);
                 check("beta frozen for 5000 cycles of HOLD", beta_held == value);
 
-                // back in AUTO the calibration waits for two quiet windows, then steps again
+                // Back in AUTO the calibration waits for two quiet windows, then steps again. The
+                // first window to end may still fall in the pause, so we wait for two.
                 model = 1'b1;
                 write(8'h00, 16'h000c);
                 cycles(4);
                 check("calibration paused after HOLD", dut.cal_pause);
                 changed = 1'b0;
-                for (int n = 0; n < 8 * 512 && !changed; n++) begin
+                for (int n = 0; n < 2 * 4096 + 8 && !changed; n++) begin
                     @(posedge clk);
                     changed = dut.beta != beta_held;
                 end
@@ -414,10 +415,10 @@ module tb_logic;
                 check("every sweep point locked", errors == 0);
             end
 
-            // Calibration over 0.44 ms of tracking with a wide clamp. The count of 129 in 4096
-            // cycles wants a loop gain of 0.126 a cycle, which is a beta of about 0.16 sigma here.
+            // Calibration over 0.44 ms of tracking with a wide clamp. The count of 90 in 4096
+            // cycles wants a loop gain of 0.088 a cycle, which is a beta of about 0.11 sigma here.
             // Windows of 4096 cycles leave beta wandering by about 15 % rms, and more while it still
-            // settles from the short windows, so the bounds are a factor of 2 either way.
+            // settles from 0.25 LSB, so the bounds are a factor of 2 either way.
             else if (name == "calibration") begin
                 calibration_start();
                 write(8'h18, 16'd1024);
@@ -434,17 +435,18 @@ module tb_logic;
                 $display("beta %0.4f LSB, mean of 8 readings from %0.2f to %0.2f ms into tracking gear", mean,
                          0.008 * (taken + 5 * 4096) / 1000.0, 0.008 * (taken + 12 * 4096) / 1000.0);
                 check("lock held through the calibration", lock && !lol && !fail);
-                check("beta within a factor of 2 of 0.16 sigma", mean > 0.08 * noise && mean < 0.32 * noise);
+                check("beta within a factor of 2 of 0.11 sigma", mean > 0.055 * noise && mean < 0.22 * noise);
             end
 
             // A lag one cycle short sees none of the dither and drives beta to its clamp. From 0.25 LSB
-            // the long windows' steps of beta/16 need 13 windows to reach 0.6 LSB, and a noisy count
-            // can step it one down from there now and then.
+            // the steps of beta/16 need 15 windows to reach 0.6 LSB. The count reads about 10 with a
+            // spread of 70 against the target of 90, so about one window in six steps beta down, and
+            // we wait 30.
             else if (name == "calibration_lag_short") begin
                 calibration_start();
                 write(8'h0f, 16'd2);
                 wait_for(2000, LOCK, taken);
-                cycles(6144 + 14 * 4096);
+                cycles(30 * 4096);
                 read(8'h14, value);
                 $display("lag 2: beta %0d (%0.4f LSB)", value, value / 16384.0);
                 check("beta at the top of its range", value == 16'd9830 && lock && !fail);
@@ -539,10 +541,12 @@ module tb_logic;
             end
 
             // Target 3 LSB above the top code in tracking gear: the integrator creeps up to the top
-            // and stays, which returns the loop to acquisition, and from there it hops.
+            // and stays, which returns the loop to acquisition, and from there it hops. At beta/256 a
+            // cycle with beta at 0.25 LSB the integrator needs 1024 cycles an LSB, so we start one LSB
+            // below the top to pin it well inside TRACK_TIMEOUT.
             else if (name == "saturated_tracking") begin
                 target = 14 * COARSE_STEP + 514.0;
-                preset_start(14, 510, 7, 16'h0000);
+                preset_start(14, 511, 7, 16'h0000);
                 wait (dut.state == 4'd5);
                 check("acquisition after the integrator pinned in tracking", coarse == 5'd14 && !lock);
                 wait_for(6000, LOCK, taken);
@@ -573,8 +577,8 @@ module tb_logic;
                              8'h0a, 8'h0b, 8'h0c, 8'h0d, 8'h0e, 8'h0f, 8'h18, 8'h19, 8'h1a, 8'h1b,
                              8'h1c};
                 expected = '{16'h0008, 16'd16, 16'd256, 16'd8, 16'd0, 16'd192, 16'd64, 16'd125,
-                             16'd32, 16'd16, 16'd129, 16'd4096, 16'd64, 16'd40, 16'd6, 16'd3,
-                             16'd1638, 16'd9830, 16'd12, 16'd4, 16'd2048};
+                             16'd32, 16'd16, 16'd90, 16'd4096, 16'd64, 16'd40, 16'd6, 16'd3,
+                             16'd1638, 16'd9830, 16'd0, 16'd4, 16'd2048};
                 written  = '{16'h001f, 16'h001f, 16'h01ff, 16'h000f, 16'h0007, 16'hffff, 16'hffff,
                              16'hffff, 16'h03ff, 16'h03ff, 16'hffff, 16'hffff, 16'h00ff, 16'hffff,
                              16'h0fff, 16'h000f, 16'hffff, 16'hffff, 16'h00ff, 16'h000f, 16'hffff};

@@ -56,10 +56,20 @@ A count equal to the target leaves β alone. After each step β is clamped to `B
 (0.1 to 0.6 LSB at reset). The new β is in place two edges after the window's last cycle, because the
 step and the clamp take a cycle each. The first window starts `CAL_LAG` + 1 cycles into tracking gear, once the
 history holds only dither that was applied. The count per cycle is about a quarter of the loop gain per
-cycle, so the target of 129 in 4096 cycles stands for a loop gain of 0.126, a 2.5 MHz bandwidth. With
-`CAL_LAG` one cycle short of the loop's real latency the count reads about zero and β runs to
-`BETA_MAX`. One cycle long costs a few percent of the count, because the loop has barely started to
-correct the dither by then.
+cycle, so the target of 90 in 4096 cycles stands for a loop gain of 0.088 a cycle. The linearised
+bandwidth K_BB·β·K_F·f_REF/(2π·f0) is then 1.75 MHz, but with the loop's two REF cycles of latency the
+−3 dB point of the jitter transfer lies near 2.3 MHz, and it grows about as the 1.5th power of the target
+(129 gave about 4 MHz). With `CAL_LAG` one cycle short of the loop's real latency the count reads about
+zero and β runs to `BETA_MAX`. One cycle long costs a few percent of the count, because the loop has
+barely started to correct the dither by then.
+
+The short windows are off at reset (`CAL_FAST` = 0), so β starts at `BETA_TRACK` and moves by β/16 a
+long window. A 512-cycle window holds about 11 counts of signal against a spread of √512 ≈ 23, so its
+decision is close to a coin toss. Twelve of them walked β in steps of a quarter to anywhere in its clamp.
+In one model run at ss they left it at 0.10 LSB, and 1.4 ms later the long windows had brought it only
+to 0.33 LSB of the 0.45 LSB that the count asked for. Even a long window reads its count
+with a spread of about 64, so β wanders by 15 to 20 % rms with a correlation time of about 13 windows
+(0.4 ms), and it takes about as long to settle from `BETA_TRACK`.
 
 The LFSR does not start from 1, because from there it puts out long runs of one sign for several hundred
 cycles, and the loop's memory turns them into a bias in the first windows. Outside tracking gear, or with
@@ -70,7 +80,7 @@ When HOLD ends in tracking gear, the phase has drifted while the codes were held
 cycles with the model's DCO noise at tt), and the loop slews it back at β·K_F a cycle. The count of a
 window in that time says nothing about the loop gain, so the sequencer pauses the calibration: windows
 go on and `CAL_COUNT` follows them, but β keeps its value until the end of the second quiet window in a
-row (as defined under Gears). Without the pause, the short windows moved β from 0.25 to 0.16 LSB during
+row (as defined under Gears). Without the pause, twelve short windows moved β from 0.25 to 0.16 LSB during
 the pull-in, and the phase still rang by 17 ps 20 µs after HOLD.
 
 ## Start-up
@@ -198,7 +208,7 @@ The bus writes on a REF edge when `we` is high, and `rdata` follows `addr` combi
 | 0x07 | BIAS_WAIT | [15:0] | 125 | cycles from bias on to divider release |
 | 0x08 | LOCK_WINDOW | [9:0] | 32 | cycles a lock window and a gear window |
 | 0x09 | LOCK_THRESHOLD | [9:0] | 16 | a window of e is balanced when the magnitude of its sum is below this |
-| 0x0a | CAL_TARGET | [15:0] signed | 129 | calibration target, count in a 4096-cycle window |
+| 0x0a | CAL_TARGET | [15:0] signed | 90 | calibration target, count in a 4096-cycle window |
 | 0x0b | BETA_TRACK | [15:0] | 4096 | β_track with the calibration off, and where it starts |
 | 0x0c | BAND_WINDOW | [7:0] | 64 | cycles a band count window |
 | 0x0d | TRIM_WAIT | [15:0] | 40 | cycles a trim trial, and the settling time after a restart |
@@ -213,7 +223,7 @@ The bus writes on a REF edge when `we` is high, and `rdata` follows `addr` combi
 | 0x16 | CAL_COUNT | [13:0] sign-extended | read only | count of the last calibration window |
 | 0x18 | BETA_MIN | [15:0] | 1638 | lowest β_track the calibration sets (0.1 LSB) |
 | 0x19 | BETA_MAX | [15:0] | 9830 | highest β_track the calibration sets (0.6 LSB) |
-| 0x1a | CAL_FAST | [7:0] | 12 | number of 512-cycle windows before the 4096-cycle ones |
+| 0x1a | CAL_FAST | [7:0] | 0 | number of 512-cycle windows before the 4096-cycle ones |
 | 0x1b | LOCK_RUN | [3:0] | 4 | passing windows in a row that assert lock |
 | 0x1c | TRACK_TIMEOUT | [15:0] | 2048 | cycles in one gear, or in tracking gear without lock, before a new band search or failure |
 
@@ -290,8 +300,8 @@ lower case, because ngspice lowers the case of `sim_args`.
 | `+acqdwell=`, `+geardwell=` | ACQ_DWELL, GEAR_DWELL | 192, 64 |
 | `+biaswait=` | REF edges to divider release | 1 |
 | `+window=`, `+threshold=`, `+lockrun=` | LOCK_WINDOW, LOCK_THRESHOLD, LOCK_RUN | 32, 16, 4 |
-| `+caltarget=`, `+beta=`, `+lag=` | CAL_TARGET, BETA_TRACK, CAL_LAG | 129, 4096, 3 |
-| `+betamin=`, `+betamax=`, `+calfast=` | BETA_MIN, BETA_MAX, CAL_FAST | 1638, 9830, 12 |
+| `+caltarget=`, `+beta=`, `+lag=` | CAL_TARGET, BETA_TRACK, CAL_LAG | 90, 4096, 3 |
+| `+betamin=`, `+betamax=`, `+calfast=` | BETA_MIN, BETA_MAX, CAL_FAST | 1638, 9830, 0 |
 | `+bandwindow=`, `+trimwait=`, `+bandlimit=` | BAND_WINDOW, TRIM_WAIT, BAND_LIMIT | 64, 40, 6 |
 | `+tracktimeout=` | TRACK_TIMEOUT | 2048 |
 
