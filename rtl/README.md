@@ -56,10 +56,10 @@ A count equal to the target leaves β alone. After each step β is clamped to `B
 (0.1 to 0.6 LSB at reset). The new β is in place two edges after the window's last cycle, because the
 step and the clamp take a cycle each. The first window starts `CAL_LAG` + 1 cycles into tracking gear, once the
 history holds only dither that was applied. The count per cycle is about a quarter of the loop gain per
-cycle, so the target of 90 in 4096 cycles stands for a loop gain of 0.088 a cycle. The linearised
-bandwidth K_BB·β·K_F·f_REF/(2π·f0) is then 1.75 MHz, but with the loop's two REF cycles of latency the
-−3 dB point of the jitter transfer lies near 2.3 MHz, and it grows about as the 1.5th power of the target
-(129 gave about 4 MHz). With `CAL_LAG` one cycle short of the loop's real latency the count reads about
+cycle, so the target of 90 in 4096 cycles stands for a loop gain of 0.088 a cycle. Without delay that
+would be a bandwidth of 1.75 MHz, but with the loop's two REF cycles of latency the −3 dB point of the
+jitter transfer lies near 2.3 MHz, and it grows about as the 1.5th power of the target (129 gave about
+4 MHz). With `CAL_LAG` one cycle short of the loop's real latency the count reads about
 zero and β runs to `BETA_MAX`. One cycle long costs a few percent of the count, because the loop has
 barely started to correct the dither by then.
 
