@@ -633,8 +633,11 @@ def model_runs(params, seed):
     return results
 
 
-def logic_run(folder, module, environment):
-    """One cocotb module on the RTL in Icarus, in its own folder. Returns the outcomes it recorded."""
+def logic_run(folder, module, environment, closed_loop=False):
+    """One cocotb module on the RTL in Icarus, in its own folder. Returns the outcomes it recorded.
+
+    The closed-loop starts run on closed_top, which runs ph0 as the DIV clock of the REF-activity check.
+    """
     from cocotb_tools.runner import get_runner
 
     from aitq import closed
@@ -648,10 +651,13 @@ def logic_run(folder, module, environment):
             sys.path.insert(0, path)
     runner = get_runner("icarus")
     build = folder / "build"
-    runner.build(sources=closed.rtl_sources(), hdl_toplevel="aitq_logic", build_dir=build,
+    sources, top = closed.rtl_sources(), "aitq_logic"
+    if closed_loop:
+        sources, top = sources + [closed.TOP], "closed_top"
+    runner.build(sources=sources, hdl_toplevel=top, build_dir=build,
                  timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
     xunit = folder / "results.xml"
-    runner.test(test_module=module, hdl_toplevel="aitq_logic", build_dir=build, test_dir=folder,
+    runner.test(test_module=module, hdl_toplevel=top, build_dir=build, test_dir=folder,
                 extra_env=dict(environment, AITQ_RESULTS=str(results)), results_xml=str(xunit),
                 log_file=folder / "cocotb.log", seed=1)
     crashed, count = closed.read_xunit(xunit)
@@ -695,7 +701,7 @@ def cold_lock(params, folder):
     parameters_file = folder / "params.json"
     parameters_file.write_text(json.dumps(dataclasses.asdict(params)))
     outcomes = logic_run(folder, "model_cold", {"AITQ_PARAMS": str(parameters_file),
-                                                "AITQ_PHASES": str(COLD_PHASES)})
+                                                "AITQ_PHASES": str(COLD_PHASES)}, closed_loop=True)
     if len(outcomes) != COLD_PHASES:
         raise sim.SimError(f"{len(outcomes)} cold starts reported, not {COLD_PHASES}")
     for outcome in outcomes:
