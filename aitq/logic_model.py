@@ -84,6 +84,9 @@ class LoopFilter:
         self.quiet_last = False
         self.pinned = 0
         self.hop_up = False
+        # the sequencer sees e and the clamp one edge late
+        self.early_late = False
+        self.clip_late = False
 
         # calibration, idle until the first tracking cycle
         self.beta = beta_track
@@ -178,15 +181,17 @@ class LoopFilter:
                     self.cal_count += 1
                     self.correlation = correlation
 
-        # gear stepping
-        if int_clip:
-            up = not early
+        # gear stepping, on the e and clamp of the edge before
+        early_late, clip_late = self.early_late, self.clip_late
+        self.early_late, self.clip_late = early, int_clip
+        if clip_late:
+            up = not early_late
             self.pinned = self.pinned + 1 if (self.hop_up == up and self.pinned) else 1
             self.hop_up = up
         else:
             self.pinned = 0
         window_count = self.window_count + 1
-        window_sum = self.window_sum + (-1 if early else 1)
+        window_sum = self.window_sum + (-1 if early_late else 1)
         window_end = window_count >= regs["lock_window"]
         quiet = abs(window_sum) < regs["lock_threshold"]
         gear_next = self.gear

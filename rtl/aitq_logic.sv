@@ -65,6 +65,7 @@ module aitq_logic (
     logic signed [11:0] band_error;
     logic               manual;
     logic               lock_core, lol_core, ref_missing, ref_gap;
+    logic               early_late, int_high_late, int_low_late, sat_late;
 
     // reset: asynchronous assert, release on REF
     always_ff @(posedge clk or negedge rst_n) begin
@@ -86,6 +87,23 @@ module aitq_logic (
         end
     end
 
+    // The detector retimes early on the falling edge of REF, so only the filter's final select can
+    // take it within the cycle. The sequencer and the lock detector see e and the clamp flags one
+    // REF cycle late.
+    always_ff @(posedge clk or negedge rst_core_n) begin
+        if (!rst_core_n) begin
+            early_late    <= 1'b0;
+            int_high_late <= 1'b0;
+            int_low_late  <= 1'b0;
+            sat_late      <= 1'b0;
+        end else begin
+            early_late    <= early;
+            int_high_late <= int_high;
+            int_low_late  <= int_low;
+            sat_late      <= sat_now;
+        end
+    end
+
     regs u_regs (
         .clk, .rst_n(rst_core_n), .we, .addr, .wdata, .rdata,
         .mode, .preset, .cal_en, .relock_en, .coarse_set, .fine_set, .tail_set, .start_gear,
@@ -101,7 +119,8 @@ module aitq_logic (
         .mode, .preset, .relock_en, .coarse_set, .fine_set, .tail_set, .start_gear,
         .acq_dwell, .gear_dwell, .bias_wait, .trim_wait, .band_limit, .lock_window, .lock_threshold,
         .track_timeout,
-        .early, .band_step, .int_high, .int_low, .lock(lock_core), .lol(lol_core), .ref_gap,
+        .early(early_late), .band_step, .int_high(int_high_late), .int_low(int_low_late),
+        .lock(lock_core), .lol(lol_core), .ref_gap,
         .qlag(qlag_pipe[1]), .ahi(ahi_pipe[1]), .band_error, .band_done,
         .state, .coarse(coarse_loop), .tail(tail_loop), .gear, .bias_en, .div_rst, .track, .fail,
         .run, .freeze, .load, .load_code, .band_start, .cal_pause
@@ -123,7 +142,7 @@ module aitq_logic (
     );
 
     lockdet u_lockdet (
-        .clk, .rst_n(rst_core_n), .active(track && run), .freeze, .gap(ref_gap), .early, .sat(sat_now),
+        .clk, .rst_n(rst_core_n), .active(track && run), .freeze, .gap(ref_gap), .early(early_late), .sat(sat_late),
         .step(band_step), .window(lock_window), .threshold(lock_threshold), .run_length(lock_run),
         .lock(lock_core), .lol(lol_core)
     );

@@ -37,7 +37,8 @@ module bwservo #(
     logic [15:0]         history;
     logic [4:0]          filled;
     logic [12:0]         count;
-    logic signed [13:0]  correlation, correlation_next;
+    logic signed [13:0]  correlation, correlation_next, correlation_up, correlation_down;
+    logic                agree;
     logic [7:0]          windows;
     logic                fast, window_end, counting;
     logic                judge, judged_fast, settle, move;
@@ -51,7 +52,11 @@ module bwservo #(
 
     assign fast             = windows < fast_windows;
     assign counting         = filled > {1'b0, lag};
-    assign correlation_next = correlation + ((early == history[lag]) ? 14'sd1 : -14'sd1);
+    // Both counts come from the registers, so that early, half a REF period late, only selects one.
+    assign correlation_up   = correlation + 14'sd1;
+    assign correlation_down = correlation - 14'sd1;
+    assign agree            = early == history[lag];
+    assign correlation_next = agree ? correlation_up : correlation_down;
     assign window_end       = count == (fast ? 13'(FAST_LENGTH - 1) : 13'(SLOW_LENGTH - 1));
 
     // a short window's count is scaled to the long window's target

@@ -1,0 +1,36 @@
+# AITQ loop logic on the kit's stock OpenROAD flow
+export DESIGN_NAME     = aitq_logic
+export DESIGN_NICKNAME = aitq_logic
+export PLATFORM        = ihp-sg13g2
+
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(addprefix $(RTL_DIR)/, aitq_logic.sv seq.sv dlf.sv dsm.sv bwservo.sv \
+                       lockdet.sv regs.sv bandcnt.sv)
+export SDC_FILE      = $(FLOW_DIR)/aitq_logic.sdc
+
+# slow and fast Liberty in one session, so repair sees both
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.55
+
+# The platform's tracks miss the cells' grid, which slows detailed routing by about three.
+export MAKE_TRACKS   = $(FLOW_DIR)/tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Liberty's fanout limit of 8 binds the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# no decaps in the fill
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+export NUM_CORES ?= 2
+export ABC_AREA = 1

@@ -246,22 +246,32 @@ The bus writes on a REF edge when `we` is high, and `rdata` follows `addr` combi
 
 ## Clocks for the flow
 
-The design has two clocks, REF on `clk` and DIV on `ph[0]`, and the flow must define both (8 ns each at
-lock, 6.7 ns for a REF 20 % high and 7 ns for DIV at the top band). They are asynchronous to
-each other, so the flow declares them as asynchronous clock groups. The paths that cross between them all
-start at a flop and end at the first flop of a two-flop synchroniser (`toggle` into the DIV side,
-`missing` into the REF side and `gap` back into the DIV side). We bound each of them by a data-path
-maximum delay of 6 ns, under either clock's period, rather than leaving them cut, and the two flops of
-each synchroniser must sit next to each other with no logic between them.
+`flow/aitq_logic.sdc` holds the constraints that `flow/run.tcl` gives the kit's stock OpenROAD flow. The design
+has two clocks, REF on `clk` (8 ns) and DIV on `ph[0]` (7 ns, the top band at the fast corner). They are
+asynchronous to each other. Every path that crosses between them starts at a flop and ends at the first flop
+of a two-flop synchroniser (`toggle` into the DIV side, `missing` into the REF side and `gap` back into the
+DIV side), and we bound each by a data-path maximum delay of 6 ns, under either clock's period, with no hold
+check, rather than cutting them with clock groups. The two flops of each synchroniser must sit next to each
+other with no logic between them.
 
-`ph[0]` also goes to `bandcnt`'s synchroniser as data, like the other `ph` bits, which are asynchronous
-to REF. The flow must treat that pin as data only, with the same input constraint as the other bits, and
-must not time DIV into `ph_meta[0]` as a clock path. DIV gets its own small clock tree (12 flops in
-`refcheck`). `lock` and `lol` leave through a gate that the DIV-side `missing` flop also drives. Their
-path from REF keeps the usual output delay, and the path from DIV is asynchronous to it and falls under
-the clock groups. The DIV side's reset is the REF side's released reset, asserted asynchronously and
-released through two flops on DIV. The path from `rst_core_n` to those two flops is excluded from
-recovery and removal checks, and every other DIV flop is checked against DIV.
+The detector retimes `early` on the falling edge of REF, so it arrives half a period before the edge that
+uses it (1 ns after the falling edge at most, in the SDC). Only the filter's final select takes it within
+that half period. The sequencer and the lock detector see e and the filter's clamp flags through one more
+flop on REF, so their decisions come one REF cycle after the sign that caused them, and `aitq/logic_model.py`
+models that cycle.
+
+`ph[0]` also goes to `bandcnt`'s synchroniser as data, like the other `ph` bits. The other `ph` bits, `qlag`,
+`ahi_i` and `ahi_q` are asynchronous to REF and go straight into two-flop synchronisers, so they get a 2 ns
+data-path bound and no hold check. `ph[0]` as data falls under the bound between the two clocks. DIV gets its
+own small clock tree (12 flops in `refcheck`). `lock` and `lol` leave through a gate that the DIV-side
+`missing` flop also drives. Their path from REF keeps the usual output delay, and the path from DIV falls
+under the bound between the clocks. The DIV side's reset is the REF side's released reset, asserted
+asynchronously and released through two flops on DIV, and its recovery path falls under the same bound.
+
+The register bus and the code and status outputs have 2 ns of input and output delay against REF. `rst_n`
+asserts asynchronously and is released through two flops on REF, so its port has no timing. Both edges carry
+a 5 % derate. A REF 20 % high (6.7 ns) only needs the band search to report failure, and the flow does not
+time it.
 
 ## Running it inside ngspice
 
