@@ -236,20 +236,21 @@ the column says so. Unless a row names another run, they come from the clean-clo
      - A calibration lag one cycle short drives beta to the clamp, and a mid-cycle code change halves the
        step that lag 3 sees.
      - serious
-     - D is a register (CAL_LAG, 3), and beta is clamped to 0.2 to 0.3 LSB.
+     - D is a register (CAL_LAG, 3), and beta is clamped, now to 0.1 to 0.6 LSB (R25).
      - ``logic`` bench cases cal_lag_short and cal_mid_cycle, ``tests/test_bittrue.py`` dither timing, and the
-       planted retiming-edge fault (``signoff/faults/retime_edge.patch``), which fails
-       tracking_bw_refjitter.
+       planted retiming-edge fault (``signoff/faults/retime_edge.patch``), which fails peaking_tt. With the
+       wider clamp the calibration absorbs the extra cycle in the bandwidth, and the peaking shows it.
    * - R16
      - In tracking gear the check pair's signal is near the simulator's own error.
      - moderate
      - The pair runs in gear 1, and a null run prints the numerical floor beside the slope.
      - ``loop`` bench: floor of 0.041, 0.034 and 0.086 ps at tt, ss and ff on the extracted banks (CI run at
-       6d906a8), against about 6 ps a cycle of signal.
+       6d906a8), against about 6 ps a cycle of signal. The null run now runs at tt alone (R34).
    * - R17
      - The calibration took longer than cold lock.
      - moderate
      - A first phase of 512-cycle windows with beta/4 steps, and the clamp keeps cold lock inside the limits.
+       The short windows are now off at reset (R25), since cold lock ends before the first long window does.
      - The model's reference-jitter rows read beta after 0.4 ms, and the ``logic`` bench's reference-jitter
        cases print when beta is read.
    * - R18
@@ -284,3 +285,106 @@ the column says so. Unless a row names another run, they come from the clean-clo
      - moderate
      - A DAC from about 39 to 156 uA at tt, searched from mid code.
      - ``dco`` bench trim at tt, ss and ff.
+
+Review after the logic, model and corners landed
+------------------------------------------------
+
+A third reading took the loop as it stood with the logic, the model and the corners, and added R23 to R34.
+The I/Q and phase-noise findings (R27 to R29 and R31) are not fixed yet and stay on the pending list. Unless a
+row names another run, its figures come from the clean-clone CI run at commit 286ebb2, from the schematic with
+the coarse banks as extracted, or from the model where the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 22 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - With REF gone, ``lock`` stayed high, because every flop ran on REF (a model run held lock for 50 us
+       after REF stopped).
+     - serious
+     - ``refcheck`` on DIV (``ph0``) clears ``lock`` and sets ``lol`` after 8 DIV periods without a REF
+       toggle, with its reset released through two flops on DIV.
+     - ``logic`` bench (CI run at 286ebb2): ref_stopped_after_lock, lock low and lol high 80 ns after the last
+       REF edge against a bound of 96 ns, relock 6.69 us after REF returns; ref_stopped_in_search, lol high
+       after 80 ns and lock 8.85 us after REF returns; ref_100MHz and ref_150MHz report failure and never
+       lock. The reset test reads ``refcheck``'s outputs.
+   * - R24
+     - The model ran with 8.5 ns of latency while the transistor pair measured 16.3 to 16.5 ns.
+     - serious
+     - The model's latency is built from block runs: the detector's lag, the RTL's register cycles counted in
+       Icarus and the kit buffers' clock-to-output into the fine banks. The LFSR starts from the RTL's seed.
+     - model_latency row: 16.110 ns in the model against 16.341 ns in the check pair at tt, a gap of 0.231 ns
+       (limit 0.5 ns; CI run at 286ebb2). ``tests/test_latency.py``. The logic's own clock-to-output from the
+       flow is not in it yet (pending logic_clock_to_output).
+   * - R25
+     - With REF jitter beta sat on its 0.3 LSB clamp, and 1 ps rms took the bandwidth under 1 MHz.
+     - serious
+     - Clamp 0.1 to 0.6 LSB, calibration target 90 and no short windows at reset.
+     - tracking_bw_refjitter1ps and peaking_refjitter1ps rows: 1.62, 1.51 and 2.55 MHz with 0.54, 0.70 and
+       0.59 dB at tt, ss and ff (model, CI run at 286ebb2). At the clamp's ends the model bench prints 0.43 to
+       0.65 MHz (beta 0.1 LSB) and 1.93 to 2.67 MHz with at most 0.70 dB (beta 0.6 LSB, 1 ps). The ``logic``
+       bench's cold starts with beta held at 0.1 and 0.6 LSB lock at 17.63 and 11.23 us. The spread across
+       model seeds is still wide (pending cal_wander).
+   * - R26
+     - The docs' lag rule counted one cycle too many.
+     - moderate
+     - CAL_LAG stays 3, and the rule is the latency in REF cycles rounded up.
+     - ``tests/test_cal_lag.py`` (lag 3 and 4 settle, lag 4 with about 20 % less bandwidth), and the
+       ``logic`` bench's cal_lag_short case.
+   * - R27
+     - The worst I/Q sample is set by the clock buffers' first CMOS stage.
+     - serious
+     - Not fixed yet.
+     - iq_phase: 3.25 deg at ss sample 8, the one sample of 100 over 3 deg (CI run at 286ebb2). Pending
+       iq_phase and clkbuf_delay_mismatch.
+   * - R28
+     - The tank's I/Q error comes from the coupling pair's threshold mismatch.
+     - serious
+     - Not fixed yet (a coupling lag near 60 degrees is the proposed fix).
+     - Pending iq_phase.
+   * - R29
+     - The fine span at the ss cold crossing was read before the DCO settled.
+     - serious
+     - Not fixed yet. The 0.28 um fine unit and a settled reading are the proposed fix.
+     - Pending crossing_dco_ss_cold.
+   * - R30
+     - ``vbp`` settled with about 12 ns and the lift rail with about 17 ns.
+     - serious
+     - Five ``vbp`` diode units at five times the DAC current (1.7 to 3.6 ns on the tail_dac block deck), and
+       the lift rail from an NMOS follower (0.4 to 1.5 ns on the extraction).
+     - The check pair's first DIV period drifts by 0.63, 1.50 and 0.45 fine LSB at tt, ss and ff (loop bench,
+       CI run at 286ebb2), against -4.24 before. At ss it is still over one LSB (pending dco_settling).
+   * - R31
+     - The DCO's close-in phase noise comes from the bias reference through ``vbp``.
+     - moderate
+     - Not fixed yet.
+     - Pending dco_phase_noise (-105.9, -106.4 and -106.8 dBc/Hz at 1 MHz, model estimate, CI run at 286ebb2).
+   * - R32
+     - The dco bench broke only the I pair for its start-up gain and read the start at 15 ns.
+     - moderate
+     - Both cores' pairs are broken and driven in quadrature, each mode's gain is read at its zero phase, and
+       the start run lasts 30 ns.
+     - ``dco`` bench (CI run at 286ebb2): Q lagging 1.66, 1.35 and 1.79, Q leading 1.08, 0.92 and 1.16 at tt,
+       ss and ff, and 0.23, 0.21 and 0.21 V of swing at 30 ns. The gain is under our aim of 2 (pending
+       dco_loop_gain).
+   * - R33
+     - The oxide measurement read only ``qdco``.
+     - moderate
+     - The dco bench reads every thin-oxide device of its deck.
+     - oxide_stress: 1.294, 1.189 and 1.364 V at tt, ss and ff, worst on a ``div2_cml`` latch node (CI run at
+       286ebb2).
+   * - R34
+     - CI would not land on a 2-core machine.
+     - serious
+     - Faults aimed at short benches (fine_varactor at fine_step_short, retime_edge at peaking_tt), the fine
+       steps in their own ``fine`` bench, the iq bench run in halted pieces with the wrong-way kick only where
+       the start direction is read, the loop's null run at tt alone, its band search from the model's band,
+       and its settling run stopped two windows after lock.
+     - ``.ci/run`` prints its CPU time: 162.9 CPU-minutes and 1907 s of wall time at 286ebb2 on 8 cores, without
+       the flow. The benches printed dco 34.7, fine 5.2, iq 43.3, loop 42.9, model 17.5 and logic 3.9
+       CPU-minutes, and the three faults 12.5.

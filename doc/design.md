@@ -35,9 +35,12 @@ Codes count frequency up. A set coarse bit opens its switches, and a set fine bi
 Both banks are driven from the logic through kit standard cells.
 
 An open coarse switch carries about 0.88 of the tank swing on its drain, on top of the level it is lifted to.
-The lift inverters therefore run from a resistor-divider rail at 0.58 vdd (0.70 V at tt) instead of vdd, to
-keep gate to drain under 1.5 V. The worst device in the dco bench's oxide run is a code inverter of `cbank`
-at the supply.
+The lift inverters therefore run from a rail near 0.56 vdd (0.675 V at tt) instead of vdd, to keep gate to
+drain under 1.5 V. The rail is an NMOS follower from vdd with about 120 µA of `rhigh` bias and the 0.6 pF
+`vlift` MIM. Its source resistance of 310 to 410 Ω settles the drain steps in 0.4 to 1.5 ns on the extraction,
+where the first rail, a 10 µA resistor divider of about 30 kΩ, took over 100 ns. The lift inverters are sized
+to their bits (inv_16 for bit 4 down to inv_1 for bit 0). The worst device in the dco bench's oxide run, which
+reads every thin-oxide device of the deck, is a `div2_cml` latch node (1.294, 1.189 and 1.364 V at tt, ss and ff).
 
 The fine unit is 0.24 µm wide. With the tank near 0.5 V the varactor channel forms over only part of the
 cycle, and the larger swing of the top bands flattens C(V) further, so the span is shortest in the top bands at
@@ -64,7 +67,7 @@ capacitance and so the coarse range. A one-unit drain carries about 5.7 fF of wi
 about 17 fF, mostly the switch's own drain strips (Magic's extraction of the drawing at beda1c7).
 
 The I half (the row of `i_n` next to the centre line, then `i_p`) is drawn once, and the Q half is its mirror
-image about the horizontal centre line. The inverters, the lift divider and the `vlift` MIM sit on that line,
+image about the horizontal centre line. The inverters, the lift follower with its bias and the `vlift` MIM sit on that line,
 and each shared line reaches both halves by tracks placed symmetrically about it. This matters because the
 I/Q error is about (Q/m)·(ΔC/C): with Q near 10 and m = 0.375, a femtofarad of difference between the tanks
 (0.05 % of a tank) would cost about 0.8°. On the capacitance-only extraction the `cbank` bench reads no
@@ -86,8 +89,12 @@ netlist against the schematic before the benches use it.
 
 `cgm_bias` is a constant-gm reference with one mirrored 20 µA output for each consumer and the amplitude
 threshold `vref`. `tail_dac` turns its 20 µA into a base current and four binary bits (nominally 35 µA plus
-7.5 µA an LSB) and sinks it through one PMOS unit of the tail, diode-connected, which sets `vbp` for both
-cores. The DAC was run by hand on its block deck:
+7.5 µA an LSB), mirrors it five times over and sinks it through five PMOS units of the tail,
+diode-connected, which set `vbp` for both cores. One diode unit against about 8 pF of tail gates gave `vbp` a
+time constant of 8 to 17 ns over the codes, so a start or a code change moved the frequency for tens of ns.
+Five units at five times the current give 1.7 to 3.6 ns at the same `vbp` (block deck run by hand at 0fdc10a,
+schematic). The DAC was run by hand on its block deck before that change; the current range moved by less
+than 1.5 % with it:
 
 | corner | code 0 (µA) | code 15 (µA) | LSB (µA) |
 |---|---|---|---|
@@ -109,9 +116,11 @@ bench it ends on code 4 at tt, 7 at ss and 2 at ff, with a mid-band swing of 0.3
 raises the swing by 25 to 31 mV and `vpk` by 16 to 20 mV. The comparator's mismatch offset is not simulated yet,
 so we do not know yet how many codes it can move the trim.
 
-In the lowest band at the dco bench's start-up code (3, 6 and 0 at tt, ss and ff), the small-signal loop gain
-of the core is 1.25 at tt, 1.06 at ss and 1.32 at ff (CI run at 6d906a8), against our aim of 2. The DCO still starts from a 20 µA kick at every corner, although at ss
-the swing is still rising after 15 ns.
+In the lowest band at the dco bench's start-up code, the small-signal loop gain of the two cores in the
+Q-lagging mode is 1.66, 1.35 and 1.79 at tt, ss and ff, and 1.08, 0.92 and 1.16 in the Q-leading mode (CI run at 286ebb2), against our aim
+of 2. Both cores' cross-coupled pairs are broken and driven in quadrature, and each mode's gain is read where
+its loop phase crosses zero. The DCO starts from a 20 µA kick at every corner, with 0.23, 0.21 and 0.21 V of swing at
+30 ns.
 
 ## Phase noise
 
@@ -190,12 +199,19 @@ In tracking gear a background calibration sets β. The logic adds a dither of ±
 output and counts, each cycle, whether `early` agrees with the dither sign applied D = `CAL_LAG` edges before.
 A higher loop gain shows more of the dither at the detector, so a count above `CAL_TARGET` shrinks β. The first
 `CAL_FAST` windows last 512 cycles and step β by a quarter. Later windows last 4096 cycles and step it by a
-sixteenth. β is clamped to 0.2 to 0.3 LSB. D must match the loop's real latency. One cycle short, the count
-reads about zero and β runs to its upper clamp. The check pair of the loop bench measured 16.3 to 16.5 ns from
-the sampling REF edge to the fine bank, which by our rule (latency in cycles rounded up, plus one) asks for
-D = 4, while `CAL_LAG` resets to 3. The model and the logic bench run with 3 and meet tracking_bw, but no
-transistor run has settled which lag the RTL's indexing needs. Across 12 model seeds β spreads by 25 to 35 %
-rms after 0.4 ms and by 16 % in steady state, against the ±14 % that we planned for.
+sixteenth. The short windows are off at reset (`CAL_FAST` = 0): a 512-cycle window holds about 11 counts of
+signal against a spread of about 23, so they walked β about at random. β is clamped to 0.1 to 0.6 LSB, which
+leaves room for 1 ps of REF jitter, where β sits at the upper clamp at tt and ss. D must match the loop's real
+latency. One cycle short, the count reads about zero and β runs to its upper clamp. D is the latency from the
+sampling REF edge to the fine bank in REF cycles, rounded up, and the check pair measures 16.3 to 16.5 ns, so
+D = 3. One cycle long, the model settles with about 20 % less bandwidth at tt (`tests/test_cal_lag.py`).
+
+The count in a 4096-cycle window is close to 4096·g/4, where g is the loop gain a cycle. With two cycles of
+latency the −3 dB bandwidth rises about as the target to the power 1.5, so `CAL_TARGET` = 90 (g = 0.088) gives
+about 2.3 MHz, where the target of 129 worked out on a model one cycle short gave 3.7 to 4.4 MHz. Each long
+window reads its count with a spread of about 64, so β wanders by 15 to 20 % rms. Across 9 to 25 model seeds
+the tracking bandwidth at ff without REF jitter spreads from 1.27 to 4.52 MHz (model runs at b6785fa), which
+stays open as `cal_wander`.
 
 Lock is judged on the Johnson phase as well as on e. `lock` is asserted after `LOCK_RUN` passing windows, each
 with e balanced and the phase within one 2 GHz clock of where the run began. Once locked, only a phase move
@@ -203,6 +219,12 @@ of two clocks (1 ns) or `sat` clears it, because in tracking gear a locked loop 
 whole window. In acquisition a pinned integrator no longer hops straight away. A `bandcnt` window first
 confirms that the DCO is short of the target at the end code, and a refused hop returns to acquisition
 without restarting the divider. `TRACK_TIMEOUT` bounds every gear and tracking without lock.
+
+Every flop but those of the REF-activity check runs on REF, so a missing REF would otherwise freeze `lock`
+high. The check runs on DIV (`ph0`), which keeps running from the free DCO. After eight DIV periods without a
+REF edge it clears `lock` and sets `lol` without waiting for a REF edge, at most 12 DIV periods (96 ns) after
+the last one. When REF returns the loss of lock is handled as any other, and the loop relocks in AUTO with
+relock enabled. In the logic bench lock fell 80 ns after REF stopped and came back 5.9 µs after it returned.
 
 ## Phase-domain model
 
@@ -217,29 +239,41 @@ corner to transistor runs of the blocks.
 | `aitq/fit.py` | band table from six probe codes, model spectrum, jitter-transfer tones, bandwidth and peaking, integrated jitter |
 | `aitq/closed.py` | the RTL in Icarus closed around `Plant` through cocotb |
 
-The fine code takes effect `latency_s` after the REF edge that sampled `early`. The model bench sets the
-latency to the detector's measured lag plus an estimated 0.5 ns of clock-to-output for the logic, which is not
-simulated on transistors. The band table rests on each coarse bit removing its own capacitance, so 1/f² is
-linear in the bits, and codes 0, 1, 3, 7, 15 and 31 give every band. The fine LSB scales as f³ from the band
-that was measured. `model.parameters(corner)` returns typed-in sets for the tests. Their latency (8.5 ns),
-metastability window (0.2 ps), flicker (0.02 ps) and swing table are estimates, not bench figures.
+The fine code takes effect `latency_s` after the REF edge that sampled `early`. The model bench builds the
+latency from three block runs: the detector's lag in REF cycles (one), the logic's register cycles counted on
+the RTL in Icarus (one, from two runs whose signs split), and the clock-to-output of the kit buffers that carry
+the fine code into both fine banks on transistors, with the tank running. The nine bit delays are weighted by
+how often a counting code toggles each bit, since the tracking gear moves mostly the low bits (110, 144 and
+87 ps at tt, ss and ff, model bench at 478e3be; a single `sg13g2_buf_1` drives f8 into 1024 varactor units and
+takes 1.6 ns at tt). The logic's own flop clock-to-output is the co-simulation's 10 ps, as in the loop deck. The
+loop bench runs the same block runs and compares the model's latency with its check pair's (row model_latency).
+The LFSR starts from the RTL's seed.
 
-The model bench fits, at tt, ss and ff (CI run at 6d906a8, on the extracted coarse banks):
+The band table rests on each coarse bit removing its own capacitance, so 1/f² is
+linear in the bits, and codes 0, 1, 3, 7, 15 and 31 give every band. The fine LSB scales as f³ from the band
+that was measured. `model.parameters(corner)` returns typed-in sets for the tests. Their latencies are typed in from the model
+bench's parts (16.09 to 16.14 ns), while their metastability window (0.2 ps), flicker (0.02 ps) and swing table
+are estimates, not bench figures.
+
+The model bench fits, at tt, ss and ff (CI run at 286ebb2, on the extracted coarse banks):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| codes for 4.000 GHz (coarse/fine) | 17/146 | 22/351 | 10/143 |
-| K_F (kHz an LSB) | 96.6 | 88.1 | 114.2 |
+| codes for 4.000 GHz (coarse/fine) | 17/161 | 22/365 | 10/148 |
+| K_F (kHz an LSB) | 95.6 | 87.5 | 113.5 |
 | coarse step (MHz) | 21.6 | 23.4 | 18.1 |
-| divider delay (ps) | 238 | 365 | 167 |
-| walk a REF cycle (fs) | 62.8 | 71.2 | 57.8 |
-| flicker a REF cycle (fs) | 23.9 | 24.1 | 22.5 |
-| σ_e (ps) | 0.422 | 0.617 | 0.283 |
-| calibrated β (LSB) | 0.287 | 0.281 | 0.203 |
+| divider delay (ps) | 238 | 372 | 167 |
+| latency (ns) | 16.11 | 16.14 | 16.09 |
+| walk a REF cycle (fs) | 67.0 | 74.3 | 61.4 |
+| flicker a REF cycle (fs) | 25.7 | 22.2 | 23.4 |
+| σ_e (ps) | 0.436 | 0.605 | 0.313 |
+| calibrated β (LSB) | 0.300 | 0.431 | 0.169 |
 
-At ff β sits on its 0.2 LSB floor and the tracking bandwidth (3.91 MHz) is close to its 4 MHz limit. The
-calibration's clamps are the lever there, not the banks: a 0.28 µm fine unit raised K_F at ff by 16 % and put
-the bandwidth at 4.21 MHz.
+With the clamp at 0.1 to 0.6 LSB the calibration has room at every corner, also with REF jitter: 1 ps rms
+moves β to 0.546, 0.552 and 0.523 LSB and leaves the bandwidth at 1.62, 1.51 and 2.55 MHz with at most
+0.70 dB of peaking. At the clamp's ends the model bench reads 0.43, 0.40 and 0.65 MHz with β held at 0.1 LSB
+(no REF jitter), and 2.15, 1.93 and 2.67 MHz with at most 0.70 dB of peaking with β held at 0.6 LSB and
+1 ps of REF jitter (same run).
 
 ## Benches
 
@@ -255,9 +289,16 @@ the check pair took 8.3 to 9.5 CPU-minutes a corner, against 7.4 to 8.5 on the s
 `dco` (`benches/dco.py`) runs `qdco` on transistors with its own `cgm_bias` and `tail_dac`, loaded by
 `div2_cml` and its dummy, `peak_det` and `amp_cmp`, and four `clkbuf` with their 16 samplers and 80 fF routes.
 The code lines come through kit buffers. It runs the trim search at mid band, then every band over the whole
-fine bank, the fine steps, the oxide voltage at one code above the trim, the start-up from a 20 µA kick and the
-small-signal loop gain. Each coarse run gets its own start, and its frequency is read between counted rising
-crossings about 2.4 ns after the kick, when the slow nodes have recovered from the start. ngspice keeps the state from one run to the next in a session, so the bench resets
+fine bank, the fine steps, the oxide voltage of every thin-oxide device at one code above the trim, the
+start-up from a 20 µA kick read at 30 ns, and the two-core loop gain of each mode. Each coarse run gets its own
+start, and its frequency is read over one period from the eleventh rising crossing, since rises 9 to 11 still
+read spans 0.33 to 1.0 MHz high. It also prints the start drift at the 4.000 GHz codes, fitted as the check
+pair fits it.
+
+`fine` (`benches/fine.py`) is the short bench that the fine-varactor fault reruns. It estimates the band for
+4.000 GHz from a few coarse runs, then measures the steps 0 to 1, 255 to 256 and 510 to 511 and the mean LSB
+in that band and in the top band, at tail code 8, and carries the project row fine_step_short. The locked row
+fine_step stays on the dco bench. ngspice keeps the state from one run to the next in a session, so the bench resets
 before every run and sets every code again afterwards.
 
 `loop` (`benches/loop.py`) works from the block measurements up:
@@ -277,8 +318,10 @@ before every run and sets every code again afterwards.
    the gears step down every 64 cycles, and the lock detector must assert and hold for two 32-cycle windows
    within 640 REF cycles.
 
-`locked` is 1 only when the pair and the settling run both pass. The settling run lasts 640 cycles because
-one earlier run at ss locked only at cycle 543. In the CI run at 6d906a8 lock came at 3.06, 3.32 and 3.06 µs at
+`locked` is 1 only when the pair and the settling run both pass. The settling run may last 640 cycles because
+one earlier run at ss locked only at cycle 543, but it pauses on every change of the `lock` line and stops once
+lock has held for two windows. The null run of the pair runs at tt alone, and the band search starts from the
+band that the model's tuning table gives for 4.000 GHz. In the CI run at 6d906a8 lock came at 3.06, 3.32 and 3.06 µs at
 tt, ss and ff (about cycles 383, 415 and 383). The tail codes (4, 7 and 2) are the dco bench's trims from an
 earlier run; in the CI run at 6d906a8 the dco bench trimmed to 4, 7 and 1. REF is timed at its buffer's input, since the detector's kickback moves the buffer's output edge
 by a few ps with the state of DIV.
@@ -287,8 +330,9 @@ Every transistor run with the logic starts from the operating point of the deck 
 levels, taken as `.ic` lines, because the operating point with the logic's bridges in the loop does not
 converge. The dividers' CML latches are symmetric, so they start from a set state. Each tank gets a short
 current burst, Q a quarter cycle after I, so the DCO starts in the Q-lagging sequence near its final swing.
-Note that with the top-biased core the swing then overshoots and decays with a time constant of about 6 ns,
-so the DCO is still drifting over the pair's first DIV period by more than the one fine LSB we allow for.
+With one `vbp` diode unit and the divider rail the DCO drifted by −4.2 to −5.4 fine LSB over the pair's first
+DIV period. With five units and the follower rail it drifts by 0.63, 1.50 and 0.45 LSB at tt, ss and ff (CI run at 286ebb2).
+At ss that is still over our aim of one LSB, so `dco_settling` stays on the pending list.
 
 `model` (`benches/model.py`) runs the blocks on transistors at tail code 8 (tuning probes, one band, the
 divider, the detector, ISF kicks, the pushing run and `.noise`), fits the model and runs it in tracking gear.
@@ -300,6 +344,8 @@ Each model run first lets the calibration settle for 0.4 ms (50,000 cycles).
 | rj | DIV phase over 32,768 cycles, integrated from 10 kHz to 62.5 MHz |
 | tracking_bw, peaking | REF tones over 131,072 cycles, 0.05 ps above 1 MHz and growing as 1/f below |
 | tracking_bw_refjitter, peaking_refjitter | the same with 0.5 ps rms of white REF jitter |
+| tracking_bw_refjitter1ps, peaking_refjitter1ps | the same with 1 ps rms of white REF jitter |
+| (printed, no row) | the same with the calibration off and β held at 0.1 LSB (no REF jitter) and 0.6 LSB (1 ps) |
 | cold_lock | the RTL in Icarus around the fitted model through cocotb, worst of four DIV start phases |
 
 Tones of equal size do not work here. At 0.15 ps the loop slews and the bandwidth reads about half, and at
@@ -310,14 +356,16 @@ its typed swing against tail code.
 and the routes of `pll.spice`, the divider and its dummy, the amplitude detectors and the detector ring, with
 the codes tied to the rails. The tail code (4, 7, 2, 4 and 4 at tt, ss, ff, sf and fs) comes from the
 sequencer's search run once on this deck, and the coarse code is checked to run within 2 % of 4 GHz. Each of
-20 samples carries its own mismatch. Odd samples are kicked an eighth of a cycle toward the wrong sequence.
-A run settles for 48 cycles (80 after a wrong kick, since the phases ring at ff once the tanks have
-reversed) and is measured over 8 cycles at 40 steps a cycle, which gave the phases of 100 steps within 0.01°. It
-fails if any phase moves by more than 0.1° between the two halves of that window.
+20 samples carries its own mismatch. Seeds 1, 8 and 15 are kicked an eighth of a cycle toward the wrong
+sequence and print how many cycles Q led. The run halts every 2 cycles and stops once two successive 8-cycle
+windows agree within 0.05°, with 56 cycles as the most (88 after a wrong kick, since the phases ring at ff once
+the tanks have reversed), at 40 steps a cycle, which gave the phases of 100 steps within 0.01°. It fails if any
+phase moves by more than 0.1° between the two halves of the last window.
 
 `logic` (`benches/logic.py`) runs `aitq_logic` in Icarus closed around the phase-domain model through cocotb
-(`aitq/closed.py` and `tests/cocotb/closed_cases.py`): 610 cases of cold start, hops at band edges, pinned and
-saturated integrators, HOLD, MANUAL, relock and calibration with REF jitter. It then runs the reset test on
+(`aitq/closed.py` and `tests/cocotb/closed_cases.py`): 621 cases of cold start, hops at band edges, pinned and
+saturated integrators, HOLD, MANUAL, relock, REF stopped after lock and during the band search, the 100 MHz and
+150 MHz references, cold starts with BETA_TRACK at each end of the clamp, and calibration with REF jitter. It then runs the reset test on
 the RTL and on the Yosys netlist.
 
 `cbank` (`benches/cbank.py`, in `signoff/cbank.toml`) holds every tank node at 0.45 V, drives each alone at

@@ -114,6 +114,17 @@ overshoot case at ff). A refused hop no longer restarts the divider.
 **The calibration missed timing.** Its compare and clamp made an 11 ns path on the slow library before layout.
 They are pipelined, and the new β takes effect two REF edges after a window ends.
 
+**Lock held with REF gone.** Every flop ran on REF, so with REF stopped `lock` stayed high and `lol` low (50 µs
+in a run around the model). A REF-activity check on DIV now clears `lock` and sets `lol` within 96 ns.
+
+**A resume after HOLD stalled with the wider clamp.** During a long HOLD the phase drifted by 128 ps, and while
+the loop slewed back the calibration's windows pulled beta from 0.25 to 0.16 LSB, which slowed the pull-in
+(16.8 ps still left 20 µs after HOLD). After HOLD in tracking gear the calibration now judges no window until
+two quiet windows come in a row.
+
+**A HOLD case ended its waits early.** It used its loop index as the `$urandom` seed, which ended its 400-cycle
+and 5000-cycle HOLD loops after a cycle or two. They now run their full length.
+
 ## Oscillator and its bench
 
 **Runs chained in one ngspice session started from a stale state.** One centre tap began at 1.32 V, swings in
@@ -157,6 +168,18 @@ and 10 to 19 MHz low for several ns after the carry from code 15 to 16. A run he
 open switches is the likely slow node, not yet checked), so each coarse code keeps its own start, and the dco
 bench stays at 10 to 12 CPU-minutes a corner.
 
+**The tail's gate and the lift rail settled for tens of ns.** One diode unit against about 8 pF of tail gates
+gave `vbp` a time constant of 8 to 17 ns over the codes, and the resistor-divider lift rail, about 30 kΩ
+against 0.6 pF, recovered from the drain steps in over 100 ns on the extraction, so the check pair's DIV period
+drifted by −4.2 to −5.4 fine LSB. Five diode units at five times the current (1.7 to 3.6 ns) and a follower for
+the rail (0.4 to 1.5 ns) bring the start drift under one LSB. With the divider the bit-4 drains had stayed near
+ground, where the open switches rectify the swing. With the follower they charge, but through the cells' 20 to
+82 kΩ lift resistors, so a coarse step in a running DCO still settles over tens of ns (`dco_coarse_step`).
+
+**The oxide walk skipped lines.** It read only devices under `qdco`, and it skipped every line with a `$`
+comment without a word. It now reads all 511 thin-oxide devices of the dco deck and fails on a cell it cannot
+read. The worst device is a `div2_cml` latch node at every corner.
+
 ## Model bench
 
 **The tail node's ISF mean read as zero.** Charge kicks on the tail node read its ISF mean as −0.026 ± 0.033
@@ -167,6 +190,28 @@ now comes from a dc pushing run (50 µA into the centre tap, two copies sharing 
 **Jitter-transfer tones drove the loop into slewing.** Equal tones of 0.15 ps made the bang-bang loop slew, so
 tracking_bw read about half its linear value. Equal tones of 0.05 ps lost the low tones in the DCO's flicker and
 read 1.08 dB of peaking at ss. The tones are now 0.05 ps above 1 MHz, growing as 1/f below.
+
+**The calibration's target assumed one cycle of latency.** The count target of 129 was worked out for a
+2.5 MHz loop on the short model. With two cycles of latency the −3 dB bandwidth rises about as the target to the
+power 1.5, and 129 read 3.72, 3.79 and 4.40 MHz at tt, ss and ff. A target of 90 puts the nine tracking cases
+(0, 0.5 and 1 ps of REF jitter at three corners) at 1.43 to 2.96 MHz at the bench's seed (model runs at
+b6785fa).
+
+**The short calibration windows made a random walk.** A probe with a target of 105 read 1.44 MHz at ss. A
+512-cycle window holds about 11 counts of signal against a spread of about 23, so the twelve short windows
+stepped beta by a quarter almost at random and left it near 0.10 LSB, from where the long windows climb by at
+most 6 % in 33 µs. With the wider clamp there was room for that walk. The short windows are now off at reset
+(CAL_FAST = 0). Cold lock ends before the first long window, so it does not change, and beta starts from
+BETA_TRACK.
+
+**The retiming fault hid behind the wider clamp.** With the detector's retiming flop on the wrong edge the
+latency grows by a cycle, and beta now runs to 0.6 LSB and holds the bandwidth with 0.5 ps of REF jitter at
+1.29 MHz, inside its row. The peaking shows the fault (1.38 dB against 0.39), so the fault is aimed at a tt
+twin of the peaking row (model bench with the patch at 478e3be).
+
+**The model bench's cold starts lost their DIV clock.** Once the REF-activity check ran on `ph0`, the logic
+bench's harness (`closed_top`) drove DIV as a clock, while the model bench still built `aitq_logic` as the top,
+and its cold starts crashed. They now build the same harness.
 
 ## Loop bench
 
@@ -182,8 +227,15 @@ itself.
 
 **The loop's latency is two REF cycles.** From the sampling REF edge to the fine bank's change the check pair
 measures 16.25 to 16.47 ns, not the 1.5 cycles or less that the plan states, because the retiming flop, the
-filter register and the ΔΣ register each take part of a cycle. The calibration lag that this implies is open
-(`cal_lag` in the pending list).
+filter register and the ΔΣ register each take part of a cycle. Our rule for the calibration lag first added one
+cycle to the latency rounded up and asked for D = 4. The RTL's indexing needs the latency rounded up, D = 3,
+which the model confirms (D = 4 settles with about 20 % less bandwidth at tt).
+
+**The model ran a cycle short.** The model bench took the detector's lag plus a typed 0.5 ns, 8.5 ns, and its
+plant took a REF cycle off for the logic's register, while the pair measured 16.3 ns. The model's latency is now
+built from block runs (detector lag, the RTL's register cycle counted in Icarus, and the kit buffers into the
+fine banks on transistors) and reads 16.11 ns at tt, 0.23 ns from the pair (loop bench at 3fec967). With it the
+tracking bandwidth at ff read 4.40 MHz against 4 (model bench at 478e3be), which the next note mends.
 
 **Both runs of the pair took a common first step.** The release edge samples a held DIV, so both runs take a
 common +β step one cycle before they split. Each run's first correction is read from the middle of the split
@@ -223,8 +275,21 @@ AC-coupled and self-biased.
 
 **The iq bench read a ringing phase at ff.** After a wrong kick the phases at ff ring for some 50 cycles once
 the tanks have reversed, and 60 cycles of settling left 0.12° of drift between the window's halves with the
-new buffer. Settling is now 48 cycles after a right kick and 80 after a wrong one, at 40 steps a cycle, which
-gave the phases of 100 steps a cycle within 0.01° at tt.
+new buffer. Settling was then 48 cycles after a right kick and 80 after a wrong one, at 40 steps a cycle. The bench now
+halts every 2 cycles and stops once two 8-cycle windows agree within 0.05°, with 56 and 88 cycles as the most,
+and only seeds 1, 8 and 15 of a corner are kicked the wrong way. At ff a right-kicked run still needs 34 to 46
+cycles (iq bench at 8e6c10d).
+
+**A halt on time moved the phases.** Halting the iq run with `stop when time > t` cuts the step and
+restarts it at a tenth, which moved tt seed 1 by 0.07°. The bench halts with `stop after` a count of time
+points, which keeps the steps of one unbroken run, and with the stop rule off it printed the old bench's
+figures exactly.
+
+**The kick direction moved the tt reading.** Turning a sample's kick changed tt samples 3, 5, 7 and 8 by −0.24
+to +0.30°, though each state read flat for over 50 cycles. The start leaves the divider pair and the dummy
+detectors in one of two states (on tt seed 3 the dummy divider followed the divider by 33° of its cycle after
+a right kick and by 213° after a wrong one). The wrong-kicked seeds are therefore fixed, and the question of
+which state the lanes see is open (`iq_start_state`).
 
 ## Dco bench run time
 
