@@ -1,4 +1,9 @@
-"""Cold starts of the RTL closed around the model bench's fitted plant, in cocotb."""
+"""Cold starts of the RTL closed around the model bench's fitted plant, in cocotb.
+
+With AITQ_TRACE set to a folder, each start also writes its cycle records there as cold_phaseN.npz
+(make plots reruns the starts from the bench's params.json for its cold-start picture). The bench
+itself does not set it.
+"""
 
 import json
 import math
@@ -57,6 +62,9 @@ async def cold_starts(dut):
         await loop.run(round(LIMIT_US * 1e-6 * model.F_REF), stop)
         records = loop.arrays()
         cycles, false = judge(loop, records, target)
+        if os.environ.get("AITQ_TRACE"):
+            np.savez(os.path.join(os.environ["AITQ_TRACE"], f"cold_phase{phase}.npz"), release=loop.release,
+                     lock_cycles=np.nan if cycles is None else cycles, **records)
         lock_us = cycles / model.F_REF * 1e6 if cycles is not None else math.nan
         closed.record(results, case=f"cold_phase{phase}", passed=cycles is not None and not false,
                       detail=f"lock {lock_us:.2f} us, {false} cycles of false lock, "
