@@ -27,6 +27,16 @@ layout:
 layout-picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/picture.py build/layout/cbank.gds doc/cbank_layout.png
 
+# Hook for the logic's layout from the OpenROAD flow (flow/, output under build/flow), not built yet: once the
+# flow writes its final GDS, set FLOW_GDS to it and add logic-picture to the prerequisites of plots.
+FLOW_GDS ?= build/flow/aitq_logic.gds
+
+.PHONY: logic-picture
+logic-picture:
+	@test -f $(FLOW_GDS) || { echo "logic-picture: $(FLOW_GDS) is missing:" \
+		"build the OpenROAD flow (flow/) or set FLOW_GDS"; exit 1; }
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/picture.py $(FLOW_GDS) doc/logic_layout.png
+
 # project set-up, benches and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
@@ -68,3 +78,18 @@ CROSSINGS_JOBS ?= 2
 
 crossings: deps rtl
 	$(PYTHON) -m aitq.crossings run --jobs $(CROSSINGS_JOBS)
+
+# The committed plots in doc/, drawn by doc/plots.py from the run folders that make test or signoff sim leave
+# under $(BUILD)/signoff/aitq/spec/, so they cost no transistor run. BUILD may be another clone's build folder
+# (make plots BUILD=/tmp/ci/main/build), which is only read. The cold start reruns the model bench's cocotb starts
+# from its params.json in Icarus (seconds) under build/plots. A missing run stops with its name.
+BUILD        ?= build
+PLOTS_CORNER ?= tt
+PLOTS_ARGS   := --build $(BUILD) --scratch build/plots --corner $(PLOTS_CORNER)
+
+.PHONY: plots
+plots: layout-picture
+	$(PYTHON) doc/plots.py tuning $(PLOTS_ARGS) --out doc/tuning.png
+	$(PYTHON) doc/plots.py cold $(PLOTS_ARGS) --out doc/lock_model.png
+	$(PYTHON) doc/plots.py loop $(PLOTS_ARGS) --out doc/lock_loop.png
+	$(PYTHON) doc/plots.py noise $(PLOTS_ARGS) --out doc/phase_noise.png

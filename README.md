@@ -98,6 +98,7 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 | `make model` | the model bench at tt, printing its block figures and the model's rows |
 | `make layout` | draws the coarse banks into `build/layout/cbank.gds`; `make layout-picture` redraws `doc/cbank_layout.png` from it |
 | `make extracted` | draws the banks, extracts them with `signoff extract` and reduces the extraction for the loop decks |
+| `make plots` | redraws the committed plots in `doc/` (tuning curves, cold start, loop bench, phase noise, bank layout) from the benches' run folders under `build/signoff/aitq/spec/`, with no transistor run; `BUILD=` reads another build folder |
 | `make crossings` | outside CI: the block benches, `dco` and two `iq` samples at the four range crossings, written to `doc/crossings.md` |
 | `make test` | the project's tests (pytest, the Icarus benches of the logic), the drawn banks and their reduced extraction, then `signoff run` on each configuration in `signoff/`, then the open items |
 
@@ -126,4 +127,4 @@ signoff sim signoff/aitq.toml loop --corner tt
 | `aitq/` | ngspice runner (`sim.py`), code and bias source lines (`codes.py`), waveform measurements (`measure.py`), the detector bench (`detector.py`), the crossings runner and table (`crossings.py`), the phase-domain model (`model.py`, `logic_model.py`, `noise.py`, `fit.py`) and the closed logic runs (`closed.py`) |
 | `signoff/` | the configurations (`aitq.toml` for the loop, its blocks and the model, `cbank.toml` for the drawn banks), the locked limits, the planted faults and the pending list |
 | `tests/` | pytest files, Icarus testbenches in `rtl/`, cocotb cases in `cocotb/`, and test inputs in `cases/` |
-| `doc/` | design notes, the phase-noise estimate with its generator, the layout picture, the review table and the failure log |
+| `doc/` | design notes, the plots of the bench runs with their generator (`plots.py`, which draws the phase-noise estimate through `phase_noise.py`), the layout picture, the review table and the failure log |
