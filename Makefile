@@ -27,8 +27,9 @@ layout:
 layout-picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/picture.py build/layout/cbank.gds doc/cbank_layout.png
 
-# Hook for the logic's layout from the OpenROAD flow (flow/, output under build/flow), not built yet: once the
-# flow writes its final GDS, set FLOW_GDS to it and add logic-picture to the prerequisites of plots.
+# logic layout picture from the OpenROAD flow (flow/)
+# The flow writes no final GDS yet. Once it does, point FLOW_GDS at it and add logic-picture to the
+# prerequisites of plots.
 FLOW_GDS ?= build/flow/aitq_logic.gds
 
 .PHONY: logic-picture
@@ -79,10 +80,9 @@ CROSSINGS_JOBS ?= 2
 crossings: deps rtl
 	$(PYTHON) -m aitq.crossings run --jobs $(CROSSINGS_JOBS)
 
-# The committed plots in doc/, drawn by doc/plots.py from the run folders that make test or signoff sim leave
-# under $(BUILD)/signoff/aitq/spec/, so they cost no transistor run. BUILD may be another clone's build folder
-# (make plots BUILD=/tmp/ci/main/build), which is only read. The cold start reruns the model bench's cocotb starts
-# from its params.json in Icarus (seconds) under build/plots. A missing run stops with its name.
+# plots in doc/ from the benches' run folders
+# BUILD can point at another clone's build folder (make plots BUILD=/tmp/ci/main/build), which is only read.
+# The cold start is rerun in Icarus from the model bench's params.json, in a few seconds under build/plots.
 BUILD        ?= build
 PLOTS_CORNER ?= tt
 PLOTS_ARGS   := --build $(BUILD) --scratch build/plots --corner $(PLOTS_CORNER)

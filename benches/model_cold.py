@@ -1,9 +1,4 @@
-"""Cold starts of the RTL closed around the model bench's fitted plant, in cocotb.
-
-With AITQ_TRACE set to a folder, each start also writes its cycle records there as cold_phaseN.npz
-(make plots reruns the starts from the bench's params.json for its cold-start picture). The bench
-itself does not set it.
-"""
+"""Cold starts of the RTL closed around the model bench's fitted plant, in cocotb."""
 
 import json
 import math
@@ -62,6 +57,7 @@ async def cold_starts(dut):
         await loop.run(round(LIMIT_US * 1e-6 * model.F_REF), stop)
         records = loop.arrays()
         cycles, false = judge(loop, records, target)
+        # Only make plots sets AITQ_TRACE, to draw a start from its cycle records. The bench leaves it unset.
         if os.environ.get("AITQ_TRACE"):
             np.savez(os.path.join(os.environ["AITQ_TRACE"], f"cold_phase{phase}.npz"), release=loop.release,
                      lock_cycles=np.nan if cycles is None else cycles, **records)

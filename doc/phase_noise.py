@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plot of the DCO's estimated phase noise by source, from the phase_noise.csv that the model bench writes.
 
-doc/phase_noise.png is generated: `make plots` draws it with this script through doc/plots.py (noise).
+`make plots` draws doc/phase_noise.png with this script through doc/plots.py.
 Usage: python3 doc/phase_noise.py CSV PNG "run label"
 """
 

@@ -12,7 +12,7 @@ SPEC.loader.exec_module(plots)
 
 
 def dco_runs(build, fmin_ghz=3.6):
-    """dco run folders at tt, ss and ff as the bench leaves them: its figures and its ngspice logs."""
+    """dco run folders at tt, ss and ff with the bench's figures and ngspice logs."""
     for corner in plots.CORNERS:
         folder = build / "signoff" / "aitq" / "spec" / "dco" / corner
         low = [3.6e9 + 20e6 * code for code in plots.COARSE_CODES]

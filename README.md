@@ -98,7 +98,7 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 | `make model` | the model bench at tt, printing its block figures and the model's rows |
 | `make layout` | draws the coarse banks into `build/layout/cbank.gds`; `make layout-picture` redraws `doc/cbank_layout.png` from it |
 | `make extracted` | draws the banks, extracts them with `signoff extract` and reduces the extraction for the loop decks |
-| `make plots` | redraws the committed plots in `doc/` (tuning curves, cold start, loop bench, phase noise, bank layout) from the benches' run folders under `build/signoff/aitq/spec/`, with no transistor run; `BUILD=` reads another build folder |
+| `make plots` | redraws the committed plots in `doc/` (tuning curves, cold start, loop bench, phase noise, bank layout) from the benches' run folders under `build/signoff/aitq/spec/` without a transistor run, and `BUILD=` points it at another build folder |
 | `make crossings` | outside CI: the block benches, `dco` and two `iq` samples at the four range crossings, written to `doc/crossings.md` |
 | `make test` | the project's tests (pytest, the Icarus benches of the logic), the drawn banks and their reduced extraction, then `signoff run` on each configuration in `signoff/`, then the open items |
 
