@@ -57,6 +57,10 @@ async def cold_starts(dut):
         await loop.run(round(LIMIT_US * 1e-6 * model.F_REF), stop)
         records = loop.arrays()
         cycles, false = judge(loop, records, target)
+        # Only make plots sets AITQ_TRACE, to draw a start from its cycle records. The bench leaves it unset.
+        if os.environ.get("AITQ_TRACE"):
+            np.savez(os.path.join(os.environ["AITQ_TRACE"], f"cold_phase{phase}.npz"), release=loop.release,
+                     lock_cycles=np.nan if cycles is None else cycles, **records)
         lock_us = cycles / model.F_REF * 1e6 if cycles is not None else math.nan
         closed.record(results, case=f"cold_phase{phase}", passed=cycles is not None and not false,
                       detail=f"lock {lock_us:.2f} us, {false} cycles of false lock, "
