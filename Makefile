@@ -27,6 +27,17 @@ layout:
 layout-picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/picture.py build/layout/cbank.gds doc/cbank_layout.png
 
+# logic layout picture from the OpenROAD flow (flow/)
+# The flow writes no final GDS yet. Once it does, point FLOW_GDS at it and add logic-picture to the
+# prerequisites of plots.
+FLOW_GDS ?= build/flow/aitq_logic.gds
+
+.PHONY: logic-picture
+logic-picture:
+	@test -f $(FLOW_GDS) || { echo "logic-picture: $(FLOW_GDS) is missing:" \
+		"build the OpenROAD flow (flow/) or set FLOW_GDS"; exit 1; }
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/picture.py $(FLOW_GDS) doc/logic_layout.png
+
 # project set-up, benches and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
@@ -68,3 +79,17 @@ CROSSINGS_JOBS ?= 2
 
 crossings: deps rtl
 	$(PYTHON) -m aitq.crossings run --jobs $(CROSSINGS_JOBS)
+
+# plots in doc/ from the benches' run folders
+# BUILD can point at another clone's build folder (make plots BUILD=/tmp/ci/main/build), which is only read.
+# The cold start is rerun in Icarus from the model bench's params.json, in a few seconds under build/plots.
+BUILD        ?= build
+PLOTS_CORNER ?= tt
+PLOTS_ARGS   := --build $(BUILD) --scratch build/plots --corner $(PLOTS_CORNER)
+
+.PHONY: plots
+plots: layout-picture
+	$(PYTHON) doc/plots.py tuning $(PLOTS_ARGS) --out doc/tuning.png
+	$(PYTHON) doc/plots.py cold $(PLOTS_ARGS) --out doc/lock_model.png
+	$(PYTHON) doc/plots.py loop $(PLOTS_ARGS) --out doc/lock_loop.png
+	$(PYTHON) doc/plots.py noise $(PLOTS_ARGS) --out doc/phase_noise.png
