@@ -27,16 +27,16 @@ layout:
 layout-picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/picture.py build/layout/cbank.gds doc/cbank_layout.png
 
-# logic layout picture from the OpenROAD flow (flow/)
-# The flow writes no final GDS yet. Once it does, point FLOW_GDS at it and add logic-picture to the
-# prerequisites of plots.
-FLOW_GDS ?= build/flow/aitq_logic.gds
+# the logic through the kit's stock OpenROAD flow, and its picture
+FLOW_GDS ?= $(BUILD)/flow/results/ihp-sg13g2/aitq_logic/base/6_final.gds
 
-.PHONY: logic-picture
+.PHONY: flow logic-picture
+flow:
+	tclsh flow/run.tcl build/flow
+
 logic-picture:
-	@test -f $(FLOW_GDS) || { echo "logic-picture: $(FLOW_GDS) is missing:" \
-		"build the OpenROAD flow (flow/) or set FLOW_GDS"; exit 1; }
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/picture.py $(FLOW_GDS) doc/logic_layout.png
+	@test -f $(FLOW_GDS) || { echo "logic-picture: $(FLOW_GDS) is missing, run make flow first"; exit 1; }
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/picture.py $(FLOW_GDS) doc/logic_layout.png 600
 
 # project set-up, benches and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -88,7 +88,7 @@ PLOTS_CORNER ?= tt
 PLOTS_ARGS   := --build $(BUILD) --scratch build/plots --corner $(PLOTS_CORNER)
 
 .PHONY: plots
-plots: layout-picture
+plots: layout-picture logic-picture
 	$(PYTHON) doc/plots.py tuning $(PLOTS_ARGS) --out doc/tuning.png
 	$(PYTHON) doc/plots.py cold $(PLOTS_ARGS) --out doc/lock_model.png
 	$(PYTHON) doc/plots.py loop $(PLOTS_ARGS) --out doc/lock_loop.png

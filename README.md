@@ -83,6 +83,12 @@ drifted by 0.63, 1.50 and 0.45 fine LSB over the pair's first DIV period. The ch
 error comes mostly from the clock buffers' delay mismatch (0.66 ps sigma at tt in the `clkbuf` block bench, a
 schematic run outside CI on the buffer of c9816bd). In this run one sample of 100 (ss sample 8) is over 3°.
 
+The logic goes through the kit's stock OpenROAD flow (`flow/run.tcl`) with no violation after detailed
+routing, 0.195 ns of setup slack and 0.061 ns of hold slack, worst of the slow and fast Liberty corners with a
+5 % derate (flow bench at 7976eb9). It holds 6,993 cells and 89,303 µm² after synthesis, and 7,355 cells and
+99,816 µm² of cells once placed and routed, in a core of 221,160 µm² (picture in `doc/logic_layout.png`). The
+flow's `make lvs` fails as installed and is not run.
+
 `signoff/pending`, which CI prints, lists every row and item that is still open with its reason.
 
 The run took 1907 s of wall time and 162.9 CPU-minutes on an 8-core machine (`.ci/run` prints both), while
@@ -113,7 +119,8 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 | `make model` | the model bench at tt, printing its block figures and the model's rows |
 | `make layout` | draws the coarse banks into `build/layout/cbank.gds`; `make layout-picture` redraws `doc/cbank_layout.png` from it |
 | `make extracted` | draws the banks, extracts them with `signoff extract` and reduces the extraction for the loop decks |
-| `make plots` | redraws the committed plots in `doc/` (tuning curves, cold start, loop bench, phase noise, bank layout) from the benches' run folders under `build/signoff/aitq/spec/` without a transistor run, and `BUILD=` points it at another build folder |
+| `make plots` | redraws the committed plots in `doc/` (tuning curves, cold start, loop bench, phase noise, bank and logic layout) from the benches' run folders under `build/signoff/aitq/spec/` without a transistor run, and `BUILD=` points it at another build folder |
+| `make flow` | the logic through the kit's stock OpenROAD flow (`flow/run.tcl`) into `build/flow`, about 17 CPU-minutes on two threads; the flow's own `make lvs` fails as installed and is left out |
 | `make crossings` | outside CI: the block benches, `dco` and two `iq` samples at the four range crossings, written to `doc/crossings.md` |
 | `make test` | the project's tests (pytest, the Icarus benches of the logic), the drawn banks and their reduced extraction, then `signoff run` on each configuration in `signoff/`, then the open items |
 
@@ -138,7 +145,8 @@ signoff sim signoff/aitq.toml loop --corner tt
 | `layout/` | the coarse banks' drawing (`cbank.py`), its picture (`picture.py`) and the reduction of its extraction for the loop decks (`reduce.py`) |
 | `spice/` | one leaf cell a file, `qdco.spice` and `pll.spice` (the parents, with estimated wire loads), and `behavioural/` (the fitted oscillator for the loop's settling run) |
 | `rtl/` | the loop logic and its description |
-| `benches/` | command benches (`cbank.py` for the drawn banks, `dco.py`, `loop.py`, `model.py` with its cocotb cold starts in `model_cold.py`, `iq.py`, `logic.py`, `logic_reset.py`, and the buffer's block bench `clkbuf.py`), block decks in `blocks/`, the range-crossing corners in `crossings.toml`, and the `d_cosim` wrapper in `cosim/` |
+| `flow/` | the script that runs the stock OpenROAD flow on the logic (`run.tcl`), its settings (`config.mk`, track and global-routing settings) and constraints (`aitq_logic.sdc`) |
+| `benches/` | command benches (`cbank.py` for the drawn banks, `dco.py`, `loop.py`, `model.py` with its cocotb cold starts in `model_cold.py`, `iq.py`, `logic.py`, `logic_reset.py`, `flow.py` for the OpenROAD flow, `fine.py`, and the buffer's block bench `clkbuf.py`), block decks in `blocks/`, the range-crossing corners in `crossings.toml`, and the `d_cosim` wrapper in `cosim/` |
 | `aitq/` | ngspice runner (`sim.py`), code and bias source lines (`codes.py`), waveform measurements (`measure.py`), the detector bench (`detector.py`), the crossings runner and table (`crossings.py`), the phase-domain model (`model.py`, `logic_model.py`, `noise.py`, `fit.py`) and the closed logic runs (`closed.py`) |
 | `signoff/` | the configurations (`aitq.toml` for the loop, its blocks and the model, `cbank.toml` for the drawn banks), the locked limits, the planted faults and the pending list |
 | `tests/` | pytest files, Icarus testbenches in `rtl/`, cocotb cases in `cocotb/`, and test inputs in `cases/` |

@@ -318,3 +318,20 @@ by 0.585° between the halves of the window after 80 cycles. Not mended yet.
 **The divide-by-16 deck lost its operating point at slow and cold.** At ss, −40 °C the deck's operating point
 failed in gmin and source stepping. The flops' dynamic nodes are held only by leakage while `ck2` is low. With
 `rshunt` set the divider divides by 16, so the deck needs a defined start for those nodes.
+
+## OpenROAD flow
+
+**The detector's sign reached the sequencer too late.** The detector retimes `early` on the falling edge of
+REF, so it has half a period. In the first stock run the sequencer's pinned count and gear windows and the lock
+detector's window sum took it through up to 4.4 ns of logic, and 60 endpoints missed setup by up to 0.92 ns at
+the slow corner. The sequencer and the lock detector now take e and the clamp flags through one more flop on
+REF (their decisions come one cycle later, which the bit-true model copies), and only the filter's final
+select uses `early` within the half period.
+
+**The calibration's count was next.** With that fixed, the calibration's count (`early` compared with the
+dither history, then a 14-bit increment) closed with 0.03 ns to spare. Both the count up and down now come
+from the registers, and `early` only selects one, as in the filter.
+
+**The flow's first run was slow.** The stock run of 7,486 cells took 26 CPU-minutes on a shared machine, 15.5
+of them in detailed routing. Synthesis for area (ABC_AREA) cut the cells to 7,155 after synthesis, and with the
+shorter early paths the repair added fewer buffers. The second run took 17.3 CPU-minutes.
