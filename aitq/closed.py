@@ -30,6 +30,13 @@ REGISTERS = {
     "LOCK_RUN": 0x1B, "TRACK_TIMEOUT": 0x1C,
 }
 
+STATES = {"IDLE": 0, "BIAS": 1, "TRIM": 2, "SEQCHK": 3, "BAND": 4, "ACQ": 5, "HOP": 6, "GEAR": 7, "TRACK": 8,
+          "HOLD": 9, "MANUAL": 10, "RESTART": 11, "SYNC": 12, "FAIL": 15}
+
+# steps of a cold start and the sequencer states that belong to each
+START_STEPS = (("bias", ("IDLE", "BIAS")), ("trim", ("TRIM",)), ("seqchk", ("SEQCHK", "RESTART")),
+               ("band", ("BAND",)), ("acq", ("SYNC", "ACQ", "HOP")), ("gears", ("GEAR",)), ("lock", ("TRACK",)))
+
 OUTPUTS = ("coarse", "fine", "tail", "gear", "lock", "lol", "fail", "track", "sat", "div_rst", "bias_en")
 MODES = {"auto": 0, "hold": 1, "manual": 2}
 
@@ -217,6 +224,44 @@ def first_true(flags, start=0):
     """Index of the first true entry at or after start, or None."""
     hits = np.flatnonzero(np.asarray(flags, dtype=bool)[start:])
     return None if len(hits) == 0 else int(hits[0]) + start
+
+
+def start_steps(status, start=0):
+    """Cycles from `start` to the end of each step of a cold start, from STATUS read once a cycle.
+
+    Each step ends after its last cycle before the lock that holds to the end of the record, so a hop or a
+    return to acquisition is counted in the step it goes back to. The lock step ends where that lock is
+    asserted. A record that does not end in lock, misses a step or takes them out of order raises ValueError.
+    """
+    status = np.asarray(status, dtype=int)
+    if status.ndim != 1 or not 0 <= start < len(status):
+        raise ValueError("STATUS must be a record that reaches past the start")
+    state, lock = status & 0xF, (status >> 4) & 1
+    if not lock[-1]:
+        raise ValueError("the record does not end in lock")
+    held = first_true(lock[::-1] == 0)
+    locked = 0 if held is None else len(lock) - held
+    if locked <= start:
+        raise ValueError("lock was asserted before the start")
+
+    ends = {}
+    for step, names in START_STEPS:
+        if step == "lock":
+            ends[step] = locked - start
+            continue
+        inside = np.flatnonzero(np.isin(state[start:locked], [STATES[name] for name in names]))
+        if len(inside) == 0:
+            raise ValueError(f"the record has no {step} step before lock")
+        ends[step] = int(inside[-1]) + 1
+    if any(later < earlier for earlier, later in zip(list(ends.values()), list(ends.values())[1:])):
+        raise ValueError(f"the steps end out of order: {ends}")
+    return ends
+
+
+def state_entries(status, name, start=0):
+    """How many times the sequencer entered a state from `start` on."""
+    inside = (np.asarray(status, dtype=int)[start:] & 0xF) == STATES[name]
+    return int(np.count_nonzero(inside[1:] & ~inside[:-1]) + (len(inside) > 0 and inside[0]))
 
 
 def reachable_bands(params, target_hz, margin_lsb=4):

@@ -695,8 +695,8 @@ def model_latency(corner, bench=None):
 
 
 def cold_lock(params, folder):
-    """Cold starts of the RTL in Icarus closed around the fitted model: the worst lock time in us over the
-    DIV start phases, or None where a start did not lock or locked falsely."""
+    """Cold starts of the RTL in Icarus closed around the fitted model: the outcome of the start with the
+    longest lock time over the DIV start phases, or None where a start did not lock or locked falsely."""
     folder.mkdir(parents=True, exist_ok=True)
     parameters_file = folder / "params.json"
     parameters_file.write_text(json.dumps(dataclasses.asdict(params)))
@@ -705,10 +705,12 @@ def cold_lock(params, folder):
     if len(outcomes) != COLD_PHASES:
         raise sim.SimError(f"{len(outcomes)} cold starts reported, not {COLD_PHASES}")
     for outcome in outcomes:
-        log(f"{outcome['case']}: {outcome['detail']}")
+        log(f"{outcome['case']}: {outcome['detail']}; steps end at (us) "
+            + " ".join(f"{step} {end:.2f}" for step, end in outcome["steps_us"].items())
+            + f"; {outcome['searches']} band searches, {outcome['hops']} hops")
     if not all(outcome["passed"] for outcome in outcomes):
         return None
-    return max(outcome["lock_us"] for outcome in outcomes)
+    return max(outcomes, key=lambda outcome: outcome["lock_us"])
 
 
 def block_runs(bench):
@@ -829,12 +831,20 @@ def main(blocks=None):
 
     # cold starts last, so that a failed build of the logic leaves the other rows printed
     cpu_cold = cpu_seconds()
-    lock_us = cold_lock(params, bench.corner.folder / "cold")
+    slowest = cold_lock(params, bench.corner.folder / "cold")
     cpu_cold = cpu_seconds() - cpu_cold
-    if lock_us is None:
+    if slowest is None:
         print("cold_lock_failed = 1")
     else:
-        print(f"lock_us = {lock_us:.6g}")
+        print(f"lock_us = {slowest['lock_us']:.6g}")
+        # the slowest start's steps, each as the time from reset release at which the sequencer leaves it
+        print(f"cold_phase = {slowest['case'].removeprefix('cold_phase')}")
+        if not slowest["steps_us"]:
+            log(f"{slowest['case']}: the steps could not be read from STATUS (see cold/cocotb.log)")
+        for step, end in slowest["steps_us"].items():
+            print(f"cold_{step}_end_us = {end:.6g}")
+        print(f"cold_band_searches = {slowest['searches']}")
+        print(f"cold_hops = {slowest['hops']}")
 
     # log
     log(f"bands at fine 0 (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in bands))

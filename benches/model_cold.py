@@ -42,7 +42,7 @@ async def cold_starts(dut):
     for phase in range(phases):
         # k/phases of a REF period, and a 2 GHz clock phase that moves by about a quarter each time
         start_error = phase * (1 / model.F_REF / phases + 125e-12)
-        loop = closed.Loop(dut, params, seed=phase + 1, start_error_s=start_error)
+        loop = closed.Loop(dut, params, seed=phase + 1, start_error_s=start_error, watch="STATUS")
         await loop.reset()
         await loop.write("CTRL", closed.ctrl_word())
         since = {"lock": None}
@@ -58,7 +58,16 @@ async def cold_starts(dut):
         records = loop.arrays()
         cycles, false = judge(loop, records, target)
         lock_us = cycles / model.F_REF * 1e6 if cycles is not None else math.nan
+        steps = {}
+        if cycles is not None:
+            try:
+                ends = closed.start_steps(records["watched"], start=loop.release)
+                steps = {step: end / model.F_REF * 1e6 for step, end in ends.items()}
+            except ValueError as error:
+                dut._log.warning(f"start phase {phase}: no step times, {error}")
         closed.record(results, case=f"cold_phase{phase}", passed=cycles is not None and not false,
                       detail=f"lock {lock_us:.2f} us, {false} cycles of false lock, "
                              f"band {int(records['coarse'][-1])} fine {int(records['fine'][-1])}",
-                      lock_us=lock_us, false_lock=false, failed=bool(records["fail"][-1]))
+                      lock_us=lock_us, false_lock=false, failed=bool(records["fail"][-1]), steps_us=steps,
+                      hops=closed.state_entries(records["watched"], "HOP", loop.release),
+                      searches=closed.state_entries(records["watched"], "BAND", loop.release))

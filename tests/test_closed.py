@@ -167,3 +167,57 @@ def test_ctrl_word():
     assert closed.ctrl_word() == 0b01000
     assert closed.ctrl_word("hold", preset=True, calibrate=False) == 0b00101
     assert closed.ctrl_word("manual", relock=True) == 0b11010
+
+
+def status_record(steps, lock_from=None, extra=()):
+    """STATUS words for states held for given cycles, with lock from a cycle on."""
+    words = []
+    for name, cycles in list(steps) + list(extra):
+        words += [closed.STATES[name]] * cycles
+    words = np.array(words)
+    if lock_from is not None:
+        words[lock_from:] |= 1 << 4
+    return words
+
+
+COLD = [("IDLE", 2), ("BIAS", 126), ("TRIM", 160), ("SEQCHK", 16), ("BAND", 390), ("SYNC", 1), ("ACQ", 200),
+        ("GEAR", 390), ("TRACK", 300)]
+
+
+def test_start_steps_of_a_clean_start():
+    status = status_record(COLD, lock_from=1485)
+    ends = closed.start_steps(status, start=2)
+    assert ends == {"bias": 126, "trim": 286, "seqchk": 302, "band": 692, "acq": 893, "gears": 1283,
+                    "lock": 1483}
+
+
+def test_start_steps_count_a_hop_in_acquisition():
+    steps = COLD[:6] + [("ACQ", 80), ("HOP", 64), ("SYNC", 1), ("ACQ", 120)] + COLD[7:]
+    status = status_record(steps, lock_from=1600)
+    ends = closed.start_steps(status)
+    assert ends["acq"] == 2 + 126 + 160 + 16 + 390 + 1 + 80 + 64 + 1 + 120
+    assert closed.state_entries(status, "HOP") == 1
+    assert closed.state_entries(status, "SYNC") == 2
+    assert closed.state_entries(status, "BAND", start=700) == 0
+
+
+def test_start_steps_take_the_lock_that_holds():
+    status = status_record(COLD, lock_from=1400)
+    status[1420] &= ~(1 << 4)
+    assert closed.start_steps(status)["lock"] == 1421
+
+
+@pytest.mark.parametrize("damage", ["unlocked", "no_trim", "early_lock", "order"])
+def test_start_steps_of_a_bad_record_fail(damage):
+    steps, lock_from = list(COLD), 1500
+    if damage == "unlocked":
+        lock_from = None
+    elif damage == "no_trim":
+        steps = [step for step in COLD if step[0] != "TRIM"]
+        lock_from = 1300
+    elif damage == "early_lock":
+        lock_from = 0
+    elif damage == "order":
+        steps = COLD[:3] + [COLD[4], COLD[3]] + COLD[5:]
+    with pytest.raises(ValueError):
+        closed.start_steps(status_record(steps, lock_from))
