@@ -62,6 +62,28 @@ class Corner:
         return log
 
 
+def pll_ports():
+    """Ports of the pll subcircuit in spice/pll.spice, in order."""
+    text = re.sub(r"\n\+", " ", (ROOT / "spice" / "pll.spice").read_text())
+    found = re.search(r"(?im)^\.subckt\s+pll\s+(.*)$", text)
+    if not found:
+        raise SimError("spice/pll.spice holds no pll subcircuit")
+    return found.group(1).split()
+
+
+def pll_supplies():
+    """The pll's supply ports, one a domain."""
+    supplies = [port for port in pll_ports() if port.startswith("vdd")]
+    if not supplies:
+        raise SimError("the pll subcircuit has no vdd port")
+    return supplies
+
+
+def supply_sources(vdd):
+    """One source a supply domain of the pll, each at the corner's vdd."""
+    return [f"v{port} {port} 0 {vdd:g}" for port in pll_supplies()]
+
+
 def measures(log):
     """The values of every `meas` in a log. A failed measure raises, since ngspice would keep an old value."""
     failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", log)

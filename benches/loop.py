@@ -79,6 +79,7 @@ LOGIC_OUT = ["g2", "g1", "g0", "fail", "sat", "track", "lol", "lock", "divrst", 
              "t3", "t2", "t1", "t0", "f8", "f7", "f6", "f5", "f4", "f3", "f2", "f1", "f0",
              "c4", "c3", "c2", "c1", "c0"]
 FINE_BITS = [f"v(xpll.f{k})" for k in range(8, -1, -1)]
+SUPPLIES = sim.pll_supplies()
 
 
 def code_value(levels, vdd):
@@ -189,15 +190,15 @@ class Bench:
     # decks
 
     def pll_lines(self, edges_ns):
+        nodes = ["0" if port == "vss" else port for port in sim.pll_ports()]
+        supplies = "\n".join(f"v{port} {port} 0 {{vdd}}" for port in SUPPLIES)
         return f"""
 .options klu
 .include "{sim.ROOT / 'spice' / 'qdco.spice'}"
 .include "{sim.ROOT / 'spice' / 'pll.spice'}"
-vdd vdd 0 {{vdd}}
+{supplies}
 {ref_source(edges_ns, self.vdd)}
-xpll refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
-+ lc4 lc3 lc2 lc1 lc0 lf8 lf7 lf6 lf5 lf4 lf3 lf2 lf1 lf0 lt3 lt2 lt1 lt0 lbias ldivrst
-+ clk_i clk_q clk_ib clk_qb vdd 0 pll
+xpll {' '.join(nodes)} pll
 """
 
     def tank_kick(self):
@@ -226,7 +227,7 @@ xpll refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
         log = self.run_logged(name, self.corner.deck(f"aitq loop {name}", body, stdcells=True))
         nodes = {}
         for label, value in re.findall(r"(?m)^([\w.]+) = ([-+0-9.eE]+)$", log):
-            driven = label in ("vdd", "refsrc", "refin") or (label[0] == "l" and "." not in label)
+            driven = label in SUPPLIES + ["refsrc", "refin"] or (label[0] == "l" and "." not in label)
             if not driven:
                 nodes[label] = float(value)
         if len(nodes) < 100:
@@ -458,10 +459,12 @@ wrdata {name}.txt v(refin) v(div) v(e)
 
     def check_run(self, name, first_ns, coarse, fine, start):
         edges = check_edges(first_ns, CHECK_EDGES)
-        save = ["v(refin)", "v(ph0)", "v(xpll.i_p)", "v(xpll.i_n)", "i(vdd)"] + FINE_BITS
+        currents = [f"i(v{port})" for port in SUPPLIES]
+        save = ["v(refin)", "v(ph0)", "v(xpll.i_p)", "v(xpll.i_n)"] + currents + FINE_BITS
         deck = self.transistor_deck(name, edges, coarse, fine, edges[-1] + STOP_AFTER_NS, save, start=start)
         t, signals = self.run(*deck, len(save))
-        ref, div, i_p, i_n, supply = signals[:5]
+        ref, div, i_p, i_n = signals[:4]
+        supply = dict(zip(SUPPLIES, signals[4:4 + len(SUPPLIES)]))
         tank = i_p - i_n
         ref_at = measure.crossings(t, ref, self.vdd / 2, "rise")[1:]
         div_at = measure.crossings(t, div, self.vdd / 2, "rise")
@@ -473,7 +476,7 @@ wrdata {name}.txt v(refin) v(div) v(e)
         counts = [int(np.sum((tank_at > a) & (tank_at <= b))) for a, b in zip(running[:-1], running[1:])]
         first = (t >= ref_at[0]) & (t <= ref_at[1])
         return {"name": name, "t": t, "ref": ref_at, "div": paired, "offsets": offsets, "counts": counts,
-                "tank": tank, "supply": supply, "codes": read_codes(signals[5:], self.vdd),
+                "tank": tank, "supply": supply, "codes": read_codes(signals[4 + len(SUPPLIES):], self.vdd),
                 "swing": float(np.ptp(i_p[first]) / 2)}
 
 
@@ -573,9 +576,19 @@ def report_pair(bench, runs, fine, kf, aperture):
         print(f"check_floor_ps_per_lsb = {floor / np.max(np.abs(code_difference)) * 1e12:.5f}")
     slope_ok = measure.gain_within(slope, expected, SLOPE_TOLERANCE)
 
-    power = np.mean([measure.average_power(run["t"], run["supply"], vdd, run["ref"][0], run["t"][-1])
-                     for run in (late, early)])
-    print(f"power_mw = {power * 1e3:.3f}")
+    # every domain over the same window as the total, which is the sum of the domains' currents
+    def power(current):
+        return np.mean([measure.average_power(run["t"], current(run), vdd, run["ref"][0], run["t"][-1])
+                        for run in (late, early)])
+
+    total = power(lambda run: sum(run["supply"].values()))
+    domains = {port: power(lambda run: run["supply"][port]) for port in SUPPLIES}
+    print(f"power_mw = {total * 1e3:.3f}")
+    for port, value in domains.items():
+        print(f"power_{port.removeprefix('vdd_')}_mw = {value * 1e3:.3f}")
+    if abs(sum(domains.values()) - total) > 1e-6 * total:
+        raise sim.SimError(f"the domains' power adds up to {sum(domains.values()) * 1e3:.4f} mW, "
+                           f"not the total of {total * 1e3:.4f} mW")
     return placed and count_ok and step_ok and slope_ok and abs(frequency_lsb) <= FREQUENCY_TOLERANCE_LSB, \
         {"latency": latency, "errors": errors}
 

@@ -23,9 +23,7 @@ STEPS_PER_CYCLE = 50
 ISF_STEPS_PER_CYCLE = 50
 EDGE_PS = 50
 
-PLL_PORTS = ("refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 "
-             "lc4 lc3 lc2 lc1 lc0 lf8 lf7 lf6 lf5 lf4 lf3 lf2 lf1 lf0 lt3 lt2 lt1 lt0 lbias ldivrst "
-             "clk_i clk_q clk_ib clk_qb vdd vss").split()
+PLL_PORTS = sim.pll_ports()
 
 # The tank runs keep every load the tanks see and drop what only the detectors and lanes see:
 # the lane samplers, the detectors and the divide-by-16. The divider run keeps the divider and the
@@ -172,7 +170,9 @@ def pwl_bits(name, node, width, schedule, vdd):
 def instance_lines(instance, cell, coarse, fine, tail, vdd, divider_release_ns=None, tie=()):
     """One derived pll with its code sources (through the pll's own kit buffers) and its start-up kick."""
     nets = {port: f"{instance}_{port}" for port in PLL_PORTS}
-    nets["vdd"], nets["vss"] = "vdd", "0"
+    for port in sim.pll_supplies():
+        nets[port] = port
+    nets["vss"] = "0"
     for port in tie:
         nets[port] = "0"
     lines = [f"x{instance} " + " ".join(nets[port] for port in PLL_PORTS) + f" {cell}"]
@@ -211,7 +211,8 @@ class Bench:
 
     def deck(self, title, cells, body):
         includes = [f'.include "{sim.ROOT / "spice" / "qdco.spice"}"'] + [f'.include "{path}"' for path in cells]
-        return self.corner.deck(title, "\n".join(includes + [f"vdd vdd 0 {self.vdd:g}", body]), stdcells=True)
+        supplies = [f"vdd vdd 0 {self.vdd:g}"] + sim.supply_sources(self.vdd)
+        return self.corner.deck(title, "\n".join(includes + supplies + [body]), stdcells=True)
 
     def run(self, name, deck):
         started = time.monotonic()

@@ -143,3 +143,26 @@ def test_band_search_reads_the_neighbour_of_a_far_band():
     bench = band_bench("ff", lambda coarse: loop.F_TARGET + 19e6 * (coarse - start) + 11e6)
     assert bench.band_search()[0] == start - 1
     assert bench.reads == [start, start - 1]
+
+
+def test_every_pll_instance_sits_on_a_supply_domain():
+    from aitq import sim
+
+    supplies = sim.pll_supplies()
+    assert len(supplies) == 5 and sim.pll_ports()[-1] == "vss"
+    text = re.sub(r"\n\+", " ", (ROOT / "spice" / "pll.spice").read_text())
+    used = set()
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x") and "cparasitic" not in words:
+            assert "vdd" not in words, line
+            used |= set(words) & set(supplies)
+    assert used == set(supplies)
+
+
+def test_check_deck_has_a_source_a_domain():
+    lines = loop.Bench.pll_lines(type("Stub", (), {"vdd": 1.2})(), [1.0])
+    sources = [line.split() for line in lines.splitlines() if line.startswith("vvdd")]
+    assert [words[1] for words in sources] == ["vdd_osc", "vdd_div", "vdd_clk", "vdd_lane", "vdd_drv"]
+    instance = next(line for line in lines.splitlines() if line.startswith("xpll")).split()
+    assert instance[-7:] == ["vdd_osc", "vdd_div", "vdd_clk", "vdd_lane", "vdd_drv", "0", "pll"]
