@@ -35,7 +35,7 @@ wire loads. Every figure below comes from one run of `.ci/run` in a clean clone 
 run` on `signoff/aitq.toml` and `signoff/cbank.toml`), and says whether it comes from transistors with the
 extracted banks, from the phase-domain model fitted to transistor block runs at the same corner, or from a
 behavioural run fitted at the corner. A dash marks a corner at which the row is not judged. Figures that miss
-their limit are in bold. There is no datasheet yet.
+their limit are in bold. The datasheet for integrators is `doc/datasheet.md`.
 
 | row (limit) | tt | ss | ff | sf | fs | bench and source |
 |---|---|---|---|---|---|---|
@@ -126,4 +126,4 @@ signoff sim signoff/aitq.toml loop --corner tt
 | `aitq/` | ngspice runner (`sim.py`), code and bias source lines (`codes.py`), waveform measurements (`measure.py`), the detector bench (`detector.py`), the crossings runner and table (`crossings.py`), the phase-domain model (`model.py`, `logic_model.py`, `noise.py`, `fit.py`) and the closed logic runs (`closed.py`) |
 | `signoff/` | the configurations (`aitq.toml` for the loop, its blocks and the model, `cbank.toml` for the drawn banks), the locked limits, the planted faults and the pending list |
 | `tests/` | pytest files, Icarus testbenches in `rtl/`, cocotb cases in `cocotb/`, and test inputs in `cases/` |
-| `doc/` | design notes, the phase-noise estimate with its generator, the layout picture, the review table and the failure log |
+| `doc/` | the datasheet, design notes, the phase-noise estimate with its generator, the layout picture, the review table and the failure log |

@@ -269,7 +269,8 @@ before every run and sets every code again afterwards.
    placed 15 ps late in one run and 15 ps early in the other, and a null run a fraction of a time step from
    the late one. Every DIV period must hold 32 tank cycles, the first correction must be ±16 LSB, the phase
    slope against the code difference must be within 25 % of K_F·T_REF/f0, and the DCO must start within 2 LSB
-   of 4.000 GHz. The pair also gives the latency and the power.
+   of 4.000 GHz. The pair also gives the latency and the power, in total and for each supply domain of
+   `pll`.
 4. The model runs the same pair with the bench's band, fine step, latency and decision point, and
    `settle_err_pct` compares the cycles it takes to cancel the step between the two runs.
 5. The behavioural settling run uses `spice/behavioural/dco_behav.spice`, fitted at the corner to step 2, with
