@@ -116,11 +116,11 @@ Liberty file, and routes are estimated wire loads.
 | `lbias` | in | CMOS, high turns the bias reference on | one `sg13g2_buf_1` input | `aitq_logic.bias_en` |
 | `ldivrst` | in | CMOS, high holds the divide-by-16 clear | one `sg13g2_buf_1` input | `aitq_logic.div_rst` |
 | `clk_i`, `clk_q`, `clk_ib`, `clk_qb` | out | 4.000 GHz rail-to-rail clocks. Q lags I by 90°, and Ib and Qb are I and Q inverted | four lane samplers (a 4 µm clock tail and two 1 µm precharge gates each) and about 600 µm of route (80 fF), about 130 fF together, plus two detector pins | the lanes |
-| `vdd_osc` | supply | 1.2 V ±5 % | oscillator, bias, tail DAC, peak detectors and comparators | |
-| `vdd_div` | supply | 1.2 V ±5 % | dividers and detectors | |
-| `vdd_clk` | supply | 1.2 V ±5 % | clock buffers | |
-| `vdd_lane` | supply | 1.2 V ±5 % | the lane samplers that stand for the lanes' load | |
-| `vdd_drv` | supply | 1.2 V ±5 % | code-line drivers and the REF buffer | |
+| `vdd_osc` | supply | 1.2 V ±5 % | oscillator, bias, tail DAC, peak detectors and comparators, 6.50 mA at tt (see Power) | |
+| `vdd_div` | supply | 1.2 V ±5 % | dividers and detectors, 2.34 mA at tt (see Power) | |
+| `vdd_clk` | supply | 1.2 V ±5 % | clock buffers, 9.38 mA at tt (see Power) | |
+| `vdd_lane` | supply | 1.2 V ±5 % | the lane samplers that stand for the lanes' load, 1.53 mA at tt (see Power) | |
+| `vdd_drv` | supply | 1.2 V ±5 % | code-line drivers and the REF buffer, 0.01 mA at tt (see Power) | |
 | `vss` | ground | 0 V | every domain | |
 
 The lane samplers stand for the lanes that the IP will drive, so in use `vdd_lane` belongs to the lanes. The
@@ -307,18 +307,22 @@ from the first sampling REF edge to the end of each run of the transistor check 
 over its two runs. The loop is near lock in gear 1 there, with every block on transistors, the coarse banks
 extracted and the lane samplers as load.
 
-| domain | contents | power at tt (mW) |
-|---|---|---|
-| `vdd_osc` | both cores and tanks, `cgm_bias`, `tail_dac`, peak detectors and comparators | @power_osc@ |
-| `vdd_div` | `div2_cml` and its dummy, `div16_tspc`, the REF detector, the sequence detector and three dummy detectors | @power_div@ |
-| `vdd_clk` | the four clock buffers, which also charge the lanes' clock gates and the routes | @power_clk@ |
-| `vdd_lane` | the 16 lane samplers (their precharge) | @power_lane@ |
-| `vdd_drv` | the 20 code-line drivers and the REF buffer | @power_drv@ |
-| total | the specification's power row | @power_total@ |
+| domain | contents | power at tt (mW) | share |
+|---|---|---|---|
+| `vdd_osc` | both cores and tanks, `cgm_bias`, `tail_dac`, peak detectors and comparators | 7.797 | 32.9 % |
+| `vdd_div` | `div2_cml` and its dummy, `div16_tspc`, the REF detector, the sequence detector and three dummy detectors | 2.812 | 11.9 % |
+| `vdd_clk` | the four clock buffers, which also charge the lanes' clock gates and the routes | 11.259 | 47.5 % |
+| `vdd_lane` | the 16 lane samplers (their precharge) | 1.834 | 7.7 % |
+| `vdd_drv` | the 20 code-line drivers and the REF buffer | 0.012 | 0.1 % |
+| total | the specification's power row | 23.714 | 100 % |
 
 These figures come from `signoff sim signoff/aitq.toml loop --corner tt` at 4785ab7 (loop bench, transistors
-with the extracted coarse banks). The sum of the domains equals the total within 10^−6, which the bench checks.
+with the extracted coarse banks, tail code 4, coarse 17 and fine 299). The bench checks that the domains add
+up to the total within 10^−6. The clock buffers take almost half of the power. The architecture expected
+about 35 mW at tt, with about 14 mW in the cores, bias and detectors (AITQ architecture, Power), and the
+top-biased cores at their trimmed tail code draw about half of that.
+
 `cgm_bias` sources every block's 20 µA reference current from `vdd_osc`, so each consumer's own supply
 carries only the mirrored current. For the dividers and the buffers that puts six references, about 0.14 mW,
-in `vdd_osc`. The logic's own power is not in
-the table, because the logic runs in `d_cosim` and is not simulated on transistors.
+in `vdd_osc`. The logic's own power is not in the table, because the logic runs in `d_cosim` and is not
+simulated on transistors.
