@@ -23,9 +23,7 @@ STEPS_PER_CYCLE = 50
 ISF_STEPS_PER_CYCLE = 50
 EDGE_PS = 50
 
-PLL_PORTS = ("refin refb e qlag ahi_i ahi_q ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 "
-             "lc4 lc3 lc2 lc1 lc0 lf8 lf7 lf6 lf5 lf4 lf3 lf2 lf1 lf0 lt3 lt2 lt1 lt0 lbias ldivrst "
-             "clk_i clk_q clk_ib clk_qb vdd vss").split()
+PLL_PORTS = sim.pll_ports()
 
 # The tank runs keep every load the tanks see and drop what only the detectors and lanes see:
 # the lane samplers, the detectors and the divide-by-16. The divider run keeps the divider and the
@@ -172,7 +170,9 @@ def pwl_bits(name, node, width, schedule, vdd):
 def instance_lines(instance, cell, coarse, fine, tail, vdd, divider_release_ns=None, tie=()):
     """One derived pll with its code sources (through the pll's own kit buffers) and its start-up kick."""
     nets = {port: f"{instance}_{port}" for port in PLL_PORTS}
-    nets["vdd"], nets["vss"] = "vdd", "0"
+    for port in sim.pll_supplies():
+        nets[port] = port
+    nets["vss"] = "0"
     for port in tie:
         nets[port] = "0"
     lines = [f"x{instance} " + " ".join(nets[port] for port in PLL_PORTS) + f" {cell}"]
@@ -211,7 +211,8 @@ class Bench:
 
     def deck(self, title, cells, body):
         includes = [f'.include "{sim.ROOT / "spice" / "qdco.spice"}"'] + [f'.include "{path}"' for path in cells]
-        return self.corner.deck(title, "\n".join(includes + [f"vdd vdd 0 {self.vdd:g}", body]), stdcells=True)
+        supplies = [f"vdd vdd 0 {self.vdd:g}"] + sim.supply_sources(self.vdd)
+        return self.corner.deck(title, "\n".join(includes + supplies + [body]), stdcells=True)
 
     def run(self, name, deck):
         started = time.monotonic()
@@ -695,8 +696,8 @@ def model_latency(corner, bench=None):
 
 
 def cold_lock(params, folder):
-    """Cold starts of the RTL in Icarus closed around the fitted model: the worst lock time in us over the
-    DIV start phases, or None where a start did not lock or locked falsely."""
+    """Cold starts of the RTL in Icarus closed around the fitted model: the outcome of the start with the
+    longest lock time over the DIV start phases, or None where a start did not lock or locked falsely."""
     folder.mkdir(parents=True, exist_ok=True)
     parameters_file = folder / "params.json"
     parameters_file.write_text(json.dumps(dataclasses.asdict(params)))
@@ -705,10 +706,12 @@ def cold_lock(params, folder):
     if len(outcomes) != COLD_PHASES:
         raise sim.SimError(f"{len(outcomes)} cold starts reported, not {COLD_PHASES}")
     for outcome in outcomes:
-        log(f"{outcome['case']}: {outcome['detail']}")
+        log(f"{outcome['case']}: {outcome['detail']}; steps end at (us) "
+            + " ".join(f"{step} {end:.2f}" for step, end in outcome["steps_us"].items())
+            + f"; {outcome['searches']} band searches, {outcome['hops']} hops")
     if not all(outcome["passed"] for outcome in outcomes):
         return None
-    return max(outcome["lock_us"] for outcome in outcomes)
+    return max(outcomes, key=lambda outcome: outcome["lock_us"])
 
 
 def block_runs(bench):
@@ -829,12 +832,20 @@ def main(blocks=None):
 
     # cold starts last, so that a failed build of the logic leaves the other rows printed
     cpu_cold = cpu_seconds()
-    lock_us = cold_lock(params, bench.corner.folder / "cold")
+    slowest = cold_lock(params, bench.corner.folder / "cold")
     cpu_cold = cpu_seconds() - cpu_cold
-    if lock_us is None:
+    if slowest is None:
         print("cold_lock_failed = 1")
     else:
-        print(f"lock_us = {lock_us:.6g}")
+        print(f"lock_us = {slowest['lock_us']:.6g}")
+        # the slowest start's steps, each as the time from reset release at which the sequencer leaves it
+        print(f"cold_phase = {slowest['case'].removeprefix('cold_phase')}")
+        if not slowest["steps_us"]:
+            log(f"{slowest['case']}: the steps could not be read from STATUS (see cold/cocotb.log)")
+        for step, end in slowest["steps_us"].items():
+            print(f"cold_{step}_end_us = {end:.6g}")
+        print(f"cold_band_searches = {slowest['searches']}")
+        print(f"cold_hops = {slowest['hops']}")
 
     # log
     log(f"bands at fine 0 (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in bands))
