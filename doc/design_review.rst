@@ -388,3 +388,5 @@ the coarse banks as extracted, or from the model where the row says so.
      - ``.ci/run`` prints its CPU time: 162.9 CPU-minutes and 1907 s of wall time at 286ebb2 on 8 cores, without
        the flow. The benches printed dco 34.7, fine 5.2, iq 43.3, loop 42.9, model 17.5 and logic 3.9
        CPU-minutes, and the three faults 12.5.
+       With the flow (19.2), the CI run at 2c18dcf took 169.4 CPU-minutes and 1806 s on a machine with nothing
+       else running.

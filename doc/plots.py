@@ -33,9 +33,11 @@ FINE_TOP_BAND = 31
 REF_PERIOD_S = 8e-9
 
 # loop bench wrdata signals
-# The check pair writes refin, ph0, i_p, i_n and i(vdd), then the fine bits from f8 down to f0.
-CHECK_SIGNALS = 14
-CHECK_FINE_FROM = 5
+# The check pair writes refin, ph0, i_p, i_n and one current a supply domain, then the fine bits from
+# f8 down to f0.
+SUPPLY_DOMAINS = 5
+CHECK_FINE_FROM = 4 + SUPPLY_DOMAINS
+CHECK_SIGNALS = CHECK_FINE_FROM + 9
 SETTLE_SIGNALS = 4
 
 # Draw a fine code only once it has held this long. The bit lines pass through other codes while they

@@ -133,9 +133,9 @@ and understate the tail's flicker.
 ![Estimated DCO phase noise by source at tt](phase_noise.png)
 
 The figure is an estimate, not a simulated spectrum. It comes from the model bench at tt on transistors with
-the extracted coarse banks (CI run at 6d906a8) and is drawn by `doc/phase_noise.py` from the bench's
-`phase_noise.csv`. The dashed line is the walk and flicker that the phase-domain model is given. The estimate
-at 1 MHz is −106.4, −106.0 and −107.0 dBc/Hz at tt, ss and ff,
+the extracted coarse banks (CI run at 2c18dcf) and is drawn by `doc/phase_noise.py` (through `make plots`) from
+the bench's `phase_noise.csv`. The dashed line is the walk and flicker that the phase-domain model is given. The
+estimate at 1 MHz is −105.9, −106.4 and −106.8 dBc/Hz at tt, ss and ff,
 which misses the −110 dBc/Hz aim of the architecture (AITQ architecture, DCO frequency plan). Below 10 MHz the
 near-dc noise on the tail node dominates. A filter on `vbp` is the likely fix and has not been tried.
 
