@@ -335,3 +335,7 @@ from the registers, and `early` only selects one, as in the filter.
 **The flow's first run was slow.** The stock run of 7,486 cells took 26 CPU-minutes on a shared machine, 15.5
 of them in detailed routing. Synthesis for area (ABC_AREA) cut the cells to 7,155 after synthesis, and with the
 shorter early paths the repair added fewer buffers. The second run took 17.3 CPU-minutes.
+
+**The loop plot read the wrong columns after the supply split.** With five supply domains the check pair
+writes five currents where it wrote one, and `make plots` stopped on the loop bench's waveform file (347,688
+numbers, not rows of 28 columns). The plot generator now counts the columns from the number of domains.
