@@ -1,8 +1,8 @@
 // Lock and loss of lock from windows of the bang-bang sign and of the divider's Johnson phase.
 // A window passes when the filter never saturated and the Johnson phase has moved by at most one
-// 2 GHz clock since the run of passing windows began, and before lock also when e is balanced. Lock
-// needs a run of passes, because one window of e can balance while cycles slip. After a gap in REF we
-// start again from no lock, with `lol` set.
+// 2 GHz clock since the run of passing windows began. A run must start with a window in which e is
+// balanced, and lock needs a run of passes, because one window of e can balance while cycles slip.
+// After a gap in REF we start again from no lock, with `lol` set.
 
 module lockdet (
     input  logic              clk,
@@ -32,9 +32,10 @@ module lockdet (
     assign drift_next   = drift + 12'(step);
     assign magnitude    = balance_next < 0 ? 11'(-balance_next) : 11'(balance_next);
     assign window_end   = count + 10'd1 >= window;
-    // Once locked, e no longer counts. In tracking gear the bang-bang steps are smaller than the
-    // DCO's wander over a cycle, so a locked loop can hold one sign for a whole window.
-    assign pass         = (lock || magnitude < {1'b0, threshold}) && !sat_seen && !sat
+    // Only the window that starts a run must balance e. In tracking gear the bang-bang steps are
+    // smaller than the DCO's wander over a cycle, so a loop in lock can hold one sign for a whole
+    // window, and at tt one start in four waited 4.6 us for four balanced windows in a row.
+    assign pass         = (lock || passes != 4'd0 || magnitude < {1'b0, threshold}) && !sat_seen && !sat
                           && drift_next <= 12'sd1 && drift_next >= -12'sd1;
 
     always_ff @(posedge clk or negedge rst_n) begin

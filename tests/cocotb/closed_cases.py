@@ -516,7 +516,8 @@ async def reference_missing(dut):
         await guarded(case, body)
 
 
-# cold lock with the tracking gear's beta at either end of the calibration's clamp
+# cold lock with the tracking gear's beta at either end of the calibration's clamp, and at the low
+# end with the calibration off, where beta stays there after lock
 
 @cocotb.test(skip=GROUP != "main")
 async def cold_beta_ends(dut):
@@ -524,12 +525,12 @@ async def cold_beta_ends(dut):
     target = model.N_DIV * model.F_REF
     for corner in ("tt", "ss", "ff"):
         params = model.parameters(corner)
-        for beta in (1638, 9830):
-            case = f"cold_beta{beta}_{corner}"
+        for beta, calibrate in ((1638, True), (9830, True), (1638, False)):
+            case = f"cold_beta{beta}_{corner}" + ("" if calibrate else "_nocal")
 
             async def body():
                 loop = Loop(dut, params, seed=61, watch="BETA_USED")
-                await start(loop, {"BETA_TRACK": beta})
+                await start(loop, {"BETA_TRACK": beta}, calibrate=calibrate)
                 await loop.run(limit + HOLD_CYCLES, stop_after_lock(loop, HOLD_CYCLES))
                 records = loop.arrays()
                 problems, detail, lock_at = judge_lock(loop, records, target, loop.release, limit)

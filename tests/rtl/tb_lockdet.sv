@@ -1,5 +1,5 @@
-// Lock detector: runs of passing windows, e ignored once locked, and a slow slip that balanced
-// windows hide
+// Lock detector: runs of passing windows that start balanced, e ignored once locked, and a slow
+// slip that balanced windows hide
 `timescale 1ns/1ps
 
 module tb_lockdet;
@@ -64,6 +64,23 @@ module tb_lockdet;
         window_of(26);
         window_of(26);
         expect_lock(1'b0, "three windows of sum 20 from unlocked");
+
+        // only the first window of a run must balance
+        window_of(16);
+        window_of(26);
+        expect_lock(1'b0, "balanced window, then sum 20");
+        window_of(32);
+        expect_lock(1'b1, "balanced window, then sums 20 and 32");
+        window_of(16, 2);
+        expect_lock(1'b0, "two clocks of phase while locked, again");
+
+        // a failed window ends the run, and the next run must start balanced again
+        window_of(16);
+        window_of(16, 2);
+        window_of(26);
+        window_of(26);
+        window_of(26);
+        expect_lock(1'b0, "run broken by a slip, then sums of 20");
 
         // Johnson phase toggling by one clock is lock, drifting by one clock a window is not
         window_of(16, 1);

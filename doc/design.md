@@ -213,10 +213,13 @@ window reads its count with a spread of about 64, so β wanders by 15 to 20 % rm
 the tracking bandwidth at ff without REF jitter spreads from 1.27 to 4.52 MHz (model runs at b6785fa), which
 stays open as `cal_wander`.
 
-Lock is judged on the Johnson phase as well as on e. `lock` is asserted after `LOCK_RUN` passing windows, each
-with e balanced and the phase within one 2 GHz clock of where the run began. Once locked, only a phase move
-of two clocks (1 ns) or `sat` clears it, because in tracking gear a locked loop can hold one sign of e for a
-whole window. In acquisition a pinned integrator no longer hops straight away. A `bandcnt` window first
+Lock is judged on the Johnson phase as well as on e. `lock` is asserted after `LOCK_RUN` passing windows in
+a row, each with the phase within one 2 GHz clock of where the run began and no `sat`, and the first of them
+with e balanced. Once locked, only a phase move of two clocks (1 ns) or `sat` clears it. In tracking gear a
+loop in lock can hold one sign of e for a whole window, because its steps are smaller than the DCO's wander.
+When every window of the run had to balance, the slowest of four cold starts at tt spent 4.6 µs in tracking
+gear before lock (15.58 µs in all, model bench at edbe495), and with the first window alone it locks at
+12.51 µs. In acquisition a pinned integrator no longer hops straight away. A `bandcnt` window first
 confirms that the DCO is short of the target at the end code, and a refused hop returns to acquisition
 without restarting the divider. `TRACK_TIMEOUT` bounds every gear and tracking without lock.
 

@@ -139,14 +139,20 @@ band search then walks away from the target.
 
 ## Lock detection
 
-In tracking gear `lockdet` looks at windows of `LOCK_WINDOW` cycles. Before lock a window passes when the
-magnitude of its sum of e is below `LOCK_THRESHOLD`, `sat` was never set in it, and the Johnson phase has
-moved by at most one 2 GHz clock since the run of passing windows began. `lock` is asserted after
-`LOCK_RUN` passing windows in a row. We need the phase check because one window of e can balance while
-the phase slips through whole DIV periods at a large frequency error.
+In tracking gear `lockdet` looks at windows of `LOCK_WINDOW` cycles. A window passes when `sat` was never
+set in it and the Johnson phase has moved by at most one 2 GHz clock since the run of passing windows began.
+The first window of a run must also be balanced, that is the magnitude of its sum of e is below
+`LOCK_THRESHOLD`. `lock` is asserted after `LOCK_RUN` passing windows in a row. We need the phase check
+because one window of e can balance while the phase slips through whole DIV periods at a large frequency
+error.
 
-Once `lock` is asserted, e no longer counts, and a window fails only on `sat` or on the phase moving by two
-clocks (1 ns) or more since the run began. In tracking gear the bang-bang step is smaller than the DCO's
+Only the first window is asked to balance because the later ones would mostly test the DCO's wander. When
+every window of the run had to balance, one cold start of the model bench at tt (CI run at 2c18dcf) spent
+4.6 µs in tracking gear with its phase error within 1 ps, because about half its windows summed to 16 or
+more. With β held at 0.1 LSB and the calibration off, the same rule took 17.6 µs to lock at every corner.
+
+Once `lock` is asserted, a window fails only on `sat` or on the phase moving by two clocks (1 ns) or more
+since the run began. In tracking gear the bang-bang step is smaller than the DCO's
 wander over a cycle, so a locked loop can hold one sign for a whole window (a run of the logic bench with
 the phase-domain model saw sums of 24 to 32 in 2 % of the windows while locked, with the phase within
 1 ps). A failing window clears `lock` and asserts `lol`, which stays until lock is asserted again. A step
