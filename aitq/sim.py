@@ -108,3 +108,47 @@ def read_wrdata(path, columns):
     if data.shape[1] != 2 * columns:
         raise SimError(f"{path} has {data.shape[1]} columns, not {2 * columns}")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+
+def merge_parallel_mos(text):
+    """A netlist with the kit transistors that sit in parallel in one subcircuit (same nodes, same
+    parameters) folded into one instance with their m= summed. Returns the text and the instances removed.
+
+    Without mismatch the kit hands m to the PSP model's mult, which scales every current, charge and noise
+    source of the device, so the circuit's equations do not change. With mismatch each instance draws its
+    own offset, so a deck that loads the kit's mismatch models must not be merged.
+    """
+    entries, groups, removed = [], {}, 0
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower() in (".subckt", ".ends"):
+            groups = {}
+        cell = [word for word in words[1:] if "=" not in word]
+        if not words or words[0][0] not in "xX" or not cell or cell[-1].lower() not in KIT_MOS:
+            entries.append(line)
+            continue
+        count, rest = 1.0, []
+        for word in words[1:]:
+            name, _, value = word.partition("=")
+            if name.lower() == "m" and value:
+                count = float(value)
+            else:
+                rest.append(word.lower())
+        key = " ".join(rest)
+        if key in groups:
+            groups[key][1] += count
+            removed += 1
+        else:
+            groups[key] = [words[0], count, key]
+            entries.append(groups[key])
+    lines = []
+    for entry in entries:
+        if isinstance(entry, str):
+            lines.append(entry)
+        else:
+            name, count, key = entry
+            lines.append(f"{name} {key}" + (f" m={count:g}" if count != 1 else ""))
+    return "\n".join(lines) + "\n", removed

@@ -201,8 +201,22 @@ class Bench:
         self.corner = corner or sim.Corner()
         self.vdd = self.corner.vdd
         self.figures = {}
+        self.merged = self._merge_netlist()
         self.tank_cell = self._subcircuit("tank", TANK_DROP)
         self.divider_cell = self._subcircuit("divider", DIVIDER_DROP, DIVIDER_DROP_NAMES)
+
+    def _merge_netlist(self):
+        # The clkbuf's stages are split into many equal instances for their mismatch, which this bench does
+        # not draw. Folding them into one instance each takes about a third of the transistors out of every
+        # tank run, with the same equations.
+        if "mismatch" in self.corner.header.read_text().lower():
+            return 0
+        text, removed = sim.merge_parallel_mos(self.corner.netlist.read_text())
+        if removed:
+            path = self.corner.folder / "cells_merged.spice"
+            path.write_text(text)
+            self.corner.netlist = path
+        return removed
 
     def _subcircuit(self, name, drop_cells, drop_names=()):
         path = self.corner.folder / f"{name}.spice"
@@ -740,7 +754,8 @@ def main(blocks=None):
     bench = Bench()
     corner = bench.corner.name
     log(f"# corner {corner}: block runs on transistors, {STEPS_PER_CYCLE} steps a 4 GHz cycle "
-        f"({ISF_STEPS_PER_CYCLE} in the ISF run), tail code {TAIL_CODE}")
+        f"({ISF_STEPS_PER_CYCLE} in the ISF run), tail code {TAIL_CODE}, {bench.merged} parallel kit "
+        "transistors folded into their neighbours' m")
     blocks = blocks or block_runs(bench)
     cpu_blocks = cpu_seconds()
     probes, coarse, band, band_hz, fine, isf, frequency, density, detector, latency = (
