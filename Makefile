@@ -74,6 +74,14 @@ loop: deps rtl extracted
 model: deps rtl extracted
 	signoff sim signoff/aitq.toml model --corner tt
 
+# Tracking rows with sigma_e forced to 0.25 and 0.7 ps, outside CI, from the fitted parameters of the last
+# model bench run at each corner (about 10 CPU-seconds a corner, model only).
+SIGMA_CORNERS ?= tt ss ff
+
+.PHONY: model-sigma
+model-sigma: deps
+	PYTHONPATH=. $(PYTHON) benches/model_sigma.py $(addprefix --corner ,$(SIGMA_CORNERS))
+
 # Block benches at the range crossings, outside CI. The dco bench runs two ngspice at once on its own.
 CROSSINGS_JOBS ?= 2
 

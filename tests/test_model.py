@@ -36,6 +36,20 @@ def test_step_grows_as_f_cubed(tt):
     assert high / low == pytest.approx((tt.band_hz[31] / tt.band_hz[0]) ** 3, rel=0.05)
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_fine_step_at_4ghz_agrees_across_the_selected_bands(corner):
+    # Each band's mean step is moved from its middle to 4.000 GHz as f^3. A table keyed by band would
+    # show up here as a spread.
+    params = model.parameters(corner)
+    selected = {model.parameters(name).tuning(4e9)[0] for name in ("tt", "ss", "ff")}
+    assert len(selected) > 1
+    steps = []
+    for coarse in selected:
+        middle = params.band_hz[coarse] + 255.5 * params.kf_hz[coarse]
+        steps.append(params.kf_hz[coarse] * (4e9 / middle) ** 3)
+    assert max(steps) / min(steps) < 1.10
+
+
 def test_corners_are_ordered():
     ss, ff = model.parameters("ss"), model.parameters("ff")
     assert ss.frequency(16, 256) < model.parameters("tt").frequency(16, 256) < ff.frequency(16, 256)

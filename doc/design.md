@@ -356,6 +356,42 @@ Tones of equal size do not work here. At 0.15 ps the loop slews and the bandwidt
 0.05 ps the low tones drown in the DCO's flicker. The bench does not run the trim search, so the model keeps
 its typed swing against tail code.
 
+Before its block runs the bench folds the kit transistors that sit in parallel inside one subcircuit (same
+nodes, same parameters) into one instance with their `m` summed, in its own copy of the cell netlist. The
+clkbuf's stages are split into many equal instances for their mismatch, and without mismatch the kit hands
+`m` to the PSP model's `mult`, so the equations do not change. At ff the ISF deck's waveforms matched the
+unfolded deck's within 3 nV on the same time points, while its CPU time fell from 114.5 to 80.3 seconds (both
+decks run side by side). The bench skips the folding if the corner loads the kit's mismatch models.
+Every block figure of the bench agreed with the unfolded run within 4·10⁻⁶.
+
+The tracking rows are chaotic in their parameters, which is worth knowing before comparing two runs. The
+unfolded and folded ff runs differ by 2·10⁻¹⁰ in the band table, and their tracking bandwidth reads 2.81 and
+2.18 MHz with the same seed (model bench at ff, d32dae6 against c35e6e0), because a different bang-bang sequence draws another sample of the calibration's
+wander (`cal_wander`). Any change in the last digits of a block figure therefore moves these rows within that
+spread.
+
+`make model-sigma` reruns the tracking rows with σ_e forced, from the parameters of the last model bench run at
+each corner (`benches/model_sigma.py`, about 10 CPU-seconds a corner, outside CI). It scales the DCO's walk and
+flicker and the detector's noise together until the quiet run reads the σ_e asked for, then reads the
+bandwidth with the calibration on, and again with β held at its reset value of 0.25 LSB. The calibration holds
+the bandwidth at 1.95 to 2.50 MHz and the peaking under 0.7 dB over σ_e from 0.25 to 0.7 ps, where a fixed β
+moves it by a factor of about three (model bench at c35e6e0, then `benches/model_sigma.py` on its parameters):
+
+| corner | σ_e (ps) | β (LSB) | bandwidth (MHz) | peaking (dB) | bandwidth at β = 0.25 held (MHz) | peaking at β = 0.25 held (dB) |
+|---|---|---|---|---|---|---|
+| tt | 0.25 (read 0.254) | 0.164 | 2.36 | 0.34 | 5.08 | 0.39 |
+| tt | 0.70 (read 0.691) | 0.345 | 2.02 | 0.52 | 1.68 | 0.66 |
+| ss | 0.25 (read 0.253) | 0.166 | 2.22 | 0.33 | 4.51 | 0.40 |
+| ss | 0.70 (read 0.705) | 0.383 | 1.95 | 0.43 | 1.61 | 0.66 |
+| ff | 0.25 (read 0.254) | 0.158 | 2.50 | 0.32 | above 6.5 (the highest tone) | not read |
+| ff | 0.70 (read 0.711) | 0.320 | 2.13 | 0.61 | 1.77 | 0.59 |
+
+The tracking gear's gain rests on K_F at 4.000 GHz, which does not depend on the band that holds it.
+`tests/test_model.py` checks that the model's table keeps K_F at 4.000 GHz within 10 % across the bands that
+the three corners select (11, 17 and 22 with the typed-in sets). In the model bench the fine step at 4.000 GHz
+is 95.6, 87.5 and 113.5 kHz at tt, ss and ff (CI run at 286ebb2), a spread of the varactor with the corner that
+the calibration takes out.
+
 `iq` (`benches/iq.py`) runs `qdco` on transistors with `cgm_bias`, `tail_dac`, the four buffers, 16 samplers
 and the routes of `pll.spice`, the divider and its dummy, the amplitude detectors and the detector ring, with
 the codes tied to the rails. The tail code (4, 7, 2, 4 and 4 at tt, ss, ff, sf and fs) comes from the
