@@ -218,8 +218,8 @@ a row, each with the phase within one 2 GHz clock of where the run began and no 
 with e balanced. Once locked, only a phase move of two clocks (1 ns) or `sat` clears it. In tracking gear a
 loop in lock can hold one sign of e for a whole window, because its steps are smaller than the DCO's wander.
 When every window of the run had to balance, the slowest of four cold starts at tt spent 4.6 µs in tracking
-gear before lock (15.58 µs in all, model bench at edbe495), and with the first window alone it locks at
-12.51 µs. In acquisition a pinned integrator no longer hops straight away. A `bandcnt` window first
+gear before lock (15.58 µs in all, model bench at edbe495). With the first window alone the slowest starts
+lock at 12.00, 11.74 and 11.23 µs at tt, ss and ff (model bench at c35e6e0). In acquisition a pinned integrator no longer hops straight away. A `bandcnt` window first
 confirms that the DCO is short of the target at the end code, and a refused hop returns to acquisition
 without restarting the divider. `TRACK_TIMEOUT` bounds every gear and tracking without lock.
 

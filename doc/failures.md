@@ -339,3 +339,37 @@ shorter early paths the repair added fewer buffers. The second run took 17.3 CPU
 **The loop plot read the wrong columns after the supply split.** With five supply domains the check pair
 writes five currents where it wrote one, and `make plots` stopped on the loop bench's waveform file (347,688
 numbers, not rows of 28 columns). The plot generator now counts the columns from the number of domains.
+
+## Start-up time, clamp floor and model bench CPU
+
+**The slowest cold start waited in tracking gear for balanced windows.** At tt the start from DIV phase 0 took
+15.58 µs, 4.6 µs of it in tracking gear, against 1.0 to 1.8 µs for the other three (model bench at edbe495,
+reproduced from the CI run at 2c18dcf). Its cycle records, rerun in Icarus from the bench's parameters, showed
+the phase error within 1 ps all that time, while the window sums of e swung between −20 and +30 of 32. The
+lock detector asked every window of a run to balance (sum below 16), and in tracking gear the loop's steps are
+smaller than the DCO's wander, so about half the windows failed and four in a row took 18 windows. Only the
+first window of a run must now balance. The later ones are judged, as after lock, on `sat` and on the Johnson
+phase. The same start then locks at 12.51 µs, and the model bench at c35e6e0 gives 12.00, 11.74 and 11.23 µs
+at tt, ss and ff for the slowest of four starts, against 15.58, 12.26 and 11.23 µs before. The logic bench
+keeps 0 failures in 624 cases, and its slowest cold start is 12.74 µs.
+
+**Cold lock at the clamp floor with the calibration off.** With β held at 0.1 LSB and the calibration off, ss
+did not lock in 20 µs in the logic bench runs at e6cae5a. Rerun at edbe495, where the sequencer and the lock
+detector take e one REF cycle late, the case locks at 17.63 µs at tt, ss and ff. With the lock detector above
+it locks at 11.23, 12.00 and 11.23 µs, the same as with the calibration on. The logic bench now runs it at
+every corner (`cold_beta1638_*_nocal`).
+
+**The model bench's CPU was in the clock buffers.** The clkbuf's CMOS stages are split into many equal
+instances so that the kit's length mismatch averages out, which gave each tank copy about 180 transistors of
+buffer out of about 390. The model bench draws no mismatch, so it now folds the kit transistors that sit in
+parallel into one instance with their `m` summed (35 instances a clkbuf netlist). Side by side at ff the ISF
+deck took 80.3 against 114.5 CPU-seconds, with waveforms within 3 nV on the same time points. The bench took
+4.56, 4.69 and 5.03 CPU-minutes at tt, ss and ff at c35e6e0 (5.01 in a second ff run), on a machine loaded to
+8 to 12 with other work, against 5.81 at tt and 5.94 at ff before the change under the same load. So ff is
+still at the 5-minute budget on a loaded machine, and a CI run must show where it lands. Every block figure agreed within
+4·10⁻⁶, but the tracking rows moved within the calibration's wander (bandwidth at ff 2.81 against 2.18 MHz),
+because a change of 2·10⁻¹⁰ in the band table draws another bang-bang sequence.
+
+**The KLU solver did not help.** The ngspice here is built with KLU but runs Sparse 1.3 unless asked. The
+folded ISF deck at ff with `.options klu` took 90.1 CPU-seconds against 80.3 with Sparse 1.3 (run one after
+the other on the loaded machine), so the bench keeps the default solver.
