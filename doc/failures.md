@@ -371,5 +371,5 @@ still at the 5-minute budget on a loaded machine, and a CI run must show where i
 because a change of 2·10⁻¹⁰ in the band table draws another bang-bang sequence.
 
 **The KLU solver did not help.** The ngspice here is built with KLU but runs Sparse 1.3 unless asked. The
-folded ISF deck at ff with `.options klu` took 90.1 CPU-seconds against 80.3 with Sparse 1.3 (run one after
-the other on the loaded machine), so the bench keeps the default solver.
+folded ISF deck at ff with `.options klu` took 90.1 CPU-seconds against 80.3 with Sparse 1.3 (run at
+different times on the loaded machine), so the bench keeps the default solver.
