@@ -32,6 +32,18 @@ BAND_SLOW = 0.97
 # A band can run this much under its upper guess at any corner and still reach its last counted rise.
 SEARCH_SLOW = 1.15
 
+# Settled span at the slow cold corner
+# At these corners the bench reads only bands 23 and 24 at both fine ends, in runs long enough for the
+# swing to settle. The step from coarse 23 to 24 left the fine bank the least span in the dco bench at
+# ss_cold, and the tail code is the one that bench trims to there. Read from rise 40, the span over the
+# step came within 0.2 % of its value at 22 ns, while from rise 11, as the dco bench reads it, it was
+# 1.9 % high. The other corners skip these runs, which cost as much as the rest of the bench.
+SPAN_CORNERS = ("ss_cold",)
+SPAN_BANDS = (23, 24)
+SPAN_TAIL_CODE = 6
+SPAN_FIRST_RISE = 40
+SPAN_PERIODS = 8
+
 
 def band_runs(corner, band, mid_hertz):
     """One run a fine code in one band, all alike up to the code.
@@ -53,16 +65,46 @@ def band_runs(corner, band, mid_hertz):
     return corner.deck(f"fine steps in band {band}", "\n".join(body), stdcells=True), span
 
 
-def mid_run(corner, band):
+def mid_run(corner, band, tail=TAIL_CODE):
     """A short run at the mid fine code, enough to place a band against 4.000 GHz."""
     stop = dco.stop_ns(SEARCH_FIRST_RISE + SEARCH_PERIODS, dco.guess_hertz(band) / SEARCH_SLOW)
     body = dco.opening(corner, dco.TANK_SAVES)
-    body += dco.setting(corner, TAIL_CODE, band, FINE_MID)
+    body += dco.setting(corner, tail, band, FINE_MID)
     body.append(f"tran {dco.step_ps(dco.guess_hertz(band)):.4g}p {stop}n")
     body.append("let vi = v(i_p) - v(i_n)")
     body += dco.rise_measures("mid", SEARCH_FIRST_RISE, SEARCH_PERIODS)
     body.append(".endc")
     return corner.deck(f"band {band} at the mid fine code", "\n".join(body), stdcells=True), stop
+
+
+def span_runs(corner, band, mid_hertz):
+    """Both ends of one band at the span tail code, read early and once the swing has settled."""
+    body = dco.opening(corner, dco.TANK_SAVES)
+    stop = math.ceil((SPAN_FIRST_RISE + SPAN_PERIODS) / (BAND_SLOW * mid_hertz) * 1e11) / 100
+    for code in (0, dco.FINE_TOP):
+        body += dco.setting(corner, SPAN_TAIL_CODE, band, code)
+        body.append(f"tran {dco.step_ps(STEP_MARGIN * mid_hertz):.4g}p {stop}n")
+        body.append("let vi = v(i_p) - v(i_n)")
+        body += dco.rise_measures(f"early{code}", dco.COARSE_FIRST_RISE, dco.COARSE_PERIODS)
+        body += dco.rise_measures(f"settled{code}", SPAN_FIRST_RISE, SPAN_PERIODS)
+        body.append("destroy all")
+    body.append(".endc")
+    return corner.deck(f"fine span of band {band}", "\n".join(body), stdcells=True), 2 * stop
+
+
+def span_over_step(ends):
+    """The lesser span of two adjacent bands over the coarse step between them.
+
+    ends maps each band to its (fine 0, fine 511) frequencies. The step is the larger of the two
+    ends' steps, as in the dco bench.
+    """
+    lower, upper = sorted(ends)
+    if upper != lower + 1:
+        raise sim.SimError(f"bands {lower} and {upper} are not adjacent")
+    step = max(ends[upper][0] - ends[lower][0], ends[upper][1] - ends[lower][1])
+    if not step > 0:
+        raise sim.SimError(f"coarse {lower} to {upper} steps by {step / 1e6:.3f} MHz")
+    return min(high - low for low, high in ends.values()) / step, step
 
 
 def nearest_band(readings, target=TARGET_HZ):
@@ -100,17 +142,34 @@ def steps(values):
     return found, hertz
 
 
-def main():
-    corner = sim.Corner()
-    clock = time.monotonic()
-    simulated = 0.0
+def span_figures(corner, run):
+    """The settled span over the step between SPAN_BANDS, with its early reading in the log."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {band: pool.submit(run, f"mid{band}", mid_run(corner, band, SPAN_TAIL_CODE)) for band in SPAN_BANDS}
+        readings = {band: job.result()["mid_hz"] for band, job in jobs.items()}
+        jobs = {band: pool.submit(run, f"span{band}", span_runs(corner, band, readings[band])) for band in SPAN_BANDS}
+        values = {band: job.result() for band, job in jobs.items()}
 
-    def run(name, deck_and_span):
-        nonlocal simulated
-        deck, span = deck_and_span
-        simulated += span
-        return sim.measures(corner.run(name, deck))
+    found = {}
+    for tag in ("settled", "early"):
+        ends = {band: (values[band][f"{tag}0_hz"], values[band][f"{tag}{dco.FINE_TOP}_hz"]) for band in SPAN_BANDS}
+        found[tag] = (ends, *span_over_step(ends))
+    print(f"settled_span_steps = {found['settled'][1]:.6g}")
 
+    log = sys.stderr
+    rises = {"settled": f"rises {SPAN_FIRST_RISE} to {SPAN_FIRST_RISE + SPAN_PERIODS}",
+             "early": f"rises {dco.COARSE_FIRST_RISE} to {dco.COARSE_FIRST_RISE + dco.COARSE_PERIODS}"}
+    for tag, (ends, ratio, step) in found.items():
+        print(f"{tag}, {rises[tag]}: " + ", ".join(
+            f"band {band} {low / 1e9:.5f} to {high / 1e9:.5f} GHz ({(high - low) / 1e6:.2f} MHz)"
+            for band, (low, high) in ends.items())
+              + f", step {step / 1e6:.2f} MHz, span {ratio:.4f} steps", file=log)
+    print(f"tail code {SPAN_TAIL_CODE}, mid codes " + ", ".join(
+        f"coarse {band} {hertz / 1e9:.4f} GHz" for band, hertz in readings.items()), file=log)
+
+
+def step_figures(corner, run):
+    """Fine steps in the top band and the band for 4.000 GHz."""
     # bands by their mid codes, the band for 4.000 GHz from the top band and mid band
     readings = {}
     for code in (TOP_BAND, SEARCH_START):
@@ -142,7 +201,6 @@ def main():
     print(f"top_lsb_khz = {top_steps['mean'] / 1e3:.6g}")
     print(f"f_4g_coarse = {band}")
     print(f"kf_4g_khz = {target_steps['mean'] / 1e3:.6g}")
-    print(f"cpu_min = {dco.cpu_seconds() / 60:.2f}")
 
     # log
     log = sys.stderr
@@ -154,7 +212,25 @@ def main():
     cycle_steps = [1e12 / (dco.step_ps(STEP_MARGIN * estimate_hertz(readings, code)) * hertz[end])
                    for code, hertz in ((TOP_BAND, top_hertz), (band, target_hertz)) for end in (0, dco.FINE_TOP)]
     print(f"band runs at {min(cycle_steps):.1f} to {max(cycle_steps):.1f} steps a cycle", file=log)
-    print(f"simulated {simulated:.1f} ns in {time.monotonic() - clock:.0f} s wall", file=log)
+
+
+def main():
+    corner = sim.Corner()
+    clock = time.monotonic()
+    simulated = 0.0
+
+    def run(name, deck_and_span):
+        nonlocal simulated
+        deck, span = deck_and_span
+        simulated += span
+        return sim.measures(corner.run(name, deck))
+
+    if corner.name in SPAN_CORNERS:
+        span_figures(corner, run)
+    else:
+        step_figures(corner, run)
+    print(f"cpu_min = {dco.cpu_seconds() / 60:.2f}")
+    print(f"simulated {simulated:.1f} ns in {time.monotonic() - clock:.0f} s wall", file=sys.stderr)
     return 0
 
 

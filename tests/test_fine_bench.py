@@ -90,3 +90,30 @@ def test_band_frequency_estimate_follows_the_line_and_keeps_readings():
     assert fine.estimate_hertz(readings, 22) == pytest.approx(table[22], rel=1e-9)
     assert fine.estimate_hertz(readings, 9) == pytest.approx(table[9], rel=1e-9)
     assert fine.estimate_hertz(readings, 31) == readings[31]
+
+
+def test_span_over_step_takes_the_larger_step_and_the_lesser_span():
+    ends = {23: (3.958e9, 4.000e9), 24: (3.984e9, 4.028e9)}
+    ratio, step = fine.span_over_step(ends)
+    assert step == pytest.approx(28e6)
+    assert ratio == pytest.approx(42e6 / 28e6)
+    assert fine.span_over_step({24: ends[24], 23: ends[23]}) == (ratio, step)
+
+
+@pytest.mark.parametrize("ends", [{23: (3.9e9, 3.95e9), 25: (4.0e9, 4.05e9)},
+                                  {23: (3.9e9, 3.95e9), 24: (3.9e9, 3.95e9)}])
+def test_span_over_step_fails_on_bands_apart_or_not_rising(ends):
+    with pytest.raises(sim.SimError):
+        fine.span_over_step(ends)
+
+
+def test_span_runs_read_both_ends_early_and_settled():
+    deck, span = fine.span_runs(FakeCorner(), 23, 4.0e9)
+    stops = [float(value) for value in re.findall(r"(?m)^tran \S+ ([0-9.]+)n$", deck)]
+    assert len(stops) == 2 and span == pytest.approx(sum(stops))
+    last = fine.SPAN_FIRST_RISE + fine.SPAN_PERIODS
+    for code in (0, 511):
+        assert f"meas tran settled{code}_b when vi=0 rise={last}" in deck
+        assert f"meas tran early{code}_a when vi=0 rise=11" in deck
+    assert all(stop * 1e-9 > last / (0.98 * 4.0e9) for stop in stops)
+    assert deck.count("reset") == 2
