@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Fine-bank steps of the DCO on its own bias and loads, in the top band and the band for 4.000 GHz."""
+"""Fine bank of the DCO on its own bias and loads: steps in two bands, or the settled span over a coarse step."""
 
+import argparse
 import math
 import sys
 import time
@@ -32,13 +33,13 @@ BAND_SLOW = 0.97
 # A band can run this much under its upper guess at any corner and still reach its last counted rise.
 SEARCH_SLOW = 1.15
 
-# Settled span at the slow cold corner
-# At these corners the bench reads only bands 23 and 24 at both fine ends, in runs long enough for the
-# swing to settle. The step from coarse 23 to 24 left the fine bank the least span in the dco bench at
+# Settled span
+# With --span the bench reads only bands 23 and 24 at both fine ends, in runs long enough for the swing
+# to settle. The step from coarse 23 to 24 left the fine bank the least span in the dco bench at
 # ss_cold, and the tail code is the one that bench trims to there. Read from rise 40, the span over the
 # step came within 0.2 % of its value at 22 ns, while from rise 11, as the dco bench reads it, it was
-# 1.9 % high. The other corners skip these runs, which cost as much as the rest of the bench.
-SPAN_CORNERS = ("ss_cold",)
+# 1.9 % high. These four runs cost as much as the rest of the bench, so they have a bench entry and a
+# corner of their own.
 SPAN_BANDS = (23, 24)
 SPAN_TAIL_CODE = 6
 SPAN_FIRST_RISE = 40
@@ -145,7 +146,8 @@ def steps(values):
 def span_figures(corner, run):
     """The settled span over the step between SPAN_BANDS, with its early reading in the log."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {band: pool.submit(run, f"mid{band}", mid_run(corner, band, SPAN_TAIL_CODE)) for band in SPAN_BANDS}
+        jobs = {band: pool.submit(run, f"mid{band}", mid_run(corner, band, SPAN_TAIL_CODE))
+                for band in SPAN_BANDS}
         readings = {band: job.result()["mid_hz"] for band, job in jobs.items()}
         jobs = {band: pool.submit(run, f"span{band}", span_runs(corner, band, readings[band])) for band in SPAN_BANDS}
         values = {band: job.result() for band, job in jobs.items()}
@@ -214,7 +216,10 @@ def step_figures(corner, run):
     print(f"band runs at {min(cycle_steps):.1f} to {max(cycle_steps):.1f} steps a cycle", file=log)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--span", action="store_true", help="read the settled span of bands 23 and 24 alone")
+    options = parser.parse_args(argv)
     corner = sim.Corner()
     clock = time.monotonic()
     simulated = 0.0
@@ -225,7 +230,7 @@ def main():
         simulated += span
         return sim.measures(corner.run(name, deck))
 
-    if corner.name in SPAN_CORNERS:
+    if options.span:
         span_figures(corner, run)
     else:
         step_figures(corner, run)
