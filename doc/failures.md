@@ -339,3 +339,36 @@ shorter early paths the repair added fewer buffers. The second run took 17.3 CPU
 **The loop plot read the wrong columns after the supply split.** With five supply domains the check pair
 writes five currents where it wrote one, and `make plots` stopped on the loop bench's waveform file (347,688
 numbers, not rows of 28 columns). The plot generator now counts the columns from the number of domains.
+
+## Fine span at the slow cold crossing
+
+**The crossing read the span before the DCO settled.** The dco bench reads each band from rise 11, while the
+swing and the tank's common mode still settle. At ss, −40 °C, 1.14 V with wcs passives the span over the step
+keeps falling after that. With the 0.28 µm unit at tail code 6, the top band read 1.773 steps from rise 11 and
+1.726 at 31 ns, and bands 23 and 24 read 1.610 from rise 11 and 1.580 at 22 ns (scratch ngspice runs on the
+fine bench's ss_cold deck, extracted banks). The fine bench now reads the settled span from rise 40, which is
+within 0.2 % of the 22 ns value for bands 23 and 24.
+
+**On the drawn banks the worst band is not the top one.** The crossing at 177a9e4 ran on the schematic banks
+and pointed at band 31. On the extracted banks at ss_cold the least span is in band 23, over the step from 23
+to 24 (1.609 steps, with band 27 next at 1.64 and the top band at 1.78; dco bench on the 0.28 µm unit, run on
+the working tree just before 9cc20f1). The steps where coarse bits 0 and 1 turn off are about 10 % larger
+than their neighbours. The settled span row therefore reads bands 23 and 24.
+
+**A 0.24 µm unit is short there once settled.** Bands 23 and 24 spanned 1.360 of the step between them from
+rise 40 and 1.383 from rise 11 (scratch runs, extracted banks). At 0.28 µm the `fine_span` bench reads 1.584
+settled and 1.617 from rise 11, and the dco bench's fine_span at ss_cold is 1.609 (signoff sim at d819039 and
+just before 9cc20f1). Tail code 5 gave 1.583 from rise 40, the same as tail code 6, so one code of trim
+offset does not move the figure.
+
+**Switching the fine bench by corner name broke signoff sim.** The first version ran the span runs in place
+of the steps whenever the corner was ss_cold. Because signoff sim judges every row of a bench at the corner
+asked for, it then exited 1 at tt, ss and ff (no settled_span_steps) and at ss_cold (no fine_step_max_khz)
+(fine bench at 9cc20f1). The span runs now sit behind `--span`, in a `fine_span` bench entry of their own.
+
+**The wider unit costs fine step and some fmax.** At 0.28 µm the dco bench reads fine_step 147.6, 141.8 and
+186.6 kHz at tt, ss and ff and fmax 4.228 GHz at ss, against 4.256 on the 0.24 µm unit (signoff sim at
+d819039). The fine bench's largest step is 155.6, 170.4 and 194.9 kHz at tt, ss and ff, and 198.1 kHz at
+ff, 125 °C, 1.14 V with bcs passives (signoff sim at 9cc20f1 and d819039). The model bench at ff keeps
+tracking_bw at 2.27 MHz, with calibration on its own jitter at β 0.149 LSB (signoff sim at d819039). The
+earlier 0.28 µm attempt at 1b26a67 pushed it to 4.21 MHz, but the calibration has changed since then.
