@@ -371,4 +371,4 @@ asked for, it then exited 1 at tt, ss and ff (no settled_span_steps) and at ss_c
 d819039). The fine bench's largest step is 155.6, 170.4 and 194.9 kHz at tt, ss and ff, and 198.1 kHz at
 ff, 125 °C, 1.14 V with bcs passives (signoff sim at 9cc20f1 and d819039). The model bench at ff keeps
 tracking_bw at 2.27 MHz, with calibration on its own jitter at β 0.149 LSB (signoff sim at d819039). The
-earlier 0.28 µm attempt at 1b26a67 pushed it to 4.21 MHz, but the calibration has changed since then.
+earlier 0.28 µm attempt at 1b26a67 read 4.21 MHz there, on the 36 fF coarse unit and an older model bench.
