@@ -29,7 +29,7 @@ section 2.13), so Q is 10 at 27 °C, 7.4 at 125 °C and 13 at −40 °C.
 | bank | contents | step |
 |---|---|---|
 | `cbank` | both tanks' 5-bit binary banks, drawn (see below), 33.75 fF of `cap_cmim` a unit and 2^k units a bit on `sg13_lv_nmos` switches, open drains lifted by a second inverter through `rhigh` | 18 to 23 MHz a code in the 4 GHz band (model bench) |
-| `fbank` | one 9-bit bank a tank, one `sg13_lv_nmos` inversion-mode varactor of 0.24 µm × 0.13 µm a unit, 2^k units a bit | 87 to 100 kHz an LSB in the 4 GHz band (dco bench) |
+| `fbank` | one 9-bit bank a tank, one `sg13_lv_nmos` inversion-mode varactor of 0.28 µm × 0.13 µm a unit, 2^k units a bit | 101 to 115 kHz an LSB in the 4 GHz band (dco bench) |
 
 Codes count frequency up. A set coarse bit opens its switches, and a set fine bit depletes its varactors.
 Both banks are driven from the logic through kit standard cells.
@@ -42,13 +42,15 @@ where the first rail, a 10 µA resistor divider of about 30 kΩ, took over 100 n
 to their bits (inv_16 for bit 4 down to inv_1 for bit 0). The worst device in the dco bench's oxide run, which
 reads every thin-oxide device of the deck, is a `div2_cml` latch node (1.294, 1.189 and 1.364 V at tt, ss and ff).
 
-The fine unit is 0.24 µm wide. With the tank near 0.5 V the varactor channel forms over only part of the
-cycle, and the larger swing of the top bands flattens C(V) further, so the span is shortest in the top bands at
-ss. At 0.20 µm band 29 spanned only 1.35 coarse steps at ss. A wider unit lengthens the span but also raises
-the fine step, and with it the loop gain at ff, where the calibration already holds β at its lower clamp. The
-span is therefore set on the coarse side: the coarse unit is 33.75 fF, whose step is smaller against the fixed
-capacitance of the open switch's drain. The worst span is 1.67 coarse steps at ss and the largest fine
-step 158 kHz at ff (dco bench on the extracted banks, CI run at 6d906a8).
+The fine unit is 0.28 µm wide. With the tank near 0.5 V the varactor channel forms over only part of the
+cycle, and the span is shortest with slow devices at −40 °C and the low supply, where the fine step falls while
+the MIM coarse step does not. On the drawn banks the worst band there is 23, over the step from 23 to 24, where
+coarse bits 0 and 1 turn off and the step is about 10 % larger than its neighbours. The dco bench reads the
+bands from rise 11, before the swing has settled, which flatters the span by about 2 %. The `fine_span` bench
+(the fine bench with `--span`) therefore reads bands 23 and 24 at tail code 6 from rise 40, at the `ss_cold`
+corner alone. At 0.24 µm it read 1.36 steps, and at 0.28 µm it reads 1.58. A wider unit also raises the fine
+step and with it the loop gain at ff: the largest fine step is 187 kHz at ff and the model bench keeps
+tracking_bw at 2.27 MHz there (signoff sim at d819039).
 
 ## Coarse bank layout
 
