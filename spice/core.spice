@@ -9,11 +9,12 @@ xsw_n t_n t_p vss vss sg13_lv_nmos w=64u l=0.13u ng=16
 xcp_p t_p g_p vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 xcp_n t_n g_n vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 
-* About 600 ohm against the coupling gate capacitance lags the coupling by some 35 degrees, so the
-* mode with Q lagging I has the higher loop gain. With only atan(m), about 21 degrees, the Q-leading
-* mode still held for 40 ns at ff after a kick toward it.
-xrc_p c_p g_p vss rppd w=1u l=2u
-xrc_n c_n g_n vss rppd w=1u l=2u
+* About 1.4 kohm against the coupling gate capacitance lags the coupling by some 60 degrees, so the
+* mode with Q lagging I has the higher loop gain. We took 60 rather than 35 degrees (l=2u) because a
+* threshold mismatch in this pair moves the I/Q phase by about (dm/2m)*cot(lag), which the longer lag
+* halves. The gate swing falls to cos(lag) of the tank's in return.
+xrc_p c_p g_p vss rppd w=1u l=5u
+xrc_n c_n g_n vss rppd w=1u l=5u
 
 * tail, 40 units of the vbp diode in tail_dac, with its capacitor at the centre tap
 xtail ct vbp vdd vdd sg13_lv_pmos w=20u l=0.5u m=40
