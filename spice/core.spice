@@ -9,10 +9,11 @@ xsw_n t_n t_p vss vss sg13_lv_nmos w=64u l=0.13u ng=16
 xcp_p t_p g_p vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 xcp_n t_n g_n vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 
-* About 1.4 kohm against the coupling gate capacitance lags the coupling by some 60 degrees, so the
-* mode with Q lagging I has the higher loop gain. We took 60 rather than 35 degrees (l=2u) because a
-* threshold mismatch in this pair moves the I/Q phase by about (dm/2m)*cot(lag), which the longer lag
-* halves. The gate swing falls to cos(lag) of the tank's in return.
+* About 1.4 kohm against the coupling gate capacitance lags the coupling by some 45 degrees in the
+* running DCO, so the mode with Q lagging I has the higher loop gain. We made the lag this long
+* because a threshold mismatch in this pair moves the I/Q phase by about (dm/2m)*cot(lag), which is
+* less than half of what l=2u (23 degrees) gave. We stopped there because beyond about 50 degrees
+* the gate swing falls fast and the Q-lagging mode loses more loop gain than the Q-leading one.
 xrc_p c_p g_p vss rppd w=1u l=5u
 xrc_n c_n g_n vss rppd w=1u l=5u
 
