@@ -14,8 +14,8 @@ xcp_n t_n g_n vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 * because a threshold mismatch in this pair moves the I/Q phase by about (dm/2m)*cot(lag), which is
 * less than half of what l=2u (23 degrees) gave. We stopped there because beyond about 50 degrees
 * the gate swing falls fast and the Q-lagging mode loses more loop gain than the Q-leading one.
-xrc_p c_p g_p vss rppd w=1u l=3u
-xrc_n c_n g_n vss rppd w=1u l=3u
+xrc_p c_p g_p vss rppd w=1u l=1.5u
+xrc_n c_n g_n vss rppd w=1u l=1.5u
 
 * tail, 40 units of the vbp diode in tail_dac, with its capacitor at the centre tap
 xtail ct vbp vdd vdd sg13_lv_pmos w=20u l=0.5u m=40
