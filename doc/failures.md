@@ -339,3 +339,54 @@ shorter early paths the repair added fewer buffers. The second run took 17.3 CPU
 **The loop plot read the wrong columns after the supply split.** With five supply domains the check pair
 writes five currents where it wrote one, and `make plots` stopped on the loop bench's waveform file (347,688
 numbers, not rows of 28 columns). The plot generator now counts the columns from the number of domains.
+
+## Coupling lag
+
+**A longer coupling lag widened the I/Q spread.** A threshold mismatch in the coupling pair acts as a mismatch
+of the coupling ratio m, and its I/Q error goes as about (dm/2m)·cot of the coupling lag. On an earlier
+netlist the coupling pair gave most of the tank's error on the worst tt sample, so we lengthened the lag
+resistors from rppd w=1u l=2u (about 580 Ω) to l=5u (about 1.35 kΩ) at efdfd3e. Read in the running DCO
+(the dco bench's fine deck, zero crossings of the coupling gates against the tank that drives them), the lag
+went from 23° to 44° at tt. The earlier estimate of 35° for l=2u was high, and 60° would need about l=9u.
+On the present draws the iq bench at tt read a worst of 4.50° (samples 19 and 16 at 4.50° and 4.44°), and
+l=3u gave 3.31° (81a86b0), against 2.78° with l=2u on the same draws (edbe495). The tank's own error fell by
+up to 0.7° on some samples but grew by 1.3 to 2.6° on samples 10, 12, 13, 16 and 19. The longer lag also
+weakens the coupling, because the gate swing falls from 0.77 to 0.45 of the tank's, and the tanks' other
+mismatches then count for more. The resistors are back at l=2u. A shorter lag (l=1.5u, b5792ba) gave a
+worst of 2.60° at tt, with the wrong-kicked samples leading for 8 to 9 cycles against 6 to 7, but it is not
+run at the other corners.
+
+| Lag resistor | Lag in the DCO, tt | Gate swing / tank swing | iq worst at tt | Wrong kicks, cycles Q led |
+|---|---|---|---|---|
+| l=1.5u | not read | not read | 2.60° | 8, 9, 9 |
+| l=2u | 23° | 0.77 | 2.78° | 6, 7, 7 |
+| l=3u | not read | not read | 3.31° | 6, 6, 6 |
+| l=5u | 44° | 0.45 | 4.50° | 5, 5 (seed 15 timed out) |
+
+Every iq run here is `signoff sim signoff/aitq.toml iq --corner tt --samples 20 -j 2` on the schematic
+netlist with the drawn coarse banks, and every wrong-kicked sample returned to Q lagging I. At l=5u the lag
+read 47° at ss and 43° at ff in the same way, about 2° either side of tt over the rppd and gate-capacitance
+corners (wcs at ss, bcs at ff).
+
+**The longer lag cost loop gain and phase noise.** With l=5u the dco bench (efdfd3e) still met every band
+row, and the two-core loop gain fell slightly in the Q-lagging mode and more in the Q-leading one. The l=2u
+figures come from the same loop-gain decks with only the resistors changed. At l=7u and l=9u the lag reached
+52° and 57° at tt, the gate swing fell to 0.29 and 0.17 of the tank's, and the Q-lagging gain at tt fell to
+1.38 (l=8u) and 1.36 (l=9u) while the Q-leading gain stayed at 0.91 to 0.92.
+
+| Corner | fmin | fmax | Fine span | Loop gain l=5u, lag / lead | Loop gain l=2u, lag / lead |
+|---|---|---|---|---|---|
+| tt | 3.631 GHz | 4.344 GHz | 1.88 | 1.474 / 0.916 | 1.500 / 1.012 |
+| ss | 3.492 GHz | 4.217 GHz | 1.67 | 1.235 / 0.808 | 1.261 / 0.875 |
+| ff | 3.772 GHz | 4.476 GHz | 2.44 | 1.758 / 1.028 | 1.793 / 1.157 |
+
+The model bench at tt (e60b23b, l=5u) gave pn_1mhz_est_dbc = −110.26 dBc/Hz. Its .noise deck does take the
+lag resistors in. Rerun with the two rppd replaced by noiseless resistors of the same value, the estimate
+at 0.98 MHz falls from −110.05 to −113.64 dBc/Hz, and with l=2u from −110.46 to −113.61 (same bias points and
+ISF). The lag resistors are therefore about half of the estimate at 1 MHz at either length, and l=5u adds
+about 0.4 dB over l=2u.
+
+**The iq bench timed out under load.** Run with signoff's default parallelism, the iq bench started eight
+samples at once on a machine already busy, and the wrong-kicked sample 15 hit its 4-minute limit after 59
+of its 88 cycles, though it was back in the Q-lagging sequence within 13 cycles. With `-j 2` no sample timed
+out.
