@@ -350,11 +350,13 @@ resistors from rppd w=1u l=2u (about 580 Ω) to l=5u (about 1.35 kΩ) at efdfd3e
 went from 23° to 44° at tt. The earlier estimate of 35° for l=2u was high, and 60° would need about l=9u.
 On the present draws the iq bench at tt read a worst of 4.50° (samples 19 and 16 at 4.50° and 4.44°), and
 l=3u gave 3.31° (81a86b0), against 2.78° with l=2u on the same draws (edbe495). The tank's own error fell by
-up to 0.7° on some samples but grew by 1.3 to 2.6° on samples 10, 12, 13, 16 and 19. The longer lag also
+up to 0.7° on four samples but grew by 0.8 to 2.2° on samples 5, 10, 12, 13, 16 and 19. The longer lag also
 weakens the coupling, because the gate swing falls from 0.77 to 0.45 of the tank's, and the tanks' other
 mismatches then count for more. The resistors are back at l=2u. A shorter lag (l=1.5u, b5792ba) gave a
-worst of 2.60° at tt, with the wrong-kicked samples leading for 8 to 9 cycles against 6 to 7, but it is not
-run at the other corners.
+worst of 2.60° at tt, with the wrong-kicked samples leading for 8 to 9 cycles against 6 to 7. At ff it gave
+2.65° (sample 4), against 2.80° with l=2u in the CI run at 2c18dcf, but its wrong-kicked samples led for 9
+to 11 cycles and settled after 72 to 78 of the bench's 80 cycles, and it took 12.1 CPU-minutes for 20
+samples. It is not run at ss, sf or fs, nor in the dco bench, so it stays a trial.
 
 | Lag resistor | Lag in the DCO, tt | Gate swing / tank swing | iq worst at tt | Wrong kicks, cycles Q led |
 |---|---|---|---|---|
@@ -363,8 +365,9 @@ run at the other corners.
 | l=3u | not read | not read | 3.31° | 6, 6, 6 |
 | l=5u | 44° | 0.45 | 4.50° | 5, 5 (seed 15 timed out) |
 
-Every iq run here is `signoff sim signoff/aitq.toml iq --corner tt --samples 20 -j 2` on the schematic
-netlist with the drawn coarse banks, and every wrong-kicked sample returned to Q lagging I. At l=5u the lag
+The iq runs are `signoff sim signoff/aitq.toml iq --corner tt --samples 20` on the schematic netlist with
+the drawn coarse banks, with `-j 2` except the first at l=5u, and every wrong-kicked sample returned to Q
+lagging I. At l=5u the lag
 read 47° at ss and 43° at ff in the same way, about 2° either side of tt over the rppd and gate-capacitance
 corners (wcs at ss, bcs at ff).
 
