@@ -406,3 +406,57 @@ d819039). The fine bench's largest step is 155.6, 170.4 and 194.9 kHz at tt, ss 
 ff, 125 °C, 1.14 V with bcs passives (signoff sim at 9cc20f1 and d819039). The model bench at ff keeps
 tracking_bw at 2.27 MHz, with calibration on its own jitter at β 0.149 LSB (signoff sim at d819039). The
 earlier 0.28 µm attempt at 1b26a67 read 4.21 MHz there, on the 36 fF coarse unit and an older model bench.
+
+## Coupling lag
+
+**A longer coupling lag widened the I/Q spread.** A threshold mismatch in the coupling pair acts as a mismatch
+of the coupling ratio m, and its I/Q error goes as about (dm/2m)·cot of the coupling lag. On an earlier
+netlist the coupling pair gave most of the tank's error on the worst tt sample, so we lengthened the lag
+resistors from rppd w=1u l=2u (about 580 Ω) to l=5u (about 1.35 kΩ) at efdfd3e. Read in the running DCO
+(the dco bench's fine deck, zero crossings of the coupling gates against the tank that drives them), the lag
+went from 23° to 44° at tt. The earlier estimate of 35° for l=2u was high, and 60° would need about l=9u.
+On the present draws the iq bench at tt read a worst of 4.50° (samples 19 and 16 at 4.50° and 4.44°), and
+l=3u gave 3.31° (81a86b0), against 2.78° with l=2u on the same draws (edbe495). The tank's own error fell by
+up to 0.7° on four samples but grew by 0.8 to 2.2° on samples 5, 10, 12, 13, 16 and 19. The longer lag also
+weakens the coupling, because the gate swing falls from 0.77 to 0.45 of the tank's, and the tanks' other
+mismatches then count for more. The resistors are back at l=2u. A shorter lag (l=1.5u, b5792ba) gave a
+worst of 2.60° at tt, with the wrong-kicked samples leading for 8 to 9 cycles against 6 to 7. At ff it gave
+2.65° (sample 4), against 2.80° with l=2u in the CI run at 2c18dcf, but its wrong-kicked samples led for 9
+to 11 cycles and settled after 72 to 78 of the bench's 80 cycles, and it took 12.1 CPU-minutes for 20
+samples. It is not run at ss, sf or fs, nor in the dco bench, so it stays a trial.
+
+| Lag resistor | Lag in the DCO, tt | Gate swing / tank swing | iq worst at tt | Wrong kicks, cycles Q led |
+|---|---|---|---|---|
+| l=1.5u | not read | not read | 2.60° | 8, 9, 9 |
+| l=2u | 23° | 0.77 | 2.78° | 6, 7, 7 |
+| l=3u | not read | not read | 3.31° | 6, 6, 6 |
+| l=5u | 44° | 0.45 | 4.50° | 5, 5 (seed 15 timed out) |
+
+The iq runs are `signoff sim signoff/aitq.toml iq --corner tt --samples 20` on the schematic netlist with
+the drawn coarse banks, with `-j 2` except the first at l=5u, and every wrong-kicked sample returned to Q
+lagging I. At l=5u the lag
+read 47° at ss and 43° at ff in the same way, about 2° either side of tt over the rppd and gate-capacitance
+corners (wcs at ss, bcs at ff).
+
+**The longer lag cost loop gain and phase noise.** With l=5u the dco bench (efdfd3e) still met every band
+row, and the two-core loop gain fell slightly in the Q-lagging mode and more in the Q-leading one. The l=2u
+figures come from the same loop-gain decks with only the resistors changed. At l=7u and l=9u the lag reached
+52° and 57° at tt, the gate swing fell to 0.29 and 0.17 of the tank's, and the Q-lagging gain at tt fell to
+1.38 (l=8u) and 1.36 (l=9u) while the Q-leading gain stayed at 0.91 to 0.92.
+
+| Corner | fmin | fmax | Fine span | Loop gain l=5u, lag / lead | Loop gain l=2u, lag / lead |
+|---|---|---|---|---|---|
+| tt | 3.631 GHz | 4.344 GHz | 1.88 | 1.474 / 0.916 | 1.500 / 1.012 |
+| ss | 3.492 GHz | 4.217 GHz | 1.67 | 1.235 / 0.808 | 1.261 / 0.875 |
+| ff | 3.772 GHz | 4.476 GHz | 2.44 | 1.758 / 1.028 | 1.793 / 1.157 |
+
+The model bench at tt (e60b23b, l=5u) gave pn_1mhz_est_dbc = −110.26 dBc/Hz. Its .noise deck does take the
+lag resistors in. Rerun with the two rppd replaced by noiseless resistors of the same value, the estimate
+at 0.98 MHz falls from −110.05 to −113.64 dBc/Hz, and with l=2u from −110.46 to −113.61 (same bias points and
+ISF). The lag resistors are therefore about half of the estimate at 1 MHz at either length, and l=5u adds
+about 0.4 dB over l=2u.
+
+**The iq bench timed out under load.** Run with signoff's default parallelism, the iq bench started eight
+samples at once on a machine already busy, and the wrong-kicked sample 15 hit its 4-minute limit after 59
+of its 88 cycles, though it was back in the Q-lagging sequence within 13 cycles. With `-j 2` no sample timed
+out.
