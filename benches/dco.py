@@ -100,7 +100,7 @@ def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco"):
     lines += ["ven en_in 0 dc 0",
               "xinv_en en en_in vdd 0 sg13g2_inv_1",
               "xbias vdd 0 en ib_dac ib_div ib_dq ib_b0 ib_b1 ib_b2 ib_b3 ib_c0 ib_c1 vref cgm_bias",
-              "xdac vdd 0 ib_dac tb3 tb2 tb1 tb0 vbp tail_dac",
+              "xdac vdd 0 en ib_dac tb3 tb2 tb1 tb0 vbp tail_dac",
               "xw_vref vref 0 cparasitic c=20f"]
 
     # codes through kit inverters

@@ -81,7 +81,7 @@ vdd vdd 0 {{vdd}}
 
 * bias and tails
 xbias vdd 0 vdd ib_dac ib_div ib_dq ib_b0 ib_b1 ib_b2 ib_b3 ib_c0 ib_c1 vref cgm_bias
-xdac vdd 0 ib_dac {code_pins(tail, 4)} vbp tail_dac
+xdac vdd 0 vdd ib_dac {code_pins(tail, 4)} vbp tail_dac
 
 * oscillator
 xdco i_p i_n q_p q_n {code_pins(coarse, 5)} {code_pins(FINE_CODE, 9)} vbp vdd 0 qdco

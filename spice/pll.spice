@@ -37,7 +37,7 @@ xddr divrst ldivrst vdd_drv vss sg13g2_buf_1
 
 * bias and tails
 xbias vdd_osc vss en ib_dac ib_div ib_dq ib_b0 ib_b1 ib_b2 ib_b3 ib_c0 ib_c1 vref cgm_bias
-xdac vdd_osc vss ib_dac t3 t2 t1 t0 vbp tail_dac
+xdac vdd_osc vss en ib_dac t3 t2 t1 t0 vbp tail_dac
 
 * oscillator
 xdco i_p i_n q_p q_n c4 c3 c2 c1 c0 f8 f7 f6 f5 f4 f3 f2 f1 f0 vbp vdd_osc vss qdco

@@ -1,17 +1,43 @@
 * 4-bit tail-current DAC, about 35 to 150 uA of reference into five vbp diode units
-.subckt tail_dac vdd vss ib t3 t2 t1 t0 vbp
+.subckt tail_dac vdd vss en ib t3 t2 t1 t0 vbp
 
 * input, eight units of 2.5 uA
 xnin ib ib vss vss sg13_lv_nmos w=0.5u l=1u m=8 $ sinks the 20 uA ib, eight units for matching
 
+* sink-gate filter
+* The reference's own noise reached both tails through this line and made most of the DCO's close-in
+* phase noise, so the sinks take their gate through a 1 us RC (pole near 150 kHz). xnin stays on ib
+* ahead of it, so the reference current does not move.
+xrf0 ib gf1 vss rhigh w=0.5u l=15u $ four in series, about 200 kOhm
+xrf1 gf1 gf2 vss rhigh w=0.5u l=15u
+xrf2 gf2 gf3 vss rhigh w=0.5u l=15u
+xrf3 gf3 sinkgate vss rhigh w=0.5u l=15u
+xcf0 sinkgate vss cap_cmim w=29u l=29u $ four of 1.27 pF
+xcf1 sinkgate vss cap_cmim w=29u l=29u
+xcf2 sinkgate vss cap_cmim w=29u l=29u
+xcf3 sinkgate vss cap_cmim w=29u l=29u
+
+* filter bypass at bias on and clear at bias off
+* Through the RC alone the sinks took 7 us to come within 1 % after the bias was enabled, against the
+* sequencer's 1 us bias wait, and the restart's 128 ns off time no longer stopped the cores. While en is
+* low, xclear empties the filter and hold is precharged. After en rises, xbypass shorts the resistors
+* until hold has run down on a mirrored current, about 0.3 us after ib is up.
+xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
+xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum, static
+xclear sinkgate enb vss vss sg13_lv_nmos w=2u l=0.13u $ empties the 5 pF in about 20 ns
+xholdup hold en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xholddown hold ib vss vss sg13_lv_nmos w=0.5u l=4u $ about a third of an input unit
+xchold hold vss cap_cmim w=29u l=29u
+xbypass ib hold sinkgate vss sg13_lv_nmos w=4u l=0.13u $ wide, so sinkgate follows ib while the bias starts
+
 * Base and binary sinks at five times the reference, LSB of 3 units (37.5 uA). Each sink unit is
 * five fingers of the input unit. The units are half the 1 um by 2 um first used, because at that
 * size the sinks put 4 pF on ib and a code step then took 30 ns to settle.
-xnbase vbp ib vss vss sg13_lv_nmos w=2.5u l=1u ng=5 m=14 $ 175 uA at code 0, 35 uA a diode unit
-xnb0 d0 ib vss vss sg13_lv_nmos w=2.5u l=1u ng=5 m=3
-xnb1 d1 ib vss vss sg13_lv_nmos w=2.5u l=1u ng=5 m=6
-xnb2 d2 ib vss vss sg13_lv_nmos w=2.5u l=1u ng=5 m=12
-xnb3 d3 ib vss vss sg13_lv_nmos w=2.5u l=1u ng=5 m=24
+xnbase vbp sinkgate vss vss sg13_lv_nmos w=2.5u l=1u ng=5 m=14 $ 175 uA at code 0, 35 uA a diode unit
+xnb0 d0 sinkgate vss vss sg13_lv_nmos w=2.5u l=1u ng=5 m=3
+xnb1 d1 sinkgate vss vss sg13_lv_nmos w=2.5u l=1u ng=5 m=6
+xnb2 d2 sinkgate vss vss sg13_lv_nmos w=2.5u l=1u ng=5 m=12
+xnb3 d3 sinkgate vss vss sg13_lv_nmos w=2.5u l=1u ng=5 m=24
 
 * bit switches
 * A high code bit turns its sink on with no inverter. The switch sources sit near 0.5 V, so they

@@ -11,7 +11,7 @@ xenbuf en enin vdd_load 0 sg13g2_buf_1
 * consumers, each output sensed by a zero-volt source
 * tail_dac and amp_cmp are the real cells; div2_cml and the clkbufs are diode stand-ins.
 vs_dac ib_dac d_dac 0
-xdac vdd_load 0 d_dac t3 t2 t1 t0 vbp tail_dac
+xdac vdd_load 0 en d_dac t3 t2 t1 t0 vbp tail_dac
 xtbuf3 t3 0 vdd_load 0 sg13g2_buf_1
 xtbuf2 t2 vdd_load vdd_load 0 sg13g2_buf_1
 xtbuf1 t1 0 vdd_load 0 sg13g2_buf_1

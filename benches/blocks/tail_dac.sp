@@ -1,5 +1,5 @@
 * tail_dac block bench: code sweep 0 to 15 into the two core tails
-xdac vdd_dac 0 ib t3 t2 t1 t0 vbp tail_dac
+xdac vdd_dac 0 en ib t3 t2 t1 t0 vbp tail_dac
 
 vdd vdd 0 {vdd}
 vdd_dac vdd_dac 0 {vdd}
