@@ -6,7 +6,7 @@ xnin ib ib vss vss sg13_lv_nmos w=0.5u l=1u m=8 $ sinks the 20 uA ib, eight unit
 
 * sink-gate filter
 * The reference's own noise reached both tails through this line and made most of the DCO's close-in
-* phase noise, so the sinks take their gate through a 1 us RC (pole near 150 kHz). xnin stays on ib
+* phase noise, so the sinks take their gate through a 1.3 us RC (pole 120 to 160 kHz). xnin stays on ib
 * ahead of it, so the reference current does not move.
 xrf0 ib gf1 vss rhigh w=0.5u l=15u $ four in series, about 200 kOhm
 xrf1 gf1 gf2 vss rhigh w=0.5u l=15u
@@ -40,12 +40,31 @@ xnb2 d2 sinkgate vss vss sg13_lv_nmos w=2.5u l=1u ng=5 m=12
 xnb3 d3 sinkgate vss vss sg13_lv_nmos w=2.5u l=1u ng=5 m=24
 
 * bit switches
-* A high code bit turns its sink on with no inverter. The switch sources sit near 0.5 V, so they
-* keep 0.6 V of drive at ss. They are five times the width they had at one diode unit.
+* A high code bit steers its sink to vbp. The switch sources sit near 0.5 V, so they keep 0.6 V of
+* drive at ss. They are five times the width they had at one diode unit.
 xs0 vbp t0 d0 vss sg13_lv_nmos w=5u l=0.13u
 xs1 vbp t1 d1 vss sg13_lv_nmos w=5u l=0.13u
 xs2 vbp t2 d2 vss sg13_lv_nmos w=10u l=0.13u
 xs3 vbp t3 d3 vss sg13_lv_nmos w=20u l=0.13u
+
+* dump switches
+* An idle sink runs into vdd rather than stopping. A sink that stopped fell into deep triode, and the
+* change in its channel charge kicked the filtered gate by about 1 % of the tail current, which then
+* took over 3 us to relax. Steering keeps every sink saturated at the cost of the unused bits' current.
+xd0 vdd t0b d0 vss sg13_lv_nmos w=5u l=0.13u $ same as its bit switch, so d0 barely moves
+xd1 vdd t1b d1 vss sg13_lv_nmos w=5u l=0.13u
+xd2 vdd t2b d2 vss sg13_lv_nmos w=10u l=0.13u
+xd3 vdd t3b d3 vss sg13_lv_nmos w=20u l=0.13u
+
+* code inverters
+xt0n t0b t0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xt0p t0b t0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xt1n t1b t1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xt1p t1b t1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xt2n t2b t2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xt2p t2b t2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xt3n t3b t3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xt3p t3b t3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * Five tail units as the diode, each at the reference current, so vbp keeps its level. One unit
 * against the 80 of the two core tails settled with 12 ns; five bring it near 2.5 ns.

@@ -25,50 +25,69 @@ xtbuf3 t3 tin3 vdd 0 sg13g2_buf_1
 vtail tdrain 0 0.5
 xtails tdrain vbp vdd vdd sg13_lv_pmos w=20u l=0.5u m=80
 
-* small-signal probe of vbp, no current in the transient
+* small-signal probes of vbp and of the sink-gate filter, no current in the transient
 iprobe vdd vbp dc 0 ac 1
+ifilter 0 ib dc 0 ac 0
 
 .option method=gear
 
 .control
 tran 0.5n 2500n
 
-* reference current a diode unit: the five vbp diode units take all of the cell supply's current
-let idac = -i(vdd_dac)*1e6/5
-
 * tail current per unit device
 let itail = i(vtail)/80*1e6
-meas tran i0 find idac at=245n
-meas tran i1 find idac at=395n
-meas tran i2 find idac at=545n
-meas tran i3 find idac at=695n
-meas tran i4 find idac at=845n
-meas tran i5 find idac at=995n
-meas tran i6 find idac at=1145n
-meas tran i7 find idac at=1295n
-meas tran i8 find idac at=1445n
-meas tran i9 find idac at=1595n
-meas tran i10 find idac at=1745n
-meas tran i11 find idac at=1895n
-meas tran i12 find idac at=2045n
-meas tran i13 find idac at=2195n
-meas tran i14 find idac at=2345n
-meas tran i15 find idac at=2495n
+meas tran tail0 find itail at=245n
+meas tran tail8 find itail at=1445n
+meas tran tail15 find itail at=2495n
 let ibv = i(vib)*1e6
 meas tran ib_ua find ibv at=245n
-meas tran tail0 find itail at=245n
-meas tran tail15 find itail at=2495n
 meas tran vbp_max_v find v(vbp) at=245n
 meas tran vbp_min_v find v(vbp) at=2495n
-let idac_min_ua = i0
-let idac_max_ua = i15
-let lsb_ua = (i15 - i0)/15
+let itail_min_ma = tail0*40e-3
+let itail_max_ma = tail15*40e-3
+
+* settling of the 7 to 8 carry
+let err = abs(itail/tail8 - 1)
+meas tran t_carry when err=0.01 cross=last from=1300n to=1445n
+let settle_ns = (t_carry - 1300n)*1e9
+echo "itail_min_ma = $&itail_min_ma"
+echo "itail_max_ma = $&itail_max_ma"
+echo "settle_ns = $&settle_ns"
+let vdd_v = v(vdd)[0]
+set high = "$&vdd_v"
+set tail8_carry = "$&tail8"
+
+* Static tail currents from an operating point at each code. A code step can kick the filtered sink
+* gate, which then relaxes over microseconds, so the transient's 150 ns steps are not read for them.
+* The loop's vectors live in the const plot, which every operating point can see.
+setplot const
+let itail_code = vector(16)
+let code = 0
+while code < 16
+  let level = $high*(code - 2*floor(code/2))
+  alter vt0 dc = $&level
+  let level = $high*(floor(code/2) - 2*floor(code/4))
+  alter vt1 dc = $&level
+  let level = $high*(floor(code/4) - 2*floor(code/8))
+  alter vt2 dc = $&level
+  let level = $high*floor(code/8)
+  alter vt3 dc = $&level
+  op
+  let value = i(vtail)/80*1e6
+  let itail_code[code] = value
+  let code = code + 1
+end
+
+* The idle sinks run into the cell supply, so the DAC's output is read as the current of one tail unit,
+* which is the diode unit's current at the tail's own drain voltage.
+let tail_min_ua = itail_code[0]
+let tail_max_ua = itail_code[15]
+let lsb_ua = (itail_code[15] - itail_code[0])/15
 let dnl_max_lsb = 0
 let step_min_lsb = 10
 let code = 1
 while code < 16
-  let prev = code - 1
-  let d = (i{$&code} - i{$&prev})/lsb_ua - 1
+  let d = (itail_code[code] - itail_code[code - 1])/lsb_ua - 1
   if abs(d) > dnl_max_lsb
     let dnl_max_lsb = abs(d)
   end
@@ -77,24 +96,15 @@ while code < 16
   end
   let code = code + 1
 end
-let itail_min_ma = tail0*40e-3
-let itail_max_ma = tail15*40e-3
 
-* settling of the 7 to 8 carry
-meas tran tail8 find itail at=1445n
-let err = abs(itail/tail8 - 1)
-meas tran t_carry when err=0.01 cross=last from=1300n to=1445n
-let settle_ns = (t_carry - 1300n)*1e9
-echo "idac_min_ua = $&idac_min_ua"
-echo "idac_max_ua = $&idac_max_ua"
+* what is left of the carry's kick 145 ns after it
+let carry_residual_pct = ($tail8_carry/itail_code[8] - 1)*100
+echo "tail_min_ua = $&tail_min_ua"
+echo "tail_max_ua = $&tail_max_ua"
 echo "lsb_ua = $&lsb_ua"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "step_min_lsb = $&step_min_lsb"
-echo "itail_min_ma = $&itail_min_ma"
-echo "itail_max_ma = $&itail_max_ma"
-echo "settle_ns = $&settle_ns"
-let vdd_v = v(vdd)[0]
-set high = "$&vdd_v"
+echo "carry_residual_pct = $&carry_residual_pct"
 
 * vbp time constant at the lowest, middle and highest code, from its impedance
 alter vt0 dc = 0
@@ -136,5 +146,16 @@ let tau15_ns = 1e9/(2*pi*f15)
 let r15_kohm = z15/1e3
 echo "tau15_ns = $&tau15_ns"
 echo "vbp_r15_kohm = $&r15_kohm"
+
+* sink-gate filter pole at code 15, from ib to the sinks' gate
+alter iprobe ac = 0
+alter ifilter ac = 1
+ac dec 50 1k 100meg
+let h = mag(v(xdac.sinkgate)/v(ib))
+meas ac hlow find h at=1k
+let hn = h/hlow
+meas ac ffilter when hn=0.7071 fall=1
+let filter_pole_khz = ffilter/1e3
+echo "filter_pole_khz = $&filter_pole_khz"
 .endc
 .end

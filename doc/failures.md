@@ -339,3 +339,27 @@ shorter early paths the repair added fewer buffers. The second run took 17.3 CPU
 **The loop plot read the wrong columns after the supply split.** With five supply domains the check pair
 writes five currents where it wrote one, and `make plots` stopped on the loop bench's waveform file (347,688
 numbers, not rows of 28 columns). The plot generator now counts the columns from the number of domains.
+
+## Bias reference noise
+
+**The reference's own noise set the DCO's close-in phase noise.** The estimate at 1 MHz was −105.9, −106.4
+and −106.8 dBc/Hz at tt, ss and ff (model bench, CI run at 286ebb2) against −110. `.noise` at the centre tap
+(ss, 125 °C, tail code 7) put 88 % of the tail noise at 1 MHz in `cgm_bias`, which reached the tails through
+the DAC's sinks and `vbp`. The sinks now take their gate through about 200 kΩ and 5 pF, with the input unit
+ahead of the filter. With the start-up measures of the next two notes this gives −111.29, −110.42 and
+−111.84 dBc/Hz at tt, ss and ff (model bench at 7797378, extracted coarse banks), and the differential tank
+noise is now 72 to 89 % of it at 1 MHz.
+
+**The filter alone held the tails back at every start.** With the plain RC the tail current at code 8 was still
+92 % low at the end of the sequencer's 1 µs bias wait and 48 % low at the last trim trial, and it took 7.4 µs to
+come within 1 % (hand run of a start deck on the schematic at tt). The trim would have chosen a code several
+steps too high.
+
+**A bypass timed from `ib` alone did not stop the cores at a restart.** A switch across the resistors, held on
+by a node that ran down slowly once `ib` carried current, fixed the start (0.5 % low at 1 µs at ss, within
+0.1 % at tt and ff). When the bias went off, though, the filter's charge flowed back into `ib` through the
+bypass and kept the sense device on, so the tails still carried 28 %, 68 % and 18 % of their current at tt, ss
+and ff at the end of the restart's 128 ns off time (against 2 % without the filter). `tail_dac` now takes the
+bias enable as its own pin. While `en` is low a switch empties the filter, and the bypass stays on for about
+0.4 µs after `en` rises. The tails are then 0.1 to 0.5 % low at 1 µs and 0.2 to 0.3 % on at the end of the
+off time, and back within 2 % 320 ns after the bias returns (hand runs at tt, ss and ff, schematic).
