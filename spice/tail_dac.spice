@@ -19,14 +19,15 @@ xcf3 sinkgate vss cap_cmim w=29u l=29u
 
 * filter bypass at bias on and clear at bias off
 * Through the RC alone the sinks took 7 us to come within 1 % after the bias was enabled, against the
-* sequencer's 1 us bias wait, and the restart's 128 ns off time no longer stopped the cores. While en is
+* sequencer's 1 us bias wait. A bypass timed from ib alone fed the filter's charge back into ib when the
+* bias went off and kept the cores running through the restart's 128 ns, hence the en pin. While en is
 * low, xclear empties the filter and hold is precharged. After en rises, xbypass shorts the resistors
-* until hold has run down on a mirrored current, about 0.3 us after ib is up.
+* until hold has run down on a mirrored current, about 0.4 us after ib is up.
 xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum, static
 xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum, static
-xclear sinkgate enb vss vss sg13_lv_nmos w=2u l=0.13u $ empties the 5 pF in about 20 ns
+xclear sinkgate enb vss vss sg13_lv_nmos w=2u l=0.13u $ tails under 1 % within 50 ns
 xholdup hold en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xholddown hold ib vss vss sg13_lv_nmos w=0.5u l=4u $ about a third of an input unit
+xholddown hold ib vss vss sg13_lv_nmos w=0.5u l=4u $ long and weak, sets the bypass time with xchold
 xchold hold vss cap_cmim w=29u l=29u
 xbypass ib hold sinkgate vss sg13_lv_nmos w=4u l=0.13u $ wide, so sinkgate follows ib while the bias starts
 

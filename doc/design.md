@@ -103,33 +103,36 @@ than 1.5 % with it:
 | ff | 38.8 | 155.9 | 7.80 |
 
 The sinks take their gate through a filter of about 200 kΩ and 5 pF (four `rhigh` in series and four 29 µm
-MIMs). With the hold capacitor described below, the filter adds about 4,200 µm² of MIM. Without it the reference's own noise reached both tails
-through the sink gates, and `.noise` at the centre tap put 88 % of the tail noise at 1 MHz in `cgm_bias`. The
-input unit stays on `ib` ahead of the filter, so the reference current and the static DAC currents do not
-change, and the `vbp` time constant stays at 1.7 to 3.6 ns.
+MIMs), whose pole sits at 129, 120 and 158 kHz at tt, ss and ff (block deck). Without it the reference's own
+noise reached both tails through the sink gates, and `.noise` at the centre tap put 88 % of the tail noise at
+1 MHz in `cgm_bias`. The input unit stays on `ib` ahead of the filter, so the reference current and the static
+DAC currents do not change, and the `vbp` time constant stays at 1.6 to 3.6 ns. The filter and its hold
+capacitor add about 4,200 µm² of MIM.
 
 A filter of about 1.3 µs would hold the sinks back at every start, so `tail_dac` takes the bias enable on its
 own `en` pin. While `en` is low, `xclear` empties the filter and `hold` is precharged. When `en` rises,
 `xbypass` shorts the resistors until `hold` has run down on a current mirrored from `ib`, about 0.4 µs after
-the reference is up. The tail current at code 8 against its final value, from hand runs of small decks on the
-schematic at 7797378:
+the reference is up. `benches/blocks/tail_dac_start.sp` runs the DAC through the sequencer's timing: the
+bias wait, four trim trials of 320 ns (codes 8, 4, 6 and 5, ending on 4) and a restart. Each reading is the tail
+current against its code's static value, or against the current before the restart (hand runs on the
+schematic at 30c91e9):
 
-| corner | 1 µs after `en` rises | 128 ns after `en` falls | 320 ns after `en` rises again |
-|---|---|---|---|
-| tt | −0.09 % | 0.25 % | −0.1 % |
-| ss | −0.46 % | 0.33 % | −2.0 % |
-| ff | −0.10 % | 0.19 % | +0.1 % |
+| corner | end of bias wait | worst later trial | end of 128 ns off | 320 ns after the bias returns |
+|---|---|---|---|---|
+| tt | −0.10 % | +0.18 % | 0.35 % on | −0.19 % |
+| ss | −0.44 % | −0.23 % | 0.45 % on | −2.08 % |
+| ff | −0.13 % | +0.14 % | 0.28 % on | +0.02 % |
 
-The sequencer waits 1 µs after the bias comes on, and 320 ns after a restart, whose 128 ns off time the middle
-column covers.
+One trim code is about 11 % of the tail current at code 4, so these errors are far below a trim step.
 
-A tail code step now settles slowly. When a bit switches, its sink's channel charge changes and kicks the
-filtered gate, and the kick relaxes with the filter's time constant where the diode used to take it out in
-tens of ns. From code 8 to 7 the tail current sits 0.83, 0.72 and 1.06 % low at tt, ss and ff 30 ns after the
-step and 0.39, 0.35 and 0.42 % low 1 µs after it. With 2.5 to 3.1 MHz/mA of tail pushing the first figure is
-about one fine LSB. A trim trial reads 320 ns after its step, about a tenth of a tail code late, and the last
-trim step comes 3 µs before acquisition starts (cold start at tt). The loop never steps the tail code once it
-acquires.
+The filter also changed what a tail code step does. A sink that stopped fell into deep triode, and the change
+in its channel charge kicked the filtered gate, which then relaxed with the filter's time constant where the
+diode used to take it out in tens of ns. From code 8 to 7 the tail current sat 0.72 to 1.06 % low 30 ns after
+the step and 0.35 to 0.42 % low 1 µs after it, about one fine LSB at first with 2.5 to 3.1 MHz/mA of tail
+pushing. The idle sinks now run into `vdd` through dump switches of the same size as the bit switches, so every
+sink stays saturated. The same step then leaves 0.004 to 0.10 %, and the trial at code 4 in the table above
+reads within 0.2 %, against 2.4 to 3.3 % low without the dump switches. The cost is the unused bits' current,
+(15 − code) × 37.5 µA from `vdd_osc`, which is about 0.4 to 0.6 mW at the trimmed codes.
 
 Each core then runs 1.6 to 6.3 mA. The top code exceeds the 6 mA budget at tt and ss, but the trim never
 selects it there. At the trimmed codes both cores together draw 5.87 mA at tt, 8.52 mA at ss and 4.70 mA at ff.
@@ -165,10 +168,10 @@ The figure is an estimate, not a simulated spectrum. It comes from the model ben
 the extracted coarse banks (CI run at 2c18dcf) and is drawn by `doc/phase_noise.py` (through `make plots`) from
 the bench's `phase_noise.csv`. The dashed line is the walk and flicker that the phase-domain model is given. The
 estimate at 1 MHz was −105.9, −106.4 and −106.8 dBc/Hz at tt, ss and ff before the sink-gate filter, with the
-near-dc noise on the tail node dominant below 10 MHz. With the filter it is −111.29, −110.42 and −111.84 dBc/Hz
-(model bench at 7797378), against the −110 dBc/Hz aim of the architecture (AITQ architecture, DCO frequency
-plan). At 1 MHz the tank's differential white noise is now 80, 89 and 72 % of it and the tail's near-dc noise
-19, 9 and 25 %. Below the filter's pole, around 100 kHz, the tail still dominates, and the loop takes that
+near-dc noise on the tail node dominant below 10 MHz. With the filter it is −111.26, −110.41 and −111.79 dBc/Hz
+(model bench at 30c91e9), against the −110 dBc/Hz aim of the architecture (AITQ architecture, DCO frequency
+plan). At 1 MHz the tank's differential white noise is now 79, 89 and 72 % of it and the tail's near-dc noise
+19, 9 and 26 %. The next step at ss would be the tank's own white noise, not the bias. Below the filter's pole, around 100 kHz, the tail still dominates, and the loop takes that
 part out. The figure above predates the filter.
 
 ## Dividers, detector and buffers

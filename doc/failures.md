@@ -346,14 +346,15 @@ numbers, not rows of 28 columns). The plot generator now counts the columns from
 and −106.8 dBc/Hz at tt, ss and ff (model bench, CI run at 286ebb2) against −110. `.noise` at the centre tap
 (ss, 125 °C, tail code 7) put 88 % of the tail noise at 1 MHz in `cgm_bias`, which reached the tails through
 the DAC's sinks and `vbp`. The sinks now take their gate through about 200 kΩ and 5 pF, with the input unit
-ahead of the filter. With the start-up measures of the next two notes this gives −111.29, −110.42 and
-−111.84 dBc/Hz at tt, ss and ff (model bench at 7797378, extracted coarse banks), and the differential tank
-noise is now 72 to 89 % of it at 1 MHz.
+ahead of the filter. With the start-up measures of the next two notes this gave −111.29, −110.42 and
+−111.84 dBc/Hz at tt, ss and ff (model bench at 7797378, extracted coarse banks), with the differential tank
+noise at 72 to 89 % of it at 1 MHz. With the dump switches of the last note it is −111.26, −110.41 and
+−111.79 dBc/Hz (model bench at 30c91e9).
 
 **The filter alone held the tails back at every start.** With the plain RC the tail current at code 8 was still
 92 % low at the end of the sequencer's 1 µs bias wait and 48 % low at the last trim trial, and it took 7.4 µs to
-come within 1 % (hand run of a start deck on the schematic at tt). The trim would have chosen a code several
-steps too high.
+come within 1 % (hand run of a start deck on the schematic at tt, filter without a bypass). Every trim trial
+would have seen far less current than its code gives.
 
 **A bypass timed from `ib` alone did not stop the cores at a restart.** A switch across the resistors, held on
 by a node that ran down slowly once `ib` carried current, fixed the start (0.5 % low at 1 µs at ss, within
@@ -362,4 +363,15 @@ bypass and kept the sense device on, so the tails still carried 28 %, 68 % and 1
 and ff at the end of the restart's 128 ns off time (against 2 % without the filter). `tail_dac` now takes the
 bias enable as its own pin. While `en` is low a switch empties the filter, and the bypass stays on for about
 0.4 µs after `en` rises. The tails are then 0.1 to 0.5 % low at 1 µs and 0.2 to 0.3 % on at the end of the
-off time, and back within 2 % 320 ns after the bias returns (hand runs at tt, ss and ff, schematic).
+off time, and back within 2 % 320 ns after the bias returns (hand runs at tt, ss and ff, schematic at
+7797378).
+
+**A tail code step kicked the filtered gate.** A sink that stopped fell into deep triode, and the change in its
+channel charge moved the filtered gate, which then relaxed with the filter's 1.3 µs. From code 8 to 7 the
+tail current sat 0.72 to 1.06 % low 30 ns after the step and 0.35 to 0.42 % low 1 µs after it, against under
+0.1 % by 30 ns before the filter. In a trim-like sequence (codes 8, 4, 6, 5 and 4, 320 ns a trial) the trial at
+code 4 read 2.4 to 3.3 % low, about a quarter of a tail code (hand runs at tt, ss and ff, schematic at
+7797378). The idle sinks now run into `vdd` through dump switches, so every sink stays saturated. The step then
+leaves 0.004 to 0.10 %, and in `benches/blocks/tail_dac_start.sp` every trial reads within 0.44 % of its static
+current (hand runs at 30c91e9, schematic). This costs (15 − code) × 37.5 µA from `vdd_osc`. The dco bench at tt
+still meets every row, trims to code 4 and starts with 0.229 V at 30 ns (signoff sim at 30c91e9).
