@@ -13,6 +13,12 @@ xrb rst rsts vld 0 sg13g2_buf_1
 
 xdut ck2 rst ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vdd 0 div16_tspc
 
+* reset state of the flops with the clock low
+* The nb nodes float while ck2 is low and cold ss leakage is too small to set them, so the
+* operating point fails without these. The values are the state that rst forces anyway.
+.ic v(xdut.nb0)={vdd} v(xdut.nb1)={vdd} v(xdut.nb2)={vdd} v(xdut.nb3)={vdd}
+.ic v(xdut.nb4)={vdd} v(xdut.nb5)={vdd} v(xdut.nb6)={vdd} v(xdut.nb7)={vdd}
+
 * loads
 xl0 o0 ph0 vld 0 sg13g2_buf_1
 xl1 o1 ph1 vld 0 sg13g2_buf_1
