@@ -9,6 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from aitq import measure, sim
 from aitq.codes import bits
 
@@ -18,15 +20,26 @@ FINE_STEPS = [0, 1, 255, 256, 510, 511]
 OXIDE_FINE = 0b101010101
 TAIL_TOP = 15
 
-# Trim runs at mid band, as the sequencer does. A trial that stays low needs its full 16 ns because
-# the detector output still rose by 1 mV a ns at 14 ns in a tt run, and code 5 turned the comparator
-# high only after 12 ns there. The tank's common-mode drop at the start pulls the detector's gate bias
-# down by about 30 mV, and it recovers over tens of ns, so the detector output only rises during a
-# trial and a trial ends as soon as either comparator output goes high. Note that a 16-ns trial can
-# still read low where the sequencer's longer wait reads high: in a 48-ns tt run, code 4 was low at
-# 16 ns and high from 24 ns on.
+# Trim runs at mid band, as the sequencer does. The tank's common-mode drop at the start pulls the
+# detector's gate bias down by about 30 mV, and vpk - vref then recovers with a time constant of about
+# 20 ns (in a 48 ns tt run code 4 read low at 16 ns and high from 24 ns on, and code 3 still rose by
+# 2 mV over the last 8 ns). Since the detector output only rises during a trial, a trial ends as soon as
+# either comparator goes high. A trial that is still low at 16 ns has a settled tank by then, and its
+# last cycle is replayed into the bias, detectors and comparators alone, which are read where the
+# sequencer reads them: TRIM_WAIT cycles of REF after the code changes, less the two of the ahi
+# synchronizer.
 TRIM_CODES = (16, 256)
 TRIM_START_CODE = 8
+REF_NS = 8.0
+TRIM_WAIT_CYCLES = 40
+SYNC_CYCLES = 2
+TRIM_READ_NS = (TRIM_WAIT_CYCLES - SYNC_CYCLES) * REF_NS
+TRIM_TANK_FILE = "trim_tank.txt"
+REPLAY_POINTS = 256
+REPLAY_HARMONICS = 12
+# The replay's step control refines the peaks on its own: code 3 at tt read the same to 0.01 mV at 16
+# and 50 steps a cycle, in a quarter of the CPU time.
+HOLD_STEPS_PER_CYCLE = 16
 
 # run timing (ns)
 KICK_NS = 0.6
@@ -203,6 +216,7 @@ def trim_deck(corner, tail):
     body += setting(corner, tail, *TRIM_CODES)
     body += [f"stop when v(ahi_i) > {corner.vdd / 2}", f"stop when v(ahi_q) > {corner.vdd / 2}"]
     body.append(f"tran {step_ps(guess_hertz(TRIM_CODES[0])):.4g}p {TRIM_STOP_NS}n")
+    body.append(f"wrdata {TRIM_TANK_FILE} {' '.join(TANK_SAVES)}")
 
     # last nanosecond before the end or the stop
     body += ["let vi = v(i_p) - v(i_n)",
@@ -223,6 +237,60 @@ def trim_deck(corner, tail):
              f"meas tran trim_qmin min v(q_p) {window}"]
     body.append(".endc")
     return corner.deck(f"dco trim at tail {tail}", "\n".join(body), stdcells=True), TRIM_STOP_NS
+
+
+def fourier_source(name, node, t, v, start, period):
+    """A B source that repeats one period of a sampled waveform as its first harmonics."""
+    grid = start + period * np.arange(REPLAY_POINTS) / REPLAY_POINTS
+    spectrum = np.fft.rfft(np.interp(grid, t, v)) / REPLAY_POINTS
+    omega = 2 * math.pi / period
+    terms = [f"{spectrum[0].real:.8g}"]
+    for k in range(1, REPLAY_HARMONICS + 1):
+        terms.append(f"{2 * spectrum[k].real:+.8g}*cos({k * omega:.10g}*time)"
+                     f"{-2 * spectrum[k].imag:+.8g}*sin({k * omega:.10g}*time)")
+    return f"b{name} {node} 0 v=" + "".join(terms)
+
+
+def hold_deck(corner, tail, tank_file):
+    """A low trial's last tank cycle, repeated into the bias, detectors and comparators until the read.
+
+    Each bias output goes into a diode, ib_dac into one of the tail DAC's input size, and the tank nodes
+    are stiff enough that the detectors' load on them does not matter.
+    """
+    t, tank = sim.read_wrdata(tank_file, 4)
+    rises = measure.crossings(t, tank[0] - tank[1], 0.0, "rise")
+    if rises.size < 3:
+        raise sim.SimError(f"{tank_file}: {rises.size} tank cycles, too few to replay")
+    start, period = rises[-2], rises[-1] - rises[-2]
+
+    lines = ["vdd vdd 0 {vdd}",
+             "ven en_in 0 dc 0",
+             "xinv_en en en_in vdd 0 sg13g2_inv_1",
+             "xbias vdd 0 en ib_dac ib_div ib_dq ib_b0 ib_b1 ib_b2 ib_b3 ib_c0 ib_c1 vref cgm_bias",
+             "xsink_ib_dac ib_dac ib_dac 0 0 sg13_lv_nmos w=0.5u l=1u m=8",
+             "xw_vref vref 0 cparasitic c=20f"]
+    lines += [f"xsink_{net} {net} {net} 0 0 sg13_lv_nmos w=2u l=1u"
+              for net in ("ib_div", "ib_dq", "ib_b0", "ib_b1", "ib_b2", "ib_b3")]
+    lines += [fourier_source(f"tank_{k}", node, t, v, start, period)
+              for k, (node, v) in enumerate(zip(("i_p", "i_n", "q_p", "q_n"), tank))]
+    lines += ["xpk_i i_p i_n vpk_i vdd 0 peak_det",
+              "xpk_q q_p q_n vpk_q vdd 0 peak_det",
+              "xcmp_i vpk_i vref ahi_i ib_c0 vdd 0 amp_cmp",
+              "xcmp_q vpk_q vref ahi_q ib_c1 vdd 0 amp_cmp",
+              ".options method=trap"]
+
+    stop = TRIM_READ_NS + 0.5
+    window = f"from={TRIM_READ_NS - 1}n to={TRIM_READ_NS}n"
+    body = lines + [".control",
+                    "save v(ahi_i) v(ahi_q) v(vpk_i) v(vpk_q) v(vref)",
+                    f"tran {period * 1e12 / HOLD_STEPS_PER_CYCLE:.4g}p {stop}n",
+                    f"meas tran hold_ahi_i find v(ahi_i) at={TRIM_READ_NS}n",
+                    f"meas tran hold_ahi_q find v(ahi_q) at={TRIM_READ_NS}n",
+                    f"meas tran hold_vpk_i avg v(vpk_i) {window}",
+                    f"meas tran hold_vpk_q avg v(vpk_q) {window}",
+                    f"meas tran hold_vref avg v(vref) {window}",
+                    ".endc"]
+    return corner.deck(f"dco trim read at tail {tail}", "\n".join(body), stdcells=True), stop
 
 
 def coarse_deck(corner, tail, codes, title, trim_hertz):
@@ -494,6 +562,10 @@ def trim_search(corner, run):
         deck, span = trim_deck(corner, code)
         values = sim.measures(run(f"trim{code}", deck, span))
         high = max(values["trim_ahi_i"], values["trim_ahi_q"]) > corner.vdd / 2
+        if not high:
+            deck, span = hold_deck(corner, code, corner.folder / f"trim{code}" / TRIM_TANK_FILE)
+            values.update(sim.measures(run(f"hold{code}", deck, span)))
+            high = max(values["hold_ahi_i"], values["hold_ahi_q"]) > corner.vdd / 2
         trials.append((code, high, values))
         if high:
             code &= ~(1 << bit)
@@ -633,7 +705,9 @@ def main():
     print("trim at coarse {} fine {}: ".format(*TRIM_CODES) + ", ".join(
         f"code {code} swing {(v['trim_max'] - v['trim_min']) / 2:.3f} V vpk {v['trim_vpk_i']:.3f}/"
         f"{v['trim_vpk_q']:.3f} vref {v['trim_vref']:.3f} {'high' if high else 'low'} "
-        f"at {v['trim_end'] * 1e9:.1f} ns core {-v['trim_idd'] * 1e3:.2f} mA" for code, high, v in trials)
+        f"at {v['trim_end'] * 1e9:.1f} ns core {-v['trim_idd'] * 1e3:.2f} mA"
+        + (f", vpk - vref {(v['hold_vpk_i'] - v['hold_vref']) * 1e3:.1f}/{(v['hold_vpk_q'] - v['hold_vref']) * 1e3:.1f}"
+           f" mV at {TRIM_READ_NS:.0f} ns" if "hold_vref" in v else "") for code, high, v in trials)
           + f", ends on {tail}", file=log)
     tried = {code: values for code, _, values in trials}
     for code in sorted(tried):

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,23 +16,39 @@ import dco  # noqa: E402
 from aitq import sim  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "dco"
+HOLD_DECK = dco.hold_deck
 
 
 class FakeCorner:
     vdd = 1.2
+    folder = Path("trim_runs")
 
     def deck(self, title, body, stdcells=False):
         return body
 
 
-def trim_runner(threshold, garble=None):
-    """A run that sets ahi when the tail code is at or above threshold, and logs the codes it saw."""
-    seen = []
+@pytest.fixture(autouse=True)
+def no_replay(monkeypatch):
+    monkeypatch.setattr(dco, "hold_deck", lambda corner, tail, tank_file: (f"hold {tail}", dco.TRIM_READ_NS))
+
+
+def trim_runner(threshold, garble=None, early=None):
+    """A run that sets ahi when the tail code is at or above threshold, and logs the codes it saw.
+
+    A trial reads high at or above early (threshold unless given), and its read after the wait at or
+    above threshold.
+    """
+    seen, held = [], []
+    early = threshold if early is None else early
 
     def run(name, deck, span):
-        code = int(re.fullmatch(r"trim(\d+)", name).group(1))
+        kind, code = re.fullmatch(r"(trim|hold)(\d+)", name).groups()
+        code = int(code)
+        if kind == "hold":
+            held.append(code)
+            return f"hold_ahi_i = {1.2 if code >= threshold else 0.0}\nhold_ahi_q = 0.0"
         seen.append(code)
-        high = 1.2 if code >= threshold else 0.0
+        high = 1.2 if code >= early else 0.0
         lines = [f"trim_ahi_i = {high}", "trim_ahi_q = 0.0"]
         lines += [f"{key} = 0.5" for key in ("trim_vpk_i", "trim_vpk_q", "trim_vref", "trim_idd",
                                               "trim_max", "trim_min", "trim_qmax", "trim_qmin")]
@@ -39,6 +56,7 @@ def trim_runner(threshold, garble=None):
             lines = ["error: measure trim_ahi_i failed"]
         return "\n".join(lines)
 
+    run.held = held
     return run, seen
 
 
@@ -50,8 +68,59 @@ def test_trim_ends_on_largest_code_below_the_threshold(threshold, expected):
     assert seen[0] == 8 and len(seen) == 4
 
 
+@pytest.mark.parametrize("early, threshold, expected", [(6, 4, 3), (16, 5, 4), (9, 8, 7)])
+def test_trim_reads_a_low_trial_again_after_the_wait(early, threshold, expected):
+    run, seen = trim_runner(threshold, early=early)
+    code, trials = dco.trim_search(FakeCorner(), run)
+    assert code == expected
+    assert run.held == [code for code in seen if code < early]
+
+
+def test_trim_read_is_the_sequencer_wait_less_the_synchronizer():
+    regs = (ROOT / "rtl" / "regs.sv").read_text()
+    logic = (ROOT / "rtl" / "aitq_logic.sv").read_text()
+    assert re.search(r"trim_wait\s*<=\s*16'd(\d+);", regs).group(1) == str(dco.TRIM_WAIT_CYCLES)
+    assert ".ahi(ahi_pipe[1])" in logic and dco.SYNC_CYCLES == 2
+    assert dco.TRIM_READ_NS == pytest.approx(304.0)
+
+
+def evaluate(source, t):
+    """A B source's expression of time, on a time vector."""
+    expression = source.split("v=", 1)[1].replace("cos(", "np.cos(").replace("sin(", "np.sin(")
+    return eval(expression, {"np": np, "time": t})
+
+
+def test_replayed_cycle_follows_the_sampled_one():
+    period = 1 / 3.9e9
+    t = np.sort(np.concatenate([np.linspace(0, 6 * period, 301), [0.37 * period, 2.91 * period]]))
+    wave = 0.45 + 0.3 * np.sin(2 * np.pi * t / period + 0.4) + 0.02 * np.cos(4 * np.pi * t / period)
+    source = dco.fourier_source("tank_0", "i_p", t, wave, t[100], period)
+    assert source.startswith("btank_0 i_p 0 v=")
+    later = np.linspace(0, 3 * period, 500)
+    expected = np.interp(later + t[100], t, wave)
+    assert np.max(np.abs(evaluate(source, later) - expected)) < 2e-3
+
+
+def test_hold_deck_replays_the_last_cycle_until_the_read(tmp_path):
+    period = 1 / 4e9
+    t = np.linspace(0, 16e-9, 3201)
+    phases = [0, np.pi, -np.pi / 2, np.pi / 2]
+    columns = []
+    for phase in phases:
+        columns += [t, 0.5 + 0.3 * np.sin(2 * np.pi * t / period + phase)]
+    np.savetxt(tmp_path / "tank.txt", np.column_stack(columns))
+    deck, stop = HOLD_DECK(FakeCorner(), 3, tmp_path / "tank.txt")
+    assert len(re.findall(r"(?m)^btank_\d (i_p|i_n|q_p|q_n) 0 v=", deck)) == 4
+    assert f"meas tran hold_ahi_i find v(ahi_i) at={dco.TRIM_READ_NS}n" in deck
+    step = float(re.search(r"(?m)^tran (\S+)p ", deck).group(1))
+    assert step == pytest.approx(period * 1e12 / dco.HOLD_STEPS_PER_CYCLE, rel=1e-3)
+    assert "xcmp_q vpk_q vref ahi_q ib_c1 vdd 0 amp_cmp" in deck and stop > dco.TRIM_READ_NS
+
+
 def test_trim_takes_either_comparator():
     def run(name, deck, span):
+        if name.startswith("hold"):
+            return "hold_ahi_i = 0.0\nhold_ahi_q = 0.0"
         code = int(name[4:])
         values = {key: 0.5 for key in ("trim_vpk_i", "trim_vpk_q", "trim_vref", "trim_idd",
                                         "trim_max", "trim_min", "trim_qmax", "trim_qmin")}
