@@ -591,6 +591,7 @@ def main():
 
     # trim, then every other run at the code it selects
     tail, trials = trim_search(corner, run)
+    trim_cpu = cpu_seconds()
     # An offset in either comparator can move the search one code either way, so the oxide runs one
     # code above the trimmed code and the start-up one code below it.
     tail_top = min(tail + 1, TAIL_TOP)
@@ -693,6 +694,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_min = {cpu_seconds() / 60:.2f}")
+    print(f"cpu_trim_min = {trim_cpu / 60:.2f}")
     if not started:
         raise sim.SimError(f"no start-up at tail {tail_low} in the lowest band: swing {start_swing}")
 

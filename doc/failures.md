@@ -339,3 +339,41 @@ shorter early paths the repair added fewer buffers. The second run took 17.3 CPU
 **The loop plot read the wrong columns after the supply split.** With five supply domains the check pair
 writes five currents where it wrote one, and `make plots` stopped on the loop bench's waveform file (347,688
 numbers, not rows of 28 columns). The plot generator now counts the columns from the number of domains.
+
+## Block decks, trim wait and comparator offset
+
+**The divide-by-16 deck now starts from its reset state.** The deck gave no operating point at ss, −40 °C
+because each flop's `nb` node floats while `ck2` is low and cold leakage is too small to set it. The deck now
+puts `.ic` on the eight `nb` nodes at vdd, the state that `rst` forces anyway, and adds nothing to the block.
+At ss_cold it divides by 16 with 133.3 ps delay, 0.152 mW and a top rate of 3.3 GHz (`signoff sim
+benches/crossings.toml div16_tspc --corner ss_cold` at ddae74c, schematic). The tt, ss and ff figures are the
+same as without the `.ic` to every printed digit (100.82, 140.04 and 75.26 ps).
+
+**A 16 ns trim trial read too early.** The tank's common-mode drop at the start pulls the detector's gate bias
+down, and vpk − vref then recovers with a time constant of about 20 ns. In a 48 ns tt run code 3 still rose
+by 2 mV over the last 8 ns, while the sequencer reads `ahi` 40 REF cycles after the code changes, less two for
+the synchronizer (304 ns). We tried three ways to read it there:
+
+1. The whole 304 ns in the DCO deck. A tt trial costs 1.67 CPU-seconds a ns (80 s for 48 ns), so one low
+   trial would take about 8.5 CPU-minutes. Not used.
+2. A replay: a trial still low at 16 ns (tank swing settled to 0.3 mV) hands its last tank cycle, as twelve
+   harmonics, to a deck of `cgm_bias`, both detectors and both comparators, which is read at 304 ns. At 50
+   steps a cycle it cost 64 CPU-seconds a trial. Code 3 at tt read −1.79 and −2.23 mV there, where an
+   exponential fit to the 48 ns DCO run settles near −1.8 mV.
+3. The replay at 16 steps a cycle, with the tail DAC replaced by its own input diode, read code 3 the same to
+   0.01 mV in 15 CPU-seconds. The DCO deck's loose tolerances (reltol 1e-2) moved it by 1.2 mV, so the replay
+   keeps the default ones. This is the bench now. A trial that goes high in the DCO deck still ends there,
+   because vpk only rises during it.
+
+The trim now ends on 2, 6 and 0 at tt, ss and ff (trim runs of 99028a8 through the bench's own functions, drawn
+banks), against 4, 7 and 1 in the CI run at 6d906a8. At ff code 1 reads +5.6 mV over the trip, so the trim
+lands on the bottom code.
+
+**The comparator's offset is not the largest error.** The amp_offset bench (`signoff sim benches/crossings.toml
+amp_offset --corner tt --samples 20` at 99028a8, 160 chains, each of four references with an I and a Q chain)
+finds the comparator's input offset at −2.89 mV mean (−2.94 mV without mismatch) with 4.52 mV sigma. The
+detector against its reference, vpk − vref at a 0.28 V tank peak, spreads with 8.66 mV sigma. A chain's trip,
+referred to vpk, spreads with 9.69 mV sigma. A trial ends on either chain, so a pair trips on the lower of the
+two, 5.8 mV early on average and from 22.8 mV early to 9.5 mV late. In 11 of 80 pairs that is more than the
+16 mV of one tail code, and in 4 more than 20 mV. The offset can therefore trim the swing one code low, and
+at ff, where the trim already sits on code 0, nothing is left below it. Not mended yet.
