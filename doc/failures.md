@@ -377,3 +377,12 @@ referred to vpk, spreads with 9.69 mV sigma. A trial ends on either chain, so a 
 two, 5.8 mV early on average and from 22.8 mV early to 9.5 mV late. In 11 of 80 pairs that is more than the
 16 mV of one tail code, and in 4 more than 20 mV. The offset can therefore trim the swing one code low, and
 at ff, where the trim already sits on code 0, nothing is left below it. Not mended yet.
+
+**The later trim read costs CPU time.** On the same netlists at tt the bench took 10.25 CPU-minutes before the
+change (the bench of ddae74c) and 12.08 after it (d45be6c), of which the trim took 2.38 (`signoff sim
+signoff/aitq.toml dco --corner tt`, drawn banks, shared machine). The trim's four DCO trials cost about 1.7
+CPU-seconds a simulated ns and each replay about 15 CPU-seconds. The lower tail code also moves every figure
+that is taken at it. At tt the trim went from 4 to 2, fine_step_max from 127.1 to 110.3 kHz, fine_span from
+1.886 to 1.829, vox_max from 1.294 to 1.282 V (at code 3 instead of 5), the settled swing from 0.320 to
+0.247 V, start_amp from 0.230 to 0.150 V and loop_gain from 1.66 to 1.34 (both at code 1 instead of 3), and
+start_drift from −0.23 to +0.29 LSB. The coarse runs were not made cheaper.
