@@ -44,6 +44,18 @@ class Corner:
             lines.append(f'.include "{STDCELLS}"')
         return "\n".join(lines + [body.strip(), ".end", ""])
 
+    def fold_parallel(self):
+        """Fold the netlist's parallel kit transistors into one instance each, unless the header draws
+        mismatch. Returns the number of instances taken out."""
+        if "mismatch" in self.header.read_text().lower():
+            return 0
+        text, removed = merge_parallel_mos(self.netlist.read_text())
+        if removed:
+            path = self.folder / "cells_merged.spice"
+            path.write_text(text)
+            self.netlist = path
+        return removed
+
     def run(self, name, deck, timeout_s=None):
         """Run one deck in batch mode in its own folder and return the log. Any error raises."""
         folder = self.folder / name

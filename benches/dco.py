@@ -582,6 +582,8 @@ def cpu_seconds():
 
 def main():
     corner = sim.Corner()
+    # same equations with no mismatch, and fewer devices in every run
+    corner.fold_parallel()
     clock = time.monotonic()
     simulated = {}
 

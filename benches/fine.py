@@ -221,6 +221,8 @@ def main(argv=None):
     parser.add_argument("--span", action="store_true", help="read the settled span of bands 23 and 24 alone")
     options = parser.parse_args(argv)
     corner = sim.Corner()
+    # same equations with no mismatch, and fewer devices in every run
+    corner.fold_parallel()
     clock = time.monotonic()
     simulated = 0.0
 

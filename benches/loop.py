@@ -179,6 +179,8 @@ aout [{digital_out}] [{level_out}] tolevels
 class Bench:
     def __init__(self):
         self.corner = sim.Corner()
+        # same equations with no mismatch, and fewer devices in every run
+        self.corner.fold_parallel()
         self.vdd = self.corner.vdd
         self.tstep_ps = 1e12 / (STEPS_PER_CYCLE * F_TARGET)
         self.ledger = []

@@ -209,14 +209,7 @@ class Bench:
         # The clkbuf's stages are split into many equal instances for their mismatch, which this bench does
         # not draw. Folding them into one instance each takes about a third of the transistors out of every
         # tank run, with the same equations.
-        if "mismatch" in self.corner.header.read_text().lower():
-            return 0
-        text, removed = sim.merge_parallel_mos(self.corner.netlist.read_text())
-        if removed:
-            path = self.corner.folder / "cells_merged.spice"
-            path.write_text(text)
-            self.corner.netlist = path
-        return removed
+        return self.corner.fold_parallel()
 
     def _subcircuit(self, name, drop_cells, drop_names=()):
         path = self.corner.folder / f"{name}.spice"
