@@ -32,55 +32,94 @@ xt3 tail ib vss vss sg13_lv_nmos w=50u l=1u ng=10
 xt4 tail ib vss vss sg13_lv_nmos w=50u l=1u ng=10
 
 * self-biased converter on the on side
-* A load on one side only delays every buffer alike, which the phases do not see. The CMOS
-* stages are split into many small instances so that their length mismatch averages out.
-xkc on k cap_cmim w=6u l=6u  $ 54 fF, about 3x the stage gate
-xkf c1 k vss rhigh w=0.5u l=4u  $ about 11 k, so the bias settles within a few ns
-xk1n c1 k vss vss sg13_lv_nmos w=1u l=0.13u
-xk1p c1 k vdd vdd sg13_lv_pmos w=2u l=0.13u
-xk2n c1 k vss vss sg13_lv_nmos w=1u l=0.13u
-xk2p c1 k vdd vdd sg13_lv_pmos w=2u l=0.13u
-xk3n c1 k vss vss sg13_lv_nmos w=1u l=0.13u
-xk3p c1 k vdd vdd sg13_lv_pmos w=2u l=0.13u
-xk4n c1 k vss vss sg13_lv_nmos w=1u l=0.13u
-xk4p c1 k vdd vdd sg13_lv_pmos w=2u l=0.13u
-xk5n c1 k vss vss sg13_lv_nmos w=1u l=0.13u
-xk5p c1 k vdd vdd sg13_lv_pmos w=2u l=0.13u
-xk6n c1 k vss vss sg13_lv_nmos w=1u l=0.13u
-xk6p c1 k vdd vdd sg13_lv_pmos w=2u l=0.13u
+* A load on one side only delays every buffer alike, which the phases do not see. This stage
+* meets the slow single-ended CML edge, so its devices are at twice the minimum length and twice
+* the width, in twelve instances because the kit draws its length mismatch once an instance.
+* The feedback resistors are rppd: 5 % on any one of them moves the delay by about 0.2 ps, and
+* rhigh at 0.5 x 4 um mismatches by about 4 %.
+xkc on k cap_cmim w=12u l=12u  $ 216 fF, about 3x the stage gate
+xkf c1 k vss rppd w=2u l=21u  $ about 2.7 k, a time constant near 0.8 ns with xkc
+xk1n c1 k vss vss sg13_lv_nmos w=1u l=0.26u  $ 4x the area of a 1u/0.13u device, same W/L
+xk1p c1 k vdd vdd sg13_lv_pmos w=2u l=0.26u
+xk2n c1 k vss vss sg13_lv_nmos w=1u l=0.26u
+xk2p c1 k vdd vdd sg13_lv_pmos w=2u l=0.26u
+xk3n c1 k vss vss sg13_lv_nmos w=1u l=0.26u
+xk3p c1 k vdd vdd sg13_lv_pmos w=2u l=0.26u
+xk4n c1 k vss vss sg13_lv_nmos w=1u l=0.26u
+xk4p c1 k vdd vdd sg13_lv_pmos w=2u l=0.26u
+xk5n c1 k vss vss sg13_lv_nmos w=1u l=0.26u
+xk5p c1 k vdd vdd sg13_lv_pmos w=2u l=0.26u
+xk6n c1 k vss vss sg13_lv_nmos w=1u l=0.26u
+xk6p c1 k vdd vdd sg13_lv_pmos w=2u l=0.26u
+xk7n c1 k vss vss sg13_lv_nmos w=1u l=0.26u
+xk7p c1 k vdd vdd sg13_lv_pmos w=2u l=0.26u
+xk8n c1 k vss vss sg13_lv_nmos w=1u l=0.26u
+xk8p c1 k vdd vdd sg13_lv_pmos w=2u l=0.26u
+xk9n c1 k vss vss sg13_lv_nmos w=1u l=0.26u
+xk9p c1 k vdd vdd sg13_lv_pmos w=2u l=0.26u
+xk10n c1 k vss vss sg13_lv_nmos w=1u l=0.26u
+xk10p c1 k vdd vdd sg13_lv_pmos w=2u l=0.26u
+xk11n c1 k vss vss sg13_lv_nmos w=1u l=0.26u
+xk11p c1 k vdd vdd sg13_lv_pmos w=2u l=0.26u
+xk12n c1 k vss vss sg13_lv_nmos w=1u l=0.26u
+xk12p c1 k vdd vdd sg13_lv_pmos w=2u l=0.26u
 
 * second self-biased stage
 * A plain inverter here met the slow edge of c1 at its own trip point and tripled the spread.
 xqc c1 q cap_cmim w=10u l=10u  $ 150 fF, about 3x the stage gate
-xqf c2 q vss rhigh w=0.5u l=4u
-xq1n c2 q vss vss sg13_lv_nmos w=2u l=0.13u
-xq1p c2 q vdd vdd sg13_lv_pmos w=4u l=0.13u
-xq2n c2 q vss vss sg13_lv_nmos w=2u l=0.13u
-xq2p c2 q vdd vdd sg13_lv_pmos w=4u l=0.13u
-xq3n c2 q vss vss sg13_lv_nmos w=2u l=0.13u
-xq3p c2 q vdd vdd sg13_lv_pmos w=4u l=0.13u
-xq4n c2 q vss vss sg13_lv_nmos w=2u l=0.13u
-xq4p c2 q vdd vdd sg13_lv_pmos w=4u l=0.13u
-xq5n c2 q vss vss sg13_lv_nmos w=2u l=0.13u
-xq5p c2 q vdd vdd sg13_lv_pmos w=4u l=0.13u
-xq6n c2 q vss vss sg13_lv_nmos w=2u l=0.13u
-xq6p c2 q vdd vdd sg13_lv_pmos w=4u l=0.13u
+xqf c2 q vss rppd w=1u l=42u  $ about 11 k
+xq1n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
+xq1p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
+xq2n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
+xq2p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
+xq3n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
+xq3p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
+xq4n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
+xq4p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
+xq5n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
+xq5p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
+xq6n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
+xq6p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
+xq7n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
+xq7p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
+xq8n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
+xq8p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
+xq9n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
+xq9p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
+xq10n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
+xq10p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
+xq11n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
+xq11p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
+xq12n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
+xq12p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * driver, self-biased as well
 * As a plain inverter it met the slow edge of c2 at its own trip point, which gave 3 ps of
 * spread at ss.
 xdc c2 g cap_cmim w=14u l=14u  $ 294 fF, about 3x the driver gate
-xdf out g vss rhigh w=0.5u l=2u  $ about 6 k, a time constant of 2 ns with xdc
-xd1n out g vss vss sg13_lv_nmos w=3u l=0.13u  $ four samplers and 600 um of route, about 130 fF
-xd1p out g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xd2n out g vss vss sg13_lv_nmos w=3u l=0.13u
-xd2p out g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xd3n out g vss vss sg13_lv_nmos w=3u l=0.13u
-xd3p out g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xd4n out g vss vss sg13_lv_nmos w=3u l=0.13u
-xd4p out g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xd5n out g vss vss sg13_lv_nmos w=3u l=0.13u
-xd5p out g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xd6n out g vss vss sg13_lv_nmos w=3u l=0.13u
-xd6p out g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xdf out g vss rppd w=1u l=21u  $ about 5.4 k, a time constant of 1.6 ns with xdc
+xd1n out g vss vss sg13_lv_nmos w=1.5u l=0.13u  $ four samplers and 600 um of route, about 130 fF
+xd1p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
+xd2n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd2p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
+xd3n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd3p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
+xd4n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd4p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
+xd5n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd5p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
+xd6n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd6p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
+xd7n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd7p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
+xd8n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd8p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
+xd9n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd9p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
+xd10n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd10p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
+xd11n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd11p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
+xd12n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd12p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
 .ends
