@@ -180,12 +180,16 @@ Each `clkbuf` is AC-coupled from its tank into an NMOS CML pair with resistor lo
 its `ib`. The pair is all that the tank sees and it loads both tank nodes alike, so Ib and Qb can take the
 inputs swapped without a dummy. One side of the pair feeds three AC-coupled, self-biased CMOS stages, the last
 of which drives four lane `sampler` loads and about 600 µm of route. Three dummy detectors in a ring give every
-buffer one `ref` and one `div` pin. A buffer takes about 139 ps at tt and draws 2.8 mW without its loads. Its
-delay spread is 0.66 ps sigma at tt and 0.53 ps at ss in the `clkbuf` block bench (20 samples of 8 buffers),
-still above the 0.25 ps budget. The kit draws its length mismatch once an instance whatever the width, so the
-CMOS stages are built of many small instances, which averages that part out. A plain inverter anywhere after a
-self-biased stage meets the slow edge before it at its own trip point and skews it, so every CMOS stage is
-self-biased. The tanks alone stay within about 2.6° of quadrature, and the worst buffered sample is 2.8 to 3.7°.
+buffer one `ref` and one `div` pin. A buffer takes about 160 ps at tt and draws 2.8 mW without its loads. Its
+delay spread is 0.345 ps sigma at tt in the `clkbuf` block bench (20 samples of 8 buffers), still above the
+0.25 ps budget. The first CMOS stage sees the slow single-ended CML edge, so its devices are twice the minimum
+length and twice the width. The kit draws its length mismatch once an instance whatever the width, so every
+CMOS stage is built of twelve instances, which averages that part out. Each stage is biased by an rppd
+resistor from its output to its input. About 5 % of the output comes back through it onto the input near the
+crossing, and rhigh, at a few percent of mismatch, gave each stage 0.15 to 0.2 ps of spread. A plain inverter
+anywhere after a self-biased stage meets the slow edge before it at its own trip point and skews it, so every
+CMOS stage is self-biased. The tanks alone stay within about 2.6° of quadrature, and the worst buffered
+sample over 20 is 2.37° at tt and 2.32° at ss.
 
 ## Loop
 

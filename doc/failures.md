@@ -339,3 +339,46 @@ shorter early paths the repair added fewer buffers. The second run took 17.3 CPU
 **The loop plot read the wrong columns after the supply split.** With five supply domains the check pair
 writes five currents where it wrote one, and `make plots` stopped on the loop bench's waveform file (347,688
 numbers, not rows of 28 columns). The plot generator now counts the columns from the number of domains.
+
+## Clock buffer delay spread
+
+The figures below are pooled sigmas of the eight buffers' delays within each sample of the `clkbuf` block
+bench at tt. Runs of 3 or 4 samples were made on uncommitted netlists in copies of the worktree at edbe495,
+so they only rank the attempts. Device sensitivities come from nominal tt runs in which one buffer, with one
+device group shifted, ran beside an unshifted one.
+
+**A larger first stage alone made the spread worse.** The first self-biased stage moved one buffer by 2.45°
+in the review's split, so we gave it four times the device area as twelve instances at 0.26 µm (1 µm NMOS,
+2 µm PMOS) and scaled its coupling capacitor to 216 fF and its rhigh feedback resistor to 0.5 × 1 µm. The
+delay rose from 139 to 158.6 ps and the spread went from 0.66 to 0.82 ps (4 samples). With every other group's
+mismatch off, the stage alone still gave 0.46 ps, where its transistors should have given about 0.15 ps.
+
+**More CML current did not help.** With 380 Ω loads and a 1.5 mA tail to speed the CML edge into the larger
+stage, the spread was 0.74 ps (4 samples) at 3.24 mW a buffer, against 2.80 mW before.
+
+**The feedback resistors set a large part of the spread.** Each CMOS stage is biased through an rhigh
+resistor from its output to its input, and about 5 % of the output swing comes back through it onto the input
+node near the crossing. A 5 % change in one of them moved the delay by 0.19, 0.16 and 0.17 ps for the three
+stages. Over 40 draws, rhigh at 0.5 × 4 µm mismatched by 4.1 % and at 0.5 × 1 µm by more, while rppd at
+1 × 42 µm mismatched by 0.31 %. With only the three resistors changed to rppd, the old buffer's spread fell from
+0.66 to 0.56 ps (3 samples). From the device shifts, the old transistors gave 0.37, 0.25 and 0.26 ps for the
+first stage, the second stage and the driver, mostly from NMOS threshold and PMOS length mismatch.
+
+**Larger first stage with rppd feedback.** The first stage keeps the four-times area of the first attempt,
+with a 2.7 kΩ rppd feedback resistor (2 × 21 µm). The second stage is twelve instances of 1 µm and 2 µm, the
+driver twelve of 1.5 µm and 3 µm, and their feedback resistors are rppd of the old values. The device shifts
+give 0.15, 0.19 and 0.19 ps for the three stages. Over 20 samples at tt the spread is 0.345 ps (0.16 to 0.53
+ps in single samples), with 159.7 ps of delay and 2.80 mW a buffer (2.33 mA), at d6768c6. It is still over
+the 0.25 ps budget. The second stage's NMOS threshold and the driver's PMOS length are now the largest parts.
+The bench takes 97 CPU seconds a sample instead of 57 because the buffer has twice as many devices.
+
+**The I/Q row is met at tt and ss with the new buffer.** On the drawn banks at d6768c6, the iq bench over 20
+samples gave a worst of 2.37° at tt (sample 19) and 2.32° at ss (sample 8), against 2.78° and 3.25° at 2c18dcf.
+Five samples at each corner are still over the 1.5° stretch. The iq bench took 9.5 CPU-minutes at tt and 11.0
+at ss on a machine loaded by other runs (0.39 a sample at tt in the last clean CI run). Every deck that holds the
+four buffers has 144 more transistors, so the dco, loop and model benches will be slower too.
+
+**The systematic Q error is mostly in the tanks.** Without mismatch at tt (iq bench, `--samples 0`, drawn banks,
+d6768c6) the tanks read Q at 90.158° and the buffered clocks Q at 90.124°, Ib at 179.91° and Qb at 269.97°. The
+buffers thus move Q, Ib and Qb by −0.03 to −0.19° against their tanks. We have not yet run the schematic banks
+to tell whether the tanks' 0.16° comes from the drawn banks' wiring.
