@@ -368,8 +368,8 @@ first stage, the second stage and the driver, mostly from NMOS threshold and PMO
 with a 2.7 kΩ rppd feedback resistor (2 × 21 µm). The second stage is twelve instances of 1 µm and 2 µm, the
 driver twelve of 1.5 µm and 3 µm, and their feedback resistors are rppd of the old values. The device shifts
 give 0.15, 0.19 and 0.19 ps for the three stages. Over 20 samples at tt the spread is 0.345 ps (0.16 to 0.53
-ps in single samples), with 159.7 ps of delay and 2.80 mW a buffer (2.33 mA), at d6768c6. It is still over
-the 0.25 ps budget. The second stage's NMOS threshold and the driver's PMOS length are now the largest parts.
+ps in single samples), with 159.7 ps of delay and 2.80 mW a buffer (2.33 mA), at d6768c6. At ss the first 4
+samples give 0.446 ps (0.53 ps over 20 before) with 188.4 ps of delay. It is still over the 0.25 ps budget. The second stage's NMOS threshold and the driver's PMOS length are now the largest parts.
 The bench takes 97 CPU seconds a sample instead of 57 because the buffer has twice as many devices.
 
 **The I/Q row is met at tt and ss with the new buffer.** On the drawn banks at d6768c6, the iq bench over 20
