@@ -1,6 +1,7 @@
 """The bang-bang detector's decision point, metastability window and added noise at a corner."""
 
 import math
+import re
 import sys
 from dataclasses import dataclass
 
@@ -31,6 +32,23 @@ GROW_HIGH = 0.4
 
 NOISE_LOW_HZ = 1e6
 NOISE_HIGH_HZ = 1e12
+
+# impulse sensitivity of the decision, injected at the front end's nodes
+PROBED_NODES = ("sp", "sn", "xp", "xn", "tl", "divb")
+SUPPLY_PORTS = ("vdd", "vss")
+PROBE_CHARGE = 0.02e-15
+PROBE_WIDTH_PS = 1.0
+PROBE_SHIFT_PS = 0.01
+# ps after the REF edge at the source, dense where the tail turns on and DIV crosses
+PROBE_TIMES_PS = (-70, -40, -15, 10, 30, 50, 65, 80, 95, 110, 130, 160, 210)
+PROBE_STEP_PS = 0.5
+PROBE_EDGE_NS = 0.2
+PROBE_END_NS = 0.8
+BALANCE_SPAN_PS = 4.0
+BALANCE_DECKS = 4
+BALANCE_RUNS = 6
+# the DIV shift's own response must reach this before the responses are read, in V
+READ_LEVEL = 0.01
 
 
 class DetectorError(measure.MeasureError):
@@ -167,6 +185,76 @@ def time_noise(frequency, density, tau, slope):
     weighted = density / (1 + (2 * math.pi * frequency * tau) ** 2)
     variance = np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(frequency))
     return float(math.sqrt(variance) / slope)
+
+
+def read_time(t, response, level):
+    """First time at which |response| reaches level."""
+    t, (response,) = measure._waveform(t, response=response)
+    level = measure._number("level", level)
+    if level <= 0:
+        raise DetectorError(f"level {level} must be positive")
+    above = np.flatnonzero(np.abs(response) >= level)
+    if above.size == 0:
+        raise DetectorError(f"the response never reaches {level:.4g}")
+    return float(t[above[0]])
+
+
+def time_varying_noise(times, sensitivities, densities):
+    """Rms time error of a decision from white channel noise that changes along the clock edge.
+
+    sensitivities holds, for each device, the shift of the decision point in seconds for each
+    coulomb its channel carries at each time, and densities its one-sided current noise density in
+    A²/Hz at the same times. White noise of density S gives a variance of S/2 times the integral of
+    the squared sensitivity, summed over the devices.
+    """
+    times = measure._vector("times", times)
+    if times.size < 2 or np.any(np.diff(times) <= 0):
+        raise DetectorError("times must be two or more and increasing")
+    if not sensitivities or set(sensitivities) != set(densities):
+        raise DetectorError("sensitivities and densities must name the same devices")
+    variance = 0.0
+    for device, sensitivity in sensitivities.items():
+        sensitivity = measure._vector(f"sensitivity of {device}", sensitivity, times.size)
+        density = measure._vector(f"density of {device}", densities[device], times.size)
+        if np.any(density < 0):
+            raise DetectorError(f"the noise density of {device} is negative")
+        weighted = 0.5 * density * sensitivity ** 2
+        variance += float(np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(times)))
+    return math.sqrt(variance)
+
+
+def _subckt(netlist, name):
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends\b", netlist)
+    if not found:
+        raise DetectorError(f"the netlist holds no {name} subcircuit")
+    return found.group(1).split(), found.group(2)
+
+
+def probed_subckt(netlist, nodes, name="bbpd"):
+    """The subcircuit name renamed to name_probed, with the internal nodes as extra ports."""
+    ports, body = _subckt(netlist, name)
+    for node in nodes:
+        if node in ports or not re.search(rf"(?m)^\s*x\S*\s.*\b{node}\b", body):
+            raise DetectorError(f"{node} is not an internal node of {name}")
+    return f".subckt {name}_probed {' '.join([*ports, *nodes])}\n{body}.ends\n"
+
+
+def channel_devices(netlist, nodes, name="bbpd"):
+    """Kit transistors of the subcircuit whose drain and source lie on the nodes or the supplies,
+    one at least on the nodes, as name: (drain, source, kit model)."""
+    _, body = _subckt(netlist, name)
+    devices = {}
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) < 6 or fields[5] not in sim.KIT_MOS:
+            continue
+        drain, source = fields[1], fields[3]
+        ends = {drain, source}
+        if ends & set(nodes) and ends <= set(nodes) | set(SUPPLY_PORTS):
+            devices[fields[0].lower()] = (drain, source, fields[5])
+    if not devices:
+        raise DetectorError(f"no transistor of {name} lies on {', '.join(nodes)}")
+    return devices
 
 
 def read_sweep(t, ref, div, e, sp, sn, divb, cycles, duty, vdd, skip=0):
@@ -311,7 +399,9 @@ meas tran ipower avg i(vdut) from=1n to={ref_ns[-1]:.4f}n
             step = float(np.median(np.abs(np.diff(up.offsets))))
             worst["window"] = max(worst["window"], float(np.ptp(invalid)) + step)
         return {"decision": point, "hysteresis": point_up - point_down, **worst,
-                "invalid": int(invalid.size), "slope": up.slope, "power": power}
+                "invalid": int(invalid.size), "slope": up.slope, "power": power,
+                "flip_source_ps": (self.flip_source(up, flip_ps + FINE_PS)
+                                   + self.flip_source(down, flip_ps + FINE_PS[::-1])) / 2}
 
     @staticmethod
     def flip_figures(sweep, point):
@@ -333,6 +423,124 @@ meas tran ipower avg i(vdut) from=1n to={ref_ns[-1]:.4f}n
                                       max(tau_resolve, tau))
         return {"window": window, "tau": tau, "tau_resolve": tau_resolve,
                 "resolve": float(sweep.resolve[nearest])}
+
+    def _probe_runs(self, name, source_ps, runs, devices, end_ns=None):
+        """One deck of short transients about a single REF edge, DIV at source_ps at the sources.
+        Each run sets the deck's parameters (shift, tinj and the charges q_NODE) and writes the front
+        end's output difference, the base run the channel noise densities too."""
+        netlist = self.corner.netlist.read_text()
+        rise_ns = EDGE_PS * 1e-3
+        div_ns = PROBE_EDGE_NS + source_ps * 1e-3
+        probes = "\n".join(f"iprobe_{node} 0 p_{node} pulse(0 {{q_{node} / {PROBE_WIDTH_PS}p}} "
+                            f"{{tinj}} 0.01p 0.01p {PROBE_WIDTH_PS}p 1)" for node in PROBED_NODES)
+        ports = " ".join(f"p_{node}" for node in PROBED_NODES)
+        charges = " ".join(f"q_{node}=0" for node in PROBED_NODES)
+        sids = " ".join(f"@n.xdut.{device}.n{model}[sid]" for device, (_, _, model) in devices.items())
+        control = []
+        for run, changes in runs:
+            settings = {"shift": "0", "tinj": "0", **{f"q_{node}": "0" for node in PROBED_NODES}, **changes}
+            control += [f"alterparam {key}={value}" for key, value in settings.items()]
+            # The device vectors go stale after a reset unless they are saved again.
+            control += ["reset", f"save v(p_sp) v(p_sn) {sids}",
+                        f"tran {PROBE_STEP_PS}p {end_ns or PROBE_END_NS:.4f}n 0 {PROBE_STEP_PS}p",
+                        f"wrdata {run}.txt v(p_sp)-v(p_sn)" + (f" {sids}" if run == "base" else "")]
+        body = probed_subckt(netlist, PROBED_NODES) + f"""
+.param shift=0 tinj=0 {charges}
+vdd vdd 0 {{vdd}}
+vdut vdut 0 {{vdd}}
+vrefsrc refsrc 0 pwl(0 0 {PROBE_EDGE_NS - rise_ns / 2:.7f}n 0 {PROBE_EDGE_NS + rise_ns / 2:.7f}n {self.vdd:g})
+rref refsrc refin {SOURCE_OHMS}
+vdivsrc divsrc 0 pwl(0 0 {{{div_ns - rise_ns / 2:.7f}n + shift}} 0 {{{div_ns + rise_ns / 2:.7f}n + shift}} {self.vdd:g})
+rdiv divsrc divin {SOURCE_OHMS}
+xrefbuf ref refin vdd 0 sg13g2_buf_2
+xdivbuf div divin vdd 0 sg13g2_buf_1
+xdut ref div e vdut 0 {ports} bbpd_probed
+xload e_out e vdd 0 sg13g2_buf_1
+{probes}
+* The probe charges are a few hundred electrons, far under the default charge tolerance.
+.option reltol=1e-5 chgtol=1e-19 abstol=1e-14
+.control
+set numdgt=15
+{chr(10).join(control)}
+.endc
+"""
+        self._run(name, body, stdcells=True)
+        folder = self.corner.folder / name
+        results = {}
+        for run, _ in runs:
+            t, signals = sim.read_wrdata(folder / f"{run}.txt", 1 + len(devices) if run == "base" else 1)
+            keep = np.concatenate(([True], np.diff(t) > 0))
+            results[run] = (t[keep], [signal[keep] for signal in signals])
+        return results
+
+    def _moved(self, results, run):
+        """The difference a run leaves against the base run, on the base run's time points."""
+        t, (base, *_) = results["base"]
+        t_run, (signal,) = results[run]
+        return np.interp(t, t_run, signal) - base
+
+    def aperture(self, source_ps):
+        """Added noise referred to time from the impulse sensitivity of the decision, an estimate.
+
+        With DIV at the flip, we inject a small charge into each front-end node at a series of times
+        along the REF edge and compare the output difference it leaves with the one a small DIV shift
+        leaves. That gives each node's sensitivity in seconds of DIV timing for each coulomb. Each
+        transistor's channel noise along the same edge comes from the kit model (sid), so the noise
+        is weighted only while the decision is sensitive to it.
+        """
+        netlist = self.corner.netlist.read_text()
+        devices = channel_devices(netlist, PROBED_NODES)
+
+        # The deck starts from the operating point, so its flip lies a few ps from the sweeps'. We
+        # narrow it down by the sign of the output difference at the end of each run.
+        low, high = source_ps - BALANCE_SPAN_PS, source_ps + BALANCE_SPAN_PS
+        for step in range(BALANCE_DECKS):
+            offsets = np.linspace(low, high, BALANCE_RUNS)
+            runs = [(f"at{index}", {"shift": f"{offset - source_ps:.6f}p"}) for index, offset in enumerate(offsets)]
+            results = self._probe_runs(f"aperture_balance{step}", source_ps, runs, devices)
+            signs = np.array([np.sign(results[run][1][0][-1]) for run, _ in runs])
+            flips = np.flatnonzero(signs[:-1] != signs[1:])
+            if flips.size != 1:
+                raise DetectorError(f"the single-edge deck's decisions {signs.tolist()} do not flip once "
+                                    f"between {low:.3f} and {high:.3f} ps")
+            low, high = offsets[flips[0]], offsets[flips[0] + 1]
+        source_ps = (low + high) / 2
+
+        results = self._probe_runs("aperture_base", source_ps, [("base", {}), ("shift", {"shift": f"{PROBE_SHIFT_PS}p"})],
+                                   devices)
+        t, (base, *densities) = results["base"]
+        density_times = t
+        moved = self._moved(results, "shift")
+        read_at = read_time(t, moved, READ_LEVEL)
+        # The metastable state sits a few tens of mV off zero, because divb is not a copy of DIV.
+        if abs(np.interp(read_at, t, base)) > GROW_LOW * self.vdd:
+            raise DetectorError(f"the base run has left balance by the read time ({np.interp(read_at, t, base):.3g} V)")
+        per_second = np.interp(read_at, t, moved) / (PROBE_SHIFT_PS * 1e-12)
+
+        # injections, each run only as long as the read time
+        runs = [("base", {})]
+        for node in PROBED_NODES:
+            for index, time_ps in enumerate(PROBE_TIMES_PS):
+                runs.append((f"{node}_{index}", {f"q_{node}": f"{PROBE_CHARGE:g}",
+                                                 "tinj": f"{PROBE_EDGE_NS * 1e3 + time_ps:g}p"}))
+        results = self._probe_runs("aperture", source_ps, runs, devices, end_ns=read_at * 1e9 + 0.01)
+        t, (base, *_) = results["base"]
+
+        times = PROBE_EDGE_NS * 1e-9 + np.array(PROBE_TIMES_PS) * 1e-12
+        node_sensitivity = {node: np.array([np.interp(read_at, t, self._moved(results, f"{node}_{index}"))
+                                            for index in range(len(PROBE_TIMES_PS))]) / PROBE_CHARGE / per_second
+                            for node in PROBED_NODES}
+
+        # a channel carries charge from drain to source, and the supplies take none
+        zero = np.zeros(times.size)
+        sensitivities, density_at = {}, {}
+        for (device, (drain, source, _)), density in zip(devices.items(), densities):
+            sensitivities[device] = node_sensitivity.get(source, zero) - node_sensitivity.get(drain, zero)
+            density_at[device] = np.interp(times + 0.5 * PROBE_WIDTH_PS * 1e-12, density_times, density)
+        self.aperture_detail = {"times": times - PROBE_EDGE_NS * 1e-9, "read_at": read_at - PROBE_EDGE_NS * 1e-9,
+                                "source_ps": source_ps, "nodes": node_sensitivity, "devices": sensitivities,
+                                "densities": density_at}
+        return time_varying_noise(times, sensitivities, density_at)
 
     @staticmethod
     def flip_source(sweep, sources_ps):
@@ -416,7 +624,8 @@ def characterise(corner, duties=DUTIES):
     # The growth fit and the resolve-time slope can differ several times over near the flip. The
     # shorter one widens the noise band, so the estimate takes it.
     band_tau = min(nominal["tau"], nominal["tau_resolve"])
-    figures["noise"], figures["density"] = detector.noise(band_tau, nominal["slope"])
+    figures["noise_balance"], figures["density"] = detector.noise(band_tau, nominal["slope"])
+    figures["noise"] = detector.aperture(nominal["flip_source_ps"])
     figures["slope"] = nominal["slope"]
     figures["duties"] = results
     figures["runs"] = detector.runs
@@ -442,7 +651,8 @@ def main():
     print(f"window_ps = {figures['window'] * 1e12:.3e}")
     print(f"slope_mv_per_ps = {figures['slope'] * 1e-9:.2f}")
     print(f"input_noise_nv_rthz = {figures['density'] * 1e9:.3f}")
-    # estimate: ngspice devices are silent in transient
+    # estimates: ngspice devices are silent in transient
+    print(f"added_noise_balance_est_fs = {figures['noise_balance'] * 1e15:.2f}")
     print(f"added_noise_est_fs = {figures['noise'] * 1e15:.2f}")
     return 0
 

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from aitq.detector import (DetectorError, decision_point, metastability_window, read_sweep, resolve_slope,
-                           regeneration_tau, summary, time_noise)
+from aitq.detector import (DetectorError, channel_devices, decision_point, metastability_window, probed_subckt,
+                           read_sweep, read_time, resolve_slope, regeneration_tau, summary, time_noise,
+                           time_varying_noise)
 from aitq.measure import MeasureError
 
 PS = 1e-12
@@ -265,3 +266,97 @@ def test_resolve_slope_refused():
         resolve_slope(offsets[5:9], flat[5:9], 0.0)          # too few cycles
     with pytest.raises(MeasureError):
         resolve_slope(offsets, flat[:-1], 0.0)
+
+
+# time-varying noise from the impulse sensitivity
+
+def test_noise_of_a_flat_window():
+    times = np.linspace(0, 100 * PS, 51)
+    sensitivity = np.full(times.size, 2e12 * PS / 1e-15)      # 2 ps for each fC
+    density = np.full(times.size, 8e-24)
+    expected = math.sqrt(8e-24 / 2 * (2e12 * PS / 1e-15) ** 2 * 100 * PS)
+    assert time_varying_noise(times, {"m1": sensitivity}, {"m1": density}) == pytest.approx(expected, rel=1e-9)
+    assert time_varying_noise(times, {"m1": sensitivity}, {"m1": 4 * density}) == pytest.approx(2 * expected)
+
+
+def test_noise_of_a_decaying_window_and_two_devices():
+    times = np.linspace(0, 2000 * PS, 20001)
+    tau = 50 * PS
+    sensitivity = 1e12 * np.exp(-times / tau)
+    density = np.full(times.size, 1e-23)
+    one = math.sqrt(1e-23 / 2 * 1e24 * tau / 2)
+    assert time_varying_noise(times, {"m1": sensitivity}, {"m1": density}) == pytest.approx(one, rel=1e-3)
+    both = time_varying_noise(times, {"m1": sensitivity, "m2": -sensitivity}, {"m1": density, "m2": density})
+    assert both == pytest.approx(math.sqrt(2) * one, rel=1e-3)
+
+
+def test_noise_only_counts_while_sensitive():
+    times = np.linspace(0, 100 * PS, 101)
+    sensitivity = np.where(times < 50 * PS, 1e12, 0.0)
+    quiet_late = np.where(times < 50 * PS, 1e-23, 0.0)
+    noisy_late = np.where(times < 50 * PS, 1e-23, 1e-20)
+    assert time_varying_noise(times, {"m1": sensitivity}, {"m1": noisy_late}) == pytest.approx(
+        time_varying_noise(times, {"m1": sensitivity}, {"m1": quiet_late}), rel=0.05)
+
+
+@pytest.mark.parametrize("times, sensitivities, densities", [
+    (np.array([0.0, 1e-11, 5e-12]), {"m1": np.ones(3)}, {"m1": np.ones(3)}),      # not increasing
+    (np.array([0.0]), {"m1": np.ones(1)}, {"m1": np.ones(1)}),
+    (np.arange(3) * PS, {"m1": np.ones(3)}, {"m2": np.ones(3)}),                  # devices differ
+    (np.arange(3) * PS, {}, {}),
+    (np.arange(3) * PS, {"m1": np.ones(3)}, {"m1": -np.ones(3)}),
+    (np.arange(3) * PS, {"m1": np.ones(2)}, {"m1": np.ones(3)}),                  # one short
+    (np.arange(3) * PS, {"m1": np.array([1.0, np.nan, 1.0])}, {"m1": np.ones(3)}),
+])
+def test_time_varying_noise_refused(times, sensitivities, densities):
+    with pytest.raises(MeasureError):
+        time_varying_noise(times, sensitivities, densities)
+
+
+def test_read_time():
+    t = np.linspace(0, 500 * PS, 501)
+    response = -1e-3 * np.exp(t / (80 * PS))
+    expected = 80 * PS * math.log(10)
+    assert read_time(t, response, 0.01) == pytest.approx(expected, abs=1.01 * PS)
+    with pytest.raises(DetectorError):
+        read_time(t, response, 10.0)
+    with pytest.raises(MeasureError):
+        read_time(t, response[:-1], 0.01)
+    with pytest.raises(DetectorError):
+        read_time(t, response, -0.01)
+
+
+NETLIST = """* two cells
+.subckt other a b
+m1 a b 0 0 nmos
+.ends other
+.subckt bbpd ref div e vdd vss
+xtail tl ref vss vss sg13_lv_nmos w=4u l=0.13u
+xinp xp div tl vss sg13_lv_nmos w=2u l=0.13u
+xlpp sn sp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xisp nsp sp vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xbuf e nsp vdd vss sg13g2_buf_1
+.ends bbpd
+"""
+
+
+def test_channel_devices():
+    devices = channel_devices(NETLIST, ("sp", "sn", "xp", "tl"))
+    assert devices == {"xtail": ("tl", "vss", "sg13_lv_nmos"), "xinp": ("xp", "tl", "sg13_lv_nmos"),
+                       "xlpp": ("sn", "vdd", "sg13_lv_pmos")}
+    with pytest.raises(DetectorError):
+        channel_devices(NETLIST, ("nowhere",))
+    with pytest.raises(DetectorError):
+        channel_devices(NETLIST.replace("bbpd", "pd"), ("sp",))
+
+
+def test_probed_subckt():
+    text = probed_subckt(NETLIST, ("sp", "tl"))
+    assert text.startswith(".subckt bbpd_probed ref div e vdd vss sp tl\n")
+    assert "xinp xp div tl vss" in text and "m1 a b" not in text and text.rstrip().endswith(".ends")
+    with pytest.raises(DetectorError):
+        probed_subckt(NETLIST, ("sp", "nowhere"))
+    with pytest.raises(DetectorError):
+        probed_subckt(NETLIST, ("vdd",))
+    with pytest.raises(DetectorError):
+        probed_subckt(NETLIST.replace(".ends bbpd", ""), ("sp",))
