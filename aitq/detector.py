@@ -537,9 +537,6 @@ set numdgt=15
         for (device, (drain, source, _)), density in zip(devices.items(), densities):
             sensitivities[device] = node_sensitivity.get(source, zero) - node_sensitivity.get(drain, zero)
             density_at[device] = np.interp(times + 0.5 * PROBE_WIDTH_PS * 1e-12, density_times, density)
-        self.aperture_detail = {"times": times - PROBE_EDGE_NS * 1e-9, "read_at": read_at - PROBE_EDGE_NS * 1e-9,
-                                "source_ps": source_ps, "nodes": node_sensitivity, "devices": sensitivities,
-                                "densities": density_at}
         return time_varying_noise(times, sensitivities, density_at)
 
     @staticmethod
@@ -613,8 +610,9 @@ def summary(results, nominal=0.5):
 def characterise(corner, duties=DUTIES):
     """The detector at a corner, in seconds: the decision point (DIV minus REF at the pins where e
     flips), hysteresis, metastability window, regeneration time constant and added noise (an
-    estimate), with the results at each REF duty under "duties". Each duty costs about 40 s of CPU
-    at ss and the noise a few seconds, so a bench short of time can ask for duties=(0.5,)."""
+    estimate from the impulse sensitivity, with the balance-point estimate under "noise_balance"), with
+    the results at each REF duty under "duties". Each duty costs about 40 s of CPU at ss and the noise
+    about 2.5 minutes, so a bench short of time can ask for duties=(0.5,)."""
     detector = Detector(corner)
     coarse, _ = detector.sweep("coarse", COARSE_PS, 0.5)
     coarse_ps = detector.flip_source(coarse, COARSE_PS)

@@ -169,14 +169,32 @@ The detector bench (`bbpd`, `python3 -m aitq.detector`) drives REF through a kit
 |---|---|---|---|
 | decision point, DIV less REF at the pins (ps) | 27.0 | 37.6 | 19.6 |
 | worst hysteresis (ps) | 0.017 | 0.03 | 0.098 |
-| added noise, estimate (ps rms) | 0.35 | 0.53 | 0.20 |
+| added noise, time-varying estimate (ps rms) | 0.092 | 0.150 | 0.057 |
+| added noise, balance-point estimate (ps rms) | 0.35 | 0.53 | 0.20 |
 | power at 125 MHz (µW) | 9.1 | 9.5 | 11.0 |
 
-The decision point moves by at most 0.42 ps between 40 % and 60 % REF duty. The added noise comes from
-`.noise` at the front end's balance point with REF high, where the input pair is in triode, so the estimate
-is probably high. It is still over the 0.2 ps budget at tt and ss. A second `bbpd` samples the Qb buffer on
-the I buffer's edge and gives `qlag`. The `bbpd_4g` bench checks that it reads Qb 62.5 ps early as high and
-late as low at every corner.
+The decision point moves by at most 0.42 ps between 40 % and 60 % REF duty.
+
+The added noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent
+in transient. We build it from the impulse sensitivity of the decision. A deck with a single REF edge puts
+DIV at its own flip (found by bisection on the sign of the outputs) and injects 0.02 fC into one front-end
+node (`sp`, `sn`, `xp`, `xn`, `tl` or `divb`) at one of 13 times from 70 ps before the REF edge at the source
+to 210 ps after it. The change that leaves in `sp` minus `sn`, read when a 0.01 ps DIV shift has moved it
+by 10 mV, gives that node's sensitivity in ps of DIV timing for each fC. Each transistor whose channel lies
+between these nodes or a supply then adds its white channel noise (the kit model's `sid` along the same
+edge), weighted by the square of its sensitivity. So the noise of the input pair and the latch counts only
+while the decision can still be moved. For example at tt the `divb` node is worth 7 ps/fC at 95 ps, when
+DIV crosses, and nearly nothing 35 ps later.
+
+The figure leaves out flicker and induced gate noise, the SR latch and retiming flop behind the front end,
+and the kT/C charge that `tl` holds from before the first injection time, which is a few fs. The 13 times
+are joined by straight lines, so a sharp peak in sensitivity is only roughly integrated. The older
+estimate from `.noise` at the front end's balance point is still printed (`added_noise_balance_est_fs`).
+It refers the noise through the input pair in triode, where the gain is low, so it reads three to four
+times higher.
+
+A second `bbpd` samples the Qb buffer on the I buffer's edge and gives `qlag`. The `bbpd_4g` bench checks
+that it reads Qb 62.5 ps early as high and late as low at every corner.
 
 Each `clkbuf` is AC-coupled from its tank into an NMOS CML pair with resistor loads and a 1 mA tail, 50 times
 its `ib`. The pair is all that the tank sees and it loads both tank nodes alike, so Ib and Qb can take the

@@ -406,3 +406,35 @@ d819039). The fine bench's largest step is 155.6, 170.4 and 194.9 kHz at tt, ss 
 ff, 125 °C, 1.14 V with bcs passives (signoff sim at 9cc20f1 and d819039). The model bench at ff keeps
 tracking_bw at 2.27 MHz, with calibration on its own jitter at β 0.149 LSB (signoff sim at d819039). The
 earlier 0.28 µm attempt at 1b26a67 read 4.21 MHz there, on the 36 fF coarse unit and an older model bench.
+
+## The detector's added noise
+
+**The balance-point estimate read high.** `.noise` at the front end's balance point with REF held high gave
+0.35, 0.53 and 0.20 ps rms at tt, ss and ff. At that point the tail is fully on and the input pair sits in
+triode, so the input gain is low and the input-referred density (130 nV/√Hz at tt) is high. The decision is
+made earlier, while the tail turns on and DIV crosses. The bench now keeps that figure as
+`added_noise_balance_est_fs` and gives a time-varying estimate as `added_noise_est_fs` (see the design
+notes). Both are estimates, because ngspice devices are silent in transient.
+
+**The single-edge deck does not flip where the sweeps do.** The first version of the impulse-sensitivity
+deck put DIV at the sweeps' flip (30.25 ps at the sources, tt) and started from the operating point. The
+base run resolved high by 450 ps, so a 0.02 ps DIV shift never moved the outputs by the 20 mV the read
+needs (development run from the working tree before 56e2eea, tt, schematic). A secant step on the output
+difference did not converge either, because the trajectory is not linear that far from balance: two
+steps moved DIV by 1.1 ps and the base run still left balance by 0.157 V at the read time. The deck now
+brackets the flip by the sign of the output difference at the end of six runs, four times over ±4 ps,
+which leaves DIV within 0.0064 ps of its own flip (31.56 ps at the sources at tt).
+
+**The channel noise read constant along the edge.** ngspice drops the device vectors after the `reset`
+that each run needs for its new parameters, and the densities came out as one value at every time. That
+gave 85.7 fs at tt with the wrong weights (development run before 56e2eea). Each run now saves them again
+after its `reset`. With the densities along the edge the estimate is 91.6, 150.2 and 56.5 fs at tt, ss and ff
+(signoff sim bbpd at 56e2eea, schematic), where the balance-point estimate reads 349.8, 526.3 and 204.5 fs
+in the same runs. The model bench at tt takes 91.6 fs, and its rows stay met with dither 2.00 ps and rj
+0.228 ps, against 1.839 and 0.261 ps in the CI run at 2c18dcf (signoff sim model at 56e2eea, schematic
+blocks). The model benches at ss and ff were not rerun.
+
+**The estimate costs CPU in two benches.** The impulse-sensitivity runs (24 to find the flip, 2 for the
+base and 79 injections) took 2.2 CPU-minutes at tt and 2.7 at ss. The bbpd bench went from 2.5 to about 5.2
+CPU-minutes at tt. The model bench, which characterises the detector at 50 % duty, printed cpu_min 8.40 at
+tt against 5.02 in the CI run at 2c18dcf, with a bbpd bench running beside it.
