@@ -432,7 +432,8 @@ after its `reset`. With the densities along the edge the estimate is 91.6, 150.2
 (signoff sim bbpd at 56e2eea, schematic), where the balance-point estimate reads 349.8, 526.3 and 204.5 fs
 in the same runs. The model bench at tt takes 91.6 fs, and its rows stay met with dither 2.00 ps and rj
 0.228 ps, against 1.839 and 0.261 ps in the CI run at 2c18dcf (signoff sim model at 56e2eea, schematic
-blocks). The model benches at ss and ff were not rerun.
+blocks). At ss and ff the model takes 150.2 and 56.5 fs and every row stays met, with dither 1.92 and 2.36
+ps, rj 0.245 and 0.244 ps and tracking_bw 2.17 and 2.23 MHz (signoff sim model at 02bf6cd, schematic blocks).
 
 **The estimate costs CPU in two benches.** The impulse-sensitivity runs (24 to find the flip, 2 for the
 base and 79 injections) took 2.2 CPU-minutes at tt and 2.7 at ss. The bbpd bench went from 2.5 to about 5.2
