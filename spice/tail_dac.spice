@@ -8,10 +8,8 @@ xnin ib ib vss vss sg13_lv_nmos w=0.5u l=1u m=8 $ sinks the 20 uA ib, eight unit
 * The reference's own noise reached both tails through this line and made most of the DCO's close-in
 * phase noise, so the sinks take their gate through a 1.3 us RC (pole 120 to 160 kHz). xnin stays on ib
 * ahead of it, so the reference current does not move.
-xrf0 ib gf1 vss rhigh w=0.5u l=15u $ four in series, about 200 kOhm
-xrf1 gf1 gf2 vss rhigh w=0.5u l=15u
-xrf2 gf2 gf3 vss rhigh w=0.5u l=15u
-xrf3 gf3 sinkgate vss rhigh w=0.5u l=15u
+* One serpentine of four legs: the junctions of a series chain took no .ic under KLU in the loop deck.
+xrf ib sinkgate vss rhigh w=0.5u l=14.6u b=3 $ about 196 kOhm
 xcf0 sinkgate vss cap_cmim w=29u l=29u $ four of 1.27 pF
 xcf1 sinkgate vss cap_cmim w=29u l=29u
 xcf2 sinkgate vss cap_cmim w=29u l=29u
