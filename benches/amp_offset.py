@@ -15,7 +15,7 @@ F_TANK = 4.0e9
 REFERENCES = 4
 CHAINS = ("i", "q")
 TANK_COMMON_V = 0.5
-TANK_PEAK_V = 0.28
+TANK_PEAK_V = 0.33
 PEAK_STEP_V = 0.02
 
 # coarse and fine DC sweeps of the comparator input (V)

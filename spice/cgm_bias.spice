@@ -35,13 +35,15 @@ xo_c0 ib_c0 pbias vdd vdd sg13_lv_pmos w=16u l=1u
 xo_c1 ib_c1 pbias vdd vdd sg13_lv_pmos w=16u l=1u
 
 * amplitude threshold
-* Replica of the peak_det follower and bleed, with its gate 0.1 vdd above the detector bias. The
-* detector passes only about half of the tank swing to vpk, so this trips near 0.30 to 0.33 V of
-* swing. Both dividers are rhigh ratios of vdd, so the threshold follows the detector over process
-* and temperature but scales with vdd.
+* Replica of the peak_det follower and bleed, with its gate about 0.14 vdd above the detector bias.
+* The ratio is set against vpk where the sequencer reads it, 38 REF cycles into a trial. The detector
+* is still charging after the first 16 ns and ends about 20 mV higher, so a ratio set on the early
+* reading trims two codes low. This one trips near 0.33 V of tank swing at tt, ss and ff. Both
+* dividers are rhigh ratios of vdd, so the threshold follows the detector over process and
+* temperature but scales with vdd.
 xvsw vtop enb vdd vdd sg13_lv_pmos w=4u l=0.13u $ wide so its drop does not move the ratio
-xrvt vtop vgate vss rhigh w=0.5u l=33u $ vgate = 0.75 vdd
-xrvb vgate vss vss rhigh w=0.5u l=100u $ with xrvt, 3 uA
+xrvt vtop vgate vss rhigh w=0.5u l=28.5u $ vgate = 0.786 vdd, 0.90 V at ss
+xrvb vgate vss vss rhigh w=0.5u l=104.5u $ with xrvt, 3 uA
 xfol vdd vgate vref vss sg13_lv_nmos w=1u l=0.13u m=8 $ 1/8 of the detector current density keeps vgate below vdd
 xrbl vref vss vss rhigh w=0.5u l=80u $ same bleed as peak_det
 xcref vref vss cap_cmim w=15u l=15u $ 0.34 pF holds vref against kickback
