@@ -38,7 +38,7 @@ xo_c1 ib_c1 pbias vdd vdd sg13_lv_pmos w=16u l=1u
 * Replica of the peak_det follower and bleed, with its gate about 0.14 vdd above the detector bias.
 * The ratio is set against vpk where the sequencer reads it, 38 REF cycles into a trial. The detector
 * is still charging after the first 16 ns and ends about 20 mV higher, so a ratio set on the early
-* reading trims two codes low. This one trips near 0.33 V of tank swing at tt, ss and ff. Both
+* reading trims one or two codes low. This one trips near 0.33 V of tank swing at tt, ss and ff. Both
 * dividers are rhigh ratios of vdd, so the threshold follows the detector over process and
 * temperature but scales with vdd.
 xvsw vtop enb vdd vdd sg13_lv_pmos w=4u l=0.13u $ wide so its drop does not move the ratio

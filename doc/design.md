@@ -140,15 +140,28 @@ Each core then runs 1.6 to 6.3 mA. The top code exceeds the 6 mA budget at tt an
 selects it there. At the trimmed codes both cores together draw 5.87 mA at tt, 8.52 mA at ss and 4.70 mA at ff.
 
 `peak_det` on each tank is a pair of AC-coupled source followers into a 0.1 pF hold capacitor. It passes only
-about half of the tank swing to `vpk`. `vref` comes from a replica follower whose gate sits at 0.75 vdd, so
-`amp_cmp` trips at a single-ended swing of 0.30 to 0.35 V. The first design's 0.55 V is out of reach of a tank
+about half of the tank swing to `vpk`. `vref` comes from a replica follower whose gate sits at 0.786 vdd, so
+`amp_cmp` trips near 0.33 V of single-ended swing at tt, ss and ff. The ratio is set against `vpk` where the
+sequencer reads it, 304 ns into a trial. The detector is still charging after 16 ns and gains about 20 mV more,
+so the earlier 0.75 vdd, set on the early reading, trimmed one or two codes low. The first design's 0.55 V is out of reach of a tank
 centred near 0.5 V, where the swing stops rising with current at about 0.45 V. The comparator has 20 µA stages and short loads and
 decides a 20 mV step in 2 ns, well inside a trim trial. With the first design's 1 µm loads it took 10.6 ns.
 
 The sequencer's 4-bit search keeps the largest tail code with neither `ahi_i` nor `ahi_q` high. In the dco
-bench it ends on code 4 at tt, 7 at ss and 2 at ff, with a mid-band swing of 0.303, 0.295 and 0.321 V. One code
-raises the swing by 25 to 31 mV and `vpk` by 16 to 20 mV. The comparator's mismatch offset is not simulated yet,
-so we do not know yet how many codes it can move the trim.
+bench, read at 304 ns, it ends on code 4 at tt, 7 at ss and 2 at ff, with a mid-band swing after 16 ns of 0.312,
+0.303 and 0.329 V. One code raises the swing by 25 to 30 mV and the settled `vpk` by 16 to 20 mV. The trimmed
+and the next code read as follows (`vpk` − `vref` at 304 ns, trim runs at 29c04c7):
+
+| corner | trimmed code | vpk − vref | next code | vpk − vref |
+|---|---|---|---|---|
+| tt | 4 | −14.9 mV | 5 | +4.7 mV |
+| ss | 7 | −23.9 mV | 8 | −7.2 mV |
+| ff | 2 | −7.7 mV | 3 | +12.7 mV |
+
+Note that the comparator's own offset without mismatch is about −3 mV at tt but about −7 mV at ss, 125 °C,
+where code 8 sits on the trip (one output at 1.04 V, the other at 0.37 V). At ss the nominal trim can
+therefore fall on 7 or 8. With mismatch (`amp_offset` bench, 5 samples at tt) a pair trips 10 mV early on
+average with 8.6 mV sigma, so at tt 12 of 20 pairs trim to 4, 6 to 3 and 2 to 5.
 
 In the lowest band at the dco bench's start-up code, the small-signal loop gain of the two cores in the
 Q-lagging mode is 1.66, 1.35 and 1.79 at tt, ss and ff, and 1.08, 0.92 and 1.16 in the Q-leading mode (CI run at 286ebb2), against our aim

@@ -543,3 +543,44 @@ that is taken at it. At tt the trim went from 4 to 2, fine_step_max from 127.1 t
 1.886 to 1.829, vox_max from 1.294 to 1.282 V (at code 3 instead of 5), the settled swing from 0.320 to
 0.247 V, start_amp from 0.230 to 0.150 V and loop_gain from 1.66 to 1.34 (both at code 1 instead of 3), and
 start_drift from −0.23 to +0.29 LSB. The coarse runs were not made cheaper.
+
+## Amplitude threshold against the settled detector
+
+**The threshold was set on the early reading.** With each trim trial read at 304 ns, the trim ended on 2, 6 and 0
+at tt, ss and ff, because `vpk` keeps rising for about 20 mV after the first 16 ns. We raised the replica's gate
+in `cgm_bias` and kept it a ratio of vdd next to the detector's own 0.65 vdd. The `rhigh` pair keeps its 133 µm
+and 3 µA. Each micrometre moved from `xrvt` to `xrvb` lifts `vref` by 7.4, 6.9 and 7.9 mV at tt, ss and ff
+(operating point of `cgm_bias` alone, hand run). At ss, 1.14 V, the gate now sits at 0.90 V.
+
+**0.78 vdd (xrvt l=29u, xrvb l=104u) trimmed to 4, 7 and 2, with ff on the edge.** At tt the dco bench ended on 4
+with code 4 at −11.2 mV and code 5 at +8.4 mV (`vpk` − `vref` at 304 ns). At ss code 8 read high at −3.7 mV and at
+ff code 2 read low at −3.7 mV. Since a pair trips early on average, ff would mostly have trimmed to 1 (tt from
+`signoff sim signoff/aitq.toml dco --corner tt`, ss and ff from the bench's own `trim_search` on the same netlist
+and headers, all on the uncommitted change to e46bfca, extracted banks).
+
+**0.786 vdd (l=28.5u and 104.5u) is kept.** The trim ends on 4, 7 and 2. At ss code 8 now sits on the
+comparator's trip, whose offset without mismatch is about −7 mV at 125 °C against −3 mV at tt, so ss can fall on
+7 or 8. Codes 8 at ss and 2 at ff read the same `vpk` − `vref` within 0.5 mV, so no single ratio gives both a
+margin. We kept ff clear of its trip, because at ff a trim one code low leaves only code 0 below it. The `tt`
+figures are from `signoff sim signoff/aitq.toml dco --corner tt` at 29c04c7 (device values as committed, the
+comment edited after the run), ss and ff from `trim_search` alone at 29c04c7 (extracted banks):
+
+| corner | ends on | code read low, vpk − vref | code read high, vpk − vref | swing after 16 ns, trimmed code |
+|---|---|---|---|---|
+| tt | 4 | 4, −14.9 mV | 5, +4.7 mV | 0.312 V |
+| ss | 7 | 7, −23.9 mV | 8, −7.2 mV (ahi 1.04 / 0.37 V) | 0.303 V |
+| ff | 2 | 2, −7.7 mV | 3, +12.7 mV | 0.329 V |
+
+At tt the bench reads tail_code 4, tank_amp 0.320 V, start_amp 0.226 V and loop_gain 1.646 at code 3, vox_max
+1.293 V at code 5, band_low 3.633 GHz, band_high 4.344 GHz, overlap 25.3 MHz, fine_step 145.4 kHz and fine_span
+2.17, in 14.65 CPU-minutes (2.96 for the trim) on a shared machine. The trim costs about 0.6 CPU-minutes more than
+at code 2, because one more trial reaches the replay. `signoff sim signoff/aitq.toml dco --corner ff` at 29c04c7
+(extracted banks) ends on 2 with the same trials as `trim_search`, and reads tank_amp 0.322 V, start_amp 0.255 V
+and loop_gain 2.047 at code 1, vox_max 1.369 V at code 3, band_low 3.768 GHz, band_high 4.471 GHz, overlap
+35.4 MHz, fine_step 189.4 kHz and fine_span 2.81, in 16.24 CPU-minutes. The whole dco bench was not run at ss.
+
+**The offset still moves the trim by one code.** `amp_offset` now drives its detectors at a 0.33 V peak, near the
+new trip (`vpk` − `vref` about +1 mV there without mismatch). `signoff sim benches/crossings.toml amp_offset
+--corner tt --samples 5 -j 2` at 29c04c7 gives 20 pairs whose trip, referred to `vpk`, is 10.0 mV early on
+average with 8.6 mV sigma (21.9 mV early to 9.1 mV late). Against the codes at tt this puts 12 pairs on 4, 6 on 3
+and 2 on 5. The bench took 68 to 80 CPU-seconds a sample.
