@@ -66,32 +66,34 @@ xk12p c1 k vdd vdd sg13_lv_pmos w=2u l=0.26u
 
 * second self-biased stage
 * A plain inverter here met the slow edge of c1 at its own trip point and tripled the spread.
-xqc c1 q cap_cmim w=10u l=10u  $ 150 fF, about 3x the stage gate
-xqf c2 q vss rppd w=1u l=42u  $ about 11 k
-xq1n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
-xq1p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
-xq2n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
-xq2p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
-xq3n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
-xq3p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
-xq4n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
-xq4p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
-xq5n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
-xq5p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
-xq6n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
-xq6p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
-xq7n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
-xq7p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
-xq8n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
-xq8p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
-xq9n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
-xq9p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
-xq10n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
-xq10p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
-xq11n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
-xq11p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
-xq12n c2 q vss vss sg13_lv_nmos w=1u l=0.13u
-xq12p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
+* Its NMOS threshold led the spread at 1u/0.13u, so the stage is now at twice the length and twice
+* the width, four times the area at the same W/L.
+xqc c1 q cap_cmim w=20u l=20u  $ 600 fF, about 3x the stage gate
+xqf c2 q vss rppd w=2u l=21u  $ about 2.7 k, a time constant near 1.6 ns with xqc
+xq1n c2 q vss vss sg13_lv_nmos w=2u l=0.26u
+xq1p c2 q vdd vdd sg13_lv_pmos w=4u l=0.26u
+xq2n c2 q vss vss sg13_lv_nmos w=2u l=0.26u
+xq2p c2 q vdd vdd sg13_lv_pmos w=4u l=0.26u
+xq3n c2 q vss vss sg13_lv_nmos w=2u l=0.26u
+xq3p c2 q vdd vdd sg13_lv_pmos w=4u l=0.26u
+xq4n c2 q vss vss sg13_lv_nmos w=2u l=0.26u
+xq4p c2 q vdd vdd sg13_lv_pmos w=4u l=0.26u
+xq5n c2 q vss vss sg13_lv_nmos w=2u l=0.26u
+xq5p c2 q vdd vdd sg13_lv_pmos w=4u l=0.26u
+xq6n c2 q vss vss sg13_lv_nmos w=2u l=0.26u
+xq6p c2 q vdd vdd sg13_lv_pmos w=4u l=0.26u
+xq7n c2 q vss vss sg13_lv_nmos w=2u l=0.26u
+xq7p c2 q vdd vdd sg13_lv_pmos w=4u l=0.26u
+xq8n c2 q vss vss sg13_lv_nmos w=2u l=0.26u
+xq8p c2 q vdd vdd sg13_lv_pmos w=4u l=0.26u
+xq9n c2 q vss vss sg13_lv_nmos w=2u l=0.26u
+xq9p c2 q vdd vdd sg13_lv_pmos w=4u l=0.26u
+xq10n c2 q vss vss sg13_lv_nmos w=2u l=0.26u
+xq10p c2 q vdd vdd sg13_lv_pmos w=4u l=0.26u
+xq11n c2 q vss vss sg13_lv_nmos w=2u l=0.26u
+xq11p c2 q vdd vdd sg13_lv_pmos w=4u l=0.26u
+xq12n c2 q vss vss sg13_lv_nmos w=2u l=0.26u
+xq12p c2 q vdd vdd sg13_lv_pmos w=4u l=0.26u
 
 * driver, self-biased as well
 * As a plain inverter it met the slow edge of c2 at its own trip point, which gave 3 ps of
@@ -99,27 +101,41 @@ xq12p c2 q vdd vdd sg13_lv_pmos w=2u l=0.13u
 xdc c2 g cap_cmim w=14u l=14u  $ 294 fF, about 3x the driver gate
 xdf out g vss rppd w=1u l=21u  $ about 5.4 k, a time constant of 1.6 ns with xdc
 xd1n out g vss vss sg13_lv_nmos w=1.5u l=0.13u  $ four samplers and 600 um of route, about 130 fF
-xd1p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
 xd2n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
-xd2p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
 xd3n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
-xd3p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
 xd4n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
-xd4p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
 xd5n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
-xd5p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
 xd6n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
-xd6p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
 xd7n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
-xd7p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
 xd8n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
-xd8p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
 xd9n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
-xd9p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
 xd10n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
-xd10p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
 xd11n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
-xd11p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
 xd12n out g vss vss sg13_lv_nmos w=1.5u l=0.13u
-xd12p out g vdd vdd sg13_lv_pmos w=3u l=0.13u
+* The PMOS length led the driver's spread, so its PMOS is split into twice as many
+* instances as the NMOS (the length mismatch is drawn once an instance).
+xd1p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd2p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd3p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd4p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd5p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd6p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd7p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd8p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd9p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd10p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd11p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd12p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd13p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd14p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd15p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd16p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd17p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd18p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd19p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd20p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd21p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd22p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd23p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd24p out g vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 .ends
