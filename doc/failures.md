@@ -586,3 +586,61 @@ four buffers has 144 more transistors, so the dco, loop and model benches will b
 d6768c6) the tanks read Q at 90.158° and the buffered clocks Q at 90.124°, Ib at 179.91° and Qb at 269.97°. The
 buffers thus move Q, Ib and Qb by −0.03 to −0.19° against their tanks. We have not yet run the schematic banks
 to tell whether the tanks' 0.16° comes from the drawn banks' wiring.
+
+## Clock buffer second stage and driver
+
+The CMOS stages' parts of the clkbuf spread were about 0.15, 0.19 and 0.19 ps at d6768c6, led by the second
+stage's NMOS threshold and the driver's PMOS length. We tried two second stages, both with the driver's PMOS
+split into 24 instances of 1.5 µm (the NMOS stays at 12 of 1.5 µm, so the drive and the load on c2 are
+unchanged). The trials ran in copies of the worktree at 38c2603 with only `spice/clkbuf.spice` changed, with
+`signoff sim signoff/aitq.toml clkbuf --corner tt --samples 6 -j 1` on the schematic.
+
+| Second stage | Samples | Spread, pooled | Delay | Power a buffer | Duty |
+|---|---|---|---|---|---|
+| d6768c6: 12 × 1u/0.13u and 2u/0.13u, 150 fF, 11 k | 20 | 0.345 ps | 159.7 ps | 2.80 mW | not read |
+| NMOS only at 2u/0.26u, 294 fF, 5.4 k | 5 | 0.216 ps | 161.0 ps | 3.07 mW | 52.2 % |
+| both at 0.26u (2u and 4u), 600 fF, 2.7 k | 6 | 0.171 ps | 174.9 ps | 2.88 mW | 52.6 % |
+
+**The NMOS alone at four times its area cost power.** With the NMOS at 0.26 µm and the PMOS at 0.13 µm the
+buffer drew 0.27 mW more for a smaller cut in the spread. We did not look into the extra current, and we
+stopped the run after 5 samples once the other trial led.
+
+**The whole second stage at four times its area.** We kept the last trial (698acde). The coupling capacitor
+and the feedback resistor are scaled with the gate, so the time constant stays near 1.6 ns and the feedback
+still returns about 2.4 % of the output swing at 4 GHz (estimated from the values, not read). The delay rose by 15 ps because the first stage now
+drives four times the gate. The buffer has 93 transistors against 81 before.
+
+**Sample 13 still misses the I/Q row at sf.** On the drawn banks at 698acde, `signoff sim signoff/aitq.toml iq
+--corner sf --samples 20 -j 3 --out build/signoff/iq_sf` read a worst of 3.25° on sample 13 (3.15° on the old
+buffer), with 19 samples within 2.61° and three over the 1.5° stretch. The tank error on that sample is
+2.05°. The tank's I differential crosses 180.0° apart on its rising and falling edges, so the 1.31° by which
+Ib leads is the buffers' own. Taken against their mean, the four buffer delays on that sample are +0.64,
+−0.18, −0.27 and −0.20 ps for I, Q, Ib and Qb, so the I buffer alone is late. Over the 20 samples the four
+buffers spread by 0.23 ps pooled, and I is on average 0.12 ps later than the mean, which matches the
+systematic shift read without mismatch at tt. The CML pair, the tail and the first stage of the I buffer come
+before every changed device in the deck, so they probably kept their draws from d6768c6 and are the first
+place to look. The run took 15.8 CPU-minutes (0.60 to 1.09 a sample), against about 12 before, with other
+work on the machine.
+
+| Sample | I/Q error | Tank error | Q | Ib | Qb |
+|---|---|---|---|---|---|
+| 1 | 0.84° | 0.31° | 89.16° | 179.37° | 269.90° |
+| 2 | 1.42° | 0.37° | 89.24° | 179.87° | 268.58° |
+| 3 | 1.32° | 1.46° | 91.32° | 179.88° | 271.29° |
+| 4 | 1.86° | 1.75° | 91.15° | 179.76° | 271.86° |
+| 5 | 0.90° | 0.62° | 90.90° | 179.70° | 270.12° |
+| 6 | 1.38° | 1.45° | 91.30° | 180.09° | 271.38° |
+| 7 | 2.61° | 1.87° | 87.39° | 179.69° | 267.42° |
+| 8 | 0.91° | 1.00° | 89.09° | 180.07° | 269.63° |
+| 9 | 0.60° | 0.50° | 90.29° | 179.41° | 270.60° |
+| 10 | 1.06° | 0.97° | 90.73° | 179.94° | 271.06° |
+| 11 | 1.33° | 1.94° | 91.33° | 179.18° | 271.33° |
+| 12 | 0.48° | 0.35° | 89.52° | 179.68° | 269.66° |
+| 13 | 3.25° | 2.05° | 86.77° | 178.69° | 266.75° |
+| 14 | 1.38° | 1.55° | 88.62° | 180.08° | 268.79° |
+| 15 | 1.03° | 0.24° | 90.21° | 180.01° | 268.97° |
+| 16 | 0.68° | 0.22° | 90.01° | 179.32° | 269.39° |
+| 17 | 0.17° | 0.14° | 89.83° | 179.87° | 270.03° |
+| 18 | 0.67° | 0.10° | 89.76° | 179.91° | 269.33° |
+| 19 | 1.37° | 0.64° | 91.05° | 180.31° | 271.37° |
+| 20 | 0.38° | 0.37° | 89.70° | 179.74° | 269.62° |
