@@ -609,6 +609,11 @@ stopped the run after 5 samples once the other trial led.
 and the feedback resistor are scaled with the gate, so the time constant stays near 1.6 ns and the feedback
 still returns about 2.4 % of the output swing at 4 GHz (estimated from the values, not read). The delay rose by 15 ps because the first stage now
 drives four times the gate. The buffer has 93 transistors against 81 before.
+Over 20 samples at tt (`signoff sim signoff/aitq.toml clkbuf --corner tt --samples 20 -j 2` at 698acde) the
+spread is 0.216 ps pooled (0.13 to 0.30 ps in single samples), within the 0.25 ps budget. The delay is 174.9
+ps, the power 2.89 mW a buffer, the duty 52.7 % and the input load 18.4 and 21.3 fF on the two inputs. The
+bench took 120 CPU seconds a sample (97 to 164) on a loaded machine. We have not run the block bench at ss,
+sf or fs on this buffer, so its duty cycle there is not read.
 
 **Sample 13 still misses the I/Q row at sf.** On the drawn banks at 698acde, `signoff sim signoff/aitq.toml iq
 --corner sf --samples 20 -j 3 --out build/signoff/iq_sf` read a worst of 3.25° on sample 13 (3.15° on the old
@@ -616,8 +621,8 @@ buffer), with 19 samples within 2.61° and three over the 1.5° stretch. The tan
 2.05°. The tank's I differential crosses 180.0° apart on its rising and falling edges, so the 1.31° by which
 Ib leads is the buffers' own. Taken against their mean, the four buffer delays on that sample are +0.64,
 −0.18, −0.27 and −0.20 ps for I, Q, Ib and Qb, so the I buffer alone is late. Over the 20 samples the four
-buffers spread by 0.23 ps pooled, and I is on average 0.12 ps later than the mean, which matches the
-systematic shift read without mismatch at tt. The CML pair, the tail and the first stage of the I buffer come
+buffers spread by 0.23 ps pooled, and I is on average 0.12 ps later than the mean, which is in line with
+the systematic shift read without mismatch at tt. The CML pair, the tail and the first stage of the I buffer come
 before every changed device in the deck, so they probably kept their draws from d6768c6 and are the first
 place to look. The run took 15.8 CPU-minutes (0.60 to 1.09 a sample), against about 12 before, with other
 work on the machine.
