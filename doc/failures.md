@@ -723,3 +723,30 @@ work on the machine.
 | 18 | 0.67° | 0.10° | 89.76° | 179.91° | 269.33° |
 | 19 | 1.37° | 0.64° | 91.05° | 180.31° | 271.37° |
 | 20 | 0.38° | 0.37° | 89.70° | 179.74° | 269.62° |
+
+## Loop deck with the filtered tail DAC
+
+**The loop deck's start lost its matrix under KLU.** With the sink-gate filter built as four `rhigh` in
+series, the loop bench stopped in its first fit run at tt (`doAnalyses: out of memory`, after ngspice warned
+that KLU could not create the element that an `.ic` needs). The `.ic` lines on the three junctions between
+the resistors were the cause: with them left out the deck ran, and it also ran with the sparse solver. The
+filter's resistor is now one `rhigh` serpentine of four legs (`b=3`, 196 kOhm against 195.6 kOhm for the
+chain at tt), which has no such junctions, and the loop bench at tt locked with every row met.
+
+## Logic clock-to-output and calibration wander
+
+**The logic's own clock-to-output was tried in the model and dropped.** The path that carries each new code
+from the delta-sigma's code registers takes 1.314, 2.082 and 0.885 ns at the typical, slow and fast Liberty
+corners of the routed logic, while the longest path to `fine` (3.73 ns at slow) starts at the state register
+and goes through the MANUAL select, which is static while the loop runs. Typing the longest path into the model
+pushed beta to its upper clamp at ss, since the code then lands half way through the cycle that the
+calibration's lag of 3 reads. With the code-register path the model bench met every row at tt, but the slowest
+cold start grew from 12.00 to 14.70 us. The loop deck could not follow, because with a 1.3 ns output delay in
+the co-simulation the fit run's divider left reset about 12 ns late. So the model and the loop deck both keep
+the co-simulation's 10 ps, and the item stays open. These runs were made on a branch that was not kept.
+
+**Longer calibration windows did not narrow the bandwidth.** In the model, windows of 16,384 cycles or beta
+steps of 1/64 cut beta's wander within a run by two to three times, but over seeds 1 to 9 the tracking
+bandwidth still spread by 11 to 26 % rms at tt, ss and ff, as with the logic's own calibration. The seeds'
+mean beta differs by only 10 to 20 %, so the spread comes from each seed's bang-bang gain and from reading
+the transfer from one window, not from beta. This study was also run on the branch that was not kept.
