@@ -102,6 +102,15 @@ def table(build):
                     text = f"{value:.4g}"
                     cells.append(text if meets(row, value) else f"**{text}**")
             source = SOURCES.get(row["name"], row.get("about", ""))
+            # a row judged only at a crossing corner gives its figure beside the source
+            for corner in sorted(row.get("corners") or ()):
+                if corner not in CORNERS:
+                    if (row["name"], corner) not in values:
+                        source += f" ({corner}: not run)"
+                        continue
+                    value = worst(row, values[row["name"], corner])
+                    text = f"{value:.4g}"
+                    source += f" ({corner}: {text if meets(row, value) else f'**{text}**'})"
             lines.append(f"| {row['name']} ({limit_text(row)}) | " + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines)
 

@@ -213,7 +213,7 @@ The bus writes on a REF edge when `we` is high, and `rdata` follows `addr` combi
 | 0x06 | GEAR_DWELL | [15:0] | 64 | cycles in each of gears 1 to 6, at least 64 |
 | 0x07 | BIAS_WAIT | [15:0] | 125 | cycles from bias on to divider release |
 | 0x08 | LOCK_WINDOW | [9:0] | 32 | cycles a lock window and a gear window |
-| 0x09 | LOCK_THRESHOLD | [9:0] | 16 | a window of e is balanced when the magnitude of its sum is below this |
+| 0x09 | LOCK_THRESHOLD | [9:0] | 16 | a window of e is balanced when the magnitude of its sum is below this (for lock, only the first window of a run must be) |
 | 0x0a | CAL_TARGET | [15:0] signed | 90 | calibration target, count in a 4096-cycle window |
 | 0x0b | BETA_TRACK | [15:0] | 4096 | β_track with the calibration off, and where it starts |
 | 0x0c | BAND_WINDOW | [7:0] | 64 | cycles a band count window |
