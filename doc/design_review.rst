@@ -290,9 +290,10 @@ Review after the logic, model and corners landed
 ------------------------------------------------
 
 A third reading took the loop as it stood with the logic, the model and the corners, and added R23 to R34.
-The I/Q and phase-noise findings (R27 to R29 and R31) are not fixed yet and stay on the pending list. Unless a
-row names another run, its figures come from the clean-clone CI run at commit 286ebb2, from the schematic with
-the coarse banks as extracted, or from the model where the row says so.
+The fixes for R27, R29 and R31 are in. R28's proposed lag made the I/Q error worse and was not kept, and the
+I/Q row is still missed at ss. Unless a row names another run, its figures come from the clean-clone CI run at
+commit ee72696, from the schematic with the coarse banks as extracted, or from the model where the row says
+so.
 
 .. list-table::
    :header-rows: 1
@@ -339,19 +340,28 @@ the coarse banks as extracted, or from the model where the row says so.
    * - R27
      - The worst I/Q sample is set by the clock buffers' first CMOS stage.
      - serious
-     - Not fixed yet.
-     - iq_phase: 3.25 deg at ss sample 8, the one sample of 100 over 3 deg (CI run at 286ebb2). Pending
-       iq_phase and clkbuf_delay_mismatch.
+     - The first self-biased stage has four times its area in twelve instances, the second stage four times
+       its area, the driver's PMOS 24 instances, and every feedback resistor is ``rppd``, whose mismatch (0.31 %
+       against 4.1 % for the short ``rhigh``) had set a large part of the spread.
+     - ``clkbuf`` block bench at 698acde (outside CI): delay spread 0.216 ps sigma at tt, within its 0.25 ps
+       budget, at 175 ps of delay and 2.89 mW a buffer. iq_phase: 2.53, 3.15, 2.43, 2.48 and 2.54 deg at tt,
+       ss, ff, sf and fs, two samples of 100 over 3 deg, both at ss (pending iq_phase).
    * - R28
      - The tank's I/Q error comes from the coupling pair's threshold mismatch.
      - serious
-     - Not fixed yet (a coupling lag near 60 degrees is the proposed fix).
-     - Pending iq_phase.
+     - Not fixed. The lag of the running DCO with the present ``rppd`` 1 × 2 um is 23 degrees, and 1 × 5 um
+       gives 44. On the same 20 draws at tt the worst sample went from 2.78 deg to 3.31 at 1 × 3 um and 4.50 at
+       1 × 5 um, since the coupling's amplitude falls (gate swing 0.77 of the tank's at 2 um, 0.45 at 5 um) and
+       the tanks' other mismatches then count for more. The lag resistors are about half of the phase-noise
+       estimate at 1 MHz. The resistors stay at 1 × 2 um.
+     - iq bench runs at efdfd3e, 81a86b0 and b5792ba against edbe495 (tt, 20 samples); pending iq_phase.
    * - R29
      - The fine span at the ss cold crossing was read before the DCO settled.
      - serious
-     - Not fixed yet. The 0.28 um fine unit and a settled reading are the proposed fix.
-     - Pending crossing_dco_ss_cold.
+     - Fine unit 0.28 um. The worst band at ss cold on the extracted banks is band 23, not 31, and the new
+       row fine_span_cold reads bands 23 and 24 from rise 40 of a run, once the swing has settled.
+     - fine_span_cold: 1.583 at ss, −40 °C, 1.14 V with wcs passives; fine_span 2.17, 1.93 and 2.81 at tt,
+       ss and ff; fine_step at most 189.6 kHz (dco bench at ff).
    * - R30
      - ``vbp`` settled with about 12 ns and the lift rail with about 17 ns.
      - serious
@@ -362,22 +372,26 @@ the coarse banks as extracted, or from the model where the row says so.
    * - R31
      - The DCO's close-in phase noise comes from the bias reference through ``vbp``.
      - moderate
-     - Not fixed yet.
-     - Pending dco_phase_noise (-105.9, -106.4 and -106.8 dBc/Hz at 1 MHz, model estimate, CI run at 286ebb2).
+     - A 196 kOhm and 5.1 pF RC on the DAC's sink-gate line (pole near 130 kHz), with a bypass for about
+       0.4 us after ``en`` rises and a clear while it is low, so that start-up and restart keep their timing,
+       and dump switches that keep every idle sink saturated, so that a code step does not kick the filtered
+       gate.
+     - dco_phase_noise met: −111.3, −110.4 and −111.8 dBc/Hz at 1 MHz at tt, ss and ff (model estimate);
+       the tank's own differential white noise now leads at 1 MHz.
    * - R32
      - The dco bench broke only the I pair for its start-up gain and read the start at 15 ns.
      - moderate
      - Both cores' pairs are broken and driven in quadrature, each mode's gain is read at its zero phase, and
        the start run lasts 30 ns.
-     - ``dco`` bench (CI run at 286ebb2): Q lagging 1.66, 1.35 and 1.79, Q leading 1.08, 0.92 and 1.16 at tt,
-       ss and ff, and 0.23, 0.21 and 0.21 V of swing at 30 ns. The gain is under our aim of 2 (pending
-       dco_loop_gain).
+     - ``dco`` bench (CI run at ee72696, the trim read after the sequencer's own wait): Q lagging 1.64, 1.33
+       and 2.04, Q leading 1.07, 0.91 and 1.26 at tt, ss and ff, and 0.23, 0.20 and 0.25 V of swing at 30 ns.
+       The gain is under our aim of 2 at tt and ss (pending dco_loop_gain).
    * - R33
      - The oxide measurement read only ``qdco``.
      - moderate
      - The dco bench reads every thin-oxide device of its deck.
-     - oxide_stress: 1.294, 1.189 and 1.364 V at tt, ss and ff, worst on a ``div2_cml`` latch node (CI run at
-       286ebb2).
+     - oxide_stress: 1.293, 1.188 and 1.369 V at tt, ss and ff, worst on a ``div2_cml`` latch node (CI run at
+       ee72696).
    * - R34
      - CI would not land on a 2-core machine.
      - serious
@@ -389,4 +403,5 @@ the coarse banks as extracted, or from the model where the row says so.
        the flow. The benches printed dco 34.7, fine 5.2, iq 43.3, loop 42.9, model 17.5 and logic 3.9
        CPU-minutes, and the three faults 12.5.
        With the flow (19.2), the CI run at 2c18dcf took 169.4 CPU-minutes and 1806 s on a machine with nothing
-       else running.
+       else running. The I/Q and noise fixes took it to 226.6 CPU-minutes and 2288 s at ee72696 (iq 65.0, loop
+       50.8, model 24.7, flow 26.3), over the budget again (pending ci_cpu_budget).
