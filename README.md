@@ -87,7 +87,8 @@ pair drew its power from five supply domains: 8.38 mW for the oscillator, its bi
 the dividers and detectors, 11.43 mW for the clock buffers, 0.99 mW for the lane samplers and 0.02 mW for the
 code-line drivers at tt.
 
-The phase-noise estimate at 1 MHz is −111.3, −110.4 and −111.8 dBc/Hz at tt, ss and ff (model bench), after
+The phase-noise estimate at 1 MHz is −111.3, −110.4 and −111.8 dBc/Hz at tt, ss and ff (model bench in the
+same run, model estimate from transistor runs on the extracted banks), after
 an RC filter on the tail DAC's sink gates took the bias reference's noise out of the tails. The detector's
 added noise, estimated from the impulse sensitivity of its decision and the kit's channel noise along the REF
 edge, is 0.092, 0.150 and 0.057 ps rms at tt, ss and ff (`bbpd` bench at 56e2eea, outside CI, schematic).
