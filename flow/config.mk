@@ -21,6 +21,11 @@ export SETUP_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.55
 
+# A free site each side of every cell, because abutting cells' pins crowd each other's Metal2 vias
+# and detailed routing spent most of its time on those conflicts.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # The platform's tracks miss the cells' grid, which slows detailed routing by about three.
 export MAKE_TRACKS   = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
@@ -34,3 +39,7 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export NUM_CORES ?= 2
 export ABC_AREA = 1
+
+# The final report's IR drop analysis gives no figure we use, so it is left out.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
