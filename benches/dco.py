@@ -67,8 +67,11 @@ FINE_FIRST_RISES = {0: 7, 1: 7, 255: 20, 256: 20, 510: 7, 511: 7}
 FINE_PERIODS = {0: 4, 1: 4, 255: 8, 256: 8, 510: 4, 511: 4}
 TRIM_RATE_PERIODS = 2
 
-# Each run stops just past its last counted rise, for a band up to 5 % slower than estimated.
+# Each run stops just past its last counted rise, for a band up to 5 % slower than estimated. A coarse
+# run after the first of its half stops 2 % after the last rise of the code below it at the same fine
+# end, since the bands rise with code. At tt that took 13 ns off the 206 ns of coarse runs.
 STOP_MARGIN = 0.95
+COARSE_STOP_MARGIN = 1.02
 SETTLED_START_NS = 9.0
 SETTLED_STOP_NS = 12.0
 SETTLED_PERIODS = 10
@@ -99,10 +102,11 @@ def guess_hertz(coarse):
     return (3.65 + 0.8 * coarse / 31) * 1.06e9
 
 
-def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco"):
+def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco", samplers=True):
     """The DCO on its own bias and DAC, loaded by its next stages, with a start-up kick.
 
-    Codes come from DC sources through kit inverters, and set_code moves them between runs.
+    Codes come from DC sources through kit inverters, and set_code moves them between runs. Without
+    samplers the buffers drive their route capacitance alone.
     """
     vdd = corner.vdd
     lines = [f'.include "{sim.ROOT / "spice" / "qdco.spice"}"',
@@ -143,7 +147,8 @@ def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco"):
     for phase, (plus, minus, bias) in {"i": ("i_p", "i_n", "ib_b0"), "q": ("q_p", "q_n", "ib_b1"),
                                        "ib": ("i_n", "i_p", "ib_b2"), "qb": ("q_n", "q_p", "ib_b3")}.items():
         lines.append(f"xbuf_{phase} {plus} {minus} clk_{phase} {bias} vdd 0 clkbuf")
-        lines += [f"xs_{phase}{lane} clk_{phase} vdd 0 sampler" for lane in range(4)]
+        if samplers:
+            lines += [f"xs_{phase}{lane} clk_{phase} vdd 0 sampler" for lane in range(4)]
         lines.append(f"xw_clk_{phase} clk_{phase} 0 cparasitic c=80f")
 
     # The kick starts both tanks in the Q-lagging mode, so the run skips the slow build-up from noise.
@@ -186,15 +191,22 @@ def stop_ns(last_rise, hertz):
     return math.ceil(last_rise / (STOP_MARGIN * hertz) * 1e11) / 100
 
 
-def window_measures(tag, start_ns, stop_ns):
-    """Tank swing and the Q delay behind I in one window."""
-    return [f"meas tran {tag}_max max v(i_p) from={start_ns}n to={stop_ns}n",
-            f"meas tran {tag}_min min v(i_p) from={start_ns}n to={stop_ns}n",
+def window_measures(tag, start_ns, stop_ns=None):
+    """Tank swing and the Q delay behind I in one window, to the end of the run unless given."""
+    end = f" to={stop_ns}n" if stop_ns is not None else ""
+    return [f"meas tran {tag}_max max v(i_p) from={start_ns}n{end}",
+            f"meas tran {tag}_min min v(i_p) from={start_ns}n{end}",
             f"meas tran {tag}_lag trig vi val=0 rise=1 td={start_ns}n targ vq val=0 rise=1 td={start_ns}n"]
 
 
-def opening(corner, saves, **kick):
-    return [testbench(corner, **kick), ".control", "set numdgt = 12", "save " + " ".join(saves)]
+def opening(corner, saves, **options):
+    return [testbench(corner, **options), ".control", "set numdgt = 12", "save " + " ".join(saves)]
+
+
+# Every run but the oxide walk and the loop gain leaves out the samplers, a fifth of the deck's devices.
+# Behind the buffers they moved the tank swing by 3 uV and coarse 16 and 31 at both fine ends by at most
+# 16 kHz (tt, tail 5, scratch runs on this branch).
+TANK_ONLY = {"samplers": False}
 
 
 def setting(corner, tail, coarse, fine):
@@ -212,7 +224,8 @@ TANK_SAVES = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"]
 
 def trim_deck(corner, tail):
     """One trim trial at mid band: both comparator outputs, the detector levels and the swing."""
-    body = opening(corner, TANK_SAVES + ["v(ahi_i)", "v(ahi_q)", "v(vpk_i)", "v(vpk_q)", "v(vref)", "i(vdd_dco)"])
+    body = opening(corner, TANK_SAVES + ["v(ahi_i)", "v(ahi_q)", "v(vpk_i)", "v(vpk_q)", "v(vref)", "i(vdd_dco)"],
+                   **TANK_ONLY)
     body += setting(corner, tail, *TRIM_CODES)
     body += [f"stop when v(ahi_i) > {corner.vdd / 2}", f"stop when v(ahi_q) > {corner.vdd / 2}"]
     body.append(f"tran {step_ps(guess_hertz(TRIM_CODES[0])):.4g}p {TRIM_STOP_NS}n")
@@ -294,24 +307,35 @@ def hold_deck(corner, tail, tank_file):
 
 
 def coarse_deck(corner, tail, codes, title, trim_hertz):
-    """Two runs a coarse code, with the fine code at 0 and at 511.
+    """Two runs a coarse code, with the fine code at 0 and at 511, in rising code order.
 
-    Each code gets its own start. Codes stepped by PWL sources within one tt run did not settle: after a
-    fine step of 511 the frequency still moved by 2 to 5 MHz a ns, and 2 ns after the carry from coarse 15
-    to 16 it was 10 MHz low. Even a step of coarse bit 0 alone read 1.7 MHz away from its own run.
+    Each code gets its own start. Codes stepped within one run read well away from their own runs, as
+    the coarse switches keep state for tens of ns. The first code's runs stop at the estimate from the
+    trim band, and every later run at its own margin past the last rise of the code below it. Each
+    run prints its stop as tag_stop, and the returned span is the estimate.
     """
-    body = opening(corner, TANK_SAVES)
+    body = opening(corner, TANK_SAVES, **TANK_ONLY)
+    floor_ns = COARSE_WINDOW_NS + 0.5
     span = 0.0
-    for code in codes:
-        stop = max(stop_ns(COARSE_FIRST_RISE + COARSE_PERIODS, band_estimate(trim_hertz, code)),
-                   COARSE_WINDOW_NS + 0.5)
+    for index, code in enumerate(codes):
+        stop = max(stop_ns(COARSE_FIRST_RISE + COARSE_PERIODS, band_estimate(trim_hertz, code)), floor_ns)
         for end, fine in (("lo", 0), ("hi", FINE_TOP)):
             tag = f"c{code}{end}"
             body += setting(corner, tail, code, fine)
-            body.append(f"tran {step_ps(guess_hertz(code)):.4g}p {stop}n")
+            if index == 0:
+                body += [f"let {tag}_stop = {stop}e-9", f"set {tag}_stop = $&{tag}_stop"]
+            body.append(f"tran {step_ps(guess_hertz(code)):.4g}p ${tag}_stop")
             body += ["let vi = v(i_p) - v(i_n)", "let vq = v(q_p) - v(q_n)"]
             body += rise_measures(tag, COARSE_FIRST_RISE, COARSE_PERIODS)
-            body += window_measures(tag, COARSE_WINDOW_NS, stop)
+            body += window_measures(tag, COARSE_WINDOW_NS)
+            body.append(f"echo {tag}_stop = ${tag}_stop")
+
+            # next code's stop, kept as a variable since destroy clears every vector
+            if index + 1 < len(codes):
+                after = f"c{codes[index + 1]}{end}_stop"
+                body += [f"let {after} = {tag}_b * {COARSE_STOP_MARGIN}",
+                         f"if {after} < {floor_ns}e-9", f"let {after} = {floor_ns}e-9", "end",
+                         f"set {after} = $&{after}"]
             body.append("destroy all")
             span += stop
     body.append(".endc")
@@ -323,7 +347,7 @@ def fine_deck(corner, tail, band, top_hertz, low_hertz, target_codes):
 
     A last, longer run checks the code for 4.000 GHz and takes the settled tank swing there.
     """
-    body = opening(corner, TANK_SAVES)
+    body = opening(corner, TANK_SAVES, **TANK_ONLY)
     span = 0.0
     for code in FINE_STEPS:
         stop = stop_ns(FINE_FIRST_RISES[code] + FINE_PERIODS[code], low_hertz)
@@ -349,7 +373,7 @@ def fine_deck(corner, tail, band, top_hertz, low_hertz, target_codes):
 
 def startup_deck(corner, tail):
     """Lowest band from a small kick: the swing over time, then the settled swing."""
-    body = opening(corner, TANK_SAVES, kick_ma=SMALL_KICK_MA, kick_ns=SMALL_KICK_NS)
+    body = opening(corner, TANK_SAVES, kick_ma=SMALL_KICK_MA, kick_ns=SMALL_KICK_NS, **TANK_ONLY)
     body += setting(corner, tail, 0, 0)
     body.append(f"tran {step_ps(guess_hertz(0)):.4g}p {START_STOP_NS}n")
     body += ["let vi = v(i_p) - v(i_n)", "let vq = v(q_p) - v(q_n)"]
@@ -616,8 +640,10 @@ def main():
         deck, span = loop_gain_deck(corner, tail_low)
         gain_job = pool.submit(run, "loop_gain", deck, span)
         values = {}
-        for job in jobs:
+        for index, job in enumerate(jobs):
             values.update(sim.measures(job.result()))
+            simulated[f"coarse{index}"] = sum(values[f"c{code}{end}_stop"] for code in halves[index]
+                                              for end in ("lo", "hi")) * 1e9
 
         low, high, swing = {}, {}, {}
         for code in COARSE_CODES:

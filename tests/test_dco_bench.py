@@ -270,3 +270,31 @@ def test_loop_gain_breaks_both_cores_and_drives_them_in_quadrature(monkeypatch):
     # each mode's response is projected back onto its own drive
     assert "(v(i_p) - v(i_n) + 1 * j(v(q_p) - v(q_n))) / 2" in deck
     assert "(v(i_p) - v(i_n) + -1 * j(v(q_p) - v(q_n))) / 2" in deck
+
+
+def test_samplers_are_left_out_of_the_tank_runs():
+    assert len(re.findall(r"(?m)^xs_\w+ clk_\w+ vdd 0 sampler$", dco.testbench(FakeCorner()))) == 16
+    decks = [dco.trim_deck(FakeCorner(), 8)[0],
+             dco.coarse_deck(FakeCorner(), 4, [0, 1], "coarse", 3.9e9)[0],
+             dco.fine_deck(FakeCorner(), 4, 28, 4.2e9, 4.1e9, (18, 300))[0],
+             dco.startup_deck(FakeCorner(), 3)[0]]
+    for deck in decks:
+        assert "sampler" not in deck
+        assert len(re.findall(r"(?m)^xbuf_\w+ .* clkbuf$", deck)) == 4
+        assert len(re.findall(r"(?m)^xw_clk_\w+ clk_\w+ 0 cparasitic c=80f$", deck)) == 4
+
+
+def test_coarse_runs_stop_past_the_code_below():
+    deck, span = dco.coarse_deck(FakeCorner(), 4, [3, 4, 5], "coarse", 3.9e9)
+    for end in ("lo", "hi"):
+        first = float(re.search(rf"(?m)^let c3{end}_stop = (\S+)e-9$", deck).group(1))
+        assert first == max(dco.stop_ns(12, dco.band_estimate(3.9e9, 3)), dco.COARSE_WINDOW_NS + 0.5)
+        for below, code in ((3, 4), (4, 5)):
+            rule = f"let c{code}{end}_stop = c{below}{end}_b * {dco.COARSE_STOP_MARGIN}"
+            assert deck.index(f"meas tran c{below}{end}_b ") < deck.index(rule)
+            # set before the run below is destroyed, and used by this code's own run
+            assert deck.index(rule) < deck.index(f"set c{code}{end}_stop = $&c{code}{end}_stop") \
+                < deck.index("destroy all", deck.index(rule)) < deck.index(f"p $c{code}{end}_stop\n")
+        assert len(re.findall(rf"(?m)^tran \S+p \$c\d{end}_stop$", deck)) == 3
+        assert len(re.findall(rf"(?m)^echo c\d{end}_stop = \$c\d{end}_stop$", deck)) == 3
+    assert "to=" not in deck.split("meas tran c3lo_max", 1)[1].splitlines()[0]
