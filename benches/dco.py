@@ -205,7 +205,8 @@ def opening(corner, saves, **options):
 
 # Every run but the oxide walk and the loop gain leaves out the samplers, a fifth of the deck's devices.
 # Behind the buffers they moved the tank swing by 3 uV and coarse 16 and 31 at both fine ends by at most
-# 16 kHz (tt, tail 5, scratch runs on this branch).
+# 16 kHz (tt, tail 5), and at ss one of the fine deck's seven readings by 2.1 kHz with the other six the
+# same to 12 digits (scratch runs on this branch). Such shifts come from the time steps, not the load.
 TANK_ONLY = {"samplers": False}
 
 
