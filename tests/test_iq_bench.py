@@ -1,5 +1,6 @@
 """The iq bench's own helpers: the wrong-kick seeds, the settling checks, the sequence count and the pieces."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -147,3 +148,11 @@ def test_pieces_fail_on_an_ngspice_error(tmp_path):
         finally:
             transient.close()
     assert (tmp_path / "iq.log").exists()
+
+
+def test_the_deck_starts_from_rest_on_trap_with_klu():
+    deck = iq.testbench(17, 4, q_leads=False)
+    options = [line for line in deck.splitlines() if line.startswith(".options")]
+    assert options and "method=trap" in options[0] and "klu" in options[0].split()
+    assert not re.search(r"(?im)^\.ic\b|\buic\b", deck)
+    assert iq.testbench(17, 4, q_leads=True).replace(" 45)\n", " -90)\n") == deck

@@ -471,8 +471,12 @@ sequencer's search run once on this deck, and the coarse code is checked to run 
 20 samples carries its own mismatch. Seeds 1, 8 and 15 are kicked an eighth of a cycle toward the wrong
 sequence and print how many cycles Q led. The run halts every 2 cycles and stops once two successive 8-cycle
 windows agree within 0.05°, with 56 cycles as the most (88 after a wrong kick, since the phases ring at ff once
-the tanks have reversed), at 40 steps a cycle, which gave the phases of 100 steps within 0.01°. It fails if any
-phase moves by more than 0.1° between the two halves of the last window.
+the tanks have reversed), at 25 steps a cycle. Read over the same window and in the same start state, 25 steps
+kept every phase within 0.013° of 40 steps at tt and ff, and 40 steps had kept them within 0.01° of 100. On two
+of the 20 tt samples the change of step left one detector of the ring in its other state, which moved Ib or Qb
+by up to 0.12° (`iq_start_state`). It fails if any phase moves by
+more than 0.1° between the two halves of the last window. The deck uses KLU and starts its operating point with
+gmin stepping, because the direct attempt failed on it.
 
 `logic` (`benches/logic.py`) runs `aitq_logic` in Icarus closed around the phase-domain model through cocotb
 (`aitq/closed.py` and `tests/cocotb/closed_cases.py`): 621 cases of cold start, hops at band edges, pinned and
