@@ -18,6 +18,16 @@ xrc_p c_p g_p vss rppd w=1u l=2u
 xrc_n c_n g_n vss rppd w=1u l=2u
 
 * tail, 40 units of the vbp diode in tail_dac, with its capacitor at the centre tap
-xtail ct vbp vdd vdd sg13_lv_pmos w=20u l=0.5u m=40
+* Eight instances of five units, because the kit draws length once an instance for all its copies.
+* As one instance of 40 its 0.40 % length draw moved Q by -0.28 and -0.58 degree on the worst two ss
+* samples of the iq bench before the split (schematic, extracted coarse banks).
+xtail0 ct vbp vdd vdd sg13_lv_pmos w=20u l=0.5u m=5
+xtail1 ct vbp vdd vdd sg13_lv_pmos w=20u l=0.5u m=5
+xtail2 ct vbp vdd vdd sg13_lv_pmos w=20u l=0.5u m=5
+xtail3 ct vbp vdd vdd sg13_lv_pmos w=20u l=0.5u m=5
+xtail4 ct vbp vdd vdd sg13_lv_pmos w=20u l=0.5u m=5
+xtail5 ct vbp vdd vdd sg13_lv_pmos w=20u l=0.5u m=5
+xtail6 ct vbp vdd vdd sg13_lv_pmos w=20u l=0.5u m=5
+xtail7 ct vbp vdd vdd sg13_lv_pmos w=20u l=0.5u m=5
 xctail ct vss cap_cmim w=26u l=26u
 .ends
