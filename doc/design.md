@@ -10,8 +10,8 @@ and this page uses its register names without repeating its tables.
 ## Oscillator
 
 Each tank has an NMOS cross-coupled pair and a parallel NMOS coupling pair (coupling ratio m = 0.375), both
-with their sources at ground. The current comes from the top: a PMOS tail of 40 units (20 µm × 0.5 µm each)
-feeds the coil's centre tap, and the tail capacitor sits on that node too. The tank therefore rests near
+with their sources at ground. The current comes from the top: a PMOS tail of 40 units (20 µm × 0.5 µm each, as
+eight instances of five) feeds the coil's centre tap, and the tail capacitor sits on that node too. The tank therefore rests near
 0.5 V rather than near the supply. The first design had NMOS tails at the bottom and the tank at vdd, where a
 fine varactor saw vdd plus the swing across its oxide (1.89 V at tt against the kit's 1.65 V).
 
@@ -51,6 +51,32 @@ bands from rise 11, before the swing has settled, which flatters the span by abo
 corner alone. At 0.24 µm it read 1.36 steps, and at 0.28 µm it reads 1.58. A wider unit also raises the fine
 step and with it the loop gain at ff: the largest fine step is 187 kHz at ff and the model bench keeps
 tracking_bw at 2.27 MHz there (signoff sim at d819039).
+
+The kit draws a transistor's length (2 nm) and width (4 nm) once an instance, shared by all of its m copies,
+while the threshold draw scales with the total area. Where the geometry draw matters between the tanks we
+therefore build a device of several instances. The tail is eight instances of five units, and fine bits 8 to
+6 are instances of 32 units, with bits 5 to 0 one instance each. As single instances, the tail's 0.40 % length
+draw had moved Q by −0.28 and −0.58° on the two worst ss samples of the iq bench, and the fine bits by −0.46
+and +0.39°. Every draw changes with the netlist, so only the spread compares, and over 20 samples it did not
+move beyond the noise of the draws:
+
+| iq bench, 20 samples | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| tank_err_deg, worst | 1.52 | 2.43 | 1.77 | 1.62 |
+| tank_err_deg, rms | 0.80 | 0.87 | 0.79 | 0.69 |
+| phase_err_deg, worst | 2.53 | 3.28 | 3.15 | 3.37 |
+
+The runs are at ceac342 (before) and f10da58 (after), schematic with the extracted coarse banks. The tanks'
+error is mostly the coupling pair's threshold mismatch. On tt sample 5, the new worst, the pair moved Q by
+1.28° and the split tail and fine bank together by 0.002° (each group's mismatch scaled by 10⁻⁹ in a copy of
+the kit model, which keeps every other draw). At ss the clocks add the buffers' own error, 1.0 to 1.2° rms a
+phase against 0.7° for the tanks.
+
+The cross-coupled and coupling pairs stay whole. Their error is threshold mismatch, which does not depend on
+how the area is cut, and as six and eight instances they added about 27 fF to each tank node, which took
+55 MHz off the top band at ss in a trial of the dco bench. The dco, fine, loop and model benches fold parallel
+instances before they run, so the split costs only the iq bench, which draws mismatch: 58 more transistors in
+its 839.
 
 ## Coarse bank layout
 
