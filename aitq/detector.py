@@ -21,6 +21,9 @@ FINE_PS = np.linspace(-0.8, 0.8, 17)
 # maximum step, finer about the flip where the regeneration is fitted
 STEP_PS = 10.0
 FINE_STEP_PS = 5.0
+# The coarse sweep only finds the pair of 5 ps offsets about the flip for the next sweep, and a
+# longer step moves the flip by thousandths of a ps.
+COARSE_STEP_PS = 40.0
 
 # e must sit this far inside the rails, 50 ps before the next rising REF edge at the pin
 VALID_FRACTION = 0.2
@@ -42,8 +45,10 @@ PROBE_SHIFT_PS = 0.01
 # ps after the REF edge at the source, dense where the tail turns on and DIV crosses
 PROBE_TIMES_PS = (-70, -40, -15, 10, 30, 50, 65, 80, 95, 110, 130, 160, 210)
 PROBE_STEP_PS = 0.5
-PROBE_EDGE_NS = 0.2
-PROBE_END_NS = 0.8
+# The circuit rests at its operating point until the first injection, so the REF edge comes just
+# after it. Every step before it costs as much as a step of the decision.
+PROBE_EDGE_NS = 0.08
+PROBE_END_NS = 0.68
 BALANCE_SPAN_PS = 4.0
 BALANCE_DECKS = 4
 BALANCE_RUNS = 6
@@ -441,9 +446,10 @@ meas tran ipower avg i(vdut) from=1n to={ref_ns[-1]:.4f}n
             settings = {"shift": "0", "tinj": "0", **{f"q_{node}": "0" for node in PROBED_NODES}, **changes}
             control += [f"alterparam {key}={value}" for key, value in settings.items()]
             # The device vectors go stale after a reset unless they are saved again.
-            control += ["reset", f"save v(p_sp) v(p_sn) {sids}",
+            densities = f" {sids}" if run == "base" else ""
+            control += ["reset", f"save v(p_sp) v(p_sn){densities}",
                         f"tran {PROBE_STEP_PS}p {end_ns or PROBE_END_NS:.4f}n 0 {PROBE_STEP_PS}p",
-                        f"wrdata {run}.txt v(p_sp)-v(p_sn)" + (f" {sids}" if run == "base" else "")]
+                        f"wrdata {run}.txt v(p_sp)-v(p_sn){densities}"]
         body = probed_subckt(netlist, PROBED_NODES) + f"""
 .param shift=0 tinj=0 {charges}
 vdd vdd 0 {{vdd}}
@@ -479,6 +485,30 @@ set numdgt=15
         t_run, (signal,) = results[run]
         return np.interp(t, t_run, signal) - base
 
+    def balance(self, source_ps, devices):
+        """DIV at the sources where the single-edge deck's decision flips, within BALANCE_SPAN_PS of
+        source_ps.
+
+        The deck starts from the operating point, so its flip lies a few ps from the sweeps'. We
+        narrow it down by the sign of the output difference at the end of each run. After the first
+        deck the two ends are the last deck's bracket, whose signs are known, so they are not rerun."""
+        low, high = source_ps - BALANCE_SPAN_PS, source_ps + BALANCE_SPAN_PS
+        ends = None
+        for step in range(BALANCE_DECKS):
+            offsets = np.linspace(low, high, BALANCE_RUNS)
+            indices = range(BALANCE_RUNS) if ends is None else range(1, BALANCE_RUNS - 1)
+            runs = [(f"at{index}", {"shift": f"{offsets[index] - source_ps:.6f}p"}) for index in indices]
+            results = self._probe_runs(f"aperture_balance{step}", source_ps, runs, devices)
+            signs = [np.sign(results[run][1][0][-1]) for run, _ in runs]
+            signs = np.array(signs if ends is None else [ends[0], *signs, ends[1]])
+            flips = np.flatnonzero(signs[:-1] != signs[1:])
+            if flips.size != 1:
+                raise DetectorError(f"the single-edge deck's decisions {signs.tolist()} do not flip once "
+                                    f"between {low:.3f} and {high:.3f} ps")
+            low, high = offsets[flips[0]], offsets[flips[0] + 1]
+            ends = signs[flips[0]], signs[flips[0] + 1]
+        return (low + high) / 2
+
     def aperture(self, source_ps):
         """Added noise referred to time from the impulse sensitivity of the decision, an estimate.
 
@@ -490,22 +520,7 @@ set numdgt=15
         """
         netlist = self.corner.netlist.read_text()
         devices = channel_devices(netlist, PROBED_NODES)
-
-        # The deck starts from the operating point, so its flip lies a few ps from the sweeps'. We
-        # narrow it down by the sign of the output difference at the end of each run.
-        low, high = source_ps - BALANCE_SPAN_PS, source_ps + BALANCE_SPAN_PS
-        for step in range(BALANCE_DECKS):
-            offsets = np.linspace(low, high, BALANCE_RUNS)
-            runs = [(f"at{index}", {"shift": f"{offset - source_ps:.6f}p"}) for index, offset in enumerate(offsets)]
-            results = self._probe_runs(f"aperture_balance{step}", source_ps, runs, devices)
-            signs = np.array([np.sign(results[run][1][0][-1]) for run, _ in runs])
-            flips = np.flatnonzero(signs[:-1] != signs[1:])
-            if flips.size != 1:
-                raise DetectorError(f"the single-edge deck's decisions {signs.tolist()} do not flip once "
-                                    f"between {low:.3f} and {high:.3f} ps")
-            low, high = offsets[flips[0]], offsets[flips[0] + 1]
-        source_ps = (low + high) / 2
-
+        source_ps = self.balance(source_ps, devices)
         results = self._probe_runs("aperture_base", source_ps, [("base", {}), ("shift", {"shift": f"{PROBE_SHIFT_PS}p"})],
                                    devices)
         t, (base, *densities) = results["base"]
@@ -607,14 +622,15 @@ def summary(results, nominal=0.5):
             "tau": max(result["tau"] for result in results.values())}
 
 
-def characterise(corner, duties=DUTIES):
+def characterise(corner, duties=DUTIES, balance=True):
     """The detector at a corner, in seconds: the decision point (DIV minus REF at the pins where e
     flips), hysteresis, metastability window, regeneration time constant and added noise (an
-    estimate from the impulse sensitivity, with the balance-point estimate under "noise_balance"), with
-    the results at each REF duty under "duties". Each duty costs about 40 s of CPU at ss and the noise
-    about 2.5 minutes, so a bench short of time can ask for duties=(0.5,)."""
+    estimate from the impulse sensitivity, with the balance-point estimate under "noise_balance"
+    unless balance is false), with the results at each REF duty under "duties". Each duty costs about
+    40 s of CPU at ss and the noise about 2.5 minutes, so a bench short of time can ask for
+    duties=(0.5,)."""
     detector = Detector(corner)
-    coarse, _ = detector.sweep("coarse", COARSE_PS, 0.5)
+    coarse, _ = detector.sweep("coarse", COARSE_PS, 0.5, COARSE_STEP_PS)
     coarse_ps = detector.flip_source(coarse, COARSE_PS)
     results = {duty: detector.duty(duty, coarse_ps) for duty in duties}
     figures = summary(results)
@@ -622,7 +638,8 @@ def characterise(corner, duties=DUTIES):
     # The growth fit and the resolve-time slope can differ several times over near the flip. The
     # shorter one widens the noise band, so the estimate takes it.
     band_tau = min(nominal["tau"], nominal["tau_resolve"])
-    figures["noise_balance"], figures["density"] = detector.noise(band_tau, nominal["slope"])
+    if balance:
+        figures["noise_balance"], figures["density"] = detector.noise(band_tau, nominal["slope"])
     figures["noise"] = detector.aperture(nominal["flip_source_ps"])
     figures["slope"] = nominal["slope"]
     figures["duties"] = results

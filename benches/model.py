@@ -243,7 +243,7 @@ class Bench:
             if cell not in cells:
                 cells.append(cell)
         body = "\n".join(lines + list(extra) + [
-            ".options method=trap", ".control",
+            ".options method=trap", ".control", f"save {' '.join(save)}",
             f"tran {step_ps:.4g}p {stop_ns}n 0 {step_ps:.4g}p",
             f"wrdata {name}.txt {' '.join(save)}", ".endc"])
         self.run(name, self.deck(f"model {name}", cells, body))
@@ -263,15 +263,31 @@ class Bench:
             raise sim.SimError(f"{inside.size} tank edges between {start_ns} and {stop_ns} ns")
         return (inside.size - 1) / (inside[-1] - inside[0])
 
-    def probe(self, coarse):
-        t, (p, n) = self.transient(f"probe{coarse}", [("a", self.tank_cell, coarse, 0, None)], PROBE_NS,
-                                   ["v(xa.i_p)", "v(xa.i_n)"])
-        return self.window_frequency(self.tank_edges(t, p, n), PROBE_NS - READ_NS, PROBE_NS)
+    def tuning(self):
+        """Frequencies at fine code 0 of the probe bands, each from its own operating point.
 
-    def tuning(self, pool):
-        """Frequencies at fine code 0 of the probe bands, each from its own operating point."""
-        jobs = {code: pool.submit(self.probe, code) for code in BAND_PROBES}
-        return {code: job.result() for code, job in jobs.items()}
+        The bands share one deck, so ngspice reads the kit and the netlist once. Each run sets the coarse
+        bits by parameter and resets the circuit, so it starts as a deck of its own would."""
+        name = "probes"
+        step_ps = 1e12 / (STEPS_PER_CYCLE * F_TARGET)
+        lines = instance_lines("a", self.tank_cell.stem, [(0.0, 0)], [(0.0, 0)], TAIL_CODE, self.vdd, None,
+                               TANK_TIES)
+        coarse_bits = [f"vlc_a_{k} a_lc{k} 0 pwl(0.0000n {{lc{k}}})" for k in range(5)]
+        lines = [line for line in lines if not line.startswith("vlc_a_")] + coarse_bits
+        lines += [".param " + " ".join(f"lc{k}=0" for k in range(5)), ".options method=trap", ".control"]
+        for code in BAND_PROBES:
+            lines += [f"alterparam lc{k}={self.vdd * ((code >> k) & 1):g}" for k in range(5)]
+            lines += ["reset", "save v(xa.i_p) v(xa.i_n)", f"tran {step_ps:.4g}p {PROBE_NS}n 0 {step_ps:.4g}p",
+                      f"wrdata {name}{code}.txt v(xa.i_p) v(xa.i_n)"]
+        self.run(name, self.deck(f"model {name}", [self.tank_cell], "\n".join(lines + [".endc"])))
+
+        probes = {}
+        for code in BAND_PROBES:
+            t, (p, n) = sim.read_wrdata(self.corner.folder / name / f"{name}{code}.txt", 2)
+            log(f"probe{code}: {t.size} points over {PROBE_NS:.2f} ns, at most {step_ps:.3g} ps a step "
+                f"({t.size / (PROBE_NS * 1e-9 * F_TARGET):.1f} points a 4 GHz cycle)")
+            probes[code] = self.window_frequency(self.tank_edges(t, p, n), PROBE_NS - READ_NS, PROBE_NS)
+        return probes
 
     @staticmethod
     def band_table(probes):
@@ -436,7 +452,7 @@ class Bench:
         # The detector's own measurement reads e on the REF edge after the sampling one. A detector that
         # needs more edges than that gets our sweep, which reads e where the logic does.
         if detector is not None and self.lag == 1:
-            figures = detector.characterise(self.corner, duties=(0.5,))
+            figures = detector.characterise(self.corner, duties=(0.5,), balance=False)
             found = {"decision_s": figures["decision"], "meta_s": figures["window"],
                      "noise_s": figures["noise"], "noise_measured": True}
         else:
@@ -548,7 +564,7 @@ wrdata {name}.txt v(refb) v(div) v(e)
                   f"t_rise={BRIDGE_EDGE_PS}p t_fall={BRIDGE_EDGE_PS}p)"]
         save = ["v(refb)", "v(a_lf0)"] + [f"v(xa.f{k})" for k in range(FINE_BITS)]
         step_ps = 1e12 / (STEPS_PER_CYCLE * F_TARGET)
-        body = "\n".join(lines + [".options method=trap", ".control",
+        body = "\n".join(lines + [".options method=trap", ".control", f"save {' '.join(save)}",
                                   f"tran {step_ps:.4g}p {OUTPUT_STOP_NS}n 0 {step_ps:.4g}p",
                                   f"wrdata output.txt {' '.join(save)}", ".endc"])
         self.run("output", self.deck("model output", [self.tank_cell], body))
@@ -725,9 +741,9 @@ def block_runs(bench):
     """Tuning, divider, detector, ISF and .noise on transistors at the bench's corner."""
     latency = model_latency(bench.corner, bench)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        probes = bench.tuning(pool)
-        _, coarse = bench.band_table(probes)
         detector_job = pool.submit(bench.detector, latency["lag"])
+        probes = bench.tuning()
+        _, coarse = bench.band_table(probes)
         band = bench.band_run(coarse)
         band_hz = band["f_low"] - FINE_PROBES[0] * band["kf"]
         fine = round((F_TARGET - band_hz) / band["kf"])

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from aitq import detector
 from aitq.detector import (DetectorError, channel_devices, decision_point, metastability_window, probed_subckt,
                            read_sweep, read_time, resolve_slope, regeneration_tau, summary, time_noise,
                            time_varying_noise)
@@ -360,3 +361,36 @@ def test_probed_subckt():
         probed_subckt(NETLIST, ("vdd",))
     with pytest.raises(DetectorError):
         probed_subckt(NETLIST.replace(".ends bbpd", ""), ("sp",))
+
+
+# balance search of the single-edge deck
+class FlipAt(detector.Detector):
+    """A deck whose outputs end high while DIV is early of flip_ps and low after, with no ngspice."""
+
+    def __init__(self, flip_ps):
+        self.flip_ps = flip_ps
+        self.decks = []
+
+    def _probe_runs(self, name, source_ps, runs, devices, end_ns=None):
+        self.decks.append([run for run, _ in runs])
+        results = {}
+        for run, changes in runs:
+            offset = source_ps + float(changes["shift"].removesuffix("p"))
+            results[run] = (np.array([0.0, 1.0]), [np.array([0.0, VDD if offset < self.flip_ps else -VDD])])
+        return results
+
+
+@pytest.mark.parametrize("flip", [31.5664, 26.03, 33.79])
+def test_balance_reruns_no_end(flip):
+    deck = FlipAt(flip)
+    point = deck.balance(29.8, {})
+    width = 2 * detector.BALANCE_SPAN_PS / (detector.BALANCE_RUNS - 1) ** detector.BALANCE_DECKS
+    assert abs(point - flip) < width / 2
+    inner = [f"at{index}" for index in range(1, detector.BALANCE_RUNS - 1)]
+    assert deck.decks[0] == [f"at{index}" for index in range(detector.BALANCE_RUNS)]
+    assert deck.decks[1:] == [inner] * (detector.BALANCE_DECKS - 1)
+
+
+def test_balance_outside_the_span():
+    with pytest.raises(DetectorError):
+        FlipAt(29.8 + 1.5 * detector.BALANCE_SPAN_PS).balance(29.8, {})
