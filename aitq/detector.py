@@ -627,7 +627,7 @@ def characterise(corner, duties=DUTIES, balance=True):
     flips), hysteresis, metastability window, regeneration time constant and added noise (an
     estimate from the impulse sensitivity, with the balance-point estimate under "noise_balance"
     unless balance is false), with the results at each REF duty under "duties". Each duty costs about
-    40 s of CPU at ss and the noise about 2.5 minutes, so a bench short of time can ask for
+    40 s of CPU at ss and the noise about 2 minutes, so a bench short of time can ask for
     duties=(0.5,)."""
     detector = Detector(corner)
     coarse, _ = detector.sweep("coarse", COARSE_PS, 0.5, COARSE_STEP_PS)
