@@ -31,6 +31,7 @@ SOURCES = {
     "tracking_bw_refjitter1ps": "model with 1 ps rms of white REF jitter, β read after 0.4 ms",
     "peaking_refjitter1ps": "the same model runs",
     "peaking_tt": "model, the tt run of peaking",
+    "bbpd_e_delay": "bbpd_ref, detector as transistors with kit buffers on REF and DIV",
     "loop_lock": "loop, behavioural settling run and the transistor check pair on the extracted banks",
     "loop_lock_tt": "the same tt run",
     "model_match": "loop, model against the transistor check pair",
