@@ -82,6 +82,19 @@ SIGMA_CORNERS ?= tt ss ff
 model-sigma: deps
 	PYTHONPATH=. $(PYTHON) benches/model_sigma.py $(addprefix --corner ,$(SIGMA_CORNERS))
 
+# Clock buffer delay spread at tt, ss and ff, outside CI: eight buffers a sample, pooled over the samples.
+CLKBUF_CORNERS ?= tt ss ff
+CLKBUF_SAMPLES ?= 8
+CLKBUF_JOBS    ?= 3
+
+.PHONY: clkbuf-spread
+clkbuf-spread:
+	@for corner in $(CLKBUF_CORNERS); do \
+		signoff sim signoff/aitq.toml clkbuf --corner $$corner --samples $(CLKBUF_SAMPLES) -j $(CLKBUF_JOBS) \
+			--out build/signoff/clkbuf_$$corner || exit 1; \
+	done
+	PYTHONPATH=. $(PYTHON) benches/clkbuf.py --pool $(addprefix build/signoff/clkbuf_,$(CLKBUF_CORNERS))
+
 # Block benches at the range crossings, outside CI. The dco bench runs two ngspice at once on its own.
 CROSSINGS_JOBS ?= 2
 

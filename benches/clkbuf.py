@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Clock buffer block bench: delay and delay spread of eight buffers on one sample's mismatch."""
 
+import re
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -10,10 +12,16 @@ from aitq import measure, sim
 
 F_CLOCK = 4.0e9
 
-# Tank-like drive: a sine a side about the tank's own common mode, through a kit resistor. The
-# swing and common mode are those of the tanks at tt in the iq bench.
-TANK_PEAK_V = 0.33
-TANK_COMMON_V = 0.45
+# Tank drive at each corner: peak a side and common mode of the I and Q tanks at their trimmed tail
+# code, read from v(i_p), v(i_n), v(q_p) and v(q_n) over the last 8 cycles of the iq bench without
+# mismatch (signoff sim signoff/aitq.toml iq --corner C --samples 0 at ceac342, drawn banks).
+TANK_DRIVE = {
+    "tt": (0.316, 0.454),
+    "ss": (0.330, 0.515),
+    "ff": (0.318, 0.409),
+    "sf": (0.323, 0.473),
+    "fs": (0.309, 0.434),
+}
 SOURCE_LENGTH_UM = 0.4
 
 # Two bias references feed four buffers each, as cgm_bias does in the DCO.
@@ -26,10 +34,13 @@ SETTLE_CYCLES = 24
 MEASURE_CYCLES = 8
 
 
-def testbench():
+def testbench(corner):
+    if corner not in TANK_DRIVE:
+        raise sim.SimError(f"no tank drive is set for corner {corner}")
+    peak, common = TANK_DRIVE[corner]
     lines = [
-        "vsrc_p src_p 0 sin({} {} {:g} 0 0 0)".format(TANK_COMMON_V, TANK_PEAK_V, F_CLOCK),
-        "vsrc_n src_n 0 sin({} {} {:g} 0 0 180)".format(TANK_COMMON_V, TANK_PEAK_V, F_CLOCK),
+        f"vsrc_p src_p 0 sin({common} {peak} {F_CLOCK:g} 0 0 0)",
+        f"vsrc_n src_n 0 sin({common} {peak} {F_CLOCK:g} 0 0 180)",
         "vld vld 0 {vdd}",
         "vbias vbias 0 {vdd}",
     ]
@@ -89,6 +100,34 @@ def input_admittance(t, current, voltage, hertz):
     return np.trapezoid(current * kernel, t) / phasor_v
 
 
+def figures(log):
+    """The figures a bench run printed, as a dict."""
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", log)}
+
+
+def pool(folder):
+    """Pooled delay sigma and the means of the other figures over the samples of one signoff sim run."""
+    logs = sorted(Path(folder).glob("spec/clkbuf/*_sample_*/command.log"))
+    runs = [figures(log.read_text()) for log in logs]
+    if not runs or any("delay_sigma_ps" not in run for run in runs):
+        raise sim.SimError(f"{folder} holds no complete clkbuf samples")
+    sigmas = np.array([run["delay_sigma_ps"] for run in runs])
+    mean = {name: float(np.mean([run.get(name, np.nan) for run in runs]))
+            for name in ("delay_ps", "duty_pct", "power_mw", "cin_p_ff", "cin_n_ff", "cpu_min")}
+    return {"samples": len(runs), "sigma_ps": float(np.sqrt(np.mean(sigmas ** 2))),
+            "sigma_low_ps": float(sigmas.min()), "sigma_high_ps": float(sigmas.max()), **mean}
+
+
+def report(folders):
+    for folder in folders:
+        result = pool(folder)
+        print(f"{Path(folder).name}: {result['samples']} samples, delay sigma {result['sigma_ps']:.3f} ps pooled "
+              f"({result['sigma_low_ps']:.3f} to {result['sigma_high_ps']:.3f}), delay {result['delay_ps']:.1f} ps, "
+              f"duty {result['duty_pct']:.1f} %, {result['power_mw']:.2f} mW, "
+              f"cin {result['cin_p_ff']:.1f} and {result['cin_n_ff']:.1f} fF, {result['cpu_min']:.2f} CPU-minutes a sample")
+    return 0
+
+
 def main():
     corner = sim.Corner()
     period = 1 / F_CLOCK
@@ -97,7 +136,7 @@ def main():
 
     saved = [f"v({node}{copy})" for copy in range(COPIES) for node in ("in_p", "in_n", "out")]
     saved += [f"i({source}{copy})" for copy in range(COPIES) for source in ("vdd", "vsense_p", "vsense_n")]
-    body = "\n".join([testbench(), ".options method=trap", ".control",
+    body = "\n".join([testbench(corner.name), ".options method=trap", ".control",
                       f"save {' '.join(saved)}",
                       f"tran {step_ps:.4g}p {stop * 1e9:.4f}n 0 {step_ps:.4g}p",
                       f"wrdata clkbuf.txt {' '.join(saved)}",
@@ -112,7 +151,7 @@ def main():
     signals = [v[window] for v in signals]
     level = corner.vdd / 2
 
-    delays, duties, powers, capacitances, conductances = [], [], [], [], []
+    delays, duties, powers, capacitances, conductances, lows, highs = [], [], [], [], [], [], []
     for copy in range(COPIES):
         in_p, in_n, out = signals[3 * copy: 3 * copy + 3]
         supply, current_p, current_n = signals[3 * COPIES + 3 * copy: 3 * COPIES + 3 * copy + 3]
@@ -122,6 +161,10 @@ def main():
         except sim.SimError as error:
             raise sim.SimError(f"buffer {copy}: {error}") from error
         powers.append(-float(np.mean(supply)) * corner.vdd)
+
+        # output levels, reported for the worst buffer
+        lows.append(float(np.min(out)))
+        highs.append(float(np.max(out)))
 
         # input admittance of each half at the fundamental
         whole = t <= t[0] + (MEASURE_CYCLES - 1) * period
@@ -138,10 +181,13 @@ def main():
         print(f"delay_{copy}_ps = {delay * 1e12:.4f}")
     print(f"duty_pct = {np.mean(duties) * 100:.2f}")
     print(f"power_mw = {np.mean(powers) * 1e3:.3f}")
+    print(f"out_low_v = {np.max(lows):.3f}")
+    print(f"out_high_v = {np.min(highs):.3f}")
     print(f"cin_p_ff = {np.mean(capacitances[0::2]) * 1e15:.2f}")
     print(f"cin_n_ff = {np.mean(capacitances[1::2]) * 1e15:.2f}")
     print(f"gin_p_us = {np.mean(conductances[0::2]) * 1e6:.1f}")
     print(f"gin_n_us = {np.mean(conductances[1::2]) * 1e6:.1f}")
+    print(f"cpu_min = {cpu_seconds / 60:.3f}")
     print(f"# corner {corner.name} sample {corner.seed}: {COPIES} buffers, {STEPS_PER_CYCLE} steps a cycle, "
           f"{cpu_seconds:.1f} CPU seconds in ngspice", file=sys.stderr)
     return 0
@@ -149,6 +195,8 @@ def main():
 
 if __name__ == "__main__":
     try:
+        if sys.argv[1:2] == ["--pool"]:
+            sys.exit(report(sys.argv[2:]))
         sys.exit(main())
     except (sim.SimError, measure.MeasureError) as error:
         print(f"clkbuf bench failed: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 """The clock buffer bench's delay, duty and input admittance readings."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -75,3 +76,45 @@ def test_input_admittance_refuses_garbled_input():
         clkbuf.input_admittance(t, voltage[:-1], voltage, HERTZ)
     with pytest.raises(measure.MeasureError):
         clkbuf.input_admittance(t, voltage, np.full_like(t, 0.45), HERTZ)
+
+
+def test_tank_drive_covers_every_corner_of_the_limits():
+    limits = (ROOT / "signoff" / "aitq.limits.toml").read_text()
+    corners = set(re.findall(r'(?m)^\[\[corner\]\]\s*\nname = "(\w+)"', limits))
+    assert corners and corners <= set(clkbuf.TANK_DRIVE)
+    for peak, common in clkbuf.TANK_DRIVE.values():
+        assert 0.2 < peak < 0.5 and 0.3 < common < 0.7
+
+
+def test_testbench_refuses_a_corner_without_drive():
+    assert "sin(0.515 0.33 4e+09" in clkbuf.testbench("ss")
+    with pytest.raises(sim.SimError):
+        clkbuf.testbench("ss_cold")
+
+
+def write_sample(folder, corner, seed, sigma):
+    run = folder / "spec" / "clkbuf" / f"{corner}_sample_{seed}"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(
+        f"delay_ps = 150.0\ndelay_sigma_ps = {sigma}\nduty_pct = 51.0\npower_mw = 2.8\n"
+        f"cin_p_ff = 19.0\ncin_n_ff = 20.0\ncpu_min = 0.9\n# corner {corner} sample {seed}\n")
+
+
+def test_pool_gives_the_root_mean_square_of_the_sample_sigmas(tmp_path):
+    for seed, sigma in enumerate((0.1, 0.2, 0.2), start=1):
+        write_sample(tmp_path, "ss", seed, sigma)
+    result = clkbuf.pool(tmp_path)
+    assert result["samples"] == 3
+    assert result["sigma_ps"] == pytest.approx(np.sqrt((0.01 + 0.04 + 0.04) / 3))
+    assert result["sigma_low_ps"] == pytest.approx(0.1)
+    assert result["cpu_min"] == pytest.approx(0.9)
+
+
+def test_pool_refuses_a_folder_without_samples(tmp_path):
+    with pytest.raises(sim.SimError):
+        clkbuf.pool(tmp_path)
+    run = tmp_path / "spec" / "clkbuf" / "tt_sample_1"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("clkbuf bench failed: 3 output edges for 30 input edges\n")
+    with pytest.raises(sim.SimError):
+        clkbuf.pool(tmp_path)
