@@ -56,6 +56,8 @@ BAND_STEP = 23e6
 # therefore the nearest, and one read farther off gets its neighbour toward 4.000 GHz read too.
 NEIGHBOUR_HZ = 9e6
 FINE_STEP = 88e3
+# A fit run reads the DCO between the second and third DIV edges after the release and ends on the third.
+FIT_DIV_EDGES = 3
 
 # behavioural settling run: a mid gear for the phase step, then the gears down to tracking
 START_GEAR = 3
@@ -69,6 +71,10 @@ PHASE_ERROR_PS = 25.0
 # lock has held for two windows, so this is only its longest.
 SETTLE_CYCLES = 640
 SETTLE_BAND_PS = 2.0
+# The behavioural oscillator and dividers hold no charge, so between the edges nothing asks for a short
+# step. The step control places the points about each edge, and with a 20 ps ceiling between them the
+# settling run at tt took 144 CPU-seconds against 297 with a fixed 10 ps step (this branch).
+SETTLE_MAX_STEP_PS = 20.0
 OPEN_CYCLES = 3
 
 # The dividers' CML latches are symmetric, so a noiseless run starts them from a set state.
@@ -116,16 +122,17 @@ def lag_from_latency(latency_s):
     return math.ceil(latency_s / (REF_PERIOD_NS * 1e-9) - 1e-6)
 
 
-def lock_stop(step, stop_ns, hold_ns, vdd):
+def lock_stop(step, stop_ns, hold_ns, vdd, max_step=None):
     """A transient that pauses on every edge of the lock line and ends once lock has stayed high for
     hold_ns, or at stop_ns."""
     half = f"{vdd / 2:g}"
+    limit = f" 0 {max_step}" if max_step else ""
     return f"""let half = {half}
 let hold = {hold_ns * 1e-9:.6e}
 let last = {stop_ns * 1e-9:.6e}
 let rise = -1
 stop when v(llock) > {half}
-tran {step} {stop_ns:.4f}n
+tran {step} {stop_ns:.4f}n{limit}
 let now = time[length(time) - 1]
 while now < last - 1e-12
   let level = v(llock)[length(time) - 1]
@@ -144,6 +151,37 @@ while now < last - 1e-12
   end
   resume
   let now = time[length(time) - 1]
+end"""
+
+
+def edge_stop(step, stop_ns, node, count, after_ns, vdd):
+    """A transient that ends at the count-th rising edge of node after after_ns, or at stop_ns. The
+    stops only pause the run, so its time points are those of the run to stop_ns."""
+    half = f"{vdd / 2:g}"
+    return f"""let half = {half}
+let last = {stop_ns * 1e-9:.6e}
+let edges = 0
+stop when time > {after_ns * 1e-9:.6e}
+tran {step} {stop_ns:.4f}n 0 {step}
+let now = time[length(time) - 1]
+while now < last - 1e-12
+  let level = {node}[length(time) - 1]
+  delete all
+  if level > half
+    stop when {node} < {half}
+  else
+    stop when {node} > {half}
+  end
+  resume
+  let now = time[length(time) - 1]
+  if {node}[length(time) - 1] > half
+    if level <= half
+      let edges = edges + 1
+    end
+  end
+  if edges >= {count}
+    break
+  end
 end"""
 
 
@@ -237,10 +275,11 @@ xpll {' '.join(nodes)} pll
         self.starts[coarse, fine] = [f".ic v({label})={value:.6g}" for label, value in nodes.items()]
         return self.starts[coarse, fine]
 
-    def transistor_deck(self, name, edges_ns, coarse, fine, stop_ns, save, start=None, gear=CHECK_GEAR):
+    def transistor_deck(self, name, edges_ns, coarse, fine, stop_ns, save, start=None, gear=CHECK_GEAR,
+                        div_edges=None):
         """The whole transistor deck with REF through 50 ohm and the tanks kicked. With start (the
         .ic lines of its operating point) the logic drives the codes, else fixed levels do and the
-        divider stays held."""
+        divider stays held. With div_edges the run ends at that many DIV edges after the release."""
         folder = self.corner.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         if start is None:
@@ -250,8 +289,11 @@ xpll {' '.join(nodes)} pll
         start = [line for line in start if line.split("(")[1].split(")")[0] not in LATCH_START]
         start += [f".ic v({node})={value}" for node, value in LATCH_START.items()]
         step = f"{self.tstep_ps:.4g}p"
-        body = "\n".join([self.pll_lines(edges_ns), self.tank_kick(), driver, *start, ".control",
-                          f"tran {step} {stop_ns:.4f}n 0 {step}",
+        if div_edges is None:
+            transient = f"tran {step} {stop_ns:.4f}n 0 {step}"
+        else:
+            transient = edge_stop(step, stop_ns, "v(ph0)", div_edges, RELEASE_NS, self.vdd)
+        body = "\n".join([self.pll_lines(edges_ns), self.tank_kick(), driver, *start, ".control", transient,
                           f"wrdata {name}.txt {' '.join(save)}", ".endc"])
         return name, self.corner.deck(f"aitq loop {name}", body, stdcells=True)
 
@@ -261,7 +303,11 @@ xpll {' '.join(nodes)} pll
         folder = self.corner.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         step = f"{2 * self.tstep_ps:.4g}p"
-        transient = f"tran {step} {stop_ns:.4f}n" if hold_ns is None else lock_stop(step, stop_ns, hold_ns, self.vdd)
+        limit = f"{SETTLE_MAX_STEP_PS:g}p"
+        if hold_ns is None:
+            transient = f"tran {step} {stop_ns:.4f}n 0 {limit}"
+        else:
+            transient = lock_stop(step, stop_ns, hold_ns, self.vdd, max_step=limit)
         body = f"""
 .include "{sim.ROOT / 'spice' / 'behavioural' / 'dco_behav.spice'}"
 vdd vdd 0 {{vdd}}
@@ -381,7 +427,8 @@ wrdata {name}.txt v(refin) v(div) v(e)
         start = self.operating_point(coarse, fine)
         stop_ns = RELEASE_NS + 2 * REF_PERIOD_NS + 1.5
         save = ["v(refin)", "v(ph0)", "v(xpll.i_p)", "v(xpll.i_n)", "v(xpll.ck2)"]
-        deck = self.transistor_deck(name, [RELEASE_NS], coarse, fine, stop_ns, save, start=start)
+        deck = self.transistor_deck(name, [RELEASE_NS], coarse, fine, stop_ns, save, start=start,
+                                    div_edges=FIT_DIV_EDGES)
         t, (ref, div, i_p, i_n, ck2) = self.run(*deck, len(save))
         ref_at = measure.crossings(t, ref, self.vdd / 2, "rise")
         if len(ref_at) != 1:
@@ -707,7 +754,7 @@ def main():
     held = settle(bench, coarse, fine, kf, nearest, aperture)
 
     print(f"locked = {int(held and pair_ok)}")
-    for stage in ("aperture", "band", "op", "fit", "check", "settle"):
+    for stage in ("aperture", "band", "op", "fit", "check", "model", "settle"):
         print(f"cpu_s_{stage} = {bench.cpu_seconds(stage):.1f}")
     print(f"cpu_min = {bench.cpu_seconds() / 60:.2f}")
     print(f"# wall {time.monotonic() - clock:.0f} s", file=sys.stderr)
