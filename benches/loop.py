@@ -56,8 +56,10 @@ BAND_STEP = 23e6
 # therefore the nearest, and one read farther off gets its neighbour toward 4.000 GHz read too.
 NEIGHBOUR_HZ = 9e6
 FINE_STEP = 88e3
-# A fit run reads the DCO between the second and third DIV edges after the release and ends on the third.
+# A fit run reads the DCO between the second and third DIV edges after the release. It ends a DCO cycle
+# after the third, once that edge has cleared the crossing's hysteresis.
 FIT_DIV_EDGES = 3
+FIT_MARGIN_NS = 0.25
 
 # behavioural settling run: a mid gear for the phase step, then the gears down to tracking
 START_GEAR = 3
@@ -154,12 +156,13 @@ while now < last - 1e-12
 end"""
 
 
-def edge_stop(step, stop_ns, node, count, after_ns, vdd):
-    """A transient that ends at the count-th rising edge of node after after_ns, or at stop_ns. The
-    stops only pause the run, so its time points are those of the run to stop_ns."""
+def edge_stop(step, stop_ns, node, count, after_ns, margin_ns, vdd):
+    """A transient that ends margin_ns after the count-th rising edge of node after after_ns, or at
+    stop_ns. The stops only pause the run, so its time points are those of the run to stop_ns."""
     half = f"{vdd / 2:g}"
     return f"""let half = {half}
 let last = {stop_ns * 1e-9:.6e}
+let margin = {margin_ns * 1e-9:.6e}
 let edges = 0
 stop when time > {after_ns * 1e-9:.6e}
 tran {step} {stop_ns:.4f}n 0 {step}
@@ -180,6 +183,10 @@ while now < last - 1e-12
     end
   end
   if edges >= {count}
+    let until = now + margin
+    delete all
+    stop when time > $&until
+    resume
     break
   end
 end"""
@@ -292,7 +299,7 @@ xpll {' '.join(nodes)} pll
         if div_edges is None:
             transient = f"tran {step} {stop_ns:.4f}n 0 {step}"
         else:
-            transient = edge_stop(step, stop_ns, "v(ph0)", div_edges, RELEASE_NS, self.vdd)
+            transient = edge_stop(step, stop_ns, "v(ph0)", div_edges, RELEASE_NS, FIT_MARGIN_NS, self.vdd)
         body = "\n".join([self.pll_lines(edges_ns), self.tank_kick(), driver, *start, ".control", transient,
                           f"wrdata {name}.txt {' '.join(save)}", ".endc"])
         return name, self.corner.deck(f"aitq loop {name}", body, stdcells=True)

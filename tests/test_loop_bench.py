@@ -111,7 +111,7 @@ def edge_run(tmp_path, points, count, after_ns, stop_ns=100.0):
     """ngspice on a DIV line given as a PWL, with the fit run's stop on it; returns the run's end."""
     text = " ".join(f"{t}n {v}" for t, v in points)
     deck = ["* edge stop", f"vdiv ph0 0 pwl({text})", "rdiv ph0 0 1k", ".control",
-            loop.edge_stop("0.1n", stop_ns, "v(ph0)", count, after_ns, 1.2), "wrdata div.txt v(ph0)",
+            loop.edge_stop("0.1n", stop_ns, "v(ph0)", count, after_ns, 0.5, 1.2), "wrdata div.txt v(ph0)",
             ".endc", ".end", ""]
     (tmp_path / "div.sp").write_text("\n".join(deck))
     done = subprocess.run(["ngspice", "-b", "div.sp"], cwd=tmp_path, capture_output=True, text=True)
@@ -129,12 +129,12 @@ def div_pulses(rises_ns, high_ns=4.0):
 def test_fit_run_ends_on_its_third_edge_after_the_release(tmp_path):
     # the edge at 2 ns comes before the release and is not counted
     points = div_pulses([2, 12, 22, 32, 42])
-    assert edge_run(tmp_path, points, 3, after_ns=7.0) == pytest.approx(32.03, abs=0.11)
+    assert edge_run(tmp_path, points, 3, after_ns=7.0) == pytest.approx(32.53, abs=0.11)
 
 
 def test_fit_run_counts_an_edge_that_is_high_at_the_release(tmp_path):
     points = div_pulses([5, 12, 22, 32, 42])
-    assert edge_run(tmp_path, points, 2, after_ns=7.0) == pytest.approx(22.03, abs=0.11)
+    assert edge_run(tmp_path, points, 2, after_ns=7.0) == pytest.approx(22.53, abs=0.11)
 
 
 def test_fit_run_without_its_edges_runs_to_its_end(tmp_path):
