@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: aitq_logic in Icarus closed around the phase-domain model, then the reset test."""
 
+import argparse
 import importlib.util
 import os
 import resource
@@ -29,13 +30,21 @@ def cpu_seconds():
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cases", nargs="+", metavar="TEST",
+                        help="run only these cocotb tests of the main group, and no reset test")
+    args = parser.parse_args()
+
     scratch = os.environ.get("SIGNOFF_DIR")
     folder = Path(scratch) / "logic" if scratch else Path(tempfile.mkdtemp(prefix="logic_bench_"))
     started = time.monotonic()
 
     # cocotb's runner exits through SystemExit when the simulator is missing
     try:
-        outcomes, crashed = closed.run(folder)
+        if args.cases:
+            outcomes, crashed = closed.run(folder, groups=("main",), tests=args.cases)
+        else:
+            outcomes, crashed = closed.run(folder)
     except (Exception, SystemExit) as problem:  # noqa: BLE001
         print(f"logic bench could not run: {type(problem).__name__}: {problem}", file=sys.stderr)
         log = folder / "build.log"
@@ -55,7 +64,7 @@ def main():
     print(f"cases = {len(outcomes)}")
     print(f"failures = {failures}")
 
-    status = reset_test()
+    status = 0 if args.cases else reset_test()
     print(f"bench time {time.monotonic() - started:.0f} s wall")
     print(f"cpu_min = {cpu_seconds() / 60:.2f}")
     if crashed or status != 0:

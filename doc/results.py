@@ -39,6 +39,7 @@ SOURCES = {
     "power": "loop, transistor check pair with lane loads",
     "logic_bench": "logic, RTL in Icarus around the model",
     "logic_reset": "logic, RTL and Yosys netlist in Icarus",
+    "logic_ends": "logic_ends, the end-code cases alone, RTL in Icarus around the model",
     "flow_route": "flow, stock OpenROAD flow",
     "flow_setup": "flow, worst of the slow and fast Liberty corners",
     "flow_hold": "flow, worst of the slow and fast Liberty corners",
