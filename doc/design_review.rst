@@ -238,8 +238,10 @@ the column says so. Unless a row names another run, they come from the clean-clo
      - serious
      - D is a register (CAL_LAG, 3), and beta is clamped, now to 0.1 to 0.6 LSB (R25).
      - ``logic`` bench cases cal_lag_short and cal_mid_cycle, ``tests/test_bittrue.py`` dither timing, and the
-       planted retiming-edge fault (``signoff/faults/retime_edge.patch``), which fails peaking_tt. With the
-       wider clamp the calibration absorbs the extra cycle in the bandwidth, and the peaking shows it.
+       planted retiming-edge fault (``signoff/faults/retime_edge.patch``). With the wider clamp the
+       calibration absorbs the extra cycle in the bandwidth, and the model bench's peaking at tt showed it
+       (1.38 dB). The fault is now caught on the short ``bbpd_ref`` deck, where e comes 8.1 to 8.2 ns after
+       the sampling edge against 5 ns (R44).
    * - R16
      - In tracking gear the check pair's signal is near the simulator's own error.
      - moderate
@@ -405,3 +407,100 @@ so.
        With the flow (19.2), the CI run at 2c18dcf took 169.4 CPU-minutes and 1806 s on a machine with nothing
        else running. The I/Q and noise fixes took it to 226.6 CPU-minutes and 2288 s at ee72696 (iq 65.0, loop
        50.8, model 24.7, flow 26.3), over the budget again (pending ci_cpu_budget).
+
+Review after the drawn banks, the flow and the I/Q work landed
+--------------------------------------------------------------
+
+A fourth reading ran the I/Q path at ss, the logic and the model against cases the benches did not hold, and
+the changes since the third, and added R35 to R45 and R50. The lock, relock and HOLD findings (R35 to R37)
+and the logic's findings (R39 to R43) are not fixed yet, and each stands in ``signoff/pending`` under
+``review_lock`` or ``review_logic``. Unless a row names another run, its figures come from the clean-clone CI
+run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 22 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - ``lock`` stays high through a cycle slip after a REF frequency step, because the lock detector
+       judges the Johnson drift only at the end of its window.
+     - serious
+     - Not fixed yet. Drop ``lock`` and raise ``lol`` on the cycle in which the drift leaves ±1.
+     - Not built: logic-bench cases with REF steps of ±1 % and −3 % at several placements in the window
+       (pending review_lock).
+   * - R36
+     - Relock after a REF step of 2 to 3 % waits out the acquisition timeout (25.3 to 25.6 us).
+     - moderate
+     - Not fixed yet. After ``lol``, count one band window at the codes in use and search again when the
+       count is more than a band off.
+     - Not built: relock within 20 us for REF steps of ±0.5 to ±3 % at tt, ss and ff (pending review_lock).
+   * - R37
+     - HOLD freezes the delta-sigma's last output, up to a whole LSB off the integrator.
+     - moderate
+     - Not fixed yet. Hold the fine code at the integrator's rounded value.
+     - Not built: a HOLD case at tt and ss (pending review_lock).
+   * - R38
+     - The clock buffers' delay spread at ss is about twice its budget and sets the ss misses of iq_phase.
+     - serious
+     - Not fixed. The block bench now drives the buffer at each corner's tank swing (R50). At ss the driver
+       leads the spread, because the buffer's stages have a gain of about one at 4 GHz and its output
+       swings only 0.48 to 0.67 V. Six smaller buffers were tried and none was better at tt, ss and ff
+       together (failure notes, clock buffer at the tanks' swing).
+     - ``make clkbuf-spread``, outside CI: 0.182, 0.462 and 0.272 ps at tt, ss and ff (8 samples of 8
+       buffers, bench at 2bf8ea1). iq_phase in the CI run (pending iq_phase, clkbuf_delay_mismatch and
+       clkbuf_swing).
+   * - R39
+     - The REF-activity check trips while REF runs, once the loop is locked.
+     - serious
+     - Not fixed yet. Toggle the REF side on every second REF edge.
+     - Not built: a logic-bench case with DIV at REF ± jitter for many cycles (pending review_logic).
+   * - R40
+     - Nothing bounds the skew of the Johnson bus into ``bandcnt``.
+     - moderate
+     - Not fixed yet. Bound the eight bits together, or register the bus on the 2 GHz clock before it
+       crosses.
+     - Not built: the flow's report of the bus skew and a logic case with a skewed bus (pending
+       review_logic).
+   * - R41
+     - The loop deck leaves the divider's outputs unloaded.
+     - moderate
+     - Not fixed yet. A route estimate and the logic's input cell on every ph in the analog top.
+     - Not built: ``div16_tspc`` at ss with that load, and the loop bench (pending review_logic).
+   * - R42
+     - The logic is not timed at REF 20 % high.
+     - serious
+     - Not fixed yet. Time the logic with REF at 6.67 ns at slow and fast with the 5 % derate.
+     - Not built: flow_setup and flow_hold at 6.67 ns (pending review_logic).
+   * - R43
+     - The tracking rows are judged at one model seed, and β rides its clamps.
+     - serious
+     - Not fixed yet. Judge each tracking row as the worst over several model seeds and widen the clamp.
+     - Not built: the tracking rows as the worst of the seeds (pending review_logic and cal_wander).
+   * - R44
+     - CI has no margin on a 2-core machine.
+     - serious
+     - The dco bench leaves the samplers out of its tank runs and stops each coarse run past the code
+       below; the iq bench runs at 25 steps a cycle with KLU; the detector's noise decks and the model's
+       probe bands take fewer steps and runs; the loop's fit runs stop on their third DIV edge and its
+       settling run steps up to 20 ps; the flow pads its cells and keeps Metal2 and Metal3 freer; the
+       retiming fault reruns a short detector deck instead of the model bench.
+     - ``.ci/run`` prints its CPU-minutes and wall time; the README gives the figures of the last
+       clean-clone run and each bench's share (pending ci_cpu_budget while over 140).
+   * - R45
+     - The tail and the fine bank take one geometry draw for many copies.
+     - moderate
+     - The tail is eight instances of m=5, fine bits 8, 7 and 6 are eight, four and two instances of 32
+       units, and the pairs stay whole.
+     - iq_phase and band_high at ss in the CI run; iq, dco, fine and fine_span runs at f10da58 (failure
+       notes, tail and fine-bank instances).
+   * - R50
+     - The clock buffer's block bench overdrove it.
+     - moderate
+     - The ``clkbuf`` bench drives each corner at the tanks' peak and common mode read from the iq bench
+       without mismatch.
+     - ``make clkbuf-spread`` at tt, ss and ff, outside CI (figures under R38).

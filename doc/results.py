@@ -30,7 +30,6 @@ SOURCES = {
     "peaking_refjitter": "the same model runs",
     "tracking_bw_refjitter1ps": "model with 1 ps rms of white REF jitter, β read after 0.4 ms",
     "peaking_refjitter1ps": "the same model runs",
-    "peaking_tt": "model, the tt run of peaking",
     "bbpd_e_delay": "bbpd_ref, detector as transistors with kit buffers on REF and DIV",
     "loop_lock": "loop, behavioural settling run and the transistor check pair on the extracted banks",
     "loop_lock_tt": "the same tt run",
@@ -44,6 +43,7 @@ SOURCES = {
     "flow_setup": "flow, worst of the slow and fast Liberty corners",
     "flow_hold": "flow, worst of the slow and fast Liberty corners",
     "fine_step_short": "fine, transistors, extracted banks, tail code 8",
+    "fine_step_tt": "fine, the tt run of fine_step_short",
 }
 
 

@@ -750,3 +750,114 @@ steps of 1/64 cut beta's wander within a run by two to three times, but over see
 bandwidth still spread by 11 to 26 % rms at tt, ss and ff, as with the logic's own calibration. The seeds'
 mean beta differs by only 10 to 20 %, so the spread comes from each seed's bang-bang gain and from reading
 the transfer from one window, not from beta. This study was also run on the branch that was not kept.
+
+## Tail and fine-bank instances
+
+**Splitting the tail and the fine bits did not bring the I/Q row in.** The kit draws length and width once an
+instance, so the tail as one instance of m=40 and each fine bit as one instance put a single device's geometry
+draw into the I/Q error. On the two ss samples that missed, the tail moved Q by −0.40 and −0.66° and the fine
+bits by −0.46 and +0.39°. The tail is now eight instances of m=5 (the vbp diode's own unit, so the mirror
+ratio holds), and fine bits 8, 7 and 6 are eight, four and two instances of 32 units. The pairs stay whole.
+The iq deck grows from 839 to 897 transistors, and the mismatch-free benches fold the copies back into one.
+Every draw changes with the netlist, so the runs compare spreads rather than samples. On 20 samples at ss the
+worst went from 3.152 to 3.370° (sample 13, two samples over 3°) and the tanks' own error from 1.77 to 1.62°
+worst and 0.79 to 0.69° rms. At tt the worst went from 2.534 to 3.279° (sample 5) with the tanks' rms at 0.80
+and 0.87°. Splitting tt samples 1 to 5 by device group put tt sample 5's tank error on the coupling pair's
+threshold (+1.28° on Q), with the cross-coupled pair at +0.41° and the split tail and fine bank at +0.002°.
+band_high at ss stays 4.229 GHz, fine_step_short 170.5 kHz and fine_span_cold 1.583 (iq, dco, fine and
+fine_span benches at f10da58 against ceac342, extracted banks). At ss the buffers still set the error: clock
+phase less tank phase spreads by 0.96 to 1.19° rms a phase against 0.68 to 0.79° for the tank's Q.
+
+## Clock buffer at the tanks' swing
+
+**The block bench drove the buffer harder than the tank does.** The clkbuf bench now drives each corner at
+the tanks' own peak and common mode, read over the last 8 cycles of the iq bench without mismatch at ceac342:
+0.316 V about 0.454 V at tt, 0.330 about 0.515 at ss, 0.318 about 0.409 at ff, 0.323 about 0.473 at sf and
+0.309 about 0.434 at fs. On 8 samples of 8 buffers a corner (`make clkbuf-spread`, bench at 2bf8ea1 on the
+buffer of 698acde, schematic) the delay spread is 0.182, 0.462 and 0.272 ps pooled at tt, ss and ff against
+the 0.25 ps budget, at 175, 202 and 146 ps of delay and 2.86, 1.89 and 4.37 mW a buffer.
+
+**The buffer never reaches CMOS levels at tt or ss.** Without mismatch the iq bench's clocks swing 0.48 to
+0.67 V at ss, 0.33 to 0.87 V at tt, 0.36 to 0.90 V at sf, 0.29 to 0.85 V at fs and 0.07 to 1.18 V at ff
+(iq at ceac342). The self-biased stages sit near their threshold at ss, where an NMOS of 1u/0.13u passes
+12 µA at 0.57 V against 224 µA at full gate, so each stage has a gain of about one at 4 GHz. In one buffer at
+ss the swing goes from 0.38 V peak to peak at the CML output to 0.28, 0.16 and 0.21 V at the later stages.
+The output then crosses mid-supply at about 2.4 V/ns, and the driver's threshold mismatch turns straight into
+delay. Splitting ss sample 2 (0.560 ps) by device group, with each group's mismatch scaled by 1e-9 and the
+draw order kept, gave 0.602 ps for the driver alone, 0.112 for the second stage, 0.087 for the passives,
+0.058 for the first stage and under 0.06 for the bias, CML pair and tail. The lane samplers need a full clock,
+so this is a defect of the buffer and not only of its spread.
+
+| Trial (transistors a buffer) | Change | Result at ss, 4 samples unless named |
+|---|---|---|
+| b to b4 (28) | the same stages, shorter and fewer, a stronger CML stage | output 0.28 to 0.85 V at best; 0.369 and 0.505 ps on 2 samples |
+| d1, d2 | a second CML stage | CMOS gain still about one, output 0.29 to 0.84 V |
+| m2 (22) | PMOS mirror load on the input pair, two CMOS stages | 0.740 ps, led by the rhigh gate-bias divider (tail in triode), the first stage and the mirror |
+| m5 (31) | rppd gate bias at 0.84 V, mirror and first stage of four instances at 0.2 µm, driver of 5 N and 10 P | 0.341 ps, 149 ps, 1.97 mW; at tt 0.585 ps on 8 samples, since its delay follows the tail current from the mirror and `cgm_bias` |
+| m7 (31) | m5 with a larger tail mirror and a 4u/0.16u driver NMOS | 0.352 ps |
+| m8, m9 (31) | a third self-biased stage | output 0.19 to 0.96 V, 0.50 to 0.62 ps on 1 and 2 samples |
+
+None was better at tt, ss and ff together, so the buffer of 698acde stays. The 31-transistor versions cut
+the block bench from about 2.4 to 0.9 to 1.25 CPU-minutes a sample. These trials ran in copies of a worktree
+on a branch that was not kept, with `signoff sim signoff/aitq.toml clkbuf` on the schematic.
+
+## CI run time
+
+Each bench's cuts were tried on a machine shared with other runs, at a load of 7 to 14 on 8 cores, so the
+CPU figures here compare runs made side by side or point counts, and the CI run gives the totals.
+
+**Stepping coarse codes in one dco run costs more than a start.** An operating point of the dco deck takes
+about 0.3 s, against 5 to 7 s for the 3 ns a coarse run needs to reach rise 12, so a coarse run's cost is its
+settling. At tt, tail 5, a step of every fine bit from 0 to 511 in coarse 16 read 16.6 MHz low 1 ns after the
+step, 2.3 MHz low after 3 ns and within 0.2 MHz after 5 ns. A step of coarse bit 0 alone settled within
+0.1 MHz in 2 ns, but 0.5 MHz below its own run's settled value and still rising 10 ns later, and fresh runs
+read at rise 11 sit 1.1 to 1.7 MHz above their settled values, so stepped readings would move every band.
+An abstol of 1e-6 saved 12 to 18 % of the Newton iterations and moved the bands by 0.7 to 1.6 MHz, and the
+trim replay at 8 steps a cycle read vpk 1.4 mV low, so neither was taken. The samplers are now left out of
+the dco bench's tank runs (the oxide walk and the loop gain keep them), and each coarse run after the first
+stops 2 % past the last rise of the code below it. That is 23 % less simulated work. Every figure at tt, ss
+and ff stayed within a band reading's 30 kHz, except fine_step at ss, 144.0 to 141.9 kHz, where one run
+(f255) took another sequence of time steps (dco bench at 74c0072).
+
+**The iq bench's time goes to device evaluation.** On tt sample 2, 88 % of a run went to evaluating devices
+at 3.3 Newton iterations a time point, and about 6 % to reading the netlist. After the kick the tanks' common
+mode falls from 0.56 to 0.45 V, and the buffers' input bias and self-bias take some 30 cycles to recover, so
+no kick from rest shortens the run much. A Q burst delayed by a quarter cycle and a 6 mA kick saved 0 to 8
+cycles but left the divider pair and the detector ring in their other state, which moved Ib and Qb by 0.1 to
+0.15°, and settling rules with shorter windows saved 1 to 5 cycles and moved readings by up to 0.05°. The
+bench now runs at 25 steps a cycle with KLU, gmin stepping from the start, vntol 10 µV and abstol 100 pA,
+which cut a sample's CPU by 30 to 38 % side by side. Over 20 tt samples the phases stayed within 0.012° where
+the start state and stop point were the same (iq bench at 359618a against ceac342). On samples 1 and 11 the
+detector `qlag` or `qdum3` ended in its other state, which moved Qb by 0.12° and Ib by 0.09°.
+
+**Batching the detector's noise runs did not save CPU.** The 105 runs were already six decks, and each run's
+cost was its simulated steps (about 0.76 ms a step at 0.5 ps), with 0.34 s of start-up a deck and 0.1 s an
+operating point. Seven copies of the detector in one transient cost 2.7 ms a copy and step against 1.1 ms for
+separate runs, and that run stopped with a time step too small at the REF edge. The decks now put the REF edge
+just after the first injection and skip the two known ends of each balance bracket, 99 runs instead of 105
+and 121.5 CPU-seconds against 158.0 at tt with the same estimate (91.612 fs). With the coarse sweep at a 40 ps
+step, the probe bands in one deck and only the needed vectors saved, the model bench printed the same figures
+at tt, ss and ff and took 8.10, 8.33 and 7.92 CPU-minutes against 11.44, 9.88 and 8.80 before under a similar
+load (model bench at 648e16e against ceac342).
+
+**The loop's check pair alone is near its bench's budget.** At tt the loop bench spent 297 CPU-seconds in the
+behavioural settling run at a fixed 10 ps step. The settling run now lets the step control place points about
+each edge, with a 20 ps ceiling, and takes 158 s. Lock comes on the same REF cycle and settle_ns moves from
+516.3 to 518.3 ns, while the behavioural deck's locked DIV offset moves by about 1 ps against 0.26 ps rms
+for a fixed 9.7 ps step. The fit runs now end a DCO cycle after their third DIV edge. Every figure before the
+settling run stayed bit-identical. The bench then took 19.6 and 15.3 CPU-minutes at tt and ss on the loaded
+machine (loop bench at be6e682). The check pair with its null run still takes about 10 of them at tt, because
+the whole transistor deck costs about 4.9 CPU-seconds a ns at 50 steps a cycle.
+
+**Detailed routing fought over Metal2 at the pins.** With abutting cells, pin access took 2.3 CPU-minutes
+and ran twice, and the first routing pass left 2,491 violations, mostly Metal2 shorts. One free site on each
+side of every cell and a global-routing adjustment of 0.65 on Metal2 and Metal3 (0.3 above) brought the
+flow bench from 26.3 to 14 CPU-minutes, with 0 violations and 0.477 ns of setup slack. An adjustment of 0.8
+was faster (11.8) but cost 0.18 ns on the register read path, and a core at 45 % utilisation was slower
+(17.2). Empty PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES skip the final IR-drop analysis, which no row reads
+(flow bench at 20abac7).
+
+**The retiming fault cost a model bench run.** The detector's retiming flop clocked on the rising edge was
+caught by the model bench's peaking at tt (1.38 dB), at 5 to 8 CPU-minutes a rerun. The new `bbpd_ref` deck
+reads the time from the sampling REF edge to e, 4.20, 4.28 and 4.14 ns at tt, ss and ff against the logic's
+constraint of 5 ns (1 ns after REF falls), and 8.11 to 8.23 ns with the fault, in a few CPU-seconds a corner.
