@@ -861,3 +861,32 @@ was faster (11.8) but cost 0.18 ns on the register read path, and a core at 45 %
 caught by the model bench's peaking at tt (1.38 dB), at 5 to 8 CPU-minutes a rerun. The new `bbpd_ref` deck
 reads the time from the sampling REF edge to e, 4.20, 4.28 and 4.14 ns at tt, ss and ff against the logic's
 constraint of 5 ns (1 ns after REF falls), and 8.11 to 8.23 ns with the fault, in a few CPU-seconds a corner.
+
+## Full-swing clock buffers
+
+**Buffers that reach the rails spread three to five times too much.** A second round of trials aimed at a
+buffer whose output reaches within 10 % of both rails at ss, tt and ff with fewer instances. Several did, but
+every one spread by 0.67 to 1.2 ps at ss. Once a self-biased stage swings to the rails it no longer
+auto-zeroes, since its gate settles at the output's mean, which follows the duty cycle and the edge shape,
+and each such stage then adds about 0.3 ps at ss and at tt. The first single-ended stage sees the sine at
+only 6 to 7 mV/ps at ss, and its NMOS threshold alone gave 0.52 ps on one sample, while the 2 nm length draw
+of the edge-setting PMOS devices gave 0.36 to 0.53 ps. The `rhigh` gate-bias divider of the CML stage gave
+0.43 ps on one ss sample of the c4 trial, because a single-ended converter turns the CML stage's operating
+point into delay. The present buffer reaches 0.18 ps at tt only because its stages run small-signal, which
+is also why it never reaches CMOS levels.
+
+| Trial (transistors, instances) | Change | Spread at ss, 4 samples | Output | Power, input load |
+|---|---|---|---|---|
+| a1 to a7 | plain tapered inverter chains at fanout 3 or more | stopped: at ss they lost swing or sat near one rail (duty 34 to 86 %) | | |
+| a8 (17, 21) | no CML, a self-biased inverter on each input, cross-coupled, then three plain inverters | 3 of 4 samples gave no output edges, 14.4 ps on the one that ran | 0.42 to 1.05 V | |
+| b3 (15, 25) | no CML, every stage AC-coupled and self-biased, 4/10 to 14/35 µm at 0.13 µm | 1.21 ps | 0.09 to 1.07 V | 1.59 mW, 13.4 and 16.4 fF |
+| b4 (15, 25) | b3 sized 6/15 to 16/40 µm | 1.06 ps | 0.02 to 1.14 V | 1.99 mW, 19.0 and 23.7 fF |
+| c3 (35, 54) | the CML front end, a self-biased cross-coupled converter, three self-biased stages | 0.90 ps | | 2.72 mW, 20.5 and 20.1 fF |
+| c4 (41, 60) | c3 with a converter of 8/20 µm at 0.2 µm and the later stages in four instances | 0.74 ps | 0.06 to 1.10 V | 2.82 mW, 19.1 and 18.8 fF |
+| c6 (41, 60) | c4 with the gate-bias divider four times wider and longer | 0.67 ps; 0.74 ps at tt | 0.06 to 1.10 V | 3.88 mW at tt |
+
+A buffer that meets the budget would keep the conversion differential or small-signal until the edges are
+steep: a CML stage with more gain, then a differential-to-single-ended stage of few large devices, and only
+then one full-swing stage into the driver, with the edge-setting devices well above 0.13 µm or averaged over
+several instances. These trials ran with `signoff sim signoff/aitq.toml clkbuf --samples 4` on the schematic,
+on a branch that was not kept.
