@@ -450,7 +450,9 @@ run named in the README.
      - Not fixed. The block bench now drives the buffer at each corner's tank swing (R50). At ss the driver
        leads the spread, because the buffer's stages have a gain of about one at 4 GHz and its output
        swings only 0.48 to 0.67 V. Six smaller buffers were tried and none was better at tt, ss and ff
-       together (failure notes, clock buffer at the tanks' swing).
+       together, and seven that reach the rails spread by 0.67 to 1.2 ps at ss, since a self-biased stage
+       that swings to the rails no longer auto-zeroes (failure notes, clock buffer at the tanks' swing and
+       full-swing clock buffers).
      - ``make clkbuf-spread``, outside CI: 0.182, 0.462 and 0.272 ps at tt, ss and ff (8 samples of 8
        buffers, bench at 2bf8ea1). iq_phase in the CI run (pending iq_phase, clkbuf_delay_mismatch and
        clkbuf_swing).
