@@ -136,6 +136,7 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 | `make plots` | redraws the committed plots in `doc/` (tuning curves, cold start, loop bench, phase noise, bank and logic layout) from the benches' run folders under `build/signoff/aitq/spec/` without a transistor run, and `BUILD=` points it at another build folder |
 | `make flow` | the logic through the kit's stock OpenROAD flow (`flow/run.tcl`) into `build/flow`, about 17 CPU-minutes on two threads; the flow's own `make lvs` fails as installed and is left out |
 | `make crossings` | outside CI: the block benches, `dco` and two `iq` samples at the four range crossings, written to `doc/crossings.md` |
+| `make clkbuf-spread` | outside CI: the clock buffer's block bench at tt, ss and ff, 8 samples of 8 buffers a corner at the tanks' own swing, and each corner's pooled delay spread, about 60 CPU-minutes |
 | `make test` | the project's tests (pytest, the Icarus benches of the logic), the drawn banks and their reduced extraction, then `signoff run` on each configuration in `signoff/`, then the open items |
 
 The project needs the `signoff` command, which is installed on the machine and is not part of this
@@ -160,7 +161,7 @@ signoff sim signoff/aitq.toml loop --corner tt
 | `spice/` | one leaf cell a file, `qdco.spice` and `pll.spice` (the parents, with estimated wire loads), and `behavioural/` (the fitted oscillator for the loop's settling run) |
 | `rtl/` | the loop logic and its description |
 | `flow/` | the script that runs the stock OpenROAD flow on the logic (`run.tcl`), its settings (`config.mk`, track and global-routing settings) and constraints (`aitq_logic.sdc`) |
-| `benches/` | command benches (`cbank.py` for the drawn banks, `dco.py`, `loop.py`, `model.py` with its cocotb cold starts in `model_cold.py`, `iq.py`, `logic.py`, `logic_reset.py`, `flow.py` for the OpenROAD flow, `fine.py`, and the buffer's block bench `clkbuf.py`), block decks in `blocks/`, the range-crossing corners in `crossings.toml`, and the `d_cosim` wrapper in `cosim/` |
+| `benches/` | command benches (`cbank.py` for the drawn banks, `dco.py`, `loop.py`, `model.py` with its cocotb cold starts in `model_cold.py`, `iq.py`, `logic.py`, `logic_reset.py`, `flow.py` for the OpenROAD flow, `fine.py`, and the buffer's block bench `clkbuf.py`), block decks in `blocks/` (`bbpd_ref.sp` times the detector's output against REF), the range-crossing corners in `crossings.toml`, and the `d_cosim` wrapper in `cosim/` |
 | `aitq/` | ngspice runner (`sim.py`), code and bias source lines (`codes.py`), waveform measurements (`measure.py`), the detector bench (`detector.py`), the crossings runner and table (`crossings.py`), the phase-domain model (`model.py`, `logic_model.py`, `noise.py`, `fit.py`) and the closed logic runs (`closed.py`) |
 | `signoff/` | the configurations (`aitq.toml` for the loop, its blocks and the model, `cbank.toml` for the drawn banks), the locked limits, the planted faults and the pending list |
 | `tests/` | pytest files, Icarus testbenches in `rtl/`, cocotb cases in `cocotb/`, and test inputs in `cases/` |

@@ -129,13 +129,18 @@ Liberty file, and routes are estimated wire loads.
 | `lt3` … `lt0` | in | CMOS tail code | one `sg13g2_buf_1` input each | `aitq_logic.tail[3:0]` |
 | `lbias` | in | CMOS, high turns the bias reference on | one `sg13g2_buf_1` input | `aitq_logic.bias_en` |
 | `ldivrst` | in | CMOS, high holds the divide-by-16 clear | one `sg13g2_buf_1` input | `aitq_logic.div_rst` |
-| `clk_i`, `clk_q`, `clk_ib`, `clk_qb` | out | 4.000 GHz rail-to-rail clocks. Q lags I by 90°, and Ib and Qb are I and Q inverted | four lane samplers (a 4 µm clock tail and two 1 µm precharge gates each) and about 600 µm of route (80 fF), about 130 fF together, plus two detector pins | the lanes |
+| `clk_i`, `clk_q`, `clk_ib`, `clk_qb` | out | 4.000 GHz clocks, not yet rail to rail (see below). Q lags I by 90°, and Ib and Qb are I and Q inverted | four lane samplers (a 4 µm clock tail and two 1 µm precharge gates each) and about 600 µm of route (80 fF), about 130 fF together, plus two detector pins | the lanes |
 | `vdd_osc` | supply | 1.2 V ±5 % | oscillator, bias, tail DAC, peak detectors and comparators, 6.50 mA at tt (see Power) | |
 | `vdd_div` | supply | 1.2 V ±5 % | dividers and detectors, 2.34 mA at tt (see Power) | |
 | `vdd_clk` | supply | 1.2 V ±5 % | clock buffers, 9.38 mA at tt (see Power) | |
 | `vdd_lane` | supply | 1.2 V ±5 % | the lane samplers that stand for the lanes' load, 1.53 mA at tt (see Power) | |
 | `vdd_drv` | supply | 1.2 V ±5 % | code-line drivers and the REF buffer, 0.01 mA at tt (see Power) | |
 | `vss` | ground | 0 V | every domain | |
+
+Note that the clock outputs do not reach CMOS levels yet. Without mismatch they swing 0.48 to 0.67 V at ss,
+0.33 to 0.87 V at tt and 0.07 to 1.18 V at ff (iq bench at ceac342, extracted banks), because the buffers'
+self-biased stages have a gain of about one at 4 GHz at ss. A lane sampler that needs a full clock will not
+work from them at ss, and the buffer is being redesigned (pending `clkbuf_swing`).
 
 The lane samplers stand for the lanes that the IP will drive, so in use `vdd_lane` belongs to the lanes. The
 clock outputs must then see about the same load as the samplers and their route, because the buffers' delay
