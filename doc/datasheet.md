@@ -140,7 +140,7 @@ Liberty file, and routes are estimated wire loads.
 Note that the clock outputs do not reach CMOS levels yet. Without mismatch they swing 0.48 to 0.67 V at ss,
 0.33 to 0.87 V at tt and 0.07 to 1.18 V at ff (iq bench at ceac342, extracted banks), because the buffers'
 self-biased stages have a gain of about one at 4 GHz at ss. A lane sampler that needs a full clock will not
-work from them at ss, and the buffer is being redesigned (pending `clkbuf_swing`).
+work from them at ss. The swing is an open item (`clkbuf_swing` in `signoff/pending`).
 
 The lane samplers stand for the lanes that the IP will drive, so in use `vdd_lane` belongs to the lanes. The
 clock outputs must then see about the same load as the samplers and their route, because the buffers' delay
