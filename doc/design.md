@@ -274,16 +274,18 @@ Each `clkbuf` is AC-coupled from its tank into an NMOS CML pair with resistor lo
 its `ib`. The pair is all that the tank sees and it loads both tank nodes alike, so Ib and Qb can take the
 inputs swapped without a dummy. One side of the pair feeds three AC-coupled, self-biased CMOS stages, the last
 of which drives four lane `sampler` loads and about 600 µm of route. Three dummy detectors in a ring give every
-buffer one `ref` and one `div` pin. A buffer takes about 160 ps at tt and draws 2.8 mW without its loads. Its
-delay spread is 0.345 ps sigma at tt in the `clkbuf` block bench (20 samples of 8 buffers), still above the
-0.25 ps budget. The first CMOS stage sees the slow single-ended CML edge, so its devices are twice the minimum
-length and twice the width. The kit draws its length mismatch once an instance whatever the width, so every
-CMOS stage is built of twelve instances, which averages that part out. Each stage is biased by an rppd
-resistor from its output to its input. About 5 % of the output comes back through it onto the input near the
-crossing, and rhigh, at a few percent of mismatch, gave each stage 0.15 to 0.2 ps of spread. A plain inverter
-anywhere after a self-biased stage meets the slow edge before it at its own trip point and skews it, so every
-CMOS stage is self-biased. The tanks alone stay within about 2.6° of quadrature, and the worst buffered
-sample over 20 is 2.37° at tt and 2.32° at ss.
+buffer one `ref` and one `div` pin. Each stage is biased by an rppd resistor from its output to its input, and
+the kit draws its length mismatch once an instance, so the first two stages are twelve instances of four
+times the minimum area and the driver's PMOS is 24 instances. A plain inverter anywhere after a self-biased
+stage meets the slow edge before it at its own trip point and skews it, so every CMOS stage is self-biased.
+
+Driven at the tanks' own swing, the buffer takes 175, 202 and 146 ps at tt, ss and ff and draws 2.86 mW at
+tt, and its delay spread is 0.182, 0.462 and 0.272 ps sigma (`make clkbuf-spread`, 8 samples of 8 buffers,
+at 2bf8ea1), against a budget of 0.25 ps. The stages run small-signal, which is what lets their self-bias
+cancel their own thresholds, but it also means that the output never reaches CMOS levels at tt and ss (0.48
+to 0.67 V at ss), and at ss the driver's threshold mismatch then sets most of the spread. Buffers that do
+reach the rails spread by 0.67 to 1.2 ps at ss, because a self-biased stage with a rail-to-rail output no
+longer auto-zeroes. Both the swing and the spread are open (failure notes, full-swing clock buffers).
 
 ## Loop
 
@@ -515,6 +517,7 @@ the RTL and on the Yosys netlist.
 capacitance-only extraction. It prints the largest difference between a node of the I tank and its mirror in
 the Q tank.
 
-The block benches `bbpd`, `bbpd_4g`, `clkbuf`, `div2_cml` and `div16_tspc` have no rows of their own, so CI
-does not run them. `make crossings` runs the block benches, `dco` and two `iq` samples at the range crossings
+The `bbpd_ref` deck times e against the sampling REF edge (4.1 to 4.3 ns against the logic's 5 ns), a short
+row that the retiming fault fails. The block benches `bbpd`, `bbpd_4g`, `clkbuf`, `div2_cml` and `div16_tspc`
+have no rows of their own, so CI does not run them. `make crossings` runs the block benches, `dco` and two `iq` samples at the range crossings
 (slow and cold, fast and hot at low supply, passives against devices) and writes `doc/crossings.md`. `doc/failures.md` lists what broke on the way.
