@@ -37,7 +37,7 @@ holds the loop's bandwidth near 2.3 MHz whatever the detector's jitter at the co
 
 ### Performance
 
-Every figure in the table comes from one run of `.ci/run` in a clean clone at commit ee72696, which runs
+Every figure in the table comes from one run of `.ci/run` in a clean clone at commit 3348715, which runs
 `signoff run` on `signoff/aitq.toml` and `signoff/cbank.toml`. The source column says what was simulated:
 
 - extracted: transistors, with the coarse banks as drawn and extracted and every other block a schematic with
@@ -56,12 +56,12 @@ is listed with its reason in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | band_low (≤ 3.9 GHz) | 3.634 | 3.508 | 3.769 | – | – | dco, transistors, extracted banks |
 | band_high (≥ 4.1 GHz) | 4.346 | 4.229 | 4.473 | – | – | dco, transistors, extracted banks |
-| band_overlap (≥ 1 MHz) | 25.34 | 22.83 | 35.54 | – | – | dco, transistors, extracted banks |
-| fine_step (≤ 250 kHz) | 145.5 | 144 | 189.6 | – | – | dco, transistors, extracted banks |
-| fine_span (≥ 1.5) | 2.171 | 1.926 | 2.814 | – | – | dco, transistors, extracted banks |
+| band_overlap (≥ 1 MHz) | 25.34 | 22.85 | 35.54 | – | – | dco, transistors, extracted banks |
+| fine_step (≤ 250 kHz) | 145.5 | 141.9 | 189.6 | – | – | dco, transistors, extracted banks |
+| fine_span (≥ 1.5) | 2.169 | 1.926 | 2.814 | – | – | dco, transistors, extracted banks |
 | oxide_stress (≤ 1.65 V) | 1.293 | 1.188 | 1.369 | – | – | dco, transistors, extracted banks, one tail code above the trimmed code, every thin-oxide device |
-| iq_phase (≤ 3 deg) | 2.534 | **3.152** | 2.425 | 2.475 | 2.545 | iq, transistors, extracted banks, worst of 20 mismatch samples |
-| iq_phase_stretch (≤ 1.5 deg) | **2.534** | **3.152** | **2.425** | **2.475** | **2.545** | the same iq runs |
+| iq_phase (≤ 3 deg) | **3.271** | **3.377** | **3.211** | **3.366** | **3.203** | iq, transistors, extracted banks, worst of 20 mismatch samples |
+| iq_phase_stretch (≤ 1.5 deg) | **3.271** | **3.377** | **3.211** | **3.366** | **3.203** | the same iq runs |
 | dither (≤ 5 ps) | 1.361 | 1.573 | 1.236 | – | – | model |
 | rj (≤ 1.5 ps) | 0.1838 | 0.1849 | 0.171 | – | – | model estimate |
 | rj_stretch (≤ 1.2 ps) | 0.1838 | 0.1849 | 0.171 | – | – | the same model runs |
@@ -75,16 +75,18 @@ is listed with its reason in `signoff/pending`.
 | logic_bench (≤ 0) | 0 | – | – | – | – | logic, RTL in Icarus around the model |
 | logic_reset (≤ 0) | 0 | – | – | – | – | logic, RTL and Yosys netlist in Icarus |
 | flow_route (≤ 0) | 0 | – | – | – | – | flow, stock OpenROAD flow |
-| flow_setup (≥ 0 ns) | 0.3749 | – | – | – | – | flow, worst of the slow and fast Liberty corners |
-| flow_hold (≥ 0 ns) | 0.06492 | – | – | – | – | flow, worst of the slow and fast Liberty corners |
+| flow_setup (≥ 0 ns) | 0.4767 | – | – | – | – | flow, worst of the slow and fast Liberty corners |
+| flow_hold (≥ 0 ns) | 0.0617 | – | – | – | – | flow, worst of the slow and fast Liberty corners |
 | fine_step_short (≤ 250 kHz) | 155.8 | 170.5 | 195 | – | – | fine, transistors, extracted banks, tail code 8 |
+| fine_step_tt (≤ 250 kHz) | 155.8 | – | – | – | – | fine, the tt run of fine_step_short |
 | fine_span_cold (≥ 1.5) | – | – | – | – | – | fine-bank span of coarse bands 23 and 24 over the step between them, the worst at ss_cold, read from rise 40 of a run at tail code 6, transistors, coarse banks as extracted (ss_cold: 1.583) |
 | tracking_bw_refjitter (1 to 4 MHz) | 3.587 | 2.715 | 3.389 | – | – | model with 0.5 ps rms of white REF jitter, β read after 0.4 ms |
 | peaking_refjitter (≤ 1 dB) | 0.4347 | 0.367 | 0.4523 | – | – | the same model runs |
 | tracking_bw_refjitter1ps (1 to 4 MHz) | 1.641 | 1.465 | 2.649 | – | – | model with 1 ps rms of white REF jitter, β read after 0.4 ms |
 | peaking_refjitter1ps (≤ 1 dB) | 0.4582 | 0.5694 | 0.6379 | – | – | the same model runs |
 | model_latency (≤ 0.5 ns) | 0.308 | – | – | – | – | loop, the model's latency from block runs against the check pair's |
-| peaking_tt (≤ 1 dB) | 0.3676 | – | – | – | – | model, the tt run of peaking |
+| bbpd_e_delay (≤ 5 ns) | 4.198 | 4.283 | 4.141 | – | – | bbpd_ref, detector as transistors with kit buffers on REF and DIV |
+| logic_ends (≤ 0) | 0 | – | – | – | – | logic_ends, the end-code cases alone, RTL in Icarus around the model |
 | iq_cap_mismatch (≤ 500 aF) | 0 | 0 | 0 | – | – | cbank, AC at 4 GHz on Magic's extraction of the banks alone, every code |
 <!-- end of generated table -->
 
