@@ -126,9 +126,9 @@ The run took 2506 s of wall time and 237.6 CPU-minutes on an 8-core machine with
 The three planted faults of `signoff/aitq.toml` took about 2.1 CPU-minutes (fine_varactor 2.0 on the fine bench
 at tt, retime_edge on the `bbpd_ref` deck and logic_wrap on the end-code cases, a few seconds each). The tests
 and the bank's layout, extraction and faults make up the rest. This is far over our budget of 140
-CPU-minutes (`ci_cpu_budget` in `signoff/pending`). The same machine's CPU time moved by a sixth between two
-runs of the same benches: a clean-clone run at 2bd7fa5, with one other job beside it, took 201.8 CPU-minutes
-(iq 55.3, loop 50.0, dco 28.7, model 26.5, flow 14.2), and the figures it printed were the same. Measured side
+CPU-minutes (`ci_cpu_budget` in `signoff/pending`). The same machine's CPU time moved by 15 to 35 % a bench between
+two runs of the same benches with the same figures: a clean-clone run at 2bd7fa5, with one other job beside
+it, took 201.8 CPU-minutes (iq 55.3, loop 50.0, dco 28.7, model 26.5, flow 14.2). Measured side
 by side, the dco bench does 23 % less simulated work than at ee72696, the iq bench takes 30 to 38 % less CPU a
 sample, the model bench prints the same figures from fewer steps, the loop's fit and settling runs are
 shorter, and the flow takes about 45 % less. The clock buffers still cost the iq bench most of its time.

@@ -107,7 +107,7 @@ leaves out the reference's noise.
 Note that the model rows move by a few percent with changes far below anything a bench can resolve. Splitting
 the supply into domains (see Power) changed the model bench's band fit at tt in its sixth digit, through
 round-off alone, and moved its tracking bandwidth from 2.03 to 2.16 MHz and its cold lock from 16.86 to
-17.12 µs (model bench at tt, at 286ebb2 before the split and at 4785ab7 after it). In the CI run at ee72696,
+17.12 µs (model bench at tt, at 286ebb2 before the split and at 4785ab7 after it). In the CI run at 3348715,
 with the lock detector's change and the new detector noise estimate, it read 2.30 MHz and 11.23 µs. A bang-bang loop's sign
 sequence diverges after any small change, so each model figure is one sample of a spread, and for the
 tracking rows that spread is the calibration's wander (`cal_wander` in `signoff/pending`).
@@ -180,7 +180,7 @@ After `rst_n` is released with `CTRL.preset` clear (the reset value), the sequen
 mid band (coarse 16, fine 256). The table gives each step's duration at each corner, from the cold starts of
 the model bench. There the RTL runs in Icarus around the model fitted at that corner, from four DIV start
 phases, and the bench prints the time from reset release at which the slowest start leaves each step (runs
-of the model bench in the CI run at ee72696). The slowest start was phase 0 at tt and ff and phase 3 at ss.
+of the model bench in the CI run at 3348715). The slowest start was phase 0 at tt and ff and phase 3 at ss.
 
 | step | what happens | tt (µs) | ss (µs) | ff (µs) | budget (µs) |
 |---|---|---|---|---|---|
@@ -339,7 +339,7 @@ extracted and the lane samplers as load.
 | `vdd_drv` | the 20 code-line drivers and the REF buffer | 0.015 | 0.1 % |
 | total | the specification's power row | 23.306 | 100 % |
 
-These figures come from the loop bench at tt in the CI run at ee72696 (transistors with the extracted coarse
+These figures come from the loop bench at tt in the CI run at 3348715 (transistors with the extracted coarse
 banks, tail code 4, coarse 18 and fine 328). The tail DAC's idle sinks run into `vdd_osc` through their dump
 switches, (15 − code) × 37.5 µA, about 0.5 mW at tail code 4. The bench checks that the domains add
 up to the total within 10^−6. The clock buffers take almost half of the power. The architecture expected
