@@ -196,16 +196,20 @@ class Plant:
         self.fine = None
         self.pending = []
 
-        self.flicker_rho = np.exp(-1.0 / np.array(FLICKER_POLES_CYCLES))
-        self.flicker_state = self.rng.standard_normal(len(FLICKER_POLES_CYCLES))
+        rho = np.exp(-1.0 / np.array(FLICKER_POLES_CYCLES))
+        self.flicker_rho = rho.tolist()
+        self.flicker_gain = np.sqrt(1.0 - rho ** 2).tolist()
+        self.flicker_state = self.rng.standard_normal(len(FLICKER_POLES_CYCLES)).tolist()
         self.block = 0
         self.noise = None
+        self.f = None
+        self.checked = None
 
     # noise drawn in blocks to keep one cycle cheap
     def _draw(self):
         if self.noise is None or self.block >= len(self.noise):
-            self.noise = self.rng.standard_normal((4096, 4 + len(FLICKER_POLES_CYCLES)))
-            self.coins = self.rng.random(4096)
+            self.noise = self.rng.standard_normal((4096, 4 + len(FLICKER_POLES_CYCLES))).tolist()
+            self.coins = self.rng.random(4096).tolist()
             self.block = 0
         row = self.noise[self.block]
         coin = self.coins[self.block]
@@ -215,15 +219,20 @@ class Plant:
     def frequency(self):
         return self.params.frequency(self.coarse, self.fine)
 
+    def _set_codes(self, coarse, fine):
+        if (coarse, fine) != (self.coarse, self.fine) or self.f is None:
+            self.coarse, self.fine = coarse, fine
+            self.f = self.frequency()
+
     def _advance(self, until):
         """Integrate psi = psi + f dt up to `until`, applying code changes on the way."""
         while self.pending and self.pending[0][0] <= until:
             at, coarse, fine, held = self.pending.pop(0)
-            self.psi += self.frequency() * (at - self.time)
+            self.psi += self.f * (at - self.time)
             self.time = at
-            self.coarse, self.fine = coarse, fine
+            self._set_codes(coarse, fine)
             self._hold_divider(held)
-        self.psi += self.frequency() * (until - self.time)
+        self.psi += self.f * (until - self.time)
         self.time = until
 
     def _hold_divider(self, held):
@@ -243,8 +252,10 @@ class Plant:
         made it.
         """
         params = self.params
-        _code(coarse, COARSE_CODES, "coarse")
-        _code(fine, FINE_CODES, "fine")
+        if (coarse, fine) != self.checked:
+            _code(coarse, COARSE_CODES, "coarse")
+            _code(fine, FINE_CODES, "fine")
+            self.checked = (coarse, fine)
         if fine_at_s is None:
             fine_at_s = params.latency_s - params.register_cycles / F_REF
         if fine_at_s < 0:
@@ -253,13 +264,15 @@ class Plant:
 
         if self.psi is None:
             # Start so that DIV lands start_error_s + decision_s after the first REF edge returned, at these codes.
-            self.coarse, self.fine = int(coarse), int(fine)
+            self._set_codes(int(coarse), int(fine))
             self.div_held = bool(div_rst)
-            f = self.frequency()
-            self.psi = N_DIV - f * (self.period + self.start_error_s + params.decision_s)
+            self.psi = N_DIV - self.f * (self.period + self.start_error_s + params.decision_s)
         else:
-            self.pending.append((self.time + fine_at_s, int(coarse), int(fine), bool(div_rst)))
-            self.pending.sort(key=lambda change: change[0])
+            # the list stays in time order, ties in the order they came
+            pending = self.pending
+            pending.append((self.time + fine_at_s, int(coarse), int(fine), bool(div_rst)))
+            if len(pending) > 1 and pending[-2][0] > pending[-1][0]:
+                pending.sort(key=lambda change: change[0])
 
         # REF edge k: ideal time, modulation and white jitter
         self.edge += 1
@@ -267,14 +280,16 @@ class Plant:
         ref_time = self.edge * self.period + ref_phase
 
         # DCO phase noise, white FM walk plus flicker, lumped once a cycle
-        self.flicker_state = (self.flicker_rho * self.flicker_state
-                              + np.sqrt(1.0 - self.flicker_rho ** 2) * noise[4:])
-        wander = params.walk_s * noise[1] + params.flicker_s * self.flicker_state.sum() / math.sqrt(
-            len(FLICKER_POLES_CYCLES))
+        self.flicker_state = [rho * state + gain * value for rho, state, gain, value
+                              in zip(self.flicker_rho, self.flicker_state, self.flicker_gain, noise[4:])]
+        total = 0.0
+        for state in self.flicker_state:
+            total += state
+        wander = params.walk_s * noise[1] + params.flicker_s * total / math.sqrt(len(FLICKER_POLES_CYCLES))
 
         self._advance(ref_time)
-        self.psi += self.frequency() * wander
-        f = self.frequency()
+        f = self.f
+        self.psi += f * wander
 
         # divider state at the REF edge
         if self.div_held:
