@@ -48,9 +48,11 @@ KICK_MA = 1.5
 BAND_PROBES = [0, 1, 3, 7, 15, 31]
 
 # ISF run: differential kicks on the I tank, then common-mode kicks on its tail node
-ISF_START_NS = 4.0
+# Against 16 kicks from 4 ns, 12 kicks from 3 ns moved the ISF rms by 0.9 % and its dc term within its own
+# fit error at tt, and the phase noise at 1 MHz by 0.03 dB, for a run a fifth shorter.
+ISF_START_NS = 3.0
 ISF_SPACING_CYCLES = 3.618
-ISF_DIFF_KICKS = 16
+ISF_DIFF_KICKS = 12
 ISF_TAIL_KICKS = 8
 ISF_KICK_PS = 20.0
 ISF_CHARGE_FRACTION = 0.01
