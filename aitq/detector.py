@@ -15,7 +15,9 @@ SOURCE_OHMS = 50
 DUTIES = (0.5, 0.4, 0.6)
 
 # sweeps in ps of DIV against REF at the sources, coarse then about the flip
-COARSE_PS = np.linspace(-60.0, 60.0, 25)
+# The flip sat at 22.5 to 42.5 ps at the sources at tt, ss and ff, so the coarse sweep starts at 0 on
+# the same 5 ps grid and brackets it with the same pair of offsets.
+COARSE_PS = np.linspace(0.0, 60.0, 13)
 MEDIUM_PS = np.linspace(-3.0, 3.0, 13)
 FINE_PS = np.linspace(-0.8, 0.8, 17)
 # maximum step, finer about the flip where the regeneration is fitted

@@ -37,7 +37,9 @@ DIVIDER_DROP_NAMES = {"xqlag", "xqdum1", "xqdum2", "xqdum3"}
 TAIL_CODE = 8
 
 # tuning runs (ns), each from its own operating point, frequency over the last READ_NS
-PROBE_NS = 5.0
+# The probe bands only choose the band and shape the model's band table, which the band run anchors. At
+# tt, reading them 1 ns earlier moved no band by more than 0.04 % and left the choice unchanged.
+PROBE_NS = 4.0
 BAND_NS = 6.0
 READ_NS = 1.5
 FINE_PROBES = (128, 384)
