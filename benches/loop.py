@@ -29,10 +29,13 @@ KICK_NS = 0.1
 KICK_PS = 60
 
 # The first REF edge only releases the divider. The loop samples from the second DIV edge on, and the
-# DCO is read over the DIV period that follows, before the first code change.
-RELEASE_NS = 7.0
+# DCO is read over the DIV period that follows, before the first code change. The kicked DCO comes within
+# 0.2 LSB of its final frequency by 10 ns, before that DIV period even with the release at 2 ns, so the
+# runs wait no longer for it (check_late at tt in the CI run at 3348715, extracted banks).
+RELEASE_NS = 2.0
 STOP_AFTER_NS = 0.3
-BAND_RUN_NS = 11.0
+# The band runs read the last 4 ns, about 2 LSB above the final frequency, which only places the fit runs.
+BAND_RUN_NS = 9.0
 
 # transistor check pair
 CHECK_GEAR = 1
@@ -74,9 +77,10 @@ PHASE_ERROR_PS = 25.0
 SETTLE_CYCLES = 640
 SETTLE_BAND_PS = 2.0
 # The behavioural oscillator and dividers hold no charge, so between the edges nothing asks for a short
-# step. The step control places the points about each edge, and with a 20 ps ceiling between them the
-# settling run at tt took 144 CPU-seconds against 297 with a fixed 10 ps step (this branch).
-SETTLE_MAX_STEP_PS = 20.0
+# step, and the step control places the points about each edge. Over the first 9 REF cycles at tt the DIV
+# offsets with a ceiling of 10, 20, 50, 100 and 200 ps all stayed within 0.8 ps of a 5 ps ceiling, and a
+# 100 ps ceiling took 5.7 CPU-seconds against 10.2 at 20 ps and 35 at 5 ps (this branch).
+SETTLE_MAX_STEP_PS = 100.0
 OPEN_CYCLES = 3
 
 # The dividers' CML latches are symmetric, so a noiseless run starts them from a set state.
