@@ -58,6 +58,9 @@ BAND_STEP = 23e6
 # Coarse steps on the check deck run from 19 to 24 MHz. A band read within 9 MHz of 4.000 GHz is
 # therefore the nearest, and one read farther off gets its neighbour toward 4.000 GHz read too.
 NEIGHBOUR_HZ = 9e6
+# At fine 256 the check deck ran 16 to 36 MHz below the model's typed tuning table (tt, ss and ff in the CI
+# run at 3348715), so the search starts from the table's band for 25 MHz above the target.
+TABLE_OFFSET_HZ = 25e6
 FINE_STEP = 88e3
 # A fit run reads the DCO between the second and third DIV edges after the release. It ends a DCO cycle
 # after the third, once that edge has cleared the crossing's hysteresis.
@@ -460,11 +463,11 @@ wrdata {name}.txt v(refin) v(div) v(e)
 
     def band_search(self):
         """The coarse code whose mid fine code lies nearest 4.000 GHz. The search starts from the band
-        that the model's typed tuning table gives. Each band's 1/f^2 is close to linear in the code, so
-        the next try comes from the last two."""
+        that the model's typed tuning table gives, less the check deck's offset. Each band's 1/f^2 is
+        close to linear in the code, so the next try comes from the last two."""
         from aitq import model
 
-        start, _ = model.parameters(self.corner.name).tuning(F_TARGET)
+        start, _ = model.parameters(self.corner.name).tuning(F_TARGET + TABLE_OFFSET_HZ)
         tried = {start: self.band(start)}
         coarse, slope = start, -2 * BAND_STEP / F_TARGET ** 3
         for _ in range(4):

@@ -163,7 +163,7 @@ def band_bench(corner, hertz):
 def test_band_search_starts_from_the_nearest_code():
     from aitq import model
 
-    start, _ = model.parameters("tt").tuning(loop.F_TARGET)
+    start, _ = model.parameters("tt").tuning(loop.F_TARGET + loop.TABLE_OFFSET_HZ)
     bench = band_bench("tt", lambda coarse: loop.F_TARGET + 21e6 * (coarse - start) - 3e6)
     assert bench.band_search()[0] == start
     assert bench.reads == [start]
@@ -172,7 +172,7 @@ def test_band_search_starts_from_the_nearest_code():
 def test_band_search_reads_the_neighbour_of_a_far_band():
     from aitq import model
 
-    start, _ = model.parameters("ff").tuning(loop.F_TARGET)
+    start, _ = model.parameters("ff").tuning(loop.F_TARGET + loop.TABLE_OFFSET_HZ)
     # 11 MHz high with 19 MHz steps, so the band below lies nearer
     bench = band_bench("ff", lambda coarse: loop.F_TARGET + 19e6 * (coarse - start) + 11e6)
     assert bench.band_search()[0] == start - 1
