@@ -375,15 +375,20 @@ wrdata {name}.txt {' '.join(save)}
 
     def aperture(self):
         """The REF-to-DIV offset at which the detector's decision flips: a wide sweep, then a fine one."""
-        _, source_ps = self.decision_sweep("aperture_wide", np.linspace(-100, 140, 13), 5)
-        flip, _ = self.decision_sweep("aperture_fine", source_ps + np.linspace(-10, 10, 11), 1.5)
+        _, source_ps = self.decision_sweep("aperture_wide", np.linspace(-100, 140, 13), 5, 20)
+        flip, _ = self.decision_sweep("aperture_fine", source_ps + np.linspace(-10, 10, 11), 1.5, 5)
         return flip
 
-    def decision_sweep(self, name, sweep_ps, step_ps):
+    def decision_sweep(self, name, sweep_ps, step_ps, max_step_ps):
         """Detector decisions with DIV stepped past REF, one offset a REF cycle. Returns the flip point
-        as DIV at the detector less REF at its buffer's input, and as the sources' offset. The wide sweep only brackets the
-        flip, so it takes a coarse step. A 2 ps step stopped on a DIV corner with "timestep too small"
-        in some sweeps, so the fine one takes 1.5 ps."""
+        as DIV at the detector less REF at its buffer's input, and as the sources' offset. The wide sweep
+        only brackets the flip, so it takes a coarse step. A 2 ps step stopped on a DIV corner with
+        "timestep too small" in some sweeps, so the fine one starts at 1.5 ps.
+
+        Between the edges the step may grow to max_step_ps, since most of each cycle waits for the
+        retimed decision. With 5 ps in the fine sweep and 20 ps in the wide one, the decisions at tt, ss
+        and ff were those of a fixed step, the flip moved by at most 0.1 ps, and the sweeps cost a third
+        (this branch)."""
         cycles = len(sweep_ps)
         ref_edges = [1.0 + k * REF_PERIOD_NS for k in range(cycles)]
         div_points = ["0 0"]
@@ -402,7 +407,7 @@ xw_refb refb 0 cparasitic c=15f
 xbbpd refb div e vdd 0 bbpd
 xload e_out e vdd 0 sg13g2_buf_1
 .control
-tran {step_ps}p {ref_edges[-1] + REF_PERIOD_NS:.3f}n
+tran {step_ps}p {ref_edges[-1] + REF_PERIOD_NS:.3f}n 0 {max_step_ps}p
 wrdata {name}.txt v(refin) v(div) v(e)
 .endc
 """
