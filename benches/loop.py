@@ -96,6 +96,12 @@ LOGIC_OUT = ["g2", "g1", "g0", "fail", "sat", "track", "lol", "lock", "divrst", 
 FINE_BITS = [f"v(xpll.f{k})" for k in range(8, -1, -1)]
 SUPPLIES = sim.pll_supplies()
 
+# The lane samplers, and the sequence detector with its three dummies, only load the clock buffers. Without
+# them the DCO in band 18 at tt ran 5 kHz (0.05 LSB) slower and a step cost 28 % less (this branch), so
+# only the power run keeps them. qlag is then tied high, and the logic reads it only in its cold start.
+CLOCK_LOADS = re.compile(r"(?i)x(qlag|qdum\d|s_(i|q|ib|qb)\d)\s")
+CLOCK_LOAD_COUNT = 20
+
 
 def code_value(levels, vdd):
     """A code from its bit voltages, most significant first."""
@@ -199,6 +205,22 @@ while now < last - 1e-12
 end"""
 
 
+def without_clock_loads(text):
+    """pll.spice without the instances that only load the clock buffers."""
+    kept, removed, dropping = [], 0, False
+    for line in text.splitlines():
+        if line.startswith("+") and dropping:
+            continue
+        dropping = bool(CLOCK_LOADS.match(line))
+        if dropping:
+            removed += 1
+        else:
+            kept.append(line)
+    if removed != CLOCK_LOAD_COUNT:
+        raise sim.SimError(f"pll.spice has {removed} clock loads, not {CLOCK_LOAD_COUNT}")
+    return "\n".join(kept) + "\n"
+
+
 def logic_lines(folder, coarse, fine, tail, gear, extra=""):
     """The loop logic in d_cosim, its input bridges and the bridges back to CMOS levels."""
     vvp = sim.ROOT / "build" / "rtl" / "aitq_cosim.vvp"
@@ -243,13 +265,20 @@ class Bench:
 
     # decks
 
-    def pll_lines(self, edges_ns):
+    def pll_lines(self, edges_ns, whole=True):
+        """The pll with its supplies and REF, whole or without the clock loads."""
         nodes = ["0" if port == "vss" else port for port in sim.pll_ports()]
         supplies = "\n".join(f"v{port} {port} 0 {{vdd}}" for port in SUPPLIES)
+        netlist = sim.ROOT / "spice" / "pll.spice"
+        if not whole:
+            reduced = self.corner.folder / "pll_loop.spice"
+            reduced.write_text(without_clock_loads(netlist.read_text()))
+            netlist = reduced
+            supplies += "\nvqlag qlag 0 {vdd}"
         return f"""
 .options klu
 .include "{sim.ROOT / 'spice' / 'qdco.spice'}"
-.include "{sim.ROOT / 'spice' / 'pll.spice'}"
+.include "{netlist}"
 {supplies}
 {ref_source(edges_ns, self.vdd)}
 xpll {' '.join(nodes)} pll
@@ -270,30 +299,31 @@ xpll {' '.join(nodes)} pll
         lines += codes.bias_and_reset(self.vdd, release_ns=release_ns)
         return "\n".join(lines)
 
-    def operating_point(self, coarse, fine):
-        """Node voltages of the whole deck with the bias on, the codes set and the divider held, as
-        .ic lines. The decks with the logic converge from these, held through their own operating
-        point, but not from nothing. The pair often sits on a fit run's code, so each code's is kept."""
-        if (coarse, fine) in self.starts:
-            return self.starts[coarse, fine]
-        name = f"op_{coarse}_{fine}"
-        body = self.pll_lines([]) + self.code_sources(coarse, fine) + "\n.control\nop\nprint all\n.endc\n"
+    def operating_point(self, coarse, fine, whole=False):
+        """Node voltages of the deck with the bias on, the codes set and the divider held, as .ic
+        lines. The decks with the logic converge from these, held through their own operating point,
+        but not from nothing. The pair often sits on a fit run's code, so each code's is kept."""
+        if (coarse, fine, whole) in self.starts:
+            return self.starts[coarse, fine, whole]
+        name = f"op_{coarse}_{fine}" + ("_whole" if whole else "")
+        body = self.pll_lines([], whole) + self.code_sources(coarse, fine) + "\n.control\nop\nprint all\n.endc\n"
         log = self.run_logged(name, self.corner.deck(f"aitq loop {name}", body, stdcells=True))
         nodes = {}
         for label, value in re.findall(r"(?m)^([\w.]+) = ([-+0-9.eE]+)$", log):
-            driven = label in SUPPLIES + ["refsrc", "refin"] or (label[0] == "l" and "." not in label)
+            driven = label in SUPPLIES + ["refsrc", "refin"] + ([] if whole else ["qlag"]) or (label[0] == "l" and "." not in label)
             if not driven:
                 nodes[label] = float(value)
         if len(nodes) < 100:
             raise sim.SimError(f"{name}: only {len(nodes)} node voltages in the operating point")
-        self.starts[coarse, fine] = [f".ic v({label})={value:.6g}" for label, value in nodes.items()]
-        return self.starts[coarse, fine]
+        self.starts[coarse, fine, whole] = [f".ic v({label})={value:.6g}" for label, value in nodes.items()]
+        return self.starts[coarse, fine, whole]
 
     def transistor_deck(self, name, edges_ns, coarse, fine, stop_ns, save, start=None, gear=CHECK_GEAR,
-                        div_edges=None):
-        """The whole transistor deck with REF through 50 ohm and the tanks kicked. With start (the
-        .ic lines of its operating point) the logic drives the codes, else fixed levels do and the
-        divider stays held. With div_edges the run ends at that many DIV edges after the release."""
+                        div_edges=None, whole=False):
+        """The transistor deck with REF through 50 ohm and the tanks kicked, without the clock loads
+        unless whole. With start (the .ic lines of its operating point) the logic drives the codes, else
+        fixed levels do and the divider stays held. With div_edges the run ends at that many DIV edges
+        after the release."""
         folder = self.corner.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         if start is None:
@@ -307,7 +337,7 @@ xpll {' '.join(nodes)} pll
             transient = f"tran {step} {stop_ns:.4f}n 0 {step}"
         else:
             transient = edge_stop(step, stop_ns, "v(ph0)", div_edges, RELEASE_NS, FIT_MARGIN_NS, self.vdd)
-        body = "\n".join([self.pll_lines(edges_ns), self.tank_kick(), driver, *start, ".control", transient,
+        body = "\n".join([self.pll_lines(edges_ns, whole), self.tank_kick(), driver, *start, ".control", transient,
                           f"wrdata {name}.txt {' '.join(save)}", ".endc"])
         return name, self.corner.deck(f"aitq loop {name}", body, stdcells=True)
 
@@ -527,12 +557,10 @@ wrdata {name}.txt v(refin) v(div) v(e)
 
     def check_run(self, name, first_ns, coarse, fine, start):
         edges = check_edges(first_ns, CHECK_EDGES)
-        currents = [f"i(v{port})" for port in SUPPLIES]
-        save = ["v(refin)", "v(ph0)", "v(xpll.i_p)", "v(xpll.i_n)"] + currents + FINE_BITS
+        save = ["v(refin)", "v(ph0)", "v(xpll.i_p)", "v(xpll.i_n)"] + FINE_BITS
         deck = self.transistor_deck(name, edges, coarse, fine, edges[-1] + STOP_AFTER_NS, save, start=start)
         t, signals = self.run(*deck, len(save))
         ref, div, i_p, i_n = signals[:4]
-        supply = dict(zip(SUPPLIES, signals[4:4 + len(SUPPLIES)]))
         tank = i_p - i_n
         ref_at = measure.crossings(t, ref, self.vdd / 2, "rise")[1:]
         div_at = measure.crossings(t, div, self.vdd / 2, "rise")
@@ -544,8 +572,24 @@ wrdata {name}.txt v(refin) v(div) v(e)
         counts = [int(np.sum((tank_at > a) & (tank_at <= b))) for a, b in zip(running[:-1], running[1:])]
         first = (t >= ref_at[0]) & (t <= ref_at[1])
         return {"name": name, "t": t, "ref": ref_at, "div": paired, "offsets": offsets, "counts": counts,
-                "tank": tank, "supply": supply, "codes": read_codes(signals[4 + len(SUPPLIES):], self.vdd),
+                "tank": tank, "codes": read_codes(signals[4:], self.vdd),
                 "swing": float(np.ptp(i_p[first]) / 2)}
+
+    def power_run(self, first_ns, coarse, fine):
+        """Supply power of the whole deck, clock loads included, over the first sampling REF cycle of
+        the late run. Over each of the late run's four REF cycles the total moved by at most 0.02 mW
+        (tt, CI run at 3348715)."""
+        name = "check_power"
+        edges = check_edges(first_ns, 2)
+        save = ["v(refin)"] + [f"i(v{port})" for port in SUPPLIES]
+        deck = self.transistor_deck(name, edges, coarse, fine, edges[-1] + STOP_AFTER_NS, save,
+                                    start=self.operating_point(coarse, fine, whole=True), whole=True)
+        t, signals = self.run(*deck, len(save))
+        ref_at = measure.crossings(t, signals[0], self.vdd / 2, "rise")
+        if len(ref_at) != 3:
+            raise sim.SimError(f"{name}: {len(ref_at)} REF edges, not 3")
+        return {port: measure.average_power(t, current, self.vdd, ref_at[1], ref_at[2])
+                for port, current in zip(SUPPLIES, signals[1:])}
 
 
 def divider_delay(t, tank, ck2, div_at):
@@ -577,11 +621,10 @@ def check_pair(bench, coarse, fine, low, high, aperture):
     else:
         print(f"# check_null: not run at {bench.corner.name}, since the pair's floor is measured at "
               f"{' and '.join(NULL_CORNERS)} only")
-    return runs
+    return runs, bench.power_run(late, coarse, fine)
 
 
 def report_pair(bench, runs, fine, kf, aperture):
-    vdd = bench.vdd
     period = REF_PERIOD_NS * 1e-9
     late, early = runs["late"], runs["early"]
     errors = {key: run["offsets"] - aperture for key, run in runs.items()}
@@ -643,22 +686,15 @@ def report_pair(bench, runs, fine, kf, aperture):
         print(f"check_floor_ps = {floor * 1e12:.4f}")
         print(f"check_floor_ps_per_lsb = {floor / np.max(np.abs(code_difference)) * 1e12:.5f}")
     slope_ok = measure.gain_within(slope, expected, SLOPE_TOLERANCE)
+    return placed and count_ok and step_ok and slope_ok and abs(frequency_lsb) <= FREQUENCY_TOLERANCE_LSB, \
+        {"latency": latency, "errors": errors}
 
-    # every domain over the same window as the total, which is the sum of the domains' currents
-    def power(current):
-        return np.mean([measure.average_power(run["t"], current(run), vdd, run["ref"][0], run["t"][-1])
-                        for run in (late, early)])
 
-    total = power(lambda run: sum(run["supply"].values()))
-    domains = {port: power(lambda run: run["supply"][port]) for port in SUPPLIES}
+def report_power(domains):
+    total = sum(domains.values())
     print(f"power_mw = {total * 1e3:.3f}")
     for port, value in domains.items():
         print(f"power_{port.removeprefix('vdd_')}_mw = {value * 1e3:.3f}")
-    if abs(sum(domains.values()) - total) > 1e-6 * total:
-        raise sim.SimError(f"the domains' power adds up to {sum(domains.values()) * 1e3:.4f} mW, "
-                           f"not the total of {total * 1e3:.4f} mW")
-    return placed and count_ok and step_ok and slope_ok and abs(frequency_lsb) <= FREQUENCY_TOLERANCE_LSB, \
-        {"latency": latency, "errors": errors}
 
 
 def model_cancel_time(model, params, coarse, fine, starts):
@@ -749,8 +785,9 @@ def main():
     print(f"fit_points_per_cycle = {min(run['points'] for run in runs):.1f}")
 
     # transistor check pair
-    runs = check_pair(bench, coarse, fine, low, high, aperture)
+    runs, power = check_pair(bench, coarse, fine, low, high, aperture)
     pair_ok, pair = report_pair(bench, runs, fine, kf, aperture)
+    report_power(power)
     print(f"check_ok = {int(pair_ok)}")
 
     # the model bench's latency from its own block runs at this corner, against the pair's

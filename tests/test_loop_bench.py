@@ -200,3 +200,15 @@ def test_check_deck_has_a_source_a_domain():
     assert [words[1] for words in sources] == ["vdd_osc", "vdd_div", "vdd_clk", "vdd_lane", "vdd_drv"]
     instance = next(line for line in lines.splitlines() if line.startswith("xpll")).split()
     assert instance[-7:] == ["vdd_osc", "vdd_div", "vdd_clk", "vdd_lane", "vdd_drv", "0", "pll"]
+
+
+def test_loop_deck_leaves_out_only_the_clock_loads():
+    text = (ROOT / "spice" / "pll.spice").read_text()
+    reduced = loop.without_clock_loads(text)
+    gone = {line.split()[0] for line in text.splitlines() if line.strip()} - \
+        {line.split()[0] for line in reduced.splitlines() if line.strip()}
+    assert gone == {"xqlag", "xqdum1", "xqdum2", "xqdum3"} | {f"xs_{phase}{k}" for phase in ("i", "q", "ib", "qb")
+                                                           for k in range(4)}
+    assert "xbuf_i " in reduced and "xbbpd " in reduced and "xw_clk_i " in reduced
+    with pytest.raises(loop.sim.SimError):
+        loop.without_clock_loads(text.replace("xs_i0 ", "xs_x0 "))
