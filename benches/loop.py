@@ -84,7 +84,11 @@ SETTLE_BAND_PS = 2.0
 # offsets with a ceiling of 10, 20, 50, 100 and 200 ps all stayed within 0.8 ps of a 5 ps ceiling, and a
 # 100 ps ceiling took 5.7 CPU-seconds against 10.2 at 20 ps and 35 at 5 ps (this branch).
 SETTLE_MAX_STEP_PS = 100.0
+# The open run that places REF has no REF edge near its DIV edges to pull points there. Against a 1 ps
+# ceiling its DIV edges moved by up to 3 ps with a 100 ps ceiling and 0.6 ps with 20 ps, so it keeps
+# 20 ps (tt, this branch).
 OPEN_CYCLES = 3
+OPEN_MAX_STEP_PS = 20.0
 
 # The dividers' CML latches are symmetric, so a noiseless run starts them from a set state.
 LATCH_START = {"xpll.xdiv2.ma": "{vdd - 0.17}", "xpll.xdiv2.mb": "{vdd - 0.2}",
@@ -341,13 +345,14 @@ xpll {' '.join(nodes)} pll
                           f"wrdata {name}.txt {' '.join(save)}", ".endc"])
         return name, self.corner.deck(f"aitq loop {name}", body, stdcells=True)
 
-    def behavioural_deck(self, name, edges_ns, fit, coarse, fine, gear, stop_ns, save, extra="", hold_ns=None):
+    def behavioural_deck(self, name, edges_ns, fit, coarse, fine, gear, stop_ns, save, extra="", hold_ns=None,
+                         max_step_ps=SETTLE_MAX_STEP_PS):
         """The settling run: oscillator and dividers behavioural, fitted at this corner; detector on
         transistors. With hold_ns the run ends once lock has stayed high for that long."""
         folder = self.corner.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         step = f"{2 * self.tstep_ps:.4g}p"
-        limit = f"{SETTLE_MAX_STEP_PS:g}p"
+        limit = f"{max_step_ps:g}p"
         if hold_ns is None:
             transient = f"tran {step} {stop_ns:.4f}n 0 {limit}"
         else:
@@ -728,7 +733,8 @@ def settle(bench, coarse, fine, kf, fit_run, aperture):
     vdd = bench.vdd
     fit = {"kf": kf, "fbase": fit_run["hertz"] - kf * fit_run["fine"], "tdiv": fit_run["tdiv"]}
     name, deck = bench.behavioural_deck("settle_open", [RELEASE_NS], fit, coarse, fine, START_GEAR,
-                                        RELEASE_NS + OPEN_CYCLES * REF_PERIOD_NS, ["v(refin)", "v(div)"])
+                                        RELEASE_NS + OPEN_CYCLES * REF_PERIOD_NS, ["v(refin)", "v(div)"],
+                                        max_step_ps=OPEN_MAX_STEP_PS)
     t, (ref, div) = bench.run(name, deck, 2)
     ref_at = measure.crossings(t, ref, vdd / 2, "rise")
     div_at = measure.crossings(t, div, vdd / 2, "rise")
