@@ -409,12 +409,14 @@ before every run and sets every code again afterwards.
 1. The detector's decision point is found by sweeping DIV past REF on the transistor `bbpd`.
 2. The coarse code is found on short runs of the whole transistor deck, and the fine code for 4.000 GHz by a
    two-point fit on runs that release the divider.
-3. The transistor check pair runs the whole deck with the logic in `d_cosim`, in gear 1 (β = 16 LSB), with REF
+3. The transistor check pair runs the deck with the logic in `d_cosim`, in gear 1 (β = 16 LSB), with REF
    placed 15 ps late in one run and 15 ps early in the other, and a null run a fraction of a time step from
    the late one. Every DIV period must hold 32 tank cycles, the first correction must be ±16 LSB, the phase
    slope against the code difference must be within 25 % of K_F·T_REF/f0, and the DCO must start within 2 LSB
-   of 4.000 GHz. The pair also gives the latency and the power, in total and for each supply domain of
-   `pll`.
+   of 4.000 GHz. The pair also gives the latency. The band, fit and check runs leave out the lane samplers and
+   the sequence detector with its dummies, which only load the clock buffers and moved the DCO by 0.05 LSB.
+   A run of the whole deck, placed like the late run, gives the power over its first sampling REF cycle, in
+   total and for each supply domain of `pll`.
 4. The model runs the same pair with the bench's band, fine step, latency and decision point, and
    `settle_err_pct` compares the cycles it takes to cancel the step between the two runs.
 5. The behavioural settling run uses `spice/behavioural/dco_behav.spice`, fitted at the corner to step 2, with
