@@ -29,10 +29,13 @@ KICK_NS = 0.1
 KICK_PS = 60
 
 # The first REF edge only releases the divider. The loop samples from the second DIV edge on, and the
-# DCO is read over the DIV period that follows, before the first code change.
-RELEASE_NS = 7.0
+# DCO is read over the DIV period that follows, before the first code change. The kicked DCO comes within
+# 0.2 LSB of its final frequency by 10 ns, before that DIV period even with the release at 2 ns, so the
+# runs wait no longer for it (check_late at tt in the CI run at 3348715, extracted banks).
+RELEASE_NS = 2.0
 STOP_AFTER_NS = 0.3
-BAND_RUN_NS = 11.0
+# The band runs read the last 4 ns, about 2 LSB above the final frequency, which only places the fit runs.
+BAND_RUN_NS = 9.0
 
 # transistor check pair
 CHECK_GEAR = 1
@@ -55,6 +58,9 @@ BAND_STEP = 23e6
 # Coarse steps on the check deck run from 19 to 24 MHz. A band read within 9 MHz of 4.000 GHz is
 # therefore the nearest, and one read farther off gets its neighbour toward 4.000 GHz read too.
 NEIGHBOUR_HZ = 9e6
+# At fine 256 the check deck ran 16 to 36 MHz below the model's typed tuning table (tt, ss and ff in the CI
+# run at 3348715), so the search starts from the table's band for 25 MHz above the target.
+TABLE_OFFSET_HZ = 25e6
 FINE_STEP = 88e3
 # A fit run reads the DCO between the second and third DIV edges after the release. It ends a DCO cycle
 # after the third, once that edge has cleared the crossing's hysteresis.
@@ -74,10 +80,15 @@ PHASE_ERROR_PS = 25.0
 SETTLE_CYCLES = 640
 SETTLE_BAND_PS = 2.0
 # The behavioural oscillator and dividers hold no charge, so between the edges nothing asks for a short
-# step. The step control places the points about each edge, and with a 20 ps ceiling between them the
-# settling run at tt took 144 CPU-seconds against 297 with a fixed 10 ps step (this branch).
-SETTLE_MAX_STEP_PS = 20.0
+# step, and the step control places the points about each edge. Over the first 9 REF cycles at tt the DIV
+# offsets with a ceiling of 10, 20, 50, 100 and 200 ps all stayed within 0.8 ps of a 5 ps ceiling, and a
+# 100 ps ceiling took 5.7 CPU-seconds against 10.2 at 20 ps and 35 at 5 ps (this branch).
+SETTLE_MAX_STEP_PS = 100.0
+# The open run that places REF has no REF edge near its DIV edges to pull points there. Against a 1 ps
+# ceiling its DIV edges moved by up to 3 ps with a 100 ps ceiling and 0.6 ps with 20 ps, so it keeps
+# 20 ps (tt, this branch).
 OPEN_CYCLES = 3
+OPEN_MAX_STEP_PS = 20.0
 
 # The dividers' CML latches are symmetric, so a noiseless run starts them from a set state.
 LATCH_START = {"xpll.xdiv2.ma": "{vdd - 0.17}", "xpll.xdiv2.mb": "{vdd - 0.2}",
@@ -88,6 +99,12 @@ LOGIC_OUT = ["g2", "g1", "g0", "fail", "sat", "track", "lol", "lock", "divrst", 
              "c4", "c3", "c2", "c1", "c0"]
 FINE_BITS = [f"v(xpll.f{k})" for k in range(8, -1, -1)]
 SUPPLIES = sim.pll_supplies()
+
+# The lane samplers, and the sequence detector with its three dummies, only load the clock buffers. Without
+# them the DCO in band 18 at tt ran 5 kHz (0.05 LSB) slower and a step cost 28 % less (this branch), so
+# only the power run keeps them. qlag is then tied high, and the logic reads it only in its cold start.
+CLOCK_LOADS = re.compile(r"(?i)x(qlag|qdum\d|s_(i|q|ib|qb)\d)\s")
+CLOCK_LOAD_COUNT = 20
 
 
 def code_value(levels, vdd):
@@ -192,6 +209,22 @@ while now < last - 1e-12
 end"""
 
 
+def without_clock_loads(text):
+    """pll.spice without the instances that only load the clock buffers."""
+    kept, removed, dropping = [], 0, False
+    for line in text.splitlines():
+        if line.startswith("+") and dropping:
+            continue
+        dropping = bool(CLOCK_LOADS.match(line))
+        if dropping:
+            removed += 1
+        else:
+            kept.append(line)
+    if removed != CLOCK_LOAD_COUNT:
+        raise sim.SimError(f"pll.spice has {removed} clock loads, not {CLOCK_LOAD_COUNT}")
+    return "\n".join(kept) + "\n"
+
+
 def logic_lines(folder, coarse, fine, tail, gear, extra=""):
     """The loop logic in d_cosim, its input bridges and the bridges back to CMOS levels."""
     vvp = sim.ROOT / "build" / "rtl" / "aitq_cosim.vvp"
@@ -236,13 +269,20 @@ class Bench:
 
     # decks
 
-    def pll_lines(self, edges_ns):
+    def pll_lines(self, edges_ns, whole=True):
+        """The pll with its supplies and REF, whole or without the clock loads."""
         nodes = ["0" if port == "vss" else port for port in sim.pll_ports()]
         supplies = "\n".join(f"v{port} {port} 0 {{vdd}}" for port in SUPPLIES)
+        netlist = sim.ROOT / "spice" / "pll.spice"
+        if not whole:
+            reduced = self.corner.folder / "pll_loop.spice"
+            reduced.write_text(without_clock_loads(netlist.read_text()))
+            netlist = reduced
+            supplies += "\nvqlag qlag 0 {vdd}"
         return f"""
 .options klu
 .include "{sim.ROOT / 'spice' / 'qdco.spice'}"
-.include "{sim.ROOT / 'spice' / 'pll.spice'}"
+.include "{netlist}"
 {supplies}
 {ref_source(edges_ns, self.vdd)}
 xpll {' '.join(nodes)} pll
@@ -263,30 +303,31 @@ xpll {' '.join(nodes)} pll
         lines += codes.bias_and_reset(self.vdd, release_ns=release_ns)
         return "\n".join(lines)
 
-    def operating_point(self, coarse, fine):
-        """Node voltages of the whole deck with the bias on, the codes set and the divider held, as
-        .ic lines. The decks with the logic converge from these, held through their own operating
-        point, but not from nothing. The pair often sits on a fit run's code, so each code's is kept."""
-        if (coarse, fine) in self.starts:
-            return self.starts[coarse, fine]
-        name = f"op_{coarse}_{fine}"
-        body = self.pll_lines([]) + self.code_sources(coarse, fine) + "\n.control\nop\nprint all\n.endc\n"
+    def operating_point(self, coarse, fine, whole=False):
+        """Node voltages of the deck with the bias on, the codes set and the divider held, as .ic
+        lines. The decks with the logic converge from these, held through their own operating point,
+        but not from nothing. The pair often sits on a fit run's code, so each code's is kept."""
+        if (coarse, fine, whole) in self.starts:
+            return self.starts[coarse, fine, whole]
+        name = f"op_{coarse}_{fine}" + ("_whole" if whole else "")
+        body = self.pll_lines([], whole) + self.code_sources(coarse, fine) + "\n.control\nop\nprint all\n.endc\n"
         log = self.run_logged(name, self.corner.deck(f"aitq loop {name}", body, stdcells=True))
         nodes = {}
         for label, value in re.findall(r"(?m)^([\w.]+) = ([-+0-9.eE]+)$", log):
-            driven = label in SUPPLIES + ["refsrc", "refin"] or (label[0] == "l" and "." not in label)
+            driven = label in SUPPLIES + ["refsrc", "refin"] + ([] if whole else ["qlag"]) or (label[0] == "l" and "." not in label)
             if not driven:
                 nodes[label] = float(value)
         if len(nodes) < 100:
             raise sim.SimError(f"{name}: only {len(nodes)} node voltages in the operating point")
-        self.starts[coarse, fine] = [f".ic v({label})={value:.6g}" for label, value in nodes.items()]
-        return self.starts[coarse, fine]
+        self.starts[coarse, fine, whole] = [f".ic v({label})={value:.6g}" for label, value in nodes.items()]
+        return self.starts[coarse, fine, whole]
 
     def transistor_deck(self, name, edges_ns, coarse, fine, stop_ns, save, start=None, gear=CHECK_GEAR,
-                        div_edges=None):
-        """The whole transistor deck with REF through 50 ohm and the tanks kicked. With start (the
-        .ic lines of its operating point) the logic drives the codes, else fixed levels do and the
-        divider stays held. With div_edges the run ends at that many DIV edges after the release."""
+                        div_edges=None, whole=False):
+        """The transistor deck with REF through 50 ohm and the tanks kicked, without the clock loads
+        unless whole. With start (the .ic lines of its operating point) the logic drives the codes, else
+        fixed levels do and the divider stays held. With div_edges the run ends at that many DIV edges
+        after the release."""
         folder = self.corner.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         if start is None:
@@ -300,17 +341,18 @@ xpll {' '.join(nodes)} pll
             transient = f"tran {step} {stop_ns:.4f}n 0 {step}"
         else:
             transient = edge_stop(step, stop_ns, "v(ph0)", div_edges, RELEASE_NS, FIT_MARGIN_NS, self.vdd)
-        body = "\n".join([self.pll_lines(edges_ns), self.tank_kick(), driver, *start, ".control", transient,
+        body = "\n".join([self.pll_lines(edges_ns, whole), self.tank_kick(), driver, *start, ".control", transient,
                           f"wrdata {name}.txt {' '.join(save)}", ".endc"])
         return name, self.corner.deck(f"aitq loop {name}", body, stdcells=True)
 
-    def behavioural_deck(self, name, edges_ns, fit, coarse, fine, gear, stop_ns, save, extra="", hold_ns=None):
+    def behavioural_deck(self, name, edges_ns, fit, coarse, fine, gear, stop_ns, save, extra="", hold_ns=None,
+                         max_step_ps=SETTLE_MAX_STEP_PS):
         """The settling run: oscillator and dividers behavioural, fitted at this corner; detector on
         transistors. With hold_ns the run ends once lock has stayed high for that long."""
         folder = self.corner.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         step = f"{2 * self.tstep_ps:.4g}p"
-        limit = f"{SETTLE_MAX_STEP_PS:g}p"
+        limit = f"{max_step_ps:g}p"
         if hold_ns is None:
             transient = f"tran {step} {stop_ns:.4f}n 0 {limit}"
         else:
@@ -368,15 +410,20 @@ wrdata {name}.txt {' '.join(save)}
 
     def aperture(self):
         """The REF-to-DIV offset at which the detector's decision flips: a wide sweep, then a fine one."""
-        _, source_ps = self.decision_sweep("aperture_wide", np.linspace(-100, 140, 13), 5)
-        flip, _ = self.decision_sweep("aperture_fine", source_ps + np.linspace(-10, 10, 11), 1.5)
+        _, source_ps = self.decision_sweep("aperture_wide", np.linspace(-100, 140, 13), 5, 20)
+        flip, _ = self.decision_sweep("aperture_fine", source_ps + np.linspace(-10, 10, 11), 1.5, 5)
         return flip
 
-    def decision_sweep(self, name, sweep_ps, step_ps):
+    def decision_sweep(self, name, sweep_ps, step_ps, max_step_ps):
         """Detector decisions with DIV stepped past REF, one offset a REF cycle. Returns the flip point
-        as DIV at the detector less REF at its buffer's input, and as the sources' offset. The wide sweep only brackets the
-        flip, so it takes a coarse step. A 2 ps step stopped on a DIV corner with "timestep too small"
-        in some sweeps, so the fine one takes 1.5 ps."""
+        as DIV at the detector less REF at its buffer's input, and as the sources' offset. The wide sweep
+        only brackets the flip, so it takes a coarse step. A 2 ps step stopped on a DIV corner with
+        "timestep too small" in some sweeps, so the fine one starts at 1.5 ps.
+
+        Between the edges the step may grow to max_step_ps, since most of each cycle waits for the
+        retimed decision. With 5 ps in the fine sweep and 20 ps in the wide one, the decisions at tt, ss
+        and ff were those of a fixed step, the flip moved by at most 0.1 ps, and the sweeps cost a third
+        (this branch)."""
         cycles = len(sweep_ps)
         ref_edges = [1.0 + k * REF_PERIOD_NS for k in range(cycles)]
         div_points = ["0 0"]
@@ -395,7 +442,7 @@ xw_refb refb 0 cparasitic c=15f
 xbbpd refb div e vdd 0 bbpd
 xload e_out e vdd 0 sg13g2_buf_1
 .control
-tran {step_ps}p {ref_edges[-1] + REF_PERIOD_NS:.3f}n
+tran {step_ps}p {ref_edges[-1] + REF_PERIOD_NS:.3f}n 0 {max_step_ps}p
 wrdata {name}.txt v(refin) v(div) v(e)
 .endc
 """
@@ -456,11 +503,11 @@ wrdata {name}.txt v(refin) v(div) v(e)
 
     def band_search(self):
         """The coarse code whose mid fine code lies nearest 4.000 GHz. The search starts from the band
-        that the model's typed tuning table gives. Each band's 1/f^2 is close to linear in the code, so
-        the next try comes from the last two."""
+        that the model's typed tuning table gives, less the check deck's offset. Each band's 1/f^2 is
+        close to linear in the code, so the next try comes from the last two."""
         from aitq import model
 
-        start, _ = model.parameters(self.corner.name).tuning(F_TARGET)
+        start, _ = model.parameters(self.corner.name).tuning(F_TARGET + TABLE_OFFSET_HZ)
         tried = {start: self.band(start)}
         coarse, slope = start, -2 * BAND_STEP / F_TARGET ** 3
         for _ in range(4):
@@ -515,12 +562,10 @@ wrdata {name}.txt v(refin) v(div) v(e)
 
     def check_run(self, name, first_ns, coarse, fine, start):
         edges = check_edges(first_ns, CHECK_EDGES)
-        currents = [f"i(v{port})" for port in SUPPLIES]
-        save = ["v(refin)", "v(ph0)", "v(xpll.i_p)", "v(xpll.i_n)"] + currents + FINE_BITS
+        save = ["v(refin)", "v(ph0)", "v(xpll.i_p)", "v(xpll.i_n)"] + FINE_BITS
         deck = self.transistor_deck(name, edges, coarse, fine, edges[-1] + STOP_AFTER_NS, save, start=start)
         t, signals = self.run(*deck, len(save))
         ref, div, i_p, i_n = signals[:4]
-        supply = dict(zip(SUPPLIES, signals[4:4 + len(SUPPLIES)]))
         tank = i_p - i_n
         ref_at = measure.crossings(t, ref, self.vdd / 2, "rise")[1:]
         div_at = measure.crossings(t, div, self.vdd / 2, "rise")
@@ -532,8 +577,24 @@ wrdata {name}.txt v(refin) v(div) v(e)
         counts = [int(np.sum((tank_at > a) & (tank_at <= b))) for a, b in zip(running[:-1], running[1:])]
         first = (t >= ref_at[0]) & (t <= ref_at[1])
         return {"name": name, "t": t, "ref": ref_at, "div": paired, "offsets": offsets, "counts": counts,
-                "tank": tank, "supply": supply, "codes": read_codes(signals[4 + len(SUPPLIES):], self.vdd),
+                "tank": tank, "codes": read_codes(signals[4:], self.vdd),
                 "swing": float(np.ptp(i_p[first]) / 2)}
+
+    def power_run(self, first_ns, coarse, fine):
+        """Supply power of the whole deck, clock loads included, over the first sampling REF cycle of
+        the late run. Over each of the late run's four REF cycles the total moved by at most 0.02 mW
+        (tt, CI run at 3348715)."""
+        name = "check_power"
+        edges = check_edges(first_ns, 2)
+        save = ["v(refin)"] + [f"i(v{port})" for port in SUPPLIES]
+        deck = self.transistor_deck(name, edges, coarse, fine, edges[-1] + STOP_AFTER_NS, save,
+                                    start=self.operating_point(coarse, fine, whole=True), whole=True)
+        t, signals = self.run(*deck, len(save))
+        ref_at = measure.crossings(t, signals[0], self.vdd / 2, "rise")
+        if len(ref_at) != 3:
+            raise sim.SimError(f"{name}: {len(ref_at)} REF edges, not 3")
+        return {port: measure.average_power(t, current, self.vdd, ref_at[1], ref_at[2])
+                for port, current in zip(SUPPLIES, signals[1:])}
 
 
 def divider_delay(t, tank, ck2, div_at):
@@ -565,11 +626,10 @@ def check_pair(bench, coarse, fine, low, high, aperture):
     else:
         print(f"# check_null: not run at {bench.corner.name}, since the pair's floor is measured at "
               f"{' and '.join(NULL_CORNERS)} only")
-    return runs
+    return runs, bench.power_run(late, coarse, fine)
 
 
 def report_pair(bench, runs, fine, kf, aperture):
-    vdd = bench.vdd
     period = REF_PERIOD_NS * 1e-9
     late, early = runs["late"], runs["early"]
     errors = {key: run["offsets"] - aperture for key, run in runs.items()}
@@ -631,22 +691,15 @@ def report_pair(bench, runs, fine, kf, aperture):
         print(f"check_floor_ps = {floor * 1e12:.4f}")
         print(f"check_floor_ps_per_lsb = {floor / np.max(np.abs(code_difference)) * 1e12:.5f}")
     slope_ok = measure.gain_within(slope, expected, SLOPE_TOLERANCE)
+    return placed and count_ok and step_ok and slope_ok and abs(frequency_lsb) <= FREQUENCY_TOLERANCE_LSB, \
+        {"latency": latency, "errors": errors}
 
-    # every domain over the same window as the total, which is the sum of the domains' currents
-    def power(current):
-        return np.mean([measure.average_power(run["t"], current(run), vdd, run["ref"][0], run["t"][-1])
-                        for run in (late, early)])
 
-    total = power(lambda run: sum(run["supply"].values()))
-    domains = {port: power(lambda run: run["supply"][port]) for port in SUPPLIES}
+def report_power(domains):
+    total = sum(domains.values())
     print(f"power_mw = {total * 1e3:.3f}")
     for port, value in domains.items():
         print(f"power_{port.removeprefix('vdd_')}_mw = {value * 1e3:.3f}")
-    if abs(sum(domains.values()) - total) > 1e-6 * total:
-        raise sim.SimError(f"the domains' power adds up to {sum(domains.values()) * 1e3:.4f} mW, "
-                           f"not the total of {total * 1e3:.4f} mW")
-    return placed and count_ok and step_ok and slope_ok and abs(frequency_lsb) <= FREQUENCY_TOLERANCE_LSB, \
-        {"latency": latency, "errors": errors}
 
 
 def model_cancel_time(model, params, coarse, fine, starts):
@@ -680,7 +733,8 @@ def settle(bench, coarse, fine, kf, fit_run, aperture):
     vdd = bench.vdd
     fit = {"kf": kf, "fbase": fit_run["hertz"] - kf * fit_run["fine"], "tdiv": fit_run["tdiv"]}
     name, deck = bench.behavioural_deck("settle_open", [RELEASE_NS], fit, coarse, fine, START_GEAR,
-                                        RELEASE_NS + OPEN_CYCLES * REF_PERIOD_NS, ["v(refin)", "v(div)"])
+                                        RELEASE_NS + OPEN_CYCLES * REF_PERIOD_NS, ["v(refin)", "v(div)"],
+                                        max_step_ps=OPEN_MAX_STEP_PS)
     t, (ref, div) = bench.run(name, deck, 2)
     ref_at = measure.crossings(t, ref, vdd / 2, "rise")
     div_at = measure.crossings(t, div, vdd / 2, "rise")
@@ -737,8 +791,9 @@ def main():
     print(f"fit_points_per_cycle = {min(run['points'] for run in runs):.1f}")
 
     # transistor check pair
-    runs = check_pair(bench, coarse, fine, low, high, aperture)
+    runs, power = check_pair(bench, coarse, fine, low, high, aperture)
     pair_ok, pair = report_pair(bench, runs, fine, kf, aperture)
+    report_power(power)
     print(f"check_ok = {int(pair_ok)}")
 
     # the model bench's latency from its own block runs at this corner, against the pair's

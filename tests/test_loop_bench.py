@@ -163,7 +163,7 @@ def band_bench(corner, hertz):
 def test_band_search_starts_from_the_nearest_code():
     from aitq import model
 
-    start, _ = model.parameters("tt").tuning(loop.F_TARGET)
+    start, _ = model.parameters("tt").tuning(loop.F_TARGET + loop.TABLE_OFFSET_HZ)
     bench = band_bench("tt", lambda coarse: loop.F_TARGET + 21e6 * (coarse - start) - 3e6)
     assert bench.band_search()[0] == start
     assert bench.reads == [start]
@@ -172,7 +172,7 @@ def test_band_search_starts_from_the_nearest_code():
 def test_band_search_reads_the_neighbour_of_a_far_band():
     from aitq import model
 
-    start, _ = model.parameters("ff").tuning(loop.F_TARGET)
+    start, _ = model.parameters("ff").tuning(loop.F_TARGET + loop.TABLE_OFFSET_HZ)
     # 11 MHz high with 19 MHz steps, so the band below lies nearer
     bench = band_bench("ff", lambda coarse: loop.F_TARGET + 19e6 * (coarse - start) + 11e6)
     assert bench.band_search()[0] == start - 1
@@ -200,3 +200,15 @@ def test_check_deck_has_a_source_a_domain():
     assert [words[1] for words in sources] == ["vdd_osc", "vdd_div", "vdd_clk", "vdd_lane", "vdd_drv"]
     instance = next(line for line in lines.splitlines() if line.startswith("xpll")).split()
     assert instance[-7:] == ["vdd_osc", "vdd_div", "vdd_clk", "vdd_lane", "vdd_drv", "0", "pll"]
+
+
+def test_loop_deck_leaves_out_only_the_clock_loads():
+    text = (ROOT / "spice" / "pll.spice").read_text()
+    reduced = loop.without_clock_loads(text)
+    gone = {line.split()[0] for line in text.splitlines() if line.strip()} - \
+        {line.split()[0] for line in reduced.splitlines() if line.strip()}
+    assert gone == {"xqlag", "xqdum1", "xqdum2", "xqdum3"} | {f"xs_{phase}{k}" for phase in ("i", "q", "ib", "qb")
+                                                           for k in range(4)}
+    assert "xbuf_i " in reduced and "xbbpd " in reduced and "xw_clk_i " in reduced
+    with pytest.raises(loop.sim.SimError):
+        loop.without_clock_loads(text.replace("xs_i0 ", "xs_x0 "))
