@@ -93,6 +93,7 @@ SMALL_KICK_NS = 0.25
 STEPS_PER_CYCLE = 50
 
 
+
 def step_ps(hertz):
     return 1e12 / (STEPS_PER_CYCLE * hertz)
 
@@ -102,11 +103,12 @@ def guess_hertz(coarse):
     return (3.65 + 0.8 * coarse / 31) * 1.06e9
 
 
-def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco", samplers=True):
+def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco", samplers=True, comparators=True):
     """The DCO on its own bias and DAC, loaded by its next stages, with a start-up kick.
 
     Codes come from DC sources through kit inverters, and set_code moves them between runs. Without
-    samplers the buffers drive their route capacitance alone.
+    samplers the buffers drive their route capacitance alone. Without comparators the detectors hold
+    their outputs alone, and the bias outputs ib_c0 and ib_c1 are left open.
     """
     vdd = corner.vdd
     lines = [f'.include "{sim.ROOT / "spice" / "qdco.spice"}"',
@@ -134,9 +136,10 @@ def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco", samplers=True):
 
     # amplitude detection
     lines += ["xpk_i i_p i_n vpk_i vdd 0 peak_det",
-              "xpk_q q_p q_n vpk_q vdd 0 peak_det",
-              "xcmp_i vpk_i vref ahi_i ib_c0 vdd 0 amp_cmp",
-              "xcmp_q vpk_q vref ahi_q ib_c1 vdd 0 amp_cmp"]
+              "xpk_q q_p q_n vpk_q vdd 0 peak_det"]
+    if comparators:
+        lines += ["xcmp_i vpk_i vref ahi_i ib_c0 vdd 0 amp_cmp",
+                  "xcmp_q vpk_q vref ahi_q ib_c1 vdd 0 amp_cmp"]
 
     # divider on I, its dummy on Q
     lines += ["xdiv2 i_p i_n ck2 ib_div vdd 0 div2_cml",
@@ -207,7 +210,10 @@ def opening(corner, saves, **options):
 # Behind the buffers they moved the tank swing by 3 uV and coarse 16 and 31 at both fine ends by at most
 # 16 kHz (tt, tail 5), and at ss one of the fine deck's seven readings by 2.1 kHz with the other six the
 # same to 12 digits (scratch runs on this branch). Such shifts come from the time steps, not the load.
-TANK_ONLY = {"samplers": False}
+# The runs that read no comparator leave out both comparators as well, 20 of the remaining 309 transistors.
+# Behind the detectors they moved the 64 coarse readings at tt by at most 19 kHz (scratch run on this branch).
+NO_SAMPLERS = {"samplers": False}
+TANK_ONLY = {"samplers": False, "comparators": False}
 
 
 def setting(corner, tail, coarse, fine):
@@ -226,7 +232,7 @@ TANK_SAVES = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"]
 def trim_deck(corner, tail):
     """One trim trial at mid band: both comparator outputs, the detector levels and the swing."""
     body = opening(corner, TANK_SAVES + ["v(ahi_i)", "v(ahi_q)", "v(vpk_i)", "v(vpk_q)", "v(vref)", "i(vdd_dco)"],
-                   **TANK_ONLY)
+                   **NO_SAMPLERS)
     body += setting(corner, tail, *TRIM_CODES)
     body += [f"stop when v(ahi_i) > {corner.vdd / 2}", f"stop when v(ahi_q) > {corner.vdd / 2}"]
     body.append(f"tran {step_ps(guess_hertz(TRIM_CODES[0])):.4g}p {TRIM_STOP_NS}n")

@@ -284,6 +284,18 @@ def test_samplers_are_left_out_of_the_tank_runs():
         assert len(re.findall(r"(?m)^xw_clk_\w+ clk_\w+ 0 cparasitic c=80f$", deck)) == 4
 
 
+def test_comparators_stay_only_where_a_run_reads_them():
+    comparators = r"(?m)^xcmp_[iq] vpk_[iq] vref ahi_[iq] ib_c[01] vdd 0 amp_cmp$"
+    for deck in (dco.testbench(FakeCorner()), dco.trim_deck(FakeCorner(), 8)[0]):
+        assert len(re.findall(comparators, deck)) == 2
+    for deck in (dco.coarse_deck(FakeCorner(), 4, [0, 1], "coarse", 3.9e9)[0],
+                 dco.fine_deck(FakeCorner(), 4, 28, 4.2e9, 4.1e9, (18, 300))[0],
+                 dco.startup_deck(FakeCorner(), 3)[0]):
+        assert "amp_cmp" not in deck
+        assert len(re.findall(r"(?m)^xpk_[iq] [iq]_p [iq]_n vpk_[iq] vdd 0 peak_det$", deck)) == 2
+
+
+
 def test_coarse_runs_stop_past_the_code_below():
     deck, span = dco.coarse_deck(FakeCorner(), 4, [3, 4, 5], "coarse", 3.9e9)
     for end in ("lo", "hi"):
