@@ -45,6 +45,12 @@ SPAN_TAIL_CODE = 6
 SPAN_FIRST_RISE = 40
 SPAN_PERIODS = 8
 
+# Loads
+# Every run leaves out the samplers and comparators, as the dco bench's tank runs do, which took a
+# quarter off the bench's CPU time. Read with one trig and targ measure over each span, the top band's
+# steps at tt moved by 0.63 kHz at most (scratch runs on this branch). The bench's own readings move in
+# steps of about 6 kHz there, because a meas result keeps seven digits of its crossing time.
+
 
 def band_runs(corner, band, mid_hertz):
     """One run a fine code in one band, all alike up to the code.
@@ -52,7 +58,7 @@ def band_runs(corner, band, mid_hertz):
     Run lengths and the time step follow the band's measured mid code. The step is set for 2 % above
     it, so fine 511 still gets 50 steps a cycle.
     """
-    body = dco.opening(corner, dco.TANK_SAVES)
+    body = dco.opening(corner, dco.TANK_SAVES, **dco.TANK_ONLY)
     span = 0.0
     for code in dco.FINE_STEPS:
         stop = math.ceil((FIRST_RISES[code] + PERIODS) / (BAND_SLOW * mid_hertz) * 1e11) / 100
@@ -69,7 +75,7 @@ def band_runs(corner, band, mid_hertz):
 def mid_run(corner, band, tail=TAIL_CODE):
     """A short run at the mid fine code, enough to place a band against 4.000 GHz."""
     stop = dco.stop_ns(SEARCH_FIRST_RISE + SEARCH_PERIODS, dco.guess_hertz(band) / SEARCH_SLOW)
-    body = dco.opening(corner, dco.TANK_SAVES)
+    body = dco.opening(corner, dco.TANK_SAVES, **dco.TANK_ONLY)
     body += dco.setting(corner, tail, band, FINE_MID)
     body.append(f"tran {dco.step_ps(dco.guess_hertz(band)):.4g}p {stop}n")
     body.append("let vi = v(i_p) - v(i_n)")
@@ -80,7 +86,7 @@ def mid_run(corner, band, tail=TAIL_CODE):
 
 def span_runs(corner, band, mid_hertz):
     """Both ends of one band at the span tail code, read early and once the swing has settled."""
-    body = dco.opening(corner, dco.TANK_SAVES)
+    body = dco.opening(corner, dco.TANK_SAVES, **dco.TANK_ONLY)
     stop = math.ceil((SPAN_FIRST_RISE + SPAN_PERIODS) / (BAND_SLOW * mid_hertz) * 1e11) / 100
     for code in (0, dco.FINE_TOP):
         body += dco.setting(corner, SPAN_TAIL_CODE, band, code)

@@ -78,6 +78,14 @@ def test_band_runs_read_every_code_once_and_stop_past_their_last_rise():
     assert deck.count("reset") == 6
 
 
+def test_fine_runs_leave_out_the_samplers_and_comparators():
+    for deck, _ in (fine.band_runs(FakeCorner(), 20, 4.0e9), fine.mid_run(FakeCorner(), 16),
+                    fine.span_runs(FakeCorner(), 23, 4.0e9)):
+        assert "sampler" not in deck and "amp_cmp" not in deck
+        assert len(re.findall(r"(?m)^xbuf_\w+ .* clkbuf$", deck)) == 4
+        assert len(re.findall(r"(?m)^xpk_[iq] .* peak_det$", deck)) == 2
+
+
 def test_band_runs_step_gives_fifty_steps_a_cycle_at_fine_511():
     deck, _ = fine.band_runs(FakeCorner(), 20, 4.0e9)
     step_ps = float(re.search(r"(?m)^tran ([0-9.]+)p ", deck).group(1))
