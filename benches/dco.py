@@ -92,10 +92,14 @@ SMALL_KICK_NS = 0.25
 
 STEPS_PER_CYCLE = 50
 
+# The start-up run reads the swing alone, so it takes half the steps. Against 50 steps a cycle its
+# swing at 30 ns at tt moved by 15 uV and at 10 ns by 1.1 mV, in 41 % less CPU time (scratch runs on
+# this branch). Its frequency in the log reads about 0.35 % low, the trapezoidal pull at 25 steps.
+START_STEPS_PER_CYCLE = 25
 
 
-def step_ps(hertz):
-    return 1e12 / (STEPS_PER_CYCLE * hertz)
+def step_ps(hertz, steps=STEPS_PER_CYCLE):
+    return 1e12 / (steps * hertz)
 
 
 def guess_hertz(coarse):
@@ -382,7 +386,7 @@ def startup_deck(corner, tail):
     """Lowest band from a small kick: the swing over time, then the settled swing."""
     body = opening(corner, TANK_SAVES, kick_ma=SMALL_KICK_MA, kick_ns=SMALL_KICK_NS, **TANK_ONLY)
     body += setting(corner, tail, 0, 0)
-    body.append(f"tran {step_ps(guess_hertz(0)):.4g}p {START_STOP_NS}n")
+    body.append(f"tran {step_ps(guess_hertz(0), START_STEPS_PER_CYCLE):.4g}p {START_STOP_NS}n")
     body += ["let vi = v(i_p) - v(i_n)", "let vq = v(q_p) - v(q_n)"]
     for index, (begin, end) in enumerate(START_WINDOWS_NS):
         window = f"from={begin}n to={end}n"
@@ -773,7 +777,7 @@ def main():
     print(f"start-up at tail {tail_low}, coarse 0, fine 0, from a {SMALL_KICK_MA * 1e3:.0f} uA kick: "
           "swing " + ", ".join(f"{value:.4f} V at {end:.0f} ns" for value, (_, end)
                                in zip(start_swing, START_WINDOWS_NS))
-          + f", then {start_values['start_hz'] / 1e9:.4f} GHz", file=log)
+          + f", then {start_values['start_hz'] / 1e9:.4f} GHz at {START_STEPS_PER_CYCLE} steps a cycle", file=log)
     print(f"quadrature loop gain at tail {tail_low}, coarse 0, fine 0: Q lagging {gain_values['gain_lag']:.3f} "
           f"at {gain_values['freq_lag'] / 1e9:.4f} GHz (peak {gain_values['peak_lag']:.3f}), Q leading "
           f"{gain_values['gain_lead']:.3f} at {gain_values['freq_lead'] / 1e9:.4f} GHz "

@@ -295,6 +295,12 @@ def test_comparators_stay_only_where_a_run_reads_them():
         assert len(re.findall(r"(?m)^xpk_[iq] [iq]_p [iq]_n vpk_[iq] vdd 0 peak_det$", deck)) == 2
 
 
+def test_startup_run_takes_half_the_steps_of_the_frequency_runs():
+    deck, _ = dco.startup_deck(FakeCorner(), 3)
+    step_ps = float(re.search(r"(?m)^tran ([0-9.]+)p ", deck).group(1))
+    assert 1e12 / (step_ps * dco.guess_hertz(0)) == pytest.approx(dco.START_STEPS_PER_CYCLE, rel=1e-3)
+    assert dco.START_STEPS_PER_CYCLE * 2 == dco.STEPS_PER_CYCLE
+
 
 def test_coarse_runs_stop_past_the_code_below():
     deck, span = dco.coarse_deck(FakeCorner(), 4, [3, 4, 5], "coarse", 3.9e9)
