@@ -92,9 +92,14 @@ SMALL_KICK_NS = 0.25
 
 STEPS_PER_CYCLE = 50
 
+# The start-up run reads the swing alone, so it takes half the steps. Against 50 steps a cycle its
+# swing at 30 ns at tt moved by 15 uV and at 10 ns by 1.1 mV, in 41 % less CPU time (scratch runs on
+# this branch). Its frequency in the log reads about 0.35 % low, the trapezoidal pull at 25 steps.
+START_STEPS_PER_CYCLE = 25
 
-def step_ps(hertz):
-    return 1e12 / (STEPS_PER_CYCLE * hertz)
+
+def step_ps(hertz, steps=STEPS_PER_CYCLE):
+    return 1e12 / (steps * hertz)
 
 
 def guess_hertz(coarse):
@@ -102,11 +107,12 @@ def guess_hertz(coarse):
     return (3.65 + 0.8 * coarse / 31) * 1.06e9
 
 
-def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco", samplers=True):
+def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco", samplers=True, comparators=True):
     """The DCO on its own bias and DAC, loaded by its next stages, with a start-up kick.
 
     Codes come from DC sources through kit inverters, and set_code moves them between runs. Without
-    samplers the buffers drive their route capacitance alone.
+    samplers the buffers drive their route capacitance alone. Without comparators the detectors hold
+    their outputs alone, and the bias outputs ib_c0 and ib_c1 are left open.
     """
     vdd = corner.vdd
     lines = [f'.include "{sim.ROOT / "spice" / "qdco.spice"}"',
@@ -134,9 +140,10 @@ def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco", samplers=True):
 
     # amplitude detection
     lines += ["xpk_i i_p i_n vpk_i vdd 0 peak_det",
-              "xpk_q q_p q_n vpk_q vdd 0 peak_det",
-              "xcmp_i vpk_i vref ahi_i ib_c0 vdd 0 amp_cmp",
-              "xcmp_q vpk_q vref ahi_q ib_c1 vdd 0 amp_cmp"]
+              "xpk_q q_p q_n vpk_q vdd 0 peak_det"]
+    if comparators:
+        lines += ["xcmp_i vpk_i vref ahi_i ib_c0 vdd 0 amp_cmp",
+                  "xcmp_q vpk_q vref ahi_q ib_c1 vdd 0 amp_cmp"]
 
     # divider on I, its dummy on Q
     lines += ["xdiv2 i_p i_n ck2 ib_div vdd 0 div2_cml",
@@ -207,7 +214,10 @@ def opening(corner, saves, **options):
 # Behind the buffers they moved the tank swing by 3 uV and coarse 16 and 31 at both fine ends by at most
 # 16 kHz (tt, tail 5), and at ss one of the fine deck's seven readings by 2.1 kHz with the other six the
 # same to 12 digits (scratch runs on this branch). Such shifts come from the time steps, not the load.
-TANK_ONLY = {"samplers": False}
+# The runs that read no comparator leave out both comparators as well, 20 of the remaining 309 transistors.
+# Behind the detectors they moved the 64 coarse readings at tt by at most 19 kHz (scratch run on this branch).
+NO_SAMPLERS = {"samplers": False}
+TANK_ONLY = {"samplers": False, "comparators": False}
 
 
 def setting(corner, tail, coarse, fine):
@@ -226,7 +236,7 @@ TANK_SAVES = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"]
 def trim_deck(corner, tail):
     """One trim trial at mid band: both comparator outputs, the detector levels and the swing."""
     body = opening(corner, TANK_SAVES + ["v(ahi_i)", "v(ahi_q)", "v(vpk_i)", "v(vpk_q)", "v(vref)", "i(vdd_dco)"],
-                   **TANK_ONLY)
+                   **NO_SAMPLERS)
     body += setting(corner, tail, *TRIM_CODES)
     body += [f"stop when v(ahi_i) > {corner.vdd / 2}", f"stop when v(ahi_q) > {corner.vdd / 2}"]
     body.append(f"tran {step_ps(guess_hertz(TRIM_CODES[0])):.4g}p {TRIM_STOP_NS}n")
@@ -376,7 +386,7 @@ def startup_deck(corner, tail):
     """Lowest band from a small kick: the swing over time, then the settled swing."""
     body = opening(corner, TANK_SAVES, kick_ma=SMALL_KICK_MA, kick_ns=SMALL_KICK_NS, **TANK_ONLY)
     body += setting(corner, tail, 0, 0)
-    body.append(f"tran {step_ps(guess_hertz(0)):.4g}p {START_STOP_NS}n")
+    body.append(f"tran {step_ps(guess_hertz(0), START_STEPS_PER_CYCLE):.4g}p {START_STOP_NS}n")
     body += ["let vi = v(i_p) - v(i_n)", "let vq = v(q_p) - v(q_n)"]
     for index, (begin, end) in enumerate(START_WINDOWS_NS):
         window = f"from={begin}n to={end}n"
@@ -767,7 +777,7 @@ def main():
     print(f"start-up at tail {tail_low}, coarse 0, fine 0, from a {SMALL_KICK_MA * 1e3:.0f} uA kick: "
           "swing " + ", ".join(f"{value:.4f} V at {end:.0f} ns" for value, (_, end)
                                in zip(start_swing, START_WINDOWS_NS))
-          + f", then {start_values['start_hz'] / 1e9:.4f} GHz", file=log)
+          + f", then {start_values['start_hz'] / 1e9:.4f} GHz at {START_STEPS_PER_CYCLE} steps a cycle", file=log)
     print(f"quadrature loop gain at tail {tail_low}, coarse 0, fine 0: Q lagging {gain_values['gain_lag']:.3f} "
           f"at {gain_values['freq_lag'] / 1e9:.4f} GHz (peak {gain_values['peak_lag']:.3f}), Q leading "
           f"{gain_values['gain_lead']:.3f} at {gain_values['freq_lead'] / 1e9:.4f} GHz "
