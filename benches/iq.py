@@ -109,9 +109,9 @@ xdiv2_dummy q_p q_n ck2_dummy ib_dq vdd 0 div2_cml
 
 * sequence detector and its dummies on the buffers
 xqlag clk_i clk_qb qlag vdd 0 bbpd
-xqdum1 clk_q clk_i qdum1 vdd 0 bbpd
-xqdum2 clk_ib clk_q qdum2 vdd 0 bbpd
-xqdum3 clk_qb clk_ib qdum3 vdd 0 bbpd
+xqdum1 clk_q clk_i vdd 0 bbpd_load
+xqdum2 clk_ib clk_q vdd 0 bbpd_load
+xqdum3 clk_qb clk_ib vdd 0 bbpd_load
 
 * clock buffers, Ib and Qb with swapped inputs
 xbuf_i i_p i_n clk_i ib_b0 vdd 0 clkbuf

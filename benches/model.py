@@ -28,7 +28,7 @@ PLL_PORTS = sim.pll_ports()
 # The tank runs keep every load the tanks see and drop what only the detectors and lanes see:
 # the lane samplers, the detectors and the divide-by-16. The divider run keeps the divider and the
 # REF-to-DIV detector, whose pin loads ph0.
-TANK_DROP = {"sampler", "bbpd", "div16_tspc"}
+TANK_DROP = {"sampler", "bbpd", "bbpd_load", "div16_tspc"}
 DIVIDER_DROP = {"sampler"}
 DIVIDER_DROP_NAMES = {"xqlag", "xqdum1", "xqdum2", "xqdum3"}
 

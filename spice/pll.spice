@@ -59,9 +59,9 @@ xqlag clk_i clk_qb qlag vdd_div vss bbpd
 
 * A detector's ref pin loads a buffer more than its div pin, so three dummies in a ring give every
 * buffer one of each and keep the four phases' delays equal.
-xqdum1 clk_q clk_i qdum1 vdd_div vss bbpd
-xqdum2 clk_ib clk_q qdum2 vdd_div vss bbpd
-xqdum3 clk_qb clk_ib qdum3 vdd_div vss bbpd
+xqdum1 clk_q clk_i vdd_div vss bbpd_load
+xqdum2 clk_ib clk_q vdd_div vss bbpd_load
+xqdum3 clk_qb clk_ib vdd_div vss bbpd_load
 
 * clock buffers, Ib and Qb with swapped inputs
 xbuf_i i_p i_n clk_i ib_b0 vdd_clk vss clkbuf

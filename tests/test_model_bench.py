@@ -56,3 +56,16 @@ def test_probe_bands_share_one_deck(tmp_path):
         bits = dict(re.findall(r"alterparam lc(\d)=(\S+)", run))
         assert [float(bits[str(k)]) for k in range(5)] == [1.2 * ((code >> k) & 1) for k in range(5)]
     assert len(re.findall(r"(?m)^vlc_a_\d a_lc\d 0 pwl\(0\.0000n \{lc\d\}\)$", deck)) == 5
+
+
+def test_tank_and_divider_decks_leave_out_the_clock_side_detectors():
+    bench = model_bench()
+
+    def instances(text):
+        return {line.split()[0].lower() for line in text.splitlines() if line[:1].lower() == "x"}
+
+    tank = instances(bench.derived_pll("tank", bench.TANK_DROP))
+    divider = instances(bench.derived_pll("divider", bench.DIVIDER_DROP, bench.DIVIDER_DROP_NAMES))
+    detectors = {"xbbpd", "xqlag", "xqdum1", "xqdum2", "xqdum3"}
+    assert not tank & detectors
+    assert divider & detectors == {"xbbpd"}
