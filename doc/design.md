@@ -274,7 +274,10 @@ Each `clkbuf` is AC-coupled from its tank into an NMOS CML pair with resistor lo
 its `ib`. The pair is all that the tank sees and it loads both tank nodes alike, so Ib and Qb can take the
 inputs swapped without a dummy. One side of the pair feeds three AC-coupled, self-biased CMOS stages, the last
 of which drives four lane `sampler` loads and about 600 µm of route. Three dummy detectors in a ring give every
-buffer one `ref` and one `div` pin. Each stage is biased by an rppd resistor from its output to its input, and
+buffer one `ref` and one `div` pin. Each dummy is a `bbpd_load`, which keeps the detector's inverters, front end and
+precharge and only the gates of its SR latch and retiming flop, with their drains and sources tied where
+they rest in lock. It has 26 devices in place of 39, and with it no phase of the iq bench moved by more
+than 0.011 degree against full detectors at tt, ss or ff (schematic, no mismatch, this branch). Each stage is biased by an rppd resistor from its output to its input, and
 the kit draws its length mismatch once an instance, so the first two stages are twelve instances of four
 times the minimum area and the driver's PMOS is 24 instances. A plain inverter anywhere after a self-biased
 stage meets the slow edge before it at its own trip point and skews it, so every CMOS stage is self-biased.
