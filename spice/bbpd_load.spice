@@ -31,10 +31,11 @@ xinn2 nsn sn vss vss sg13_lv_nmos w=0.74u l=0.13u
 
 * gates of the SR latch and of the retiming flop on refb, as loads alone
 * The gate charge depends on the channel, so each device's drain and source sit where they rest in
-* the locked state (q high, ar low, br high), and q high holds xrn1's drain at vdd.
+* the locked state (q high, ar low, br high). xrn1's drain goes to vss all the same, because at vdd it
+* drew current on every glitch of nsp that the real latch answers by flipping.
 xgsn vss nsn vss vss sg13_lv_nmos w=0.74u l=0.13u
 xgsp vdd nsn vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xgrn vdd nsp vss vss sg13_lv_nmos w=0.74u l=0.13u
+xgrn vss nsp vss vss sg13_lv_nmos w=0.74u l=0.13u
 xgrp vdd nsp vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 xgbn vss refb vss vss sg13_lv_nmos w=2u l=0.13u  $ xn3r and xn4r
 xgbp vdd refb vdd vdd sg13_lv_pmos w=1u l=0.13u  $ xp3r
