@@ -890,3 +890,60 @@ steep: a CML stage with more gain, then a differential-to-single-ended stage of 
 then one full-swing stage into the driver, with the edge-setting devices well above 0.13 µm or averaged over
 several instances. These trials ran with `signoff sim signoff/aitq.toml clkbuf --samples 4` on the schematic,
 on a branch that was not kept.
+
+## CI run time, second pass
+
+These cuts were also measured on a shared machine, so each compares a run of the bench before it made beside
+it, and the figures at tt against the clean-clone CI run at 3348715.
+
+**Merging the clock buffer's parallel instances widened its spread.** The iq bench's cost follows its
+transistor count (897 in the deck: buffers 372, DCO 169, the four detectors 156, samplers 80), and a Newton
+iteration cost 4.5 to 5.4 ms with the buffers out against 7.2 to 8.6 ms with them. Going from N instances of
+W/L to N/4 instances of 2W/2L keeps the gate area and the length spread but quarters the drive, since a
+2u/0.26u PMOS carries what one 1u/0.13u does. So we merged the first two CMOS stages' NMOS into three wide
+instances at the same length, which keeps the area and the threshold spread. The block bench's spread at tt
+rose from 0.182 to 0.27 to 0.29 ps in three variants (8 samples of 8 buffers, trials outside the kept
+history), because a wide instance is not four narrow ones (a 4u/0.26u NMOS carries 18 % more than four 1u ones
+at 0.6 V) and each instance's length draw moves the delay through the gate load on the node before. The
+buffer stays at 93 transistors. On the new draws the iq bench's worst sample read 2.31, 2.82 and 2.28° at tt,
+ss and ff, by luck of the draws, since tt sample 5's tanks still gave 2.42°.
+
+**The iq run is set by the tanks, not the buffers.** The buffers' self-bias settles in 5 to 8 cycles; the
+tanks' start-up ring settles near cycle 36. Holding the tanks' common mode with `.ic` saved about 4 cycles but
+left the divider and dummy detectors in their other state (tt sample 3 read 0.910° against 1.196°), and
+kicks of 1.5 and 2 mA stopped at 28 cycles but 0.06° short of the settled phase. reltol of 2e-3 saved 2.5 %
+of the iterations. None was taken.
+
+**The loop bench waited for the DCO and stepped finely where nothing was read.** The kicked DCO is within
+0.2 LSB of its final frequency by 10 ns, so the divider is released at 2 ns instead of 7. The settling run's
+ceiling rose from 20 to 100 ps (over the first 9 REF cycles at tt every ceiling from 10 to 200 ps kept the
+DIV offsets within 0.8 ps of a 5 ps ceiling), while the open run that places REF keeps 20 ps, since at 100 ps
+its edges moved by 3 ps. The aperture sweeps' step grows between edges (5 and 20 ps ceilings) with the flip
+within 0.1 ps. The band search started a band low at every corner, because the check deck runs 16 to 36 MHz
+below the model's table, and now starts from the table's band for 25 MHz above the target. The lane samplers
+and the sequence detector with its dummies only load the clock buffers, and without them band 18 at tt ran
+5 kHz slower, so the band, fit and check runs leave them out and a whole-deck run over the late run's first
+sampling REF cycle gives the power (23.278 mW at tt, against 23.288 to 23.316 over the reference's four
+cycles). Together the loop bench took 9.78 CPU-minutes at tt against 14.47 for the bench before it run beside
+it, and 6.92 and 7.01 at ss and ff; every pair figure stayed within its noise, and settle_ns, which lands on
+one gear change or another, read 1035 ns against 518 (loop bench at 698f8cb).
+
+**The dco and fine benches carried blocks no run read.** The two comparators are now left out of the coarse,
+fine and start-up runs, the fine bench uses the dco bench's tank-only deck, and the start-up run, which reads
+only the swing, takes 25 steps a cycle. The dco bench took 8.3 CPU-minutes at tt against 9.7 beside it, with
+every band figure within a reading's noise (ff start_amp_v moved by 0.13 %); the fine bench took 1.6 against
+2.1. Its fine_step_max at tt read 168.2 kHz against 155.8, one rounding step of ngspice's seven-digit crossing
+times over three periods (the old deck with its step moved by 0.5 % read 162.0). Coarse runs without `reset`
+landed the cross-coupled pair latched, the iq solver options took 1.5 % more iterations, and reading the bands
+a rise earlier moved fmax by 1.3 MHz and f_4g_fine by 6 codes, so none of these was taken (dco bench at
+d60e470).
+
+**The model bench's ISF run was its longest tank run.** It now measures 12 differential kicks from 3 ns
+instead of 16 from 4 ns, 20.4 ns of two tank copies instead of 25.7. At tt the ISF rms moved by 0.9 % and
+L(1 MHz) by 0.03 dB. The probe bands are read 1 ns earlier (band unchanged, coarse step 0.03 % lower), the
+detector's coarse sweep starts at 0 ps with the same bracket, and the model's plant runs on Python floats,
+which left its traces bit-identical at 2.2 times the speed. The tracking rows' seed-1 values moved, but over
+seeds 1 to 8 their spread matches that of the reference's fitted parameters. The bench took 6.4 to 7.4
+CPU-minutes at tt against 7.0 to 8.8 for the bench before it (model bench at 4406f88). An aperture step of
+1 ps stopped with a time step too small at the REF edge, and KLU was slower on the tank decks, so neither
+was taken.
