@@ -947,3 +947,20 @@ seeds 1 to 8 their spread matches that of the reference's fitted parameters. The
 CPU-minutes at tt against 7.0 to 8.8 for the bench before it (model bench at 4406f88). An aperture step of
 1 ps stopped with a time step too small at the REF edge, and KLU was slower on the tank decks, so neither
 was taken.
+
+**The dummy detectors were whole detectors.** The three dummies that load the clocks as the sequence
+detector does were 117 of the iq deck's 897 devices. They are now `bbpd_load`, which keeps every device the
+clocks see (the divb and refb inverters, the tail, the input pair, the latch, the short, the precharge and the
+two inverters after the front end) and keeps the SR latch and retiming flop only as gate loads, with each
+drain and source tied to where its node sits in lock. No clock phase moved by more than 0.011° at tt, ss or ff
+(iq bench without mismatch), and 20 tt samples took 0.508 CPU-minutes a sample against 0.543 for the deck
+before it run beside it. A first version tied one stand-in's drain to vdd, which conducted on every glitch of
+its gate node and raised the loop bench's divider power at tt from 2.475 to 2.804 mW, so it now goes to vss.
+Every iq sample's draws changed with the device count (iq bench at c59c19f).
+
+**A sparser logic core routed faster but left no room at 150 MHz.** Core utilisation of 30 %, a placement
+density of 0.45 and 70 % of Metal2 and Metal3 kept free in global routing shortened detailed routing's repair
+passes (9.3 against 14.5 CPU-minutes on one thread side by side, 0 violations, setup 0.463 ns), but the core
+grew by a third (224,078 to 298,113 µm²) and at a REF period of 6.67 ns the same settings closed with only
++0.005 ns of setup slack, against +0.092 ns for the present ones, so only the move to one thread was kept
+(flow trials outside the kept history).
