@@ -490,9 +490,15 @@ run named in the README.
        below; the iq bench runs at 25 steps a cycle with KLU; the detector's noise decks and the model's
        probe bands take fewer steps and runs; the loop's fit runs stop on their third DIV edge and its
        settling run steps up to 20 ps; the flow pads its cells and keeps Metal2 and Metal3 freer; the
-       retiming fault reruns a short detector deck instead of the model bench.
+       retiming fault reruns a short detector deck instead of the model bench. In a second pass the loop
+       bench releases the divider at 2 ns and leaves the lane samplers and the sequence detectors out of all
+       but one power run, the dco and fine benches leave out the comparators and samplers where no figure
+       reads them, the model bench's ISF run is shorter and its plant faster, the three dummy detectors are
+       clock-load cells of 26 devices, and the flow runs on one thread. Merging the clock buffer's parallel
+       instances widened its spread and was not kept (failure notes, CI run time, second pass).
      - ``.ci/run`` prints its CPU-minutes and wall time; the README gives the figures of the last
-       clean-clone run and each bench's share (pending ci_cpu_budget while over 140).
+       clean-clone run and each bench's share: 217.5 CPU-minutes and 2189 s at 56d05bf (pending
+       ci_cpu_budget while over 140).
    * - R45
      - The tail and the fine bank take one geometry draw for many copies.
      - moderate

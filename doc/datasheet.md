@@ -37,7 +37,7 @@ holds the loop's bandwidth near 2.3 MHz whatever the detector's jitter at the co
 
 ### Performance
 
-Every figure in the table comes from one run of `.ci/run` in a clean clone at commit 3348715, which runs
+Every figure in the table comes from one run of `.ci/run` in a clean clone at commit 56d05bf, which runs
 `signoff run` on `signoff/aitq.toml` and `signoff/cbank.toml`. The source column says what was simulated:
 
 - extracted: transistors, with the coarse banks as drawn and extracted and every other block a schematic with
@@ -56,34 +56,34 @@ is listed with its reason in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | band_low (≤ 3.9 GHz) | 3.634 | 3.508 | 3.769 | – | – | dco, transistors, extracted banks |
 | band_high (≥ 4.1 GHz) | 4.346 | 4.229 | 4.473 | – | – | dco, transistors, extracted banks |
-| band_overlap (≥ 1 MHz) | 25.34 | 22.85 | 35.54 | – | – | dco, transistors, extracted banks |
-| fine_step (≤ 250 kHz) | 145.5 | 141.9 | 189.6 | – | – | dco, transistors, extracted banks |
-| fine_span (≥ 1.5) | 2.169 | 1.926 | 2.814 | – | – | dco, transistors, extracted banks |
+| band_overlap (≥ 1 MHz) | 25.36 | 22.85 | 35.54 | – | – | dco, transistors, extracted banks |
+| fine_step (≤ 250 kHz) | 145.5 | 141.9 | 192 | – | – | dco, transistors, extracted banks |
+| fine_span (≥ 1.5) | 2.167 | 1.927 | 2.814 | – | – | dco, transistors, extracted banks |
 | oxide_stress (≤ 1.65 V) | 1.293 | 1.188 | 1.369 | – | – | dco, transistors, extracted banks, one tail code above the trimmed code, every thin-oxide device |
-| iq_phase (≤ 3 deg) | **3.271** | **3.377** | **3.211** | **3.366** | **3.203** | iq, transistors, extracted banks, worst of 20 mismatch samples |
-| iq_phase_stretch (≤ 1.5 deg) | **3.271** | **3.377** | **3.211** | **3.366** | **3.203** | the same iq runs |
-| dither (≤ 5 ps) | 1.361 | 1.573 | 1.236 | – | – | model |
-| rj (≤ 1.5 ps) | 0.1838 | 0.1849 | 0.171 | – | – | model estimate |
-| rj_stretch (≤ 1.2 ps) | 0.1838 | 0.1849 | 0.171 | – | – | the same model runs |
+| iq_phase (≤ 3 deg) | 2.461 | **3.217** | 2.333 | 2.223 | 2.525 | iq, transistors, extracted banks, worst of 20 mismatch samples |
+| iq_phase_stretch (≤ 1.5 deg) | **2.461** | **3.217** | **2.333** | **2.223** | **2.525** | the same iq runs |
+| dither (≤ 5 ps) | 1.414 | 1.596 | 1.27 | – | – | model |
+| rj (≤ 1.5 ps) | 0.1923 | 0.1996 | 0.1597 | – | – | model estimate |
+| rj_stretch (≤ 1.2 ps) | 0.1923 | 0.1996 | 0.1597 | – | – | the same model runs |
 | cold_lock (≤ 20 us) | 11.23 | 12.77 | 11.23 | – | – | model, RTL in Icarus around the model, worst of four start phases |
-| tracking_bw (1 to 4 MHz) | 2.299 | 2.008 | 3.226 | – | – | model |
-| peaking (≤ 1 dB) | 0.3676 | 0.4418 | 0.3391 | – | – | model |
+| tracking_bw (1 to 4 MHz) | 2.27 | 2.241 | 2.599 | – | – | model |
+| peaking (≤ 1 dB) | 0.3822 | 0.351 | 0.3283 | – | – | model |
 | loop_lock (≥ 1) | 1 | 1 | 1 | – | – | loop, behavioural settling run and the transistor check pair on the extracted banks |
 | loop_lock_tt (≥ 1) | 1 | – | – | – | – | the same tt run |
-| model_match (≤ 20 %) | 3.9 | 6.6 | 5.8 | – | – | loop, model against the transistor check pair |
-| power (≤ 90 mW) | 23.31 | – | – | – | – | loop, transistor check pair with lane loads |
+| model_match (≤ 20 %) | 3.8 | 6.6 | 4.6 | – | – | loop, model against the transistor check pair |
+| power (≤ 90 mW) | 23.26 | – | – | – | – | loop, transistor check pair with lane loads |
 | logic_bench (≤ 0) | 0 | – | – | – | – | logic, RTL in Icarus around the model |
 | logic_reset (≤ 0) | 0 | – | – | – | – | logic, RTL and Yosys netlist in Icarus |
 | flow_route (≤ 0) | 0 | – | – | – | – | flow, stock OpenROAD flow |
 | flow_setup (≥ 0 ns) | 0.4767 | – | – | – | – | flow, worst of the slow and fast Liberty corners |
 | flow_hold (≥ 0 ns) | 0.0617 | – | – | – | – | flow, worst of the slow and fast Liberty corners |
-| fine_step_short (≤ 250 kHz) | 155.8 | 170.5 | 195 | – | – | fine, transistors, extracted banks, tail code 8 |
-| fine_step_tt (≤ 250 kHz) | 155.8 | – | – | – | – | fine, the tt run of fine_step_short |
+| fine_step_short (≤ 250 kHz) | 168.2 | 170.5 | 195 | – | – | fine, transistors, extracted banks, tail code 8 |
+| fine_step_tt (≤ 250 kHz) | 168.2 | – | – | – | – | fine, the tt run of fine_step_short |
 | fine_span_cold (≥ 1.5) | – | – | – | – | – | fine-bank span of coarse bands 23 and 24 over the step between them, the worst at ss_cold, read from rise 40 of a run at tail code 6, transistors, coarse banks as extracted (ss_cold: 1.583) |
-| tracking_bw_refjitter (1 to 4 MHz) | 3.587 | 2.715 | 3.389 | – | – | model with 0.5 ps rms of white REF jitter, β read after 0.4 ms |
-| peaking_refjitter (≤ 1 dB) | 0.4347 | 0.367 | 0.4523 | – | – | the same model runs |
-| tracking_bw_refjitter1ps (1 to 4 MHz) | 1.641 | 1.465 | 2.649 | – | – | model with 1 ps rms of white REF jitter, β read after 0.4 ms |
-| peaking_refjitter1ps (≤ 1 dB) | 0.4582 | 0.5694 | 0.6379 | – | – | the same model runs |
+| tracking_bw_refjitter (1 to 4 MHz) | 2.852 | 2.543 | 3.854 | – | – | model with 0.5 ps rms of white REF jitter, β read after 0.4 ms |
+| peaking_refjitter (≤ 1 dB) | 0.3489 | 0.349 | 0.4803 | – | – | the same model runs |
+| tracking_bw_refjitter1ps (1 to 4 MHz) | 2.531 | 1.381 | 2.373 | – | – | model with 1 ps rms of white REF jitter, β read after 0.4 ms |
+| peaking_refjitter1ps (≤ 1 dB) | 0.6946 | 0.5539 | 0.4036 | – | – | the same model runs |
 | model_latency (≤ 0.5 ns) | 0.308 | – | – | – | – | loop, the model's latency from block runs against the check pair's |
 | bbpd_e_delay (≤ 5 ns) | 4.198 | 4.283 | 4.141 | – | – | bbpd_ref, detector as transistors with kit buffers on REF and DIV |
 | logic_ends (≤ 0) | 0 | – | – | – | – | logic_ends, the end-code cases alone, RTL in Icarus around the model |
@@ -108,7 +108,8 @@ Note that the model rows move by a few percent with changes far below anything a
 the supply into domains (see Power) changed the model bench's band fit at tt in its sixth digit, through
 round-off alone, and moved its tracking bandwidth from 2.03 to 2.16 MHz and its cold lock from 16.86 to
 17.12 µs (model bench at tt, at 286ebb2 before the split and at 4785ab7 after it). In the CI run at 3348715,
-with the lock detector's change and the new detector noise estimate, it read 2.30 MHz and 11.23 µs. A bang-bang loop's sign
+with the lock detector's change and the new detector noise estimate, it read 2.30 MHz and 11.23 µs, and at
+56d05bf, with a shorter ISF run, 2.27 MHz and 11.23 µs. A bang-bang loop's sign
 sequence diverges after any small change, so each model figure is one sample of a spread, and for the
 tracking rows that spread is the calibration's wander (`cal_wander` in `signoff/pending`).
 
@@ -180,7 +181,7 @@ After `rst_n` is released with `CTRL.preset` clear (the reset value), the sequen
 mid band (coarse 16, fine 256). The table gives each step's duration at each corner, from the cold starts of
 the model bench. There the RTL runs in Icarus around the model fitted at that corner, from four DIV start
 phases, and the bench prints the time from reset release at which the slowest start leaves each step (runs
-of the model bench in the CI run at 3348715). The slowest start was phase 0 at tt and ff and phase 3 at ss.
+of the model bench in the CI run at 56d05bf). The slowest start was phase 0 at tt and ff and phase 2 at ss.
 
 | step | what happens | tt (µs) | ss (µs) | ff (µs) | budget (µs) |
 |---|---|---|---|---|---|
@@ -332,15 +333,16 @@ extracted and the lane samplers as load.
 
 | domain | contents | power at tt (mW) | share |
 |---|---|---|---|
-| `vdd_osc` | both cores and tanks, `cgm_bias`, `tail_dac`, peak detectors and comparators | 8.375 | 35.9 % |
-| `vdd_div` | `div2_cml` and its dummy, `div16_tspc`, the REF detector, the sequence detector and three dummy detectors | 2.497 | 10.7 % |
-| `vdd_clk` | the four clock buffers, which also charge the lanes' clock gates and the routes | 11.429 | 49.0 % |
-| `vdd_lane` | the 16 lane samplers (their precharge) | 0.990 | 4.2 % |
-| `vdd_drv` | the 20 code-line drivers and the REF buffer | 0.015 | 0.1 % |
-| total | the specification's power row | 23.306 | 100 % |
+| `vdd_osc` | both cores and tanks, `cgm_bias`, `tail_dac`, peak detectors and comparators | 8.385 | 36.0 % |
+| `vdd_div` | `div2_cml` and its dummy, `div16_tspc`, the REF detector, the sequence detector and three dummy detectors | 2.460 | 10.6 % |
+| `vdd_clk` | the four clock buffers, which also charge the lanes' clock gates and the routes | 11.418 | 49.1 % |
+| `vdd_lane` | the 16 lane samplers (their precharge) | 0.992 | 4.3 % |
+| `vdd_drv` | the 20 code-line drivers and the REF buffer | 0.008 | 0.0 % |
+| total | the specification's power row | 23.263 | 100 % |
 
-These figures come from the loop bench at tt in the CI run at 3348715 (transistors with the extracted coarse
-banks, tail code 4, coarse 18 and fine 328). The tail DAC's idle sinks run into `vdd_osc` through their dump
+These figures come from the loop bench at tt in the CI run at 56d05bf (transistors with the extracted coarse
+banks, tail code 4, coarse 18 and fine 328), over the first sampling REF cycle of a run of the whole deck placed
+like the check pair's late run. The tail DAC's idle sinks run into `vdd_osc` through their dump
 switches, (15 − code) × 37.5 µA, about 0.5 mW at tail code 4. The bench checks that the domains add
 up to the total within 10^−6. The clock buffers take almost half of the power. The architecture expected
 about 35 mW at tt, with about 14 mW in the cores, bias and detectors (AITQ architecture, Power), and the
