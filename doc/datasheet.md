@@ -289,7 +289,7 @@ signoff sim signoff/aitq.toml model --corner tt
 ```
 
 `make model` does the same at tt after installing the Python packages. Replace `tt` by `ss` or `ff` for the
-other corners. A run takes about 5 CPU-minutes and runs two or three ngspice at a time. Its output and every deck it ran
+other corners. A run takes 6 to 10 CPU-minutes (9.25 at tt in the CI run at 56d05bf) and runs two or three ngspice at a time. Its output and every deck it ran
 are in `build/signoff/aitq.sim.model/spec/model/CORNER/`.
 
 The block runs use the loop's own deck (`spice/pll.spice`, with the lanes and detectors left out where a run
@@ -343,8 +343,8 @@ extracted and the lane samplers as load.
 These figures come from the loop bench at tt in the CI run at 56d05bf (transistors with the extracted coarse
 banks, tail code 4, coarse 18 and fine 328), over the first sampling REF cycle of a run of the whole deck placed
 like the check pair's late run. The tail DAC's idle sinks run into `vdd_osc` through their dump
-switches, (15 − code) × 37.5 µA, about 0.5 mW at tail code 4. The bench checks that the domains add
-up to the total within 10^−6. The clock buffers take almost half of the power. The architecture expected
+switches, (15 − code) × 37.5 µA, about 0.5 mW at tail code 4. The total is the sum of the
+domains. The clock buffers take almost half of the power. The architecture expected
 about 35 mW at tt, with about 14 mW in the cores, bias and detectors (AITQ architecture, Power), and the
 top-biased cores at their trimmed tail code draw about half of that.
 
