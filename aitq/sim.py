@@ -83,6 +83,25 @@ def pll_ports():
     return found.group(1).split()
 
 
+def derived_pll(name, drop_cells, drop_names=()):
+    """spice/pll.spice as a new subcircuit without the instances of some cells."""
+    text = re.sub(r"\n\+", " ", (ROOT / "spice" / "pll.spice").read_text())
+    lines, dropped = [], 0
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower() == ".subckt":
+            line = " ".join([".subckt", name] + words[2:])
+        elif words and words[0].lower().startswith("x"):
+            cell = [word for word in words if "=" not in word][-1].lower()
+            if cell in drop_cells or words[0].lower() in drop_names:
+                dropped += 1
+                continue
+        lines.append(line)
+    if dropped == 0:
+        raise SimError(f"{name}: no instance of {sorted(drop_cells)} found in pll.spice")
+    return "\n".join(lines) + "\n"
+
+
 def pll_supplies():
     """The pll's supply ports, one a domain."""
     supplies = [port for port in pll_ports() if port.startswith("vdd")]

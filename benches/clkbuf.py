@@ -8,20 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from aitq import measure, sim
+from aitq import codes, measure, sim
 
 F_CLOCK = 4.0e9
 
-# Tank drive at each corner: peak a side and common mode of the I and Q tanks at their trimmed tail
-# code, read from v(i_p), v(i_n), v(q_p) and v(q_n) over the last 8 cycles of the iq bench without
-# mismatch (signoff sim signoff/aitq.toml iq --corner C --samples 0 at ceac342, drawn banks).
-TANK_DRIVE = {
-    "tt": (0.316, 0.454),
-    "ss": (0.330, 0.515),
-    "ff": (0.318, 0.409),
-    "sf": (0.323, 0.473),
-    "fs": (0.309, 0.434),
-}
 SOURCE_LENGTH_UM = 0.4
 
 # Two bias references feed four buffers each, as cgm_bias does in the DCO.
@@ -35,9 +25,10 @@ MEASURE_CYCLES = 8
 
 
 def testbench(corner):
-    if corner not in TANK_DRIVE:
-        raise sim.SimError(f"no tank drive is set for corner {corner}")
-    peak, common = TANK_DRIVE[corner]
+    try:
+        peak, common = codes.tank_drive(corner)
+    except ValueError as error:
+        raise sim.SimError(str(error)) from error
     lines = [
         f"vsrc_p src_p 0 sin({common} {peak} {F_CLOCK:g} 0 0 0)",
         f"vsrc_n src_n 0 sin({common} {peak} {F_CLOCK:g} 0 0 180)",

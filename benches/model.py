@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from aitq import codes, fit, measure, model, noise, sim
+from aitq.sim import derived_pll
 from aitq.logic_model import REGISTERS
 
 F_TARGET = 4.000e9
@@ -120,25 +121,6 @@ def cpu_seconds():
 
 
 # decks
-
-def derived_pll(name, drop_cells, drop_names=()):
-    """spice/pll.spice as a new subcircuit without the instances of some cells."""
-    text = re.sub(r"\n\+", " ", (sim.ROOT / "spice" / "pll.spice").read_text())
-    lines, dropped = [], 0
-    for line in text.splitlines():
-        words = line.split("$")[0].split()
-        if words and words[0].lower() == ".subckt":
-            line = " ".join([".subckt", name] + words[2:])
-        elif words and words[0].lower().startswith("x"):
-            cell = [word for word in words if "=" not in word][-1].lower()
-            if cell in drop_cells or words[0].lower() in drop_names:
-                dropped += 1
-                continue
-        lines.append(line)
-    if dropped == 0:
-        raise sim.SimError(f"{name}: no instance of {sorted(drop_cells)} found in pll.spice")
-    return "\n".join(lines) + "\n"
-
 
 def core_tail_node(instance):
     """The node of the I core's tail, where its tail noise enters: the coil centre tap of a top-biased

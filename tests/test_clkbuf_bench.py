@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import clkbuf  # noqa: E402
-from aitq import measure, sim  # noqa: E402
+from aitq import codes, measure, sim  # noqa: E402
 
 HERTZ = 4e9
 PERIOD = 1 / HERTZ
@@ -81,15 +81,15 @@ def test_input_admittance_refuses_garbled_input():
 def test_tank_drive_covers_every_corner_of_the_limits():
     limits = (ROOT / "signoff" / "aitq.limits.toml").read_text()
     corners = set(re.findall(r'(?m)^\[\[corner\]\]\s*\nname = "(\w+)"', limits))
-    assert corners and corners <= set(clkbuf.TANK_DRIVE)
-    for peak, common in clkbuf.TANK_DRIVE.values():
+    assert corners and corners <= set(codes.TANK_DRIVE)
+    for peak, common in codes.TANK_DRIVE.values():
         assert 0.2 < peak < 0.5 and 0.3 < common < 0.7
 
 
 def test_testbench_refuses_a_corner_without_drive():
     assert "sin(0.515 0.33 4e+09" in clkbuf.testbench("ss")
     with pytest.raises(sim.SimError):
-        clkbuf.testbench("ss_cold")
+        clkbuf.testbench("ff_hot_low")
 
 
 def write_sample(folder, corner, seed, sigma):
