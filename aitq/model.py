@@ -38,6 +38,7 @@ class Params:
     register_cycles: int = REGISTER_CYCLES
     swing_v: list[float] = field(default_factory=lambda: [0.0] * TAIL_CODES)
     trim_threshold_v: float = 0.33
+    qlag_lagging: int = 1
     source: str = ""
 
     def __post_init__(self):
@@ -52,6 +53,8 @@ class Params:
         if isinstance(self.register_cycles, bool) or int(self.register_cycles) != self.register_cycles \
                 or self.register_cycles < 0:
             raise ValueError(f"{self.corner}: register_cycles must be a whole count of REF cycles")
+        if self.qlag_lagging not in (0, 1) or isinstance(self.qlag_lagging, bool):
+            raise ValueError(f"{self.corner}: qlag_lagging is the level the detector reads, 0 or 1")
         if self.latency_s < self.register_cycles / F_REF:
             raise ValueError(f"{self.corner}: a latency of {self.latency_s * 1e9:.2f} ns is shorter than the "
                              f"logic's {self.register_cycles} register cycles")
@@ -142,7 +145,8 @@ def parameters(corner: str) -> Params:
         trim_threshold_v=0.33,
         source=f"typed in: band_low, band_high and fine_step at {corner} from the dco bench of the last signoff "
                f"run (transistors), the decision point from design review item R9, walk and detector noise from "
-               f"review case R12, the latency from the model bench; meta window, flicker and swing are estimates",
+               f"review case R12, the latency from the model bench; meta window, flicker and swing are estimates, "
+               f"and qlag is taken as high with Q lagging",
     )
 
 
@@ -322,8 +326,9 @@ class Plant:
         if tail is not None:
             ahi = int(params.swing(tail) > params.trim_threshold_v)
 
-        return Sample(early=early, ph=johnson_bits(state), ahi_i=ahi, ahi_q=ahi, qlag=1, error_s=error,
-                      div_phase_s=div_phase, ref_phase_s=ref_phase)
+        # The tanks run with Q lagging, so the sequence detector gives what it reads there.
+        return Sample(early=early, ph=johnson_bits(state), ahi_i=ahi, ahi_q=ahi, qlag=params.qlag_lagging,
+                      error_s=error, div_phase_s=div_phase, ref_phase_s=ref_phase)
 
     def _modulation(self, edge):
         return 0.0

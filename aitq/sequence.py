@@ -1,4 +1,4 @@
-"""The sequence detector's qlag on the pll's own clock side, its tanks driven from sources at their own swing."""
+"""The sequence detector's qlag as the pll wires it, its tanks driven from sources at their own swing."""
 
 import math
 import re
@@ -23,12 +23,10 @@ CASE_CYCLES = 6
 READ_CYCLES = 2
 STEPS_PER_CYCLE = 40
 
-# What the clock side keeps of the pll: the bias, the four buffers, the sequence detector and its
-# dummies, the lane samplers and the wire loads. The kit buffer for bias enable stays, so the bias
-# starts through the same cell.
-DROP_CELLS = {"qdco", "tail_dac", "peak_det", "amp_cmp", "div2_cml", "div16_tspc"}
-DROP_NAMES = {"xbbpd"}
-KEEP_KIT_BUFFERS = {"xden"}
+# What the detector deck keeps of the pll: the sequence detector and its mirror on the tank nodes, the
+# kit buffer that drives their enable, and the wire loads.
+KEEP_CELLS = {"seqdet", "cparasitic"}
+KEEP_NAMES = {"xden"}
 TANK_NODES = ("i_p", "i_n", "q_p", "q_n")
 SOURCE_LENGTH_UM = 0.4
 
@@ -44,11 +42,13 @@ def pll_instances():
     return found
 
 
-def clock_side():
-    """The pll as subcircuit clock_side, with the tanks, dividers, REF detector and code drivers left out."""
-    names = {name for name, cell in pll_instances()
-             if cell.startswith("sg13g2_") and name not in KEEP_KIT_BUFFERS} | DROP_NAMES
-    return sim.derived_pll("clock_side", DROP_CELLS, names)
+def detector_side():
+    """The pll as subcircuit detector_side, with every instance but the sequence detectors' left out."""
+    instances = pll_instances()
+    if not any(cell == "seqdet" for _, cell in instances):
+        raise sim.SimError("pll.spice holds no seqdet instance")
+    names = {name for name, cell in instances if cell not in KEEP_CELLS and name not in KEEP_NAMES}
+    return sim.derived_pll("detector_side", set(), names)
 
 
 def schedule(cases):
@@ -70,15 +70,15 @@ def schedule(cases):
 
 
 def testbench(corner, cases=CASES):
-    """The clock side with its tank nodes driven through the kit's rppd from sine sources."""
+    """The detector side with its tank nodes driven through the kit's rppd from sine sources."""
     peak, common = codes.tank_drive(corner.name)
     vdd = corner.vdd
     windows, points, stop = schedule(cases)
     ports = sim.pll_ports()
     nets = {port: port for port in ports}
     nets["vss"] = "0"
-    lines = [f'.include "{corner.folder / "clock_side.spice"}"',
-             "xa " + " ".join(nets[port] for port in ports) + " clock_side"]
+    lines = [f'.include "{corner.folder / "detector_side.spice"}"',
+             "xa " + " ".join(nets[port] for port in ports) + " detector_side"]
     lines += sim.supply_sources(vdd)
     lines += codes.bias_and_reset(vdd)
     lines.append("vlag lag 0 pwl(" + " ".join(f"{t * 1e9:.6f}n {value:.6f}" for t, value in points) + ")")
@@ -89,7 +89,7 @@ def testbench(corner, cases=CASES):
         lines += [f"bsrc_{node} src_{node} 0 v={waves[node]}",
                   f"xrs_{node} src_{node} xa.{node} 0 rppd w=2u l={SOURCE_LENGTH_UM}u"]
     step_ps = 1e12 / (STEPS_PER_CYCLE * F_CLOCK)
-    saved = "v(qlag) v(clk_i) v(clk_qb)"
+    saved = "v(qlag) v(xa.i_p) v(xa.q_p)"
     lines += [".options method=trap", ".control", f"save {saved}",
               f"tran {step_ps:.4g}p {stop * 1e9:.4f}n 0 {step_ps:.4g}p", f"wrdata qlag.txt {saved}", ".endc"]
     return "\n".join(lines), windows
@@ -119,8 +119,8 @@ def case_name(lag):
 
 
 def run(corner, name="qlag", cases=CASES):
-    """One transient of the clock side through the cases; returns their readings."""
-    (corner.folder / "clock_side.spice").write_text(clock_side())
+    """One transient of the detector side through the cases; returns their readings."""
+    (corner.folder / "detector_side.spice").write_text(detector_side())
     body, windows = testbench(corner, cases)
     corner.run(name, corner.deck(f"{name} {corner.name}", body, stdcells=True))
     t, (qlag, _, _) = sim.read_wrdata(corner.folder / name / "qlag.txt", 3)

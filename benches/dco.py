@@ -150,6 +150,11 @@ def testbench(corner, kick_ma=1.5, kick_ns=KICK_NS, dco="qdco", samplers=True, c
               "xdiv2_dummy q_p q_n ck2_dummy ib_dq vdd 0 div2_cml",
               "xw_ck2 ck2 0 cparasitic c=10f"]
 
+    # sequence detector and its mirror, which load the tanks
+    lines += ["xqlag i_p i_n q_p q_n qlag en vdd 0 seqdet",
+              "xqdum q_p q_n i_p i_n qdum en vdd 0 seqdet",
+              "xw_qlag qlag 0 cparasitic c=5f"]
+
     # buffers with their lanes and routes
     for phase, (plus, minus, bias) in {"i": ("i_p", "i_n", "ib_b0"), "q": ("q_p", "q_n", "ib_b1"),
                                        "ib": ("i_n", "i_p", "ib_b2"), "qb": ("q_n", "q_p", "ib_b3")}.items():

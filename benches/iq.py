@@ -73,7 +73,7 @@ WRONG_KICK_FIRST = 1
 # no phase of tt sample 2 or ff sample 2 by more than 0.0003 degree.
 OPTIONS = ".options method=trap klu noopiter vntol=1e-5 abstol=1e-10"
 
-SAVED = ("v(clk_i)", "v(clk_q)", "v(clk_ib)", "v(clk_qb)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)")
+SAVED = ("v(clk_i)", "v(clk_q)", "v(clk_ib)", "v(clk_qb)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(qlag)")
 PIECE_DONE = "@@iq-piece-done"
 
 
@@ -107,11 +107,9 @@ xcmp_q vpk_q vref ahi_q ib_c1 vdd 0 amp_cmp
 xdiv2 i_p i_n ck2 ib_div vdd 0 div2_cml
 xdiv2_dummy q_p q_n ck2_dummy ib_dq vdd 0 div2_cml
 
-* sequence detector and its dummies on the buffers
-xqlag clk_i clk_qb qlag vdd 0 bbpd
-xqdum1 clk_q clk_i vdd 0 bbpd_load
-xqdum2 clk_ib clk_q vdd 0 bbpd_load
-xqdum3 clk_qb clk_ib vdd 0 bbpd_load
+* sequence detector and its mirror on the tanks
+xqlag i_p i_n q_p q_n qlag vdd vdd 0 seqdet
+xqdum q_p q_n i_p i_n qdum vdd vdd 0 seqdet
 
 * clock buffers, Ib and Qb with swapped inputs
 xbuf_i i_p i_n clk_i ib_b0 vdd 0 clkbuf
@@ -316,7 +314,7 @@ def main():
     all_t, all_signals = t, signals
     t, signals = window(t, signals, settle_s, t[-1])
     clocks = signals[:4]
-    i_p, i_n, q_p, q_n = signals[4:]
+    i_p, i_n, q_p, q_n, qlag = signals[4:]
     tanks = [i_p - i_n, q_p - q_n, i_n - i_p, q_n - q_p]
 
     # whole window, then each half for the drift
@@ -351,6 +349,8 @@ def main():
     print(f"drift_deg = {drift:.4f}")
     print(f"f_ghz = {hertz / 1e9:.5f}")
     print(f"tank_amp_v = {swing:.4f}")
+    print(f"qlag_low_v = {float(np.min(qlag)):.4f}")
+    print(f"qlag_high_v = {float(np.max(qlag)):.4f}")
     print(f"kicked_q_leading = {int(q_leads)}")
     print(f"q_led_cycles = {led}")
     print(f"settle_cycles = {settle_cycles}")

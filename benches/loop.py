@@ -100,11 +100,10 @@ LOGIC_OUT = ["g2", "g1", "g0", "fail", "sat", "track", "lol", "lock", "divrst", 
 FINE_BITS = [f"v(xpll.f{k})" for k in range(8, -1, -1)]
 SUPPLIES = sim.pll_supplies()
 
-# The lane samplers, and the sequence detector with its three dummies, only load the clock buffers. Without
-# them the DCO in band 18 at tt ran 5 kHz (0.05 LSB) slower and a step cost 28 % less (this branch), so
-# only the power run keeps them. qlag is then tied high, and the logic reads it only in its cold start.
-CLOCK_LOADS = re.compile(r"(?i)x(qlag|qdum\d|s_(i|q|ib|qb)\d)\s")
-CLOCK_LOAD_COUNT = 20
+# The lane samplers only load the clock buffers, so only the power run keeps them. The sequence
+# detectors load the tanks and stay in every run.
+CLOCK_LOADS = re.compile(r"(?i)xs_(i|q|ib|qb)\d\s")
+CLOCK_LOAD_COUNT = 16
 
 
 def code_value(levels, vdd):
@@ -278,7 +277,6 @@ class Bench:
             reduced = self.corner.folder / "pll_loop.spice"
             reduced.write_text(without_clock_loads(netlist.read_text()))
             netlist = reduced
-            supplies += "\nvqlag qlag 0 {vdd}"
         return f"""
 .options klu
 .include "{sim.ROOT / 'spice' / 'qdco.spice'}"
@@ -314,7 +312,7 @@ xpll {' '.join(nodes)} pll
         log = self.run_logged(name, self.corner.deck(f"aitq loop {name}", body, stdcells=True))
         nodes = {}
         for label, value in re.findall(r"(?m)^([\w.]+) = ([-+0-9.eE]+)$", log):
-            driven = label in SUPPLIES + ["refsrc", "refin"] + ([] if whole else ["qlag"]) or (label[0] == "l" and "." not in label)
+            driven = label in SUPPLIES + ["refsrc", "refin"] or (label[0] == "l" and "." not in label)
             if not driven:
                 nodes[label] = float(value)
         if len(nodes) < 100:

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from aitq import codes, fit, measure, model, noise, sim
+from aitq import codes, fit, measure, model, noise, sequence, sim
 from aitq.sim import derived_pll
 from aitq.logic_model import REGISTERS
 
@@ -26,12 +26,11 @@ EDGE_PS = 50
 
 PLL_PORTS = sim.pll_ports()
 
-# The tank runs keep every load the tanks see and drop what only the detectors and lanes see:
-# the lane samplers, the detectors and the divide-by-16. The divider run keeps the divider and the
-# REF-to-DIV detector, whose pin loads ph0.
-TANK_DROP = {"sampler", "bbpd", "bbpd_load", "div16_tspc"}
+# The tank runs keep every load the tanks see, the sequence detectors among them, and drop what only
+# the REF detector and the lanes see: the lane samplers, the REF detector and the divide-by-16. The
+# divider run keeps the divider and the REF detector, whose pin loads ph0.
+TANK_DROP = {"sampler", "bbpd", "div16_tspc"}
 DIVIDER_DROP = {"sampler"}
-DIVIDER_DROP_NAMES = {"xqlag", "xqdum1", "xqdum2", "xqdum3"}
 
 # The block runs use the mid tail code. The trim search is not run here, so the model keeps its typed
 # swing against tail code.
@@ -179,7 +178,7 @@ def instance_lines(instance, cell, coarse, fine, tail, vdd, divider_release_ns=N
     return lines
 
 
-TANK_TIES = ("refin", "refb", "e", "qlag", "ph7", "ph6", "ph5", "ph4", "ph3", "ph2", "ph1", "ph0")
+TANK_TIES = ("refin", "refb", "e", "ph7", "ph6", "ph5", "ph4", "ph3", "ph2", "ph1", "ph0")
 
 
 class Bench:
@@ -189,7 +188,7 @@ class Bench:
         self.figures = {}
         self.merged = self._merge_netlist()
         self.tank_cell = self._subcircuit("tank", TANK_DROP)
-        self.divider_cell = self._subcircuit("divider", DIVIDER_DROP, DIVIDER_DROP_NAMES)
+        self.divider_cell = self._subcircuit("divider", DIVIDER_DROP)
 
     def _merge_netlist(self):
         # The clkbuf's stages are split into many equal instances for their mismatch, which this bench does
@@ -223,7 +222,7 @@ class Bench:
         step_ps = 1e12 / (steps_per_cycle * F_TARGET)
         lines, cells = [], []
         for instance, cell, coarse, fine, release_ns in copies:
-            ties = TANK_TIES if cell == self.tank_cell else ("e", "qlag")
+            ties = TANK_TIES if cell == self.tank_cell else ("e",)
             lines += instance_lines(instance, cell.stem, [(0.0, coarse)], [(0.0, fine)], TAIL_CODE, self.vdd,
                                     release_ns, ties)
             if cell not in cells:
@@ -740,8 +739,9 @@ def block_runs(bench):
         frequency, density = bench.noise_run(coarse, fine, isf)
         detector = detector_job.result()
         isf["tail_pushing"] = pushing_job.result()
+        qlag = sequence.lagging_level(bench.corner)
     return dict(probes=probes, coarse=coarse, band=band, band_hz=band_hz, fine=fine, isf=isf,
-                frequency=frequency, density=density, detector=detector, latency=latency)
+                frequency=frequency, density=density, detector=detector, latency=latency, qlag=qlag)
 
 
 def main(blocks=None):
@@ -753,9 +753,9 @@ def main(blocks=None):
         "transistors folded into their neighbours' m")
     blocks = blocks or block_runs(bench)
     cpu_blocks = cpu_seconds()
-    probes, coarse, band, band_hz, fine, isf, frequency, density, detector, latency = (
+    probes, coarse, band, band_hz, fine, isf, frequency, density, detector, latency, qlag = (
         blocks[key] for key in ("probes", "coarse", "band", "band_hz", "fine", "isf", "frequency", "density",
-                                "detector", "latency"))
+                                "detector", "latency", "qlag"))
 
     bands, lsbs, anchor_error = fit.band_table(probes, coarse, band_hz, band["kf"])
     offsets, sources, total = bench.phase_noise(isf, frequency, density)
@@ -772,9 +772,9 @@ def main(blocks=None):
     params = dataclasses.replace(
         base, band_hz=bands, kf_hz=lsbs, latency_s=latency["latency_s"],
         register_cycles=latency["register_cycles"], decision_s=detector["decision_s"], meta_s=detector["meta_s"],
-        detector_noise_s=detector["noise_s"], walk_s=walk, flicker_s=flicker_cycle,
-        source=f"model bench at {corner}: bands, fine LSB, ISF, .noise, detector and latency from its block "
-               "runs and the RTL; swing and trim threshold typed in")
+        detector_noise_s=detector["noise_s"], walk_s=walk, flicker_s=flicker_cycle, qlag_lagging=qlag,
+        source=f"model bench at {corner}: bands, fine LSB, ISF, .noise, detector, latency and qlag from its "
+               "block runs and the RTL; swing and trim threshold typed in")
 
     # block figures
     figure = bench.figures
@@ -787,6 +787,7 @@ def main(blocks=None):
     figure["divider_delay_ps"] = band["divider_s"] * 1e12
     figure["tank_swing_v"] = band["swing_v"]
     figure["detector_lag_cycles"] = latency["lag"]
+    figure["qlag_lagging"] = qlag
     figure["register_cycles"] = latency["register_cycles"]
     figure["logic_output_ps"] = latency["output_s"] * 1e12
     figure["fine_lsb_output_ps"] = (latency["output"]["rise_s"][0] + latency["output"]["fall_s"][0]) / 2 * 1e12

@@ -61,8 +61,8 @@ on the pending list (``signoff/pending``).
      - Two equal tanks with plain parallel coupling oscillate with either sequence, and noise chooses. With Q
        leading, every lane's phase detector flips sign.
      - serious
-     - A phase shift near atan(m) in the coupling path, a second ``bbpd`` giving ``qlag``, and a tail restart
-       when Q leads.
+     - A phase shift near atan(m) in the coupling path, a sequence detector giving ``qlag``, and a tail
+       restart when Q leads.
      - Coupling network in ``core`` (about 35° of lag) and the ``qlag`` detector in ``pll.spice``. Runs outside
        CI of the DCO from rest at tt, ss and ff settled with Q lagging, and a kick toward Q leading returned to Q
        lagging within 15 ns. The ``iq`` bench starts every sample from rest and kicks the odd seeds toward Q
@@ -194,7 +194,7 @@ the column says so. Unless a row names another run, they come from the clean-clo
      - ``bbpd`` block bench (``aitq/detector.py``, run outside CI) at tt, ss and ff and at 40, 50 and 60 % REF
        duty: hysteresis at most 0.1 ps, and the decision point moves by at most 0.42 ps with duty. The
        ``model`` bench in the CI run gives decision points of 27.0, 37.6 and 19.6 ps and an added noise
-       estimate of 0.35, 0.53 and 0.20 ps rms against a budget of 0.2 ps (pending). ``bbpd_4g`` bench for the ``qlag`` instance.
+       estimate of 0.35, 0.53 and 0.20 ps rms against a budget of 0.2 ps (pending).
        ``make crossings`` ran ``bbpd`` at the four range crossings with no invalid decision, decision points
        of 19.6 to 39.7 ps and noise estimates up to 0.93 ps at ss and −40 °C.
    * - R10
@@ -491,10 +491,9 @@ run named in the README.
        probe bands take fewer steps and runs; the loop's fit runs stop on their third DIV edge and its
        settling run steps up to 20 ps; the flow pads its cells and keeps Metal2 and Metal3 freer; the
        retiming fault reruns a short detector deck instead of the model bench. In a second pass the loop
-       bench releases the divider at 2 ns and leaves the lane samplers and the sequence detectors out of all
-       but one power run, the dco and fine benches leave out the comparators and samplers where no figure
-       reads them, the model bench's ISF run is shorter and its plant faster, the three dummy detectors are
-       clock-load cells of 26 devices, and the flow runs on one thread. Merging the clock buffer's parallel
+       bench releases the divider at 2 ns and leaves the lane samplers out of all but one power run, the dco
+       and fine benches leave out the comparators and samplers where no figure reads them, the model bench's
+       ISF run is shorter and its plant faster, and the flow runs on one thread. Merging the clock buffer's parallel
        instances widened its spread and was not kept (failure notes, CI run time, second pass).
      - ``.ci/run`` prints its CPU-minutes and wall time; the README gives the figures of the last
        clean-clone run and each bench's share: 217.5 CPU-minutes and 2189 s at 56d05bf (pending
@@ -512,3 +511,8 @@ run named in the README.
      - The ``clkbuf`` bench drives each corner at the tanks' peak and common mode read from the iq bench
        without mismatch.
      - ``make clkbuf-spread`` at tt, ss and ff, outside CI (figures under R38).
+   * - R51
+     - The lane-clock sequence detector never reset at their swing and decided on Qb's edge.
+     - serious
+     - ``seqdet``, a CML flop on the tanks, and its mirror.
+     - Row qlag_sequence at tt, ss, ff, ss_cold; the model's qlag for cold_lock.

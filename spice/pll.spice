@@ -55,13 +55,11 @@ xdiv16 ck2 divrst ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vdd_div vss div16_tspc
 
 * detectors: REF against DIV, and Q against I for the sequence check
 xbbpd refb ph0 e vdd_div vss bbpd
-xqlag clk_i clk_qb qlag vdd_div vss bbpd
+xqlag i_p i_n q_p q_n qlag en vdd_div vss seqdet
 
-* A detector's ref pin loads a buffer more than its div pin, so three dummies in a ring give every
-* buffer one of each and keep the four phases' delays equal.
-xqdum1 clk_q clk_i vdd_div vss bbpd_load
-xqdum2 clk_ib clk_q vdd_div vss bbpd_load
-xqdum3 clk_qb clk_ib vdd_div vss bbpd_load
+* A second detector with I and Q swapped gives the Q tank the same clock and data loads as the
+* first gives the I tank. Its output is left open.
+xqdum q_p q_n i_p i_n qdum en vdd_div vss seqdet
 
 * clock buffers, Ib and Qb with swapped inputs
 xbuf_i i_p i_n clk_i ib_b0 vdd_clk vss clkbuf

@@ -207,8 +207,8 @@ def test_loop_deck_leaves_out_only_the_clock_loads():
     reduced = loop.without_clock_loads(text)
     gone = {line.split()[0] for line in text.splitlines() if line.strip()} - \
         {line.split()[0] for line in reduced.splitlines() if line.strip()}
-    assert gone == {"xqlag", "xqdum1", "xqdum2", "xqdum3"} | {f"xs_{phase}{k}" for phase in ("i", "q", "ib", "qb")
-                                                           for k in range(4)}
+    assert gone == {f"xs_{phase}{k}" for phase in ("i", "q", "ib", "qb") for k in range(4)}
     assert "xbuf_i " in reduced and "xbbpd " in reduced and "xw_clk_i " in reduced
+    assert "xqlag " in reduced and "xqdum " in reduced
     with pytest.raises(loop.sim.SimError):
         loop.without_clock_loads(text.replace("xs_i0 ", "xs_x0 "))

@@ -58,14 +58,28 @@ def test_probe_bands_share_one_deck(tmp_path):
     assert len(re.findall(r"(?m)^vlc_a_\d a_lc\d 0 pwl\(0\.0000n \{lc\d\}\)$", deck)) == 5
 
 
-def test_tank_and_divider_decks_leave_out_the_clock_side_detectors():
+def test_tank_and_divider_decks_keep_the_sequence_detectors_on_the_tanks():
     bench = model_bench()
 
     def instances(text):
         return {line.split()[0].lower() for line in text.splitlines() if line[:1].lower() == "x"}
 
     tank = instances(bench.derived_pll("tank", bench.TANK_DROP))
-    divider = instances(bench.derived_pll("divider", bench.DIVIDER_DROP, bench.DIVIDER_DROP_NAMES))
-    detectors = {"xbbpd", "xqlag", "xqdum1", "xqdum2", "xqdum3"}
-    assert not tank & detectors
-    assert divider & detectors == {"xbbpd"}
+    divider = instances(bench.derived_pll("divider", bench.DIVIDER_DROP))
+    detectors = {"xbbpd", "xqlag", "xqdum"}
+    assert tank & detectors == {"xqlag", "xqdum"}
+    assert divider & detectors == detectors
+
+
+@pytest.mark.parametrize("qlag", [1, 0])
+def test_cold_start_needs_the_detector_to_read_q_lagging(tmp_path, monkeypatch, qlag):
+    from aitq import model
+
+    bench = model_bench()
+    monkeypatch.setattr(bench, "COLD_PHASES", 1)
+    params = model.Params(**{**model.parameters("tt").__dict__, "qlag_lagging": qlag})
+    slowest = bench.cold_lock(params, tmp_path / "cold")
+    if qlag:
+        assert slowest is not None and 5 < slowest["lock_us"] < 20
+    else:
+        assert slowest is None

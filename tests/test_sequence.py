@@ -72,9 +72,9 @@ def test_readings_of_bad_input_fail(damage):
         sequence.readings(t, wave, windows, sequence.CASES, 1.2)
 
 
-def test_clock_side_keeps_the_buffers_and_their_detectors():
-    text = sequence.clock_side()
+def test_detector_side_keeps_only_the_sequence_detectors():
+    text = sequence.detector_side()
     instances = {line.split()[0].lower() for line in text.splitlines() if line[:1].lower() == "x"}
-    assert {"xqlag", "xqdum1", "xbuf_i", "xbuf_qb", "xs_i0", "xbias", "xden"} <= instances
-    assert not instances & {"xdco", "xbbpd", "xdiv2", "xdac", "xdf0"}
-    assert any(line.split()[:2] == [".subckt", "clock_side"] for line in text.splitlines())
+    assert {"xqlag", "xqdum", "xden"} <= instances
+    assert not instances & {"xdco", "xbbpd", "xbuf_i", "xdiv2", "xbias", "xs_i0"}
+    assert any(line.split()[:2] == [".subckt", "detector_side"] for line in text.splitlines())

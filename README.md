@@ -14,7 +14,7 @@ at 8 GHz.
  div2_cml ◄── I tank        cgm_bias ─► tail_dac ─ vbp ─► PMOS tails, centre taps       │
                             peak_det and amp_cmp on each tank ──────────────────────────┤
   ┌─────────────────────────── qdco ─────────────────────────────┐                      │
-  │  coil_i  core_i  <== coupling with phase lag ==>  core_q  coil_q │  bbpd (Q against I) ─┘
+  │  coil_i  core_i  <== coupling with phase lag ==>  core_q  coil_q │  seqdet (Q on I) ────┘
   │  cbank (5-bit MIM, both tanks)      fbank x2 (9-bit varactors) │ ─► clkbuf x4 ─► 16 samplers
   └────────────────────────────────────────────────────────────────┘
 ```

@@ -23,7 +23,7 @@ its ΔΣ, the gain calibration, the lock detector and the register block. The de
  I tank ─► div2_cml ── 2 GHz ─► div16_tspc ── ph[7:0] ───────────────────┼─► ph[7:0]       seq, dlf, dsm,
  cgm_bias ─► tail_dac ── vbp ─► qdco (coil, core, cbank, fbank; I and Q) │                 bwservo, lockdet,
  peak_det and amp_cmp on each tank ── ahi_i, ahi_q ──────────────────────┼─► ahi_i, ahi_q   bandcnt, regs
- bbpd (Qb on I) ── qlag ─────────────────────────────────────────────────┼─► qlag
+ seqdet (Q on I, on the tanks) ── qlag ──────────────────────────────────┼─► qlag
  clkbuf ×4 ─► clk_i, clk_q, clk_ib, clk_qb ─► 16 lane samplers           │
  code-line drivers ◄── lc, lf, lt, lbias, ldivrst ───────────────────────┼── coarse, fine, tail,
                                                                          │   bias_en, div_rst
@@ -132,7 +132,7 @@ Liberty file, and routes are estimated wire loads.
 | `lt3` … `lt0` | in | CMOS tail code | one `sg13g2_buf_1` input each | `aitq_logic.tail[3:0]` |
 | `lbias` | in | CMOS, high turns the bias reference on | one `sg13g2_buf_1` input | `aitq_logic.bias_en` |
 | `ldivrst` | in | CMOS, high holds the divide-by-16 clear | one `sg13g2_buf_1` input | `aitq_logic.div_rst` |
-| `clk_i`, `clk_q`, `clk_ib`, `clk_qb` | out | 4.000 GHz clocks, not yet rail to rail (see below). Q lags I by 90°, and Ib and Qb are I and Q inverted | four lane samplers (a 4 µm clock tail and two 1 µm precharge gates each) and about 600 µm of route (80 fF), about 130 fF together, plus two detector pins | the lanes |
+| `clk_i`, `clk_q`, `clk_ib`, `clk_qb` | out | 4.000 GHz clocks, not yet rail to rail (see below). Q lags I by 90°, and Ib and Qb are I and Q inverted | four lane samplers (a 4 µm clock tail and two 1 µm precharge gates each) and about 600 µm of route (80 fF), about 130 fF together | the lanes |
 | `vdd_osc` | supply | 1.2 V ±5 % | oscillator, bias, tail DAC, peak detectors and comparators, 6.50 mA at tt (see Power) | |
 | `vdd_div` | supply | 1.2 V ±5 % | dividers and detectors, 2.34 mA at tt (see Power) | |
 | `vdd_clk` | supply | 1.2 V ±5 % | clock buffers, 9.38 mA at tt (see Power) | |
@@ -198,9 +198,10 @@ The budget column is the architecture's start-up budget (AITQ architecture, Star
 it and within the row's limit of 20 µs. At ss the slowest start overran the acquisition step's budget by 1.3 µs. The first four steps last a fixed number of
 REF cycles set by the registers at their reset values (127, 160, 16 and 396 cycles), so they are the same at
 every corner and in every start. Their durations do not show that the analog side is ready in that time,
-because the model has no bias start-up. Its DCO runs from the first cycle, its comparators read a typed swing
-against tail code and its `qlag` is always high, so the trim's result is not a transistor figure either
-(`model_trim` in `signoff/pending`). The last three steps depend on the loop. The gears took their shortest dwell of 64 cycles each in every start.
+because the model has no bias start-up. Its DCO runs from the first cycle and its comparators read a typed
+swing against tail code, so the trim's result is not a transistor figure either (`model_trim` in
+`signoff/pending`). Its `qlag` is the level that the transistor detector gives with Q lagging at the corner
+(the model bench's `qlag_lagging`). The last three steps depend on the loop. The gears took their shortest dwell of 64 cycles each in every start.
 
 Every start at tt and ff locked at 11.23 µs, and the other three starts at ss at 11.74 to 12.51 µs. The lock
 step took 1.02 µs, which is `LOCK_RUN` times `LOCK_WINDOW` (128 cycles), except at ss with 1.28 µs. The lock

@@ -267,17 +267,30 @@ estimate from `.noise` at the front end's balance point is still printed (`added
 It refers the noise through the input pair in triode, where the gain is low, so it reads three to four
 times higher.
 
-A second `bbpd` samples the Qb buffer on the I buffer's edge and gives `qlag`. The `bbpd_4g` bench checks
-that it reads Qb 62.5 ps early as high and late as low at every corner.
+`qlag` comes from `seqdet`, a CML master-slave flop on the tanks. Both tanks are AC-coupled into it, and its
+clock devices are mirrors with no tail below them, as in `div2_cml`. The master tracks Q while I is high and
+holds it from the falling edge of I. There a lagging Q sits at its peak, a quarter period from either of its
+edges. The slave passes the held level on while I is low, so its outputs rest at one level as long as the
+sequence stands, and a small differential stage turns that level into CMOS. A second `seqdet` with I and Q
+swapped gives the Q tank the loads that the first gives the I tank, and its output is left open. The pair
+lowers the band by about 8 MHz at the top and 4 MHz at the bottom at tt (dco bench at tt, this branch,
+against the CI run at 56d05bf).
+
+The detector sits on the tanks because the lane clocks swing as little as 0.53 to 0.62 V at ss and −40 °C
+(iq bench without mismatch at coarse 24 and tail code 5, this branch), where the tanks still swing 0.3 V a
+side. The first detector sampled the Qb buffer on the I buffer with a copy of `bbpd`, and at the buffers'
+levels its front end never reset, so qlag stayed at whatever state the latch started in. The `qlag` bench
+drives the tank nodes of `pll`'s two detectors through 50 Ω from sines at the tanks' own peak and common
+mode, steps Q's lag through 90°, −90°, 60°, −60°, 120° and −120°, and reads qlag over the last two cycles of
+each. The row qlag_sequence asks for 0.3 V of margin from half supply in every case at tt, ss, ff and
+ss_cold. Swept further outside CI (schematic, this branch), qlag read high from 10° to 175° of lag and low
+from 5° to 170° of lead at tt, ss, ff and ss_cold, and at tt and ff also at 175° of lead, so the decision
+falls within about 10° of the falling edge of I.
 
 Each `clkbuf` is AC-coupled from its tank into an NMOS CML pair with resistor loads and a 1 mA tail, 50 times
 its `ib`. The pair is all that the tank sees and it loads both tank nodes alike, so Ib and Qb can take the
 inputs swapped without a dummy. One side of the pair feeds three AC-coupled, self-biased CMOS stages, the last
-of which drives four lane `sampler` loads and about 600 µm of route. Three dummy detectors in a ring give every
-buffer one `ref` and one `div` pin. Each dummy is a `bbpd_load`, which keeps the detector's inverters, front end and
-precharge and only the gates of its SR latch and retiming flop, with their drains and sources tied where
-they rest in lock. It has 26 devices in place of 39, and with it no phase of the iq bench moved by more
-than 0.011 degree against full detectors at tt, ss or ff (schematic, no mismatch, this branch). Each stage is biased by an rppd resistor from its output to its input, and
+of which drives four lane `sampler` loads and about 600 µm of route. Each stage is biased by an rppd resistor from its output to its input, and
 the kit draws its length mismatch once an instance, so the first two stages are twelve instances of four
 times the minimum area and the driver's PMOS is 24 instances. A plain inverter anywhere after a self-biased
 stage meets the slow edge before it at its own trip point and skews it, so every CMOS stage is self-biased.
@@ -393,7 +406,8 @@ the check pair took 8.3 to 9.5 CPU-minutes a corner, against 7.4 to 8.5 on the s
 8b00d95, on other codes and under a similar load.
 
 `dco` (`benches/dco.py`) runs `qdco` on transistors with its own `cgm_bias` and `tail_dac`, loaded by
-`div2_cml` and its dummy, `peak_det` and `amp_cmp`, and four `clkbuf` with their 16 samplers and 80 fF routes.
+`div2_cml` and its dummy, the two sequence detectors, `peak_det` and `amp_cmp`, and four `clkbuf` with their 16
+samplers and 80 fF routes.
 The code lines come through kit buffers. It runs the trim search at mid band, then every band over the whole
 fine bank, the fine steps, the oxide voltage of every thin-oxide device at one code above the trim, the
 start-up from a 20 µA kick read at 30 ns, and the two-core loop gain of each mode. Each coarse run gets its own
@@ -416,8 +430,8 @@ before every run and sets every code again afterwards.
    placed 15 ps late in one run and 15 ps early in the other, and a null run a fraction of a time step from
    the late one. Every DIV period must hold 32 tank cycles, the first correction must be ±16 LSB, the phase
    slope against the code difference must be within 25 % of K_F·T_REF/f0, and the DCO must start within 2 LSB
-   of 4.000 GHz. The pair also gives the latency. The band, fit and check runs leave out the lane samplers and
-   the sequence detector with its dummies, which only load the clock buffers and moved the DCO by 0.05 LSB.
+   of 4.000 GHz. The pair also gives the latency. The band, fit and check runs leave out the lane samplers,
+   which only load the clock buffers. The sequence detectors load the tanks and stay in every run.
    A run of the whole deck, placed like the late run, gives the power over its first sampling REF cycle, in
    total and for each supply domain of `pll`.
 4. The model runs the same pair with the bench's band, fine step, latency and decision point, and
@@ -459,7 +473,9 @@ Each model run first lets the calibration settle for 0.4 ms (50,000 cycles).
 
 Tones of equal size do not work here. At 0.15 ps the loop slews and the bandwidth reads about half, and at
 0.05 ps the low tones drown in the DCO's flicker. The bench does not run the trim search, so the model keeps
-its typed swing against tail code.
+its typed swing against tail code. It does run the `qlag` deck with Q lagging by 90° and gives the model
+the level that the transistor detector holds there (`qlag_lagging`), so a detector that misreads the sequence
+stops every cold start at the sequence check and fails cold_lock. The typed-in sets take qlag as high.
 
 Before its block runs the bench folds the kit transistors that sit in parallel inside one subcircuit (same
 nodes, same parameters) into one instance with their `m` summed, in its own copy of the cell netlist. The
@@ -498,16 +514,15 @@ is 95.6, 87.5 and 113.5 kHz at tt, ss and ff (CI run at 286ebb2), a spread of th
 the calibration takes out.
 
 `iq` (`benches/iq.py`) runs `qdco` on transistors with `cgm_bias`, `tail_dac`, the four buffers, 16 samplers
-and the routes of `pll.spice`, the divider and its dummy, the amplitude detectors and the detector ring, with
+and the routes of `pll.spice`, the divider and its dummy, the amplitude detectors and the two sequence detectors, with
 the codes tied to the rails. The tail code (4, 7, 2, 4 and 4 at tt, ss, ff, sf and fs) comes from the
 sequencer's search run once on this deck, and the coarse code is checked to run within 2 % of 4 GHz. Each of
 20 samples carries its own mismatch. Seeds 1, 8 and 15 are kicked an eighth of a cycle toward the wrong
 sequence and print how many cycles Q led. The run halts every 2 cycles and stops once two successive 8-cycle
 windows agree within 0.05°, with 56 cycles as the most (88 after a wrong kick, since the phases ring at ff once
 the tanks have reversed), at 25 steps a cycle. Read over the same window and in the same start state, 25 steps
-kept every phase within 0.013° of 40 steps at tt and ff, and 40 steps had kept them within 0.01° of 100. On two
-of the 20 tt samples the change of step left one detector of the ring in its other state, which moved Ib or Qb
-by up to 0.12° (`iq_start_state`). It fails if any phase moves by
+kept every phase within 0.013° of 40 steps at tt and ff, and 40 steps had kept them within 0.01° of 100. It also
+prints the lowest and highest level of qlag over the window. It fails if any phase moves by
 more than 0.1° between the two halves of the last window. The deck uses KLU and starts its operating point with
 gmin stepping, because the direct attempt failed on it.
 
@@ -523,6 +538,6 @@ capacitance-only extraction. It prints the largest difference between a node of 
 the Q tank.
 
 The `bbpd_ref` deck times e against the sampling REF edge (4.1 to 4.3 ns against the logic's 5 ns), a short
-row that the retiming fault fails. The block benches `bbpd`, `bbpd_4g`, `clkbuf`, `div2_cml` and `div16_tspc`
+row that the retiming fault fails. The block benches `bbpd`, `clkbuf`, `div2_cml` and `div16_tspc`
 have no rows of their own, so CI does not run them. `make crossings` runs the block benches, `dco` and two `iq` samples at the range crossings
 (slow and cold, fast and hot at low supply, passives against devices) and writes `doc/crossings.md`. `doc/failures.md` lists what broke on the way.

@@ -964,3 +964,32 @@ passes (9.3 against 14.5 CPU-minutes on one thread side by side, 0 violations, s
 grew by a third (224,078 to 298,113 µm²) and at a REF period of 6.67 ns the same settings closed with only
 +0.005 ns of setup slack, against +0.092 ns for the present ones, so only the move to one thread was kept
 (flow trials outside the kept history).
+
+## Sequence detector
+
+**The sequence detector on the lane clocks read a fixed state.** `qlag` came from a copy of `bbpd` that
+sampled the Qb buffer on the I buffer, and the sequencer needs it high in 12 of 16 cycles before the band
+search. At the buffers' levels (0.30 to 0.95 V at tt in the `qlag` deck, 0.53 to 0.62 V at ss and −40 °C in
+the iq bench without mismatch) the StrongARM front end never reset, so its latch kept its start state: qlag
+sat at 0 V in every case of the `qlag` bench at tt, ss, ff and ss_cold, and at 1.2 V at tt in a run that
+started differently. Driven rail to rail it would still have decided about 90° after the edge of I, on the
+edge of Qb. Its block bench drove it from square clocks through `sg13g2_buf_16` and had no row, and the model
+took qlag as high, so nothing saw it. The detector is now `seqdet`, a CML flop on the tanks (design notes,
+Dividers, detector and buffers), with a mirror copy for the Q tank, and the model takes qlag from the transistor run.
+
+Three detectors on the lane clocks came first and were not kept (qlag bench, schematic, this branch):
+
+- AC-coupled self-biased inverters with two inverters behind them, into a static master-slave flop, read
+  right at tt and ff. At ss and ss_cold they did not restore the clocks. A self-biased inverter gave 46 mV
+  from 88 mV at 4 GHz at ss_cold, and an NMOS stage with an rppd load 1.4 to 1.5 times a stage, because near
+  mid supply both devices sit close to threshold there.
+- A CML flop AC-coupled from all four clocks, with tail-less mirror clock devices, read the Q-leading cases
+  at 0.5 to 0.93 V at ss_cold. The clock gates swung 60 mV, so track and hold overlapped, and the master
+  latch's outputs moved by about ±50 mV.
+- The same flop with a tail and a clock pair left no headroom at ss: the tail sat at 0.13 V in triode and
+  the latch swung 0.08 V, and two of six cases read wrong.
+
+**A bias node joined only by resistors stopped the loop's fit run.** The first `seqdet` set its data-gate level
+`vd` with two rhigh resistors and nothing else. The loop bench starts its decks from `.ic` lines with KLU,
+and ngspice found no matrix element for `vd` ("KLU mode cannot create a new element"), then aborted. A 37 fF
+cap_cmim now holds `vd`, which it needs anyway against the kick of the data gates.
