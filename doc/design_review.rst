@@ -496,7 +496,7 @@ run named in the README.
        ISF run is shorter and its plant faster, and the flow runs on one thread. Merging the clock buffer's parallel
        instances widened its spread and was not kept (failure notes, CI run time, second pass).
      - ``.ci/run`` prints its CPU-minutes and wall time; the README gives the figures of the last
-       clean-clone run and each bench's share: 217.5 CPU-minutes and 2189 s at 56d05bf (pending
+       clean-clone run and each bench's share: 161.3 CPU-minutes and 1610 s at b23a4d9 (pending
        ci_cpu_budget while over 140).
    * - R45
      - The tail and the fine bank take one geometry draw for many copies.

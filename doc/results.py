@@ -44,6 +44,8 @@ SOURCES = {
     "flow_hold": "flow, worst of the slow and fast Liberty corners",
     "fine_step_short": "fine, transistors, extracted banks, tail code 8",
     "fine_step_tt": "fine, the tt run of fine_step_short",
+    "qlag_sequence": "qlag, margin of qlag from half supply, worst of Q lagging and leading by 60, 90 and 120 deg, "
+                     "sequence detectors as transistors, tanks as sources at their swing",
 }
 
 

@@ -273,11 +273,11 @@ holds it from the falling edge of I. There a lagging Q sits at its peak, a quart
 edges. The slave passes the held level on while I is low, so its outputs rest at one level as long as the
 sequence stands, and a small differential stage turns that level into CMOS. A second `seqdet` with I and Q
 swapped gives the Q tank the loads that the first gives the I tank, and its output is left open. The pair
-lowers the band by about 8 MHz at the top and 4 MHz at the bottom at tt (dco bench at tt, this branch,
-against the CI run at 56d05bf).
+lowers the band by about 8 MHz at the top and 4 MHz at the bottom at tt and by 5 MHz at the top at ss (dco
+bench, CI run at b23a4d9 against the one at 56d05bf).
 
 The detector sits on the tanks because the lane clocks swing as little as 0.53 to 0.62 V at ss and −40 °C
-(iq bench without mismatch at coarse 24 and tail code 5, this branch), where the tanks still swing 0.3 V a
+(iq bench without mismatch at coarse 24 and tail code 5, on the design at 49e6e2c), where the tanks still swing 0.3 V a
 side. The first detector sampled the Qb buffer on the I buffer with a copy of `bbpd`, and at the buffers'
 levels its front end never reset, so qlag stayed at whatever state the latch started in. The `qlag` bench
 drives the tank nodes of `pll`'s two detectors through 50 Ω from sines at the tanks' own peak and common

@@ -975,7 +975,10 @@ sat at 0 V in every case of the `qlag` bench at tt, ss, ff and ss_cold, and at 1
 started differently. Driven rail to rail it would still have decided about 90° after the edge of I, on the
 edge of Qb. Its block bench drove it from square clocks through `sg13g2_buf_16` and had no row, and the model
 took qlag as high, so nothing saw it. The detector is now `seqdet`, a CML flop on the tanks (design notes,
-Dividers, detector and buffers), with a mirror copy for the Q tank, and the model takes qlag from the transistor run.
+Dividers, detector and buffers), with a mirror copy for the Q tank, and the model takes qlag from the
+transistor run. The change of devices drew every iq sample anew: in the CI run at b23a4d9 ss sample 4 read
+3.29° (3.22° on sample 13 before), while on a second set of 20 ss draws the worst read 2.83° against 3.81° for
+the design before the change on the same seeds.
 
 Three detectors on the lane clocks came first and were not kept (qlag bench, schematic, this branch):
 
