@@ -1,7 +1,6 @@
 """The sequence detector's qlag as the pll wires it, its tanks driven from sources at their own swing."""
 
 import math
-import re
 
 import numpy as np
 
@@ -11,12 +10,12 @@ F_CLOCK = 4.0e9
 
 # Q's lag behind I in degrees, and the level that qlag must then read. Each case flips the expected
 # level of the one before it, so a detector that holds its state reads wrong in every other case.
-# Lags of 60 and 120 degrees keep the decision 30 degrees clear of Qb's edges either side.
+# Lags of 60 and 120 degrees keep the decision 30 degrees clear of Q's edges either side.
 CASES = ((90, 1), (-90, 0), (60, 1), (-60, 0), (120, 1), (-120, 0))
 LAGGING = ((90, 1),)
 
-# A step in Q's phase upsets the buffers' self-bias for some nanoseconds, so each case is reached by a
-# ramp of its own length and then held. Lags move the short way round.
+# Each case is reached by a ramp and then held, the lag moving the short way round. The lengths date
+# from a deck that also held the clock buffers, whose self-bias a phase step upset for nanoseconds.
 SETTLE_CYCLES = 24
 RAMP_CYCLES = 4
 CASE_CYCLES = 6
@@ -31,20 +30,9 @@ TANK_NODES = ("i_p", "i_n", "q_p", "q_n")
 SOURCE_LENGTH_UM = 0.4
 
 
-def pll_instances():
-    """(instance, cell) of every subcircuit instance in spice/pll.spice."""
-    text = re.sub(r"\n\+", " ", (sim.ROOT / "spice" / "pll.spice").read_text())
-    found = []
-    for line in text.splitlines():
-        words = line.split("$")[0].split()
-        if words and words[0].lower().startswith("x"):
-            found.append((words[0].lower(), [word for word in words if "=" not in word][-1].lower()))
-    return found
-
-
 def detector_side():
     """The pll as subcircuit detector_side, with every instance but the sequence detectors' left out."""
-    instances = pll_instances()
+    instances = sim.pll_instances()
     if not any(cell == "seqdet" for _, cell in instances):
         raise sim.SimError("pll.spice holds no seqdet instance")
     names = {name for name, cell in instances if cell not in KEEP_CELLS and name not in KEEP_NAMES}

@@ -83,17 +83,33 @@ def pll_ports():
     return found.group(1).split()
 
 
+def _pll_lines():
+    """spice/pll.spice with continuations joined, each line with its words before any comment."""
+    text = re.sub(r"\n\+", " ", (ROOT / "spice" / "pll.spice").read_text())
+    return [(line, line.split("$")[0].split()) for line in text.splitlines()]
+
+
+def _instance(words):
+    """(instance, cell) of a subcircuit instance line's words, or None for any other line."""
+    if words and words[0].lower().startswith("x"):
+        return words[0].lower(), [word for word in words if "=" not in word][-1].lower()
+    return None
+
+
+def pll_instances():
+    """(instance, cell) of every subcircuit instance in spice/pll.spice."""
+    return [found for _, words in _pll_lines() if (found := _instance(words))]
+
+
 def derived_pll(name, drop_cells, drop_names=()):
     """spice/pll.spice as a new subcircuit without the instances of some cells."""
-    text = re.sub(r"\n\+", " ", (ROOT / "spice" / "pll.spice").read_text())
     lines, dropped = [], 0
-    for line in text.splitlines():
-        words = line.split("$")[0].split()
+    for line, words in _pll_lines():
         if words and words[0].lower() == ".subckt":
             line = " ".join([".subckt", name] + words[2:])
-        elif words and words[0].lower().startswith("x"):
-            cell = [word for word in words if "=" not in word][-1].lower()
-            if cell in drop_cells or words[0].lower() in drop_names:
+        elif (found := _instance(words)):
+            instance, cell = found
+            if cell in drop_cells or instance in drop_names:
                 dropped += 1
                 continue
         lines.append(line)

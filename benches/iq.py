@@ -35,9 +35,9 @@ MEASURE_CYCLES = 8
 # 1 to 4, 40 steps a cycle gave the phases of 100 within 0.01 degree. On the third buffer, read over
 # the same window and in the same start state, 25 steps kept every phase of the 20 tt samples and ff
 # samples 1 and 2 within 0.013 degree of 40. A time point at 25 takes 3.9 Newton iterations against
-# 3.1 at 40, so a cycle costs about 30 % less. The change of step left a detector of the ring in its
-# other state on tt samples 1 and 11, which moved Qb by 0.12 and Ib by 0.09 degree. An older buffer
-# failed the drift check at ff at 25 steps.
+# 3.1 at 40, so a cycle costs about 30 % less. When a detector and three dummies still loaded the
+# buffers, the change of step left one of them in its other state on tt samples 1 and 11, which moved
+# Qb by 0.12 and Ib by 0.09 degree. An older buffer failed the drift check at ff at 25 steps.
 STEPS_PER_CYCLE = 25
 
 # largest change of any phase between the two halves of the window, for a settled run
@@ -60,8 +60,8 @@ KICK_DECAY_NS = 0.4
 
 # Seeds 1, 8 and 15 of each corner are kicked toward the wrong sequence to show the start direction,
 # and every other sample the right way. At tt and ff the wrong-kicked samples ran 62 to 76 cycles,
-# the others 30 to 54. The start leaves the divider pair and the dummy detectors in one of two
-# states, which moved tt samples 3, 5, 7 and 8 by up to 0.3 degree when their kick was turned, so
+# the others 30 to 54. The start leaves the divider pair in one of two states, and with the buffer-side
+# detectors of an earlier deck turning a kick moved tt samples 3, 5, 7 and 8 by up to 0.3 degree, so
 # the choice of seeds must stay fixed.
 WRONG_KICK_EVERY = 7
 WRONG_KICK_FIRST = 1

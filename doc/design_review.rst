@@ -67,7 +67,8 @@ on the pending list (``signoff/pending``).
        CI of the DCO from rest at tt, ss and ff settled with Q lagging, and a kick toward Q leading returned to Q
        lagging within 15 ns. The ``iq`` bench starts every sample from rest and kicks the odd seeds toward Q
        leading: all 50 wrong-kicked samples of its five-corner runs with the third buffer returned to Q
-       lagging.
+       lagging. The ``qlag`` bench's row qlag_sequence reads the detector with Q lagging and leading at tt,
+       ss, ff and ss_cold, and the iq bench prints qlag's levels in every sample.
    * - 7
      - The bias block has too few outputs for the DAC, divider, four buffers, two comparators and the
        threshold.

@@ -274,7 +274,7 @@ edges. The slave passes the held level on while I is low, so its outputs rest at
 sequence stands, and a small differential stage turns that level into CMOS. A second `seqdet` with I and Q
 swapped gives the Q tank the loads that the first gives the I tank, and its output is left open. The pair
 lowers the band by about 8 MHz at the top and 4 MHz at the bottom at tt and by 5 MHz at the top at ss (dco
-bench, CI run at b23a4d9 against the one at 56d05bf).
+bench on transistors with the extracted banks, CI run at b23a4d9 against the one at 56d05bf).
 
 The detector sits on the tanks because the lane clocks swing as little as 0.53 to 0.62 V at ss and −40 °C
 (iq bench without mismatch at coarse 24 and tail code 5, on the design at 49e6e2c), where the tanks still swing 0.3 V a
@@ -283,7 +283,7 @@ levels its front end never reset, so qlag stayed at whatever state the latch sta
 drives the tank nodes of `pll`'s two detectors through 50 Ω from sines at the tanks' own peak and common
 mode, steps Q's lag through 90°, −90°, 60°, −60°, 120° and −120°, and reads qlag over the last two cycles of
 each. The row qlag_sequence asks for 0.3 V of margin from half supply in every case at tt, ss, ff and
-ss_cold. Swept further outside CI (schematic, this branch), qlag read high from 10° to 175° of lag and low
+ss_cold. Swept further outside CI (schematic, sweeps of the same deck on the detector of b23a4d9), qlag read high from 10° to 175° of lag and low
 from 5° to 170° of lead at tt, ss, ff and ss_cold, and at tt and ff also at 175° of lead, so the decision
 falls within about 10° of the falling edge of I.
 

@@ -980,7 +980,8 @@ transistor run. The change of devices drew every iq sample anew: in the CI run a
 3.29° (3.22° on sample 13 before), while on a second set of 20 ss draws the worst read 2.83° against 3.81° for
 the design before the change on the same seeds.
 
-Three detectors on the lane clocks came first and were not kept (qlag bench, schematic, this branch):
+Three detectors on the lane clocks came first and were not kept (qlag bench runs outside the kept history,
+schematic):
 
 - AC-coupled self-biased inverters with two inverters behind them, into a static master-slave flop, read
   right at tt and ff. At ss and ss_cold they did not restore the clocks. A self-biased inverter gave 46 mV
