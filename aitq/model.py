@@ -19,6 +19,12 @@ TAIL_CODES = 16
 DETECTOR_LAG = 1
 REGISTER_CYCLES = 1
 
+# The logic's clock-to-output on the path that carries each new fine code: the worst arrival at the fine
+# ports from the delta-sigma's code registers, clock tree from the clk pin included, on the routed logic at
+# typical, slow and fast Liberty for tt, ss and ff (flow bench, code_path_*_ns, at 6caacd1). The flow
+# bench's code_path_gap_ps holds the routed logic to these.
+CODE_PATH_S = {"tt": 1.460e-9, "ss": 2.310e-9, "ff": 0.975e-9}
+
 # Flicker FM poles, one a decade, each with equal variance so that the sum falls as 1/f between them
 FLICKER_POLES_CYCLES = (3.0, 30.0, 300.0, 3000.0, 30000.0)
 
@@ -116,12 +122,13 @@ def tail_swing(volts_per_amp, limit_v=0.45, low_a=35e-6, high_a=150e-6):
 # Band edges and the largest fine step are the dco bench's transistor figures from the last signoff run.
 # The decision points come from the design review (item R9), the DCO walk and the detector noise from its case
 # R12. The latency is the model bench's own at the corner: the detector's lag of one REF cycle, the logic's
-# register cycle, and the clock-to-output from REF into the fine bank. The meta window, flicker and swing are
+# register cycle, the logic's code path and the kit buffers from the logic's pins into the fine bank
+# (driver_s, the model bench's output run less the code path, the co-simulation's 10 ps included). The meta window, flicker and swing are
 # estimates until the model bench fits them at the corner.
 _CORNERS = {
-    "tt": dict(edges=(3.635e9, 4.414e9, 147e3), decision_s=19.2e-12, swing=3.9e3, output_s=0.110e-9),
-    "ss": dict(edges=(3.496e9, 4.291e9, 122e3), decision_s=26.5e-12, swing=2.64e3, output_s=0.144e-9),
-    "ff": dict(edges=(3.764e9, 4.541e9, 158e3), decision_s=15.5e-12, swing=6.6e3, output_s=0.087e-9),
+    "tt": dict(edges=(3.635e9, 4.414e9, 147e3), decision_s=19.2e-12, swing=3.9e3, driver_s=0.110e-9),
+    "ss": dict(edges=(3.496e9, 4.291e9, 122e3), decision_s=26.5e-12, swing=2.64e3, driver_s=0.144e-9),
+    "ff": dict(edges=(3.764e9, 4.541e9, 158e3), decision_s=15.5e-12, swing=6.6e3, driver_s=0.087e-9),
 }
 
 
@@ -134,7 +141,7 @@ def parameters(corner: str) -> Params:
         corner=corner,
         band_hz=band,
         kf_hz=lsb,
-        latency_s=(DETECTOR_LAG + REGISTER_CYCLES) / F_REF + typed["output_s"],
+        latency_s=(DETECTOR_LAG + REGISTER_CYCLES) / F_REF + CODE_PATH_S[corner] + typed["driver_s"],
         register_cycles=REGISTER_CYCLES,
         decision_s=typed["decision_s"],
         meta_s=0.2e-12,
@@ -145,7 +152,7 @@ def parameters(corner: str) -> Params:
         trim_threshold_v=0.33,
         source=f"typed in: band_low, band_high and fine_step at {corner} from the dco bench of the last signoff "
                f"run (transistors), the decision point from design review item R9, walk and detector noise from "
-               f"review case R12, the latency from the model bench; meta window, flicker and swing are estimates, "
+               f"review case R12, the latency from the model bench with the logic's code path from the flow bench; meta window, flicker and swing are estimates, "
                f"and qlag is taken as high with Q lagging",
     )
 

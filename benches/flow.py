@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Flow bench: the loop logic through the stock OpenROAD flow, with its route and slack figures."""
+"""Flow bench: the loop logic through the stock OpenROAD flow, with its route and slack figures, and the
+timing of the path that carries each new fine code at the kit's three Liberty corners."""
 
 import json
+import os
 import re
 import resource
 import shutil
@@ -11,6 +13,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from aitq.model import CODE_PATH_S  # noqa: E402
 WORK = ROOT / "build" / "flow"
 DESIGN = Path("ihp-sg13g2") / "aitq_logic" / "base"
 
@@ -77,6 +81,33 @@ def worst_setup_in_text(reports):
     return float(found.group(1))
 
 
+# the model's corner that each Liberty corner of the code-path run stands for
+CODE_PATH_CORNERS = {"typ": "tt", "slow": "ss", "fast": "ff"}
+
+
+def code_path(results):
+    """Worst arrival at the fine ports from the delta-sigma's code registers at each Liberty corner, in ns,
+    clock tree included, from an OpenSTA run on the routed logic."""
+    library = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lib"
+    ran = subprocess.run(["openroad", "-no_init", "-exit", str(ROOT / "flow" / "code_path.tcl")], cwd=WORK,
+                         env=dict(os.environ, RESULTS=str(results), LIBDIR=str(library)),
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (WORK / "code_path.log").write_text(ran.stdout)
+    if ran.returncode != 0:
+        raise FlowError(f"the code-path timing run stopped (exit {ran.returncode}), log in {WORK / 'code_path.log'}")
+    return code_path_arrivals(ran.stdout)
+
+
+def code_path_arrivals(report):
+    """The data arrival time of each corner's path in a report_checks text, in ns; every corner once."""
+    found = re.findall(r"^Corner: (\w+)$.*?^\s+(\S+)\s+data arrival time$", report, re.M | re.S)
+    arrivals = {corner: float(value) for corner, value in found}
+    if len(found) != len(CODE_PATH_CORNERS) or set(arrivals) != set(CODE_PATH_CORNERS):
+        raise FlowError(f"the code-path timing run reports corners {[corner for corner, _ in found]}, "
+                        f"not {sorted(CODE_PATH_CORNERS)}")
+    return arrivals
+
+
 def synthesis(reports):
     """Cell count and area after synthesis, from Yosys's statistics."""
     path = reports / "synth_stat.txt"
@@ -121,6 +152,12 @@ def main():
             raise FlowError(f"6_finish.rpt gives {text} ns of setup slack, the metrics "
                             f"{figures['setup_slack_ns']:.3f}")
         figures.update(synthesis(reports))
+        arrivals = code_path(WORK / "results" / DESIGN)
+        for corner, value in arrivals.items():
+            figures[f"code_path_{corner}_ns"] = value
+        # by how much the routed path outlasts the one that the model's latency holds
+        figures["code_path_gap_ps"] = max((value * 1e-9 - CODE_PATH_S[CODE_PATH_CORNERS[corner]]) * 1e12
+                                          for corner, value in arrivals.items())
     except (FlowError, json.JSONDecodeError) as problem:
         print(f"flow bench: {problem}", file=sys.stderr)
         return 1

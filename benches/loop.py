@@ -11,6 +11,7 @@ import time
 import numpy as np
 
 from aitq import codes, measure, sim
+from aitq.model import CODE_PATH_S
 
 # REF is timed at its buffer's input. The detector's kickback moves the buffer's output edge by a
 # few ps with the state of DIV, so that edge would put the decision point in a different place in
@@ -224,8 +225,11 @@ def without_clock_loads(text):
     return "\n".join(kept) + "\n"
 
 
-def logic_lines(folder, coarse, fine, tail, gear, extra=""):
-    """The loop logic in d_cosim, its input bridges and the bridges back to CMOS levels."""
+def logic_lines(folder, corner, coarse, fine, tail, gear, extra=""):
+    """The loop logic in d_cosim, its input bridges and the bridges back to CMOS levels. Its outputs
+    change the routed logic's code path at the corner (model.CODE_PATH_S) after REF, which the
+    co-simulation's wrapper adds, and the co-simulation's own 10 ps, as the model bench's output run has
+    it. d_cosim's own delay stays short, because its outputs are unknown until it has passed."""
     vvp = sim.ROOT / "build" / "rtl" / "aitq_cosim.vvp"
     if not vvp.exists():
         raise sim.SimError(f"{vvp} is missing: run make rtl first")
@@ -235,7 +239,7 @@ def logic_lines(folder, coarse, fine, tail, gear, extra=""):
     link.symlink_to(vvp)
     args = [f"+coarse={coarse}", f"+fine={fine}", f"+tail={tail}", f"+gear={gear}",
             f"+geardwell={GEAR_DWELL}", "+biaswait=1", f"+window={LOCK_WINDOW}",
-            f"+threshold={LOCK_THRESHOLD}"] + extra.split()
+            f"+threshold={LOCK_THRESHOLD}", f"+codepath={round(CODE_PATH_S[corner] * 1e12)}"] + extra.split()
     quoted = " ".join(f'"{arg}"' for arg in ["./cosim.vvp"] + args)
     digital_out = " ".join("d" + name for name in LOGIC_OUT)
     level_out = " ".join("l" + name for name in LOGIC_OUT)
@@ -331,7 +335,7 @@ xpll {' '.join(nodes)} pll
         if start is None:
             driver, start = self.code_sources(coarse, fine), []
         else:
-            driver = logic_lines(folder, coarse, fine, self.tail, gear, "+hold=1")
+            driver = logic_lines(folder, self.corner.name, coarse, fine, self.tail, gear, "+hold=1")
         start = [line for line in start if line.split("(")[1].split(")")[0] not in LATCH_START]
         start += [f".ic v({node})={value}" for node, value in LATCH_START.items()]
         step = f"{self.tstep_ps:.4g}p"
@@ -371,7 +375,7 @@ xw_div div 0 cparasitic c=15f
 vq qlag 0 0
 vai ahi_i 0 0
 vaq ahi_q 0 0
-{logic_lines(folder, coarse, fine, self.tail, gear, extra)}
+{logic_lines(folder, self.corner.name, coarse, fine, self.tail, gear, extra)}
 .control
 {transient}
 wrdata {name}.txt {' '.join(save)}
@@ -477,7 +481,8 @@ wrdata {name}.txt v(refin) v(div) v(e)
         sample."""
         name = f"fit{coarse}_{fine}"
         start = self.operating_point(coarse, fine)
-        stop_ns = RELEASE_NS + 2 * REF_PERIOD_NS + 1.5
+        # the logic releases the divider its code path after the REF edge
+        stop_ns = RELEASE_NS + CODE_PATH_S[self.corner.name] * 1e9 + 2 * REF_PERIOD_NS + 1.5
         save = ["v(refin)", "v(ph0)", "v(xpll.i_p)", "v(xpll.i_n)", "v(xpll.ck2)"]
         deck = self.transistor_deck(name, [RELEASE_NS], coarse, fine, stop_ns, save, start=start,
                                     div_edges=FIT_DIV_EDGES)

@@ -94,11 +94,13 @@ CLAMP_SETTLE_CYCLES = 16_384
 
 # Output run: REF into the kit buffer as the loop deck has it, and the logic's fine code back through the
 # pll's kit buffers into both fine banks. The logic is the loop deck's co-simulation, so its delays are the
-# loop deck's bridges: 1 ps into the logic, 10 ps inside it and a 30 ps edge back to CMOS levels. Every bit
-# follows REF, rising on its rising edge and falling on its falling one, so a run of one REF edge each way
-# gives both delays of every bit.
-OUTPUT_REF_NS = (2.0, 6.0)
-OUTPUT_STOP_NS = 8.5
+# loop deck's: 1 ps into the logic, 10 ps inside it plus the routed code path at the corner
+# (model.CODE_PATH_S), and a 30 ps edge back to CMOS levels. Every bit follows REF, rising on its rising edge and falling on its
+# falling one, so a run of one REF edge each way gives both delays of every bit.
+OUTPUT_REF_NS = (2.0, 8.0)
+# The bits settle within the code path and 2.5 ns after the falling edge: the single kit buffer that drives
+# bit 8 takes 1.6 ns at tt.
+OUTPUT_SETTLE_NS = 2.5
 OUTPUT_CODES = (16, 0)
 BRIDGE_IN_PS = 1
 LOGIC_DELAY_PS = 10
@@ -543,14 +545,16 @@ wrdata {name}.txt v(refb) v(div) v(e)
                   f".model tobits adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} "
                   f"rise_delay={BRIDGE_IN_PS}p fall_delay={BRIDGE_IN_PS}p)"]
         lines += [f"alogic{k} dref dq{k} logic" for k in range(FINE_BITS)]
-        lines += [f".model logic d_buffer(rise_delay={LOGIC_DELAY_PS}p fall_delay={LOGIC_DELAY_PS}p)",
+        logic_ps = LOGIC_DELAY_PS + model.CODE_PATH_S[self.corner.name] * 1e12
+        stop_ns = down + logic_ps * 1e-3 + OUTPUT_SETTLE_NS
+        lines += [f".model logic d_buffer(rise_delay={logic_ps:.1f}p fall_delay={logic_ps:.1f}p)",
                   f"aout [{digital}] [{levels}] tolevels",
                   f".model tolevels dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
                   f"t_rise={BRIDGE_EDGE_PS}p t_fall={BRIDGE_EDGE_PS}p)"]
         save = ["v(refb)", "v(a_lf0)"] + [f"v(xa.f{k})" for k in range(FINE_BITS)]
         step_ps = 1e12 / (STEPS_PER_CYCLE * F_TARGET)
         body = "\n".join(lines + [".options method=trap", ".control", f"save {' '.join(save)}",
-                                  f"tran {step_ps:.4g}p {OUTPUT_STOP_NS}n 0 {step_ps:.4g}p",
+                                  f"tran {step_ps:.4g}p {stop_ns:.3f}n 0 {step_ps:.4g}p",
                                   f"wrdata output.txt {' '.join(save)}", ".endc"])
         self.run("output", self.deck("model output", [self.tank_cell], body))
         t, signals = self.waveforms("output", len(save))
@@ -789,6 +793,7 @@ def main(blocks=None):
     figure["detector_lag_cycles"] = latency["lag"]
     figure["qlag_lagging"] = qlag
     figure["register_cycles"] = latency["register_cycles"]
+    figure["code_path_ps"] = model.CODE_PATH_S[corner] * 1e12
     figure["logic_output_ps"] = latency["output_s"] * 1e12
     figure["fine_lsb_output_ps"] = (latency["output"]["rise_s"][0] + latency["output"]["fall_s"][0]) / 2 * 1e12
     figure["fine_msb_output_ps"] = max(latency["output"]["rise_s"][-1], latency["output"]["fall_s"][-1]) * 1e12
