@@ -20,6 +20,7 @@ REGISTERS = {
     "lock_window": 32,
     "lock_threshold": 16,
     "cal_target": 90,
+    "cal_lag": 4,
     "beta_min": 1638,
     "beta_max": 9830,
     "cal_fast": 0,
@@ -50,7 +51,7 @@ class LoopFilter:
     SequencerAction, because from there on the RTL leaves the loop states.
     """
 
-    def __init__(self, fine=256, gear=7, beta_track=4096, calibrate=True, lag=3, lfsr_seed=LFSR_SEED, **registers):
+    def __init__(self, fine=256, gear=7, beta_track=4096, calibrate=True, lag=REGISTERS["cal_lag"], lfsr_seed=LFSR_SEED, **registers):
         unknown = set(registers) - set(REGISTERS)
         if unknown:
             raise TypeError(f"unknown registers: {', '.join(sorted(unknown))}")

@@ -136,9 +136,10 @@ def check_edges(first_ns, count):
 
 
 def lag_from_latency(latency_s):
-    """The gain calibration's lag D: the latency from the sampling REF edge to the fine bank in REF
-    cycles, rounded up. With the RTL's indexing 16.3 ns gives D = 3."""
-    return math.ceil(latency_s / (REF_PERIOD_NS * 1e-9) - 1e-6)
+    """The gain calibration's lag D: the first at which the sample it reads has seen each dither sign act
+    for a whole REF cycle. With the RTL's indexing a sign acts for D less the latency in REF cycles, so D
+    is the latency rounded up, plus one: 17.5 ns gives D = 4."""
+    return math.ceil(latency_s / (REF_PERIOD_NS * 1e-9) - 1e-6) + 1
 
 
 def lock_stop(step, stop_ns, hold_ns, vdd, max_step=None):

@@ -57,7 +57,6 @@ module aitq_logic (
     logic [3:0]         state;
     logic [4:0]         coarse_loop;
     logic [3:0]         tail_loop;
-    logic [8:0]         fine_loop;
     logic               run, freeze, load, band_start, band_done, cal_pause;
     logic [8:0]         load_code;
     logic [8+F:0]       y;
@@ -138,7 +137,7 @@ module aitq_logic (
     );
 
     dsm #(.F(F)) u_dsm (
-        .clk, .rst_n(rst_core_n), .freeze, .y, .code(fine_loop)
+        .clk, .rst_n(rst_core_n), .freeze, .manual, .manual_code(fine_set), .y, .code(fine)
     );
 
     lockdet u_lockdet (
@@ -167,10 +166,10 @@ module aitq_logic (
             sat <= sat_now;
     end
 
-    // codes in use
+    // Codes in use. The fine code comes straight from the delta-sigma's register, which takes the FINE
+    // register in MANUAL; the coarse and tail codes move only between the loop's gears.
     assign manual = state == 4'd10;
     assign coarse = manual ? coarse_set : coarse_loop;
-    assign fine   = manual ? fine_set   : fine_loop;
     assign tail   = manual ? tail_set   : tail_loop;
 
 endmodule

@@ -99,7 +99,7 @@ module regs (
             band_window    <= 8'd64;
             trim_wait      <= 16'd40;
             band_limit     <= 12'd6;
-            cal_lag        <= 4'd3;
+            cal_lag        <= 4'd4;
             beta_min       <= 16'd1638;
             beta_max       <= 16'd9830;
             cal_fast       <= 8'd0;

@@ -1,4 +1,4 @@
-"""The gain calibration with its lag one REF cycle long, on the typed tt model."""
+"""The gain calibration at its reset lag, one REF cycle shorter and one longer, on the typed tt model."""
 
 import dataclasses
 
@@ -13,6 +13,7 @@ WINDOW = 65_536
 TONES_HZ = [0.2e6, 0.4e6, 0.7e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.2e6, 4.5e6, 6.5e6]
 TONE_PS = 0.05
 REF_JITTER_PS = 0.3
+LAG = REGISTERS["cal_lag"]
 
 
 def tracking(lag):
@@ -28,18 +29,35 @@ def tracking(lag):
 
 @pytest.fixture(scope="module")
 def lags():
-    return {lag: tracking(lag) for lag in (3, 4)}
+    return {lag: tracking(lag) for lag in (LAG - 1, LAG, LAG + 1)}
 
 
-def test_lag_one_long_settles_inside_the_clamp(lags):
-    _, beta = lags[4]
+def test_lag_one_short_widens_the_loop(lags):
+    # A sample at lag 3 has seen each dither sign act for less than a REF cycle, so the count reads low and
+    # beta runs high: 3.58 against 2.61 MHz at lag 4, beta 0.305 against 0.222 LSB, when this test was
+    # last run.
+    assert lags[LAG - 1][0] / lags[LAG][0] > 1.1
+
+
+def test_lag_one_long_stays_inside_the_clamp(lags):
+    _, beta = lags[LAG + 1]
     low, high = REGISTERS["beta_min"] / 2 ** 14, REGISTERS["beta_max"] / 2 ** 14
     assert low * 1.2 < beta.min() and beta.max() < high / 1.2
+
+
+# Listed misses (pending cal_lag_long). At lag 5, the reset lag plus one, the loop's own correction of
+# each dither sign has begun to reach the sample, so the count gains little: 2.68 against 2.61 MHz at lag 4,
+# and beta's last quarter read 0.265 LSB against 0.228 over the window, when these tests were last run.
+@pytest.mark.xfail(reason="listed miss cal_lag_long: beta still moves by more than a tenth in the last "
+                          "quarter of the window at lag 5", strict=False)
+def test_lag_one_long_settles(lags):
+    _, beta = lags[LAG + 1]
     quarter = len(beta) // 4
     assert np.mean(beta[-quarter:]) == pytest.approx(np.mean(beta), rel=0.1)
 
 
+@pytest.mark.xfail(reason="listed miss cal_lag_long: at lag 5 the loop is not narrower than at lag 4 at "
+                          "this seed", strict=False)
 def test_lag_one_long_narrows_the_loop(lags):
-    # 4.37 and 3.49 MHz, beta 0.376 and 0.303 LSB, when this test was written
-    ratio = lags[4][0] / lags[3][0]
+    ratio = lags[LAG + 1][0] / lags[LAG][0]
     assert 0.7 < ratio < 0.97

@@ -41,7 +41,7 @@ def test_typed_latency_counts_the_register_cycles():
         assert model.DETECTOR_LAG + model.REGISTER_CYCLES < cycles < model.DETECTOR_LAG + model.REGISTER_CYCLES + 0.5
 
 
-def test_calibration_lag_is_the_latency_rounded_up():
-    # the first lag that sees the whole dither step
+def test_calibration_lag_is_the_latency_rounded_up_plus_one():
+    # the first lag whose sample has seen each dither sign act for a whole REF cycle
     for corner in ("tt", "ss", "ff"):
-        assert LoopFilter().lag == math.ceil(model.parameters(corner).latency_s * model.F_REF)
+        assert LoopFilter().lag == math.ceil(model.parameters(corner).latency_s * model.F_REF) + 1

@@ -49,12 +49,12 @@ def test_codes_along_a_run_match_single_reads():
     assert codes.tolist() == [4, 1, 7]
 
 
-def test_lag_is_latency_rounded_up():
-    assert loop.lag_from_latency(16.3e-9) == 3
-    assert loop.lag_from_latency(16.54e-9) == 3
-    assert loop.lag_from_latency(12.0e-9) == 2
-    assert loop.lag_from_latency(16.0e-9) == 2
-    assert loop.lag_from_latency(4.0e-9) == 1
+def test_lag_is_latency_rounded_up_plus_one():
+    assert loop.lag_from_latency(17.5e-9) == 4
+    assert loop.lag_from_latency(18.4e-9) == 4
+    assert loop.lag_from_latency(12.0e-9) == 3
+    assert loop.lag_from_latency(16.0e-9) == 3
+    assert loop.lag_from_latency(4.0e-9) == 2
 
 
 def test_check_edges_release_then_sample():

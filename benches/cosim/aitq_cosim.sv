@@ -37,7 +37,7 @@ module aitq_cosim (
     integer acq_dwell = 192, gear_dwell = 64, bias_wait = 1;
     integer lock_window = 32, lock_threshold = 16, cal_target = 90, beta = 4096, band_window = 64;
     integer trim_wait = 40, band_limit = 6, hold = 0;
-    integer lag = 3, beta_min = 1638, beta_max = 9830, cal_fast = 0, lock_run = 4;
+    integer lag = 4, beta_min = 1638, beta_max = 9830, cal_fast = 0, lock_run = 4;
     integer track_timeout = 2048;
     // the routed logic's code path, in ps, from REF at the clk pin to the outputs
     integer code_path = 0;

@@ -21,7 +21,7 @@ module tb_dlf_ends;
         .dither_on, .dither_up, .y, .sat, .int_high, .int_low
     );
 
-    dsm #(.F(F)) u_dsm (.clk, .rst_n, .freeze(1'b0), .y, .code);
+    dsm #(.F(F)) u_dsm (.clk, .rst_n, .freeze(1'b0), .manual(1'b0), .manual_code(9'd0), .y, .code);
 
     always #4 clk = ~clk;
 

@@ -10,7 +10,7 @@ module tb_dsm;
     logic [8+F:0]  y = '0;
     logic [8:0]    code;
 
-    dsm #(.F(F)) u_dsm (.clk, .rst_n, .freeze(1'b0), .y, .code);
+    dsm #(.F(F)) u_dsm (.clk, .rst_n, .freeze(1'b0), .manual(1'b0), .manual_code(9'd0), .y, .code);
 
     always #4 clk = ~clk;
 

@@ -324,7 +324,7 @@ module tb_logic;
                 check("bias on, divider running", bias_en && !div_rst);
                 write(8'h02, 16'd400);
                 cycles(1);
-                check("a new fine register value shows at once", fine == 9'd400);
+                check("a new fine register value shows on the next REF edge", fine == 9'd400);
                 cycles(200);
                 check("loop stays open", fine == 9'd400 && coarse == 5'd7 && !lock);
             end
@@ -577,7 +577,7 @@ module tb_logic;
                              8'h0a, 8'h0b, 8'h0c, 8'h0d, 8'h0e, 8'h0f, 8'h18, 8'h19, 8'h1a, 8'h1b,
                              8'h1c};
                 expected = '{16'h0008, 16'd16, 16'd256, 16'd8, 16'd0, 16'd192, 16'd64, 16'd125,
-                             16'd32, 16'd16, 16'd90, 16'd4096, 16'd64, 16'd40, 16'd6, 16'd3,
+                             16'd32, 16'd16, 16'd90, 16'd4096, 16'd64, 16'd40, 16'd6, 16'd4,
                              16'd1638, 16'd9830, 16'd0, 16'd4, 16'd2048};
                 written  = '{16'h001f, 16'h001f, 16'h01ff, 16'h000f, 16'h0007, 16'hffff, 16'hffff,
                              16'hffff, 16'h03ff, 16'h03ff, 16'hffff, 16'hffff, 16'h00ff, 16'hffff,
