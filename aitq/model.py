@@ -21,9 +21,9 @@ REGISTER_CYCLES = 1
 
 # The logic's clock-to-output on the path that carries each new fine code: the worst arrival at the fine
 # ports from the delta-sigma's code registers, clock tree from the clk pin included, on the routed logic at
-# typical, slow and fast Liberty for tt, ss and ff (flow bench, code_path_*_ns, at 6caacd1). The flow
-# bench's code_path_gap_ps holds the routed logic to these.
-CODE_PATH_S = {"tt": 1.460e-9, "ss": 2.310e-9, "ff": 0.975e-9}
+# typical, slow and fast Liberty for tt, ss and ff (flow bench, code_path_*_ns, on the RTL at d30c4d1). The
+# flow bench's code_path_gap_ps holds the routed logic to these.
+CODE_PATH_S = {"tt": 1.108e-9, "ss": 1.732e-9, "ff": 0.746e-9}
 
 # Flicker FM poles, one a decade, each with equal variance so that the sum falls as 1/f between them
 FLICKER_POLES_CYCLES = (3.0, 30.0, 300.0, 3000.0, 30000.0)

@@ -34,7 +34,7 @@ def lags():
 
 def test_lag_one_short_widens_the_loop(lags):
     # A sample at lag 3 has seen each dither sign act for less than a REF cycle, so the count reads low and
-    # beta runs high: 3.58 against 2.61 MHz at lag 4, beta 0.305 against 0.222 LSB, when this test was
+    # beta runs high: 3.57 against 2.65 MHz at lag 4, beta 0.295 against 0.228 LSB, when this test was
     # last run.
     assert lags[LAG - 1][0] / lags[LAG][0] > 1.1
 
@@ -45,9 +45,9 @@ def test_lag_one_long_stays_inside_the_clamp(lags):
     assert low * 1.2 < beta.min() and beta.max() < high / 1.2
 
 
-# Listed misses (pending cal_lag_long). At lag 5, the reset lag plus one, the loop's own correction of
-# each dither sign has begun to reach the sample, so the count gains little: 2.68 against 2.61 MHz at lag 4,
-# and beta's last quarter read 0.265 LSB against 0.228 over the window, when these tests were last run.
+# A listed miss (pending cal_lag_long). At lag 5, the reset lag plus one, the loop's own correction of each
+# dither sign has begun to reach the sample, so the count gains little, and beta wanders as in cal_wander:
+# its last quarter read 0.265 LSB against 0.228 over the window when this test was last run.
 @pytest.mark.xfail(reason="listed miss cal_lag_long: beta still moves by more than a tenth in the last "
                           "quarter of the window at lag 5", strict=False)
 def test_lag_one_long_settles(lags):
@@ -56,8 +56,7 @@ def test_lag_one_long_settles(lags):
     assert np.mean(beta[-quarter:]) == pytest.approx(np.mean(beta), rel=0.1)
 
 
-@pytest.mark.xfail(reason="listed miss cal_lag_long: at lag 5 the loop is not narrower than at lag 4 at "
-                          "this seed", strict=False)
 def test_lag_one_long_narrows_the_loop(lags):
+    # 2.52 against 2.65 MHz at lag 4 when this test was last run
     ratio = lags[LAG + 1][0] / lags[LAG][0]
     assert 0.7 < ratio < 0.97

@@ -225,7 +225,7 @@ releases the divider.
 |---|---|
 | 0 AUTO (3 acts as AUTO) | the sequencer runs the start and then tracks. The tail code holds after the trim and the coarse code after the band search (unless a band hop moves it), and the fine code follows the loop |
 | 1 HOLD | the sequencer, filter, ΔΣ, calibration and lock detector freeze, so every code holds its value. Back in AUTO the sequence goes on where it stopped. A gear's window of e starts again, and in tracking gear the calibration pauses until two quiet windows show the phase pulled in |
-| 2 MANUAL | the code outputs are the `COARSE`, `FINE` and `TAIL` registers, with the bias on, the divider running and the loop open. Leaving MANUAL restarts the sequence from the bias step |
+| 2 MANUAL | the code outputs are the `COARSE`, `FINE` and `TAIL` registers, with the bias on, the divider running and the loop open. `FINE` shows one REF edge after it is written. Leaving MANUAL restarts the sequence from the bias step |
 
 Relock is enabled by `CTRL.relock`. In tracking gear a rising `lol` then sends the loop through SYNC (one REF
 cycle of divider reset) to the start gear with the codes in use, and a tracking timeout starts a new band
@@ -264,7 +264,7 @@ fields and reset values are defined in `rtl/regs.sv`. The table below is the sam
 | 0x0c | BAND_WINDOW | [7:0] | 64 | cycles a band count window |
 | 0x0d | TRIM_WAIT | [15:0] | 40 | cycles a trim trial, and the settling time after a restart |
 | 0x0e | BAND_LIMIT | [11:0] | 6 | largest count, in 2 GHz clocks a window, accepted after the search |
-| 0x0f | CAL_LAG | [3:0] | 3 | lag D of the calibration's correlation, 1 to 15 |
+| 0x0f | CAL_LAG | [3:0] | 4 | lag D of the calibration's correlation, 1 to 15 |
 | 0x10 | STATUS | see below | read only | sequencer state and flags |
 | 0x11 | COARSE_USED | [4:0] | read only | coarse code on the outputs |
 | 0x12 | FINE_USED | [8:0] | read only | fine code on the outputs |

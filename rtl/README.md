@@ -195,7 +195,7 @@ the logic stays in reset with the bias off.
 |---|---|
 | 0 AUTO (3 acts as AUTO) | runs the start-up sequence, then tracks |
 | 1 HOLD | freezes the sequencer, filter, ΔΣ, calibration and lock detector, so every code holds. Back in AUTO the sequence carries on where it stopped, except that a gear's window of e starts again and the calibration pauses until the phase is pulled in |
-| 2 MANUAL | the code outputs are `COARSE`, `FINE` and `TAIL`, bias on and divider running, loop open. Leaving MANUAL restarts the sequence from the bias step |
+| 2 MANUAL | the code outputs are `COARSE`, `FINE` and `TAIL`, bias on and divider running, loop open. `FINE` passes through the ΔΣ's code register, so it shows one REF edge after it is written. Leaving MANUAL restarts the sequence from the bias step |
 
 ## Registers
 
@@ -219,7 +219,7 @@ The bus writes on a REF edge when `we` is high, and `rdata` follows `addr` combi
 | 0x0c | BAND_WINDOW | [7:0] | 64 | cycles a band count window |
 | 0x0d | TRIM_WAIT | [15:0] | 40 | cycles a trim trial, and the settling time after a restart |
 | 0x0e | BAND_LIMIT | [11:0] | 6 | largest count, in 2 GHz clocks a window, accepted after the search |
-| 0x0f | CAL_LAG | [3:0] | 3 | lag D from the edge a dither sign reaches y to the edge whose `early` it is compared with, 1 to 15 |
+| 0x0f | CAL_LAG | [3:0] | 4 | lag D from the edge a dither sign reaches y to the edge whose `early` it is compared with, 1 to 15 |
 | 0x10 | STATUS | [3:0] state, [4] lock, [5] lol, [6] fail, [7] sat, [8] track, [11:9] gear, [12] bias_en, [13] div_rst | read only | |
 | 0x11 | COARSE_USED | [4:0] | read only | coarse code on the outputs |
 | 0x12 | FINE_USED | [8:0] | read only | fine code on the outputs |
@@ -316,10 +316,11 @@ lower case, because ngspice lowers the case of `sim_args`.
 | `+acqdwell=`, `+geardwell=` | ACQ_DWELL, GEAR_DWELL | 192, 64 |
 | `+biaswait=` | REF edges to divider release | 1 |
 | `+window=`, `+threshold=`, `+lockrun=` | LOCK_WINDOW, LOCK_THRESHOLD, LOCK_RUN | 32, 16, 4 |
-| `+caltarget=`, `+beta=`, `+lag=` | CAL_TARGET, BETA_TRACK, CAL_LAG | 90, 4096, 3 |
+| `+caltarget=`, `+beta=`, `+lag=` | CAL_TARGET, BETA_TRACK, CAL_LAG | 90, 4096, 4 |
 | `+betamin=`, `+betamax=`, `+calfast=` | BETA_MIN, BETA_MAX, CAL_FAST | 1638, 9830, 0 |
 | `+bandwindow=`, `+trimwait=`, `+bandlimit=` | BAND_WINDOW, TRIM_WAIT, BAND_LIMIT | 64, 40, 6 |
 | `+tracktimeout=` | TRACK_TIMEOUT | 2048 |
+| `+codepath=` | – (the routed logic's code path in ps: every output change reaches the wrapper's outputs that much later, and with `+hold=1` the held presets stay until the loaded ones have come through) | 0 |
 
 `benches/cosim/smoke.sp` is a small example. It holds `early` low and shows the fine code climbing
 from its preset of 100 (136 at 40 ns, 176 at 200 ns). Run it from the repository root after `make rtl`.
