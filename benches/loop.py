@@ -227,10 +227,13 @@ def without_clock_loads(text):
 
 
 def logic_lines(folder, corner, coarse, fine, tail, gear, extra=""):
-    """The loop logic in d_cosim, its input bridges and the bridges back to CMOS levels. Its outputs
-    change the routed logic's code path at the corner (model.CODE_PATH_S) after REF, which the
-    co-simulation's wrapper adds, and the co-simulation's own 10 ps, as the model bench's output run has
-    it. d_cosim's own delay stays short, because its outputs are unknown until it has passed."""
+    """The loop logic in d_cosim, its input bridges and the bridges back to CMOS levels. REF reaches the
+    logic's clock through a digital delay equal to the routed logic's code path at the corner
+    (model.CODE_PATH_S: clock tree, clock-to-output and output buffer), so the outputs change the code
+    path and the co-simulation's own 10 ps after REF, as in the model bench's output run. A delay inside
+    the co-simulation would schedule Icarus events ahead of ngspice's time, which a rejected step then
+    reverses, and an ideal line on the analog REF forced about 83 points a DCO cycle where the runs take
+    50, which moved the DCO's frequency."""
     vvp = sim.ROOT / "build" / "rtl" / "aitq_cosim.vvp"
     if not vvp.exists():
         raise sim.SimError(f"{vvp} is missing: run make rtl first")
@@ -240,17 +243,20 @@ def logic_lines(folder, corner, coarse, fine, tail, gear, extra=""):
     link.symlink_to(vvp)
     args = [f"+coarse={coarse}", f"+fine={fine}", f"+tail={tail}", f"+gear={gear}",
             f"+geardwell={GEAR_DWELL}", "+biaswait=1", f"+window={LOCK_WINDOW}",
-            f"+threshold={LOCK_THRESHOLD}", f"+codepath={round(CODE_PATH_S[corner] * 1e12)}"] + extra.split()
+            f"+threshold={LOCK_THRESHOLD}"] + extra.split()
     quoted = " ".join(f'"{arg}"' for arg in ["./cosim.vvp"] + args)
     digital_out = " ".join("d" + name for name in LOGIC_OUT)
     level_out = " ".join("l" + name for name in LOGIC_OUT)
+    path_ps = CODE_PATH_S[corner] * 1e12
     return f"""
 vrst rstn 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n {{vdd}})
 vlow low 0 0
 ain [ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 ahi_q ahi_i qlag e rstn refb]
 + [dph7 dph6 dph5 dph4 dph3 dph2 dph1 dph0 dahi_q dahi_i dqlag de drstn drefb] tobits
 .model tobits adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
-alogic [dph7 dph6 dph5 dph4 dph3 dph2 dph1 dph0 dahi_q dahi_i dqlag de drstn drefb]
+aclock drefb dclock codepath
+.model codepath d_buffer(rise_delay={path_ps:.1f}p fall_delay={path_ps:.1f}p)
+alogic [dph7 dph6 dph5 dph4 dph3 dph2 dph1 dph0 dahi_q dahi_i dqlag de drstn dclock]
 + [{digital_out}] logic
 .model logic d_cosim simulation="ivlng" delay=10p sim_args=[{quoted}]
 aout [{digital_out}] [{level_out}] tolevels

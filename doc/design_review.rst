@@ -323,8 +323,8 @@ so.
      - The model's latency is built from block runs: the detector's lag, the RTL's register cycles counted in
        Icarus and the kit buffers' clock-to-output into the fine banks. The LFSR starts from the RTL's seed.
      - model_latency row: 16.110 ns in the model against 16.341 ns in the check pair at tt, a gap of 0.231 ns
-       (limit 0.5 ns; CI run at 286ebb2). ``tests/test_latency.py``. The logic's own clock-to-output from the
-       flow is not in it yet (pending logic_clock_to_output).
+       (limit 0.5 ns; CI run at 286ebb2). ``tests/test_latency.py``. The routed logic's code path is in it
+       since R52.
    * - R25
      - With REF jitter beta sat on its 0.3 LSB clamp, and 1 ps rms took the bandwidth under 1 MHz.
      - serious
@@ -337,8 +337,9 @@ so.
    * - R26
      - The docs' lag rule counted one cycle too many.
      - moderate
-     - CAL_LAG stays 3, and the rule is the latency in REF cycles rounded up.
-     - ``tests/test_cal_lag.py`` (lag 3 and 4 settle, lag 4 with about 20 % less bandwidth), and the
+     - The rule was the latency in REF cycles rounded up; with the code path in it (R52) it is that plus
+       one, CAL_LAG 4.
+     - ``tests/test_cal_lag.py`` (lags 3, 4 and 5; lag 5's settling is pending cal_lag_long), and the
        ``logic`` bench's cal_lag_short case.
    * - R27
      - The worst I/Q sample is set by the clock buffers' first CMOS stage.
@@ -517,3 +518,8 @@ run named in the README.
      - serious
      - ``seqdet``, a CML flop on the tanks, and its mirror.
      - Row qlag_sequence at tt, ss, ff, ss_cold; the model's qlag for cold_lock.
+   * - R52
+     - The model and the loop deck gave the logic 10 ps; the routed fine code path takes up to 2.31 ns.
+     - serious
+     - Path in the latency; fine leaves the ΔΣ register; CAL_LAG 4.
+     - Rows tracking_bw, peaking, cold_lock; model_code_path.

@@ -39,8 +39,6 @@ module aitq_cosim (
     integer trim_wait = 40, band_limit = 6, hold = 0;
     integer lag = 4, beta_min = 1638, beta_max = 9830, cal_fast = 0, lock_run = 4;
     integer track_timeout = 2048;
-    // the routed logic's code path, in ps, from REF at the clk pin to the outputs
-    integer code_path = 0;
 
     initial begin
         void'($value$plusargs("mode=%d", mode));
@@ -68,32 +66,15 @@ module aitq_cosim (
         void'($value$plusargs("calfast=%d", cal_fast));
         void'($value$plusargs("lockrun=%d", lock_run));
         void'($value$plusargs("tracktimeout=%d", track_timeout));
-        void'($value$plusargs("codepath=%d", code_path));
     end
 
-    // Every output change reaches dout code_path ps later, each one kept (a transport delay). The values
-    // at time 0 pass at once, so that a deck sees the reset outputs from its start.
-    wire [27:0] outputs = {gear, fail, sat, track, lol, lock, div_rst, bias_en, tail, fine, coarse};
-    reg  [27:0] late;
-
-    always @(outputs) begin
-        if ($time == 0)
-            late = outputs;
-        else
-            late <= #(code_path) outputs;
-    end
-
-    // With +hold=1 the outputs show the presets, bias on and the divider held, until the loaded presets
-    // have come through the code path. A deck that starts from its operating point then has no glitch on
-    // the bias enable.
+    // With +hold=1 the outputs show the presets, bias on and the divider held, until the presets are
+    // loaded. A deck that starts from its operating point then has no glitch on the bias enable.
     reg     loaded = 1'b0;
-    reg     shown  = 1'b0;
     wire [27:0] held = {start_gear[2:0], 5'b00000, 1'b1, 1'b1, tail_set[3:0], fine_set[8:0], coarse_set[4:0]};
 
-    always @(posedge loaded)
-        shown <= #(code_path) 1'b1;
-
-    assign dout = (hold != 0 && !shown) ? held : late;
+    assign dout = (hold != 0 && !loaded) ? held
+                                         : {gear, fail, sat, track, lol, lock, div_rst, bias_en, tail, fine, coarse};
 
     // The registers are loaded on a private 100 GHz clock right after rst_n rises, so the codes show
     // the presets within 250 ps instead of after 15 REF cycles. REF takes the clock back

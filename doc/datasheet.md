@@ -91,7 +91,10 @@ is listed with its reason in `signoff/pending`.
 | iq_cap_mismatch (≤ 500 aF) | 0 | 0 | 0 | – | – | cbank, AC at 4 GHz on Magic's extraction of the banks alone, every code |
 <!-- end of generated table -->
 
-The plots below are drawn by `make plots` from the same run's bench outputs.
+The plots below are drawn by `make plots` from the same run's bench outputs. The tracking rows are judged at
+one model seed. Across nine seeds (1 to 9), without REF jitter and with 0.5 and 1 ps, the bandwidth read 0.96
+to 3.90 MHz, below the 1 MHz limit in one run (tt without REF jitter), and the peaking exceeded 1 dB in 2 of 81
+runs (model runs at 0abd42e on the fitted sets of its CI run).
 
 ![Tuning curves at tt, ss and ff (dco and fine benches, extracted banks)](tuning.png)
 
@@ -110,8 +113,9 @@ the supply into domains (see Power) changed the model bench's band fit at tt in 
 round-off alone, and moved its tracking bandwidth from 2.03 to 2.16 MHz and its cold lock from 16.86 to
 17.12 µs (model bench at tt, at 286ebb2 before the split and at 4785ab7 after it). In the CI run at 3348715,
 with the lock detector's change and the new detector noise estimate, it read 2.30 MHz and 11.23 µs, and at
-56d05bf, with a shorter ISF run, 2.27 MHz and 11.23 µs, and at b23a4d9, with the sequence detectors on the
-tanks, 2.08 MHz and 11.23 µs. A bang-bang loop's sign
+56d05bf, with a shorter ISF run, 2.27 MHz and 11.23 µs, at b23a4d9, with the sequence detectors on the
+tanks, 2.08 MHz and 11.23 µs, and at 0abd42e, with the routed logic's code path in the latency and the
+calibration's lag at 4, 2.17 MHz and 12.51 µs. A bang-bang loop's sign
 sequence diverges after any small change, so each model figure is one sample of a spread, and for the
 tracking rows that spread is the calibration's wander (`cal_wander` in `signoff/pending`).
 
@@ -183,8 +187,7 @@ After `rst_n` is released with `CTRL.preset` clear (the reset value), the sequen
 mid band (coarse 16, fine 256). The table gives each step's duration at each corner, from the cold starts of
 the model bench. There the RTL runs in Icarus around the model fitted at that corner, from four DIV start
 phases, and the bench prints the time from reset release at which the slowest start leaves each step (runs
-of the model bench in the CI run at b23a4d9). Every start at every corner took the same steps, so the table
-gives phase 0.
+of the model bench in the CI run at 0abd42e). The slowest start was phase 1 at tt and ff and phase 2 at ss.
 
 | step | what happens | tt (µs) | ss (µs) | ff (µs) | budget (µs) |
 |---|---|---|---|---|---|
@@ -192,26 +195,33 @@ gives phase 0.
 | tail trim | 4-bit search of the tail code against the comparators, `TRIM_WAIT` cycles a trial | 1.280 | 1.280 | 1.280 | 1.5 |
 | sequence check | `qlag` sampled for 16 cycles | 0.128 | 0.128 | 0.128 | 0.2 |
 | band search | 5-bit search on the coarse code, one `BAND_WINDOW` count a code, then one window to confirm | 3.168 | 3.168 | 3.168 | 3.0 |
-| acquisition | SYNC, then gear 0 for at least `ACQ_DWELL` cycles until two quiet windows | 1.544 | 1.544 | 1.544 | 1.5 |
+| acquisition | SYNC, then gear 0 for at least `ACQ_DWELL` cycles until two quiet windows | **2.824** | **4.616** | **2.056** | 1.5 |
 | gears | gears 1 to 6, each for `GEAR_DWELL` cycles and two quiet windows | 3.072 | 3.072 | 3.072 | 3.1 |
 | lock | tracking gear until `LOCK_RUN` passing windows assert `lock` | 1.024 | 1.024 | 1.024 | 3.5 |
-| total | reset release to `lock` (the model bench's `lock_us`) | 11.232 | 11.232 | 11.232 | 13 to 14 |
+| total | reset release to `lock` (the model bench's `lock_us`) | 12.512 | **14.304** | 11.744 | 13 to 14 |
 
 The budget column is the architecture's start-up budget (AITQ architecture, Start-up). Every total is within
-it and within the row's limit of 20 µs. The first four steps last a fixed number of
-REF cycles set by the registers at their reset values (127, 160, 16 and 396 cycles), so they are the same at
-every corner and in every start. Their durations do not show that the analog side is ready in that time,
-because the model has no bias start-up. Its DCO runs from the first cycle and its comparators read a typed
+the row's limit of 20 µs, but acquisition takes longer than its budget at every corner, and at ss the total
+passes the budget's 13 to 14 µs (bold; `startup_acquisition` in `signoff/pending`). The first four steps last a
+fixed number of REF cycles set by the registers at their reset values (127, 160, 16 and 396 cycles), so they are
+the same at every corner and in every start. Their durations do not show that the analog side is ready in that
+time, because the model has no bias start-up. Its DCO runs from the first cycle and its comparators read a typed
 swing against tail code, so the trim's result is not a transistor figure either (`model_trim` in
 `signoff/pending`). Its `qlag` is the level that the transistor detector gives with Q lagging at the corner
 (the model bench's `qlag_lagging`, high at tt, ss and ff), and a detector that read low there would stop every
-start at the sequence check. The last three steps depend on the loop. The gears took their shortest dwell of 64 cycles each in every start.
+start at the sequence check. The last three steps depend on the loop. The gears took their shortest dwell of 64
+cycles each in every start.
 
-Every start at tt, ss and ff locked at 11.23 µs. The lock step took 1.02 µs, which is `LOCK_RUN` times
-`LOCK_WINDOW` (128 cycles). The lock
-detector asks only the first window of a run to balance the detector's output, and judges the later windows on
-saturation and the Johnson phase alone, as after lock. When every window had to balance, a tt start whose phase
-error stayed within 1 ps spent 4.6 µs in tracking gear, because the 32-sample sums of e wander by ±30. No start hopped a band or searched the bands twice (the bench prints `cold_hops` and `cold_band_searches`).
+The slowest starts locked at 12.51, 14.30 and 11.74 µs at tt, ss and ff, and 16 start phases a corner gave the
+same worst figures (cold starts in Icarus on the same fitted sets, outside CI). Acquisition is where the starts
+differ: with the logic's code path in the loop's latency, 17.2 to 17.9 ns from the sampling edge to the fine
+bank, gear 0 rings for longer before two windows in a row are quiet, where with the co-simulation's 10 ps of
+clock-to-output it took its 1.54 µs minimum at every corner. The lock step took 1.02 µs, which is `LOCK_RUN`
+times `LOCK_WINDOW` (128 cycles). The lock detector asks only the first window of a run to balance the
+detector's output, and judges the later windows on saturation and the Johnson phase alone, as after lock. When
+every window had to balance, a tt start whose phase error stayed within 1 ps spent 4.6 µs in tracking gear,
+because the 32-sample sums of e wander by ±30. No start hopped a band or searched the bands twice (the bench
+prints `cold_hops` and `cold_band_searches`).
 
 With `CTRL.preset` set, the trim, the sequence check and the band search are skipped. The sequencer takes
 the codes and the start gear from `COARSE`, `FINE`, `TAIL` and `START_GEAR`, waits `BIAS_WAIT` cycles and
@@ -306,7 +316,7 @@ does not need them) at tail code 8, at 50 steps a 4 GHz cycle.
 | fine step K_F | two fine codes (128 and 384) in the band for 4.000 GHz |
 | divider delay | the same run, DCO edge to DIV edge |
 | detector decision point, metastability window and added noise | a sweep of DIV past REF on the transistor detector, and a time-varying estimate of its added noise: charge injected at 13 times along the REF edge gives each front-end node's sensitivity, which weights the kit's channel noise read along the same transient |
-| latency | the detector's lag in REF cycles, the logic's register cycles counted on the RTL, and a run from REF through the kit buffers into the fine banks |
+| latency | the detector's lag in REF cycles, the logic's register cycles counted on the RTL, and a run from REF through the logic, whose outputs change the routed logic's code path after REF (the flow bench's timing at the matching Liberty corner), and the kit buffers into the fine banks |
 | DCO walk and flicker a REF cycle | the impulse sensitivity from charge kicks on the I tank, a pushing run on the tail node, and `.noise` at 16 points of the cycle |
 
 The model then runs the tracking gear for 0.4 ms to let the calibration settle before each measured window,
@@ -315,7 +325,7 @@ figures:
 
 | group | figures |
 |---|---|
-| block fit | `band_coarse`, `band_fine`, `band_ghz`, `kf_khz`, `coarse_step_mhz`, `divider_delay_ps`, `latency_ns`, `decision_ps`, `detector_noise_fs`, ISF and noise figures, `pn_1mhz_est_dbc`, `walk_fs`, `flicker_fs` |
+| block fit | `band_coarse`, `band_fine`, `band_ghz`, `kf_khz`, `coarse_step_mhz`, `divider_delay_ps`, `code_path_ps`, `logic_output_ps`, `latency_ns`, `decision_ps`, `detector_noise_fs`, ISF and noise figures, `pn_1mhz_est_dbc`, `walk_fs`, `flicker_fs` |
 | tracking gear | `sigma_e_ps`, `beta_lsb`, `dither_pp_ps`, `rj_ps`, `bw_mhz`, `peaking_db`, the same with REF jitter (`bw_refjitter_mhz`, `bw_refjitter1ps_mhz` and their peaking), and the clamps' ends (`bw_beta_min_mhz`, `bw_beta_max_refjitter1ps_mhz`) |
 | cold start | `lock_us` (slowest start), `cold_phase`, `cold_bias_end_us`, `cold_trim_end_us`, `cold_seqchk_end_us`, `cold_band_end_us`, `cold_acq_end_us`, `cold_gears_end_us`, `cold_lock_end_us`, `cold_band_searches`, `cold_hops` |
 | CPU time | `cpu_s_blocks`, `cpu_s_model`, `cpu_s_cold`, `cpu_min` |

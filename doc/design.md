@@ -317,17 +317,27 @@ A higher loop gain shows more of the dither at the detector, so a count above `C
 `CAL_FAST` windows last 512 cycles and step β by a quarter. Later windows last 4096 cycles and step it by a
 sixteenth. The short windows are off at reset (`CAL_FAST` = 0): a 512-cycle window holds about 11 counts of
 signal against a spread of about 23, so they walked β about at random. β is clamped to 0.1 to 0.6 LSB, which
-leaves room for 1 ps of REF jitter, where β sits at the upper clamp at tt and ss. D must match the loop's real
-latency. One cycle short, the count reads about zero and β runs to its upper clamp. D is the latency from the
-sampling REF edge to the fine bank in REF cycles, rounded up, and the check pair measures 16.3 to 16.5 ns, so
-D = 3. One cycle long, the model settles with about 20 % less bandwidth at tt (`tests/test_cal_lag.py`).
+leaves room for 1 ps of REF jitter, where β sits at the upper clamp at tt and ss. D must suit the loop's real
+latency. A sample read D edges after a dither sign reached y has seen that sign act on the tank for D less the
+latency in REF cycles. The latency from the sampling REF edge to the fine bank is two REF cycles plus the
+logic's code path and the kit buffers into the bank, 16.84, 17.22 and 17.88 ns at ff, tt and ss in the model
+(2.10 to 2.24 REF cycles; model bench in the CI run at 0abd42e), so D = 4 lets each sign act for 1.76 to 1.90
+cycles, before the loop's own correction of it reaches the tank. At D = 3 a sign would act for only 0.76 to
+0.90 of a cycle, a share that the code path sets at each corner: the count read low, β settled high, and over
+nine model seeds the bandwidth at ss without REF jitter averaged 3.9 MHz, with five seeds above 4 MHz and one
+beyond the highest tone (the same model runs with `CAL_LAG` at 3). D is therefore the latency in REF cycles
+rounded up, plus one; the loop bench prints it as `lag_d` from its check pair. Two cycles short, the count
+reads about zero and β runs to its upper clamp. One cycle long, the loop's correction has begun to reach the
+sample and the count gains little: on the typed tt model the bandwidth narrows only from 2.65 to 2.52 MHz
+(`tests/test_cal_lag.py`).
 
-The count in a 4096-cycle window is close to 4096·g/4, where g is the loop gain a cycle. With two cycles of
-latency the −3 dB bandwidth rises about as the target to the power 1.5, so `CAL_TARGET` = 90 (g = 0.088) gives
-about 2.3 MHz, where the target of 129 worked out on a model one cycle short gave 3.7 to 4.4 MHz. Each long
-window reads its count with a spread of about 64, so β wanders by 15 to 20 % rms. Across 9 to 25 model seeds
-the tracking bandwidth at ff without REF jitter spreads from 1.27 to 4.52 MHz (model runs at b6785fa), which
-stays open as `cal_wander`.
+The count in a 4096-cycle window grows with the loop gain a cycle and with the time each sign has acted. With
+`CAL_TARGET` = 90 and D = 4 the calibrated loop reads 2.06, 2.39 and 2.58 MHz at tt, ss and ff on average over
+seeds 1 to 9 without REF jitter (model runs at 0abd42e on the fitted sets of its CI run). Each long window
+reads its count with a spread of about 64, so β wanders by 15 to 20 % rms. Across those nine seeds, without REF
+jitter and with 0.5 and 1 ps, the bandwidth read 0.96 to 3.90 MHz, with ff without REF jitter at 1.97 to 3.01
+MHz, ss with 1 ps at 1.23 to 2.38 MHz and one run under 1 MHz (tt without REF jitter), and the peaking exceeded
+1 dB in 2 of 81 runs (1.02 and 1.03 dB, with 1 ps). This stays open as `cal_wander`.
 
 Lock is judged on the Johnson phase as well as on e. `lock` is asserted after `LOCK_RUN` passing windows in
 a row, each with the phase within one 2 GHz clock of where the run began and no `sat`, and the first of them
@@ -359,19 +369,22 @@ corner to transistor runs of the blocks.
 | `aitq/closed.py` | the RTL in Icarus closed around `Plant` through cocotb |
 
 The fine code takes effect `latency_s` after the REF edge that sampled `early`. The model bench builds the
-latency from three block runs: the detector's lag in REF cycles (one), the logic's register cycles counted on
-the RTL in Icarus (one, from two runs whose signs split), and the clock-to-output of the kit buffers that carry
-the fine code into both fine banks on transistors, with the tank running. The nine bit delays are weighted by
-how often a counting code toggles each bit, since the tracking gear moves mostly the low bits (110, 144 and
-87 ps at tt, ss and ff, model bench at 478e3be; a single `sg13g2_buf_1` drives f8 into 1024 varactor units and
-takes 1.6 ns at tt). The logic's own flop clock-to-output is the co-simulation's 10 ps, as in the loop deck. The
-loop bench runs the same block runs and compares the model's latency with its check pair's (row model_latency).
-The LFSR starts from the RTL's seed.
+latency from block runs: the detector's lag in REF cycles (one), the logic's register cycles counted on the RTL
+in Icarus (one, from two runs whose signs split), and an output run from REF at the detector's pins through the
+logic and the kit buffers into both fine banks on transistors, with the tank running. In the output run the
+logic's bits change 10 ps plus the routed logic's code path after REF: `CODE_PATH_S` holds 1.108, 1.732 and
+0.746 ns for tt, ss and ff, the flow bench's timing from the ΔΣ's code registers to the fine ports at typical,
+slow and fast Liberty, clock tree included (RTL at d30c4d1). The nine bit delays are weighted by how often a
+counting code toggles each bit, since the tracking gear moves mostly the low bits (1221, 1881 and 837 ps at tt,
+ss and ff, model bench in the CI run at 0abd42e; a single `sg13g2_buf_1` drives f8 into 1024 varactor units and
+takes 1.6 ns at tt). The loop deck delays REF into the co-simulation by the same code path, and the loop bench
+compares the model's latency with its check pair's (row model_latency). The flow bench holds the routed logic
+to the model's code path (row model_code_path). The LFSR starts from the RTL's seed.
 
 The band table rests on each coarse bit removing its own capacitance, so 1/f² is
 linear in the bits, and codes 0, 1, 3, 7, 15 and 31 give every band. The fine LSB scales as f³ from the band
 that was measured. `model.parameters(corner)` returns typed-in sets for the tests. Their latencies are typed in from the model
-bench's parts (16.09 to 16.14 ns), while their metastability window (0.2 ps), flicker (0.02 ps) and swing table
+bench's parts and the code path (16.83 to 17.88 ns), while their metastability window (0.2 ps), flicker (0.02 ps) and swing table
 are estimates, not bench figures.
 
 The model bench fits, at tt, ss and ff (CI run at 286ebb2, on the extracted coarse banks):

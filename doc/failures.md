@@ -735,15 +735,34 @@ chain at tt), which has no such junctions, and the loop bench at tt locked with 
 
 ## Logic clock-to-output and calibration wander
 
-**The logic's own clock-to-output was tried in the model and dropped.** The path that carries each new code
-from the delta-sigma's code registers takes 1.314, 2.082 and 0.885 ns at the typical, slow and fast Liberty
-corners of the routed logic, while the longest path to `fine` (3.73 ns at slow) starts at the state register
-and goes through the MANUAL select, which is static while the loop runs. Typing the longest path into the model
-pushed beta to its upper clamp at ss, since the code then lands half way through the cycle that the
-calibration's lag of 3 reads. With the code-register path the model bench met every row at tt, but the slowest
-cold start grew from 12.00 to 14.70 us. The loop deck could not follow, because with a 1.3 ns output delay in
-the co-simulation the fit run's divider left reset about 12 ns late. So the model and the loop deck both keep
-the co-simulation's 10 ps, and the item stays open. These runs were made on a branch that was not kept.
+**The model gave the logic 10 ps of clock-to-output.** The model and the loop deck's co-simulation both took
+the logic's outputs as changing 10 ps after REF. On the routed logic each new fine code left the ΔΣ's code
+registers through the MANUAL select and reached the fine ports 1.460, 2.310 and 0.975 ns after REF at `clk`
+(typical, slow and fast Liberty, clock tree included; flow bench timing on the routed logic of the CI run at
+6caacd1). With that path in the latency the tracking rows missed: at the model bench's seed the bandwidth read
+6.02 MHz at ss without REF jitter and 4.25 MHz at tt with 0.5 ps (model bench at 7b7068a), and over seeds 1 to
+9 thirteen of 81 runs fell outside 1 to 4 MHz, two of them beyond the highest tone. The code landed a fifth to
+a third of a cycle into the third REF cycle after the edge that sampled its `early`, so at `CAL_LAG` = 3 each
+dither sign had acted for well under a cycle when its sample was read, by a share that differed by corner: the
+count read low and β settled high. In the loop deck, d_cosim's own delay set to 1.46 ns left its outputs
+unknown until it had passed, so the fit run's divider never left reset. A transport delay inside the
+co-simulation's wrapper then scheduled Icarus events ahead of ngspice's time, and at ss a rejected step
+reversed time in `settle_open` ("time reversal in Icarus Shim VPI", CI run at 0abd42e). An ideal line of that
+length on the analog REF into the logic forced about 83 points a DCO cycle where the runs take 50, and with
+trapezoidal steps the DCO then read 1 to 2 MHz apart (fit runs at ff, outside CI). REF now reaches the logic's
+clock through a digital delay of the code path, which gives the fit runs the wrapper delay's frequencies to the
+last digit.
+
+Two ways were tried and not kept. `CAL_LAG` 3 with a lower target (70 and 78) left ss at 3.47 and 3.77 MHz on
+average over nine seeds, with two and four seeds above 4 MHz, since a lower target cannot undo a share that
+differs by corner. `CAL_LAG` 4 with targets of 100 to 150 raised the bandwidth with the target and put one to
+eight of nine seeds a corner above 4 MHz (model runs on the fitted sets of the CI run at 6caacd1). `CAL_LAG` 4
+with the target left at 90 was kept. Its code path of 6caacd1 still put acquisition at ss close to an edge: 10
+of 16 cold starts at ss hopped a band and the slowest took 17.91 µs against 11.23 before, and 0.4 ns less
+latency removed every hop (cold starts in Icarus on the model bench's fitted sets, outside CI). So the fine
+outputs now leave the ΔΣ's register directly, which takes `FINE` in MANUAL, and the path reads 1.108, 1.732 and
+0.746 ns (RTL at d30c4d1). With both, no start hops and the slowest of 16 at tt, ss and ff lock at 12.51, 14.30
+and 11.74 µs (the same cold starts on the model bench's fitted sets at 0abd42e).
 
 **Longer calibration windows did not narrow the bandwidth.** In the model, windows of 16,384 cycles or beta
 steps of 1/64 cut beta's wander within a run by two to three times, but over seeds 1 to 9 the tracking

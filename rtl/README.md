@@ -8,7 +8,10 @@ after release is lost.
 Each REF edge samples `early` (1 when the divided clock came before REF, so the DCO is fast, and e = −1).
 On that edge the filter `dlf` moves its integrator I by α·e and registers y = I + β·e + d, where d is the
 calibration's dither. On the next edge `dsm` turns y into the 9-bit fine code, so the code moves one REF
-cycle plus a clock-to-output delay after the edge that sampled `early`. We pay that cycle because the
+cycle plus a clock-to-output delay after the edge that sampled `early`. The fine outputs leave the ΔΣ's code
+register with no logic after it (in MANUAL that register takes `FINE`), and the routed logic's path from REF
+at `clk` to the fine ports is 1.108, 1.732 and 0.746 ns at typical, slow and fast Liberty, clock tree
+included (flow bench on the RTL at d30c4d1). We pay that cycle because the
 adder of the filter and the adder of the ΔΣ in series do not fit in 8 ns at the slow corner. I and y are
 unsigned 9.14 fixed point and are clamped at 0 and 512 − 2^−14, so neither the filter output nor the ΔΣ
 can wrap. A clamp of y sets `sat`.
@@ -55,13 +58,15 @@ at the detector, so a count above the target shrinks β and a count below grows 
 A count equal to the target leaves β alone. After each step β is clamped to `BETA_MIN` to `BETA_MAX`
 (0.1 to 0.6 LSB at reset). The new β is in place two edges after the window's last cycle, because the
 step and the clamp take a cycle each. The first window starts `CAL_LAG` + 1 cycles into tracking gear, once the
-history holds only dither that was applied. The count per cycle is about a quarter of the loop gain per
-cycle, so the target of 90 in 4096 cycles stands for a loop gain of 0.088 a cycle. Without delay that
-would be a bandwidth of 1.75 MHz, but with the loop's two REF cycles of latency the −3 dB point of the
-jitter transfer lies near 2.3 MHz, and it grows about as the 1.5th power of the target (129 gave about
-4 MHz). With `CAL_LAG` one cycle short of the loop's real latency the count reads about
-zero and β runs to `BETA_MAX`. One cycle long costs a few percent of the count, because the loop has
-barely started to correct the dither by then.
+history holds only dither that was applied. The count grows with the loop gain per cycle and with the time
+each dither sign has acted on the tank when its sample is read, which is `CAL_LAG` less the loop's latency in
+REF cycles. The latency from the sampling edge to the fine bank is two REF cycles plus the routed logic's code
+path and the buffers into the bank, about 2.1 to 2.25 cycles, so at `CAL_LAG` = 4 each sign has acted for more
+than a cycle and the loop's own correction of it has not yet arrived. At 3 a sign acts for less than a cycle,
+by a share that the code path sets at each corner, so the count reads low and β settles high. Two cycles
+short, the count reads about zero and β runs to `BETA_MAX`. One cycle long gains little, because the loop's
+correction of the dither has begun to reach the sample. With the target of 90 the −3 dB point of the jitter
+transfer lies near 2 to 2.6 MHz on average over model seeds (AITQ design notes, Loop).
 
 The short windows are off at reset (`CAL_FAST` = 0), so β starts at `BETA_TRACK` and moves by β/16 a
 long window. A 512-cycle window holds about 11 counts of signal against a spread of √512 ≈ 23, so its
@@ -320,7 +325,6 @@ lower case, because ngspice lowers the case of `sim_args`.
 | `+betamin=`, `+betamax=`, `+calfast=` | BETA_MIN, BETA_MAX, CAL_FAST | 1638, 9830, 0 |
 | `+bandwindow=`, `+trimwait=`, `+bandlimit=` | BAND_WINDOW, TRIM_WAIT, BAND_LIMIT | 64, 40, 6 |
 | `+tracktimeout=` | TRACK_TIMEOUT | 2048 |
-| `+codepath=` | – (the routed logic's code path in ps: every output change reaches the wrapper's outputs that much later, and with `+hold=1` the held presets stay until the loaded ones have come through) | 0 |
 
 `benches/cosim/smoke.sp` is a small example. It holds `early` low and shows the fine code climbing
 from its preset of 100 (136 at 40 ns, 176 at 200 ns). Run it from the repository root after `make rtl`.
