@@ -33,10 +33,9 @@ FINE_TOP_BAND = 31
 REF_PERIOD_S = 8e-9
 
 # loop bench wrdata signals
-# The check pair writes refin, ph0, i_p, i_n and one current a supply domain, then the fine bits from
-# f8 down to f0.
-SUPPLY_DOMAINS = 5
-CHECK_FINE_FROM = 4 + SUPPLY_DOMAINS
+# The check pair writes refin, ph0, i_p and i_n, then the fine bits from f8 down to f0; the supply
+# currents are in the power run alone.
+CHECK_FINE_FROM = 4
 CHECK_SIGNALS = CHECK_FINE_FROM + 9
 SETTLE_SIGNALS = 4
 

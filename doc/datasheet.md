@@ -37,7 +37,7 @@ holds the loop's bandwidth near 2.3 MHz whatever the detector's jitter at the co
 
 ### Performance
 
-Every figure in the table comes from one run of `.ci/run` in a clean clone at commit b23a4d9, which runs
+Every figure in the table comes from one run of `.ci/run` in a clean clone at commit d085f39, which runs
 `signoff run` on `signoff/aitq.toml` and `signoff/cbank.toml`. The source column says what was simulated:
 
 - extracted: transistors, with the coarse banks as drawn and extracted and every other block a schematic with
@@ -62,29 +62,30 @@ is listed with its reason in `signoff/pending`.
 | oxide_stress (≤ 1.65 V) | 1.293 | 1.19 | 1.369 | – | – | dco, transistors, extracted banks, one tail code above the trimmed code, every thin-oxide device |
 | iq_phase (≤ 3 deg) | 2.087 | **3.29** | 2.684 | 2.211 | 2.216 | iq, transistors, extracted banks, worst of 20 mismatch samples |
 | iq_phase_stretch (≤ 1.5 deg) | **2.087** | **3.29** | **2.684** | **2.211** | **2.216** | the same iq runs |
-| dither (≤ 5 ps) | 1.464 | 1.494 | 1.415 | – | – | model |
-| rj (≤ 1.5 ps) | 0.187 | 0.193 | 0.1781 | – | – | model estimate |
-| rj_stretch (≤ 1.2 ps) | 0.187 | 0.193 | 0.1781 | – | – | the same model runs |
-| cold_lock (≤ 20 us) | 11.23 | 11.23 | 11.23 | – | – | model, RTL in Icarus around the model, worst of four start phases |
-| tracking_bw (1 to 4 MHz) | 2.075 | 3.355 | 2.629 | – | – | model |
-| peaking (≤ 1 dB) | 0.4185 | 0.3148 | 0.3278 | – | – | model |
+| dither (≤ 5 ps) | 1.483 | 1.534 | 1.403 | – | – | model |
+| rj (≤ 1.5 ps) | 0.1923 | 0.1948 | 0.173 | – | – | model estimate |
+| rj_stretch (≤ 1.2 ps) | 0.1923 | 0.1948 | 0.173 | – | – | the same model runs |
+| cold_lock (≤ 20 us) | 12.51 | 14.3 | 11.74 | – | – | model, RTL in Icarus around the model, worst of four start phases |
+| tracking_bw (1 to 4 MHz) | 2.165 | 2.087 | 2.647 | – | – | model |
+| peaking (≤ 1 dB) | 0.4362 | 0.4148 | 0.3378 | – | – | model |
 | loop_lock (≥ 1) | 1 | 1 | 1 | – | – | loop, behavioural settling run and the transistor check pair on the extracted banks |
 | loop_lock_tt (≥ 1) | 1 | – | – | – | – | the same tt run |
-| model_match (≤ 20 %) | 4 | 1.6 | 5 | – | – | loop, model against the transistor check pair |
-| power (≤ 90 mW) | 23.67 | – | – | – | – | loop, transistor check pair with lane loads |
+| model_match (≤ 20 %) | 4.2 | 1.6 | 5.1 | – | – | loop, model against the transistor check pair |
+| power (≤ 90 mW) | 23.68 | – | – | – | – | loop, transistor check pair with lane loads |
 | logic_bench (≤ 0) | 0 | – | – | – | – | logic, RTL in Icarus around the model |
 | logic_reset (≤ 0) | 0 | – | – | – | – | logic, RTL and Yosys netlist in Icarus |
 | flow_route (≤ 0) | 0 | – | – | – | – | flow, stock OpenROAD flow |
-| flow_setup (≥ 0 ns) | 0.4767 | – | – | – | – | flow, worst of the slow and fast Liberty corners |
-| flow_hold (≥ 0 ns) | 0.0617 | – | – | – | – | flow, worst of the slow and fast Liberty corners |
+| flow_setup (≥ 0 ns) | 0.3248 | – | – | – | – | flow, worst of the slow and fast Liberty corners |
+| flow_hold (≥ 0 ns) | 0.05806 | – | – | – | – | flow, worst of the slow and fast Liberty corners |
+| model_code_path (≤ 10 ps) | 0 | – | – | – | – | longest excess of the routed logic's fine code path, delta-sigma code registers to the fine ports with the clock tree, over the model's, at typical, slow and fast Liberty for tt, ss and ff |
 | fine_step_short (≤ 250 kHz) | 145.4 | 170 | 187.6 | – | – | fine, transistors, extracted banks, tail code 8 |
 | fine_step_tt (≤ 250 kHz) | 145.4 | – | – | – | – | fine, the tt run of fine_step_short |
 | fine_span_cold (≥ 1.5) | – | – | – | – | – | fine-bank span of coarse bands 23 and 24 over the step between them, the worst at ss_cold, read from rise 40 of a run at tail code 6, transistors, coarse banks as extracted (ss_cold: 1.588) |
 | qlag_sequence (≥ 0.3 V) | 0.5986 | 0.5688 | 0.6283 | – | – | qlag, margin of qlag from half supply, worst of Q lagging and leading by 60, 90 and 120 deg, sequence detectors as transistors, tanks as sources at their swing (ss_cold: 0.5687) |
-| tracking_bw_refjitter (1 to 4 MHz) | 3.31 | 2.727 | 3.382 | – | – | model with 0.5 ps rms of white REF jitter, β read after 0.4 ms |
-| peaking_refjitter (≤ 1 dB) | 0.3089 | 0.4006 | 0.3969 | – | – | the same model runs |
-| tracking_bw_refjitter1ps (1 to 4 MHz) | 1.498 | 2.288 | 2.261 | – | – | model with 1 ps rms of white REF jitter, β read after 0.4 ms |
-| peaking_refjitter1ps (≤ 1 dB) | 0.4052 | 0.4356 | 0.831 | – | – | the same model runs |
+| tracking_bw_refjitter (1 to 4 MHz) | 1.538 | 1.46 | 2.023 | – | – | model with 0.5 ps rms of white REF jitter, β read after 0.4 ms |
+| peaking_refjitter (≤ 1 dB) | 0.4283 | 0.4046 | 0.4352 | – | – | the same model runs |
+| tracking_bw_refjitter1ps (1 to 4 MHz) | 1.209 | 1.23 | 1.238 | – | – | model with 1 ps rms of white REF jitter, β read after 0.4 ms |
+| peaking_refjitter1ps (≤ 1 dB) | 0.6258 | 0.5979 | 0.6367 | – | – | the same model runs |
 | model_latency (≤ 0.5 ns) | 0.308 | – | – | – | – | loop, the model's latency from block runs against the check pair's |
 | bbpd_e_delay (≤ 5 ns) | 4.198 | 4.283 | 4.141 | – | – | bbpd_ref, detector as transistors with kit buffers on REF and DIV |
 | logic_ends (≤ 0) | 0 | – | – | – | – | logic_ends, the end-code cases alone, RTL in Icarus around the model |
@@ -187,7 +188,7 @@ After `rst_n` is released with `CTRL.preset` clear (the reset value), the sequen
 mid band (coarse 16, fine 256). The table gives each step's duration at each corner, from the cold starts of
 the model bench. There the RTL runs in Icarus around the model fitted at that corner, from four DIV start
 phases, and the bench prints the time from reset release at which the slowest start leaves each step (runs
-of the model bench in the CI run at 0abd42e). The slowest start was phase 1 at tt and ff and phase 2 at ss.
+of the model bench in the CI run at d085f39). The slowest start was phase 1 at tt and ff and phase 2 at ss.
 
 | step | what happens | tt (µs) | ss (µs) | ff (µs) | budget (µs) |
 |---|---|---|---|---|---|
@@ -304,7 +305,7 @@ signoff sim signoff/aitq.toml model --corner tt
 ```
 
 `make model` does the same at tt after installing the Python packages. Replace `tt` by `ss` or `ff` for the
-other corners. A run takes 6 to 10 CPU-minutes (8.61 at tt in the CI run at b23a4d9) and runs two or three ngspice at a time. Its output and every deck it ran
+other corners. A run takes 6 to 10 CPU-minutes (6.71 at tt in the CI run at d085f39) and runs two or three ngspice at a time. Its output and every deck it ran
 are in `build/signoff/aitq.sim.model/spec/model/CORNER/`.
 
 The block runs use the loop's own deck (`spice/pll.spice`, with the lanes and detectors left out where a run
@@ -348,14 +349,14 @@ extracted and the lane samplers as load.
 
 | domain | contents | power at tt (mW) | share |
 |---|---|---|---|
-| `vdd_osc` | both cores and tanks, `cgm_bias`, `tail_dac`, peak detectors and comparators | 8.385 | 35.4 % |
-| `vdd_div` | `div2_cml` and its dummy, `div16_tspc`, the REF detector and the two sequence detectors | 2.840 | 12.0 % |
-| `vdd_clk` | the four clock buffers, which also charge the lanes' clock gates and the routes | 11.382 | 48.1 % |
-| `vdd_lane` | the 16 lane samplers (their precharge) | 1.057 | 4.5 % |
+| `vdd_osc` | both cores and tanks, `cgm_bias`, `tail_dac`, peak detectors and comparators | 8.383 | 35.4 % |
+| `vdd_div` | `div2_cml` and its dummy, `div16_tspc`, the REF detector and the two sequence detectors | 2.844 | 12.0 % |
+| `vdd_clk` | the four clock buffers, which also charge the lanes' clock gates and the routes | 11.389 | 48.1 % |
+| `vdd_lane` | the 16 lane samplers (their precharge) | 1.058 | 4.5 % |
 | `vdd_drv` | the 20 code-line drivers and the REF buffer | 0.008 | 0.0 % |
-| total | the specification's power row | 23.672 | 100 % |
+| total | the specification's power row | 23.682 | 100 % |
 
-These figures come from the loop bench at tt in the CI run at b23a4d9 (transistors with the extracted coarse
+These figures come from the loop bench at tt in the CI run at d085f39 (transistors with the extracted coarse
 banks, tail code 4, coarse 19 and fine 176), over the first sampling REF cycle of a run of the whole deck placed
 like the check pair's late run. The tail DAC's idle sinks run into `vdd_osc` through their dump
 switches, (15 − code) × 37.5 µA, about 0.5 mW at tail code 4. The total is the sum of the
