@@ -51,7 +51,8 @@ class LoopFilter:
     SequencerAction, because from there on the RTL leaves the loop states.
     """
 
-    def __init__(self, fine=256, gear=7, beta_track=4096, calibrate=True, lag=REGISTERS["cal_lag"], lfsr_seed=LFSR_SEED, **registers):
+    def __init__(self, fine=256, gear=7, beta_track=4096, calibrate=True, lag=REGISTERS["cal_lag"],
+                 lfsr_seed=LFSR_SEED, **registers):
         unknown = set(registers) - set(REGISTERS)
         if unknown:
             raise TypeError(f"unknown registers: {', '.join(sorted(unknown))}")

@@ -123,8 +123,8 @@ def tail_swing(volts_per_amp, limit_v=0.45, low_a=35e-6, high_a=150e-6):
 # The decision points come from the design review (item R9), the DCO walk and the detector noise from its case
 # R12. The latency is the model bench's own at the corner: the detector's lag of one REF cycle, the logic's
 # register cycle, the logic's code path and the kit buffers from the logic's pins into the fine bank
-# (driver_s, the model bench's output run less the code path, the co-simulation's 10 ps included). The meta window, flicker and swing are
-# estimates until the model bench fits them at the corner.
+# (driver_s, the model bench's output run less the code path, the co-simulation's 10 ps included). The meta
+# window, flicker and swing are estimates until the model bench fits them at the corner.
 _CORNERS = {
     "tt": dict(edges=(3.635e9, 4.414e9, 147e3), decision_s=19.2e-12, swing=3.9e3, driver_s=0.110e-9),
     "ss": dict(edges=(3.496e9, 4.291e9, 122e3), decision_s=26.5e-12, swing=2.64e3, driver_s=0.144e-9),
@@ -152,8 +152,8 @@ def parameters(corner: str) -> Params:
         trim_threshold_v=0.33,
         source=f"typed in: band_low, band_high and fine_step at {corner} from the dco bench of the last signoff "
                f"run (transistors), the decision point from design review item R9, walk and detector noise from "
-               f"review case R12, the latency from the model bench with the logic's code path from the flow bench; meta window, flicker and swing are estimates, "
-               f"and qlag is taken as high with Q lagging",
+               f"review case R12, the latency from the model bench with the logic's code path from the flow "
+               f"bench; meta window, flicker and swing are estimates, and qlag is taken as high with Q lagging",
     )
 
 

@@ -94,7 +94,8 @@ def code_path(results):
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (WORK / "code_path.log").write_text(ran.stdout)
     if ran.returncode != 0:
-        raise FlowError(f"the code-path timing run stopped (exit {ran.returncode}), log in {WORK / 'code_path.log'}")
+        raise FlowError(f"the code-path timing run stopped (exit {ran.returncode}), "
+                        f"log in {WORK / 'code_path.log'}")
     return code_path_arrivals(ran.stdout)
 
 

@@ -95,8 +95,8 @@ CLAMP_SETTLE_CYCLES = 16_384
 # Output run: REF into the kit buffer as the loop deck has it, and the logic's fine code back through the
 # pll's kit buffers into both fine banks. The logic is the loop deck's co-simulation, so its delays are the
 # loop deck's: 1 ps into the logic, 10 ps inside it plus the routed code path at the corner
-# (model.CODE_PATH_S), and a 30 ps edge back to CMOS levels. Every bit follows REF, rising on its rising edge and falling on its
-# falling one, so a run of one REF edge each way gives both delays of every bit.
+# (model.CODE_PATH_S), and a 30 ps edge back to CMOS levels. Every bit follows REF, rising on its rising
+# edge and falling on its falling one, so a run of one REF edge each way gives both delays of every bit.
 OUTPUT_REF_NS = (2.0, 8.0)
 # The bits settle within the code path and 2.5 ns after the falling edge: the single kit buffer that drives
 # bit 8 takes 1.6 ns at tt.
