@@ -237,7 +237,7 @@ the column says so. Unless a row names another run, they come from the clean-clo
      - A calibration lag one cycle short drives beta to the clamp, and a mid-cycle code change halves the
        step that lag 3 sees.
      - serious
-     - D is a register (CAL_LAG, 3), and beta is clamped, now to 0.1 to 0.6 LSB (R25).
+     - D is a register (CAL_LAG, 4 since R52), and beta is clamped, now to 0.1 to 0.6 LSB (R25).
      - ``logic`` bench cases cal_lag_short and cal_mid_cycle, ``tests/test_bittrue.py`` dither timing, and the
        planted retiming-edge fault (``signoff/faults/retime_edge.patch``). With the wider clamp the
        calibration absorbs the extra cycle in the bandwidth, and the model bench's peaking at tt showed it
@@ -408,7 +408,7 @@ so.
        CPU-minutes, and the three faults 12.5.
        With the flow (19.2), the CI run at 2c18dcf took 169.4 CPU-minutes and 1806 s on a machine with nothing
        else running. The I/Q and noise fixes took it to 226.6 CPU-minutes and 2288 s at ee72696 (iq 65.0, loop
-       50.8, model 24.7, flow 26.3), over the budget again (pending ci_cpu_budget).
+       50.8, model 24.7, flow 26.3), over the budget again (R27).
 
 Review after the drawn banks, the flow and the I/Q work landed
 --------------------------------------------------------------
@@ -498,8 +498,8 @@ run named in the README.
        ISF run is shorter and its plant faster, and the flow runs on one thread. Merging the clock buffer's parallel
        instances widened its spread and was not kept (failure notes, CI run time, second pass).
      - ``.ci/run`` prints its CPU-minutes and wall time; the README gives the figures of the last
-       clean-clone run and each bench's share: 161.3 CPU-minutes and 1610 s at b23a4d9 (pending
-       ci_cpu_budget while over 140).
+       clean-clone runs and each bench's share: 135.9 CPU-minutes and 1439 s at d085f39, 138.7 and 1407 s
+       at e86f000, within 140; the loop bench at tt is still over its 10 (pending loop_cpu_budget).
    * - R45
      - The tail and the fine bank take one geometry draw for many copies.
      - moderate

@@ -135,11 +135,13 @@ The run took 1439 s of wall time and 135.9 CPU-minutes on an 8-core machine with
 | qlag (and ss_cold) | 0.04 | 0.04 | 0.04 | – | – | 0.20 |
 
 The three planted faults took 52 s of wall time, most of it the fine bench at tt, and the tests and the bank's
-layout, extraction and faults make up the rest. This run is within our budget of 140 CPU-minutes, but the run
-at b23a4d9 took 161.3 for nearly the same work: every bench took 10 to 30 % less CPU time here, the dco, fine
-and iq benches too, whose decks did not change. The machine's CPU time for the same work moves by 15 to 35 %
-between runs and grows when all eight cores are busy, so only side-by-side runs compare benches, and the budget
-has no margin yet (`ci_cpu_budget` in `signoff/pending`).
+layout, extraction and faults make up the rest. This run is within our budget of 140 CPU-minutes, and a second
+clean-clone run at e86f000 (documents and line lengths changed) took 138.7 CPU-minutes and 1407 s. The run at b23a4d9
+took 161.3 for nearly the same work: every bench took 10 to 30 % less CPU time here, the dco, fine and iq
+benches too, whose decks did not change. The machine's CPU time for the same work moves by 15 to 35 % between
+runs and grows when all eight cores are busy, so only side-by-side runs compare benches, and the whole has
+little margin. The dco, iq and model benches stay over their own budgets, and the loop bench at tt over its 10
+CPU-minutes (`dco_cpu_budget`, `iq_cpu_budget`, `model_cpu_budget` and `loop_cpu_budget` in `signoff/pending`).
 
 ## Set-up and use
 
