@@ -230,10 +230,8 @@ def logic_lines(folder, corner, coarse, fine, tail, gear, extra=""):
     """The loop logic in d_cosim, its input bridges and the bridges back to CMOS levels. REF reaches the
     logic's clock through a digital delay equal to the routed logic's code path at the corner
     (model.CODE_PATH_S: clock tree, clock-to-output and output buffer), so the outputs change the code
-    path and the co-simulation's own 10 ps after REF, as in the model bench's output run. A delay inside
-    the co-simulation would schedule Icarus events ahead of ngspice's time, which a rejected step then
-    reverses, and an ideal line on the analog REF forced about 83 points a DCO cycle where the runs take
-    50, which moved the DCO's frequency."""
+    path and the co-simulation's own 10 ps after REF, as in the model bench's output run. The delay sits
+    outside the co-simulation, whose own events must never run ahead of ngspice's time."""
     vvp = sim.ROOT / "build" / "rtl" / "aitq_cosim.vvp"
     if not vvp.exists():
         raise sim.SimError(f"{vvp} is missing: run make rtl first")

@@ -8,11 +8,11 @@ after release is lost.
 Each REF edge samples `early` (1 when the divided clock came before REF, so the DCO is fast, and e = −1).
 On that edge the filter `dlf` moves its integrator I by α·e and registers y = I + β·e + d, where d is the
 calibration's dither. On the next edge `dsm` turns y into the 9-bit fine code, so the code moves one REF
-cycle plus a clock-to-output delay after the edge that sampled `early`. The fine outputs leave the ΔΣ's code
-register with no logic after it (in MANUAL that register takes `FINE`), and the routed logic's path from REF
-at `clk` to the fine ports is 1.108, 1.732 and 0.746 ns at typical, slow and fast Liberty, clock tree
-included (flow bench on the RTL at d30c4d1). We pay that cycle because the
-adder of the filter and the adder of the ΔΣ in series do not fit in 8 ns at the slow corner. I and y are
+cycle plus a clock-to-output delay after the edge that sampled `early`. We pay that cycle because the
+adder of the filter and the adder of the ΔΣ in series do not fit in 8 ns at the slow corner. The fine outputs
+leave the ΔΣ's code register with no logic after it (in MANUAL that register takes `FINE`), and the routed
+logic's path from REF at `clk` to the fine ports is 1.108, 1.732 and 0.746 ns at typical, slow and fast
+Liberty, clock tree included (flow bench on the RTL at d30c4d1). I and y are
 unsigned 9.14 fixed point and are clamped at 0 and 512 − 2^−14, so neither the filter output nor the ΔΣ
 can wrap. A clamp of y sets `sat`.
 
