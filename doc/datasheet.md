@@ -215,14 +215,15 @@ cycles each in every start.
 
 The slowest starts locked at 12.51, 14.30 and 11.74 µs at tt, ss and ff, and 16 start phases a corner gave the
 same worst figures (cold starts in Icarus on the same fitted sets, outside CI). Acquisition is where the starts
-differ: with the logic's code path in the loop's latency, 17.2 to 17.9 ns from the sampling edge to the fine
-bank, gear 0 rings for longer before two windows in a row are quiet, where with the co-simulation's 10 ps of
-clock-to-output it took its 1.54 µs minimum at every corner. The lock step took 1.02 µs, which is `LOCK_RUN`
-times `LOCK_WINDOW` (128 cycles). The lock detector asks only the first window of a run to balance the
-detector's output, and judges the later windows on saturation and the Johnson phase alone, as after lock. When
-every window had to balance, a tt start whose phase error stayed within 1 ps spent 4.6 µs in tracking gear,
-because the 32-sample sums of e wander by ±30. No start hopped a band or searched the bands twice (the bench
-prints `cold_hops` and `cold_band_searches`).
+differ: with the logic's code path in the loop's latency, 16.8 to 17.9 ns from the sampling edge to the fine
+bank in the model (model bench in the same run), gear 0 rings for longer before two windows in a row are quiet,
+where with the co-simulation's 10 ps of clock-to-output it took its 1.54 µs minimum at every corner (model
+bench in the CI run at b23a4d9). The lock step took 1.02 µs, which is `LOCK_RUN` times `LOCK_WINDOW` (128
+cycles). The lock detector asks only the first window of a run to balance the detector's output, and judges the
+later windows on saturation and the Johnson phase alone, as after lock. When every window had to balance, a tt
+start whose phase error stayed within 1 ps spent 4.6 µs in tracking gear, because the 32-sample sums of e
+wander by ±30. No start hopped a band or searched the bands twice (the bench prints `cold_hops` and
+`cold_band_searches`).
 
 With `CTRL.preset` set, the trim, the sequence check and the band search are skipped. The sequencer takes
 the codes and the start gear from `COARSE`, `FINE`, `TAIL` and `START_GEAR`, waits `BIAS_WAIT` cycles and
