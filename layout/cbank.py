@@ -378,8 +378,10 @@ def draw_follower(draw, kit, left):
     """
     width = FOLLOWER_FINGERS * FINGER_PITCH + 0.3
     y0 = -FOLLOWER_FINGER_WIDTH / 2 + 0.1
+    # the gate bar keeps 0.22 um from the 0.44 um vss rail it runs beside (M1.e)
+    bar_bottom = -RAIL_Y + 0.22 + 0.22
     draw.place(kit.follower(), left, y0)
-    gate_bar(draw, left, width, y0, FOLLOWER_FINGERS, bottom=-RAIL_Y + 0.41)
+    gate_bar(draw, left, width, y0, FOLLOWER_FINGERS, bottom=bar_bottom)
     for i, strip in enumerate(finger_strips(left, FOLLOWER_FINGERS)):
         if i % 2:
             draw.box("m1", strip - 0.08, y0 - 0.3, strip + 0.08, y0 + 0.1)
@@ -387,8 +389,8 @@ def draw_follower(draw, kit, left):
             draw.box("m1", strip - 0.08, y0 + FOLLOWER_FINGER_WIDTH - 0.1, strip + 0.08, RAIL_Y)
 
     # gate bar to the vdd rail, left of the device
-    draw.box("m1", left - 0.8, -RAIL_Y + 0.41, left + 0.4, y0 - 0.265)
-    draw.box("m1", left - 0.8, -RAIL_Y + 0.41, left - 0.4, RAIL_Y)
+    draw.box("m1", left - 0.8, bar_bottom, left + 0.4, y0 - 0.265)
+    draw.box("m1", left - 0.8, bar_bottom, left - 0.4, RAIL_Y)
     return left + width
 
 

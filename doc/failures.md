@@ -1016,3 +1016,9 @@ schematic):
 `vd` with two rhigh resistors and nothing else. The loop bench starts its decks from `.ic` lines with KLU,
 and ngspice found no matrix element for `vd` ("KLU mode cannot create a new element"), then aborted. A 37 fF
 cap_cmim now holds `vd`, which it needs anyway against the kick of the data gates.
+
+## Drawn banks' Metal1 spacing
+
+**The follower's gate bar sat too close to the vss rail.** Its Metal1 bar, 0.315 µm wide, ran 11 µm beside the
+0.44 µm vss rail at 0.19 µm, under the 0.22 µm that the kit's rules ask beside a line wider than 0.3 µm over a
+run of more than 1.0 µm (M1.e). The bar now keeps 0.22 µm from the rail (0.285 µm wide).
