@@ -47,6 +47,11 @@ Every figure in the table comes from one run of `.ci/run` in a clean clone at co
 - model: the phase-domain model, fitted at the same corner to transistor block runs on the extracted banks
 - RTL: the logic in Icarus (and, for the reset test, its Yosys netlist)
 
+A later clean-clone run at 4472066, after a Metal1 spacing change in the banks' layout that moved their extraction
+by under 0.5 fF, none of it on the tank nets, changed only the model's dither, rj, tracking and peaking rows, all
+within their limits: tracking_bw 2.10, 2.08 and 2.68 MHz, with 0.5 ps of REF jitter 2.09, 1.65 and 2.29 MHz, with
+1 ps 1.18, 1.39 and 1.28 MHz, and dither 1.46, 1.98 and 1.46 ps at tt, ss and ff.
+
 The limits are the specification's, except for the rows marked as the project's own. A dash marks a corner
 at which the row is not judged. Stretch rows are printed and gate nothing. Any row that the run leaves open
 is listed with its reason in `signoff/pending`.
