@@ -500,7 +500,8 @@ run named in the README.
      - ``.ci/run`` prints its CPU-minutes and wall time; the README gives the figures of the last
        clean-clone runs and each bench's share: 135.9 CPU-minutes and 1439 s at d085f39, 138.7 and 1407 s
        at e86f000 and 139.6 and 1421 s at 4472066, within 140, but 152.3 and 1545 s at 339e215 and, on two
-       cores alone, 149.8 and 4569 s at 3b491a1, over it for the same benches (pending ci_cpu_budget); the
+       cores alone, 149.8 and 4569 s at 3b491a1, and 162.1 and 1652 s at c28dc00, over it for the same
+       benches (pending ci_cpu_budget); the
        loop bench at tt is still over its 10 (pending loop_cpu_budget).
    * - R45
      - The tail and the fine bank take one geometry draw for many copies.

@@ -144,7 +144,8 @@ layout, extraction and faults make up the rest. This run is within our budget of
 clean-clone run at e86f000 (documents and line lengths changed) took 138.7 CPU-minutes and 1407 s, and the run
 at 4472066 139.6 CPU-minutes and 1421 s. A run at 339e215, with the same figures, took 152.3 CPU-minutes and
 1545 s, and a run at 3b491a1 on two cores alone 149.8 CPU-minutes and 4569 s, within a two-core machine's 120
-minutes of wall time but over the budget of CPU time (`ci_cpu_budget` in `signoff/pending`). The run at b23a4d9
+minutes of wall time but over the budget of CPU time, and the next at c28dc00 162.1 CPU-minutes and 1652 s
+(`ci_cpu_budget` in `signoff/pending`). The run at b23a4d9
 took 161.3 for nearly the same work: every bench took 10 to 30 % less CPU time here, the dco, fine and iq
 benches too, whose decks did not change. The machine's CPU time for the same work moves by 15 to 35 % between
 runs and grows when all eight cores are busy, so only side-by-side runs compare benches, and the whole has
